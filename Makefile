@@ -1,0 +1,44 @@
+# Sielto: build steps. `make test` is what CI runs (see README).
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
+PY ?= python3
+
+.PHONY: all schematics netlists test signoff loop clean check-schematics
+
+all: netlists
+
+# xschem/NAME.sch and .sym are generated from the hand-written leaf xschem/src/NAME.spice.
+schematics: $(LEAVES:%=xschem/%.sch)
+xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
+	$(PY) tools/spice2sch.py $<
+
+# The netlists that signoff simulates come from the schematics, through xschem.
+netlists: $(LEAVES:%=build/xschem/%.spice)
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no netlist of $*: see build/xschem/$*.log"; exit 1; }
+
+# The committed schematics must be what the generator makes of the sources.
+check-schematics:
+	@tmp=$$(mktemp -d); for s in xschem/src/*.spice; do cp $$s $$tmp/; done; mkdir -p $$tmp/src; mv $$tmp/*.spice $$tmp/src/; \
+	for s in $$tmp/src/*.spice; do $(PY) tools/spice2sch.py $$s; done; \
+	for f in $$tmp/*.sch $$tmp/*.sym; do cmp -s $$f xschem/$$(basename $$f) || { echo "xschem/$$(basename $$f) is not what tools/spice2sch.py makes of its source: run make schematics"; exit 1; }; done; \
+	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
+
+# The main job: the whole transistor loop locking at 800 MHz at tt, with its plot.
+loop: netlists
+	signoff sim signoff/sielto.toml loop --corner tt
+
+# Every row at every corner; the last line is the verdict.
+signoff: netlists
+	signoff run signoff/sielto.toml
+
+test: check-schematics netlists
+	$(PY) -m pytest -q model tests
+	signoff run signoff/sielto.toml
+	@echo "--- signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+"""Running ngspice decks from a command bench.
+
+signoff runs a command bench once a corner, with $SIGNOFF_HEADER (models, temperature, vdd) and
+$SIGNOFF_NETLIST (the leaf cells, netlisted from their schematics) and a folder of its own,
+$SIGNOFF_DIR. Each deck here includes both, then the hand-written levels it needs from spice/.
+A deck that fails (an ngspice error, a failed measure, a missing value) raises BenchError: the bench
+then exits non-zero and prints no figure it did not measure.
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|Unable to open input file|Too (few|many) parameters for subcircuit|"
+                    r"could not find a valid modelname|^Undefined parameter", re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff (signoff sim signoff/sielto.toml BENCH)")
+    return value
+
+
+def corner():
+    """The corner that signoff gives: name, process, vdd, temp."""
+    return dict(name=env("SIGNOFF_CORNER"), process=env("SIGNOFF_PROCESS"), vdd=float(env("SIGNOFF_VDD")),
+                temp=float(env("SIGNOFF_TEMP")))
+
+
+def workdir():
+    return Path(env("SIGNOFF_DIR"))
+
+
+def preamble(levels=(), temp=None):
+    """The lines every deck starts with: the corner's models and cells, and the SPICE levels named."""
+    lines = [f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"']
+    lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join(lines)
+
+
+def run(name, deck, minutes=30, expect=()):
+    """Run one deck in $SIGNOFF_DIR/NAME.sp; return every 'name = number' it printed.
+
+    expect: names that must be among them, or the run fails."""
+    folder = workdir()
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or (bad := ERRORS.search(text)):
+        line = bad.group(0) if done.returncode == 0 else f"exit {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({line}); see {folder / (name + '.log')}")
+    if failed := [a or b for a, b in FAILED.findall(text)]:
+        raise BenchError(f"{name}: measure {', '.join(failed)} failed; see {folder / (name + '.log')}")
+    values = {key.lower(): float(num) for key, num in VALUE.findall(text)}
+    if missing := [key for key in expect if key.lower() not in values]:
+        raise BenchError(f"{name}: no value for {', '.join(missing)}; see {folder / (name + '.log')}")
+    return values
+
+
+def run_many(jobs, workers=None):
+    """Run several decks at once, one thread of ngspice each; jobs are (name, deck, expect) tuples."""
+    workers = workers or int(os.environ.get("SIELTO_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, name, deck, 30, expect) for name, deck, expect in jobs]
+        return [f.result() for f in futures]
+
+
+def read_wrdata(path, columns):
+    """Read a file that ngspice's wrdata wrote: pairs of (time, value) columns; returns time and values."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise BenchError(f"{path}: expected {columns} vectors, found shape {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
