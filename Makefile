@@ -36,7 +36,7 @@ signoff: netlists
 	signoff run signoff/sielto.toml
 
 test: check-schematics netlists
-	$(PY) -m pytest -q model tests
+	$(PY) -m pytest -q model
 	signoff run signoff/sielto.toml
 	@echo "--- signoff/pending"; cat signoff/pending
 

@@ -28,6 +28,29 @@ F_OP_MHZ = 800.0  # kp and ko are measured at the 800 MHz operating point
 T_HOLD_NS = 5.0  # REF's high time: FB is high floor(N/2) VCO cycles, so it falls no later than REF
 
 
+def plot_curves(curves, c, path):
+    """Tuning curves: f against chain position for each range code, at the corner's temperature
+    (solid, every position) and at the other two (dashed, every fourth position)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for code, f in enumerate(curves["f_mhz"]):
+        line, = ax.plot(range(len(f)), f, label=f"code {code}")
+        for temp, other in curves["by_temp"].items():
+            if float(temp) != float(curves["temp"]):
+                ax.plot(other["positions"], other["f_mhz"][code], "--", color=line.get_color(), lw=0.7)
+    ax.axhline(400, color="grey", lw=0.5)
+    ax.axhline(800, color="grey", lw=0.5)
+    ax.set_xlabel("chain position (cells passed)")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_title(f"Sielto VCO, {c['name']}: {curves['temp']:g} C solid; -40/27/125 C dashed", fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
 def main():
     c = ngs.corner()
     start = time.time()
@@ -48,6 +71,8 @@ def main():
                 print(f"blocks: group {name} failed: {error}", file=sys.stderr)
             else:
                 figures.update({k: v for k, v in values.items() if isinstance(v, (int, float))})
+                if name == "vco":
+                    plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
     if not {"vco", "chain", "pump"} & set(failed):
         # The model on the bench figures, at the middle taps (untrimmed: the trim table comes with the logic).

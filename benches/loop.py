@@ -11,6 +11,10 @@ Figures, as the specification reads them:
   static_phase_ps mean phase error (t_FB - t_REF) over the last 50 reference cycles
   spur_dbc        phase modulation at 100 MHz from CLK_OUT's edge times over the last 64 cycles
   power_mw        mean supply power over the last 64 cycles, CLK_OUT into 100 fF
+Not built yet (a later issue): the +-300 ps reference phase steps against the model (model_step).
+Their rule, from the second review of the plan (case 2): the model takes Gp and Gi from the block
+benches, fixed before this run; Gp and Gi fitted from the transistor sequence are printed only as
+a diagnostic, never used for the row.
 `--standin` runs the behavioural loop of benches/standins.spice instead (a bench aid).
 """
 import argparse
@@ -27,7 +31,7 @@ T_REF = 10e-9
 RATIO = 4            # N = 4 + RATIO = 8: 800 MHz from 100 MHz
 TAP = 8              # middle tap of CPT and RCT: untrimmed
 T_PRE = 60e-9        # INIT (preset) time of the first pass, which finds the feedback's phase
-T_STOP = 3e-6        # the plan's limit on the loop transient
+T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock (0.2 to 0.5 us expected) and the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "vco", "divider", "refdiv4", "sielto"]
 
@@ -62,7 +66,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
         lines.append(f'.include "{ngs.ROOT / "benches" / "standins.spice"}"')
     lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}", "Vhold HOLD 0 0",
               "Vfup FUP 0 0",
-              f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.6g} {vdd} {t_rel + 50e-12:.6g} 0)",
+              f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.9e} {vdd} {t_rel + 50e-12:.9e} 0)",
               f"Vref REF 0 PULSE(0 {vdd} {t_ref0 - 25e-12:.6g} 50p 50p 4.95n 10n)"]
     for k in range(24):
         lines.append(f"Vpre{k} PRE{k} 0 {vdd if k < preset else 0}")
@@ -73,14 +77,18 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
              " ".join(f"A{k}" for k in range(24)) + " VDDA VDDD VSS")
     lines += [f"xs {ports} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
     pos = "v(xs.pos)" if standin else "24-(" + "+".join(f"v(xs.b{k})" for k in range(24)) + f")/{vdd}"
-    lines += [f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    # Keep only what the analysis reads: the loop has about a thousand nodes.
+    kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
+    kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
+    lines.append(".save " + " ".join(kept))
+    lines += [".options klu", f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) v(clk_out) v(xs.prop) pos i(vdda) i(vddd)",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
 
 def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
-    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name), minutes=40, expect=["done"])
+    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name), minutes=55, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")
@@ -180,7 +188,7 @@ def main():
     t_ref0 = fb[-1] + n * period - 2e-9
     t_rel = t_ref0 - 1e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
-    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, T_STOP, "loop")
+    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop")
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}.png",

@@ -41,9 +41,17 @@ def workdir():
     return Path(env("SIGNOFF_DIR"))
 
 
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# The levels that instantiate the kit's standard cells (the divider's gates, refdiv4's flops).
+USES_KIT_CELLS = {"divider", "refdiv4", "sielto"}
+
+
 def preamble(levels=(), temp=None):
-    """The lines every deck starts with: the corner's models and cells, and the SPICE levels named."""
+    """The lines every deck starts with: the corner's models and cells, and the SPICE levels named
+    (with the kit's standard-cell netlists where a level uses them)."""
     lines = [f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"']
+    if USES_KIT_CELLS & set(levels):
+        lines.append(f'.include "{Path(env("PDK_ROOT")) / KIT_CELLS}"')
     lines += [f'.include "{ROOT / "spice" / (level + ".spice")}"' for level in levels]
     if temp is not None:
         lines.append(f".temp {temp}")

@@ -1,0 +1,256 @@
+"""VCO bench: tuning curves f(code, position, PROP, temperature), cell steps, DAC local slope,
+proportional gain, landing room, drift and power (block group vco: vco_cell, vco_bias, dac_bias,
+dac_unit, outbuf; SPICE level vco).
+
+Fixture: VRN and VRP come from ideal, temperature-flat 10 uA currents into diode devices of the
+unit size (nfet W=2 L=2, pfet W=4 L=2). B0..B23, PROP and BAND are ideal sources. Both output
+buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
+One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
+`tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range.
+The frequency is read from the last four periods of OUTP - OUTN after a short start-up.
+Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
+"""
+import math
+
+import numpy as np
+
+_trapz = getattr(np, "trapezoid", None) or np.trapz
+
+try:
+    from . import ngs
+except ImportError:
+    import ngs
+
+TEMPS = (-40.0, 27.0, 125.0)
+CODES = range(4)
+NPOS = 25
+F_EXPECT = (270e6, 373e6, 514e6, 709e6)   # chain-empty frequency of each code at tt, sizes the runs
+PROP_SWING = 0.4                           # PROP's working range: VDD/2 +- 0.4 V
+PROP_LIN = 0.32                            # where Kp must stay linear
+
+
+def _fixture(c, code, vdd):
+    b = [f"VB{k} B{k} 0 {vdd}" for k in range(24)]
+    return "\n".join([
+        f"VDDA vdda 0 {vdd}",
+        f"VDDD vddd 0 {vdd}",
+        f"VREFS vrefs 0 {vdd}",
+        "IRN vrefs vrn 10u",
+        "XRN vrn vrn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
+        "IRP vrp 0 10u",
+        "XRP vrp vrp vrefs vrefs sky130_fd_pr__pfet_01v8 W=4 L=2",
+        f"VPROP prop 0 {vdd / 2}",
+        f"VBAND0 band0 0 {vdd if code & 1 else 0}",
+        f"VBAND1 band1 0 {vdd if code & 2 else 0}",
+        *b,
+        "XVCO " + " ".join(f"B{k}" for k in range(24)) + " prop band0 band1 vrn vrp outp outn vdda 0 vco",
+        "XBF outp outn yf vddd 0 outbuf",
+        "CLF yf 0 10f",
+        "XBO outp outn yo vddd 0 outbuf",
+        "CLO yo 0 100f",
+        f".ic v(outp)=0 v(outn)={vdd} v(xvco.p3)={vdd} v(xvco.n3)=0",
+    ])
+
+
+def _bvals(x, vdd, analog=False):
+    """B of every cell at position x.
+    analog=False (x whole): cells below x full (B = 0), the rest empty (B = VDD).
+    analog=True: the chain's own motion, two cells together offset by VDD/2: with n = floor(x) and
+    phase x - n, cell n-1 goes VDD/2 -> 0 while cell n goes VDD -> VDD/2 (charge moved: x - 0.5 cells);
+    at whole x one pair hands over to the next."""
+    n = int(math.floor(x + 1e-9))
+    phi = x - n
+    b = []
+    for k in range(24):
+        if not analog:
+            b.append(0.0 if k < n else vdd)
+        elif k < n - 1:
+            b.append(0.0)
+        elif k == n - 1:
+            b.append(vdd / 2 * (1 - phi))
+        elif k == n:
+            b.append(vdd - vdd / 2 * phi)
+        else:
+            b.append(vdd)
+    return b
+
+
+def _deck(c, code, temp, points, tag):
+    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about eleven
+    periods of the frequency expected there (chain-empty frequency of the code, growing 2:1 along
+    the chain), with at least 50 time steps a period."""
+    vdd = c["vdd"]
+    ctl = []
+    prev = None
+    for i, (bv, prop) in enumerate(points):
+        for k, v in enumerate(bv):
+            if prev is None or prev[0][k] != v:
+                ctl.append(f"alter VB{k} dc={v:.4f}")
+        if prev is None or prev[1] != prop:
+            ctl.append(f"alter VPROP dc={prop:.4f}")
+        x = sum(1 - b / vdd for b in bv)                # position, in cells
+        f_exp = F_EXPECT[code] * 2 ** (x / 24)
+        tstop = 9 / (0.8 * f_exp)
+        tmax = 1 / (50 * 1.4 * f_exp)
+        ctl.append(f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}")
+        ctl.append(f"wrdata {tag}_{i}.txt v(outp)-v(outn) i(VDDA) i(VDDD)")
+        prev = (bv, prop)
+    return "\n".join([f"* vco curves code {code} at {temp} C", ngs.preamble(levels=["vco"], temp=temp),
+                      _fixture(c, code, vdd), ".control", "set wr_singlescale", *ctl, ".endc", ".end"])
+
+
+def _freq(path, periods=4):
+    """Frequency from the last `periods` rising zero crossings of OUTP-OUTN; mean VDDA, VDDD currents."""
+    d = np.loadtxt(path)
+    t, v, ia, idd = d[:, 0], d[:, 1], -d[:, 2], -d[:, 3]
+    s = np.sign(v)
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if len(idx) < periods + 3:
+        raise ngs.BenchError(f"{path}: the ring did not oscillate ({len(idx)} rising crossings)")
+    tc = t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    tc = tc[-(periods + 1):]
+    f = periods / (tc[-1] - tc[0])
+    m = (t >= tc[0]) & (t <= tc[-1])
+    return f, _trapz(ia[m], t[m]) / (tc[-1] - tc[0]), _trapz(idd[m], t[m]) / (tc[-1] - tc[0])
+
+
+def _run_set(c, jobs):
+    """jobs: list of (tag, code, temp, points). Runs them two at a time; returns {tag: [(f, ia, id)]}."""
+    decks = [(tag, _deck(c, code, temp, pts, tag), ()) for tag, code, temp, pts in jobs]
+    ngs.run_many(decks)
+    folder = ngs.workdir()
+    return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, _, pts in jobs}
+
+
+def _landing(curve, f, positions=None):
+    """Fractional position where f falls on a monotonic curve (log interpolation), or None."""
+    lf = np.log(curve)
+    pos = np.arange(len(curve)) if positions is None else np.asarray(positions, float)
+    if not (lf[0] <= math.log(f) <= lf[-1]):
+        return None
+    return float(np.interp(math.log(f), lf, pos))
+
+
+# At the corner's own temperature every position is simulated (cell steps, the step-over-proportional
+# ratio); at the other two temperatures, which serve the range, overlap, drift and landing figures, every
+# fourth position. The proportional range is simulated at every fourth position and interpolated
+# between them for the step-over-proportional ratio (it changes smoothly along the chain).
+COARSE = list(range(0, NPOS, 4))
+
+
+def measure(c):
+    vdd = c["vdd"]
+    tc = c["temp"]
+    temps = sorted(set(TEMPS) | {tc})
+    props = (vdd / 2 - PROP_SWING, vdd / 2 + PROP_SWING)
+    jobs, where = [], {}
+    for code in CODES:
+        for temp in temps:
+            where[(code, temp)] = list(range(NPOS)) if temp == tc else COARSE
+            pts = [(_bvals(p, vdd), vdd / 2) for p in where[(code, temp)]]
+            if temp == tc:
+                pts += [(_bvals(p, vdd), pr) for pr in props for p in COARSE]
+            jobs.append((f"vco_c{code}_t{int(temp)}", code, temp, pts))
+    res = _run_set(c, jobs)
+    curves = {(code, temp): np.array([r[0] for r in res[f"vco_c{code}_t{int(temp)}"][:len(where[(code, temp)])]])
+              for code in CODES for temp in temps}
+    nc = len(COARSE)
+    plo = {code: np.array([r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS:NPOS + nc]]) for code in CODES}
+    phi = {code: np.array([r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS + nc:]]) for code in CODES}
+
+    def at(code, temp, p):
+        return curves[(code, temp)][where[(code, temp)].index(p)]
+
+    out = {}
+    out["f_low_mhz"] = max(at(0, t, 0) for t in temps) / 1e6
+    out["f_high_mhz"] = min(at(3, t, NPOS - 1) for t in temps) / 1e6
+    out["overlap_min_pct"] = min(100 * (at(k, t, NPOS - 1) - at(k + 1, t, 0)) / at(k + 1, t, 0)
+                                 for k in range(3) for t in temps)
+    ratios, steps = [], []
+    for code in CODES:
+        f = curves[(code, tc)]
+        prange = np.interp(np.arange(NPOS), COARSE, phi[code] - plo[code])
+        for p in range(NPOS - 1):
+            step = f[p + 1] - f[p]
+            ratios.append(step / min(prange[p], prange[p + 1]))
+            steps.append(100 * step / f[p])
+    out["step_over_prop"] = max(ratios)
+    out["step_pct_min"] = min(steps)
+    out["step_pct_max"] = max(steps)
+    out["span_min"] = min(curves[(k, tc)][-1] / curves[(k, tc)][0] for k in CODES)
+    out["span_max"] = max(curves[(k, tc)][-1] / curves[(k, tc)][0] for k in CODES)
+    for code in CODES:
+        fm = [at(code, t, 12) for t in TEMPS]
+        out[f"drift_pct_code{code}"] = 100 * (max(fm) - min(fm)) / at(code, 27.0, 12)
+
+    # landing of 400 and 800 MHz: the code that puts it nearest mid-chain, at each temperature
+    land = {}
+    for target in (400e6, 800e6):
+        dn, up = [], []
+        for t in temps:
+            best = None
+            for code in CODES:
+                x = _landing(curves[(code, t)], target, where[(code, t)])
+                if x is not None and (best is None or abs(x - 12) < abs(best[1] - 12)):
+                    best = (code, x)
+            if best is None:
+                raise ngs.BenchError(f"{target / 1e6:.0f} MHz lands in no code at {t} C")
+            code, x = best
+            dn.append(100 * (target - at(code, t, 0)) / target)
+            up.append(100 * (at(code, t, NPOS - 1) - target) / target)
+            land[(target, t)] = best
+        n = int(target / 1e6)
+        out[f"room{n}_dn_pct"] = min(dn)
+        out[f"room{n}_up_pct"] = min(up)
+        out[f"land{n}_code"] = land[(target, tc)][0]
+        out[f"land{n}_cell"] = land[(target, tc)][1]
+        out[f"land{n}_cell_min"] = min(land[(target, t)][1] for t in temps)
+        out[f"land{n}_cell_max"] = max(land[(target, t)][1] for t in temps)
+
+    # the 800 MHz operating point at the corner temperature: PROP ramp, DAC handover, power
+    code, x = land[(800e6, tc)]
+    p0 = int(round(x))
+    p0 = min(max(p0, 1), NPOS - 2)
+    dp = [-PROP_SWING, -PROP_LIN, -0.2, -0.1, 0.0, 0.1, 0.2, PROP_LIN, PROP_SWING]
+    prop_pts = [(_bvals(p0, vdd), vdd / 2 + d) for d in dp]
+    xs = [p0 - 1 + k / 8 for k in range(17)]            # two cells of motion, a handover at p0
+    dac_pts = [(_bvals(xx, vdd, analog=True), vdd / 2) for xx in xs]
+    r = _run_set(c, [("vco_kp", code, tc, prop_pts), ("vco_dac", code, tc, dac_pts)])
+    fp = np.array([q[0] for q in r["vco_kp"]])
+    k_mid = np.polyfit(dp[2:7], fp[2:7], 1)[0]
+    k_lo = (fp[4] - fp[1]) / PROP_LIN
+    k_hi = (fp[7] - fp[4]) / PROP_LIN
+    out["kp_mhz_per_v"] = k_mid / 1e6
+    out["kp_pct_per_v"] = 100 * k_mid / fp[4]
+    out["kp_lin_min"] = min(k_lo, k_hi) / k_mid
+    out["kp_lin_max"] = max(k_lo, k_hi) / k_mid
+    f_op = curves[(code, tc)]
+    cell = min(int(math.floor(x)), NPOS - 2)
+    out["ko_mhz"] = (f_op[cell + 1] - f_op[cell]) / 1e6
+    out["op800_code"] = code
+    out["op800_cell"] = x
+    fd = np.array([q[0] for q in r["vco_dac"]])
+    slope = np.diff(fd) / np.diff(xs)
+    mean = (fd[-1] - fd[0]) / (xs[-1] - xs[0])
+    out["dac_slope_min"] = float(slope.min() / mean)
+    out["dac_slope_max"] = float(slope.max() / mean)
+    f0, ia, idd = r["vco_kp"][4]
+    out["f_op_mhz"] = f0 / 1e6
+    out["power_vco_mw"] = ia * vdd * 1e3
+    out["power_outbuf_mw"] = idd * vdd * 1e3 / 2
+    out["curves"] = {"temp": tc, "f_mhz": [[float(v / 1e6) for v in curves[(k, tc)]] for k in CODES],
+                     "by_temp": {str(t): {"positions": where[(0, t)], "f_mhz": [[float(v / 1e6) for v in curves[(k, t)]] for k in CODES]} for t in temps},
+                     "prop_positions": COARSE, "prop_lo_mhz": [[float(v / 1e6) for v in plo[k]] for k in CODES],
+                     "prop_hi_mhz": [[float(v / 1e6) for v in phi[k]] for k in CODES]}
+    out["prop_curve"] = {"code": code, "position": p0, "prop_v": [vdd / 2 + d for d in dp],
+                         "f_mhz": [float(v / 1e6) for v in fp]}
+    out["dac_curve"] = {"code": code, "position": xs, "f_mhz": [float(v / 1e6) for v in fd]}
+    return out
+
+
+def curves_at(c, temp):
+    """f(p) in MHz for p = 0..24 of every code at one temperature, PROP at VDD/2 (for the loop bench)."""
+    vdd = c["vdd"]
+    jobs = [(f"loopvco_c{code}", code, temp, [(_bvals(p, vdd), vdd / 2) for p in range(NPOS)]) for code in CODES]
+    res = _run_set(c, jobs)
+    return {code: [r[0] / 1e6 for r in res[f"loopvco_c{code}"]] for code in CODES}

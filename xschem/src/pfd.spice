@@ -1,0 +1,128 @@
+* pfd: phase-frequency detector of two static set-on-rising-edge flops with a delayed reset.
+* Each flop is two reset-dominant NAND latches: A ("armed") is set while its input is low,
+* Q is set by the rising input while A is set; RSTB low clears A and Q at once.
+* Reset: RSTB = not(QU and QD, or INIT, or HOLD), through two long inverters, so that UP and DN
+* overlap for about 200 ps when REF and FB rise together (no dead zone, pump sees both pulses).
+* INIT or HOLD holds both flops cleared (UP = DN = 0; HOLD is the holdover). FUP forces UP = 1,
+* DN = 0 at the output gates (calibration). Output gates are two matched OAI21 (the DN one with
+* dummy inputs), then UP/DN through three inverters and UPB/DNB through inverter, pass gate,
+* inverter, so that each pair crosses at the same time. Outputs drive about 30 fF each.
+.subckt pfd REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS
+* --- REF flop (U) ---
+XMU1 REFB REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; input inverter, minimum-ish
+XMU2 REFB REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p twice n
+XMU3 SAU REFB nu3 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; NAND2 arm-set (REF low, RSTB high)
+XMU4 nu3 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; stacked n wider
+XMU5 SAU REFB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; parallel p
+XMU6 SAU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; parallel p
+XMU7 AU SAU nu7 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch A: AU = NAND(SAU, ABU)
+XMU8 nu7 ABU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch A
+XMU9 AU SAU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch A
+XMU10 AU ABU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch A
+XMU11 ABU RSTB nu11 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch A: ABU = NAND(RSTB, AU)
+XMU12 nu11 AU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch A
+XMU13 ABU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch A
+XMU14 ABU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch A
+XMU15 SQU REF nu15 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3 set Q on REF rising: the speed path, wider
+XMU16 nu15 AU nu16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3
+XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it makes reset dominant
+XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
+XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
+XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; NAND3 p, pulls SQU up fast on reset
+XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
+XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
+XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
+XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
+XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
+XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; latch Q, fast on reset
+XMU28 QBU QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
+* --- FB flop (D), the same ---
+XMD1 FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; as REF flop
+XMD2 FBB FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; as REF flop
+XMD3 SAD FBB nd3 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD4 nd3 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD5 SAD FBB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD6 SAD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD7 AD SAD nd7 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD8 nd7 ABD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD9 AD SAD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD10 AD ABD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD11 ABD RSTB nd11 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD12 nd11 AD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD13 ABD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD14 ABD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD15 SQD FB nd15 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD16 nd15 AD nd16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD17 nd16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD18 SQD FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
+XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
+* --- reset: AOI211 then delay ---
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; QU and QD in series: the timed path; RSTB drives the 10 latch inputs directly, its load and these sizes set the reset width
+XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; series n
+XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
+XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
+XMR5 nr5 INIT VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack: release is not timed
+XMR6 nr6 HOLD nr5 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack
+XMR7 RSTB QU nr6 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack, QU or QD
+XMR8 RSTB QD nr6 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack, QU or QD
+* --- output gating ---
+XMG1 XB INIT ng1 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; XB = NOR(INIT, HOLD)
+XMG2 ng1 HOLD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack
+XMG3 XB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
+XMG4 XB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
+XMG5 FUPB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; FUP inverter
+XMG6 FUPB FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; FUP inverter
+XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP
+XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n
+XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
+XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
+XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
+XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; DNI = OAI21(QD or 0, FUPB): same gate as UPI
+XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; dummy, matches XMG8
+XMG15 ng13 FUPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, FUP kills DN
+XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; dummy, always on, matches XMG10
+XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
+XMG18 DNI FUPB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+* --- output buffers: UP = 3 inverters, UPB = inverter, pass gate, inverter ---
+XMO1 ou1 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; UP path stage 1
+XMO2 ou1 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; UP path stage 1
+XMO3 ou2 ou1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UP path stage 2
+XMO4 ou2 ou1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UP path stage 2
+XMO5 UP ou2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; UP driver into 30 fF
+XMO6 UP ou2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; UP driver into 30 fF
+XMO7 ou3 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UPB path stage 1
+XMO8 ou3 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UPB path stage 1
+XMO9 ou4 VDDD ou3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; pass gate: one stage of delay without inversion
+XMO10 ou4 VSS ou3 VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; pass gate
+XMO11 UPB ou4 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPB/DNB driver into 30 fF, n wider so that its fall meets the rise of UP/DN
+XMO12 UPB ou4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; UPB driver into 30 fF
+XMO13 od1 DNI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; DN path, as UP
+XMO14 od1 DNI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; as UP
+XMO15 od2 od1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; as UP
+XMO16 od2 od1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UP
+XMO17 DN od2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as UP
+XMO18 DN od2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UP
+XMO19 od3 DNI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; as UPB
+XMO20 od3 DNI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UPB
+XMO21 od4 VDDD od3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as UPB
+XMO22 od4 VSS od3 VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as UPB
+XMO23 DNB od4 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPB/DNB driver into 30 fF, n wider so that its fall meets the rise of UP/DN
+XMO24 DNB od4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UPB
+* --- wire loads ---
+C1 RSTB VSS 5f ; reset line crosses both flops
+C2 QU VSS 1f ; short net
+C3 QD VSS 1f ; short net
+C4 UPI VSS 1f ; short net
+C5 DNI VSS 1f ; short net
+.ends

@@ -1,7 +1,5 @@
 # Sielto: blocks, ports and conventions of the first cut
 
-> TEMPORARY NOTE FOR THE HELPERS WORKING NOW (the lead removes it): before anything else, read /work/main/build/dev/common.txt, the common brief (house rules, how leaves are written with tools/spice2sch.py, headers, ngspice set-up, the measurement module API). It is part of your task.
-
 
 The plan is the architecture document (Blocks and ports, Loop equations and budget). This page
 fixes what the plan leaves open, so that every block fits its neighbours. Where a port differs from
@@ -30,9 +28,9 @@ the plan's table, the reason is given.
 | bias | leaf | EN VBN VBP VRN VRP VDDA VSS |
 | pfd | leaf | REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS |
 | cp | leaf | UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS |
-| refcur | leaf | UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 UPX DNX VBF VBS VDDA VSS |
-| stcell | leaf | UPX DNX VBF VBS LEFT RIGHT INIT PRE A B VDDA VSS |
-| chain | SPICE | UPX DNX VBF VBS INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS |
+| refcur | leaf | UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 UPX UPXB DNX DNXB VBF VBS VDDA VSS (UPXB, DNXB: the complementary low-swing steering pairs) |
+| stcell | leaf | UPX UPXB DNX DNXB VBF VBS LEFT RIGHT INIT PRE A B VDDA VSS |
+| chain | SPICE | UPX UPXB DNX DNXB VBF VBS INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS |
 | dac_bias | leaf | VRP ID0..ID23 VDDA VSS (the 24 unit currents, growing along the chain) |
 | dac_unit | leaf | B ID VMID IOUT VDDA VSS |
 | vco_bias | leaf | PROP BAND0 BAND1 VRN VRP IDAC VMID VCN VCP VDDA VSS |
