@@ -30,6 +30,7 @@ check-schematics:
 # The main job: the whole transistor loop locking at 800 MHz at tt, with its plot.
 loop: netlists
 	signoff sim signoff/sielto.toml loop --corner tt
+	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists
@@ -38,6 +39,8 @@ signoff: netlists
 test: check-schematics netlists
 	$(PY) -m pytest -q model
 	signoff run signoff/sielto.toml
+	@echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"
+	@grep -h '^\* \(blocks\|loop\) at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"
 	@echo "--- signoff/pending"; cat signoff/pending
 
 clean:

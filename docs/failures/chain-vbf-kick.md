@@ -1,0 +1,9 @@
+# Chain: UP pulse trains move 1.2 to 1.3 times the held rate (open)
+
+- Symptom: the cell's slope is 64 mV/ns just after an UP edge against 50 mV/ns in held steady
+  state; the UP train ratio reads 1.20 at tt (chain bench `chain_train_large`).
+- Cause: the sink drains of the resting cells fall to 0 between pulses; each UPX edge pulls them
+  back, and their gate charge kicks VBF up by about 18 mV. The VBF diode (about 8 kOhm with 1.7 pF
+  of gates) takes about 17 ns to recover.
+- Fix: open. A low-impedance buffer on VBF and VBS (a decoupling capacitor does not help: the error
+  is the kick charge times the source resistance).
