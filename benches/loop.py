@@ -59,7 +59,7 @@ def operating_point(c, standin):
     return best[0], best[1], curves
 
 
-def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
+def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options):
     vdd = c["vdd"]
     lines = [f"* Sielto loop at 800 MHz, {c['name']}", ngs.preamble([] if standin else LEVELS)]
     if standin:
@@ -81,14 +81,23 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
     kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
     kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
     lines.append(".save " + " ".join(kept))
-    lines += [".options klu", f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+    lines += [f".options klu {options}", f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) v(clk_out) v(xs.prop) pos i(vdda) i(vddd)",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name):
-    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name), minutes=55, expect=["done"])
+# The whole loop's operating point (latches, a ring, a bias with start-up, a few high-gain replica
+# loops) fails ngspice's stepping methods with its default options at tt and ss_hot
+# (docs/failures/loop-operating-point.md). The bench tries these convergence aids in turn on the
+# preset pass and keeps the first that works for the whole run: a larger gmin (1 nS across each
+# junction: about 5 nA more leakage on a storage node, some 7 ps of equivalent phase error a cycle),
+# then looser absolute tolerances with reltol 2e-3.
+CONVERGENCE = ["gmin=1e-9", "abstol=1e-10 vntol=1e-4 reltol=2e-3"]
+
+
+def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options, minutes=55):
+    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options), minutes=minutes, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")
@@ -176,7 +185,15 @@ def main():
     preset = int(round(land)) - 1
     print(f"* band {band}, 800 MHz lands at cell {land:.2f}, preset {preset}", file=sys.stderr)
     # Pass 1: the preset alone, to find the feedback's phase at release.
-    pre = simulate(c, args.standin, band, preset, 1.0, 1.0, T_PRE, "loop_preset")
+    for options in CONVERGENCE:
+        try:
+            pre = simulate(c, args.standin, band, preset, 1.0, 1.0, T_PRE, "loop_preset", options, minutes=12)
+            break
+        except ngs.BenchError as error:
+            print(f"* preset pass with options '{options}' failed: {error}", file=sys.stderr)
+    else:
+        raise ngs.BenchError("the loop's operating point converged with none of the options tried")
+    print(f"* convergence options: {options}", file=sys.stderr)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
     fb = fb[fb > T_PRE / 2]
     if len(fb) < 2:
@@ -188,7 +205,7 @@ def main():
     t_ref0 = fb[-1] + n * period - 2e-9
     t_rel = t_ref0 - 1e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
-    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop")
+    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", options)
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}.png",
