@@ -63,7 +63,7 @@ def main():
         except Exception as error:  # a group that can't simulate is reported, never guessed
             return name, None, f"{type(error).__name__}: {error}\n{traceback.format_exc()}", time.time() - t0
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:   # one group at a time, two ngspice runs each
         for name, values, error, seconds in pool.map(one, GROUPS):
             print(f"* group {name}: {seconds:.0f} s", file=sys.stderr)
             if error:

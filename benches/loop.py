@@ -18,7 +18,6 @@ a diagnostic, never used for the row.
 `--standin` runs the behavioural loop of benches/standins.spice instead (a bench aid).
 """
 import argparse
-import re
 import sys
 import time
 from pathlib import Path
@@ -31,7 +30,7 @@ import ngs  # noqa: E402
 T_REF = 10e-9
 RATIO = 4            # N = 4 + RATIO = 8: 800 MHz from 100 MHz
 TAP = 8              # middle tap of CPT and RCT: untrimmed
-T_PRE = 100e-9       # INIT (preset) time of the first pass, which finds the feedback's phase
+T_PRE = 60e-9        # INIT (preset) time of the first pass, which finds the feedback's phase
 T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock (0.2 to 0.5 us expected) and the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "vco", "divider", "refdiv4", "sielto"]
@@ -60,7 +59,7 @@ def operating_point(c, standin):
     return best[0], best[1], curves
 
 
-def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, start):
+def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options):
     vdd = c["vdd"]
     lines = [f"* Sielto loop at 800 MHz, {c['name']}", ngs.preamble([] if standin else LEVELS)]
     if standin:
@@ -82,51 +81,23 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, start):
     kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
     kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
     lines.append(".save " + " ".join(kept))
-    lines += start
-    lines += [".options klu", f".tran 25p {t_stop:.6g} 0 25p{'' if standin else ' uic'}", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+    lines += [f".options klu {options}", f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) v(clk_out) v(xs.prop) pos i(vdda) i(vddd)",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
 
 # The whole loop's operating point (latches, a ring, a bias with start-up, high-gain replica loops)
-# defeats ngspice's stepping methods at tt and ss_hot (docs/failures/loop-operating-point.md). So the
-# loop starts without one (uic): the slow parts, bias, pump and refcur, start from their own
-# operating point, solved alone at the corner with the loop's start-up levels (UP, DN, REF and FB
-# low, taps at the middle); the ring gets a kick; everything else starts at 0 V and settles within
-# the preset pass, which holds INIT for T_PRE.
-START_PARTS = ("bias", "cp", "refcur")
+# defeats ngspice's stepping methods with its default options at tt and ss_hot
+# (docs/failures/loop-operating-point.md). Each corner takes the convergence aid shown to work
+# there, fixed in advance so that a run never depends on wall time: a larger gmin (1 nS across each
+# junction: about 5 nA more leakage on a storage node, some 7 ps of equivalent phase error a cycle),
+# or looser absolute tolerances with reltol 2e-3. A corner not named here fails.
+CONVERGENCE = {"tt": "gmin=1e-9", "ff_cold": "gmin=1e-9", "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
 
 
-def start_levels(c):
-    """.ic lines for the nodes of bias, cp and refcur, from their operating point at the corner."""
-    vdd = c["vdd"]
-    taps = " ".join(str(vdd * b) for b in bits(TAP, 4))
-    lines = ["* bias, pump and refcur at the loop's start-up levels", ngs.preamble(), f"Vdda VDDA 0 {vdd}",
-             f"Ven EN 0 {vdd}", "Vlo LO 0 0", f"Vhi HI 0 {vdd}"]
-    lines += [f"Vt{k} T{k} 0 {vdd * b}" for k, b in enumerate(bits(TAP, 4))]
-    lines += ["xbias EN VBN VBP VRN VRP VDDA 0 bias",
-              "xcp LO HI LO HI LO LO VBN T0 T1 T2 T3 PROP VDDA 0 cp",
-              "xrefcur LO HI LO HI VBN T0 T1 T2 T3 UPX UPXB DNX DNXB VBF VBS VDDA 0 refcur",
-              ".control", "op", "print all", "echo done = 1", ".endc", ".end"]
-    ngs.run("loop_start", "\n".join(lines), expect=["done"])
-    text = (ngs.workdir() / "loop_start.log").read_text()
-    ports = {"vbn", "vbp", "vrn", "vrp", "prop", "upx", "upxb", "dnx", "dnxb", "vbf", "vbs"}
-    ic = []
-    for name, value in re.findall(r"(?m)^([a-z_][\w.]*) = ([-+0-9.e]+)$", text):
-        if "#" in name or name == "done":
-            continue
-        if name in ports:
-            ic.append(f"v(xs.{name})={float(value):.6g}")
-        elif name.split(".")[0] in ("xbias", "xcp", "xrefcur"):
-            ic.append(f"v(xs.{name})={float(value):.6g}")
-    if len(ic) < 20:
-        raise ngs.BenchError(f"loop_start: only {len(ic)} node voltages read")
-    return [".ic " + " ".join(ic[k:k + 8]) for k in range(0, len(ic), 8)]
-
-
-def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, start):
-    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, start), minutes=55, expect=["done"])
+def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options, minutes=80):
+    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options), minutes=minutes, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")
@@ -214,10 +185,11 @@ def main():
     preset = int(round(land)) - 1
     print(f"* band {band}, 800 MHz lands at cell {land:.2f}, preset {preset}", file=sys.stderr)
     # Pass 1: the preset alone, to find the feedback's phase at release.
-    vdd = c["vdd"]
-    kick = [] if args.standin else [f".ic v(xs.outp)=0 v(xs.outn)={vdd} v(xs.xvco.p3)={vdd} v(xs.xvco.n3)=0"]
-    init = kick if args.standin else start_levels(c) + kick
-    pre = simulate(c, args.standin, band, preset, 1.0, 1.0, T_PRE, "loop_preset", init)
+    if c["name"] not in CONVERGENCE:
+        raise ngs.BenchError(f"no convergence aid is known for corner {c['name']}")
+    options = CONVERGENCE[c["name"]]
+    print(f"* convergence options: {options}", file=sys.stderr)
+    pre = simulate(c, args.standin, band, preset, 1e-3, 1e-3, T_PRE, "loop_preset", options)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
     fb = fb[fb > T_PRE / 2]
     if len(fb) < 2:
@@ -229,7 +201,7 @@ def main():
     t_ref0 = fb[-1] + n * period - 2e-9
     t_rel = t_ref0 - 1e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
-    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", init)
+    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", options)
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}.png",

@@ -13,5 +13,6 @@
   fallback, ff_cold by gmin stepping) and looser absolute tolerances with reltol 2e-3 at ss_hot
   (source stepping). The larger gmin adds about 5 nA of leakage to a storage node, some 7 ps of
   equivalent phase error a cycle at tt. Shown by operating-point decks of the preset at each corner
-  in the lead's development folder, and by the whole CI run that followed.
+  in the lead's development folder. A start without an operating point (uic, with bias, pump,
+  refcur and VCO from their own operating point) was tried and dropped: the ring did not start.
 - Open: find the part that defeats the stepping methods and give it a well-defined start.
