@@ -92,8 +92,10 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options):
 # (docs/failures/loop-operating-point.md). Each corner takes the convergence aid shown to work
 # there, fixed in advance so that a run never depends on wall time: a larger gmin (1 nS across each
 # junction: about 5 nA more leakage on a storage node, some 7 ps of equivalent phase error a cycle),
-# or looser absolute tolerances with reltol 2e-3. A corner not named here fails.
-CONVERGENCE = {"tt": "gmin=1e-9", "ff_cold": "gmin=1e-9", "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
+# or looser absolute tolerances with reltol 2e-3. At tt no aid tried converges (every stepping
+# method fails and ngspice's transient fallback ran 6 to over 20 minutes without an answer), so tt
+# has no entry: the bench fails there at once, plainly, instead of waiting on a wall-clock bound.
+CONVERGENCE = {"ff_cold": "gmin=1e-9", "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
 
 
 def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options, minutes=80):
@@ -181,13 +183,14 @@ def main():
     args = parser.parse_args()
     c = ngs.corner()
     start = time.time()
+    if not args.standin and c["name"] not in CONVERGENCE:
+        raise ngs.BenchError(f"no aid is known that converges the whole loop's operating point at {c['name']} "
+                             "(docs/failures/loop-operating-point.md): the loop is not simulated there")
+    options = "" if args.standin else CONVERGENCE[c["name"]]
     band, land, curves = operating_point(c, args.standin)
     preset = int(round(land)) - 1
     print(f"* band {band}, 800 MHz lands at cell {land:.2f}, preset {preset}", file=sys.stderr)
     # Pass 1: the preset alone, to find the feedback's phase at release.
-    if c["name"] not in CONVERGENCE:
-        raise ngs.BenchError(f"no convergence aid is known for corner {c['name']}")
-    options = CONVERGENCE[c["name"]]
     print(f"* convergence options: {options}", file=sys.stderr)
     pre = simulate(c, args.standin, band, preset, 1e-3, 1e-3, T_PRE, "loop_preset", options)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)

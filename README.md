@@ -27,10 +27,35 @@ bandwidth of at most a tenth of the reference, and one shared thermometer curren
 
 RESULTS_TABLE
 
+**The first milestone is not reached yet: the transistor loop has no figure at tt.** There, the
+whole loop's operating point does not converge in ngspice with any aid tried, so the loop bench
+stops at its bound and prints nothing (`docs/failures/loop-operating-point.md`; the rows stand in
+`signoff/pending`). At ss_hot the same transistor loop acquires 800 MHz from the preset one cell
+off with 2 ns of error, but settles with about −130 to −450 ps of phase error, inside the chain's
+dead zone (R1), so it does not count as locked.
+
+The plots come from the same run and are copied from its folders, never drawn by hand: the
+transistor loop's transient at ss_hot (`docs/img/lock_ss_hot.png`, written by `benches/loop.py`),
+the tuning curves at tt (`docs/img/tuning_tt.png`, written by `benches/blocks.py`), and the lock
+of the behavioural stand-ins at tt (`docs/img/lock_standin_tt.png`, `benches/loop.py --standin`).
+
+![transistor loop at ss_hot](docs/img/lock_ss_hot.png)
+![tuning curves at tt](docs/img/tuning_tt.png)
+![stand-in loop at tt](docs/img/lock_standin_tt.png)
+
+What stands where today: the whole loop is first-cut transistors (every analog block of the
+architecture, ports in `docs/blocks.md`); the logic, the model's bandwidth, ramp and noise rows,
+the pump-mismatch and jitter benches, the layouts, the flow and the frequency-modulation target are
+later issues, each listed in `signoff/pending` with every unmet figure and its reason. The design
+review's findings and their state are in `docs/review.md`; design failures met on the way are in
+`docs/failures/`.
+
 ## Two commands
 
-The main job, the whole transistor loop locking at 800 MHz at the typical corner, with its plot
-(`build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png`, copied to `docs/img/lock_tt.png`):
+The main job, the whole transistor loop at 800 MHz at the typical corner, with its plot
+(`build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png`, copied to `docs/img/lock_tt.png`). Today
+it fails at its preset pass (no operating point at tt, see above); the same bench runs at another
+corner with `signoff sim signoff/sielto.toml loop --corner ss_hot`:
 
     make loop
 

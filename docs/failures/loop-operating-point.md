@@ -8,11 +8,23 @@
 - Cause: not isolated. The loop joins many bistable or high-gain parts (the chain's neighbour
   holds, the PFD's and divider's flops, the ring, the bias's start-up, the replica loops of the
   pump and refcur); the first failures came with the chain's second pass (an amplifier in refcur).
-- Fix (a convergence aid, not a design change): each corner takes an aid fixed in advance, the one
-  shown to converge there: gmin = 1 nS at tt and ff_cold (tt through ngspice's transient
-  fallback, ff_cold by gmin stepping) and looser absolute tolerances with reltol 2e-3 at ss_hot
-  (source stepping). The larger gmin adds about 5 nA of leakage to a storage node, some 7 ps of
-  equivalent phase error a cycle at tt. Shown by operating-point decks of the preset at each corner
-  in the lead's development folder. A start without an operating point (uic, with bias, pump,
-  refcur and VCO from their own operating point) was tried and dropped: the ring did not start.
-- Open: find the part that defeats the stepping methods and give it a well-defined start.
+- Fix, in part (a convergence aid, not a design change): each corner takes an aid fixed in advance.
+  ss_hot converges by source stepping with looser absolute tolerances and reltol 2e-3; ff_cold by
+  gmin stepping with gmin = 1 nS (about 5 nA more leakage on a storage node). At tt nothing tried
+  converges in bounded time: gmin 1 nS; looser tolerances with reltol 2e-3 or 5e-3; more stepping
+  iterations; the ring held in a kicked state by .ic; the chain preset to position 0 so that no
+  preset fights a hold; all ended in ngspice's transient fallback, which ran 6 to 20 minutes
+  without an answer (operating-point decks of the tt preset in the lead's development folder, and
+  the CI run of commit 36c73c4, whose tt preset pass was still in its operating point after 20
+  minutes). A start without an operating point (uic, with bias, pump, refcur and VCO from their
+  own operating point) did not start the ring. So the loop bench bounds the preset pass at 15
+  minutes, and at tt the loop rows are unmeasured and pending.
+- Bisection at tt (operating-point decks in the lead's development folder, the loop's own sources
+  and options): the loop without chain and refcur, without the pump, or without PFD, divider and
+  refdiv4 still fails; so does bias with the VCO alone (ring kicked or not, KLU or not, gmin 1 nS or
+  not, range code 0 or 2), while bias, pump, refcur and VCO solved together by ngspice's `op`
+  command, with the VCO's range and PROP driven as the loop bench's start-up deck drove them,
+  converged. The suspects are therefore the VCO with the real bias (not the ideal 10 uA of the VCO
+  bench) and the difference between `op` and the transient's own operating point.
+- Open, and the first thing to do next: finish that bisection and give the part a well-defined
+  start in the circuit (a floating or bistable node there is a fault in silicon too).
