@@ -38,7 +38,7 @@ def main(folder, run):
             log = Path(folder) / bench / corner / "command.log"
             if log.exists() and figure in (values := printed(log)):
                 found.setdefault(name, {})[corner] = values[figure]
-    print(f"Figures from {run}; an empty cell was not measured there (see `signoff/pending`).\n")
+    print(f"Figures from {run}; an empty cell was not measured there (see `signoff/pending`); n/a: the row is not judged at that corner.\n")
     print("| Row | Limit | tt | ss_hot | ff_cold | Unit |")
     print("|---|---|---|---|---|---|")
     for name, row in rows.items():
@@ -46,7 +46,9 @@ def main(folder, run):
         limit = ("≥ " if "min" in row and "max" not in row else "≤ " if "max" in row and "min" not in row else "") + limit
         if row.get("stretch"):
             limit = "(printed)"
-        cells = [f"{found.get(name, {}).get(c):.4g}" if c in found.get(name, {}) else "" for c in CORNERS]
+        judged = row.get("corners", CORNERS)   # a row with its own corners is not judged at the others
+        cells = ["n/a" if c not in judged else f"{found[name][c]:.4g}" if c in found.get(name, {}) else ""
+                 for c in CORNERS]
         print(f"| {name} | {limit} | {' | '.join(cells)} | {row.get('unit', '')} |")
 
 

@@ -14,12 +14,12 @@
   converges in bounded time: gmin 1 nS; looser tolerances with reltol 2e-3 or 5e-3; more stepping
   iterations; the ring held in a kicked state by .ic; the chain preset to position 0 so that no
   preset fights a hold; all ended in ngspice's transient fallback, which ran 6 to 20 minutes
-  without an answer (operating-point decks of the tt preset in the lead's development folder, and
+  without an answer (operating-point decks of the tt preset in a development folder (not committed), and
   the CI run of commit 36c73c4, whose tt preset pass was still in its operating point after 20
   minutes). A start without an operating point (uic, with bias, pump, refcur and VCO from their
   own operating point) did not start the ring. So the loop bench bounds the preset pass at 15
   minutes, and at tt the loop rows are unmeasured and pending.
-- Bisection at tt (operating-point decks in the lead's development folder, the loop's own sources
+- Bisection at tt (operating-point decks in a development folder (not committed), the loop's own sources
   and options): the loop without chain and refcur, without the pump, or without PFD, divider and
   refdiv4 still fails; so does bias with the VCO alone (ring kicked or not, KLU or not, gmin 1 nS or
   not, range code 0 or 2), while bias, pump, refcur and VCO solved together by ngspice's `op`
