@@ -26,5 +26,10 @@
   command, with the VCO's range and PROP driven as the loop bench's start-up deck drove them,
   converged. The suspects are therefore the VCO with the real bias (not the ideal 10 uA of the VCO
   bench) and the difference between `op` and the transient's own operating point.
+- Found late, not yet adopted: at tt, gmin 1 nS together with the looser tolerances (abstol 1e-10,
+  vntol 1e-4, reltol 2e-3) converges the preset's operating point through the transient fallback in
+  about 3 minutes (deck of the tt preset with `.tran 25p 0.1n`, development folder). A whole loop
+  run at tt with it was started and had not finished when the session ended; the bench's table
+  still has no tt entry. Next: add that entry, run the loop at tt, and set the rows by its figures.
 - Open, and the first thing to do next: finish that bisection and give the part a well-defined
   start in the circuit (a floating or bistable node there is a fault in silicon too).
