@@ -139,4 +139,6 @@ ngspice runs each; the loop bench is one ngspice run at a time.
 | loop | not simulated (no operating point) | 1908 s | 2184 s |
 
 That run was stopped before its verdict, while its tt loop was still looking for an operating point;
-the benches in the table had finished. `.ci/run` prints its own total time at the end.
+the benches in the table had finished. The CI run of commit e08b625 (the same code, tt loop not
+simulated) took 39 minutes in all and ended SIGNOFF OPEN, with blocks 1206/1107/1249 s and loop
+—/2083/2336 s at tt/ss_hot/ff_cold.
