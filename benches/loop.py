@@ -92,10 +92,11 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options):
 # (docs/failures/loop-operating-point.md). Each corner takes the convergence aid shown to work
 # there, fixed in advance so that a run never depends on wall time: a larger gmin (1 nS across each
 # junction: about 5 nA more leakage on a storage node, some 7 ps of equivalent phase error a cycle),
-# or looser absolute tolerances with reltol 2e-3. At tt no aid tried converges (every stepping
-# method fails and ngspice's transient fallback ran 6 to over 20 minutes without an answer), so tt
-# has no entry: the bench fails there at once, plainly, instead of waiting on a wall-clock bound.
-CONVERGENCE = {"ff_cold": "gmin=1e-9", "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
+# or looser absolute tolerances with reltol 2e-3, or both (tt, where each alone failed and both
+# together converge through ngspice's transient fallback in about 3 minutes). A corner not named
+# here fails at once, plainly.
+CONVERGENCE = {"tt": "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3", "ff_cold": "gmin=1e-9",
+               "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
 
 
 def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options, minutes=80):

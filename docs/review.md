@@ -8,7 +8,7 @@ run that made it. Runs are `signoff sim signoff/sielto.toml BENCH --corner CORNE
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
 | R1 | Slow switched mirror gates give the chain a dead zone | refcur gives static biases VBF/VBS and net pulses; each stcell steers always-on currents into C_s or a dummy | blocks: `dt_train_ratio_min/max` (pulse-train dt for 20 ps to 1 ns, both signs, over held-UP dt), `dead_zone_ps` | built, unmet: dead zone 100 / 200 / 100 ps and pulse-train ratio 0.77–1.20 at tt / ss_hot / ff_cold (blocks bench, CI run of 2026-12-20); listed in pending with the causes |
-| R2 | The reset overlap reaches the chain | the chain sees UP·DNB and DN·UPB only (refcur); the cell's window stays where both sources saturate | loop: `static_phase_ps` at every corner; pumpmm: chain_offset | loop built: static_phase −131 ps at ss_hot, −115 ps at ff_cold, tt not simulated (no operating point; CI run of commit 36c73c4); pumpmm not built yet (pending) |
+| R2 | The reset overlap reaches the chain | the chain sees UP·DNB and DN·UPB only (refcur); the cell's window stays where both sources saturate | loop: `static_phase_ps` at every corner; pumpmm: chain_offset | loop built: static_phase −11 ps at tt (signoff sim loop --corner tt), −131 ps at ss_hot, −115 ps at ff_cold (CI run of commit 36c73c4); pumpmm not built yet (pending) |
 | R3 | Ring current follows the beta multiplier (+50 % drift) | the ring runs from the flat-TC reference (VRN/VRP); range rows take the worst of −40, 27, 125 °C | blocks: `drift_pct_code0..3`; range rows over three temperatures | built, unmet for codes 0 and 1 (16.5 and 16.3 % at tt, up to 24.5 % at ss_hot; codes 2 and 3 8.8 and 3.8 % at tt); range rows met over three temperatures at every corner; bias drift 1.5 / 1.1 / 3.1 % (blocks bench, CI run of 2026-12-20) |
 | R4 | Mid-chain landing impossible at the range ends | units grow 2^(1/24) a cell (dac_bias), span ≈ 2 : 1, codes spaced 1.38 | blocks: `room400_*`, `room800_*` and landing cells; cocotb band search | blocks built: 800 MHz lands mid-chain in code 2 at every corner; cell steps 1.7–3.9 % at tt against 2.9 % ± 25 % (pending); cocotb not built yet (pending) |
 | R5 | Band search rule undefined in the outer quarters | rule in the sequencer's description (architecture, Blocks and ports) | cocotb band search on model curves, every corner and ratio, and a no-landing case | not built yet (logic, pending) |
