@@ -76,10 +76,11 @@ At ff_cold it locks in 471 ns (−115 ps, −31.3 dBc). At ss_hot it acquires 80
 it does not count as locked: lock_800 stays pending. The preset was further than one cell from
 where the loop settled (`docs/failures/loop-preset-not-one-cell-off.md`).
 
-The plots come from the same run and are copied from its folders, never drawn by hand: the
-transistor loop's transient at ss_hot (`docs/img/lock_ss_hot.png`, written by `benches/loop.py`),
-the tuning curves at tt (`docs/img/tuning_tt.png`, written by `benches/blocks.py`), and the lock
-of the behavioural stand-ins at tt (`docs/img/lock_standin_tt.png`, `benches/loop.py --standin`).
+The plots are copied from those runs' folders, never drawn by hand: the transistor loop's
+transients at tt, ss_hot and ff_cold (`docs/img/lock_tt.png`, `lock_ss_hot.png`, `lock_ff_cold.png`,
+written by `benches/loop.py`), the tuning curves at tt (`docs/img/tuning_tt.png`, written by
+`benches/blocks.py`), and the lock of the behavioural stand-ins at tt
+(`docs/img/lock_standin_tt.png`, `benches/loop.py --standin`).
 
 ![transistor loop at tt](docs/img/lock_tt.png)
 ![transistor loop at ss_hot](docs/img/lock_ss_hot.png)
