@@ -98,8 +98,8 @@ review's findings and their state are in `docs/review.md`; design failures met o
 ## Two commands
 
 The main job, the whole transistor loop locking at 800 MHz at the typical corner, with its plot
-(`build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png`, copied to `docs/img/lock_tt.png`; about
-30 minutes on one core):
+(`build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png`, copied to `docs/img/lock_tt.png`; 2046 s
+in the tt run above, beside a CI run):
 
     make loop
 
