@@ -33,7 +33,7 @@ TAP = 8              # middle tap of CPT and RCT: untrimmed
 T_PRE = 60e-9        # INIT (preset) time of the first pass, which finds the feedback's phase
 T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock (0.2 to 0.5 us expected) and the 500 ns window
 ERROR_WINDOW = 150e-12
-LEVELS = ["chain", "vco", "divider", "refdiv4", "sielto"]
+LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
 
 
 def bits(value, n):
