@@ -7,6 +7,7 @@ f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp
 the design review's figures (goals) and the model's gains. A group whose simulation fails prints
 nothing of its own, says why on stderr, and the bench exits non-zero.
 """
+import os
 import sys
 import time
 import traceback
@@ -63,8 +64,12 @@ def main():
         except Exception as error:  # a group that can't simulate is reported, never guessed
             return name, None, f"{type(error).__name__}: {error}\n{traceback.format_exc()}", time.time() - t0
 
+    # SIELTO_GROUPS=chain,vco runs only those groups (design-time aid; CI leaves it unset and runs all)
+    chosen = [g for g in os.environ.get("SIELTO_GROUPS", ",".join(GROUPS)).split(",") if g]
+    if unknown := [g for g in chosen if g not in GROUPS]:
+        sys.exit(f"blocks: no group {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=1) as pool:   # one group at a time, two ngspice runs each
-        for name, values, error, seconds in pool.map(one, GROUPS):
+        for name, values, error, seconds in pool.map(one, chosen):
             print(f"* group {name}: {seconds:.0f} s", file=sys.stderr)
             if error:
                 failed.append(name)
@@ -74,7 +79,7 @@ def main():
                 if name == "vco":
                     plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
-    if not {"vco", "chain", "pump"} & set(failed):
+    if not {"vco", "chain", "pump"} & set(failed) and {"vco", "chain", "pump"} <= set(chosen):
         # The model on the bench figures, at the middle taps (untrimmed: the trim table comes with the logic).
         kp_share = figures["kp_mhz_per_v"] / F_OP_MHZ
         ko_share = figures["ko_mhz"] / F_OP_MHZ
