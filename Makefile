@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists test signoff loop clean check-schematics
+.PHONY: all schematics netlists test signoff loop clean check-schematics figures trim
 
 all: netlists
 
@@ -31,6 +31,24 @@ check-schematics:
 loop: netlists
 	signoff sim signoff/sielto.toml loop --corner tt
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
+
+# The model's bench figures: the blocks bench at the three corners at once (one ngspice run each),
+# its JSON copied to model/data/CORNER.json. Commit them with the trim package they feed.
+MODEL_CORNERS := tt ss_hot ff_cold
+figures: netlists
+	@pids=""; for c in $(MODEL_CORNERS); do \
+	  SIELTO_JOBS=1 signoff sim signoff/sielto.toml blocks --corner $$c --out build/figures/$$c >build/figures_$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  for c in $(MODEL_CORNERS); do \
+	    src=build/figures/$$c/spec/blocks/$$c/figures_$$c.json; \
+	    test -s $$src || { echo "figures: no $$src (see build/figures_$$c.log)"; rc=1; continue; }; \
+	    mkdir -p model/data && cp $$src model/data/$$c.json && echo "figures: model/data/$$c.json"; done; exit $$rc
+
+# The trim package, generated from the committed figures of the three corners.
+trim: rtl/sielto_trim_pkg.sv
+rtl/sielto_trim_pkg.sv: model/trim.py model/cycle.py model/curves.py $(MODEL_CORNERS:%=model/data/%.json)
+	@mkdir -p rtl
+	$(PY) model/trim.py --out $@
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists

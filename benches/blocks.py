@@ -7,6 +7,7 @@ f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp
 the design review's figures (goals) and the model's gains. A group whose simulation fails prints
 nothing of its own, says why on stderr, and the bench exits non-zero.
 """
+import json
 import os
 import sys
 import time
@@ -55,7 +56,7 @@ def plot_curves(curves, c, path):
 def main():
     c = ngs.corner()
     start = time.time()
-    failed, figures = [], {}
+    failed, figures, curves = [], {}, None
 
     def one(name):
         t0 = time.time()
@@ -77,6 +78,7 @@ def main():
             else:
                 figures.update({k: v for k, v in values.items() if isinstance(v, (int, float))})
                 if name == "vco":
+                    curves = values["curves"]
                     plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
     if not {"vco", "chain", "pump"} & set(failed) and {"vco", "chain", "pump"} <= set(chosen):
@@ -92,6 +94,9 @@ def main():
 
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
+    # every printed number and the VCO curves, for the model (make figures copies it to model/data)
+    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves}
+    (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
     if failed:
         sys.exit(f"blocks: {', '.join(failed)} could not be measured")
