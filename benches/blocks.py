@@ -56,7 +56,7 @@ def plot_curves(curves, c, path):
 def main():
     c = ngs.corner()
     start = time.time()
-    failed, figures, curves = [], {}, None
+    failed, figures, curves, shapes = [], {}, None, {}
 
     def one(name):
         t0 = time.time()
@@ -79,6 +79,7 @@ def main():
                 figures.update({k: v for k, v in values.items() if isinstance(v, (int, float))})
                 if name == "vco":
                     curves = values["curves"]
+                    shapes = {k: values[k] for k in ("dac_curve", "prop_curve") if k in values}
                     plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
     if not {"vco", "chain", "pump"} & set(failed) and {"vco", "chain", "pump"} <= set(chosen):
@@ -95,7 +96,7 @@ def main():
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
     # every printed number and the VCO curves, for the model (make figures copies it to model/data)
-    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves}
+    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves, **shapes}
     (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
     if failed:

@@ -42,3 +42,94 @@ def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40):
     ref[n_steady:n_steady + n_between] = step_ps
     e = linear_errors(ref, gp, gi)
     return e[n_steady:] - e[:n_steady].mean()
+
+
+TRAIN_WIDTHS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)   # the chain bench's pulse trains
+PROP_SWING_V = 0.4                                      # PROP's working range about VDD/2
+
+
+def train_gain(figures, sign):
+    """Pulse-train gain of the chain (moved over what held-UP dt predicts) against the pulse width,
+    for UP (sign +1) or DN (sign -1) leading; held at the ends of the measured widths."""
+    tag = "p" if sign > 0 else "m"
+    w = np.array(TRAIN_WIDTHS_PS, dtype=float)
+    g = np.array([figures[f"train_gain_{tag}{int(x)}"] for x in w])
+    return lambda e: np.interp(np.log(np.maximum(np.abs(e), 1e-3)), np.log(w), g)
+
+
+class CycleModel:
+    """The loop per reference cycle for a set of cases at once (arrays over cases).
+
+    Per case: the VCO curve f[pos] (MHz) of its code at its temperature, scaled by the part's speed,
+    Kp/f[pos], N, Icp/Cp (V/ns), held-UP dt (ns), the chain's pulse-train gains, the pump's offset and
+    the chain's drift (cells a cycle). Per cycle n, with e = t_FB - t_REF (ns):
+
+        dV     = clip(Icp/Cp * (e - t_off), +-0.4 V)            proportional pulse, held for T_hold
+        x     += g(e) * e / dt + drift                           chain: net UP over pulse-train dt
+        f0     = f(x)                                            the DAC's motion inside the cell
+        tau    = (N - f0 * (Kp/f)(x) * dV * T_hold) / f0         N VCO cycles to the next FB edge
+        t_FB  += tau
+    """
+
+    def __init__(self, f_mhz, kp_share, n, icp_over_cp, dt_ns, gain_up, gain_dn,
+                 t_hold_ns=5.0, pump_offset_ns=0.0, drift_cells=0.0, shape=None):
+        self.f = np.atleast_2d(np.asarray(f_mhz, dtype=float)) / 1000.0      # GHz [case][pos]
+        self.kp = np.atleast_2d(np.asarray(kp_share, dtype=float))
+        k = self.f.shape[0]
+        self.n = np.broadcast_to(np.asarray(n, dtype=float), (k,))
+        self.icp = np.broadcast_to(np.asarray(icp_over_cp, dtype=float), (k,))
+        self.dt = np.broadcast_to(np.asarray(dt_ns, dtype=float), (k,))
+        self.gain_up, self.gain_dn = gain_up, gain_dn
+        self.t_hold = t_hold_ns
+        self.t_off = np.broadcast_to(np.asarray(pump_offset_ns, dtype=float), (k,))
+        self.drift = np.broadcast_to(np.asarray(drift_cells, dtype=float), (k,))
+        self.shape = shape            # S(u): the DAC's share of a cell's step at u in [0, 1]
+        self.top = self.f.shape[1] - 1
+
+    def _at(self, table, x):
+        i = np.clip(np.floor(x).astype(int), 0, self.top - 1)
+        u = np.clip(x - i, 0.0, 1.0)
+        if self.shape is not None:
+            u = self.shape(u)
+        rows = np.arange(table.shape[0])
+        lo, hi = table[rows, i], table[rows, i + 1]
+        return lo * (hi / lo) ** u if table is self.f else lo + (hi - lo) * u
+
+    def rest(self, f_target_mhz):
+        """The position where each case runs at f_target with PROP at VDD/2 (held at the ends)."""
+        ft = np.broadcast_to(np.asarray(f_target_mhz, dtype=float) / 1000.0, (self.f.shape[0],))
+        out = np.empty(len(ft))
+        for c in range(len(ft)):
+            lf = np.log(self.f[c])
+            out[c] = np.interp(np.log(ft[c]), lf, np.arange(self.top + 1))
+        if self.shape is not None:     # invert the in-cell shape
+            i = np.clip(np.floor(out).astype(int), 0, self.top - 1)
+            u = out - i
+            grid = np.linspace(0, 1, 201)
+            s = self.shape(grid)
+            out = i + np.interp(u, s, grid)
+        return out
+
+    def run(self, t_ref_dev_ns, x0, e0_ns=0.0, keep_x=False):
+        """Phase errors e[n][case] (ns) for reference-edge deviations t_ref_dev_ns[n] (ns, same for
+        every case), from chain positions x0 with the loop at rest and FB e0 late."""
+        dev = np.asarray(t_ref_dev_ns, dtype=float)
+        k = self.f.shape[0]
+        x = np.array(np.broadcast_to(np.asarray(x0, dtype=float), (k,)))
+        t_fb = np.full(k, float(e0_ns)) + dev[0]
+        t_ref = 0.0
+        e = np.empty((len(dev), k))
+        xs = np.empty((len(dev), k)) if keep_x else None
+        for m in range(len(dev)):
+            en = t_fb - (t_ref + dev[m])
+            e[m] = en
+            dv = np.clip(self.icp * (en - self.t_off), -PROP_SWING_V, PROP_SWING_V)
+            g = np.where(en >= 0, self.gain_up(en * 1000.0), self.gain_dn(en * 1000.0))
+            x = np.clip(x + g * en / self.dt + self.drift, 0.0, float(self.top))
+            if keep_x:
+                xs[m] = x
+            f0 = self._at(self.f, x)
+            tau = (self.n - f0 * self._at(self.kp, x) * dv * self.t_hold) / f0
+            t_fb = t_fb + tau
+            t_ref += T_REF_PS / 1000.0
+        return (e, xs) if keep_x else e
