@@ -23,7 +23,12 @@ import meas_chain  # noqa: E402
 import meas_div  # noqa: E402
 import meas_pump  # noqa: E402
 import meas_vco  # noqa: E402
+import curves as model_curves  # noqa: E402
+import trim as model_trim  # noqa: E402
 from loop import gains, response, stable  # noqa: E402
+from plant import Plant  # noqa: E402
+from ramp import ramp_rows  # noqa: E402
+from rows import bandwidth_rows  # noqa: E402
 
 GROUPS = {"vco": meas_vco, "chain": meas_chain, "pump": meas_pump, "div": meas_div}
 F_OP_MHZ = 800.0  # kp and ko are measured at the 800 MHz operating point
@@ -51,6 +56,35 @@ def plot_curves(curves, c, path):
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
+
+
+def model_rows(record):
+    """The model on this run's figures: untrimmed gains at the 800 MHz operating point, then
+    bandwidth and peaking after trim with the committed table (rtl/sielto_trim_pkg.sv) at every
+    ratio and both DAC slope extremes, and the temperature ramp (model/rows.py, model/ramp.py)."""
+    t0 = time.time()
+    figures = record["figures"]
+    out = {}
+    kp_share = figures["kp_mhz_per_v"] / F_OP_MHZ
+    ko_share = figures["ko_mhz"] / F_OP_MHZ
+    gp, gi = gains(kp_share, figures["prop_gain_v_per_ns"], T_HOLD_NS, ko_share, figures["dt_ns"])
+    out["gp_untrimmed"], out["gi_untrimmed"] = gp, gi
+    out["loop_stable_untrimmed"] = 1.0 if stable(gp, gi) else 0.0
+    if stable(gp, gi):
+        r = response(gp, gi)
+        out["bw_untrimmed_mhz"], out["peaking_untrimmed_db"] = r.bandwidth_mhz, r.peaking_db
+    curves = model_curves.Curves(record)
+    table = model_trim.read_sv()
+    bw, problems = bandwidth_rows(Plant(curves), table)
+    if problems:
+        raise RuntimeError("bandwidth rows: " + "; ".join(problems))
+    ramp, notes = ramp_rows(curves, table)
+    for note in notes:
+        print(f"blocks: ramp: {note}", file=sys.stderr)
+    out.update(bw)
+    out.update(ramp)
+    print(f"* model at {record['corner']}: {time.time() - t0:.0f} s", file=sys.stderr)
+    return out
 
 
 def main():
@@ -82,21 +116,17 @@ def main():
                     shapes = {k: values[k] for k in ("dac_curve", "prop_curve") if k in values}
                     plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
-    if not {"vco", "chain", "pump"} & set(failed) and {"vco", "chain", "pump"} <= set(chosen):
-        # The model on the bench figures, at the middle taps (untrimmed: the trim table comes with the logic).
-        kp_share = figures["kp_mhz_per_v"] / F_OP_MHZ
-        ko_share = figures["ko_mhz"] / F_OP_MHZ
-        gp, gi = gains(kp_share, figures["prop_gain_v_per_ns"], T_HOLD_NS, ko_share, figures["dt_ns"])
-        figures["gp_untrimmed"], figures["gi_untrimmed"] = gp, gi
-        figures["loop_stable_untrimmed"] = 1.0 if stable(gp, gi) else 0.0
-        if stable(gp, gi):
-            r = response(gp, gi)
-            figures["bw_untrimmed_mhz"], figures["peaking_untrimmed_db"] = r.bandwidth_mhz, r.peaking_db
+    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves, **shapes}
+    if {"vco", "chain", "pump"} <= set(chosen) and not {"vco", "chain", "pump"} & set(failed):
+        try:
+            figures.update(model_rows(record))
+        except Exception as error:  # the model could not run: its rows are not printed
+            failed.append("model")
+            print(f"blocks: the model failed: {type(error).__name__}: {error}\n{traceback.format_exc()}", file=sys.stderr)
 
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
     # every printed number and the VCO curves, for the model (make figures copies it to model/data)
-    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves, **shapes}
     (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
     if failed:

@@ -62,8 +62,23 @@ class Curves:
 
     def ratio_t(self, code, pos, temp):
         """f(T) / f(Tc) at one code and position, linear in T between the measured temperatures."""
-        at = [np.interp(pos, np.arange(NPOS), self._ratio[i][code]) for i in range(len(self.temps))]
-        return float(np.interp(temp, self.temps, at))
+        return float(np.interp(pos, np.arange(NPOS), self._ratio_row(code, temp)))
+
+    def _ratio_row(self, code, temp):
+        t = min(max(float(temp), self.temps[0]), self.temps[-1])
+        j = min(int(np.searchsorted(self.temps, t, side="right")) - 1, len(self.temps) - 2)
+        w = (t - self.temps[j]) / (self.temps[j + 1] - self.temps[j])
+        return self._ratio[j][code] * (1 - w) + self._ratio[j + 1][code] * w
+
+    def row(self, code, temp=None):
+        """f in MHz at every position 0..24 of a code, at a temperature (PROP at VDD/2)."""
+        return self.f_tc[code] * self._ratio_row(code, self.temp if temp is None else temp)
+
+    def kp_row(self, code):
+        """Kp/f in 1/V at every position of a code."""
+        if self.by_prop is not None:
+            return np.array([self.kp_share(code, p) for p in range(NPOS)])
+        return self._kp_share[code]
 
     def f_mhz(self, code, pos, temp=None, prop=None):
         """Frequency in MHz at a range code, a (fractional) chain position 0..24, a temperature
@@ -101,7 +116,7 @@ class Curves:
 
     def position(self, code, f_mhz, temp=None):
         """The fractional position where the code runs at f_mhz (None outside the code's span)."""
-        f = np.array([self.f_mhz(code, p, temp) for p in range(NPOS)])
+        f = self.row(code, temp)
         if not f[0] <= f_mhz <= f[-1]:
             return None
         return float(np.interp(np.log(f_mhz), np.log(f), np.arange(NPOS)))

@@ -54,7 +54,8 @@ def train_gain(figures, sign):
     tag = "p" if sign > 0 else "m"
     w = np.array(TRAIN_WIDTHS_PS, dtype=float)
     g = np.array([figures[f"train_gain_{tag}{int(x)}"] for x in w])
-    return lambda e: np.interp(np.log(np.maximum(np.abs(e), 1e-3)), np.log(w), g)
+    lw = np.log(w)
+    return lambda e: np.interp(np.log(np.abs(e) + 1e-3), lw, g)
 
 
 class CycleModel:
@@ -85,14 +86,14 @@ class CycleModel:
         self.drift = np.broadcast_to(np.asarray(drift_cells, dtype=float), (k,))
         self.shape = shape            # S(u): the DAC's share of a cell's step at u in [0, 1]
         self.top = self.f.shape[1] - 1
+        self._rows = np.arange(k)
 
     def _at(self, table, x):
-        i = np.clip(np.floor(x).astype(int), 0, self.top - 1)
-        u = np.clip(x - i, 0.0, 1.0)
+        i = np.minimum(x.astype(int), self.top - 1)
+        u = x - i
         if self.shape is not None:
             u = self.shape(u)
-        rows = np.arange(table.shape[0])
-        lo, hi = table[rows, i], table[rows, i + 1]
+        lo, hi = table[self._rows, i], table[self._rows, i + 1]
         return lo * (hi / lo) ** u if table is self.f else lo + (hi - lo) * u
 
     def rest(self, f_target_mhz):
@@ -125,7 +126,7 @@ class CycleModel:
             e[m] = en
             dv = np.clip(self.icp * (en - self.t_off), -PROP_SWING_V, PROP_SWING_V)
             g = np.where(en >= 0, self.gain_up(en * 1000.0), self.gain_dn(en * 1000.0))
-            x = np.clip(x + g * en / self.dt + self.drift, 0.0, float(self.top))
+            x = np.minimum(np.maximum(x + g * en / self.dt + self.drift, 0.0), float(self.top))
             if keep_x:
                 xs[m] = x
             f0 = self._at(self.f, x)

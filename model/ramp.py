@@ -1,0 +1,146 @@
+"""The temperature ramp at one corner: -40 to 125 C at 10 C/ms and back (specification; R11, C1).
+
+Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); the part's
+ring speed chosen so that the band search at the start lands on either edge of the landing window
+(read position 6 or 18, in the corner's own code); taps calibrated at the start and frozen; the
+pump and chain bias drifting either way (plant.py); the chain's drift at zero error either sign.
+
+Two time scales. The lock detector sees the chain's position once a window (64 CLK_CTRL cycles,
+256 reference cycles, 0.0256 C): the loop's own settling (tens of cycles) is far shorter, so the
+position is the rest position x*(T) of the code at that temperature, and a window reads from
+x*(T) at its start to x*(T) at its end. The phase error comes from the cycle model (cycle.py),
+run for BURST cycles from x*(T) at every STEP_C of the ramp with the curves, gains and drift at
+that temperature and the ramp's own motion of x* added as a drift; the last JUDGE cycles count.
+"""
+import math
+
+import numpy as np
+
+from curves import NPOS
+from cycle import CycleModel, train_gain
+from logic import CAL_RCT, LockDetector, band_search, calibrate, read_position
+from plant import T_HOLD_NS, Plant
+from trim import RATIOS
+
+T_LOW, T_HIGH = -40.0, 125.0
+RATE_C_PER_MS = 10.0
+WINDOW_NS = 256 * 10.0
+STEP_C = 15.0
+BURST, JUDGE = 512, 256
+EDGES = (5.51, 18.49)                     # read as 6 and 18: the landing window's edges
+
+
+def _temps():
+    """Window temperatures of one leg (T_LOW to T_HIGH), one a window."""
+    per_window = RATE_C_PER_MS * WINDOW_NS * 1e-6
+    return np.arange(T_LOW, T_HIGH + per_window / 2, per_window)
+
+
+class Case:
+    def __init__(self, plant, n, start, edge, inj_sign, table):
+        self.plant, self.n, self.start, self.edge, self.inj_sign = plant, n, start, edge, inj_sign
+        c = plant.curves
+        land0 = band_search(plant, n, start)
+        self.code = land0.band
+        self.scale = n * 100.0 / c.f_mhz(self.code, edge, start)
+        self.land = band_search(plant, n, start, self.scale)
+        self.cal = calibrate(plant.dt_ns(CAL_RCT, start), plant.dt_ns(table.cal_rct_slow, start))
+        self.failed = self.land.fail or self.cal.fail
+        self.code = self.land.band
+        self.cpt = table.cpt(n - 4, self.cal.slow, self.cal.moved, self.land.band, self.land.pos)
+        self.rct = table.rct(n - 4, self.cal.slow, self.cal.moved, self.land.band, self.land.pos)
+
+
+def _rest_grid(curves, code, scale, f_mhz, temps):
+    out = np.empty(len(temps))
+    for j, t in enumerate(temps):
+        f = curves.row(code, t) * scale
+        out[j] = np.interp(math.log(f_mhz), np.log(f), np.arange(NPOS))   # held at the ends
+        if f_mhz <= f[0]:
+            out[j] = 0.0
+        elif f_mhz >= f[-1]:
+            out[j] = NPOS - 1.0
+    return out
+
+
+def ramp_rows(curves, table):
+    """ramp_lol_flags, ramp_phase_err_ps and diagnostics at one corner."""
+    fig = curves.figures
+    vdd = curves.vdd
+    drift_cells = fig["inj_mv_per_cycle"] * 1e-3 / vdd          # chain drift at zero error, cells a cycle
+    gain_up, gain_dn = train_gain(fig, +1), train_gain(fig, -1)
+    t_off = fig.get("cp_offset_ps", 0.0) / 1000.0
+    grid = np.arange(T_LOW, T_HIGH + 0.01, 1.0)
+    leg = _temps()
+    bursts = np.arange(T_LOW, T_HIGH + 0.01, STEP_C)
+    flags, cases, worst_e = 0, 0, 0.0
+    pos_lo, pos_hi, gains = NPOS, 0.0, []
+    notes = []
+    for sign in (+1.0, -1.0):
+        plant = Plant(curves, drift_sign=sign)
+        group = []
+        for r in RATIOS:
+            n = r + 4
+            for start in (T_LOW, T_HIGH):
+                for edge in EDGES:
+                    for inj in (+1.0, -1.0):
+                        case = Case(plant, n, start, edge, inj, table)
+                        cases += 1
+                        if case.failed:
+                            flags += 1
+                            notes.append(f"N={n} from {start:g} C, edge {edge}: band search or calibration failed")
+                            continue
+                        group.append(case)
+        # the lock detector, window by window, for every case of this bias sign
+        for case in group:
+            rest = _rest_grid(curves, case.code, case.scale, case.n * 100.0, grid)
+            path = leg if case.start == T_LOW else leg[::-1]
+            path = np.concatenate([path, path[::-1][1:]])
+            x = np.interp(path, grid, rest)
+            pos_lo, pos_hi = min(pos_lo, x.min()), max(pos_hi, x.max())
+            ld = LockDetector()
+            reads = [read_position(v) for v in x]
+            lol = False
+            for a, b in zip(reads, reads[1:]):
+                _, lol = ld.window(min(a, b), max(a, b))
+                if lol:
+                    break
+            case.rest = rest
+            case.flagged = lol or not ld.lock
+            if case.flagged:
+                flags += 1
+                notes.append(f"N={case.n} from {case.start:g} C, edge {case.edge}, bias {sign:+g}: "
+                             f"{'LOL' if lol else 'no LOCK'}, position {x.min():.1f} to {x.max():.1f}")
+        # phase error: cycle-model bursts at every STEP_C, both directions of travel
+        for t in bursts:
+            for direction in (+1.0, -1.0):
+                live = [cs for cs in group if not math.isnan(cs.rest[0])]
+                if not live:
+                    continue
+                f = [curves.row(cs.code, t) * cs.scale for cs in live]
+                kp = [curves.kp_row(cs.code) for cs in live]
+                slope = np.array([np.interp(t, grid, np.gradient(cs.rest, grid)) for cs in live])
+                ramp = direction * slope * RATE_C_PER_MS * 1e-5     # cells a reference cycle (10 ns)
+                model = CycleModel(f, kp, [cs.n for cs in live],
+                                   [plant.icp_over_cp(cs.cpt, t) for cs in live],
+                                   [plant.dt_ns(cs.rct, t) for cs in live], gain_up, gain_dn,
+                                   t_hold_ns=T_HOLD_NS, pump_offset_ns=t_off,
+                                   drift_cells=np.array([cs.inj_sign for cs in live]) * drift_cells - ramp)
+                e, xs = model.run(np.zeros(BURST), model.rest(np.array([cs.n * 100.0 for cs in live])), keep_x=True)
+                judged = np.abs(e[-JUDGE:]) * 1000.0
+                worst_e = max(worst_e, float(np.nanmax(judged)))
+                ends = (np.floor(xs[-JUDGE:] + 0.5) <= 0) | (np.floor(xs[-JUDGE:] + 0.5) >= NPOS - 1)
+                for k in np.nonzero(ends.any(axis=0))[0]:
+                    if not getattr(live[k], "flagged", False):
+                        live[k].flagged = True
+                        flags += 1
+                        notes.append(f"N={live[k].n} at {t:g} C: the chain reaches its end in the cycle model")
+                for cs in live:
+                    band, x = cs.code, float(np.interp(t, grid, cs.rest))
+                    gains.append((plant.gp(band, x, cs.cpt, t), plant.gi(band, x, cs.rct, 1.0, t)))
+    g = np.array(gains) if gains else np.full((1, 2), math.nan)
+    out = {"ramp_lol_flags": float(flags), "ramp_phase_err_ps": worst_e, "ramp_cases": float(cases),
+           "ramp_pos_min": float(pos_lo), "ramp_pos_max": float(pos_hi),
+           "ramp_gp_min": float(g[:, 0].min()), "ramp_gp_max": float(g[:, 0].max()),
+           "ramp_gi_min": float(g[:, 1].min()), "ramp_gi_max": float(g[:, 1].max())}
+    return out, notes

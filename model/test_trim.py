@@ -1,0 +1,63 @@
+"""Checks of the tap table: the committed package is what model/trim.py makes of the committed
+figures, the RTL computes what the model applies, and the bandwidth rows hold at every corner."""
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+import curves
+import trim
+from plant import Plant
+from rows import bandwidth_rows
+
+ROOT = Path(__file__).resolve().parent.parent
+PKG = ROOT / "rtl" / "sielto_trim_pkg.sv"
+
+
+def test_committed_package_is_generated():
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    with tempfile.TemporaryDirectory() as d:
+        out = Path(d) / "pkg.sv"
+        trim.write_sv(table, out, "make trim")
+        assert out.read_text() == PKG.read_text(), "rtl/sielto_trim_pkg.sv is stale: run make trim"
+
+
+def test_package_reads_back():
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    back = trim.read_sv(PKG)
+    for r in trim.RATIOS:
+        for band in range(4):
+            for pos in range(0, 25, 3):
+                for slow in (0, 1):
+                    for moved in (8, 15, 18, 21):
+                        args = (r, slow, moved, band, pos)
+                        assert back.cpt(*args) == table.cpt(*args)
+                        assert back.rct(*args) == table.rct(*args)
+
+
+def test_rtl_computes_the_same_taps():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not installed: the package cannot be checked against the model")
+    back = trim.read_sv(PKG)
+    cases = [(r, s, m, b, p) for r in trim.RATIOS for s in (0, 1) for m in (0, 9, 17, 20, 24)
+             for b in range(4) for p in (0, 6, 12, 18, 24)]
+    lines = ["module t; import sielto_trim_pkg::*; initial begin"]
+    for r, s, m, b, p in cases:
+        lines.append(f'  $display("%0d %0d", trim_cpt(3\'d{r}, 1\'b{s}, 5\'d{m}, 2\'d{b}, 5\'d{p}), '
+                     f'trim_rct(3\'d{r}, 1\'b{s}, 5\'d{m}, 2\'d{b}, 5\'d{p}));')
+    lines.append("  $finish; end endmodule")
+    with tempfile.TemporaryDirectory() as d:
+        (Path(d) / "t.sv").write_text("\n".join(lines) + "\n")
+        subprocess.run(["iverilog", "-g2012", "-o", f"{d}/t.vvp", str(PKG), f"{d}/t.sv"], check=True)
+        got = subprocess.run(["vvp", "-n", f"{d}/t.vvp"], check=True, capture_output=True, text=True).stdout
+    rows = [tuple(map(int, line.split())) for line in got.splitlines() if line and line[0].isdigit()]
+    assert rows == [(back.cpt(*c), back.rct(*c)) for c in cases]
+
+
+@pytest.mark.parametrize("corner", curves.CORNERS)
+def test_bandwidth_rows_at_committed_figures(corner):
+    out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG))
+    assert not problems
+    assert out["bw_min_mhz"] >= 5.0 and out["bw_max_mhz"] <= 10.0 and out["peaking_max_db"] <= 2.0, out
