@@ -78,7 +78,9 @@ def model_rows(record):
     bw, problems = bandwidth_rows(Plant(curves), table)
     if problems:
         raise RuntimeError("bandwidth rows: " + "; ".join(problems))
-    ramp, notes = ramp_rows(curves, table)
+    # the other corners' committed figures set the directions of process for the ramp's edge parts
+    others = [model_curves.load(o) for o in model_curves.CORNERS if o != record["corner"]]
+    ramp, notes = ramp_rows(curves, table, others)
     for note in notes:
         print(f"blocks: ramp: {note}", file=sys.stderr)
     out.update(bw)

@@ -131,3 +131,26 @@ def load(corner):
     if not path.exists():
         raise FileNotFoundError(f"{path}: no bench figures for {corner} (run make figures)")
     return Curves(json.loads(path.read_text()))
+
+
+def blend(a, b, w):
+    """A part between two corners' processes: every curve and figure geometric, w of the way from
+    a to b (w outside 0..1 extrapolates). Kept at a's supply and temperature reference; used for
+    parts that land at the edges of the landing window (ramp.py)."""
+    out = Curves.__new__(Curves)
+    out.corner, out.vdd, out.temp = f"{a.corner}+{w:.2f}{b.corner}", a.vdd, a.temp
+    out.codes = a.codes
+    out.temps = a.temps
+    rows = lambda c, t: np.array([c.row(k, t) for k in range(c.codes)])
+    f_at = {t: np.exp((1 - w) * np.log(rows(a, t)) + w * np.log(rows(b, t))) for t in a.temps}
+    out.f_tc = np.exp((1 - w) * np.log(rows(a, a.temp)) + w * np.log(rows(b, a.temp)))
+    out._ratio = np.array([f_at[t] / out.f_tc for t in a.temps])
+    out._kp_share = np.exp((1 - w) * np.log(np.array([a.kp_row(k) for k in range(a.codes)]))
+                           + w * np.log(np.array([b.kp_row(k) for k in range(b.codes)])))
+    out.by_prop = None
+    out.figures = {}
+    for key, va in a.figures.items():
+        vb = b.figures.get(key)
+        if isinstance(va, (int, float)) and isinstance(vb, (int, float)):
+            out.figures[key] = (va ** (1 - w) * vb ** w) if va > 0 and vb > 0 else (1 - w) * va + w * vb
+    return out

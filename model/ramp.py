@@ -1,9 +1,11 @@
 """The temperature ramp at one corner: -40 to 125 C at 10 C/ms and back (specification; R11, C1).
 
-Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); the part's
-ring speed chosen so that the band search at the start lands on either edge of the landing window
-(read position 6 or 18, in the corner's own code); taps calibrated at the start and frozen; the
-pump and chain bias drifting either way (plant.py); the chain's drift at zero error either sign.
+Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); a part
+whose process lies between this corner and a faster or slower one (curves.blend: every curve and
+figure interpolated geometrically, as the tap table assumes) such that the band search at the start
+lands on either edge of the landing window (read position 6 or 18, in the corner's own code); taps
+calibrated at the start and frozen; the pump and chain bias drifting either way (plant.py); the
+chain's drift at zero error either sign.
 
 Two time scales. The lock detector sees the chain's position once a window (64 CLK_CTRL cycles,
 256 reference cycles, 0.0256 C): the loop's own settling (tens of cycles) is far shorter, so the
@@ -16,7 +18,7 @@ import math
 
 import numpy as np
 
-from curves import NPOS
+from curves import NPOS, blend
 from cycle import CycleModel, train_gain
 from logic import CAL_RCT, LockDetector, band_search, calibrate, read_position
 from plant import T_HOLD_NS, Plant
@@ -36,13 +38,36 @@ def _temps():
     return np.arange(T_LOW, T_HIGH + per_window / 2, per_window)
 
 
+def edge_part(curves, others, n, start, edge):
+    """The part between this corner and another whose landing at ratio N and the start temperature
+    is `edge` in the corner's own code; (curves, 1.0) scaled in speed when no blend reaches it."""
+    code = band_search(Plant(curves), n, start).band
+    f = n * 100.0
+
+    def x_at(part):
+        return Plant(part).landing(code, f, start)
+
+    for other in sorted(others, key=lambda o: abs(math.log(o.f_mhz(code, 12, start) / curves.f_mhz(code, 12, start)))):
+        a, b = -2.0, 2.0
+        ga, gb = x_at(blend(curves, other, a)) - edge, x_at(blend(curves, other, b)) - edge
+        if ga * gb > 0:
+            continue
+        for _ in range(30):
+            mid = (a + b) / 2
+            gm = x_at(blend(curves, other, mid)) - edge
+            if ga * gm <= 0:
+                b = mid
+            else:
+                a, ga = mid, gm
+        return blend(curves, other, (a + b) / 2), 1.0
+    return curves, n * 100.0 / curves.f_mhz(code, edge, start)
+
+
 class Case:
-    def __init__(self, plant, n, start, edge, inj_sign, table):
-        self.plant, self.n, self.start, self.edge, self.inj_sign = plant, n, start, edge, inj_sign
-        c = plant.curves
-        land0 = band_search(plant, n, start)
-        self.code = land0.band
-        self.scale = n * 100.0 / c.f_mhz(self.code, edge, start)
+    def __init__(self, curves, others, drift_sign, n, start, edge, inj_sign, table):
+        self.n, self.start, self.edge, self.inj_sign = n, start, edge, inj_sign
+        self.curves, self.scale = edge_part(curves, others, n, start, edge)
+        self.plant = plant = Plant(self.curves, drift_sign=drift_sign)
         self.land = band_search(plant, n, start, self.scale)
         self.cal = calibrate(plant.dt_ns(CAL_RCT, start), plant.dt_ns(table.cal_rct_slow, start))
         self.failed = self.land.fail or self.cal.fail
@@ -63,8 +88,9 @@ def _rest_grid(curves, code, scale, f_mhz, temps):
     return out
 
 
-def ramp_rows(curves, table):
-    """ramp_lol_flags, ramp_phase_err_ps and diagnostics at one corner."""
+def ramp_rows(curves, table, others):
+    """ramp_lol_flags, ramp_phase_err_ps and diagnostics at one corner; others: the other corners'
+    curves, which set the directions of process for the parts at the window's edges."""
     fig = curves.figures
     vdd = curves.vdd
     drift_cells = fig["inj_mv_per_cycle"] * 1e-3 / vdd          # chain drift at zero error, cells a cycle
@@ -77,14 +103,13 @@ def ramp_rows(curves, table):
     pos_lo, pos_hi, gains = NPOS, 0.0, []
     notes = []
     for sign in (+1.0, -1.0):
-        plant = Plant(curves, drift_sign=sign)
         group = []
         for r in RATIOS:
             n = r + 4
             for start in (T_LOW, T_HIGH):
                 for edge in EDGES:
                     for inj in (+1.0, -1.0):
-                        case = Case(plant, n, start, edge, inj, table)
+                        case = Case(curves, others, sign, n, start, edge, inj, table)
                         cases += 1
                         if case.failed:
                             flags += 1
@@ -93,7 +118,7 @@ def ramp_rows(curves, table):
                         group.append(case)
         # the lock detector, window by window, for every case of this bias sign
         for case in group:
-            rest = _rest_grid(curves, case.code, case.scale, case.n * 100.0, grid)
+            rest = _rest_grid(case.curves, case.code, case.scale, case.n * 100.0, grid)
             path = leg if case.start == T_LOW else leg[::-1]
             path = np.concatenate([path, path[::-1][1:]])
             x = np.interp(path, grid, rest)
@@ -117,13 +142,13 @@ def ramp_rows(curves, table):
                 live = [cs for cs in group if not math.isnan(cs.rest[0])]
                 if not live:
                     continue
-                f = [curves.row(cs.code, t) * cs.scale for cs in live]
-                kp = [curves.kp_row(cs.code) for cs in live]
+                f = [cs.curves.row(cs.code, t) * cs.scale for cs in live]
+                kp = [cs.curves.kp_row(cs.code) for cs in live]
                 slope = np.array([np.interp(t, grid, np.gradient(cs.rest, grid)) for cs in live])
                 ramp = direction * slope * RATE_C_PER_MS * 1e-5     # cells a reference cycle (10 ns)
                 model = CycleModel(f, kp, [cs.n for cs in live],
-                                   [plant.icp_over_cp(cs.cpt, t) for cs in live],
-                                   [plant.dt_ns(cs.rct, t) for cs in live], gain_up, gain_dn,
+                                   [cs.plant.icp_over_cp(cs.cpt, t) for cs in live],
+                                   [cs.plant.dt_ns(cs.rct, t) for cs in live], gain_up, gain_dn,
                                    t_hold_ns=T_HOLD_NS, pump_offset_ns=t_off,
                                    drift_cells=np.array([cs.inj_sign for cs in live]) * drift_cells - ramp)
                 e, xs = model.run(np.zeros(BURST), model.rest(np.array([cs.n * 100.0 for cs in live])), keep_x=True)
@@ -137,7 +162,7 @@ def ramp_rows(curves, table):
                         notes.append(f"N={live[k].n} at {t:g} C: the chain reaches its end in the cycle model")
                 for cs in live:
                     band, x = cs.code, float(np.interp(t, grid, cs.rest))
-                    gains.append((plant.gp(band, x, cs.cpt, t), plant.gi(band, x, cs.rct, 1.0, t)))
+                    gains.append((cs.plant.gp(band, x, cs.cpt, t), cs.plant.gi(band, x, cs.rct, 1.0, t)))
     g = np.array(gains) if gains else np.full((1, 2), math.nan)
     out = {"ramp_lol_flags": float(flags), "ramp_phase_err_ps": worst_e, "ramp_cases": float(cases),
            "ramp_pos_min": float(pos_lo), "ramp_pos_max": float(pos_hi),
