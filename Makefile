@@ -32,12 +32,14 @@ loop: netlists
 	signoff sim signoff/sielto.toml loop --corner tt
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
-# The model's bench figures: the blocks bench at the three corners at once (one ngspice run each),
-# its JSON copied to model/data/CORNER.json. Commit them with the trim package they feed.
+# The model's bench figures: the blocks bench at the three corners at once (one ngspice run each,
+# so three times the bench's time-out: patience 3), its JSON copied to model/data/CORNER.json.
+# Commit them with the trim package they feed.
 MODEL_CORNERS := tt ss_hot ff_cold
 figures: netlists
+	@mkdir -p build/figures && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/figures/sielto.toml
 	@pids=""; for c in $(MODEL_CORNERS); do \
-	  SIELTO_JOBS=1 signoff sim signoff/sielto.toml blocks --corner $$c --out build/figures/$$c >build/figures_$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  SIELTO_JOBS=1 signoff sim build/figures/sielto.toml blocks --corner $$c --out build/figures/$$c >build/figures_$$c.log 2>&1 & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	  for c in $(MODEL_CORNERS); do \
 	    src=build/figures/$$c/spec/blocks/$$c/figures_$$c.json; \

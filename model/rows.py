@@ -2,7 +2,9 @@
 
 Bandwidth and peaking (specification, How the rows are read): at each ratio 4 to 8 the band search
 lands f = N x 100 MHz, calibration counts the cells moved, the committed tap table gives CPT and
-RCT, and H(z) is taken with Gp at the landing and Gi at both ends of the DAC's local slope.
+RCT, and H(z) is taken with Gp at the landing and Gi at both ends of the DAC's local slope, with
+the held-UP dt that calibration measures. As a diagnostic, bw_train_min_mhz and bw_train_max_mhz
+also take the chain's pulse-train dt at its extremes (dt_train_ratio_min/max of the chain bench).
 """
 import math
 
@@ -46,4 +48,10 @@ def bandwidth_rows(plant, table):
             out["bw_min_mhz"] = min(out["bw_min_mhz"], resp.bandwidth_mhz)
             out["bw_max_mhz"] = max(out["bw_max_mhz"], resp.bandwidth_mhz)
             out["peaking_max_db"] = max(out["peaking_max_db"], resp.peaking_db)
+            ratios = [plant.curves.figures.get(k) for k in ("dt_train_ratio_min", "dt_train_ratio_max")]
+            for ratio in ratios:
+                if ratio and 0.2 < ratio < 5 and stable(gp, gi / ratio):
+                    bw = response(gp, gi / ratio).bandwidth_mhz
+                    out["bw_train_min_mhz"] = min(out.get("bw_train_min_mhz", math.inf), bw)
+                    out["bw_train_max_mhz"] = max(out.get("bw_train_max_mhz", -math.inf), bw)
     return out, failed
