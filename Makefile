@@ -48,7 +48,7 @@ figures: netlists
 
 # The trim package, generated from the committed figures of the three corners.
 trim: rtl/sielto_trim_pkg.sv
-rtl/sielto_trim_pkg.sv: model/trim.py model/cycle.py model/curves.py $(MODEL_CORNERS:%=model/data/%.json)
+rtl/sielto_trim_pkg.sv: model/trim.py model/plant.py model/logic.py model/curves.py $(MODEL_CORNERS:%=model/data/%.json)
 	@mkdir -p rtl
 	$(PY) model/trim.py --out $@
 
