@@ -1,11 +1,11 @@
 """The temperature ramp at one corner: -40 to 125 C at 10 C/ms and back (specification; R11, C1).
 
-Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); a part
-whose process lies between this corner and a faster or slower one (curves.blend: every curve and
-figure interpolated geometrically, as the tap table assumes) such that the band search at the start
-lands on either edge of the landing window (read position 6 or 18, in the corner's own code); taps
-calibrated at the start and frozen; the pump and chain bias drifting either way (plant.py); the
-chain's drift at zero error either sign.
+Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); every part
+whose process lies between this corner and another (curves.blend, 0 to 1 of the way: every curve
+and figure interpolated geometrically, as the tap table assumes) and whose band search at the start
+lands on an edge of the landing window (read position 6 or 18), or the corner itself where no
+such part exists; taps calibrated at the start and frozen; the pump and chain bias drifting either
+way (plant.py); the chain's drift at zero error either sign.
 
 Two time scales. The lock detector sees the chain's position once a window (64 CLK_CTRL cycles,
 256 reference cycles, 0.0256 C): the loop's own settling (tens of cycles) is far shorter, so the
@@ -38,36 +38,41 @@ def _temps():
     return np.arange(T_LOW, T_HIGH + per_window / 2, per_window)
 
 
-def edge_part(curves, others, n, start, edge):
-    """The part between this corner and another whose landing at ratio N and the start temperature
-    is `edge` in the corner's own code; (curves, 1.0) scaled in speed when no blend reaches it."""
-    code = band_search(Plant(curves), n, start).band
+def edge_parts(curves, others, n, start):
+    """Parts inside the process box (blends w = 0..1 from this corner toward each other corner)
+    whose band search at ratio N and the start temperature lands on an edge of the landing window;
+    the corner itself when no such part exists (then no part of the box lands on an edge)."""
     f = n * 100.0
-
-    def x_at(part):
-        return Plant(part).landing(code, f, start)
-
-    for other in sorted(others, key=lambda o: abs(math.log(o.f_mhz(code, 12, start) / curves.f_mhz(code, 12, start)))):
-        a, b = -2.0, 2.0
-        ga, gb = x_at(blend(curves, other, a)) - edge, x_at(blend(curves, other, b)) - edge
-        if ga * gb > 0:
-            continue
-        for _ in range(30):
-            mid = (a + b) / 2
-            gm = x_at(blend(curves, other, mid)) - edge
-            if ga * gm <= 0:
-                b = mid
-            else:
-                a, ga = mid, gm
-        return blend(curves, other, (a + b) / 2), 1.0
-    return curves, n * 100.0 / curves.f_mhz(code, edge, start)
+    found = []
+    for other in others:
+        def land(w):
+            part = blend(curves, other, w)
+            return part, band_search(Plant(part), n, start)
+        ws = np.linspace(0.0, 1.0, 26)
+        marks = [land(w)[1] for w in ws]
+        for (w0, l0), (w1, l1) in zip(zip(ws, marks), zip(ws[1:], marks[1:])):
+            if l0.fail or l1.fail or l0.band != l1.band:
+                continue
+            for edge in EDGES:
+                if (l0.x - edge) * (l1.x - edge) > 0:
+                    continue
+                a, b, ga = w0, w1, l0.x - edge
+                for _ in range(20):
+                    mid = (a + b) / 2
+                    gm = land(mid)[1].x - edge
+                    if ga * gm <= 0:
+                        b = mid
+                    else:
+                        a, ga = mid, gm
+                found.append((land((a + b) / 2)[0], edge))
+    return found or [(curves, None)]
 
 
 class Case:
-    def __init__(self, curves, others, drift_sign, n, start, edge, inj_sign, table):
+    def __init__(self, part, edge, drift_sign, n, start, inj_sign, table):
         self.n, self.start, self.edge, self.inj_sign = n, start, edge, inj_sign
-        self.curves, self.scale = edge_part(curves, others, n, start, edge)
-        self.plant = plant = Plant(self.curves, drift_sign=drift_sign)
+        self.curves, self.scale = part, 1.0
+        self.plant = plant = Plant(part, drift_sign=drift_sign)
         self.land = band_search(plant, n, start, self.scale)
         self.cal = calibrate(plant.dt_ns(CAL_RCT, start), plant.dt_ns(table.cal_rct_slow, start))
         self.failed = self.land.fail or self.cal.fail
@@ -102,18 +107,17 @@ def ramp_rows(curves, table, others):
     flags, cases, worst_e = 0, 0, 0.0
     pos_lo, pos_hi, gains = NPOS, 0.0, []
     notes = []
+    parts = {(r + 4, start): edge_parts(curves, others, r + 4, start) for r in RATIOS for start in (T_LOW, T_HIGH)}
     for sign in (+1.0, -1.0):
         group = []
-        for r in RATIOS:
-            n = r + 4
-            for start in (T_LOW, T_HIGH):
-                for edge in EDGES:
-                    for inj in (+1.0, -1.0):
-                        case = Case(curves, others, sign, n, start, edge, inj, table)
+        for (n, start), found in parts.items():
+            for part, edge in found:
+                for inj in (+1.0, -1.0):
+                        case = Case(part, edge, sign, n, start, inj, table)
                         cases += 1
                         if case.failed:
                             flags += 1
-                            notes.append(f"N={n} from {start:g} C, edge {edge}: band search or calibration failed")
+                            notes.append(f"N={n} from {start:g} C, part {part.corner}: band search or calibration failed")
                             continue
                         group.append(case)
         # the lock detector, window by window, for every case of this bias sign
@@ -134,12 +138,13 @@ def ramp_rows(curves, table, others):
             case.flagged = lol or not ld.lock
             if case.flagged:
                 flags += 1
-                notes.append(f"N={case.n} from {case.start:g} C, edge {case.edge}, bias {sign:+g}: "
+                notes.append(f"N={case.n} from {case.start:g} C, part {case.curves.corner}, bias {sign:+g}: "
                              f"{'LOL' if lol else 'no LOCK'}, position {x.min():.1f} to {x.max():.1f}")
         # phase error: cycle-model bursts at every STEP_C, both directions of travel
         for t in bursts:
             for direction in (+1.0, -1.0):
-                live = [cs for cs in group if not math.isnan(cs.rest[0])]
+                # cases still tracking here: a rest position at a chain end has raised LOL already
+                live = [cs for cs in group if 0.5 <= np.interp(t, grid, cs.rest) <= NPOS - 1.5]
                 if not live:
                     continue
                 f = [cs.curves.row(cs.code, t) * cs.scale for cs in live]
