@@ -3,9 +3,11 @@
 Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); every part
 whose process lies between this corner and another (curves.blend, 0 to 1 of the way: every curve
 and figure interpolated geometrically, as the tap table assumes) and whose band search at the start
-lands on an edge of the landing window (read position 6 or 18), or the corner itself where no
-such part exists; taps calibrated at the start and frozen; the pump and chain bias drifting either
-way (plant.py); the chain's drift at zero error either sign.
+lands on an edge of the landing window (read position 6 or 18); the corner itself; the corner's
+ring scaled in speed so that it lands on either edge in its own code (a ring's wiring load scales
+f, Kp and Ko alike, and within the box few parts reach an edge); taps calibrated at the start and
+frozen; the pump and chain bias drifting either way (plant.py); the chain's drift at zero error
+either sign.
 
 Two time scales. The lock detector sees the chain's position once a window (64 CLK_CTRL cycles,
 256 reference cycles, 0.0256 C): the loop's own settling (tens of cycles) is far shorter, so the
@@ -39,9 +41,9 @@ def _temps():
 
 
 def edge_parts(curves, others, n, start):
-    """Parts inside the process box (blends w = 0..1 from this corner toward each other corner)
-    whose band search at ratio N and the start temperature lands on an edge of the landing window;
-    the corner itself when no such part exists (then no part of the box lands on an edge)."""
+    """(part, speed scale, label): parts inside the process box (blends w = 0..1 from this corner
+    toward each other corner) whose band search at ratio N and the start temperature lands on an
+    edge of the landing window; the corner itself; the corner's ring scaled to each edge."""
     f = n * 100.0
     found = []
     for other in others:
@@ -64,14 +66,20 @@ def edge_parts(curves, others, n, start):
                         b = mid
                     else:
                         a, ga = mid, gm
-                found.append((land((a + b) / 2)[0], edge))
-    return found or [(curves, None)]
+                found.append((land((a + b) / 2)[0], 1.0, f"box edge {edge:g}"))
+    # the corner itself, and its ring scaled in speed to land on each edge in its own code (a
+    # ring's wiring load scales f, Kp and Ko alike, so Kp/f and Ko/f stay the corner's)
+    found.append((curves, 1.0, "corner"))
+    code = band_search(Plant(curves), n, start).band
+    for edge in EDGES:
+        found.append((curves, f / curves.f_mhz(code, edge, start), f"scaled to edge {edge:g}"))
+    return found
 
 
 class Case:
-    def __init__(self, part, edge, drift_sign, n, start, inj_sign, table):
-        self.n, self.start, self.edge, self.inj_sign = n, start, edge, inj_sign
-        self.curves, self.scale = part, 1.0
+    def __init__(self, part, scale, label, drift_sign, n, start, inj_sign, table):
+        self.n, self.start, self.label, self.inj_sign = n, start, label, inj_sign
+        self.curves, self.scale = part, scale
         self.plant = plant = Plant(part, drift_sign=drift_sign)
         self.land = band_search(plant, n, start, self.scale)
         self.cal = calibrate(plant.dt_ns(CAL_RCT, start), plant.dt_ns(table.cal_rct_slow, start))
@@ -111,13 +119,13 @@ def ramp_rows(curves, table, others):
     for sign in (+1.0, -1.0):
         group = []
         for (n, start), found in parts.items():
-            for part, edge in found:
+            for part, scale, label in found:
                 for inj in (+1.0, -1.0):
-                        case = Case(part, edge, sign, n, start, inj, table)
+                        case = Case(part, scale, label, sign, n, start, inj, table)
                         cases += 1
                         if case.failed:
                             flags += 1
-                            notes.append(f"N={n} from {start:g} C, part {part.corner}: band search or calibration failed")
+                            notes.append(f"N={n} from {start:g} C, {label} ({part.corner}): band search or calibration failed")
                             continue
                         group.append(case)
         # the lock detector, window by window, for every case of this bias sign
@@ -138,7 +146,7 @@ def ramp_rows(curves, table, others):
             case.flagged = lol or not ld.lock
             if case.flagged:
                 flags += 1
-                notes.append(f"N={case.n} from {case.start:g} C, part {case.curves.corner}, bias {sign:+g}: "
+                notes.append(f"N={case.n} from {case.start:g} C, {case.label} ({case.curves.corner}), bias {sign:+g}: "
                              f"{'LOL' if lol else 'no LOCK'}, position {x.min():.1f} to {x.max():.1f}")
         # phase error: cycle-model bursts at every STEP_C, both directions of travel
         for t in bursts:
@@ -164,7 +172,8 @@ def ramp_rows(curves, table, others):
                     if not getattr(live[k], "flagged", False):
                         live[k].flagged = True
                         flags += 1
-                        notes.append(f"N={live[k].n} at {t:g} C: the chain reaches its end in the cycle model")
+                        notes.append(f"N={live[k].n} from {live[k].start:g} C, {live[k].label}, at {t:g} C: "
+                                     "the chain reaches its end in the cycle model")
                 for cs in live:
                     band, x = cs.code, float(np.interp(t, grid, cs.rest))
                     gains.append((cs.plant.gp(band, x, cs.cpt, t), cs.plant.gi(band, x, cs.rct, 1.0, t)))
