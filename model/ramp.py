@@ -22,6 +22,7 @@ import numpy as np
 
 from curves import NPOS, blend
 from cycle import CycleModel, train_gain
+from loop import response, stable
 from logic import CAL_RCT, LockDetector, band_search, calibrate, read_position
 from plant import T_HOLD_NS, Plant
 from trim import RATIOS
@@ -178,8 +179,19 @@ def ramp_rows(curves, table, others):
                     band, x = cs.code, float(np.interp(t, grid, cs.rest))
                     gains.append((cs.plant.gp(band, x, cs.cpt, t), cs.plant.gi(band, x, cs.rct, 1.0, t)))
     g = np.array(gains) if gains else np.full((1, 2), math.nan)
+    # C1: the loop's bandwidth and peaking with the taps frozen at the start, through the ramp
+    bws, peak, unstable = [], 0.0, 0
+    for gp, gi in {(round(a, 3), round(b, 4)) for a, b in gains}:
+        if not stable(gp, gi):
+            unstable += 1
+            continue
+        resp = response(gp, gi, points=4000)
+        bws.append(resp.bandwidth_mhz)
+        peak = max(peak, resp.peaking_db)
     out = {"ramp_lol_flags": float(flags), "ramp_phase_err_ps": worst_e, "ramp_cases": float(cases),
            "ramp_pos_min": float(pos_lo), "ramp_pos_max": float(pos_hi),
            "ramp_gp_min": float(g[:, 0].min()), "ramp_gp_max": float(g[:, 0].max()),
-           "ramp_gi_min": float(g[:, 1].min()), "ramp_gi_max": float(g[:, 1].max())}
+           "ramp_gi_min": float(g[:, 1].min()), "ramp_gi_max": float(g[:, 1].max()),
+           "ramp_bw_min_mhz": min(bws, default=math.nan), "ramp_bw_max_mhz": max(bws, default=math.nan),
+           "ramp_peaking_max_db": peak, "ramp_unstable": float(unstable)}
     return out, notes

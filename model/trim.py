@@ -37,6 +37,7 @@ from plant import T_HOLD_NS, TAPS, Plant  # noqa: E402
 GP_TARGET, GI_TARGET = 0.30, 0.016      # design centre (architecture, Loop equations and budget)
 UNIT = 1.0 / 32                         # table unit, nepers
 RATIOS = range(5)                       # RATIO = N - 4
+FIT_TEMPS = (-40.0, 27.0, 125.0)        # landings of every corner at each: calibration runs at any
 SLOW_FACTOR = 1.35                      # CAL_RCT_SLOW: dt about this much longer than at CAL_RCT
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -95,10 +96,11 @@ def build(plants):
         f = (r + 4) * 100.0
         rows, lkp, lko = [], [], []
         for i, p in enumerate(plants):
-            land = band_search(p, r + 4)
-            rows.append([1.0, math.log(ref.f_mhz(land.band, land.x) / f), ldt[i]])
-            lkp.append(math.log(p.curves.kp_share(land.band, land.x)))
-            lko.append(math.log(p.curves.ko_share(land.band, land.x)))
+            for temp in FIT_TEMPS:
+                land = band_search(p, r + 4, temp)
+                rows.append([1.0, math.log(ref.f_mhz(land.band, land.x) / f), ldt[i]])
+                lkp.append(math.log(p.curves.kp_share(land.band, land.x)))
+                lko.append(math.log(p.curves.ko_share(land.band, land.x, temp)))
         kp_fit = np.linalg.lstsq(np.array(rows), np.array(lkp), rcond=None)[0]
         ko_fit = np.linalg.lstsq(np.array(rows), np.array(lko), rcond=None)[0]
         fits[r] = (kp_fit, ko_fit)
