@@ -61,11 +61,14 @@ In units of 1/32 neper:
     CPT: ln Icp(CPT)/Icp(8) = ln 0.30 − ln(Kp/f) − ln T_hold − ln(Icp(8)/Cp) = GP[ratio][band][pos] + QP[slow][moved]
     RCT: ln dt(RCT)/dt(8)   = ln((Ko/f)·T/0.016) − ln dt(8)                  = GI[ratio][band][pos] + QI[slow][moved]
 
-and each function returns the tap whose measured ln ratio is nearest. Kp/f and Ko/f at a landing
-come from the corners' own landings of the same frequency, interpolated in how fast each corner's
-ring runs at that code and position (the lead's answer to R21). dt(8) is 320 ns over the cells
-moved, and ln(Icp(8)/Cp) is interpolated in ln dt(8) between the corners (one resistor type and
-one MIM set both). `model/test_trim.py` checks that the committed package is what the generator
+and each function returns the tap whose measured ln ratio is nearest. At each ratio ln(Kp/f) and
+ln(Ko/f) are planes a + b·s + c·ln dt(8), fitted by least squares to every corner's landing at
+−40, 27 and 125 °C (calibration runs at whatever temperature the die has): s = ln(f_tt(code, pos)/f)
+says how far up tt's own curve the landing sits (the lead's answer to R21), and dt(8) carries the
+resistor corner, which sets the proportional transconductor's degeneration. The landing alone was
+not enough (failure note "Tap table: Kp/f read from the landing alone"). dt(8) is 320 ns over the
+cells moved, and ln(Icp(8)/Cp) is interpolated in ln dt(8) between the corners (one resistor type
+and one MIM set both). CAL_RCT_SLOW is 12 (dt about 1.35 times that at RCT 8). `model/test_trim.py` checks that the committed package is what the generator
 makes of the committed figures, and that Icarus computes the same taps as the model.
 
 ## The rows
@@ -75,11 +78,14 @@ cells moved, the committed table gives the taps, and H(z) is taken with Gp at th
 both DAC slope extremes; the bench prints the extremes over ratios and slopes with the gains.
 
 **Temperature ramp.** −40 to 125 °C at 10 °C/ms and back (16.5 ms each way), at every ratio, from
-both ends of the range, for parts whose band search lands on either edge of the landing window
-(read position 6 or 18). Such a part lies between the corner and a faster or slower corner: every
-curve and figure is interpolated geometrically between the two, as the tap table assumes. Taps are
-calibrated at the start and frozen; the bias drifts either way; the chain's zero-error drift takes
-either sign: 80 cases a corner.
+both ends of the range. The parts: the corner itself; its ring scaled in speed so that the band
+search lands on either edge of the landing window (read position 6 or 18) in the corner's own code
+(a ring's wiring load scales f, Kp and Ko alike); and every part between this corner and another
+(all curves and figures interpolated geometrically) whose landing falls on an edge. Taps are
+calibrated at the start and frozen (second review, case 1); the bias drifts either way; the
+chain's zero-error drift takes either sign: about 120 cases a corner. A case counts one flag when
+the lock detector raises LOL or never locks, or when the cycle model carries the chain to an end;
+the phase error is taken while the case is tracking (its rest position inside the chain).
 
 The step is one lock-detector window (64 CLK_CTRL cycles, 2.56 µs, 0.026 °C). The loop settles in
 tens of reference cycles and the window is 256, so inside a window the chain sits at its rest
@@ -88,9 +94,51 @@ position for the window's temperature; the lock detector reads the positions at 
 window while locked, as the RTL does. The phase error comes from the per-cycle model, run for
 512 cycles from the rest position every 15 °C of the ramp in both directions, with the curves,
 gains and drift at that temperature and the ramp's motion of the rest position as a drift; the
-last 256 cycles count. The ramp moves the rest position by about 10⁻⁶ cells a cycle, so the error
-it adds is below a femtosecond; the error that matters comes from the chain's dead zone and drift.
+last 256 cycles count. The ramp moves the rest position by about 10⁻⁶ cells a cycle, which the
+chain follows with about 0.02 ps of error at unit pulse-train gain; the error that matters comes
+from the chain's dead zone and its drift at zero error.
 
 ## Results
 
-To be filled from the runs named in each table.
+Figures from the model on the blocks bench's recorded figures of tt, ss_hot and ff_cold (`make
+figures`, committed in `model/data/`) with the committed table (`make trim`); the blocks bench
+prints the same rows from its own fresh figures.
+
+Bandwidth and peaking after trim (bandwidth at the DAC's slope extremes):
+
+| Corner | N | Code, position | Moved | CPT | RCT | Gp | Gi (slope min–max) | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0, 11.1 | 19 | 4 | 10 | 0.287 | 0.0153–0.0175 | 6.53–6.68 | 1.17 |
+| tt | 5 | 1, 8.2 | 19 | 4 | 10 | 0.297 | 0.0148–0.0168 | 6.71–6.85 | 1.08 |
+| tt | 6 | 1, 14.2 | 19 | 6 | 8 | 0.269 | 0.0159–0.0181 | 6.21–6.36 | 1.33 |
+| tt | 7 | 2, 8.2 | 19 | 4 | 8 | 0.259 | 0.0154–0.0175 | 5.99–6.14 | 1.36 |
+| tt | 8 | 2, 13.2 | 19 | 8 | 7 | 0.284 | 0.0153–0.0174 | 6.47–6.61 | 1.19 |
+| ss_hot | 4 | 0, 11.3 | 17 | 10 | 7 | 0.292 | 0.0149–0.0193 | 6.61–6.90 | 1.23 |
+| ss_hot | 5 | 1, 8.6 | 17 | 11 | 6 | 0.318 | 0.0156–0.0202 | 7.23–7.52 | 1.12 |
+| ss_hot | 6 | 1, 16.2 | 17 | 15 | 5 | 0.291 | 0.0142–0.0184 | 6.56–6.84 | 1.19 |
+| ss_hot | 7 | 2, 10.1 | 17 | 14 | 4 | 0.314 | 0.0155–0.0200 | 7.13–7.43 | 1.14 |
+| ss_hot | 8 | 2, 16.8 | 17 | 15 | 3 | 0.236 | 0.0144–0.0186 | 5.47–5.78 | 1.65 |
+| ff_cold | 4 | 0, 13.8 | 20 | 2 | 12 | 0.298 | 0.0122–0.0206 | 6.57–7.13 | 1.26 |
+| ff_cold | 5 | 1, 10.6 | 20 | 2 | 12 | 0.332 | 0.0125–0.0211 | 7.36–7.91 | 1.09 |
+| ff_cold | 6 | 1, 15.7 | 20 | 2 | 12 | 0.284 | 0.0123–0.0207 | 6.27–6.84 | 1.36 |
+| ff_cold | 7 | 2, 9.1 | 20 | 1 | 11 | 0.317 | 0.0137–0.0230 | 7.09–7.69 | 1.25 |
+| ff_cold | 8 | 2, 12.7 | 20 | 2 | 11 | 0.305 | 0.0137–0.0230 | 6.82–7.43 | 1.33 |
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| bw_min_mhz | 5.99 | 5.47 | 6.27 | ≥ 5 |
+| bw_max_mhz | 6.85 | 7.52 | 7.91 | ≤ 10 |
+| peaking_max_db | 1.36 | 1.65 | 1.36 | ≤ 2 |
+| ramp_lol_flags | 24 of 124 | 22 of 120 | 0 of 124 | ≤ 0 |
+| ramp_phase_err_ps | 37 | 177 | 11 | ≤ 200 |
+
+At ss_hot N = 8 the pump's top tap is not enough: CPT 15 gives Gp 0.236 against 0.30 (Kp/f is
+0.080 /V there against 0.145 at tt). With the taps frozen through the ramp, the gains move over
+Gp 0.12 to 0.56 and Gi 0.005 to 0.039: bandwidth 3.0 to 15.5 MHz and peaking up to 2.5 dB
+(`ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db`), from the speed-scaled parts that
+the table reads as another process and from calibrations at the range's ends. The ramp's flags come
+from the ring's drift at fixed code (R3) carrying parts that start at −40 °C near the window's
+lower edge, or at 125 °C near its upper edge, off the chain; the phase error at ss_hot from the
+chain's own drift and dead zone (failure note "Ramp: the tt part at N = 4 runs out of chain").
+
+The model adds about 20 s to a blocks run at each corner.

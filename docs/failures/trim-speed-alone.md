@@ -9,7 +9,10 @@
   proportional transconductor's res_high_po is low at ff). The landing cannot tell the two apart,
   so the table took ff for a slow part and raised CPT to 10.
 - Fix: at each ratio, ln(Kp/f) and ln(Ko/f) are planes in the landing's speed on tt's curve and in
-  ln dt(8), fitted through the three corners; dt(8) comes from the cells moved in calibration and
-  carries the resistor corner. The moved-count part of the table is indexed by ratio as well.
-- Run that showed the fix: `make trim`, then the bandwidth rows on the same figures: 5.70 to
-  8.05 MHz and at most 1.90 dB over every corner and ratio (docs/model.md, Results).
+  ln dt(8); dt(8) comes from the cells moved in calibration and carries the resistor corner. The
+  moved-count part of the table is indexed by ratio as well. Fitted through the three corners'
+  own landings, the rows came to 5.70 to 8.05 MHz and at most 1.90 dB; fitted to every corner's
+  landings at −40, 27 and 125 °C (calibration runs at any temperature), to 5.47 to 7.91 MHz and
+  at most 1.65 dB, which is the table committed.
+- Run that showed the fix: `make trim`, then the bandwidth rows on the same figures
+  (docs/model.md, Results).
