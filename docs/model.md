@@ -29,7 +29,10 @@ For small errors this is the architecture's loop (Loop equations and budget):
     Gp = (Kp/f)(Icp/Cp)T_hold,  Gi = (Ko/f)·T/dt,  L(z) = (Gp + Gi/(1 − z⁻¹))·z⁻¹/(1 − z⁻¹)
 
 and `model/test_cycle.py` checks that the per-cycle model follows the linear loop to 1 % of a
-300 ps step, and the linear loop follows H(z).
+300 ps step, and the linear loop follows H(z). Inside a cell the per-cycle model moves ln f
+linearly (each cell its own measured step); the DAC's local slope enters the bandwidth rows at
+its measured extremes. The blocks bench now records the VCO bench's DAC sweep (`dac_curve`) beside
+the curves, for the in-cell shape (`CycleModel(shape=...)`) once the recorded figures carry it.
 
 ## Parameters and where they come from
 
