@@ -104,8 +104,11 @@ from the chain's dead zone and its drift at zero error.
 ## Results
 
 Figures from the model on the blocks bench's recorded figures of tt, ss_hot and ff_cold (`make
-figures`, committed in `model/data/`) with the committed table (`make trim`); the blocks bench
-prints the same rows from its own fresh figures.
+figures`, committed in `model/data/`) with the committed table (`make trim`). The blocks bench
+prints the same rows from its own fresh figures: at tt, `signoff sim build/figures/sielto.toml
+blocks --corner tt` (the configuration that `make figures` writes, one ngspice run at a time) gave
+bw_low 5.99 MHz, bw_high 6.85 MHz, peaking 1.36 dB, ramp_lol 24 and ramp_phase 36.7 ps, in
+1732 s with 9 s of model.
 
 Bandwidth and peaking after trim (bandwidth at the DAC's slope extremes):
 
@@ -144,4 +147,4 @@ from the ring's drift at fixed code (R3) carrying parts that start at −40 °C 
 lower edge, or at 125 °C near its upper edge, off the chain; the phase error at ss_hot from the
 chain's own drift and dead zone (failure note "Ramp: the tt part at N = 4 runs out of chain").
 
-The model adds about 20 s to a blocks run at each corner.
+The model adds 9 to 20 s to a blocks run at each corner.
