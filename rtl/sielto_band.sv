@@ -1,0 +1,92 @@
+// Band search: lands the loop mid-chain by stepping the 2-bit range code.
+module sielto_band (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,       // pulse: search from start_code
+  input  logic       abort,       // sequencer left: back to idle
+  input  logic [1:0] start_code,
+  input  logic       force_en,    // BAND override: one code, no stepping
+  input  logic [4:0] position,    // ones in A, synchronised
+  output logic       init,
+  output logic [4:0] pre_pos,
+  output logic [1:0] code,
+  output logic       done,        // pulse: landed (landed_pos valid)
+  output logic       fail,        // pulse: no code lands
+  output logic [4:0] landed_pos
+);
+  localparam int unsigned PRESET_CYCLES = 8;
+  localparam int unsigned SETTLE_CYCLES = 64;
+  localparam logic [4:0] MID   = 5'd12;  // preset mid-chain
+  localparam logic [4:0] LOW_Q = 5'd6;   // below: lower quarter
+  localparam logic [4:0] UP_Q  = 5'd18;  // above: upper quarter
+
+  typedef enum logic [1:0] {IDLE, PRESET, SETTLE, DECIDE} state_t;
+  state_t     state;
+  logic [6:0] cnt;
+  logic [3:0] visited;
+  logic [1:0] next;
+  logic       go_up, go_down, can_up, can_down;
+
+  assign go_up    = position > UP_Q;
+  assign go_down  = position < LOW_Q;
+  assign can_up   = code != 2'd3 && !visited[code + 2'd1];
+  assign can_down = code != 2'd0 && !visited[code - 2'd1];
+  assign next     = go_up ? code + 2'd1 : code - 2'd1;
+
+  assign init    = state == PRESET;
+  assign pre_pos = MID;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state      <= IDLE;
+      cnt        <= '0;
+      code       <= 2'd0;
+      visited    <= '0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      landed_pos <= MID;
+    end else if (abort) begin
+      state <= IDLE;
+      cnt   <= '0;
+      done  <= 1'b0;
+      fail  <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            code    <= start_code;
+            visited <= '0;
+            cnt     <= '0;
+            state   <= PRESET;
+          end
+        PRESET: begin
+          cnt <= cnt + 7'd1;
+          if (cnt == 7'(PRESET_CYCLES - 1)) begin
+            cnt   <= '0;
+            state <= SETTLE;
+          end
+        end
+        SETTLE: begin
+          cnt <= cnt + 7'd1;
+          if (cnt == 7'(SETTLE_CYCLES - 1)) state <= DECIDE;
+        end
+        DECIDE: begin
+          visited[code] <= 1'b1;
+          landed_pos    <= position;
+          cnt           <= '0;
+          if (force_en || !(go_up || go_down)) begin
+            done  <= 1'b1;
+            state <= IDLE;
+          end else if ((go_up && can_up) || (go_down && can_down)) begin
+            code  <= next;
+            state <= PRESET;
+          end else begin
+            fail  <= 1'b1;
+            state <= IDLE;
+          end
+        end
+      endcase
+    end
+endmodule

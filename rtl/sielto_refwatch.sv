@@ -1,0 +1,50 @@
+// Reference watchdog: CLK_WD (FB / 4) looks for CLK_CTRL (REF / 4) edges.
+module sielto_refwatch (
+  input  logic clk_ctrl,
+  input  logic rst_ctrl_n,   // released on CLK_CTRL
+  input  logic clk_wd,
+  input  logic rst_wd_n,     // released on CLK_WD
+  output logic reflost       // CLK_WD domain
+);
+  localparam int unsigned SILENT = 8;  // CLK_WD cycles without an edge: lost
+  localparam int unsigned BACK   = 8;  // edges seen again: returned
+
+  // Johnson count of CLK_CTRL: one bit changes an edge, and its period of six
+  // CLK_CTRL cycles is longer than any CLK_WD period, so sampling never aliases.
+  logic [2:0] jc;
+  always_ff @(posedge clk_ctrl or negedge rst_ctrl_n)
+    if (!rst_ctrl_n) jc <= '0;
+    else             jc <= {jc[1:0], ~jc[2]};
+
+  logic [2:0] jc_s, jc_last;
+  sielto_sync #(.W(3)) u_sync (.clk(clk_wd), .rst_n(rst_wd_n), .d(jc), .q(jc_s));
+
+  logic       edge_seen;
+  logic [3:0] silent, back;
+  assign edge_seen = jc_s != jc_last;
+
+  always_ff @(posedge clk_wd or negedge rst_wd_n)
+    if (!rst_wd_n) begin
+      jc_last <= '0;
+      silent  <= '0;
+      back    <= '0;
+      reflost <= 1'b0;
+    end else begin
+      jc_last <= jc_s;
+      if (edge_seen) begin
+        silent <= '0;
+        if (reflost) begin
+          back <= back + 4'd1;
+          if (back == 4'(BACK - 1)) begin
+            reflost <= 1'b0;
+            back    <= '0;
+          end
+        end
+      end else if (silent == 4'(SILENT - 1)) begin
+        reflost <= 1'b1;
+        back    <= '0;
+      end else begin
+        silent <= silent + 4'd1;
+      end
+    end
+endmodule
