@@ -10,6 +10,7 @@ module sielto_cal
   output logic       init,
   output logic [4:0] pre_pos,
   output logic       fup,
+  output logic       hold,       // chain still while A is read
   output logic [3:0] rct,        // known tap while calibrating
   output logic       done,       // pulse: moved and slow valid
   output logic       fail,       // pulse: the chain ran out at the slow tap too
@@ -29,6 +30,7 @@ module sielto_cal
   assign init    = state == PRESET;
   assign pre_pos = CAL_PRESET;
   assign fup     = state == PUMP;
+  assign hold    = state == START || state == STOP || state == READ;
   assign rct     = slow ? CAL_RCT_SLOW : CAL_RCT;
 
   always_ff @(posedge clk or negedge rst_n)

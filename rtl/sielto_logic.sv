@@ -60,11 +60,12 @@ module sielto_logic (
                       .done(band_done), .fail(band_fail), .landed_pos(landed_pos));
 
   // calibration
-  logic       cal_start, cal_abort, cal_init, cal_fup, cal_done, cal_fail, cal_slow;
+  logic       cal_start, cal_abort, cal_init, cal_fup, cal_hold, cal_done, cal_fail, cal_slow;
   logic [4:0] cal_pre_pos, cal_moved;
   logic [3:0] cal_rct;
   sielto_cal u_cal (.clk(CLK_CTRL), .rst_n(rst_n), .start(cal_start), .abort(cal_abort),
                     .position(position), .init(cal_init), .pre_pos(cal_pre_pos), .fup(cal_fup),
+                    .hold(cal_hold),
                     .rct(cal_rct), .done(cal_done), .fail(cal_fail),
                     .moved(cal_moved), .slow(cal_slow));
 
@@ -83,7 +84,7 @@ module sielto_logic (
     .band_init(band_init), .band_pre_pos(band_pre_pos), .band_code(band_code),
     .band_done(band_done), .band_fail(band_fail), .landed_pos(landed_pos),
     .cal_start(cal_start), .cal_abort(cal_abort), .cal_init(cal_init), .cal_pre_pos(cal_pre_pos),
-    .cal_fup(cal_fup), .cal_rct(cal_rct), .cal_done(cal_done), .cal_fail(cal_fail),
+    .cal_fup(cal_fup), .cal_hold(cal_hold), .cal_rct(cal_rct), .cal_done(cal_done), .cal_fail(cal_fail),
     .cal_moved(cal_moved), .cal_slow(cal_slow),
     .ld_en(ld_en), .ld_clear(ld_clear), .ld_lock(lock), .ld_lol(lol),
     .init(INIT), .pre(PRE), .band(BAND), .cpt(CPT), .rct(RCT), .ratio(RATIO), .hold(hold_seq),

@@ -30,6 +30,7 @@ module sielto_seq
   input  logic        cal_init,
   input  logic [4:0]  cal_pre_pos,
   input  logic        cal_fup,
+  input  logic        cal_hold,
   input  logic [3:0]  cal_rct,
   input  logic        cal_done,
   input  logic        cal_fail,
@@ -187,6 +188,7 @@ module sielto_seq
         init_d    = cal_init;
         pre_pos_d = cal_pre_pos;
         fup_d     = cal_fup;
+        hold_d    = cal_hold;
         rct_d     = cal_rct;
       end
       S_LAND, S_TRACK, S_HOLDOVER: begin

@@ -1,0 +1,119 @@
+"""Analog side of the logic's bench: the loop as the logic sees it, one CLK_CTRL cycle a step.
+
+The chain position x (cells passed, 0..24) follows the circuit's controls:
+  INIT            x = ones in PRE (a thermometer from cell 0)
+  HOLD            x holds (the PFD gives neither UP nor DN)
+  REF stopped     x falls at the held rate (FB edges alone: DN stays high)
+  FUP             x rises at the held rate, 4 T / dt(RCT) a cycle
+  otherwise       x moves toward the landing x*(code) where f(code, x*) = N * 100 MHz,
+                  at most at the held rate, and dithers about it once there
+A = thermometer of round(x).  CLK_WD = f(code, x) / (4 N).
+f comes from the model's curves of the corner (model/curves.py, from the benches); dt(RCT) from
+the corner's figures: dt_ns at RCT 8, dt_tap_min_ns at 0, dt_tap_max_ns at 15, geometric between.
+"""
+import math
+import random
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import curves as model_curves  # noqa: E402
+
+CORNERS = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}   # the specification's corners
+T_REF_NS = 10.0
+CYCLE_NS = 4 * T_REF_NS          # CLK_CTRL = REF / 4
+NCELL = 24
+DITHER = 0.2                     # cells, about the landing
+
+
+class Vco:
+    """f(code, x) in MHz at the corner's temperature, optionally reshaped for a failing case."""
+
+    def __init__(self, corner, shape=None):
+        self.c = model_curves.load(corner)
+        self.temp = CORNERS[corner]
+        self.scale = [1.0] * 4
+        if shape is not None:
+            self.scale = list(shape)
+
+    def f(self, code, x):
+        x = min(max(x, 0.0), float(NCELL))
+        return self.scale[code] * self.c.f_mhz(code, x, self.temp)
+
+    def landing(self, code, f_target):
+        """x where f(code, x) = f_target (continuous); -1 below the code, 25 above it."""
+        if f_target <= self.f(code, 0):
+            return -1.0
+        if f_target >= self.f(code, NCELL):
+            return NCELL + 1.0
+        lo, hi = 0.0, float(NCELL)
+        for _ in range(40):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if self.f(code, mid) < f_target else (lo, mid)
+        return 0.5 * (lo + hi)
+
+
+def gap_shape(vco, f_target):
+    """Scales two adjacent codes so that f_target falls in the upper quarter of the lower one
+    and the lower quarter of the upper one: no code lands (design review R5)."""
+    land = [vco.landing(k, f_target) for k in range(4)]
+    k = min(range(4), key=lambda i: abs(land[i] - 12))
+    lo = min(k, 2)
+    scale = [1.0] * 4
+    scale[lo] = f_target / vco.f(lo, 20.5)
+    scale[lo + 1] = f_target / vco.f(lo + 1, 2.5)
+    return scale
+
+
+class Chain:
+    def __init__(self, corner, ratio_n, dt_scale=1.0, shape=None, seed=1):
+        self.vco = Vco(corner, shape)
+        fig = self.vco.c.figures
+        self.dt8 = fig["dt_ns"] * dt_scale
+        self.dt0 = fig["dt_tap_min_ns"] * dt_scale
+        self.dt15 = fig["dt_tap_max_ns"] * dt_scale
+        self.ratio_n = ratio_n
+        self.x = 0.0
+        self.ref_on = True
+        self.rng = random.Random(seed)
+        self.settled = False
+
+    def dt(self, rct):
+        if rct <= 8:
+            return self.dt0 * (self.dt8 / self.dt0) ** (rct / 8)
+        return self.dt8 * (self.dt15 / self.dt8) ** ((rct - 8) / 7)
+
+    def target(self, code):
+        return self.vco.landing(code, 100.0 * self.ratio_n)
+
+    def step(self, init, pre, hold, fup, code, rct):
+        rate = CYCLE_NS / self.dt(rct)
+        self.settled = False
+        if init:
+            ones = bin(pre).count("1")
+            if pre != (1 << ones) - 1:
+                raise AssertionError(f"PRE {pre:06x} is no thermometer from cell 0")
+            self.x = float(ones)
+        elif hold:
+            pass
+        elif not self.ref_on:
+            self.x -= rate
+        elif fup:
+            self.x += rate
+        else:
+            t = self.target(code)
+            self.settled = abs(t - self.x) <= rate
+            self.x += max(-rate, min(rate, t - self.x))
+        self.x = min(max(self.x, 0.0), float(NCELL))
+
+    def ones(self):
+        x = self.x + (self.rng.uniform(-DITHER, DITHER) if self.settled else 0.0)
+        return int(math.floor(min(max(x, 0.0), NCELL) + 0.5))
+
+    def a_bits(self):
+        return (1 << self.ones()) - 1
+
+    def wd_half_ns(self, code):
+        return 2.0 * self.ratio_n * 1e3 / self.vco.f(code, self.x)

@@ -1,0 +1,478 @@
+"""cocotb tests of sielto_logic, with the loop closed through the analog-side stand-in."""
+import os
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape
+
+RATIOS = (4, 5, 6, 7, 8)
+A_CTRL, A_RATIO, A_BAND, A_CPT, A_RCT, A_STATUS, A_POS, A_DT, A_TAPS, A_SEQ, A_LAND = range(11)
+S_PRESET, S_BAND, S_CAL, S_TRIM, S_LAND, S_TRACK, S_HOLDOVER, S_FAIL, S_WAITREF = range(9)
+ST_LOCK, ST_LOL, ST_FAIL, ST_REFLOST, ST_RATIO_ERR, ST_LOL_SEEN, ST_SLOW = (1 << k for k in range(7))
+ACQUIRE_CYCLES = 3000       # preset, up to four bands, two calibrations, four windows
+OUTPUTS = ("BUS_RDATA", "INIT", "PRE", "BAND", "CPT", "RCT", "RATIO", "HOLD", "FUP",
+           "LOCK", "LOL", "FAIL", "REFLOST")
+SIM = os.environ.get("SIELTO_SIM", "")
+
+
+def u(sig):
+    return int(sig.value.to_unsigned()) if hasattr(sig.value, "to_unsigned") else int(sig.value)
+
+
+def known(sig):
+    return all(ch in "01" for ch in str(sig.value).lower())
+
+
+class Bench:
+    """Clocks, the stand-in and a monitor, one CLK_CTRL cycle a step (at CLK_CTRL's fall)."""
+
+    def __init__(self, dut, chain):
+        self.dut = dut
+        self.chain = chain
+        self.cycle = 0
+        self.log = []            # per cycle: dict of outputs, x and the sequencer's state
+        self.bus_busy = False
+        self.seq = 0
+
+    async def start(self, reset_cycles=4):
+        d = self.dut
+        d.RST_N.value = 0
+        d.CLK_CTRL.value = 0
+        d.CLK_WD.value = 0
+        d.BUS_ADDR.value = A_SEQ
+        d.BUS_WDATA.value = 0
+        d.BUS_WE.value = 0
+        d.A.value = 0
+        for name in ("P_RATIO", "P_SLOW", "P_MOVED", "P_BAND", "P_POS"):
+            getattr(d, name).value = 0
+        cocotb.start_soon(self._ctrl())
+        cocotb.start_soon(self._wd())
+        await Timer(reset_cycles * CYCLE_NS + 7, unit="ns")
+        d.RST_N.value = 1
+        await self.cycles(3)                 # released through its synchroniser
+
+    async def _ctrl(self):
+        d = self.dut
+        half = CYCLE_NS / 2
+        while True:
+            if self.chain.ref_on:
+                await Timer(half, unit="ns")
+                d.CLK_CTRL.value = 1
+                await Timer(half, unit="ns")
+                d.CLK_CTRL.value = 0
+            else:
+                await Timer(CYCLE_NS, unit="ns")
+            await Timer(1, unit="ns")      # outputs of the last rising edge are settled
+            self._step()
+
+    def _step(self):
+        d, c = self.dut, self.chain
+        if not all(known(getattr(d, n)) for n in ("INIT", "PRE", "HOLD", "FUP", "BAND", "RCT")):
+            raise AssertionError(f"cycle {self.cycle}: an analog-side control is unknown")
+        c.step(u(d.INIT), u(d.PRE), u(d.HOLD), u(d.FUP), u(d.BAND), u(d.RCT))
+        d.A.value = c.a_bits()
+        if not self.bus_busy:
+            self.seq = u(d.BUS_RDATA)
+        self.log.append({"cycle": self.cycle, "x": c.x, "state": self.seq & 0xF,
+                         **{n: u(getattr(d, n)) for n in ("INIT", "BAND", "CPT", "RCT", "HOLD", "FUP",
+                                                          "LOCK", "LOL", "FAIL", "REFLOST")}})
+        self.cycle += 1
+
+    async def _wd(self):
+        d = self.dut
+        while True:
+            half = self.chain.wd_half_ns(u(d.BAND) if known(d.BAND) else 0)
+            await Timer(round(half * 1000), unit="ps")
+            d.CLK_WD.value = 1 - u(d.CLK_WD)
+
+    async def cycles(self, n):
+        await Timer(n * CYCLE_NS, unit="ns")
+
+    async def write(self, addr, data):
+        d = self.dut
+        self.bus_busy = True
+        await FallingEdge(d.CLK_CTRL)
+        d.BUS_ADDR.value = addr
+        d.BUS_WDATA.value = data
+        d.BUS_WE.value = 1
+        await FallingEdge(d.CLK_CTRL)
+        d.BUS_WE.value = 0
+        d.BUS_ADDR.value = A_SEQ
+        self.bus_busy = False
+
+    async def read(self, addr):
+        d = self.dut
+        self.bus_busy = True
+        await FallingEdge(d.CLK_CTRL)
+        d.BUS_ADDR.value = addr
+        await Timer(2, unit="ns")
+        value = u(d.BUS_RDATA)
+        d.BUS_ADDR.value = A_SEQ
+        await Timer(2, unit="ns")
+        self.bus_busy = False
+        return value
+
+    async def until(self, what, limit):
+        """Cycles until what() holds, or None after limit cycles."""
+        for n in range(limit):
+            if what():
+                return n
+            await self.cycles(1)
+        return None
+
+    def since(self, start):
+        return self.log[start:]
+
+
+def band_reference(vco, ratio_n, start_code):
+    """The band search rule on the stand-in's curves, without dither: (codes tried, landed or None)."""
+    code, seen = start_code, []
+    while True:
+        seen.append(code)
+        x = min(max(vco.landing(code, 100.0 * ratio_n), 0.0), float(NCELL))
+        pos = int(x + 0.5)
+        if 6 <= pos <= 18:
+            return seen, code
+        nxt = code + 1 if pos > 18 else code - 1
+        if nxt < 0 or nxt > 3 or nxt in seen:
+            return seen, None
+        code = nxt
+
+
+def cal_reference(chain, k):
+    """Cells moved and the slow flag that the calibration must read from this chain."""
+    for slow, rct in ((0, k["rct"]), (1, k["rct_slow"])):
+        x = k["preset"] + (k["cycles"] / 4) * CYCLE_NS / chain.dt(rct)
+        ones = int(min(x, NCELL) + 0.5)
+        if ones < NCELL:
+            return ones - k["preset"], slow
+    return None, 1
+
+
+def constants(dut):
+    return {"rct": u(dut.K_RCT), "rct_slow": u(dut.K_RCT_SLOW), "preset": u(dut.K_PRESET),
+            "cycles": u(dut.K_CYCLES)}
+
+
+async def table_entry(dut, ratio_n, slow, moved, band, pos):
+    dut.P_RATIO.value = ratio_n - 4
+    dut.P_SLOW.value = slow
+    dut.P_MOVED.value = moved
+    dut.P_BAND.value = band
+    dut.P_POS.value = pos
+    await Timer(1, unit="ns")
+    return u(dut.P_CPT), u(dut.P_RCT)
+
+
+async def acquire(b, ratio_n=8):
+    """From reset (RATIO's reset value is 8) to LOCK; returns the cycle LOCK rose."""
+    if ratio_n != 8:
+        await b.write(A_RATIO, ratio_n)
+    n = await b.until(lambda: u(b.dut.LOCK) == 1 or u(b.dut.FAIL) == 1, ACQUIRE_CYCLES)
+    assert n is not None, f"no LOCK or FAIL in {ACQUIRE_CYCLES} cycles"
+    assert u(b.dut.FAIL) == 0, "FAIL raised where a code lands"
+    return b.cycle
+
+
+def tries_of(log):
+    """Split the log at each entry into the sequencer's preset: the band codes each try preset."""
+    tries, cur, prev, run_state = [], None, None, None
+    for i, r in enumerate(log):
+        if r["state"] == S_PRESET and prev != S_PRESET:
+            cur = []
+            tries.append(cur)
+        if r["INIT"] and (i == 0 or not log[i - 1]["INIT"]):
+            run_state = r["state"]           # whose preset: the sequencer's or the search's
+        last_init = r["INIT"] and i + 1 < len(log) and not log[i + 1]["INIT"]
+        if cur is not None and run_state == S_BAND and last_init:
+            cur.append(r["BAND"])
+        prev = r["state"]
+    return tries
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def reset_outputs_known(dut):
+    """Every output is 0 or 1 in reset, at its reset value, and stays known afterwards (R12)."""
+    b = Bench(dut, Chain("tt", 8))
+    await b.start(reset_cycles=6)
+    dut.RST_N.value = 0
+    await Timer(3 * CYCLE_NS, unit="ns")
+    k = constants(dut)
+    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+    assert not bad, f"unknown in reset: {bad}"
+    want = {"INIT": 1, "PRE": 0, "FUP": 0, "HOLD": 0, "LOCK": 0, "LOL": 0, "FAIL": 0, "REFLOST": 0,
+            "RATIO": 4, "CPT": 8, "RCT": k["rct"]}
+    got = {n: u(getattr(dut, n)) for n in want}
+    assert got == want, f"reset values {got}, expected {want}"
+    dut.RST_N.value = 1
+    for _ in range(400):
+        await b.cycles(1)
+        bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+        assert not bad, f"cycle {b.cycle}: unknown {bad}"
+    # asserted between edges: the outputs return at once, without a clock edge
+    await Timer(CYCLE_NS / 4, unit="ns")
+    dut.RST_N.value = 0
+    await Timer(1, unit="ns")
+    got = {n: u(getattr(dut, n)) for n in want}
+    assert got == want, f"asynchronous reset gave {got}"
+    dut.RST_N.value = 1
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=tuple(CORNERS), ratio_n=RATIOS)
+async def acquire_every_corner_ratio(dut, corner, ratio_n):
+    """Band search lands mid-chain by the rule (R4, R5); calibration reads the cells FUP moved
+    and picks the table entry (R6, R21); the loop locks at the landing."""
+    chain = Chain(corner, ratio_n)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b, ratio_n)
+    k = constants(dut)
+    start = 2 if ratio_n >= 6 else 1
+    seen, code = band_reference(chain.vco, ratio_n, start)
+    assert code is not None, f"the curves of {corner} land {ratio_n * 100} MHz in no code"
+    tries = tries_of(b.log)
+    assert tries and tries[-1] == seen, f"codes tried {tries}, the rule gives {seen}"
+    landed = await b.read(A_LAND)
+    assert 6 <= landed <= 18, f"landed at {landed}, outside the middle half"
+    assert u(dut.BAND) == code
+    assert abs(landed - chain.target(code)) <= 1.0, f"landed {landed}, curve says {chain.target(code):.2f}"
+    moved, slow = cal_reference(chain, k)
+    dt_reg = await b.read(A_DT)
+    assert (dt_reg & 0x1F, dt_reg >> 7) == (moved, slow), \
+        f"calibration read {dt_reg & 0x1F} cells (slow {dt_reg >> 7}); the chain moved {moved} (slow {slow})"
+    cpt, rct = await table_entry(dut, ratio_n, slow, moved, code, landed)
+    assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct), \
+        f"taps {u(dut.CPT)}/{u(dut.RCT)}, table entry {cpt}/{rct}"
+    assert u(dut.RATIO) == ratio_n - 4
+    assert abs(chain.x - chain.target(code)) < 1.0 and 1 <= chain.x <= NCELL - 1
+
+
+@cocotb.test()
+@cocotb.parametrize(dt_scale=(0.5, 0.65, 0.8, 1.0, 1.25, 1.6))
+async def calibration_over_tap_range(dut, dt_scale):
+    """Fast and slow chains: the calibration counts the cells, repeats at the slower known tap
+    when the chain runs out (second review, case 3), and sets the table's taps."""
+    chain = Chain("tt", 8, dt_scale=dt_scale)
+    b = Bench(dut, chain)
+    await b.start()
+    k = constants(dut)
+    moved, slow = cal_reference(chain, k)
+    n = await b.until(lambda: u(dut.LOCK) == 1 or u(dut.FAIL) == 1, ACQUIRE_CYCLES)
+    assert n is not None
+    rcts = sorted({r["RCT"] for r in b.log if r["FUP"]})
+    if moved is None:
+        assert u(dut.FAIL) == 1, "the chain ran out at both taps, yet no FAIL"
+        return
+    assert u(dut.LOCK) == 1
+    assert rcts == sorted({k["rct"], k["rct_slow"]} if slow else {k["rct"]}), f"calibration taps {rcts}"
+    dt_reg = await b.read(A_DT)
+    assert (dt_reg & 0x1F, dt_reg >> 7) == (moved, slow), \
+        f"read {dt_reg & 0x1F} (slow {dt_reg >> 7}), moved {moved} (slow {slow})"
+    landed = await b.read(A_LAND)
+    cpt, rct = await table_entry(dut, 8, slow, moved, u(dut.BAND), landed)
+    assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=tuple(CORNERS), case=("gap", "too_slow"))
+async def no_landing_fails(dut, corner, case):
+    """No code lands: the search never revisits a code, FAIL after 3 tries (R5); a restart
+    with landing curves then locks and clears FAIL."""
+    vco = Vco(corner)
+    shape = gap_shape(vco, 800.0) if case == "gap" else [0.45] * 4
+    chain = Chain(corner, 8, shape=shape)
+    b = Bench(dut, chain)
+    await b.start()
+    n = await b.until(lambda: u(dut.FAIL) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no FAIL"
+    tries = tries_of(b.log)
+    assert len(tries) == 3, f"{len(tries)} tries before FAIL"
+    for t in tries:
+        assert len(t) == len(set(t)), f"a code was revisited: {t}"
+    assert not any(r["LOCK"] for r in b.log)
+    chain.vco.scale = [1.0] * 4
+    await b.write(A_CTRL, 1)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None and u(dut.FAIL) == 0
+
+
+@cocotb.test()
+async def ratio_change_reruns(dut):
+    """RATIO 8 to 4 while locked: rerun from preset, new taps, LOCK again, no LOL left (R12)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    mark = len(b.log)
+    chain.ratio_n = 4
+    await b.write(A_RATIO, 4)
+    await b.cycles(20)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after the ratio change"
+    log = b.since(mark)
+    assert any(r["INIT"] for r in log), "no preset after the write"
+    assert u(dut.RATIO) == 0 and u(dut.LOL) == 0
+    landed = await b.read(A_LAND)
+    assert 6 <= landed <= 18
+    dt_reg = await b.read(A_DT)
+    cpt, rct = await table_entry(dut, 4, dt_reg >> 7, dt_reg & 0x1F, u(dut.BAND), landed)
+    assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct)
+
+
+@cocotb.test()
+async def ratio_refused(dut):
+    """A RATIO outside 4 to 8 is refused: status bit, the running ratio and LOCK kept."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    for bad in (3, 9, 0x14, 0):
+        mark = len(b.log)
+        await b.write(A_RATIO, bad)
+        await b.cycles(4)
+        st = await b.read(A_STATUS)
+        assert st & ST_RATIO_ERR, f"RATIO {bad}: no status bit"
+        assert await b.read(A_RATIO) == 8 and u(dut.RATIO) == 4
+        assert not any(r["INIT"] for r in b.since(mark)) and u(dut.LOCK) == 1
+        await b.write(A_STATUS, ST_RATIO_ERR)
+        assert not (await b.read(A_STATUS)) & ST_RATIO_ERR, "status bit not cleared"
+
+
+@cocotb.test()
+async def band_override(dut):
+    """A BAND override reruns with that code alone; clearing it searches again (R12)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    code = u(dut.BAND)
+    for forced in (code, (code + 1) % 4):
+        mark = len(b.log)
+        await b.write(A_BAND, 0x80 | forced)
+        await b.cycles(400)
+        log = b.since(mark)
+        first = next((i for i, r in enumerate(log) if r["INIT"]), None)
+        assert first is not None, "no rerun"
+        assert {r["BAND"] for r in log[first + 10:]} == {forced}, "BAND left its override"
+    await b.write(A_BAND, 0)
+    await b.cycles(20)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None and u(dut.BAND) == code
+
+
+@cocotb.test()
+async def tap_overrides(dut):
+    """CPT and RCT overrides rerun and reach the taps in tracking; calibration keeps its known tap."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    k = constants(dut)
+    mark = len(b.log)
+    await b.write(A_CPT, 0x80 | 5)
+    await b.write(A_RCT, 0x80 | 11)
+    await b.cycles(20)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None
+    log = b.since(mark)
+    assert any(r["INIT"] for r in log)
+    assert (u(dut.CPT), u(dut.RCT)) == (5, 11)
+    assert {r["RCT"] for r in log if r["FUP"]} <= {k["rct"], k["rct_slow"]}, "calibration left its tap"
+    await b.write(A_CPT, 0)
+    await b.write(A_RCT, 0)
+    await b.cycles(20)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None
+    landed = await b.read(A_LAND)
+    dt_reg = await b.read(A_DT)
+    cpt, rct = await table_entry(dut, 8, dt_reg >> 7, dt_reg & 0x1F, u(dut.BAND), landed)
+    assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct)
+
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    """Reset in the middle of the band search: outputs to reset values, search again, LOCK (R12)."""
+    chain = Chain("ss_hot", 6)
+    b = Bench(dut, chain)
+    await b.start()
+    await b.write(A_RATIO, 6)
+    n = await b.until(lambda: b.seq & 0xF == S_BAND and b.cycle > 60, 400)
+    assert n is not None, "band search not reached"
+    await b.cycles(30)
+    dut.RST_N.value = 0
+    await Timer(5, unit="ns")
+    assert u(dut.INIT) == 1 and u(dut.LOCK) == 0 and u(dut.RATIO) == 4
+    await b.cycles(3)
+    dut.RST_N.value = 1
+    await acquire(b, 6)
+    landed = await b.read(A_LAND)
+    assert 6 <= landed <= 18
+
+
+@cocotb.test()
+async def lol_recovery(dut):
+    """A frequency step of the ring while locked: LOL, rerun, LOL cleared, LOCK again (R12)."""
+    chain = Chain("tt", 7)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b, 7)
+    mark = len(b.log)
+    chain.vco.scale = [0.84] * 4           # about 6 cells of landing at once
+    n = await b.until(lambda: u(dut.LOL) == 1, 600)
+    assert n is not None, "no LOL"
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after LOL"
+    log = b.since(mark)
+    first_init = next(i for i, r in enumerate(log) if r["INIT"])
+    assert not any(r["LOL"] for r in log[first_init + 2:]), "LOL not cleared by the restart"
+    assert (await b.read(A_STATUS)) & ST_LOL_SEEN
+    landed = await b.read(A_LAND)
+    assert 6 <= landed <= 18
+
+
+@cocotb.test()
+async def ref_stop_and_return(dut):
+    """REF stops while locked: REFLOST within 8 CLK_WD cycles, LOCK cleared, HOLD raised and the
+    chain held; REF returns: REFLOST clears and the loop locks again (R13)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.REFLOST) == 1, 20)
+    assert n is not None, "no REFLOST"
+    await Timer(1, unit="ns")
+    assert u(dut.LOCK) == 0 and u(dut.HOLD) == 1
+    x_held = chain.x
+    await b.cycles(100)
+    assert chain.x == x_held and u(dut.REFLOST) == 1 and u(dut.LOCK) == 0
+    chain.ref_on = True
+    n = await b.until(lambda: u(dut.REFLOST) == 0, 40)
+    assert n is not None, "REFLOST stays after REF's return"
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after REF's return"
+
+
+@cocotb.test()
+async def holdover_keeps_code(dut):
+    """Holdover keeps the locked code: the chain loses at most one cell between REF's stop and
+    HOLD, and the loop locks again from the held code, without a preset (R13)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    x_lock = chain.x
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.HOLD) == 1, 20)
+    assert n is not None, "no HOLD"
+    await b.cycles(50)
+    lost = x_lock - chain.x
+    chain.ref_on = True
+    mark = len(b.log)
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    presets = sum(1 for r in b.since(mark) if r["INIT"])
+    assert lost <= 1.0, f"the chain lost {lost:.1f} cells before HOLD ({n} cycles to LOCK, {presets} preset cycles)"
+    assert n is not None and presets == 0
