@@ -45,3 +45,8 @@ test: check-schematics netlists
 
 clean:
 	rm -rf build
+
+# The logic: cocotb on Icarus and Verilator, and a Yosys synthesis check (bench `logic`).
+.PHONY: logic
+logic:
+	$(PY) benches/logic.py

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Bench `logic`: every cocotb test of the logic on Icarus and on Verilator, one after the other.
+"""Bench `logic`: every cocotb test of the logic on Icarus and on Verilator, one after the other,
+and one test more: Yosys synthesises sielto_logic (read_slang) with no latch and no check error.
 
-Prints `failures = N` and `tests = M` (both simulators together) and lists the failing tests on
-stderr. A failing test is a figure; only a simulator or build that cannot run exits non-zero.
+Prints `failures = N` and `tests = M` (all together) and lists the failing tests on stderr. A
+failing test is a figure; only a simulator, Yosys or a build that cannot run exits non-zero.
 Works in $SIGNOFF_DIR (build/logic when run by hand).
 """
 import os
+import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,20 +16,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests"))
 
+import runner  # noqa: E402
+
 SIMS = ("icarus", "verilator")
+
+
+def synthesis(work):
+    """True when Yosys maps sielto_logic to gates with no latch and no problem that check finds."""
+    files = " ".join(str(f) for f in runner.sources()[:-1])
+    script = f"read_slang {files} --top sielto_logic; synth -top sielto_logic; check -assert; stat"
+    log = work / "yosys.log"
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(["yosys", "-p", script], stdout=out, stderr=subprocess.STDOUT, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"logic: yosys cannot run: {error}")
+    text = log.read_text()
+    if done.returncode != 0 and "check -assert" not in text and "Found and reported" not in text:
+        sys.exit(f"logic: yosys failed before its check; see {log}")
+    latches = re.findall(r"\$_DLATCH|\$dlatch", text)
+    return done.returncode == 0 and not latches
 
 
 def main():
     start = time.time()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
-        import runner
         import standin  # noqa: F401  (the model's curves must load before any simulator starts)
         for corner in standin.CORNERS:
             standin.Vco(corner)
     except Exception as error:
         sys.exit(f"logic: the stand-in cannot load the model's curves: {type(error).__name__}: {error}")
-    ran, failed = 0, []
+    work.mkdir(parents=True, exist_ok=True)
+    ran, failed = 1, []
+    if not synthesis(work):
+        failed.append("yosys: synthesis of sielto_logic (latch or check error)")
     for sim in SIMS:
         try:
             names, bad = runner.run(sim, work)

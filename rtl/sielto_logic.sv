@@ -79,7 +79,7 @@ module sielto_logic (
   sielto_seq u_seq (
     .clk(CLK_CTRL), .rst_n(rst_n), .restart(restart), .ratio_n(ratio_n),
     .band_ovr_en(band_ovr_en), .band_ovr(band_ovr), .cpt_ovr_en(cpt_ovr_en), .cpt_ovr(cpt_ovr),
-    .rct_ovr_en(rct_ovr_en), .rct_ovr(rct_ovr), .reflost(reflost_s),
+    .rct_ovr_en(rct_ovr_en), .rct_ovr(rct_ovr), .reflost(reflost_s), .position(position),
     .band_start(band_start), .band_start_code(band_start_code), .band_abort(band_abort),
     .band_init(band_init), .band_pre_pos(band_pre_pos), .band_code(band_code),
     .band_done(band_done), .band_fail(band_fail), .landed_pos(landed_pos),

@@ -14,6 +14,7 @@ module sielto_seq
   input  logic        rct_ovr_en,
   input  logic [3:0]  rct_ovr,
   input  logic        reflost,      // synchronised
+  input  logic [4:0]  position,     // ones in A, synchronised
   // band search
   output logic        band_start,
   output logic [1:0]  band_start_code,
@@ -62,13 +63,26 @@ module sielto_seq
 
   typedef enum logic [3:0] {
     S_PRESET = 4'd0, S_BAND = 4'd1, S_CAL = 4'd2, S_TRIM = 4'd3, S_LAND = 4'd4,
-    S_TRACK = 4'd5, S_HOLDOVER = 4'd6, S_FAIL = 4'd7, S_WAITREF = 4'd8
+    S_TRACK = 4'd5, S_HOLDOVER = 4'd6, S_FAIL = 4'd7, S_WAITREF = 4'd8, S_RESTORE = 4'd9
   } state_t;
   state_t     state;
   logic [3:0] cnt;
   logic       locked_once;
   logic [3:0] cpt_trim, rct_trim;
   logic [2:0] ratio_code;
+
+  // the held code: the locked position from before REF stopped. CLK_CTRL stops with REF, and on
+  // its return the first cycles read a chain that drained until HOLD; PIPE cycles of delay keep
+  // those reads out until the sequencer has seen REFLOST.
+  localparam int unsigned PIPE = 8;
+  logic [4:0] pos_pipe [PIPE];
+  logic [4:0] held_pos;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) for (int k = 0; k < PIPE; k++) pos_pipe[k] <= MID;
+    else begin
+      pos_pipe[0] <= position;
+      for (int k = 1; k < PIPE; k++) pos_pipe[k] <= pos_pipe[k - 1];
+    end
 
   assign ratio_code      = 3'(ratio_n - 4'd4);
   assign band_start_code = band_ovr_en ? band_ovr : (ratio_n >= 4'd6 ? 2'd2 : 2'd1);
@@ -94,6 +108,7 @@ module sielto_seq
       ld_clear    <= 1'b1;
       cpt_trim    <= TAP_MID;
       rct_trim    <= CAL_RCT;
+      held_pos    <= MID;
     end else begin
       band_start <= 1'b0;
       cal_start  <= 1'b0;
@@ -115,7 +130,7 @@ module sielto_seq
         end
       end else if (reflost && state != S_HOLDOVER && state != S_WAITREF && state != S_FAIL) begin
         cnt <= '0;
-        if (state == S_TRACK) state <= S_HOLDOVER;
+        if (state == S_TRACK || state == S_RESTORE) state <= S_HOLDOVER;
         else                  state <= S_WAITREF;
       end else begin
         case (state)
@@ -140,7 +155,8 @@ module sielto_seq
             state    <= S_LAND;
           end
           S_LAND: begin
-            cnt <= cnt + 4'd1;
+            held_pos <= landed_pos;
+            cnt      <= cnt + 4'd1;
             if (cnt == 4'(PRESET_CYCLES - 1)) begin
               cnt   <= '0;
               state <= S_TRACK;
@@ -154,9 +170,20 @@ module sielto_seq
             end else if (ld_lock) begin
               locked_once <= 1'b1;
               tries       <= '0;
+              held_pos    <= pos_pipe[PIPE - 1];
             end
           S_HOLDOVER:                        // reacquire from the held code
-            if (!reflost) state <= S_TRACK;
+            if (!reflost) begin
+              ld_clear <= 1'b1;                // the drained reads were no loss of lock
+              state    <= S_RESTORE;
+            end
+          S_RESTORE: begin
+            cnt <= cnt + 4'd1;
+            if (cnt == 4'(PRESET_CYCLES - 1)) begin
+              cnt   <= '0;
+              state <= S_TRACK;
+            end
+          end
           S_WAITREF:
             if (!reflost) state <= S_PRESET;
           S_FAIL: ;
@@ -191,9 +218,9 @@ module sielto_seq
         hold_d    = cal_hold;
         rct_d     = cal_rct;
       end
-      S_LAND, S_TRACK, S_HOLDOVER: begin
-        init_d    = state == S_LAND;
-        pre_pos_d = landed_pos;
+      S_LAND, S_TRACK, S_HOLDOVER, S_RESTORE: begin
+        init_d    = state == S_LAND || state == S_RESTORE;
+        pre_pos_d = state == S_RESTORE ? held_pos : landed_pos;
         cpt_d     = cpt_ovr_en ? cpt_ovr : cpt_trim;
         rct_d     = rct_ovr_en ? rct_ovr : rct_trim;
       end

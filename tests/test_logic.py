@@ -8,7 +8,7 @@ from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape
 
 RATIOS = (4, 5, 6, 7, 8)
 A_CTRL, A_RATIO, A_BAND, A_CPT, A_RCT, A_STATUS, A_POS, A_DT, A_TAPS, A_SEQ, A_LAND = range(11)
-S_PRESET, S_BAND, S_CAL, S_TRIM, S_LAND, S_TRACK, S_HOLDOVER, S_FAIL, S_WAITREF = range(9)
+S_PRESET, S_BAND, S_CAL, S_TRIM, S_LAND, S_TRACK, S_HOLDOVER, S_FAIL, S_WAITREF, S_RESTORE = range(10)
 ST_LOCK, ST_LOL, ST_FAIL, ST_REFLOST, ST_RATIO_ERR, ST_LOL_SEEN, ST_SLOW = (1 << k for k in range(7))
 ACQUIRE_CYCLES = 3000       # preset, up to four bands, two calibrations, four windows
 OUTPUTS = ("BUS_RDATA", "INIT", "PRE", "BAND", "CPT", "RCT", "RATIO", "HOLD", "FUP",
@@ -436,11 +436,13 @@ async def lol_recovery(dut):
 @cocotb.test()
 async def ref_stop_and_return(dut):
     """REF stops while locked: REFLOST within 8 CLK_WD cycles, LOCK cleared, HOLD raised and the
-    chain held; REF returns: REFLOST clears and the loop locks again (R13)."""
+    chain held; REF returns: REFLOST clears, the chain is preset to the held (locked) code and the
+    loop locks again without a band search (R13)."""
     chain = Chain("tt", 8)
     b = Bench(dut, chain)
     await b.start()
     await acquire(b)
+    x_lock = chain.x
     chain.ref_on = False
     n = await b.until(lambda: u(dut.REFLOST) == 1, 20)
     assert n is not None, "no REFLOST"
@@ -450,16 +452,22 @@ async def ref_stop_and_return(dut):
     await b.cycles(100)
     assert chain.x == x_held and u(dut.REFLOST) == 1 and u(dut.LOCK) == 0
     chain.ref_on = True
+    mark = len(b.log)
     n = await b.until(lambda: u(dut.REFLOST) == 0, 40)
     assert n is not None, "REFLOST stays after REF's return"
     n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
     assert n is not None, "no LOCK after REF's return"
+    log = b.since(mark)
+    assert not any(r["state"] in (S_PRESET, S_BAND, S_CAL) for r in log), "acquired again from the start"
+    restored = [r["x"] for r in log if r["state"] == S_RESTORE]
+    assert restored and abs(restored[-1] - x_lock) <= 1.0, \
+        f"preset to {restored[-1] if restored else None} on return, locked at {x_lock:.2f}"
 
 
 @cocotb.test()
 async def holdover_keeps_code(dut):
     """Holdover keeps the locked code: the chain loses at most one cell between REF's stop and
-    HOLD, and the loop locks again from the held code, without a preset (R13)."""
+    HOLD (R13: the clock must not slide away while REF is missing)."""
     chain = Chain("tt", 8)
     b = Bench(dut, chain)
     await b.start()
@@ -470,9 +478,6 @@ async def holdover_keeps_code(dut):
     assert n is not None, "no HOLD"
     await b.cycles(50)
     lost = x_lock - chain.x
-    chain.ref_on = True
-    mark = len(b.log)
-    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
-    presets = sum(1 for r in b.since(mark) if r["INIT"])
-    assert lost <= 1.0, f"the chain lost {lost:.1f} cells before HOLD ({n} cycles to LOCK, {presets} preset cycles)"
-    assert n is not None and presets == 0
+    f_lock, f_held = chain.vco.f(u(dut.BAND), x_lock), chain.vco.f(u(dut.BAND), chain.x)
+    assert lost <= 1.0, \
+        f"the chain lost {lost:.1f} cells before HOLD ({n} cycles): {f_lock:.0f} MHz locked, {f_held:.0f} MHz held"

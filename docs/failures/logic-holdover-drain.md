@@ -1,0 +1,18 @@
+# Logic: the chain drains before the watchdog holds it (open)
+
+- Symptom: REF stops while locked at 800 MHz (tt, N = 8, position 15.3); HOLD rises 15 CLK_CTRL
+  periods (600 ns) later, by when the chain has drained to cell 0: the ring holds 514 MHz instead
+  of 800 MHz (cocotb test `holdover_keeps_code`, Icarus and Verilator, `python3 benches/logic.py`).
+- Cause: without REF edges the PFD's DN flop stays set by every FB edge, so the chain drains at
+  the held rate, one cell per dt ≈ 17 ns. The watchdog sees REF only through CLK_CTRL (REF / 4),
+  sampled on CLK_WD (FB / 4): two synchroniser flops and the architecture's 8 silent CLK_WD cycles
+  take 10 to 15 CLK_WD periods, and the periods grow as the ring slows. Any count of silent
+  cycles that stays clear of false alarms (CLK_WD runs up to 3.3 × CLK_CTRL while unlocked) loses
+  more than 10 cells: the logic alone cannot hold the code.
+- Fix in the logic: on REF's return the sequencer presets the chain to the code it held locked
+  before the stop (a position 8 cycles old, read before the drained chain reaches the
+  synchroniser), then tracks; it no longer reruns the band search (`ref_stop_and_return` passes).
+- Open, for the analog side: the PFD must stop DN by itself when FB has had no REF edge for about
+  one reference period (e.g. DN held longer than T resets the PFD or raises HOLD locally), so that
+  the chain loses under one cell; until then holdover keeps the code only across the outage's
+  start, not during it. The test stays in as a listed miss.

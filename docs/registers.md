@@ -1,0 +1,110 @@
+# Sielto: the logic, its ports and registers
+
+The logic (`rtl/`, SystemVerilog, one module a file) starts the loop and watches it: it presets the
+chain, searches the range code, calibrates the chain's cell time, sets the pump and chain taps from
+the generated table (`rtl/sielto_trim_pkg.sv`, made by `model/trim.py`), tracks lock and loss of
+lock, and holds the chain when the reference stops. It follows the architecture's logic paragraph
+(Blocks and ports) and design-review findings R5, R6, R12, R13 and R21, and the second review's
+case 3.
+
+Everything runs on CLK_CTRL (REF / 4, 25 MHz) except the reference watchdog, which runs on CLK_WD
+(FB / 4). RST_N is asserted asynchronously and released through a two-flop synchroniser on each
+clock. A<23:0> reaches the logic through two-flop synchronisers; the position is the number of
+ones in it.
+
+## Modules
+
+| Module | Role |
+|---|---|
+| `sielto_logic` | top: synchronisers, position count, the blocks below, output flags |
+| `sielto_seq` | preset (INIT 8 cycles, PRE mid-chain), band search, calibration, trim, landing preset, track, holdover; reruns on reset, on writes to RATIO, BAND, CPT, RCT or CTRL.RESTART, and on LOL; FAIL after 3 failed tries in a row |
+| `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited, fail when none lands; starts at code 2 for N ≥ 6, else code 1 |
+| `sielto_cal` | preset at CAL_PRESET, HOLD while A is read, FUP for CAL_CYCLES reference cycles at CAL_RCT, HOLD, read the cells moved; when the chain reaches cell 24, again at CAL_RCT_SLOW (slow = 1); fails if it runs out there too |
+| `sielto_lockdet` | 64-cycle windows: LOCK after 4 windows whose position spans at most 1 cell, off both ends; LOL at either end, or on a span of 3 cells in one window while locked |
+| `sielto_refwatch` | on CLK_WD: a 3-bit Johnson count of CLK_CTRL, synchronised; 8 CLK_WD cycles with no change raise REFLOST, 8 changes clear it |
+| `sielto_regs` | 8-bit registers on a 4-bit address |
+| `sielto_sync` | two-flop synchroniser |
+
+A try fails when the band search finds no code, the calibration runs out at both taps, or LOL
+comes before the try's first LOCK. LOL after a LOCK reruns with the count of tries at zero. The
+sequencer clears LOL when it restarts, and CTRL.RESTART or any other rerunning write clears FAIL.
+
+The trim reads the table with the ratio (N − 4), the slow flag and cells moved of the
+calibration, and the landed code and position of the band search (R21: they measure the ring's
+speed). Then the chain is preset to the landed position and the loop tracks.
+
+The watchdog acts on its own clock, since CLK_CTRL stops with REF: REFLOST raises HOLD and clears
+LOCK at the outputs directly. When CLK_CTRL runs again the sequencer sees REFLOST, waits in holdover
+until it clears, and tracks again from the held code without a preset (a REF loss during
+acquisition restarts from preset). The Johnson count repeats every six CLK_CTRL cycles (240 ns),
+longer than the slowest CLK_WD period (4 × 8 / 282 MHz = 113 ns), so a running reference never
+aliases into silence; eight silent cycles stay clear of the fastest CLK_WD (3.3 × CLK_CTRL at
+N = 4 with the ring at its top).
+
+## Ports of `sielto_logic`
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| CLK_CTRL | in | 1 | REF / 4 from refdiv4 |
+| CLK_WD | in | 1 | FB / 4 from refdiv4, the watchdog's clock |
+| RST_N | in | 1 | reset, low active, asynchronous assert |
+| BUS_ADDR | in | 4 | register address |
+| BUS_WDATA | in | 8 | write data |
+| BUS_WE | in | 1 | write on the next CLK_CTRL rising edge |
+| BUS_RDATA | out | 8 | read data of BUS_ADDR (combinational) |
+| A | in | 24 | the chain's thermometer code, asynchronous |
+| INIT | out | 1 | chain preset (1 in reset) |
+| PRE | out | 24 | preset pattern, a thermometer from cell 0 |
+| BAND | out | 2 | VCO range code |
+| CPT | out | 4 | pump resistor tap |
+| RCT | out | 4 | current-reference resistor tap |
+| RATIO | out | 3 | divider code, N − 4 |
+| HOLD | out | 1 | PFD hold (holdover, calibration reads) |
+| FUP | out | 1 | PFD forced UP (calibration) |
+| LOCK | out | 1 | locked |
+| LOL | out | 1 | loss of lock, until the sequencer restarts |
+| FAIL | out | 1 | three failed tries; until a rerunning write or reset |
+| REFLOST | out | 1 | reference lost (CLK_WD domain) |
+
+Reset values: INIT 1, PRE 0, BAND 0, CPT 8, RCT CAL_RCT, RATIO 4 (N = 8), HOLD 0, FUP 0, flags 0.
+
+## Registers
+
+| Addr | Name | Access | Bits |
+|---|---|---|---|
+| 0x0 | CTRL | W | [0] RESTART: rerun from preset (reads 0) |
+| 0x1 | RATIO | RW | [3:0] N, 4 to 8, reset 8; any other value (bits 7:4 included) is refused: STATUS.RATIO_ERR is set and the running ratio kept; a valid write reruns |
+| 0x2 | BAND | RW | [7] override, [1:0] code; a write reruns; with the override the search presets that code alone |
+| 0x3 | CPT | RW | [7] override, [3:0] tap; a write reruns; the override replaces the table's CPT |
+| 0x4 | RCT | RW | [7] override, [3:0] tap; a write reruns; the override replaces the table's RCT outside calibration |
+| 0x5 | STATUS | R, W1C | [0] LOCK, [1] LOL, [2] FAIL, [3] REFLOST, [4] RATIO_ERR (sticky, W1C), [5] LOL_SEEN (sticky, W1C), [6] SLOW |
+| 0x6 | POSITION | R | [4:0] ones in A |
+| 0x7 | DT | R | [4:0] cells moved in calibration, [7] SLOW (counted at CAL_RCT_SLOW) |
+| 0x8 | TAPS | R | [3:0] CPT, [7:4] RCT in use |
+| 0x9 | SEQ | R | [3:0] state, [5:4] BAND, [7:6] failed tries |
+| 0xA | LANDING | R | [4:0] position read by the band search where it landed |
+
+Sequencer states (SEQ[3:0]): 0 preset, 1 band search, 2 calibration, 3 trim, 4 landing preset,
+5 track, 6 holdover, 7 fail, 8 waiting for the reference during acquisition.
+
+## Verification
+
+Bench `logic` (`python3 benches/logic.py`, `make logic`) runs every cocotb test of
+`tests/test_logic.py` on Icarus and on Verilator, and a Yosys synthesis check (read_slang, no
+latch, `check -assert`), and prints `failures` and `tests`. The analog side is `tests/standin.py`:
+per CLK_CTRL cycle, the chain moves toward the landing position of N × 100 MHz on the model's VCO
+curves of the corner (model/curves.py, from the blocks bench) at the held rate 4 T / dt(RCT), with
+dt from the corner's figures; INIT presets it, HOLD freezes it, FUP pumps it up, and a stopped
+reference drains it (FB alone keeps DN high). The trim table's expected entry is read through a
+probe of the same package in `tests/sielto_tb.sv`, with inputs that the stand-in's own physics
+gives (cells moved from dt, landing from the curves).
+
+| Test | Shows |
+|---|---|
+| reset_outputs_known | every output known and at its reset value in reset, asynchronously, and for 400 cycles after (Icarus catches X) |
+| acquire_every_corner_ratio (3 corners × 5 ratios) | band search by the rule, landing in cells 6 to 18 (R4, R5); calibration's cells moved; taps equal to the table entry (R6, R21); LOCK |
+| calibration_over_tap_range (6 chain speeds) | cells moved, the retry at CAL_RCT_SLOW when the chain runs out, FAIL when it runs out twice (second review, case 3) |
+| no_landing_fails (3 corners × gap, too slow) | no code revisited, FAIL after 3 tries, RESTART relocks (R5) |
+| ratio_change_reruns, ratio_refused, band_override, tap_overrides, reset_mid_search, lol_recovery | R12 |
+| ref_stop_and_return | REFLOST, LOCK cleared, HOLD, the chain held, relock on return (R13) |
+| holdover_keeps_code | the chain loses at most one cell before HOLD, and relocks without a preset (R13) |
