@@ -50,3 +50,4 @@ clean:
 .PHONY: logic
 logic:
 	$(PY) benches/logic.py
+	@mkdir -p docs/img && cp build/logic/logic_acquire_tt.png docs/img/logic_acquire_tt.png && echo "plot: docs/img/logic_acquire_tt.png"

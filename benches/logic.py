@@ -38,6 +38,31 @@ def synthesis(work):
     return done.returncode == 0 and not latches
 
 
+def plot_acquisition(work, corner="tt", ratio_n=8):
+    """Chain position, range code and LOCK of one acquisition, from the Icarus run's log."""
+    src = work / "icarus" / f"acquire_{corner}_{ratio_n}.json"
+    if not src.exists():
+        return
+    import json
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    log = json.loads(src.read_text())
+    t = [r["cycle"] * 0.04 for r in log]                     # us, CLK_CTRL = 40 ns
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    ax.plot(t, [r["x"] for r in log], lw=1, label="chain position (cells)")
+    ax.step(t, [6 * r["BAND"] for r in log], where="post", lw=1, label="range code x 6")
+    ax.step(t, [24 * r["LOCK"] for r in log], where="post", lw=1, label="LOCK x 24")
+    ax.axhspan(6, 18, color="grey", alpha=0.15, lw=0)
+    ax.set_xlabel("time (us)")
+    ax.set_ylim(-1, 25)
+    ax.set_title(f"Sielto logic: acquisition at {corner}, N = {ratio_n} (stand-in on the model's curves)", fontsize=9)
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(work / f"logic_acquire_{corner}.png", dpi=80)
+    plt.close(fig)
+
+
 def main():
     start = time.time()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
@@ -59,6 +84,7 @@ def main():
         ran += len(names)
         failed += [f"{sim}: {n}" for n in bad]
         print(f"* {sim}: {len(names)} tests, {len(bad)} failed, {time.time() - start:.0f} s", file=sys.stderr)
+    plot_acquisition(work)
     for name in failed:
         print(f"* failed {name}", file=sys.stderr)
     print(f"failures = {len(failed)}")

@@ -1,4 +1,5 @@
 """cocotb tests of sielto_logic, with the loop closed through the analog-side stand-in."""
+import json
 import os
 
 import cocotb
@@ -248,6 +249,8 @@ async def acquire_every_corner_ratio(dut, corner, ratio_n):
         f"taps {u(dut.CPT)}/{u(dut.RCT)}, table entry {cpt}/{rct}"
     assert u(dut.RATIO) == ratio_n - 4
     assert abs(chain.x - chain.target(code)) < 1.0 and 1 <= chain.x <= NCELL - 1
+    with open(f"acquire_{corner}_{ratio_n}.json", "w") as out:    # for the bench's plot
+        json.dump([{k: r[k] for k in ("cycle", "x", "state", "BAND", "LOCK")} for r in b.log], out)
 
 
 @cocotb.test()
