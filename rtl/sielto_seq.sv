@@ -207,12 +207,12 @@ module sielto_seq
     rct_d     = rct_ovr_en ? rct_ovr : CAL_RCT;
     case (state)
       S_PRESET: init_d = 1'b1;
-      S_BAND: begin
-        init_d    = band_init;
+      S_BAND: begin                         // start cycle: preset goes on
+        init_d    = band_init || band_start;
         pre_pos_d = band_pre_pos;
       end
       S_CAL: begin
-        init_d    = cal_init;
+        init_d    = cal_init || cal_start;
         pre_pos_d = cal_pre_pos;
         fup_d     = cal_fup;
         hold_d    = cal_hold;

@@ -178,15 +178,14 @@ async def acquire(b, ratio_n=8):
 
 def tries_of(log):
     """Split the log at each entry into the sequencer's preset: the band codes each try preset."""
-    tries, cur, prev, run_state = [], None, None, None
+    tries, cur, prev = [], None, None
     for i, r in enumerate(log):
         if r["state"] == S_PRESET and prev != S_PRESET:
             cur = []
             tries.append(cur)
-        if r["INIT"] and (i == 0 or not log[i - 1]["INIT"]):
-            run_state = r["state"]           # whose preset: the sequencer's or the search's
-        last_init = r["INIT"] and i + 1 < len(log) and not log[i + 1]["INIT"]
-        if cur is not None and run_state == S_BAND and last_init:
+        nxt = log[i + 1] if i + 1 < len(log) else None
+        preset_ends = r["INIT"] and nxt is not None and not nxt["INIT"]
+        if cur is not None and preset_ends and nxt["state"] == S_BAND:
             cur.append(r["BAND"])
         prev = r["state"]
     return tries
