@@ -29,21 +29,33 @@ DITHER = 0.2                     # cells, about the landing
 
 
 class Vco:
-    """f(code, x) in MHz at the corner's temperature, optionally reshaped for a failing case."""
+    """f(code, x) in MHz at the corner's temperature, optionally reshaped for a failing case.
+    The model's curve is sampled every 1/8 cell once, and interpolated linearly between."""
+
+    GRID = 8
 
     def __init__(self, corner, shape=None):
         self.c = model_curves.load(corner)
         self.temp = CORNERS[corner]
-        self.scale = [1.0] * 4
-        if shape is not None:
-            self.scale = list(shape)
+        self.scale = [1.0] * 4 if shape is None else list(shape)
+        n = NCELL * self.GRID
+        self.rows = [[self.c.f_mhz(code, i / self.GRID, self.temp) for i in range(n + 1)] for code in range(4)]
+        self._land = {}
 
     def f(self, code, x):
-        x = min(max(x, 0.0), float(NCELL))
-        return self.scale[code] * self.c.f_mhz(code, x, self.temp)
+        g = min(max(x, 0.0), float(NCELL)) * self.GRID
+        i = min(int(g), NCELL * self.GRID - 1)
+        row = self.rows[code]
+        return self.scale[code] * (row[i] + (g - i) * (row[i + 1] - row[i]))
 
     def landing(self, code, f_target):
         """x where f(code, x) = f_target (continuous); -1 below the code, 25 above it."""
+        key = (code, f_target, self.scale[code])
+        if key not in self._land:
+            self._land[key] = self._solve(code, f_target)
+        return self._land[key]
+
+    def _solve(self, code, f_target):
         if f_target <= self.f(code, 0):
             return -1.0
         if f_target >= self.f(code, NCELL):
