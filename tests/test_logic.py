@@ -244,6 +244,8 @@ async def acquire_every_corner_ratio(dut, corner, ratio_n):
     assert (dt_reg & 0x1F, dt_reg >> 7) == (moved, slow), \
         f"calibration read {dt_reg & 0x1F} cells (slow {dt_reg >> 7}); the chain moved {moved} (slow {slow})"
     cpt, rct = await table_entry(dut, ratio_n, slow, moved, code, landed)
+    dut._log.info(f"acquired {corner} N={ratio_n}: codes {tries[-1]}, cell {landed}, moved {dt_reg & 0x1F}, "
+                  f"slow {dt_reg >> 7}, CPT {u(dut.CPT)}, RCT {u(dut.RCT)}, LOCK at cycle {len(b.log)}")
     assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct), \
         f"taps {u(dut.CPT)}/{u(dut.RCT)}, table entry {cpt}/{rct}"
     assert u(dut.RATIO) == ratio_n - 4
