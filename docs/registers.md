@@ -108,3 +108,41 @@ gives (cells moved from dt, landing from the curves).
 | ratio_change_reruns, ratio_refused, band_override, tap_overrides, reset_mid_search, lol_recovery | R12 |
 | ref_stop_and_return | REFLOST, LOCK cleared, HOLD, the chain held, relock on return (R13) |
 | holdover_keeps_code | the chain loses at most one cell before HOLD, and relocks without a preset (R13) |
+
+## Results
+
+Run: `signoff sim signoff/sielto.toml logic --corner tt` of commit 233355a, with the model branch's
+curves (`model/data/*.json`, from the blocks bench at each corner) and trim package of its commit
+cdc1760: 73 tests (36 on Icarus, 36 on Verilator, the Yosys check), 2 failures, both
+`holdover_keeps_code` (a listed miss: the chain drains 13.2 cells before HOLD, see
+`docs/failures/logic-holdover-drain.md`). Bench time 4 min 14 s on the shared machine.
+
+Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the same run (Icarus;
+Verilator gives the same): codes tried, cell landed, cells moved in calibration (none ran out at
+CAL_RCT), the taps from the table, and the CLK_CTRL cycle of LOCK from reset.
+
+| Corner | N | Codes | Cell | Moved | CPT | RCT | LOCK at cycle |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 1, 0 | 11 | 19 | 3 | 11 | 459 |
+| tt | 5 | 1 | 8 | 19 | 3 | 11 | 386 |
+| tt | 6 | 2, 1 | 14 | 19 | 6 | 10 | 459 |
+| tt | 7 | 2 | 8 | 19 | 4 | 9 | 386 |
+| tt | 8 | 2 | 13 | 19 | 7 | 8 | 382 |
+| ss_hot | 4 | 1, 0 | 11 | 17 | 11 | 6 | 459 |
+| ss_hot | 5 | 1 | 9 | 17 | 12 | 6 | 386 |
+| ss_hot | 6 | 2, 1 | 16 | 17 | 15 | 4 | 459 |
+| ss_hot | 7 | 2 | 10 | 17 | 14 | 4 | 386 |
+| ss_hot | 8 | 2 | 17 | 17 | 15 | 1 | 382 |
+| ff_cold | 4 | 1, 0 | 14 | 20 | 3 | 12 | 459 |
+| ff_cold | 5 | 1 | 11 | 20 | 2 | 12 | 386 |
+| ff_cold | 6 | 2, 1 | 15 | 20 | 3 | 12 | 459 |
+| ff_cold | 7 | 2 | 9 | 20 | 1 | 12 | 386 |
+| ff_cold | 8 | 2 | 13 | 20 | 3 | 12 | 382 |
+
+At ss_hot the table asks for CPT 15, the top tap, at N = 6 and 8: the pump's range ends there.
+
+![Acquisition at tt, N = 8](img/logic_acquire_tt.png)
+
+`docs/img/logic_acquire_tt.png` is the bench's plot from that run: the preset mid-chain, the
+search in code 2 landing at cell 13, the calibration from cell 2 (held, pumped 32 reference
+cycles, held), the landing preset, and LOCK after four quiet windows.

@@ -1,8 +1,10 @@
 # Logic: the chain drains before the watchdog holds it (open)
 
-- Symptom: REF stops while locked at 800 MHz (tt, N = 8, position 15.3); HOLD rises 15 CLK_CTRL
-  periods (600 ns) later, by when the chain has drained to cell 0: the ring holds 514 MHz instead
-  of 800 MHz (cocotb test `holdover_keeps_code`, Icarus and Verilator, `python3 benches/logic.py`).
+- Symptom: REF stops while locked at 800 MHz (tt, N = 8, position 13.2 on the blocks bench's
+  curves); HOLD rises 14 CLK_CTRL periods (560 ns) later, by when the chain has drained to cell 0:
+  the ring holds 545 MHz instead of 800 MHz (cocotb test `holdover_keeps_code`, Icarus and
+  Verilator, `signoff sim signoff/sielto.toml logic --corner tt` of commit 233355a with the model
+  branch's curves and trim package of commit cdc1760).
 - Cause: without REF edges the PFD's DN flop stays set by every FB edge, so the chain drains at
   the held rate, one cell per dt ≈ 17 ns. The watchdog sees REF only through CLK_CTRL (REF / 4),
   sampled on CLK_WD (FB / 4): two synchroniser flops and the architecture's 8 silent CLK_WD cycles
