@@ -14,6 +14,14 @@
 - Fix in the logic: on REF's return the sequencer presets the chain to the code it held locked
   before the stop (a position 8 cycles old, read before the drained chain reaches the
   synchroniser), then tracks; it no longer reruns the band search (`ref_stop_and_return` passes).
+- Attempts (Icarus, `tests/runner.py` with the holdover, REF-stop and N = 4 tests, same curves
+  and package, the silent count changed in a copy never committed):
+  | Silent CLK_WD cycles | HOLD after | Cells lost | Other tests |
+  |---|---|---|---|
+  | 8 (the architecture's) | 14 CLK_CTRL periods | 13.2 (to cell 0) | pass |
+  | 3 | 6 | 13.2 (to cell 0) | pass |
+  | 1 | — | — | false REFLOST: nothing locks at N = 4 (CLK_WD faster than CLK_CTRL) |
+  The count stays at 8: fewer cycles do not save the code and approach false alarms.
 - Open, for the analog side: the PFD must stop DN by itself when FB has had no REF edge for about
   one reference period (e.g. DN held longer than T resets the PFD or raises HOLD locally), so that
   the chain loses under one cell; until then holdover keeps the code only across the outage's
