@@ -9,8 +9,7 @@ module sielto_refwatch (
   localparam int unsigned SILENT = 8;  // CLK_WD cycles without an edge: lost
   localparam int unsigned BACK   = 8;  // edges seen again: returned
 
-  // Johnson count of CLK_CTRL: one bit changes an edge, and its period of six
-  // CLK_CTRL cycles is longer than any CLK_WD period, so sampling never aliases.
+  // Johnson count: 240 ns period, no aliasing
   logic [2:0] jc;
   always_ff @(posedge clk_ctrl or negedge rst_ctrl_n)
     if (!rst_ctrl_n) jc <= '0;

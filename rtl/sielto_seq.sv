@@ -71,9 +71,7 @@ module sielto_seq
   logic [3:0] cpt_trim, rct_trim;
   logic [2:0] ratio_code;
 
-  // the held code: the locked position from before REF stopped. CLK_CTRL stops with REF, and on
-  // its return the first cycles read a chain that drained until HOLD; PIPE cycles of delay keep
-  // those reads out until the sequencer has seen REFLOST.
+  // held code: locked position, PIPE cycles old
   localparam int unsigned PIPE = 8;
   logic [4:0] pos_pipe [PIPE];
   logic [4:0] held_pos;

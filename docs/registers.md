@@ -34,7 +34,9 @@ calibration, and the landed code and position of the band search (R21: they meas
 speed). Then the chain is preset to the landed position and the loop tracks.
 
 The watchdog acts on its own clock, since CLK_CTRL stops with REF: REFLOST raises HOLD and clears
-LOCK at the outputs directly. When CLK_CTRL runs again the sequencer sees REFLOST, waits in holdover
+LOCK at the outputs directly. The held code is the locked position as read eight CLK_CTRL cycles
+earlier: CLK_CTRL stops with REF, and on its return the first reads show a chain that drained
+until HOLD; the delay keeps them out until the sequencer has seen REFLOST. When CLK_CTRL runs again the sequencer sees REFLOST, waits in holdover
 until it clears, and tracks again from the held code without a preset (a REF loss during
 acquisition restarts from preset). The Johnson count repeats every six CLK_CTRL cycles (240 ns),
 longer than the slowest CLK_WD period (4 × 8 / 282 MHz = 113 ns), so a running reference never
