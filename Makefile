@@ -65,3 +65,9 @@ test: check-schematics netlists
 
 clean:
 	rm -rf build
+
+# The logic: cocotb on Icarus and Verilator, and a Yosys synthesis check (bench `logic`).
+.PHONY: logic
+logic:
+	$(PY) benches/logic.py
+	@mkdir -p docs/img && cp build/logic/logic_acquire_tt.png docs/img/logic_acquire_tt.png && echo "plot: docs/img/logic_acquire_tt.png"
