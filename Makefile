@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists test signoff loop clean check-schematics
+.PHONY: all schematics netlists test signoff loop jitter clean check-schematics
 
 all: netlists
 
@@ -31,6 +31,11 @@ check-schematics:
 loop: netlists
 	signoff sim signoff/sielto.toml loop --corner tt
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
+
+# The jitter estimate at tt, 800 MHz (ISF and .noise by source), with its plot.
+jitter: netlists
+	signoff sim signoff/sielto.toml jitter --corner tt
+	@mkdir -p docs/img && cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists
