@@ -2,8 +2,8 @@
 proportional gain, landing room, drift and power (block group vco: vco_cell, vco_bias, dac_bias,
 dac_unit, outbuf; SPICE level vco).
 
-Fixture: VRN and VRP come from ideal, temperature-flat 10 uA currents into diode devices of the
-unit size (nfet W=2 L=2, pfet W=4 L=2). B0..B23, PROP and BAND are ideal sources. Both output
+Fixture: VRN and VRP come from the bias leaf (EN high) on a supply of its own, so that the VCO's
+power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources. Both output
 buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
 One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
 `tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range.
@@ -27,6 +27,7 @@ NPOS = 25
 F_EXPECT = (270e6, 373e6, 514e6, 709e6)   # chain-empty frequency of each code at tt, sizes the runs
 PROP_SWING = 0.4                           # PROP's working range: VDD/2 +- 0.4 V
 PROP_LIN = 0.32                            # where Kp must stay linear
+PROP_MODEL = 0.3                           # the model's Kp points: VDD/2 +- 0.3 V
 
 
 def _fixture(c, code, vdd):
@@ -34,11 +35,8 @@ def _fixture(c, code, vdd):
     return "\n".join([
         f"VDDA vdda 0 {vdd}",
         f"VDDD vddd 0 {vdd}",
-        f"VREFS vrefs 0 {vdd}",
-        "IRN vrefs vrn 10u",
-        "XRN vrn vrn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
-        "IRP vrp 0 10u",
-        "XRP vrp vrp vrefs vrefs sky130_fd_pr__pfet_01v8 W=4 L=2",
+        f"VDDB vddb 0 {vdd}",
+        "XBIAS vddb vbn vbp vrn vrp vddb 0 bias",
         f"VPROP prop 0 {vdd / 2}",
         f"VBAND0 band0 0 {vdd if code & 1 else 0}",
         f"VBAND1 band1 0 {vdd if code & 2 else 0}",
@@ -102,7 +100,12 @@ def _deck(c, code, temp, points, tag):
 def _freq(path, periods=4):
     """Frequency from the last `periods` rising zero crossings of OUTP-OUTN; mean VDDA, VDDD currents."""
     d = np.loadtxt(path)
-    t, v, ia, idd = d[:, 0], d[:, 1], -d[:, 2], -d[:, 3]
+    return _freq_arrays(d[:, 0], d[:, 1], -d[:, 2], -d[:, 3], periods, path)
+
+
+def _freq_arrays(t, v, ia=None, idd=None, periods=4, path="start-up"):
+    ia = np.zeros_like(t) if ia is None else ia
+    idd = np.zeros_like(t) if idd is None else idd
     s = np.sign(v)
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
     if len(idx) < periods + 3:
@@ -114,9 +117,10 @@ def _freq(path, periods=4):
     return f, _trapz(ia[m], t[m]) / (tc[-1] - tc[0]), _trapz(idd[m], t[m]) / (tc[-1] - tc[0])
 
 
-def _run_set(c, jobs):
-    """jobs: list of (tag, code, temp, points). Runs them two at a time; returns {tag: [(f, ia, id)]}."""
-    decks = [(tag, _deck(c, code, temp, pts, tag), ()) for tag, code, temp, pts in jobs]
+def _run_set(c, jobs, extra=()):
+    """jobs: list of (tag, code, temp, points). Runs them two at a time, after the extra decks
+    (name, deck, expect); returns {tag: [(f, ia, id)]}."""
+    decks = list(extra) + [(tag, _deck(c, code, temp, pts, tag), ()) for tag, code, temp, pts in jobs]
     ngs.run_many(decks)
     folder = ngs.workdir()
     return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, _, pts in jobs}
@@ -143,20 +147,23 @@ def measure(c):
     tc = c["temp"]
     temps = sorted(set(TEMPS) | {tc})
     props = (vdd / 2 - PROP_SWING, vdd / 2 + PROP_SWING)
+    pmodel = (vdd / 2 - PROP_MODEL, vdd / 2 + PROP_MODEL)
     jobs, where = [], {}
     for code in CODES:
         for temp in temps:
             where[(code, temp)] = list(range(NPOS)) if temp == tc else COARSE
             pts = [(_bvals(p, vdd), vdd / 2) for p in where[(code, temp)]]
             if temp == tc:
-                pts += [(_bvals(p, vdd), pr) for pr in props for p in COARSE]
+                pts += [(_bvals(p, vdd), pr) for pr in props + pmodel for p in COARSE]
             jobs.append((f"vco_c{code}_t{int(temp)}", code, temp, pts))
-    res = _run_set(c, jobs)
+    res = _run_set(c, jobs, extra=[("vco_start", _start_deck(c), ())])
     curves = {(code, temp): np.array([r[0] for r in res[f"vco_c{code}_t{int(temp)}"][:len(where[(code, temp)])]])
               for code in CODES for temp in temps}
     nc = len(COARSE)
     plo = {code: np.array([r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS:NPOS + nc]]) for code in CODES}
-    phi = {code: np.array([r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS + nc:]]) for code in CODES}
+    phi = {code: np.array([r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS + nc:NPOS + 2 * nc]]) for code in CODES}
+    pm = [{code: [r[0] for r in res[f"vco_c{code}_t{int(tc)}"][NPOS + (2 + j) * nc:NPOS + (3 + j) * nc]] for code in CODES}
+          for j in range(2)]
 
     def at(code, temp, p):
         return curves[(code, temp)][where[(code, temp)].index(p)]
@@ -175,8 +182,8 @@ def measure(c):
             ratios.append(step / min(prange[p], prange[p + 1]))
             steps.append(100 * step / f[p])
     out["step_over_prop"] = max(ratios)
-    out["step_pct_min"] = min(steps)
-    out["step_pct_max"] = max(steps)
+    out["cell_step_min_pct"] = min(steps)
+    out["cell_step_max_pct"] = max(steps)
     out["span_min"] = min(curves[(k, tc)][-1] / curves[(k, tc)][0] for k in CODES)
     out["span_max"] = max(curves[(k, tc)][-1] / curves[(k, tc)][0] for k in CODES)
     for code in CODES:
@@ -238,14 +245,75 @@ def measure(c):
     out["f_op_mhz"] = f0 / 1e6
     out["power_vco_mw"] = ia * vdd * 1e3
     out["power_outbuf_mw"] = idd * vdd * 1e3 / 2
+    out.update(_start_eval(c))
     out["curves"] = {"temp": tc, "f_mhz": [[float(v / 1e6) for v in curves[(k, tc)]] for k in CODES],
                      "by_temp": {str(t): {"positions": where[(0, t)], "f_mhz": [[float(v / 1e6) for v in curves[(k, t)]] for k in CODES]} for t in temps},
                      "prop_positions": COARSE, "prop_lo_mhz": [[float(v / 1e6) for v in plo[k]] for k in CODES],
-                     "prop_hi_mhz": [[float(v / 1e6) for v in phi[k]] for k in CODES]}
+                     "prop_hi_mhz": [[float(v / 1e6) for v in phi[k]] for k in CODES],
+                     "by_prop": {"prop_v": [pmodel[0], vdd / 2, pmodel[1]], "positions": COARSE,
+                                 "f_mhz": [[[float(v / 1e6) for v in pm[0][k]] for k in CODES],
+                                           [[float(curves[(k, tc)][p] / 1e6) for p in COARSE] for k in CODES],
+                                           [[float(v / 1e6) for v in pm[1][k]] for k in CODES]]}}
     out["prop_curve"] = {"code": code, "position": p0, "prop_v": [vdd / 2 + d for d in dp],
                          "f_mhz": [float(v / 1e6) for v in fp]}
     out["dac_curve"] = {"code": code, "position": xs, "f_mhz": [float(v / 1e6) for v in fd]}
     return out
+
+
+START_RAMP = 200e-9                        # supply ramp from 0 V
+START_STOP = 2.5e-6                          # the filters settle fast at start-up (bias)
+
+
+def _start_deck(c):
+    """R18: bias and VCO from a supply ramp, every node at 0 V (uic), code 0, chain empty, PROP at
+    its lower end (VDD/2 - 0.4 V, a fixed share of the ramping supply)."""
+    vdd = c["vdd"]
+    tmax = 1 / (50 * F_EXPECT[0])
+    return "\n".join([
+        f"* vco start-up at {c['name']}", ngs.preamble(levels=["vco"]),
+        f"VDDA vdda 0 pwl 0 0 {START_RAMP:.3e} {vdd}",
+        f"VDDD vddd 0 pwl 0 0 {START_RAMP:.3e} {vdd}",
+        "XBIAS vdda vbn vbp vrn vrp vdda 0 bias",
+        f"EPROP prop 0 vdda 0 {(vdd / 2 - PROP_SWING) / vdd:.5f}",
+        "XVCO " + " ".join(["vdda"] * 24) + " prop 0 0 vrn vrp outp outn vdda 0 vco",
+        "XBF outp outn yf vddd 0 outbuf",
+        "CLF yf 0 10f",
+        "XBO outp outn yo vddd 0 outbuf",
+        "CLO yo 0 100f",
+        ".control", "set wr_singlescale",
+        f"tran {tmax:.3e} {START_STOP:.3e} 0 {tmax:.3e} uic",
+        "wrdata start.txt v(outp)-v(outn) v(vrp) v(vrn) v(xbias.fs)",
+        ".endc", ".end"])
+
+
+def _start_eval(c):
+    """The ring counts as running when OUTP - OUTN swings past +-VDD/2 up to the run's end;
+    startup_ns is the first swing of that unbroken train, from the ramp's start; startup_f_mhz
+    the last four periods' frequency."""
+    vdd = c["vdd"]
+    d = np.loadtxt(ngs.workdir() / "start.txt")
+    t, v = d[:, 0], d[:, 1]
+    state, marks = 0, []
+    for ti, vi in zip(t, v):
+        if vi > vdd / 2 and state <= 0:
+            state = 1
+            marks.append(ti)
+        elif vi < -vdd / 2 and state >= 0:
+            state = -1
+            marks.append(ti)
+    out = {"startup_ok": 0.0}
+    # unbroken: a swing at least every 20 ns (about four periods of code 0) up to the end
+    if len(marks) > 20 and t[-1] - marks[-1] < 20e-9:
+        late = np.where(np.diff(marks) > 20e-9)[0]
+        first = marks[late[-1] + 1] if len(late) else marks[0]
+        f, _, _ = _freq_arrays(t, v)
+        out.update(startup_ok=1.0, startup_ns=first * 1e9, startup_f_mhz=f / 1e6)
+    return out
+
+
+def startup(c):
+    ngs.run("vco_start", _start_deck(c))
+    return _start_eval(c)
 
 
 def curves_at(c, temp):

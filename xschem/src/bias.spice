@@ -8,6 +8,9 @@
 * through an RC of res_high_po and MIM, corner below 200 kHz (design review R14).
 * Loads: gate lines draw no DC current; each line drives any number of unit gates of its own kind.
 * EN low: core off, VBN and VRN at VSS, VBP and VRP at VDDA.
+* Start-up (R18): for about 1 us after EN or the supply rises, switches short the filter
+* resistors, so the ring has its current within a few hundred ns instead of waiting out the 1.3 us
+* filter (a ring with no current has no defined state). A weak pull-up and a MIM set the time.
 .subckt bias EN VBN VBP VRN VRP VDDA VSS
 * --- enable ---
 XE1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; EN inverter
@@ -49,6 +52,14 @@ XOC2 RN CG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4 ; as for VBN
 XOR1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; VRN master: unit nfet at 10 uA
 XOR2 RP RN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; unit copy for the VRP master
 XOR3 RP RP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; VRP master: unit pfet at 10 uA
+* --- fast settle of the ring filters ---
+XT1 TM ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=16 ; timer charge, about 0.5 uA
+XT2 TM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; timer reset while EN low
+XCT TM VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 ; 0.8 pF: about 1 us, past the slew of VRP
+XT3 FS TM VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ; FS high while TM low
+XT4 FS TM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ; FS inverter
+XFN RN FS VRN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; shorts XRFN during start-up
+XFP RP FS VRP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; shorts XRFP during start-up
 XRFN RN VRN VSS sky130_fd_pr__res_high_po_0p35 L=500 ; filter R about 500k
 XCFN VRN VSS sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1 ; filter C about 2.6 pF: corner 120 kHz at tt, 158 kHz with res and cap low (ff -40 C), margin under 200 kHz (32 x 32 gave 199.8 kHz there)
 XRFP RP VRP VSS sky130_fd_pr__res_high_po_0p35 L=500 ; filter R about 500k
