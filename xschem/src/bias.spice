@@ -2,8 +2,9 @@
 * Core: MN1 (1x) and MN2 (8x, source resistor RB) under the pfet mirror MP1/MP2 give
 * I_P = n Vt ln(8)/RB (PTAT, about 5 uA). Vgs/R: MP3 copies I_P into MC1; the follower MC2 holds
 * node X at Vgs(MC1) across RC, so I_C = Vgs/RC (CTAT, about 5 uA) flows in the diode MP4.
-* Each output master sums copies of both: 10 uA = kp/4 x I_P + kc/4 x I_C, the ratio chosen so that
-* the sum is flat from -40 to 125 C. VBN and VRN are nfet_01v8 W=2 L=2 diodes at 10 uA; VBP and
+* Each output master sums copies of both: 10 uA = kp/4 x I_P + kc/4 x I_C. VBN's ratio makes it
+* flat from -40 to 125 C; VRN's leans to Vgs/R, which falls as the ring's thresholds fall (R3).
+* VBN and VRN are nfet_01v8 W=2 L=2 diodes at 10 uA; VBP and
 * VRP are pfet_01v8 W=4 L=2 diodes fed by a unit n copy. The ring's lines VRN and VRP go out
 * through an RC of res_high_po and MIM, corner below 200 kHz (design review R14).
 * Loads: gate lines draw no DC current; each line drives any number of unit gates of its own kind.
@@ -47,8 +48,8 @@ XOB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; VBN master: unit nfet at 
 XOB2 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; unit copy: 10 uA for the VBP master
 XOB3 VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; VBP master: unit pfet at 10 uA
 * --- outputs: ring, filtered ---
-XOP2 RN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=2 ; half of I_P: PTAT share about a third of the sum
-XOC2 RN CG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4 ; as for VBN
+XOP2 RN PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=1 m=1 ; an eighth of I_P: the ring wants less current hot (R3)
+XOC2 RN CG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=5 ; 5/4 of I_C: Vgs/R tracks the ring's switching threshold
 XOR1 RN RN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; VRN master: unit nfet at 10 uA
 XOR2 RP RN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; unit copy for the VRP master
 XOR3 RP RP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; VRP master: unit pfet at 10 uA
