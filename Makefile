@@ -33,9 +33,11 @@ loop: netlists
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
 # The jitter estimate at tt, 800 MHz (ISF and .noise by source), with its plot.
+# The plot is copied whether or not the row is met; make fails with signoff's verdict.
 jitter: netlists
-	signoff sim signoff/sielto.toml jitter --corner tt
-	@mkdir -p docs/img && cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"
+	@signoff sim signoff/sielto.toml jitter --corner tt; status=$$?; mkdir -p docs/img; \
+	cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"; \
+	exit $$status
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists

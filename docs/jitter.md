@@ -1,0 +1,87 @@
+# Sielto: jitter at 800 MHz, an estimate
+
+The specification's jitter row (integrated jitter, 10 kHz to 50 MHz, at most 15 ps rms at typical
+and 800 MHz) is judged on the bench `jitter` (`benches/jitter.py`, `make jitter`). Its figure is an
+estimate from the impulse sensitivity function and .noise, shaped by the loop's own model
+(`model/noise.py`, `model/loop.py`); it is not a noise transient of the whole loop. The reference is
+ideal: its own jitter is not in the figure.
+
+## Method
+
+Each source reaches the output phase in one of three ways, and the loop shapes each by what it
+does to it (architecture, Loop equations and budget):
+
+| Source (budget line) | Devices | How it is measured |
+|---|---|---|
+| Ring (VCO, 8 ps) | the ten devices of a ring stage, times five stages | 80 charge kicks (20 at each of P2, N2, SP, SN of stage 1) in one transient give the sensitivity k(θ); .noise of each device at 20 bias points of the cycle gives its white and flicker drain noise; S_φ = [mean(k²W) + mean(k√F)²]/(2πf)² |
+| Ring bias (4 ps) | the bias leaf, vco_bias (less its proportional path), dac_bias, dac_unit | .noise of the DC network on the output a·v(VCP) + b·v(VCN), a and b the frequency's measured slopes on the ring's two bias lines: frequency noise by device |
+| Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error |
+| Divider and PFD (3 ps) | outbuf_f, the divider's flop 0, the PFD's REF and FB paths to UP and DN | a charge kick on each of the 17 timed nodes at its crossing gives dt/dq; .noise of the devices on that node across its transition gives the edge's time variance |
+
+The shaping uses Gp and Gi measured in the same run: Kp and Ko from the VCO behind the real bias
+leaf at the 800 MHz landing, Icp/Cp from the pump bench's PFD-and-pump deck, dt from the chain
+bench's held-UP deck (their functions are called; no result is shared between benches).
+
+Readings that set the estimate's accuracy:
+
+- The ring settles slowly after a kick (its excess frequency decays by about 11 % a cycle, `docs/failures/jitter-kick-settling.md`).
+  The kicks therefore give the shape of k over the cycle, and the mean of k, which alone carries
+  flicker, comes from a DC current into the same node (`k_dc_*`). The ratio of the kicks' mean to the
+  DC mean is printed (`isf_mean_over_dc_*`).
+- The white part of a device's noise is read at 1 GHz, near f0, whose harmonics fold it down.
+- Ring stage 5 drives the two output buffers and is counted like stage 1.
+- PROP's noise in reset is read as continuous; the pump's reset and hold are not sampled.
+- The divider's and PFD's sensitivity is taken as constant over a node's transition (10 % to 50 %).
+- The chain's storage cells (their sources' charge noise in the reset overlap, through the
+  integral path) are not a source of this estimate yet; `signoff/pending` lists them.
+
+## Results
+
+Runs: `make jitter` (`signoff sim signoff/sielto.toml jitter --corner tt`), tt, 1.8 V, 27 °C,
+800 MHz landing of code 2 (the VCO behind the bias leaf). Column A: the circuit before the VCO's
+retune (commit 9ae5190, 1603 s on a shared machine).
+
+| Figure | Budget or limit | A | Unit |
+|---|---|---|---|
+| rms_ps (RSS of the sources), 10 kHz to 50 MHz | ≤ 15 (row), target ≤ 10 | 21.7 | ps |
+| rms_ring_ps | 8 | 15.0 | ps |
+| rms_bias_ps (ring bias) | 4 | 15.4 | ps |
+| rms_pump_ps (pumps and mid-supply) | 4 | 2.54 | ps |
+| rms_div_pfd_ps | 3 | 0.11 | ps |
+| l1m_dbc, free-running ring at 1 MHz | ≤ −88 | −80.0 | dBc/Hz |
+| l1m_bias_dbc, ring and its bias at 1 MHz | | −75.7 | dBc/Hz |
+| flicker_corner_mhz, ring | ≤ 1 | 0.57 | MHz |
+| f_vco_mhz at the landing (code, cell) | | 803.8 (2, 15.2) | MHz |
+| Kp, Ko | | 115.2 MHz/V, 20.4 MHz | |
+| Icp/Cp, Icp, dt | | 0.392 V/ns, 204 µA, 17.1 ns | |
+| Gp, Gi, bandwidth, peaking | | 0.281, 0.0148, 6.38 MHz, 1.06 dB | |
+| DN, UP edge noise (per edge) | | 205, 139 | fs |
+| Held PROP step from the overlap (per cycle) | | 141 | fs |
+| Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | |
+
+![phase noise by source at tt](img/phase_noise_tt.png)
+
+## What the figures say
+
+The estimate misses the row: 21.7 ps against 15 ps (column A), with the ring and its bias each
+about twice their budget lines and the pumps, divider and PFD well inside theirs
+(`docs/failures/jitter-over-limit.md`). By device, in column A:
+
+- Ring, 15.0 ps: the NMOS starver (XMNS) gives 11.8 ps of it, then the switches (3.3 to 5.7 ps
+  each) and the PMOS starver (3.6 ps). White noise gives 13.6 ps and flicker 6.3 ps: the ring's
+  noise is mostly its own thermal noise at its low current, not flicker, and its free-running
+  L(1 MHz) of −80 dBc/Hz is 8 dB above the budget's −88.
+- Ring bias, 15.4 ps: the devices after the bias leaf's RC filter, which the filter cannot reach:
+  the VCN diode in vco_bias (XMND, 8.2 ps, 80 % flicker at 5 MHz), the band fingers (XF0, XF2,
+  about 4 ps each), the DAC's fold of VRP in dac_bias (XM2, XM3, 4.4 ps each), the summing diodes
+  (XMS, XMS2, 4.2 to 4.3 ps). The bias leaf's own devices are below 1 ps: R14's filter works for
+  them.
+- Pumps and mid-supply, 2.5 ps: mostly vco_bias's proportional transconductor and its VDD/2
+  string; the pump's own noise (PROP in reset, the overlap's charge) is below 0.3 ps.
+- Divider and PFD, 0.11 ps: 205 fs on each DN edge and 139 fs on each UP edge, through H.
+
+What would bring the figure in, for the VCO's owner: the ring needs more current or less starver
+noise for the same current (degenerated starvers, or a larger share of the ring's current in the
+switches); the ring's bias needs the filter after vco_bias's mirrors rather than before them, with
+the proportional current added after the filter so that Kp keeps its speed, and larger VCN and VCP
+diodes and DAC fold devices for flicker.
