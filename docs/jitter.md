@@ -74,10 +74,9 @@ about twice their budget lines and the pumps, divider and PFD well inside theirs
 - Ring bias, 15.4 ps: the devices after the bias leaf's RC filter, which the filter cannot reach:
   the VCN diode in vco_bias (XMND, 8.2 ps, 80 % flicker at 5 MHz), the band fingers (XF0, XF2,
   about 4 ps each), the DAC's fold of VRP in dac_bias (XM2, XM3, 4.4 ps each), the summing diodes
-  (XMS, XMS2, 4.2 to 4.3 ps). The bias leaf's own devices are below 1 ps: R14's filter works for
-  them.
+  (XMS, XMS2, 4.2 to 4.3 ps). The bias leaf's own devices give 2.5 ps in all.
 - Pumps and mid-supply, 2.5 ps: mostly vco_bias's proportional transconductor and its VDD/2
-  string; the pump's own noise (PROP in reset, the overlap's charge) is below 0.3 ps.
+  string; the pump's own noise gives 0.18 ps (PROP in reset) and 0.20 ps (the overlap's charge).
 - Divider and PFD, 0.11 ps: 205 fs on each DN edge and 139 fs on each UP edge, through H.
 
 What would bring the figure in, for the VCO's owner: the ring needs more current or less starver
