@@ -11,12 +11,12 @@ ideal: its own jitter is not in the figure.
 Each source reaches the output phase in one of three ways, and the loop shapes each by what it
 does to it (architecture, Loop equations and budget):
 
-| Source (budget line) | Devices | How it is measured |
-|---|---|---|
-| Ring (VCO, 8 ps) | the ten devices of a ring stage, times five stages | 80 charge kicks (20 at each of P2, N2, SP, SN of stage 1) in one transient give the sensitivity k(θ); .noise of each device at 20 bias points of the cycle gives its white and flicker drain noise; S_φ = [mean(k²W) + mean(k√F)²]/(2πf)² |
-| Ring bias (4 ps) | the bias leaf, vco_bias (less its proportional path), dac_bias, dac_unit | .noise of the DC network on the output a·v(VCP) + b·v(VCN), a and b the frequency's measured slopes on the ring's two bias lines: frequency noise by device |
-| Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error |
-| Divider and PFD (3 ps) | outbuf_f, the divider's flop 0, the PFD's REF and FB paths to UP and DN | a charge kick on each of the 17 timed nodes at its crossing gives dt/dq; .noise of the devices on that node across its transition gives the edge's time variance |
+| Source (budget line) | Devices | How it is measured | Shaping |
+|---|---|---|---|
+| Ring (VCO, 8 ps) | the ten devices of a ring stage, times five stages | 80 charge kicks (20 at each of P2, N2, SP, SN of stage 1) in one transient give the sensitivity k(θ); .noise of each device at 20 bias points of the cycle gives its white and flicker drain noise; S_φ = [mean(k²W) + mean(k√F)²]/(2πf)² | 1 − H |
+| Ring bias (4 ps) | the bias leaf, vco_bias (less its proportional path), dac_bias, dac_unit | .noise of the DC network on the output a·v(VCP) + b·v(VCN), a and b the frequency's measured slopes on the ring's two bias lines: frequency noise by device | 1 − H |
+| Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error | 1 − H |
+| Divider and PFD (3 ps) | outbuf_f, the divider's flop 0, the PFD's REF and FB paths to UP and DN | a charge kick on each of the 17 timed nodes at its crossing gives dt/dq; .noise of the devices on that node across its transition gives the edge's time variance | H |
 
 The shaping uses Gp and Gi measured in the same run: Kp and Ko from the VCO behind the real bias
 leaf at the 800 MHz landing, Icp/Cp from the pump bench's PFD-and-pump deck, dt from the chain
@@ -39,33 +39,36 @@ Readings that set the estimate's accuracy:
 
 Runs: `make jitter` (`signoff sim signoff/sielto.toml jitter --corner tt`), tt, 1.8 V, 27 °C,
 800 MHz landing of code 2 (the VCO behind the bias leaf). Column A: the circuit before the VCO's
-retune (commit 9ae5190, 1603 s on a shared machine).
+retune (commit 9ae5190, 1603 s on a shared machine). Column B: after `git merge vco` (commit
+aa24284, 1715 s on a shared machine).
 
-| Figure | Budget or limit | A | Unit |
-|---|---|---|---|
-| rms_ps (RSS of the sources), 10 kHz to 50 MHz | ≤ 15 (row), target ≤ 10 | 21.7 | ps |
-| rms_ring_ps | 8 | 15.0 | ps |
-| rms_bias_ps (ring bias) | 4 | 15.4 | ps |
-| rms_pump_ps (pumps and mid-supply) | 4 | 2.54 | ps |
-| rms_div_pfd_ps | 3 | 0.11 | ps |
-| l1m_dbc, free-running ring at 1 MHz | ≤ −88 | −80.0 | dBc/Hz |
-| l1m_bias_dbc, ring and its bias at 1 MHz | | −75.7 | dBc/Hz |
-| flicker_corner_mhz, ring | ≤ 1 | 0.57 | MHz |
-| f_vco_mhz at the landing (code, cell) | | 803.8 (2, 15.2) | MHz |
-| Kp, Ko | | 115.2 MHz/V, 20.4 MHz | |
-| Icp/Cp, Icp, dt | | 0.392 V/ns, 204 µA, 17.1 ns | |
-| Gp, Gi, bandwidth, peaking | | 0.281, 0.0148, 6.38 MHz, 1.06 dB | |
-| DN, UP edge noise (per edge) | | 205, 139 | fs |
-| Held PROP step from the overlap (per cycle) | | 141 | fs |
-| Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | |
+| Figure | Budget or limit | A | B | Unit |
+|---|---|---|---|---|
+| rms_ps (RSS of the sources), 10 kHz to 50 MHz | ≤ 15 (row), target ≤ 10 | 21.7 | 16.2 | ps |
+| rms_ring_ps | 8 | 15.0 | 4.0 | ps |
+| rms_bias_ps (ring bias) | 4 | 15.4 | 15.5 | ps |
+| rms_pump_ps (pumps and mid-supply) | 4 | 2.54 | 2.78 | ps |
+| rms_div_pfd_ps | 3 | 0.11 | 0.12 | ps |
+| l1m_dbc, free-running ring at 1 MHz | ≤ −88 | −80.0 | −89.2 | dBc/Hz |
+| l1m_bias_dbc, ring and its bias at 1 MHz | | −75.7 | −76.6 | dBc/Hz |
+| flicker_corner_mhz, ring | ≤ 1 | 0.57 | 2.93 | MHz |
+| f_vco_mhz at the landing (code, cell) | | 803.8 (2, 15.2) | 801.3 (2, 14.6) | MHz |
+| Kp, Ko | | 115.2 MHz/V, 20.4 MHz | 135.7 MHz/V, 21.9 MHz | |
+| Icp/Cp, Icp, dt | | 0.392 V/ns, 204 µA, 17.1 ns | 0.392 V/ns, 204 µA, 17.1 ns | |
+| Gp, Gi, bandwidth, peaking | | 0.281, 0.0148, 6.38 MHz, 1.06 dB | 0.331, 0.0160, 7.57 MHz, 0.87 dB | |
+| DN, UP edge noise (per edge) | | 205, 139 | 205, 139 | fs |
+| Held PROP step from the overlap (per cycle) | | 141 | 167 | fs |
+| Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | 3.83 / 2.12 / −0.02 / 1.82 | |
 
 ![phase noise by source at tt](img/phase_noise_tt.png)
 
 ## What the figures say
 
-The estimate misses the row: 21.7 ps against 15 ps (column A), with the ring and its bias each
-about twice their budget lines and the pumps, divider and PFD well inside theirs
-(`docs/failures/jitter-over-limit.md`). By device, in column A:
+After the VCO's retune (column B) the estimate still misses the row: 16.2 ps against 15 ps. The
+ring now meets its line (4.0 ps, L(1 MHz) −89.2 dBc/Hz against −88, but its flicker corner is
+2.9 MHz against 1 MHz); its bias, 15.5 ps against 4 ps, is nearly all that is left
+(`docs/failures/jitter-over-limit.md`). Before the retune (column A) it was 21.7 ps, with the ring
+and its bias each about twice their lines. By device, in column A:
 
 - Ring, 15.0 ps: the NMOS starver (XMNS) gives 11.8 ps of it, then the switches (3.3 to 5.7 ps
   each) and the PMOS starver (3.6 ps). White noise gives 13.6 ps and flicker 6.3 ps: the ring's
@@ -79,7 +82,8 @@ about twice their budget lines and the pumps, divider and PFD well inside theirs
   string; the pump's own noise gives 0.18 ps (PROP in reset) and 0.20 ps (the overlap's charge).
 - Divider and PFD, 0.11 ps: 205 fs on each DN edge and 139 fs on each UP edge, through H.
 
-What would bring the figure in, for the VCO's owner: the ring needs more current or less starver
+The ring bias's devices and their shares are the same in both columns (vco_bias and dac_bias did
+not change). What would bring the figure in, for the VCO's owner: the ring needs more current or less starver
 noise for the same current (degenerated starvers, or a larger share of the ring's current in the
 switches); the ring's bias needs the filter after vco_bias's mirrors rather than before them, with
 the proportional current added after the filter so that Kp keeps its speed, and larger VCN and VCP
