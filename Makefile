@@ -5,6 +5,7 @@ LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
 .PHONY: all schematics netlists test signoff loop clean check-schematics figures trim
+.PHONY: all schematics netlists test signoff loop jitter clean check-schematics
 
 all: netlists
 
@@ -51,6 +52,12 @@ trim: rtl/sielto_trim_pkg.sv
 rtl/sielto_trim_pkg.sv: model/trim.py model/plant.py model/logic.py model/curves.py $(MODEL_CORNERS:%=model/data/%.json)
 	@mkdir -p rtl
 	$(PY) model/trim.py --out $@
+# The jitter estimate at tt, 800 MHz (ISF and .noise by source), with its plot.
+# The plot is copied whether or not the row is met; make fails with signoff's verdict.
+jitter: netlists
+	@signoff sim signoff/sielto.toml jitter --corner tt; status=$$?; mkdir -p docs/img; \
+	cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"; \
+	exit $$status
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists
