@@ -17,7 +17,9 @@ the plan's table, the reason is given.
 - Bias lines are gate voltages of unit devices, 10 uA each at tt 27 C:
   - `VBN`: nfet_01v8 W=2 L=2, `VBP`: pfet_01v8 W=4 L=2 (pumps and chain; flat-TC, so the loop
     gains do not drift with temperature: second review, case 1);
-  - `VRN`: nfet_01v8 W=2 L=2, `VRP`: pfet_01v8 W=4 L=2 (ring, RC-filtered below 200 kHz).
+  - `VRN`: nfet_01v8 W=2 L=2, `VRP`: pfet_01v8 W=4 L=2 (ring, RC-filtered below 200 kHz; mostly
+    Vgs/R, so it falls with heat as the ring's thresholds do; the filter resistors are shorted for
+    about 1 us after EN or the supply rises, so the ring has its current at start-up).
   A consumer mirrors with devices of the same W/L (or m of them), never another L.
 - Leaves carry their estimated wire loads as plain capacitors until drawn (about 1 fF per gate
   input or short net, 5 fF per net that crosses the block).
@@ -25,7 +27,7 @@ the plan's table, the reason is given.
 ## Ports (first cut)
 | Block | Kind | Ports |
 |---|---|---|
-| bias | leaf | EN VBN VBP VRN VRP VDDA VSS |
+| bias | leaf | EN VBN VBP VRN VRP VDDA VSS (start-up timer inside: no port) |
 | pfd | leaf | REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS |
 | cp | leaf | UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS |
 | refcur | leaf | UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 UPX UPXB DNX DNXB VBF VBS VDDA VSS (UPXB, DNXB: the complementary low-swing steering pairs) |
