@@ -74,9 +74,9 @@ def _bvals(x, vdd, analog=False):
 
 
 def _deck(c, code, temp, points, tag):
-    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about ten
+    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about eleven
     periods of the frequency expected there (chain-empty frequency of the code, growing 2:1 along
-    the chain), with 50 time steps a period of that frequency."""
+    the chain), with at least 50 time steps a period up to 1.4 times that frequency."""
     vdd = c["vdd"]
     ctl = []
     prev = None
@@ -88,8 +88,8 @@ def _deck(c, code, temp, points, tag):
             ctl.append(f"alter VPROP dc={prop:.4f}")
         x = sum(1 - b / vdd for b in bv)                # position, in cells
         f_exp = F_EXPECT[code] * 2 ** (x / 24)
-        tstop = 8 / (0.8 * f_exp)
-        tmax = 1 / (50 * f_exp)
+        tstop = 9 / (0.8 * f_exp)
+        tmax = 1 / (50 * 1.4 * f_exp)
         ctl.append(f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}")
         ctl.append(f"wrdata {tag}_{i}.txt v(outp)-v(outn) i(VDDA) i(VDDD)")
         prev = (bv, prop)
