@@ -51,11 +51,17 @@ machine). Rows of the specification are marked; the others are the design review
 Met: the specification's four range rows at every corner with margin, start-up at every corner,
 power, and the landing of 800 MHz mid-chain everywhere. Not met: drift at codes 0 and 1 at every
 corner and at codes 2 and 3 at ff_cold (R3); cell steps at ss_hot (code 3 from cell 13) and
-ff_cold (code 0 near the top) (R4); the DAC's local slope at ff_cold, where the 800 MHz point lies
-in code 1 at cell 15.9 (R8, met in the first cut at code 2); 400 MHz lands at cell 5.5 of code 0
+ff_cold (code 0 near the top) (R4); the DAC's local slope at ff_cold read 0.57 to 1.55, which
+was the bench's coarse time step, not the DAC (failure note on the VCO bench's coarse steps; the
+bench at its restored steps is below); 400 MHz lands at cell 5.5 of code 0
 at ff_cold, half a cell under the middle half, since the low-threshold switches raised code 0's
 bottom to 335 MHz. The attempts and causes are in the failure notes (VCO drift at a flat current,
 cell steps by code, start-up with no ring current).
+
+Next, not yet run at every corner: code 0's always-on band finger 9 % narrower (W 1.70 for 1.87).
+A design run of the bench's deck on ff_cold models at −40 °C puts 400 MHz at about cell 8.4 of
+code 0 (298 / 342 / 395 MHz at cells 0 / 4 / 8); at tt, −40 °C, code 0 reaches only 364 MHz at
+cell 16, so 400 MHz moves to code 1.
 
 Kp as a share of f now moves 14.3 to 18.3 %/V over the corners (Kp 115 / 134 / 147 MHz/V), against
 64 / 115 / 184 MHz/V in the first cut (R21): the trim table indexed by landed code and cell still
