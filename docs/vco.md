@@ -60,8 +60,9 @@ cell steps by code, start-up with no ring current).
 
 Next, not yet run at every corner: code 0's always-on band finger 9 % narrower (W 1.70 for 1.87).
 A design run of the bench's deck on ff_cold models at −40 °C puts 400 MHz at about cell 8.4 of
-code 0 (298 / 342 / 395 MHz at cells 0 / 4 / 8); at tt, −40 °C, code 0 reaches only 364 MHz at
-cell 16, so 400 MHz moves to code 1.
+code 0 (298 / 342 / 395 MHz at cells 0 / 4 / 8); at tt, −40 °C, code 0 gives 364 / 422 MHz at
+cells 16 / 20, so 400 MHz would land at about cell 18.5 of code 0 and must be taken by code 1
+there (code 1 not yet simulated with the change).
 
 Kp as a share of f now moves 14.3 to 18.3 %/V over the corners (Kp 115 / 134 / 147 MHz/V), against
 64 / 115 / 184 MHz/V in the first cut (R21): the trim table indexed by landed code and cell still
