@@ -6,7 +6,9 @@ Fixture: VRN and VRP come from the bias leaf (EN high) on a supply of its own, s
 power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources. Both output
 buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
 One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
-`tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range.
+`tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range
+and to VDD/2 +- 0.3 V (the model's Kp at every landing point). A start-up deck (R18) ramps the
+supply from 0 V with `uic` under bias and VCO, code 0, chain empty, PROP at its lower end.
 The frequency is read from the last four periods of OUTP - OUTN after a short start-up.
 Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
 """
@@ -261,7 +263,7 @@ def measure(c):
 
 
 START_RAMP = 200e-9                        # supply ramp from 0 V
-START_STOP = 1.8e-6                          # the filters settle fast at start-up (bias)
+START_STOP = 1.8e-6                        # the bias shorts its filters at start-up
 
 
 def _start_deck(c):
