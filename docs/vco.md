@@ -52,8 +52,10 @@ Met: the specification's four range rows at every corner with margin, start-up a
 power, and the landing of 800 MHz mid-chain everywhere. Not met: drift at codes 0 and 1 at every
 corner and at codes 2 and 3 at ff_cold (R3); cell steps at ss_hot (code 3 from cell 13) and
 ff_cold (code 0 near the top) (R4); the DAC's local slope at ff_cold read 0.57 to 1.55, which
-was the bench's coarse time step, not the DAC (failure note on the VCO bench's coarse steps; the
-bench at its restored steps is below); 400 MHz lands at cell 5.5 of code 0
+was the bench's coarse time step, not the DAC (failure note on the VCO bench's coarse steps): the
+bench at its restored steps on commit a30a332 reads 0.84 to 1.27 at ff_cold (met), with every
+other ff_cold figure within 2 % of the column above (drift 13.0 / 16.0 / 21.2 / 19.3 %, cell
+steps 2.29 to 3.78 %, Kp 148.7 MHz/V, 1080 s); 400 MHz lands at cell 5.5 of code 0
 at ff_cold, half a cell under the middle half, since the low-threshold switches raised code 0's
 bottom to 335 MHz. The attempts and causes are in the failure notes (VCO drift at a flat current,
 cell steps by code, start-up with no ring current).

@@ -10,4 +10,5 @@
 - Fix: back to at least 50 steps a period up to 1.4 times the expected frequency and eleven
   periods (commit a30a332).
 - Run that showed the fix: the same sweep (code 1, cells 15 to 17, ff_cold models, design run of
-  the bench's deck) reads 0.84 to 1.27; the bench's own figure is in the VCO datasheet note.
+  the bench's deck) reads 0.84 to 1.27, and the bench itself on commit a30a332
+  (`SIELTO_GROUPS=vco signoff sim signoff/sielto.toml blocks --corner ff_cold`) 0.837 to 1.266.
