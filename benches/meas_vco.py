@@ -6,7 +6,9 @@ Fixture: VRN and VRP come from the bias leaf (EN high) on a supply of its own, s
 power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources. Both output
 buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
 One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
-`tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range.
+`tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range
+and to VDD/2 +- 0.3 V (the model's Kp at every landing point). A start-up deck (R18) ramps the
+supply from 0 V with `uic` under bias and VCO, code 0, chain empty, PROP at its lower end.
 The frequency is read from the last four periods of OUTP - OUTN after a short start-up.
 Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
 """
@@ -74,9 +76,9 @@ def _bvals(x, vdd, analog=False):
 
 
 def _deck(c, code, temp, points, tag):
-    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about ten
+    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about eleven
     periods of the frequency expected there (chain-empty frequency of the code, growing 2:1 along
-    the chain), with 50 time steps a period of that frequency."""
+    the chain), with at least 50 time steps a period up to 1.4 times that frequency."""
     vdd = c["vdd"]
     ctl = []
     prev = None
@@ -88,8 +90,8 @@ def _deck(c, code, temp, points, tag):
             ctl.append(f"alter VPROP dc={prop:.4f}")
         x = sum(1 - b / vdd for b in bv)                # position, in cells
         f_exp = F_EXPECT[code] * 2 ** (x / 24)
-        tstop = 8 / (0.8 * f_exp)
-        tmax = 1 / (50 * f_exp)
+        tstop = 9 / (0.8 * f_exp)
+        tmax = 1 / (50 * 1.4 * f_exp)
         ctl.append(f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}")
         ctl.append(f"wrdata {tag}_{i}.txt v(outp)-v(outn) i(VDDA) i(VDDD)")
         prev = (bv, prop)
@@ -261,7 +263,7 @@ def measure(c):
 
 
 START_RAMP = 200e-9                        # supply ramp from 0 V
-START_STOP = 1.8e-6                          # the filters settle fast at start-up (bias)
+START_STOP = 1.8e-6                        # the bias shorts its filters at start-up
 
 
 def _start_deck(c):
