@@ -1,12 +1,3 @@
-* pfd: phase-frequency detector of two static set-on-rising-edge flops with a delayed reset.
-* Each flop is two reset-dominant NAND latches: A ("armed") is set while its input is low,
-* Q is set by the rising input while A is set; RSTB low clears A and Q at once.
-* Reset: RSTB = not(QU and QD, or INIT, or HOLD), through two long inverters, so that UP and DN
-* overlap for about 200 ps when REF and FB rise together (no dead zone, pump sees both pulses).
-* INIT or HOLD holds both flops cleared (UP = DN = 0; HOLD is the holdover). FUP forces UP = 1,
-* DN = 0 at the output gates (calibration). Output gates are two matched OAI21 (the DN one with
-* dummy inputs), then UP/DN through three inverters and UPB/DNB through inverter, pass gate,
-* inverter, so that each pair crosses at the same time. Outputs drive about 30 fF each.
 .subckt pfd REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS
 * --- REF flop (U) ---
 XMU1 REFB REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; input inverter, minimum-ish
@@ -28,14 +19,14 @@ XMU16 nu15 AU nu16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3
 XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it makes reset dominant
 XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
-XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; NAND3 p, pulls SQU up fast on reset
+XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; pulls SQU up fast on reset
 XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
 XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
 XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
-XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; latch Q, fast on reset
+XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; latch Q, fast on reset
 XMU28 QBU QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 * --- FB flop (D), the same ---
 XMD1 FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; as REF flop
@@ -57,18 +48,18 @@ XMD16 nd15 AD nd16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD17 nd16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD18 SQD FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as REF flop
 XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
 XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
 XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
-* --- reset: AOI211 then delay ---
-XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; QU and QD in series: the timed path; RSTB drives the 10 latch inputs directly, its load and these sizes set the reset width
-XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; series n
+* --- reset: AOI211 ---
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; QU and QD in series: overlap 80-200 ps
+XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; series n, as XMR1
 XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
 XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
 XMR5 nr5 INIT VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack: release is not timed
