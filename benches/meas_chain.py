@@ -4,15 +4,17 @@ Fixture: an ideal 10 uA into a unit VBN device (nfet_01v8 W=2 L=2); REF and FB f
 each through a kit inverter (sky130_fd_sc_hd__inv_2), into the pfd; UP, UPB, DN, DNB carry 20 fF
 each for the pump's gates and wire; the chain is preset by INIT (and starts from the preset levels
 with .ic). Cycles of 10 ns. Position p: p ones in A, the active pair is cells p-1 (below VDD/2) and
-p. A deck for position p presets p-1 cells passed and holds FUP for 0.75 of a nominal dt, which
-takes the pair through one handover to about a quarter of the way into cell p-1.
+p. A deck for position p presets p-1 cells passed and holds FUP for 1.3 nominal dt, which takes the
+pair through one handover to about a third of the way into its cell (the pair then sits inside its
+window, as at lock). KLU: these decks run no .noise.
 Decks:
   chain_held_up   FUP from a preset at cell 1, RCT stepped 0, 4, 8, 12, 15 (about 3.6 cells each).
   chain_held_dn   REF stopped, one FB edge: DN held from a preset at cell 20 (RCT = 8); the idle
                   supply current before the edge.
-  chain_train_pP  position P (1, 6, 12, 18, 23): 4 cycles of dT = 0, then for each width w, n
-                  cycles with REF leading by w (UP) and n with FB leading by w (DN).
-  chain_offset    from position 12: 18 stops of 3 cycles at dT = 0, each followed by one cycle with
+  chain_train_pP  position P (1, 6, 12, 18, 23): 4 cycles of dT = 0, then for each width w (20, 200,
+                  1000 ps; at 12 also 5, 10, 50, 100, 500) n cycles with REF leading by w (UP)
+                  and n with FB leading by w (DN), n = 6 at 20 ps and less, 1 at 500 ps and more.
+  chain_offset    from position 12: 18 stops of 2 cycles at dT = 0, each followed by one cycle with
                   REF (9 stops) or FB (9 stops) leading by dt/8: 8 stops inside a cell and a
                   handover, up and then down.
 Figures and their rules (dV_cell = VHI - VLO, read from resting and passed cells in the same deck;
@@ -51,12 +53,13 @@ EDGE = 40e-12
 T_INIT = 20e-9
 T0 = 25e-9                         # first FUP or REF edge
 DT_NOM = 19e-9                     # nominal dt at RCT = 8, for the settle and the offset moves
+SETTLE = 1.3                       # FUP after the preset, in DT_NOM: one handover, then 0.3 cell
 RCT_STEPS = [0, 4, 8, 12, 15]
 POSITIONS = [1, 6, 12, 18, 23]
 WIDTHS_P12 = [5, 10, 20, 50, 100, 200, 500, 1000]
-WIDTHS = [20, 50, 200, 1000]
+WIDTHS = [20, 200, 1000]
 TRAIN_SPAN = (20, 1000)
-CYCLES = {5: 8, 10: 8, 20: 8, 50: 4, 100: 3, 200: 2, 500: 2, 1000: 2}
+CYCLES = {5: 6, 10: 6, 20: 6, 50: 3, 100: 2, 200: 2, 500: 1, 1000: 1}
 
 
 def dt_est(rct):
@@ -110,12 +113,10 @@ def _fixture(c, pre_k, ref_rises, fb_rises, rct=8, fup=None):
 
 def _run(name, lines, tstop, vectors, maxstep):
     data = ngs.workdir() / f"{name}.dat"
-    deck = lines + [".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 {maxstep}",
+    deck = lines + [".options klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 {maxstep}",
                     f"wrdata {data} " + " ".join(vectors), "echo done = 1", ".endc", ".end"]
     ngs.run(name, "\n".join(deck), minutes=30, expect=["done"])
-    t, v = ngs.read_wrdata(data, len(vectors))
-    data.unlink()
-    return t, v
+    return ngs.read_wrdata(data, len(vectors))
 
 
 def _crossings(t, a, level, after):
@@ -176,8 +177,8 @@ def _levels(tt, v, t_at):
 
 
 def _train(c, p, widths):
-    t_fup = (T0, T0 + 0.75 * DT_NOM)
-    start = T0 + 0.75 * DT_NOM + 12e-9
+    t_fup = (T0, T0 + SETTLE * DT_NOM)
+    start = T0 + SETTLE * DT_NOM + 12e-9
     groups = [(0.0, 4)] + [(s * w * 1e-12, CYCLES[w]) for w in widths for s in (+1, -1)]
     ref, fb, marks, tstop = _schedule(groups, start)
     lines = _fixture(c, p - 1, ref, fb, fup=t_fup)
@@ -194,12 +195,12 @@ def _train(c, p, widths):
 
 def _offset(c):
     p = 12
-    t_fup = (T0, T0 + 0.75 * DT_NOM)
-    start = T0 + 0.75 * DT_NOM + 12e-9
+    t_fup = (T0, T0 + SETTLE * DT_NOM)
+    start = T0 + SETTLE * DT_NOM + 12e-9
     move = DT_NOM / 8
     groups = []
     for s in [+1] * 9 + [-1] * 9:
-        groups += [(0.0, 3), (s * move, 1)]
+        groups += [(0.0, 2), (s * move, 1)]
     ref, fb, marks, tstop = _schedule(groups, start)
     lines = _fixture(c, p - 1, ref, fb, fup=t_fup)
     vec = [f"v(B{k})" for k in range(N)] + ["v(xi.VLO)", "v(xi.VHI)", "v(xi.VBF)", "v(xi.VBS)", "v(UP)"]
