@@ -17,13 +17,14 @@ Decks:
   chain_offset    from position 12: 18 stops of 2 cycles at dT = 0, each followed by one cycle with
                   REF (9 stops) or FB (9 stops) leading by dt/8: 8 stops inside a cell and a
                   handover, up and then down.
-Figures and their rules (dV_cell = VHI - VLO, read from resting and passed cells in the same deck;
-a cell moved is a change of the summed B by dV_cell):
+Figures and their rules: the position is the sum over cells of (VHI - B)/(VHI - VLO), each term
+clipped to 0..1, read 1 ns before a group's first REF edge (dV_cell = VHI - VLO, from the rails in
+the same deck); the summed B of the active pair moves by -dV_cell for each cell moved.
   dt_rctK_ns            held UP: mean time between successive A crossings of VDD/2 inside the
                         segment at RCT = K (intervals that straddle a tap change are left out).
   dt_ns, dt_dn_ns       held UP and DN at RCT = 8; dt_tap_min_ns, dt_tap_max_ns at RCT 0 and 15.
-  inj_mv_per_cycle      largest |change of the summed B| per cycle over the dT = 0 groups and
-                        stops (UP and DN pulsing together through the overlap).
+  inj_mv_per_cycle      largest |change of the active pair's summed B| per cycle over the dT = 0
+                        groups and stops (UP and DN pulsing together through the overlap).
   chain_offset_ps       at each dT = 0 stop: the input phase difference that nulls the chain's net
                         charge, -(cells moved per cycle) * dt; min and max over the stops
                         (chain_offset_min_ps, chain_offset_max_ps).
@@ -171,9 +172,11 @@ def _schedule(groups, t):
 
 
 def _levels(tt, v, t_at):
-    """Summed B, and dV_cell = VHI - VLO (vectors N and N + 1), at a time."""
-    b = sum(np.interp(t_at, tt, v[k]) for k in range(N))
-    return b, np.interp(t_at, tt, v[N + 1]) - np.interp(t_at, tt, v[N])
+    """Position and dV_cell = VHI - VLO (vectors N and N + 1) at a time. Each cell counts
+    (VHI - B)/(VHI - VLO), clipped to 0..1, so the rails' own settling moves no position."""
+    lo, hi = np.interp(t_at, tt, v[N]), np.interp(t_at, tt, v[N + 1])
+    b = np.array([np.interp(t_at, tt, v[k]) for k in range(N)])
+    return float(np.clip((hi - b) / (hi - lo), 0.0, 1.0).sum()), hi - lo
 
 
 def _train(c, p, widths):
@@ -188,7 +191,7 @@ def _train(c, p, widths):
     dv = float(np.median([d for _, d in sums]))
     moved = {}
     for i, (dtp, cycles) in enumerate(groups):
-        moved[dtp] = (cycles, -(sums[i + 1][0] - sums[i][0]) / dv, sums[i + 1][0] - sums[i][0])
+        moved[dtp] = (cycles, sums[i + 1][0] - sums[i][0], -(sums[i + 1][0] - sums[i][0]) * dv)
     rails = (float(np.interp(marks[0], tt, v[N])), float(np.interp(marks[0], tt, v[N + 1])))
     return moved, dv, rails
 
@@ -211,7 +214,7 @@ def _offset(c):
             continue
         s0, dv = _levels(tt, v, marks[i])
         s1, _ = _levels(tt, v, marks[i + 1])
-        stops.append((cycles, -(s1 - s0) / dv, s1 - s0))
+        stops.append((cycles, s1 - s0, -(s1 - s0) * dv))
         for n in range(cycles):
             a, b = marks[i] + 1e-9 + n * T_REF, marks[i] + 1e-9 + (n + 1) * T_REF
             w = (tt >= a) & (tt < b)

@@ -38,23 +38,23 @@ XMT1 T1 RCT1 T2 VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ; shorts 2 rt
 XMT0 T0 RCT0 T1 VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ; shorts rt
 * VBF: sink and switch replica
 XMFN XF VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; as the cell's sink
-XMFS VBF VH XF VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; as its switch: XF at XN
+XMFS VBF VH XF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; as its switch: XF at XN
 * VBS: the same current, source and switch replica
 XMMN XM VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; copies I_cell
-XMMS VBS VH XM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; replica switch
+XMMS VBS VH XM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; replica switch
 XMPF XPF VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; as the cell's source
-XMPS VBS VL XPF VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; as its switch: XPF at XP
+XMPS VBS VL XPF VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; as its switch: XPF at XP
 * steering levels VH and VL
 XMR1 GH VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA, fixed
 XMHD GH GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; VBP-size diode
 XMHP VH GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ; 20 uA into VH diode
-XMHS VH VH HN VSS sky130_fd_pr__nfet_01v8 W=5.1 L=0.5 ; switch diode at cell density
+XMHS VH VH HN VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.3 ; switch diode at cell density
 XRH HN VSS VSS sky130_fd_pr__res_high_po_0p35 L=13.1 ; 14 kOhm: XN near 0.27 V
-XCH VH VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 ; 1 pF: line charge dips 25 mV
+XCH VH VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF: line charge dips 30 mV
 XMLN VL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ; 20 uA out of VL diode
-XMLS VL VL LP VDDA sky130_fd_pr__pfet_01v8 W=10.3 L=0.5 ; switch diode at cell density
+XMLS VL VL LP VDDA sky130_fd_pr__pfet_01v8 W=5.1 L=0.3 ; switch diode at cell density
 XRL VDDA LP VSS sky130_fd_pr__res_high_po_0p35 L=13.1 ; 14 kOhm: XP near VDD - 0.27 V
-XCL VL VDDA sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 ; 1 pF to VDDA
+XCL VL VDDA sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF to VDDA
 * rails: VLO 0.22, VHI 0.78 of VDD
 XRD1 VDDA VHI VSS sky130_fd_pr__res_high_po_0p35 L=21.4 ; 22.2 kOhm
 XRD2 VHI VLO VSS sky130_fd_pr__res_high_po_0p35 L=55.0 ; 55.6 kOhm
@@ -66,23 +66,23 @@ XRM1 VDDA VM VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm: 2 I_cell moves
 XRM2 VM VSS VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm
 XCD2 VM VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF: steps under 10 mV
 * UPX = UP, UPXB = UPB on 0..VH: rise fast, fall slow
-XMU1 NU1 UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; light load on the PFD
-XMU2 NU1 UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; light load on the PFD
-XMU3 UPX NU1 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ; strong rise: make before break
-XMU4 UPX NU1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; weaker fall
-XMU5 NU2 UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; as UPX
-XMU6 NU2 UPB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; as UPX
-XMU7 UPXB NU2 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 ; as UPX
-XMU8 UPXB NU2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; as UPX
+XMU1 NU1 UP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; 6 fF on the PFD
+XMU2 NU1 UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; 6 fF on the PFD
+XMU3 UPX NU1 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ; 60 fF line; rise first
+XMU4 UPX NU1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; fall a little slower
+XMU5 NU2 UPB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as UPX
+XMU6 NU2 UPB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UPX
+XMU7 UPXB NU2 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ; as UPX
+XMU8 UPXB NU2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; as UPX
 * DNX = DN, DNXB = DNB on VL..VDD: fall fast, rise slow
-XMD1 ND1 DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; light load on the PFD
-XMD2 ND1 DN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; light load on the PFD
-XMD3 DNX ND1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; weaker rise
-XMD4 DNX ND1 VL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ; strong fall: make before break
-XMD5 ND2 DNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; as DNX
-XMD6 ND2 DNB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; as DNX
-XMD7 DNXB ND2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; as DNX
-XMD8 DNXB ND2 VL VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 ; as DNX
+XMD1 ND1 DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; 6 fF on the PFD
+XMD2 ND1 DN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; 6 fF on the PFD
+XMD3 DNX ND1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; rise a little slower
+XMD4 DNX ND1 VL VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.35 ; 80 fF line; fall first
+XMD5 ND2 DNB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as DNX
+XMD6 ND2 DNB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as DNX
+XMD7 DNXB ND2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; as DNX
+XMD8 DNXB ND2 VL VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.35 ; as DNX
 C1 NU1 VSS 1f ; wire load
 C2 NU2 VSS 1f ; wire load
 C3 ND1 VSS 1f ; wire load

@@ -1,24 +1,24 @@
 .subckt stcell UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM LEFT RIGHT INIT PRE A B VDDA VSS
 * sink, steered by UPX
 XMNS XN VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; refcur replica size; Vdsat 0.1 V
-XMN1 B G1 XN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; into C_s; long: low DIBL
-XMN2 VM G2 XN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; into VM; same size, same XN
+XMN1 B G1 XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; into C_s; Vov 0.15 V, 2.5 fF
+XMN2 VM G2 XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; into VM; same size, same XN
 * source, steered by DNXB
 XMPS XP VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; refcur replica size; Vdsat 0.16 V
-XMP1 B G3 XP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; into C_s; Vov 0.1 V
-XMP2 VM G4 XP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; into VM; same size, same XP
+XMP1 B G3 XP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; into C_s; Vov 0.15 V, 5 fF
+XMP2 VM G4 XP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; into VM; same size, same XP
 * steering gates: lines through transmission gates, parked otherwise
-XMG1 G1 EN UPX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; pass UPX; 5 ps with G1
-XMG1P G1 ENB UPX VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; passes VH fully
+XMG1 G1 EN UPX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; pass UPX; 15 ps with G1
+XMG1P G1 ENB UPX VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; passes VH fully
 XMG1K G1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; park into-C_s off
-XMG2 G2 EN UPXB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; pass UPXB
-XMG2P G2 ENB UPXB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; passes VH fully
+XMG2 G2 EN UPXB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; pass UPXB
+XMG2P G2 ENB UPXB VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; passes VH fully
 XMG2K G2 EN VH VDDA sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ; park dummy on at VH
-XMG3 G3 ENB DNXB VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; pass DNXB
-XMG3N G3 EN DNXB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; passes VL fully
+XMG3 G3 ENB DNXB VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; pass DNXB
+XMG3N G3 EN DNXB VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; passes VL fully
 XMG3K G3 EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; park into-C_s off
-XMG4 G4 ENB DNX VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; pass DNX
-XMG4N G4 EN DNX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; passes VL fully
+XMG4 G4 ENB DNX VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; pass DNX
+XMG4N G4 EN DNX VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; passes VL fully
 XMG4K G4 ENB VL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.35 ; park dummy on at VL
 * active: LEFT high and RIGHT low
 XMR1 RB RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; RIGHT inverter
