@@ -38,22 +38,30 @@ XMT1 T1 RCT1 T2 VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ; shorts 2 rt
 XMT0 T0 RCT0 T1 VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 ; shorts rt
 * VBF: sink and switch replica
 XMFN XF VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; as the cell's sink
-XMFS VBF VH XF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; as its switch: XF at XN
+XMFS VBF VH XF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as its switch: XF at XN
 * VBS: the same current, source and switch replica
 XMMN XM VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; copies I_cell
-XMMS VBS VH XM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; replica switch
+XMMS VBS VH XM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; replica switch
 XMPF XPF VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; as the cell's source
-XMPS VBS VL XPF VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; as its switch: XPF at XP
-* steering levels VH and VL
+XMPS VBS VL XPF VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; as its switch: XPF at XP
+* steering levels VH and VL: replica diodes, then followers
 XMR1 GH VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA, fixed
 XMHD GH GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; VBP-size diode
-XMHP VH GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ; 20 uA into VH diode
-XMHS VH VH HN VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.3 ; switch diode at cell density
+XMHP VHG GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ; 20 uA down the VH stack
+XMHF VHG VHG VHR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ; shift: as the follower
+XMHS VHR VHR HN VSS sky130_fd_pr__nfet_01v8_lvt W=2.56 L=0.35 ; switch diode at cell density
 XRH HN VSS VSS sky130_fd_pr__res_high_po_0p35 L=13.1 ; 14 kOhm: XN near 0.27 V
-XCH VH VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF: line charge dips 30 mV
-XMLN VL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ; 20 uA out of VL diode
-XMLS VL VL LP VDDA sky130_fd_pr__pfet_01v8 W=5.1 L=0.3 ; switch diode at cell density
+XMHO VDDA VHG VH VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 ; follower: sources the lines
+XMHB VH VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ; 20 uA follower bias
+XCHG VHG VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 ; 0.2 pF: holds the gate
+XCH VH VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF: line charge dips 20 mV
+XMLN VLG VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 m=2 ; 20 uA up the VL stack
+XMLF VLG VLG VLR VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ; shift: as the follower
+XMLS VLR VLR LP VDDA sky130_fd_pr__pfet_01v8_lvt W=5.1 L=0.35 ; switch diode at cell density
 XRL VDDA LP VSS sky130_fd_pr__res_high_po_0p35 L=13.1 ; 14 kOhm: XP near VDD - 0.27 V
+XMLO VSS VLG VL VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ; follower: sinks the lines
+XMLB VL GH VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 m=2 ; 20 uA follower bias
+XCLG VLG VDDA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 ; 0.2 pF: holds the gate
 XCL VL VDDA sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF to VDDA
 * rails: VLO 0.22, VHI 0.78 of VDD
 XRD1 VDDA VHI VSS sky130_fd_pr__res_high_po_0p35 L=21.4 ; 22.2 kOhm

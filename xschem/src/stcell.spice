@@ -1,12 +1,12 @@
 .subckt stcell UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM LEFT RIGHT INIT PRE A B VDDA VSS
 * sink, steered by UPX
 XMNS XN VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; refcur replica size; Vdsat 0.1 V
-XMN1 B G1 XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; into C_s; Vov 0.15 V, 2.5 fF
-XMN2 VM G2 XN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ; into VM; same size, same XN
+XMN1 B G1 XN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into C_s; low Vt: VH 0.7 V
+XMN2 VM G2 XN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into VM; same size, same XN
 * source, steered by DNXB
 XMPS XP VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; refcur replica size; Vdsat 0.16 V
-XMP1 B G3 XP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; into C_s; Vov 0.15 V, 5 fF
-XMP2 VM G4 XP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.3 ; into VM; same size, same XP
+XMP1 B G3 XP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into C_s; low Vt: VL 1 V
+XMP2 VM G4 XP VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM; same size, same XP
 * steering gates: lines through transmission gates, parked otherwise
 XMG1 G1 EN UPX VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; pass UPX; 15 ps with G1
 XMG1P G1 ENB UPX VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; passes VH fully
