@@ -52,8 +52,10 @@ is the same steering pair at every position. vco_bias gives the DAC's steering r
 The chain follows UP and DN themselves, reset overlap included, as the thesis's FAST and SLOW do.
 refcur buffers each PFD output through two inverters onto a steering line: UPX and UPXB swing from
 0 to VH and drive the cells' NMOS steering pairs, DNX and DNXB swing from VL to VDD and drive the
-PMOS pairs. VH and VL come from diodes of the steering switch's size at the cells' current density,
-so that the sink's drain XN sits about 0.25 V above VSS and the source's XP about 0.27 V below VDD.
+PMOS pairs. VH and VL come from low-Vt diodes of the steering switch's size at the cells' current
+density, so that the sink's drain XN sits about 0.16 to 0.27 V above VSS and the source's XP about
+0.3 V below VDD; a source follower on each (NMOS for VH, which only sources the lines' charge, PMOS
+for VL, which only sinks it) keeps the rails still under the lines' edges.
 The second inverter of each line rises fast and falls slowly on the NMOS lines (the reverse on the
 PMOS lines), so that of each pair the new switch turns on before the old one turns off.
 
@@ -77,7 +79,7 @@ cell on each rail), and the first half cell takes the lower cell under VLO until
 | VLO | 0.22 VDD | res_high_po divider, 1 pF | passed cells' holds and presets |
 | VHI | 0.78 VDD | the same divider, 1 pF | resting cells' holds and presets |
 | VM | 0.5 VDD | 30 kOhm divider, 2 pF | the dummy currents of every cell (net 0 when idle) |
-| VH, VL | XN, XP about 0.25 V from the rails | switch-size diodes at 20 uA, 1 pF each | steering lines |
+| VH, VL | 0.87 V and 0.93 V at tt | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | steering lines |
 
 The DAC reads B, which now spans VLO to VHI (the chain bench prints b_passed_v and b_resting_v).
 The cell current is 10 uA times R_a(k)/R_tap(k) for the tap k = RCT, both res_high_po; an amplifier
