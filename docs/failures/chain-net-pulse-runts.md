@@ -1,4 +1,4 @@
-# Chain: net pulses under about 100 ps do not reach the cells (open)
+# Chain: net pulses under about 100 ps do not reach the cells (superseded)
 
 - Symptom: of the 12 pulse widths from 20 ps to 1 ns, both signs, 6 at tt (3 at ss_hot, 6 at
   ff_cold) moved the chain by less than 5 % of the held rate; the dead zone is at least 40 ps
@@ -12,3 +12,6 @@
   linear in the pulse's area). Keeping the PFD's reset overlap out of the chain (R2) rules out
   feeding UP and DN straight to the cells.
 - Run that showed it: the chain bench at tt, ss_hot and ff_cold.
+- Superseded by the redesign after design review R16: the chain follows UP and DN themselves and
+  forms no net pulse; what remains of the dead zone is in the note on steering gates that do not
+  follow overlap-wide pulses.

@@ -1,4 +1,4 @@
-# Chain: UP pulse trains move 1.2 to 1.3 times the held rate (open)
+# Chain: UP pulse trains move 1.2 to 1.3 times the held rate (fixed by the redesign)
 
 - Symptom: the cell's slope is 64 mV/ns just after an UP edge against 50 mV/ns in held steady
   state; the UP train ratio reads 1.20 at tt (chain bench `chain_train_large`).
@@ -7,3 +7,6 @@
   of gates) takes about 17 ns to recover.
 - Fix: open. A low-impedance buffer on VBF and VBS (a decoupling capacitor does not help: the error
   is the kick charge times the source resistance).
+- Redesign: cells that are not active keep their gates parked, so their drains never move; what
+  is left comes from the active pair. vbf_kick_mv 3.6 at tt and 5.1 at ss_hot, vbs_kick_mv 2.9 and
+  3.5 (chain bench, chain group, commit 8717240).
