@@ -76,10 +76,10 @@ cell on each rail), and the first half cell takes the lower cell under VLO until
 
 | Rail | Level | Made by | Load |
 |---|---|---|---|
-| VLO | 0.22 VDD | res_high_po divider, 1 pF | passed cells' holds and presets |
-| VHI | 0.78 VDD | the same divider, 1 pF | resting cells' holds and presets |
+| VLO | 0.38 / 0.36 / 0.40 V at tt / ss_hot / ff_cold | res_high_po divider, 1 pF | passed cells' holds and presets |
+| VHI | 1.40 / 1.33 / 1.47 V at tt / ss_hot / ff_cold | the same divider, 1 pF | resting cells' holds and presets |
 | VM | 0.5 VDD | 30 kOhm divider, 2 pF | the dummy currents of every cell (net 0 when idle) |
-| VH, VL | 0.87 V and 0.93 V at tt | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | steering lines |
+| VH, VL | 0.87 V and 0.93 V at tt (development deck `dbg`) | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | steering lines |
 
 The DAC reads B, which now spans VLO to VHI (the chain bench prints b_passed_v and b_resting_v).
 The cell current is 10 uA times R_a(k)/R_tap(k) for the tap k = RCT, both res_high_po; an amplifier
@@ -92,3 +92,49 @@ pull-down and the latches' reset pull-ups set the overlap to 80 to 200 ps over t
 chain bench prints pfd_overlap_ps). INIT or HOLD holds both flops cleared; FUP forces UP high and DN
 low at the output gates. UP and DN leave through three inverters, UPB and DNB through an inverter,
 a pass gate and an inverter, so that each pair crosses at the same time.
+
+## Integral path: results
+The chain group of the blocks bench, `SIELTO_GROUPS=chain signoff sim signoff/sielto.toml blocks
+--corner C` on commit 8717240 (tt and ss_hot with SIELTO_JOBS=1: 1434 s and 1391 s; ff_cold with
+SIELTO_JOBS=2: 888 s). The bench's rules are in its module text (benches/meas_chain.py). A ratio
+of "none" means a width moved the chain the wrong way once the dT = 0 rate was taken off; a dead
+zone of "none" means that no width from 5 ps to 1 ns passed.
+
+| Figure | Target | tt | ss_hot | ff_cold | Met |
+|---|---|---|---|---|---|
+| dead_zone_ps | <= 20 ps | 200 | none | 500 | no |
+| dt_train_ratio_min | 0.85 to 1.15 | 0.344 | 0.392 | 0.308 | no |
+| dt_train_ratio_max | 0.85 to 1.15 | none | none | none | no |
+| dt_train_ratio_min_p1 | 0.85 to 1.15 | 0.746 | 0.763 | 0.619 | no |
+| dt_train_ratio_max_p1 | 0.85 to 1.15 | none | none | none | no |
+| dt_train_ratio_min_p6 | 0.85 to 1.15 | 0.344 | 0.392 | 0.308 | no |
+| dt_train_ratio_max_p6 | 0.85 to 1.15 | none | none | none | no |
+| dt_train_ratio_min_p12 | 0.85 to 1.15 | 0.729 | 0.581 | 0.537 | no |
+| dt_train_ratio_max_p12 | 0.85 to 1.15 | none | none | none | no |
+| dt_train_ratio_min_p18 | 0.85 to 1.15 | 0.775 | 0.747 | 0.67 | no |
+| dt_train_ratio_max_p18 | 0.85 to 1.15 | 8.35 | none | none | no |
+| dt_train_ratio_min_p23 | 0.85 to 1.15 | 0.773 | 0.677 | 0.668 | no |
+| dt_train_ratio_max_p23 | 0.85 to 1.15 | 7.91 | none | none | no |
+| inj_mv_per_cycle | <= 0.5 mV | 3.29 | 2.67 | 4.24 | no |
+| chain_offset_min_ps | >= -50 ps | -36.3 | -37.2 | -41.6 | yes |
+| chain_offset_max_ps | <= 50 ps | 52.3 | 43.8 | 24.8 | no |
+| pfd_overlap_ps | 80 to 200 ps | 156 | 190 | 123 | yes |
+| vbf_kick_mv | no kick | 3.58 | 5.08 | 2.58 |  |
+| vbs_kick_mv | no kick | 2.91 | 3.47 | 3.22 |  |
+| dt_ns | about 18 ns | 17.2 | 15.6 | 16.4 |  |
+| dt_dn_ns | equal to dt_ns | 19.6 | 22.6 | 16.9 |  |
+| dt_up_over_dn | 1 | 0.879 | 0.69 | 0.969 |  |
+| dt_rct0_ns |  | 10.2 | 11.1 | 9.23 |  |
+| dt_rct4_ns |  | 12.2 | 11.9 | 11.3 |  |
+| dt_rct8_ns |  | 17.2 | 15.6 | 16.4 |  |
+| dt_rct12_ns |  | 22.5 | 22.1 | 21.3 |  |
+| dt_rct15_ns |  | 28.4 | 28.9 | 25.9 |  |
+| b_passed_v | near 0.4 V | 0.378 | 0.359 | 0.399 |  |
+| b_resting_v | near VDD - 0.4 V | 1.4 | 1.33 | 1.47 |  |
+| i_chain_ua |  | 366 | 351 | 390 |  |
+| tap range, dt_rct15/dt_rct0 | >= 3 | 2.78 | 2.60 | 2.81 | no |
+
+Not met: the dead zone, the pulse-train dt, the active pair's drift and the tap range (notes on
+steering-gate runts, on the source out of its window and on the tap range). Met: the PFD's overlap
+at every corner, and the chain offset at ss_hot and ff_cold (52 ps at tt, next to a handover going
+down). The held-UP dt and the RCT table are the trim table's inputs.
