@@ -11,5 +11,5 @@
   3.86:1 at ss_hot, 3.72:1 at ff_cold; steps 7.0 to 9.4 %.
 - Again after the redesign (open): RCT 0 to 15 spans dt 10.2 to 28.4 ns at tt (2.78:1) and 11.1 to
   28.9 ns at ss_hot (2.60:1), against 3:1 (chain bench, dt_rct0_ns and dt_rct15_ns, commit
-  8717240). At the high currents of the low taps the cells' drains leave their window (see the note
-  on the source out of its window), so the fast end compresses.
+  8717240). The fast end compresses (dt_rct0 10.2 ns against about 9 ns for 8 % steps); the cause
+  is not isolated yet.
