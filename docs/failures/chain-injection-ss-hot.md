@@ -10,5 +10,5 @@
 - Redesign: the holds now sit on rails with 0.4 V of reverse gate drive and the active pair stays
   inside VLO..VHI; the dT = 0 drift of the active pair is 3.3 mV a cycle at tt and 2.7 at ss_hot
   against 0.5, largest next to a handover and in the first 100 ns after a held UP (chain bench,
-  chain group, commit 8717240). Still open: it follows the steering-gate runts and the source's
-  window (notes on steering-gate runts and on held DN slower than held UP).
+  chain group, commit 8717240). Still open: it follows the steering-gate runts and the unequal
+  held rates (notes on steering-gate runts and on held DN slower than held UP).
