@@ -8,7 +8,7 @@
   leakage and the source leaving saturation at 125 C.
 - Fix: open.
 - Redesign: the holds now sit on rails with 0.4 V of reverse gate drive and the active pair stays
-  inside VLO..VHI; the dT = 0 drift of the active pair is 3.3 mV a cycle at tt and 2.7 at ss_hot
+  inside VLO..VHI; the dT = 0 drift of the active pair is 3.3 mV a cycle at tt, 2.7 at ss_hot and 4.2 at ff_cold
   against 0.5, largest next to a handover and in the first 100 ns after a held UP (chain bench,
   chain group, commit 8717240). Still open: it follows the steering-gate runts and the unequal
   held rates (notes on steering-gate runts and on held DN slower than held UP).

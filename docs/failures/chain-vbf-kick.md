@@ -8,5 +8,5 @@
 - Fix: open. A low-impedance buffer on VBF and VBS (a decoupling capacitor does not help: the error
   is the kick charge times the source resistance).
 - Redesign: cells that are not active keep their gates parked, so their drains never move; what
-  is left comes from the active pair. vbf_kick_mv 3.6 at tt and 5.1 at ss_hot, vbs_kick_mv 2.9 and
-  3.5 (chain bench, chain group, commit 8717240).
+  is left comes from the active pair. vbf_kick_mv 3.6, 5.1, 2.6 at tt, ss_hot, ff_cold; vbs_kick_mv 2.9,
+  3.5, 3.2 (chain bench, chain group, commit 8717240).
