@@ -8,5 +8,5 @@
   172 at ff_cold.
 - Second fix (design review R16: overlap 80 to 200 ps): no delay inverters remain; the AOI's series
   pull-down is W = 4 um and the latches' reset pull-ups W = 2 um. Overlap as the chain bench reads
-  it behind the real pfd (pfd_overlap_ps): 156 ps at tt, 190 ps at ss_hot (chain group, commit
-  8717240).
+  it behind the real pfd (pfd_overlap_ps): 156 ps at tt, 190 ps at ss_hot, 123 ps at ff_cold
+  (chain group, commit 8717240). The pump group's own reading was not rerun.
