@@ -137,5 +137,5 @@ zone of "none" means that no width from 5 ps to 1 ns passed.
 Not met: the dead zone, the pulse-train dt, the active pair's drift and the tap range (notes on
 steering-gate runts, on held DN slower than held UP and on the tap range). The PFD's overlap is met
 in this fixture at every corner; the pump group's fixture reads 178 / 216 / 137 ps (PFD overlap
-note). Met: and the chain offset at ss_hot and ff_cold (52 ps at tt, next to a handover going
+note). Met: the chain offset at ss_hot and ff_cold (52 ps at tt, next to a handover going
 down). The held-UP dt and the RCT table are the trim table's inputs.
