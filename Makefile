@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists test signoff loop clean check-schematics
+.PHONY: all schematics netlists test signoff loop clean check-schematics pumpmm crossings
 
 all: netlists
 
@@ -45,3 +45,11 @@ test: check-schematics netlists
 
 clean:
 	rm -rf build
+
+# The pump-mismatch bench, 30 samples at tt (two at a time).
+pumpmm: netlists
+	signoff sim signoff/sielto.toml pumpmm --corner tt -j 2
+
+# Each block's shortest bench once at the corner crossings; table in build/crossings/crossings.md.
+crossings: netlists
+	SIELTO_JOBS=2 $(PY) benches/crossings.py

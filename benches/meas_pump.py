@@ -7,7 +7,8 @@ and returns {name: number}:
   pump_tran   PFD in front of the pump, REF at 100 MHz: the reset overlap (REF and FB rising
               together), then one cycle for each input phase dT from -1 to +1 ns. PROP is read before
               the edges and 4.5 ns after REF rises (both still high, reset off), so its step is the
-              charge of one cycle over Cp. Gain, linearity and offset come from those steps; power
+              charge of one cycle over Cp. Gain, linearity and offset come from those steps (the
+              systematic offset pump_offset_sys_ps: the step at dT = 0 over the gain near 0); power
               from the supply currents over the dT = 0 cycles. Then the reset: a +1 ns and a -1 ns cycle
               each followed by 5 ns with REF and FB low; PROP's error against its rest 1 ns, 1.5 ns and
               5 ns into that window. A second pump with UP and DN off gives the reset switches' injection.
@@ -218,9 +219,10 @@ def measure(c):
     out["prop_gain_ideal_v_per_ns"] = dc["icp_k8"] * 1e-6 * 1e-9 / 0.5e-12
     resid = dv[lin] - (g * dtv[lin] + b)
     out["prop_lin_err_pct"] = 100 * np.max(np.abs(resid)) / (g * 0.8)
+    # systematic offset: PROP's step at coincident edges over the local gain (|dT| <= 0.1 ns), as input phase
     small = np.abs(dtv) <= 0.1 + 1e-9
-    gs, bs = np.polyfit(dtv[small], dv[small], 1)
-    out["cp_offset_ps"] = -1e3 * bs / gs
+    gs, _ = np.polyfit(dtv[small], dv[small], 1)
+    out["pump_offset_sys_ps"] = -1e3 * dv[list(dtv).index(0.0)] / gs
     out["prop_step_p20ps_mv"] = 1e3 * dv[list(dtv).index(0.02)]
     out["prop_step_m20ps_mv"] = 1e3 * dv[list(dtv).index(-0.02)]
     out["prop_step_p1ns_v"] = dv[list(dtv).index(1.0)]
