@@ -46,13 +46,13 @@ XI3P CB3 CPT3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; tap bit inverter
 * --- masters: I2 into the DN master, copied into the UP master ---
 XN3 GN GN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ; DN master at I2 = 5 to 17 uA; W=4 keeps GN low enough for P2 to stay saturated at the top tap (W=1 put P2 in triode at ss 125 C)
 XN4 GP GN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ; copy of I2 for the UP master, as N3
-XP4 GP GP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ; UP master at I2, lvt for headroom at PROP = 1.22 V
+XP4 GP GP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8.25 L=1 ; UP master at I2, lvt for headroom; 3 % wider than XPU's unit for its larger Vsd
 XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 ; 0.2 pF: holds the DN gate line against switching kicks
 XCGP VDDA GP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 ; 0.2 pF: holds the UP gate line to its source
 * --- outputs, steered ---
-XPU DU GP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 m=20 ; UP source, 20 x master: Icp = 200 uA
-XPS1 PROP UPB DU VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; UP on: DU to PROP (about 0.1 V drop)
-XPS2 DM UP DU VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; UP off: DU to the dummy
+XPU DU GP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=1 m=20 ; UP source, 20 x master: Icp = 200 uA; L=1 as the DN sink (L=0.5 lost 16 % at ss -40 C)
+XPS1 PROP UPB DU VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ; UP on: DU to PROP; W=12 keeps XPU saturated at ss -40 C (W=6 dropped 0.5 V)
+XPS2 DM UP DU VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ; UP off: DU to the dummy; as XPS1
 XND DD GN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=20 ; DN sink, 20 x master
 XNS1 PROP DN DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN on: PROP to DD
 XNS2 DM DNB DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN off: dummy to DD
