@@ -10,7 +10,7 @@ netlists of build/xschem, then runs, through the block benches' own decks:
   bias   start-up from a supply ramp and unit currents at -40, 27, 125 C (meas_pump)
   vco    code 0 and code 3, chain empty, mid and full, PROP at VDD/2 (meas_vco)
   div    every ratio from the all-zero state at the top rate of this crossing's ring (meas_div)
-  chain  held-UP dt at RCT = 8 (meas_chain)
+  chain  held-UP dt at RCT = 8 from a preset at cell 1, the first interval left out (meas_chain's fixture)
 and writes build/crossings/crossings.md and values.csv. A figure is judged only where the
 specification or a locked block row bounds it; a group that can't simulate is a miss, never a skip.
 Usage: python3 benches/crossings.py [NAME ...]   (make crossings)
@@ -114,8 +114,14 @@ def pump_bias(c):
 
 
 def chain(c):
-    dt, _ = meas_chain._held(c, "up", 8)
-    return {"dt_ns": dt * 1e9}
+    t0 = meas_chain.T0
+    tstop = t0 + 4.6 * meas_chain.dt_est(8)
+    lines = meas_chain._fixture(c, 1, [], [], rct=8, fup=(t0, tstop))
+    t, v = meas_chain._run("x_chain_held", lines, tstop, [f"v(A{k})" for k in range(meas_chain.N)], "0.2n")
+    cross = sorted(sum((meas_chain._crossings(t, v[k], c["vdd"] / 2, t0) for k in range(meas_chain.N)), []))
+    if len(cross) < 3:
+        raise ngs.BenchError(f"held UP: only {len(cross)} cells moved in {(tstop - t0) * 1e9:.0f} ns")
+    return {"dt_ns": 1e9 * float(sum(b - a for a, b in zip(cross[1:], cross[2:])) / (len(cross) - 2))}
 
 
 def run(name, x):

@@ -8,9 +8,9 @@ UP/UPB/DN/DNB drive both the proportional pump (cp) and the integral path (intpa
 24-cell chain), as in the loop. Taps CPT = RCT = 8 (untrimmed), VBN from an ideal 10 uA into its
 unit device.
 
-Sequence: INIT presets the chain at cell 12 (cells 0 to 11 passed); FUP then holds UP for 21 ns
-with REF and FB low (the pump's reset holds PROP), so that the active pair settles inside its
-window, as at lock. Then groups of CYCLES reference cycles, each group at one input phase dT
+Sequence: INIT presets the chain with cells 0 to 10 passed (the deck starts from the preset rails
+with .ic); FUP then holds UP for 1.3 nominal dt with REF and FB low (the pump's reset holds PROP),
+so that the chain hands over once and the active pair settles inside its window, as at lock. Then groups of CYCLES reference cycles, each group at one input phase dT
 (FB's rising edge minus REF's; positive: REF leads, UP), in the order of DTS_PS.
 
 Figures:
@@ -37,13 +37,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
 
 N = 24
-PRESET = 12                  # mid-chain
+PRESET = 11                  # mid-chain: cells 0 to 10 passed
 TAP = 8                      # untrimmed: middle taps
 T_REF = 10e-9
 T_EDGE = 40e-12              # bench pulses into the kit inverters
-T_INIT = 2e-9                # INIT released
-T_FUP = (4e-9, 25e-9)        # settling hold: UP for 21 ns
-T_START = 32e-9              # first REF edge of the measured cycles
+T_INIT = 10e-9               # INIT released
+T_FUP = (12e-9, 36.7e-9)     # settling hold: 1.3 nominal dt (19 ns), one handover and 0.3 cell
+T_START = 45e-9              # first REF edge of the measured cycles
+RAILS = (0.222, 0.778)       # passed and resting B over VDD, as preset
 DTS_PS = [0, 40, -40, 100, -100, 200, -200]
 CYCLES = 2                   # a group: one to settle, one read
 READ = 0.5e-9                # read B before a cycle's earlier edge
@@ -109,7 +110,7 @@ def deck(vdd):
         f"XI UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT {pre}\n+ {b}\n+ {a} VDDA 0 intpath",
         # refcur's gates and the wire to the chain are inside intpath; REF and FB also reach refdiv4
         "CREF REF 0 5f", "CFB FB 0 5f",
-        ".ic " + " ".join(f"v(B{k})={0 if k < PRESET else vdd} v(A{k})={vdd if k < PRESET else 0}" for k in range(N)),
+        ".ic " + " ".join(f"v(B{k})={RAILS[0 if k < PRESET else 1] * vdd:.4f}" for k in range(N)),
         ".save v(prop) " + " ".join(f"v(B{k})" for k in range(N)),
         f".tran 5p {t_stop:.6e} 0 50p",   # 50 ps: within 0.5 ps of 20 ps in 0.6 of its time
         ".control",
