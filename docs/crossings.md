@@ -74,7 +74,16 @@ Misses in that run:
   `SIELTO_JOBS=2 python3 benches/crossings.py ss_cold` on commit 3da0b87 gives Icp 182.9 uA,
   pump_offset_sys_ps 27.9 ps and the same 269.5 ps overlap.
 
-Everything else holds at every crossing: the ring spans 400 to 800 MHz at each crossing's own
+After the integral path's redesign was merged (faster pfd reset, new refcur and stcell), ss_cold
+was run again (`SIELTO_JOBS=1 python3 benches/crossings.py ss_cold` on the merge, 8236797, with the
+pump fix): overlap 228.1 ps (still a miss against 200 ps), pump_offset_sys_ps 31.5 ps, Icp 182.9 uA
+against 195.7 uA of DN, PROP gain 0.410 V/ns with 11.3 % linearity error (5.3 % with the old pfd),
+ring, divider and bias as before. Its chain group failed there: the chain bench's held deck steps
+RCT from 0 and saw fewer than two cells move at RCT = 0 in its 35 ns segment. The crossings now time
+held UP at RCT = 8 alone (commit 63537dc); the four crossings were not run again on the merged
+design before this note.
+
+Everything else holds at every crossing in the first run: the ring spans 400 to 800 MHz at each crossing's own
 temperature (209 to 1056 MHz at the slowest, ss_cold; 1671 MHz top at ff_rc_high), the divider
 divides at the ring's top rate at each (up to 1.67 GHz), the bias starts from a supply ramp and
 drifts at most 3.5 % over temperature, and held dt spans 14.0 to 20.5 ns, inside the taps' 3 : 1.
