@@ -45,7 +45,7 @@ T_INIT = 10e-9               # INIT released
 T_FUP = (12e-9, 36.7e-9)     # settling hold: 1.3 nominal dt (19 ns), one handover and 0.3 cell
 T_START = 45e-9              # first REF edge of the measured cycles
 RAILS = (0.222, 0.778)       # passed and resting B over VDD, as preset
-DTS_PS = [0, 40, -40, 100, -100, 200, -200]
+DTS_PS = [0, 50, -50, 150, -150]
 CYCLES = 2                   # a group: one to settle, one read
 READ = 0.5e-9                # read B before a cycle's earlier edge
 
@@ -77,18 +77,29 @@ def plan():
     return cycles, t
 
 
+def kit_inverter():
+    """The kit's inv_2 alone, copied into the run folder: the whole library costs a minute to expand."""
+    text = (Path(ngs.env("PDK_ROOT")) / ngs.KIT_CELLS).read_text()
+    start = text.find(".subckt sky130_fd_sc_hd__inv_2 ")
+    if start < 0:
+        raise ngs.BenchError("sky130_fd_sc_hd__inv_2 is not in the kit's cell library")
+    path = ngs.workdir() / "kit_inv_2.spice"
+    path.write_text(text[start:text.index(".ends", start) + 5] + "\n")
+    return path
+
+
 def deck(vdd):
     cycles, t_stop = plan()
     ref = [(t, t + T_REF / 2) for t, _ in cycles]
     fb = [(t + dt, t + dt + T_REF / 2) for t, dt in cycles]
-    kit = Path(ngs.env("PDK_ROOT")) / ngs.KIT_CELLS
+    inv = kit_inverter()
     pre = " ".join(f"PRE{k}" for k in range(N))
     b = " ".join(f"B{k}" for k in range(N))
     a = " ".join(f"A{k}" for k in range(N))
     lines = [
         "* pumpmm: pfd, cp and intpath of one mismatch sample; REF and FB through kit inverters",
         ngs.preamble(levels=["chain", "intpath"]),
-        f'.include "{kit}"',
+        f'.include "{inv}"',
         f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VDDR VDDR 0 {vdd}",
         "IBN VDDR VBN 10u", "XNB VBN VBN 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",   # ideal 10 uA, unit VBN device
         # the bench's pulses, inverted, into the kit inverters: REF and FB at their outputs
@@ -112,6 +123,7 @@ def deck(vdd):
         "CREF REF 0 5f", "CFB FB 0 5f",
         ".ic " + " ".join(f"v(B{k})={RAILS[0 if k < PRESET else 1] * vdd:.4f}" for k in range(N)),
         ".save v(prop) " + " ".join(f"v(B{k})" for k in range(N)),
+        ".options klu",
         f".tran 5p {t_stop:.6e} 0 50p",   # 50 ps: within 0.5 ps of 20 ps in 0.6 of its time
         ".control",
         "set num_threads=1",
