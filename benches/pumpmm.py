@@ -10,8 +10,9 @@ unit device.
 
 Sequence: INIT presets the chain with cells 0 to 10 passed (the deck starts from the preset rails
 with .ic); FUP then holds UP for 1.3 nominal dt with REF and FB low (the pump's reset holds PROP),
-so that the chain hands over once and the active pair settles inside its window, as at lock. Then groups of CYCLES reference cycles, each group at one input phase dT
-(FB's rising edge minus REF's; positive: REF leads, UP), in the order of DTS_PS.
+so that the chain hands over once and the active pair settles inside its window, as at lock.
+Then groups of CYCLES reference cycles, each at one input phase dT (FB's rising edge minus REF's;
+positive: REF leads, UP), in the order of DTS_PS. One sample takes about 150 s at tt.
 
 Figures:
   cp_offset_ps       the dT at which PROP's step per cycle is zero (the pump's net charge per cycle):
