@@ -6,6 +6,7 @@ PY ?= python3
 
 .PHONY: all schematics netlists test signoff loop clean check-schematics figures trim
 .PHONY: all schematics netlists test signoff loop jitter clean check-schematics
+.PHONY: all schematics netlists test signoff loop clean check-schematics pumpmm crossings
 
 all: netlists
 
@@ -78,3 +79,10 @@ clean:
 logic:
 	$(PY) benches/logic.py
 	@mkdir -p docs/img && cp build/logic/logic_acquire_tt.png docs/img/logic_acquire_tt.png && echo "plot: docs/img/logic_acquire_tt.png"
+# The pump-mismatch bench, 30 samples at tt (two at a time).
+pumpmm: netlists
+	signoff sim signoff/sielto.toml pumpmm --corner tt -j 2
+
+# Each block's shortest bench once at the corner crossings; table in build/crossings/crossings.md.
+crossings: netlists
+	SIELTO_JOBS=2 $(PY) benches/crossings.py
