@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists test signoff loop clean check-schematics
+.PHONY: all schematics netlists test signoff loop loop-quarter step step5 clean check-schematics
 
 all: netlists
 
@@ -31,6 +31,21 @@ check-schematics:
 loop: netlists
 	signoff sim signoff/sielto.toml loop --corner tt
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
+
+# The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
+# little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.
+loop-quarter: netlists
+	LOOP_LANDING=0.875 signoff sim signoff/sielto.toml loop --corner ss_hot
+	@cp build/signoff/sielto.sim.loop/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
+
+# Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).
+step: netlists
+	signoff sim signoff/sielto.toml step --corner tt
+	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n4.png docs/img/ && echo "plot: docs/img/step_tt_n4.png"
+
+step5: netlists
+	STEP_RATIO=1 signoff sim signoff/sielto.toml step --corner tt
+	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n5.png docs/img/ && echo "plot: docs/img/step_tt_n5.png"
 
 # Every row at every corner; the last line is the verdict.
 signoff: netlists

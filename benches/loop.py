@@ -1,23 +1,28 @@
 #!/usr/bin/env python3
 """Bench `loop`: the whole transistor loop locking at 800 MHz (ratio 8) at one corner.
 
-Benches share nothing, so this one measures the VCO curves again at the corner's temperature, picks
-the range code where 800 MHz lands nearest mid-chain, presets the chain one cell below the landing
-cell, and releases INIT so that the first reference edge leads the feedback edge by 2 ns (both
-errors push the same way). Taps stay at the middle (CPT = RCT = 8): the rows are untrimmed.
+Benches share nothing, so this one measures the VCO curves again with the real bias block in front
+of the ring (meas_landing, design review R17), picks the range code where 800 MHz lands nearest
+mid-chain, presets the chain one cell below the landing cell, and releases INIT so that the first
+reference edge leads the feedback edge by 2 ns (both errors push the same way). Taps stay at the
+middle (CPT = RCT = 8): the rows are untrimmed. REF enters through a kit inverter fed by the
+bench's pulse source, and the phase is read at that inverter's output (R20). The loop runs with the
+kit's default options from the preset's operating point (R18); only that starting state is
+solved with an aid (OP_AID), which the bench prints.
 Figures, as the specification reads them:
   locked          1 when, over the last 500 ns, |phase error| <= 150 ps and the chain moves < 1 cell
   lock_time_ns    from release to the first reference edge after which |error| stays <= 150 ps
   static_phase_ps mean phase error (t_FB - t_REF) over the last 50 reference cycles
   spur_dbc        phase modulation at 100 MHz from CLK_OUT's edge times over the last 64 cycles
   power_mw        mean supply power over the last 64 cycles, CLK_OUT into 100 fF
-Not built yet (a later issue): the +-300 ps reference phase steps against the model (model_step).
-Their rule, from the second review of the plan (case 2): the model takes Gp and Gi from the block
-benches, fixed before this run; Gp and Gi fitted from the transistor sequence are printed only as
-a diagnostic, never used for the row.
+  landing_cell, final_position, landing_gap_cells   predicted and settled cell, and their gap
+  wall_s          the bench's own wall time
+LOOP_LANDING=0.875 (make loop-quarter) moves the reference a little off 100 MHz so that the
+predicted landing falls at that fraction of its cell (design review R22).
 `--standin` runs the behavioural loop of benches/standins.spice instead (a bench aid).
 """
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -27,80 +32,96 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
 
-T_REF = 10e-9
-RATIO = 4            # N = 4 + RATIO = 8: 800 MHz from 100 MHz
+F_OUT = 800.0        # MHz, ratio 8
+RATIO = 4            # N = 4 + RATIO = 8
 TAP = 8              # middle tap of CPT and RCT: untrimmed
 T_PRE = 60e-9        # INIT (preset) time of the first pass, which finds the feedback's phase
-T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock (0.2 to 0.5 us expected) and the 500 ns window
+T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock and the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
+PORTS = ("REF EN INIT HOLD FUP " + " ".join(f"PRE{k}" for k in range(24)) +
+         " BAND0 BAND1 CPT0 CPT1 CPT2 CPT3 RCT0 RCT1 RCT2 RCT3 RATIO0 RATIO1 RATIO2 CLK_OUT FB CLK_CTRL CLK_WD " +
+         " ".join(f"A{k}" for k in range(24)) + " VDDA VDDD VSS")
 
 
 def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def operating_point(c, standin):
-    """(band, landing cell) for 800 MHz at PROP = VDD/2, from fresh VCO curves at the corner."""
-    if standin:
-        return 0, 24 * np.log2(800 / 560.0), {0: [560 * 2 ** (p / 24) for p in range(25)]}
-    import meas_vco
-    curves = meas_vco.curves_at(c, c["temp"])  # {code: [f(p) in MHz for p = 0..24]}
-    best = None
-    for code, f in curves.items():
-        f = np.asarray(f)
-        if not (f[0] <= 800 <= f[-1]):
-            continue
-        land = float(np.interp(800, f, np.arange(len(f))))
-        if best is None or abs(land - 12) < abs(best[1] - 12):
-            best = (code, land)
-    if best is None:
-        raise ngs.BenchError(f"800 MHz lies in no range code at {c['name']}: {curves}")
-    return best[0], best[1], curves
+def ref_source(vdd, t_first, t_ref):
+    """The bench's pulse into the kit inverter: it falls at t_first, so REF rises one gate delay
+    later; REF high for half a period (REF's duty cycle 50 %)."""
+    return [f"Vrefin REFIN 0 PULSE({vdd} 0 {t_first - 25e-12:.6g} 50p 50p {t_ref / 2 - 50e-12:.6g} {t_ref:.6g})",
+            "Xrefinv REFIN VSS VSS VDDD VDDD REF sky130_fd_sc_hd__inv_2"]
 
 
-def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options):
+def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RATIO, ics=(), step=25e-12,
+         init=None, hold=None):
+    """The loop's deck. t_ref0: the first reference edge of a 100 MHz pulse, or the REF source's lines;
+    init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low."""
     vdd = c["vdd"]
-    lines = [f"* Sielto loop at 800 MHz, {c['name']}", ngs.preamble([] if standin else LEVELS)]
+    lines = [f"* Sielto loop, ratio {4 + ratio}, {c['name']}", ngs.preamble([] if standin else LEVELS)]
     if standin:
         lines.append(f'.include "{ngs.ROOT / "benches" / "standins.spice"}"')
-    lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}", "Vhold HOLD 0 0",
-              "Vfup FUP 0 0",
-              f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.9e} {vdd} {t_rel + 50e-12:.9e} 0)",
-              f"Vref REF 0 PULSE(0 {vdd} {t_ref0 - 25e-12:.6g} 50p 50p 4.95n 10n)"]
+        lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / ngs.KIT_CELLS}"')
+    lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}",
+              hold or "Vhold HOLD 0 0", "Vfup FUP 0 0",
+              init or f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.9e} {vdd} {t_rel + 50e-12:.9e} 0)"]
+    lines += ref_source(vdd, t_ref0, t_ref) if isinstance(t_ref0, float) else t_ref0
     for k in range(24):
         lines.append(f"Vpre{k} PRE{k} 0 {vdd if k < preset else 0}")
-    for name_, value, n in (("BAND", band, 2), ("CPT", TAP, 4), ("RCT", TAP, 4), ("RATIO", RATIO, 3)):
+    for name_, value, n in (("BAND", band, 2), ("CPT", TAP, 4), ("RCT", TAP, 4), ("RATIO", ratio, 3)):
         lines += [f"V{name_.lower()}{k} {name_}{k} 0 {vdd * b}" for k, b in enumerate(bits(value, n))]
-    ports = ("REF EN INIT HOLD FUP " + " ".join(f"PRE{k}" for k in range(24)) +
-             " BAND0 BAND1 CPT0 CPT1 CPT2 CPT3 RCT0 RCT1 RCT2 RCT3 RATIO0 RATIO1 RATIO2 CLK_OUT FB CLK_CTRL CLK_WD " +
-             " ".join(f"A{k}" for k in range(24)) + " VDDA VDDD VSS")
-    lines += [f"xs {ports} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
+    lines += [f"xs {PORTS} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
     pos = "v(xs.pos)" if standin else "24-(" + "+".join(f"v(xs.b{k})" for k in range(24)) + f")/{vdd}"
     # Keep only what the analysis reads: the loop has about a thousand nodes.
     kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
     kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
     lines.append(".save " + " ".join(kept))
-    lines += [f".options klu {options}", f".tran 25p {t_stop:.6g} 0 25p", ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+    if ics:
+        lines.append(".ic " + " ".join(ics))
+    # KLU is the solver, not a tolerance: the kit's default options otherwise.
+    lines += [".options klu", f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
               f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) v(clk_out) v(xs.prop) pos i(vdda) i(vddd)",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
 
-# The whole loop's operating point (latches, a ring, a bias with start-up, high-gain replica loops)
-# defeats ngspice's stepping methods with its default options at tt and ss_hot
-# (docs/failures/loop-operating-point.md). Each corner takes the convergence aid shown to work
-# there, fixed in advance so that a run never depends on wall time: a larger gmin (1 nS across each
-# junction: about 5 nA more leakage on a storage node, some 7 ps of equivalent phase error a cycle),
-# or looser absolute tolerances with reltol 2e-3, or both (tt, where each alone failed and both
-# together converge through ngspice's transient fallback in about 3 minutes). A corner not named
-# here fails at once, plainly.
-CONVERGENCE = {"tt": "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3", "ff_cold": "gmin=1e-9",
-               "ss_hot": "abstol=1e-10 vntol=1e-4 reltol=2e-3"}
+# The whole loop's operating point does not converge with the kit's default options: the divider's
+# TSPC flops hold dynamic nodes that only leakage defines while the ring sits at its metastable
+# point (docs/failures/loop-operating-point.md). The aid below finds the starting state only: pass 0
+# solves the operating point with it, and every transient starts from that state (uic, every node
+# by .ic) and runs with the default options, so the aid never changes the circuit that is simulated.
+OP_AID = "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3"
 
 
-def simulate(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options, minutes=80):
-    ngs.run(name, deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, options), minutes=minutes, expect=["done"])
+def start_state(name, text, minutes=30):
+    """The deck's operating point under OP_AID, as .ic entries of every node."""
+    lines = [l for l in text.splitlines() if not l.startswith(".save")]
+    cut = next(i for i, l in enumerate(lines) if l.startswith(".options"))
+    lines = lines[:cut] + [f".options klu {OP_AID}", ".control", "set num_threads=1", "op", "print all",
+                           "echo done = 1", ".endc", ".end"]
+    values = ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
+    ics = [f"v({k})={v:.6g}" for k, v in values.items() if k != "done" and "#" not in k]
+    if len(ics) < 500:
+        raise ngs.BenchError(f"{name}: the operating point gave only {len(ics)} node voltages")
+    return ics
+
+
+def with_state(text, ics):
+    """The deck started from a given state: uic, with every node's voltage by .ic."""
+    out = []
+    for l in text.splitlines():
+        if l.startswith(".tran"):
+            out += [".ic " + " ".join(ics[i:i + 8]) for i in range(0, len(ics), 8)]
+            l += " uic"
+        out.append(l)
+    return "\n".join(out)
+
+
+def simulate(c, name, text, t_stop, minutes=80):
+    ngs.run(name, text, minutes=minutes, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")
@@ -113,20 +134,23 @@ def rising(t, v, level):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def analyse(w, vdd, t_rel, t_ref0):
+def errors(w, vdd, t_from, t_ref):
+    """REF's rising edges from t_from and the phase error t_FB - t_REF at each (nan: no FB edge
+    within half a cycle)."""
     ref = rising(w["t"], w["ref"], vdd / 2)
     fb = rising(w["t"], w["fb"], vdd / 2)
-    ref = ref[ref >= t_ref0 - 1e-9]
-    if len(ref) < 100 or len(fb) < 100:
-        raise ngs.BenchError(f"too few edges: REF {len(ref)}, FB {len(fb)}")
-    errors = []
+    ref = ref[ref >= t_from]
+    e = []
     for t in ref:
-        near = fb[np.abs(fb - t) < T_REF / 2]
-        if len(near) == 0:
-            errors.append(np.nan)   # no feedback edge within half a cycle: far from lock
-        else:
-            errors.append(near[np.argmin(np.abs(near - t))] - t)
-    e = np.asarray(errors)
+        near = fb[np.abs(fb - t) < t_ref / 2]
+        e.append(near[np.argmin(np.abs(near - t))] - t if len(near) else np.nan)
+    return ref, np.asarray(e)
+
+
+def analyse(w, vdd, t_rel, t_ref0, t_ref):
+    ref, e = errors(w, vdd, t_ref0 - 1e-9, t_ref)
+    if len(ref) < 90:
+        raise ngs.BenchError(f"too few reference edges: {len(ref)}")
     t_end = w["t"][-1]
     last = ref > t_end - 500e-9 - 1e-12
     win = w["t"] >= t_end - 500e-9
@@ -135,22 +159,24 @@ def analyse(w, vdd, t_rel, t_ref0):
     bad = np.nonzero(~(np.abs(e) <= ERROR_WINDOW))[0]
     lock_index = 0 if len(bad) == 0 else bad[-1] + 1
     fig = dict(locked=1.0 if locked else 0.0, chain_move_cells=chain_move,
-               final_position=float(np.mean(w["pos"][win])), max_abs_error_last500_ps=float(np.nanmax(np.abs(e[last])) * 1e12))
+               final_position=float(np.mean(w["pos"][win])),
+               max_abs_error_last500_ps=float(np.nanmax(np.abs(e[last])) * 1e12) if np.any(np.isfinite(e[last])) else 1e4)
     if locked and lock_index < len(ref):
         fig["lock_time_ns"] = (ref[lock_index] - t_rel) * 1e9
-    fig["static_phase_ps"] = float(np.mean(e[-50:]) * 1e12) if np.all(np.isfinite(e[-50:])) else float("nan")
+    if np.all(np.isfinite(e[-50:])):
+        fig["static_phase_ps"] = float(np.mean(e[-50:]) * 1e12)
     # Spur: the output's edge times over the last 64 reference cycles, less a straight line.
-    t0 = ref[-64] if len(ref) >= 64 else ref[0]
+    t0 = ref[-64]
     out = rising(w["t"], w["out"], vdd / 2)
     out = out[out >= t0]
     k = np.arange(len(out))
     period = np.polyfit(k, out, 1)[0]
     dev = out - np.polyval(np.polyfit(k, out, 1), k)
     phase = 2 * np.pi * dev / period
-    tone = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * out / T_REF))) / len(out)
+    tone = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * out / t_ref))) / len(out)
     fig["spur_dbc"] = float(20 * np.log10(max(tone / 2, 1e-12)))
     fig["f_out_mhz"] = 1e-6 / period
-    # Power: mean of the supplies' power over the same cycles.
+    # Power: mean of the supplies' power over the same cycles (the bench's REF inverter included).
     sel = w["t"] >= t0
     p = -vdd * (w["idda"][sel] + w["iddd"][sel])
     fig["power_mw"] = float(np.trapezoid(p, w["t"][sel]) / (w["t"][sel][-1] - w["t"][sel][0]) * 1e3)
@@ -184,35 +210,53 @@ def main():
     args = parser.parse_args()
     c = ngs.corner()
     start = time.time()
-    if not args.standin and c["name"] not in CONVERGENCE:
-        raise ngs.BenchError(f"no aid is known that converges the whole loop's operating point at {c['name']} "
-                             "(docs/failures/loop-operating-point.md): the loop is not simulated there")
-    options = "" if args.standin else CONVERGENCE[c["name"]]
-    band, land, curves = operating_point(c, args.standin)
+    quarter = os.environ.get("LOOP_LANDING")
+    if args.standin:
+        band, land, f_ref = 0, 24 * np.log2(F_OUT / 560.0), 100.0
+    else:
+        import meas_landing
+        curves, band, land = meas_landing.curves(c, F_OUT)
+        f_ref = 100.0
+        if quarter:
+            # the reference that puts the landing at the fraction `quarter` of its cell
+            x = np.floor(land) + float(quarter)
+            pos, f = curves[band]
+            f_ref = float(np.exp(np.interp(x, pos, np.log(f)))) / 8
+            land = x
+    t_ref = 1e-6 / f_ref
     preset = int(round(land)) - 1
-    print(f"* band {band}, 800 MHz lands at cell {land:.2f}, preset {preset}", file=sys.stderr)
-    # Pass 1: the preset alone, to find the feedback's phase at release.
-    print(f"* convergence options: {options}", file=sys.stderr)
-    pre = simulate(c, args.standin, band, preset, 1e-3, 1e-3, T_PRE, "loop_preset", options)
+    print(f"* band {band}, {8 * f_ref:.1f} MHz lands at cell {land:.2f}, preset {preset}, REF {f_ref:.3f} MHz",
+          file=sys.stderr)
+    # Pass 0: the preset's operating point. Pass 1: the preset alone, to find the feedback's phase.
+    d = deck(c, args.standin, band, preset, 1e-3, 1e-3, T_PRE, "loop_preset", t_ref)
+    ics = start_state("loop_op", d)
+    pre = simulate(c, "loop_preset", with_state(d, ics), T_PRE)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
     fb = fb[fb > T_PRE / 2]
     if len(fb) < 2:
         raise ngs.BenchError("the feedback does not run during the preset")
     period = float(np.mean(np.diff(fb)))
-    # The first feedback edge after the release leads to the first reference edge 2 ns before it;
-    # INIT falls 1 ns before that reference edge, after the feedback edge before it.
+    # The first feedback edge after the release lags the first reference edge by 2 ns; INIT falls
+    # 1 ns before that reference edge, after the feedback edge before it. The pulse falls one
+    # inverter delay (about 30 ps, read in pass 2) before REF rises.
     n = int(np.ceil((T_PRE + 3e-9 - fb[-1]) / period))
     t_ref0 = fb[-1] + n * period - 2e-9
     t_rel = t_ref0 - 1e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
-    w = simulate(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", options)
-    fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0)
-    fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period)
-    plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}.png",
-         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, 800 MHz: band {band}, preset cell {preset}")
+    w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref), ics),
+                 t_rel + T_RUN)
+    fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref)
+    fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period,
+               landing_gap_cells=fig["final_position"] - land, f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
+    tag = "" if not quarter else "_quarter"
+    plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
+         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz: "
+         f"band {band}, predicted {land:.2f}, preset {preset}")
+    fig["op_aid_gmin_s"] = 1e-9   # the aid of the starting state alone (OP_AID)
+    fig["wall_s"] = time.time() - start
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")
-    print(f"* loop at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"* loop at {c['name']}: {fig['wall_s']:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,240 @@
+"""Where the whole loop lands, and its gains there, measured on the loop's own blocks.
+
+Shared by the loop and step benches (each runs it itself: benches share no results). Every deck
+here has the real bias block in front of the ring and the pumps (design review R17), starts from
+its operating point with the kit's default options, and takes the bias's own VRN, VRP and VBN.
+
+  curves(c, freq)        f(position) in MHz at PROP = VDD/2, every code coarse and the landing code
+                         fine; the code where freq lands nearest mid-chain and the landing (cells).
+  kp_mhz_per_v(...)      the ring's gain on PROP, VDD/2 +- 0.1 V, at the landing position.
+  prop_v_per_ns(c)       the pump driven by the pfd: PROP's step per cycle over the phase error.
+  dt_ns(c, cell)         intpath with UP held from a preset at the landing cell: time a cell.
+  gains(...)             Gp = (Kp/f)(Icp/Cp)T_hold and Gi = (Ko/f)T/dt (architecture, Loop
+                         equations and budget).
+Position p: cells 0 .. p-1 full (B = 0); inside a cell the chain's own motion (two cells together,
+offset by VDD/2, as the stcell pair moves at lock).
+"""
+import math
+
+import numpy as np
+
+try:
+    from . import ngs
+except ImportError:
+    import ngs
+
+CODES = range(4)
+NPOS = 25
+T_HOLD_NS = 5.0     # REF's high time: FB falls no later than REF at every ratio
+PROP_KP = 0.1       # PROP step each way for Kp, inside its linear range
+EDGE = 30e-12
+
+
+def bvals(x, vdd):
+    """B of every cell at position x: below n = floor(x) full, cell n-1 from VDD/2 to 0 and cell n
+    from VDD to VDD/2 as the phase x - n goes 0 -> 1 (whole x: the plain thermometer code)."""
+    n = int(math.floor(x + 1e-9))
+    phi = x - n
+    if phi < 1e-9:
+        return [0.0 if k < n else vdd for k in range(24)]
+    b = []
+    for k in range(24):
+        if k < n - 1:
+            b.append(0.0)
+        elif k == n - 1:
+            b.append(vdd / 2 * (1 - phi))
+        elif k == n:
+            b.append(vdd - vdd / 2 * phi)
+        else:
+            b.append(vdd)
+    return b
+
+
+def _vco_deck(c, code, points, tag, f_guess):
+    """Bias and vco with both output buffers as in the loop; one tran per (B, PROP) point."""
+    vdd = c["vdd"]
+    lines = [f"* {tag}: real bias in front of the ring, code {code}", ngs.preamble(levels=["vco"]),
+             f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VEN EN 0 {vdd}",
+             f"VPROP PROP 0 {vdd / 2}",
+             f"VBAND0 BAND0 0 {vdd if code & 1 else 0}", f"VBAND1 BAND1 0 {vdd if code & 2 else 0}"]
+    lines += [f"VCELL{k} B{k} 0 {v:.4f}" for k, v in enumerate(points[0][0])]
+    lines += ["XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
+              "XVCO " + " ".join(f"B{k}" for k in range(24)) + " PROP BAND0 BAND1 VRN VRP OUTP OUTN VDDA 0 vco",
+              "XBF OUTP OUTN CKF VDDD 0 outbuf", "CLF CKF 0 15f",      # divider's first flop and wire
+              "XBO OUTP OUTN YO VDDD 0 outbuf", "CLO YO 0 100f",
+              ".options klu", ".control", "set num_threads=1", "set wr_singlescale"]
+    prev = None
+    for i, (bv, prop) in enumerate(points):
+        for k, v in enumerate(bv):
+            if prev is None or abs(prev[0][k] - v) > 1e-6:
+                lines.append(f"alter VCELL{k} dc={v:.4f}")
+        if prev is None or prev[1] != prop:
+            lines.append(f"alter VPROP dc={prop:.4f}")
+        x = sum(1 - b / vdd for b in bv)
+        f_exp = f_guess * 1e6 * 2 ** ((x - 12) / 24)
+        tstop = 10 / (0.8 * f_exp)
+        tmax = 1 / (50 * 1.4 * f_exp)
+        lines += [f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}", f"wrdata {tag}_{i}.txt v(outp)-v(outn)"]
+        prev = (bv, prop)
+    lines += ["echo done = 1", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def _freq(path, periods=4):
+    d = np.loadtxt(path)
+    t, v = d[:, 0], d[:, 1]
+    s = np.sign(v)
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    if len(i) < periods + 3:
+        raise ngs.BenchError(f"{path.name}: the ring did not oscillate ({len(i)} rising crossings)")
+    tc = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    tc = tc[-(periods + 1):]
+    return periods / (tc[-1] - tc[0]) / 1e6
+
+
+def _run_points(c, jobs, f_guess):
+    """jobs: [(tag, code, points)]; returns {tag: [f in MHz]}."""
+    ngs.run_many([(tag, _vco_deck(c, code, pts, tag, f_guess), ["done"]) for tag, code, pts in jobs])
+    folder = ngs.workdir()
+    return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, pts in jobs}
+
+
+def _land(pos, f, freq_mhz):
+    f = np.asarray(f)
+    if not (np.all(np.diff(f) > 0) and f[0] <= freq_mhz <= f[-1]):
+        return None
+    return float(np.interp(math.log(freq_mhz), np.log(f), pos))
+
+
+def curves(c, freq_mhz, name="land"):
+    """Every code at positions 0, 4, .., 24; then the code where freq lands nearest cell 12 at every
+    position from two cells below its landing to three above. Returns {code: (positions, f in
+    MHz)}, the code and the landing position (cells, log interpolation on the fine points)."""
+    vdd = c["vdd"]
+    coarse = list(range(0, NPOS, 4))
+    jobs = [(f"{name}_c{code}", code, [(bvals(p, vdd), vdd / 2) for p in coarse]) for code in CODES]
+    res = _run_points(c, jobs, freq_mhz)
+    cur = {code: (coarse, res[f"{name}_c{code}"]) for code in CODES}
+    best = None
+    for code, (pos, f) in cur.items():
+        land = _land(pos, f, freq_mhz)
+        if land is not None and (best is None or abs(land - 12) < abs(best[1] - 12)):
+            best = (code, land)
+    if best is None:
+        raise ngs.BenchError(f"{freq_mhz:.0f} MHz lies on no monotonic range code at {c['name']}: {cur}")
+    code = best[0]
+    fine = list(range(max(0, int(best[1]) - 2), min(NPOS, int(best[1]) + 4)))
+    f = _run_points(c, [(f"{name}_fine", code, [(bvals(p, vdd), vdd / 2) for p in fine])], freq_mhz)[f"{name}_fine"]
+    land = _land(fine, f, freq_mhz)
+    if land is None:
+        raise ngs.BenchError(f"{freq_mhz:.0f} MHz is not inside cells {fine[0]} to {fine[-1]} of code {code}: {f}")
+    cur[code] = (fine, f)
+    return cur, code, land
+
+
+def cell_step_mhz(cur, code, x):
+    """Ko: the frequency change of the whole cell that holds position x."""
+    pos, f = cur[code]
+    n = int(math.floor(x))
+    return float(np.interp(n + 1, pos, f) - np.interp(n, pos, f))
+
+
+def kp_mhz_per_v(c, code, x, f_mhz):
+    """Kp at position x of code: the ring's frequency at PROP = VDD/2 -+ PROP_KP."""
+    vdd = c["vdd"]
+    pts = [(bvals(x, vdd), vdd / 2 - PROP_KP), (bvals(x, vdd), vdd / 2 + PROP_KP)]
+    f = _run_points(c, [("kp", code, pts)], f_mhz)["kp"]
+    return (f[1] - f[0]) / (2 * PROP_KP)
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def prop_v_per_ns(c, t_ref=10e-9):
+    """PFD and pump with the bias's VBN, REF at 100 MHz (high 5 ns), FB high 5 ns: two settling
+    cycles, then cycles with FB later (+) or earlier (-) than REF by 0.1 to 0.4 ns. PROP is read
+    0.1 ns before the earlier edge and 4.5 ns after REF rises; the slope of its step over the
+    error (within +-0.4 ns) is Icp/Cp in V/ns."""
+    vdd = c["vdd"]
+    dts = [0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.0]
+    t0 = 2e-9
+    ref, fb = [(0, 0)], [(0, 0)]
+    for n, dt in enumerate(dts):
+        tr = n * t_ref + t0
+        tf = tr + dt * 1e-9
+        ref += [(tr, 0), (tr + EDGE, vdd), (tr + 5e-9, vdd), (tr + 5e-9 + EDGE, 0)]
+        fb += [(tf, 0), (tf + EDGE, vdd), (tf + 5e-9, vdd), (tf + 5e-9 + EDGE, 0)]
+    deck = "\n".join([
+        "* gp_pump: pfd and cp with the bias block", ngs.preamble(),
+        f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VEN EN 0 {vdd}",
+        "VREF REF 0 " + _pwl(ref), "VFB FB 0 " + _pwl(fb),
+        f"VINIT INIT 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD HOLD 0 0", "VFUP FUP 0 0",
+        "VC0 C0 0 0", "VC1 C1 0 0", "VC2 C2 0 0", f"VC3 C3 0 {vdd}",      # CPT = 8, untrimmed
+        "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
+        "XP REF FB INIT HOLD FUP UP UPB DN DNB VDDD 0 pfd",
+        "XC UP UPB DN DNB REF FB VBN C0 C1 C2 C3 PROP VDDA 0 cp",
+        "CWU UP 0 20f", "CWUB UPB 0 15f", "CWD DN 0 20f", "CWDB DNB 0 15f",   # refcur's gates and wire
+        "CWP PROP 0 10f",
+        ".options klu", f".tran 5p {len(dts) * t_ref:.4e} 0 10p",
+        ".control", "set num_threads=1", "run", "wrdata gp_pump.txt v(prop)", "echo done = 1", ".endc", ".end"])
+    ngs.run("gp_pump", deck, expect=["done"])
+    t, (prop,) = ngs.read_wrdata(ngs.workdir() / "gp_pump.txt", 1)
+    dv, dx = [], []
+    for n, dt in enumerate(dts):
+        if n < 2 or dt == 0:
+            continue
+        tr = n * t_ref + t0
+        v0 = np.interp(tr + min(dt, 0) * 1e-9 - 0.1e-9, t, prop)
+        v1 = np.interp(tr + 4.5e-9, t, prop)
+        dv.append(v1 - v0)
+        dx.append(dt)
+    # FB late (dt > 0): UP, PROP rises
+    return float(np.polyfit(dx, dv, 1)[0])
+
+
+def dt_ns(c, cell, direction="up"):
+    """intpath with the bias's VBN, preset at the landing cell, UP (or DN) held: mean time between
+    successive A crossings of VDD/2, the first one skipped (the pair starts at its rails)."""
+    vdd = c["vdd"]
+    t0 = 30e-9
+    pre = max(1, min(23, int(math.floor(cell)) - 1 if direction == "up" else int(math.floor(cell)) + 2))
+    held = "UP" if direction == "up" else "DN"
+    other = "DN" if direction == "up" else "UP"
+    stop = t0 + 4 * 20e-9 + 20e-9
+    lines = [f"* gi_chain: intpath held {held} from cell {pre}", ngs.preamble(levels=["chain", "intpath"]),
+             f"VDDA VDDA 0 {vdd}", f"VEN EN 0 {vdd}",
+             "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
+             f"V{held} {held} 0 PWL(0 0 {t0:.4e} 0 {t0 + EDGE:.4e} {vdd})",
+             f"V{held}B {held}B 0 PWL(0 {vdd} {t0:.4e} {vdd} {t0 + EDGE:.4e} 0)",
+             f"V{other} {other} 0 0", f"V{other}B {other}B 0 {vdd}",
+             "VR0 RCT0 0 0", "VR1 RCT1 0 0", "VR2 RCT2 0 0", f"VR3 RCT3 0 {vdd}",   # RCT = 8, untrimmed
+             f"VINIT INIT 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)"]
+    lines += [f"VPRE{k} PRE{k} 0 {vdd if k < pre else 0}" for k in range(24)]
+    lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
+              "\n+ " + " ".join(f"B{k}" for k in range(24)) + "\n+ " + " ".join(f"A{k}" for k in range(24)) +
+              " VDDA 0 intpath",
+              ".options klu", f".tran 20p {stop:.4e} 0 50p",
+              ".control", "set num_threads=1", "set wr_singlescale", "run",
+              "wrdata gi_chain.txt " + " ".join(f"v(A{k})" for k in range(24)), "echo done = 1", ".endc", ".end"]
+    ngs.run("gi_chain", "\n".join(lines), expect=["done"])
+    d = np.loadtxt(ngs.workdir() / "gi_chain.txt")
+    t = d[:, 0]
+    crossings = []
+    for k in range(24):
+        a = d[:, k + 1]
+        hi = a > vdd / 2
+        for i in np.nonzero(hi[1:] != hi[:-1])[0]:
+            if t[i] > t0:
+                crossings.append(t[i] + (vdd / 2 - a[i]) / (a[i + 1] - a[i]) * (t[i + 1] - t[i]))
+    crossings = np.sort(crossings)
+    if len(crossings) < 3:
+        raise ngs.BenchError(f"gi_chain: only {len(crossings)} cells moved under held {held}")
+    return float(np.mean(np.diff(crossings[1:])) * 1e9)
+
+
+def gains(kp, f_mhz, prop_gain, ko_mhz, dt, t_ref_ns=10.0):
+    """Gp = (Kp/f)(Icp/Cp)T_hold, Gi = (Ko/f)T/dt."""
+    gp = (kp / f_mhz) * prop_gain * T_HOLD_NS
+    gi = (ko_mhz / f_mhz) * t_ref_ns / dt
+    return gp, gi

@@ -1,34 +1,30 @@
-# Loop: the whole loop's operating point did not converge
+# Loop: the whole loop's operating point does not converge with the kit's default options
 
-- Symptom: the loop bench's preset pass stopped before its first time point: at ss_hot every
-  stepping method of ngspice failed and the transient fallback ended in 'timestep too small'
-  (trouble node in vco_bias); at tt the same pass ran for over 30 minutes in the stepping methods
-  (whole CI run on a clean clone, loop bench, after the chain's second pass). The blocks alone
-  converge at every corner.
-- Cause: not isolated. The loop joins many bistable or high-gain parts (the chain's neighbour
-  holds, the PFD's and divider's flops, the ring, the bias's start-up, the replica loops of the
-  pump and refcur); the first failures came with the chain's second pass (an amplifier in refcur).
-- Fix, in part (a convergence aid, not a design change): each corner takes an aid fixed in advance.
-  ss_hot converges by source stepping with looser absolute tolerances and reltol 2e-3; ff_cold by
-  gmin stepping with gmin = 1 nS (about 5 nA more leakage on a storage node). At tt nothing tried
-  converges in bounded time on its own: gmin 1 nS; looser tolerances with reltol 2e-3 or 5e-3; more stepping
-  iterations; the ring held in a kicked state by .ic; the chain preset to position 0 so that no
-  preset fights a hold; all ended in ngspice's transient fallback, which ran 6 to 20 minutes
-  without an answer (operating-point decks of the tt preset in a development folder (not committed), and
-  the CI run of commit 36c73c4, whose tt preset pass was still in its operating point after 20
-  minutes). A start without an operating point (uic, with bias, pump, refcur and VCO from their
-  own operating point) did not start the ring.
-- Bisection at tt (operating-point decks in a development folder (not committed), the loop's own sources
-  and options): the loop without chain and refcur, without the pump, or without PFD, divider and
-  refdiv4 still fails; so does bias with the VCO alone (ring kicked or not, KLU or not, gmin 1 nS or
-  not, range code 0 or 2), while bias, pump, refcur and VCO solved together by ngspice's `op`
-  command, with the VCO's range and PROP driven as the loop bench's start-up deck drove them,
-  converged. The suspects are therefore the VCO with the real bias (not the ideal 10 uA of the VCO
-  bench) and the difference between `op` and the transient's own operating point.
-- Found late and adopted: at tt, gmin 1 nS together with the looser tolerances (abstol 1e-10,
-  vntol 1e-4, reltol 2e-3) converges the preset's operating point through the transient fallback in
-  about 3 minutes (deck of the tt preset with `.tran 25p 0.1n`, development folder); with it the
-  whole loop at tt locks (`signoff sim signoff/sielto.toml loop --corner tt`: locked, 331 ns,
-  -11 ps). The bench's table now holds tt with both aids.
-- Open, and the first thing to do next: finish that bisection and give the part a well-defined
-  start in the circuit (a floating or bistable node there is a fault in silicon too).
+- Symptom: the loop bench's preset deck, with the kit's default options, fails every stepping
+  method of ngspice (dynamic gmin, true gmin, source stepping) at tt and goes on in the transient
+  fallback with no answer after 3 minutes (operating-point deck of the tt preset, band 2, preset
+  13, in a development folder, 2026-12-20). The first loop therefore ran the whole transient with a
+  larger gmin and looser tolerances, fixed per corner (design review R18).
+- Cause: the divider. Without the divider and refdiv4 (FB held low by a source) the same deck
+  converges by dynamic gmin stepping in 50 s; with the divider and without refdiv4 it fails as the
+  whole loop does. The divider alone converges at every clock level (0, 0.9 and 1.8 V), but with
+  its clock at 0.9 V or 1.8 V its outputs sit at 0.4 to 0.9 V: the TSPC flops' dynamic nodes (QB
+  while CLK is low, A and B while CLK is high) are defined only by leakage. In the loop the clock
+  comes from the ring, whose operating point is its metastable point (OUTP = OUTN = 0.86 V at tt),
+  so FB can rest anywhere, and the pump's reset switches and the PFD's inputs see it.
+- Attempts, each with the default options at tt:
+  1. The preset deck as it is: fails as above (all stepping methods; transient fallback unfinished).
+  2. A .nodeset of a legal counter state (Q0..Q3 = 0011), the divider clock low, and the ring's
+     outputs apart: fails in the same stepping methods (two decks, one with the ring's outputs).
+  3. Bisection: without the divider converges; with the divider and without refdiv4 fails
+     (above). A circuit fix in the flops (keepers on A, B and QB) would slow the divider's top rate,
+     which must hold 1.2 GHz at ss_hot, and cannot give a defined FB while the clock sits at the
+     ring's metastable level: the missing state is the ring's, upstream of the divider.
+- Fix: the aid leaves the simulated circuit. The bench solves only the starting state (the preset's
+  operating point) with gmin 1 nS and abstol 1e-10, vntol 1e-4, reltol 2e-3 (one minute at tt; in
+  that state CKF = 1.8 V and FB = 0), and every transient then starts from that state (`uic`, every
+  node by `.ic`) and runs with the kit's default options. The ring starts at once from it (the
+  preset pass's first feedback edge comes 1.9 ns in). The bench prints `op_aid_gmin_s`, the aid that
+  stays listed; its effect is on the first time point alone.
+- Open: a ring with a defined start in its own circuit (the VCO's start-up, R18) would let the
+  loop start from a supply ramp instead.
