@@ -31,6 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
+import meas_landing  # noqa: E402
 
 F_OUT = 800.0        # MHz, ratio 8
 RATIO = 4            # N = 4 + RATIO = 8
@@ -73,7 +74,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
     for name_, value, n in (("BAND", band, 2), ("CPT", TAP, 4), ("RCT", TAP, 4), ("RATIO", ratio, 3)):
         lines += [f"V{name_.lower()}{k} {name_}{k} 0 {vdd * b}" for k, b in enumerate(bits(value, n))]
     lines += [f"xs {PORTS} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
-    pos = "v(xs.pos)" if standin else "24-(" + "+".join(f"v(xs.b{k})" for k in range(24)) + f")/{vdd}"
+    pos = "v(xs.pos)" if standin else meas_landing.position(vdd)
     # Keep only what the analysis reads: the loop has about a thousand nodes.
     kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
     kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
@@ -97,13 +98,27 @@ OP_AID = "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3"
 
 
 def start_state(name, text, minutes=30):
-    """The deck's operating point under OP_AID, as .ic entries of every node."""
+    """The deck's operating point under OP_AID, as .ic entries of every node. It is the operating
+    point of a transient, so that the deck's own .ic (if any) holds its nodes while it is solved."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     cut = next(i for i, l in enumerate(lines) if l.startswith(".options"))
-    lines = lines[:cut] + [f".options klu {OP_AID}", ".control", "set num_threads=1", "op", "print all",
-                           "echo done = 1", ".endc", ".end"]
-    values = ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
-    ics = [f"v({k})={v:.6g}" for k, v in values.items() if k != "done" and "#" not in k]
+    lines = lines[:cut] + [f".options klu {OP_AID}", ".control", "set num_threads=1", "set wr_vecnames",
+                           "set wr_singlescale", "tran 1e-13 1e-13", f"wrdata {name}.dat all", "echo done = 1",
+                           ".endc", ".end"]
+    ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
+    with open(ngs.workdir() / f"{name}.dat") as f:
+        names = f.readline().split()
+        first = [float(x) for x in f.readline().split()]
+    if len(names) != len(first):
+        raise ngs.BenchError(f"{name}: {len(names)} names and {len(first)} values in its operating point")
+    ics = []
+    for k, v in zip(names, first):
+        k = k.lower()
+        if k.startswith("v(") and k.endswith(")"):
+            k = k[2:-1]
+        if k == "time" or "#" in k or "(" in k or ":" in k:
+            continue
+        ics.append(f"v({k})={v:.6g}")
     if len(ics) < 500:
         raise ngs.BenchError(f"{name}: the operating point gave only {len(ics)} node voltages")
     return ics
@@ -214,7 +229,6 @@ def main():
     if args.standin:
         band, land, f_ref = 0, 24 * np.log2(F_OUT / 560.0), 100.0
     else:
-        import meas_landing
         curves, band, land = meas_landing.curves(c, F_OUT)
         f_ref = 100.0
         if quarter:

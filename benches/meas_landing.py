@@ -28,26 +28,35 @@ NPOS = 25
 T_HOLD_NS = 5.0     # REF's high time: FB falls no later than REF at every ratio
 PROP_KP = 0.1       # PROP step each way for Kp, inside its linear range
 EDGE = 30e-12
+RAILS = (0.0, 1.0)  # passed and resting B as shares of VDD (the chain's VLO and VHI)
 
 
 def bvals(x, vdd):
-    """B of every cell at position x: below n = floor(x) full, cell n-1 from VDD/2 to 0 and cell n
-    from VDD to VDD/2 as the phase x - n goes 0 -> 1 (whole x: the plain thermometer code)."""
+    """B of every cell at position x: passed cells on VLO, resting on VHI; inside a cell the pair
+    moves together, the lower from VDD/2 to VLO and the upper from VHI to VDD/2 as the phase x - n
+    goes 0 -> 1 (whole x: the plain thermometer code on the rails)."""
+    lo, hi = RAILS[0] * vdd, RAILS[1] * vdd
     n = int(math.floor(x + 1e-9))
     phi = x - n
     if phi < 1e-9:
-        return [0.0 if k < n else vdd for k in range(24)]
+        return [lo if k < n else hi for k in range(24)]
     b = []
     for k in range(24):
         if k < n - 1:
-            b.append(0.0)
+            b.append(lo)
         elif k == n - 1:
-            b.append(vdd / 2 * (1 - phi))
+            b.append(vdd / 2 - (vdd / 2 - lo) * phi)
         elif k == n:
-            b.append(vdd - vdd / 2 * phi)
+            b.append(hi - (hi - vdd / 2) * phi)
         else:
-            b.append(vdd)
+            b.append(hi)
     return b
+
+
+def position(vdd):
+    """ngspice expression of the chain's position (cells) from B0..B23 inside instance xs."""
+    lo, hi = RAILS[0] * vdd, RAILS[1] * vdd
+    return f"({24 * hi:.5f}-(" + "+".join(f"v(xs.b{k})" for k in range(24)) + f"))/{hi - lo:.5f}"
 
 
 def _vco_deck(c, code, points, tag, f_guess):

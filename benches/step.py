@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 import ngs  # noqa: E402
 import loop  # noqa: E402
 import meas_landing  # noqa: E402
@@ -47,7 +47,7 @@ def ref_pwl(vdd, t_first, n, shift):
     for k in range(n):
         t = t_first + k * T_REF + shift(k)
         pts += [(t - 25e-12, vdd), (t + 25e-12, 0.0), (t + 4.975e-9, 0.0), (t + 5.025e-9, vdd)]
-    return ["Vrefin REFIN 0 PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")",
+    return ["Vrefin REFIN 0 PWL(" + " ".join(f"{t:.9e} {v:.4f}" for t, v in pts) + ")",
             "Xrefinv REFIN VSS VSS VDDD VDDD REF sky130_fd_sc_hd__inv_2"]
 
 
