@@ -11,8 +11,8 @@ its operating point with the kit's default options, and takes the bias's own VRN
   dt_ns(c, cell)         intpath with UP held from a preset at the landing cell: time a cell.
   gains(...)             Gp = (Kp/f)(Icp/Cp)T_hold and Gi = (Ko/f)T/dt (architecture, Loop
                          equations and budget).
-Position p: cells 0 .. p-1 full (B = 0); inside a cell the chain's own motion (two cells together,
-offset by VDD/2, as the stcell pair moves at lock).
+Position: cells of charge, each cell's share (VHI - B)/(VHI - VLO) summed; every point, whole
+or not, puts the active pair where the chain holds it at lock (bvals).
 """
 import math
 
@@ -32,14 +32,18 @@ RAILS = (0.0, 1.0)  # passed and resting B as shares of VDD (the chain's VLO and
 
 
 def bvals(x, vdd):
-    """B of every cell at position x: passed cells on VLO, resting on VHI; inside a cell the pair
-    moves together, the lower from VDD/2 to VLO and the upper from VHI to VDD/2 as the phase x - n
-    goes 0 -> 1 (whole x: the plain thermometer code on the rails)."""
+    """B of every cell at chain position x (cells of charge): passed cells on VLO, resting on VHI,
+    and the active pair as the chain holds it at lock, the lower cell between VDD/2 and VLO and
+    the upper between VHI and VDD/2, moving together (x = n - 0.5 + phi: lower cell n - 1 at
+    VDD/2 - (VDD/2 - VLO) phi, upper cell n at VHI - (VHI - VDD/2) phi). At the chain's ends one
+    cell moves alone."""
     lo, hi = RAILS[0] * vdd, RAILS[1] * vdd
-    n = int(math.floor(x + 1e-9))
-    phi = x - n
-    if phi < 1e-9:
-        return [lo if k < n else hi for k in range(24)]
+    x = min(max(x, 0.0), 24.0)
+    n = int(math.floor(x + 0.5))
+    phi = x + 0.5 - n
+    if n == 0 or n == 24:
+        m = int(math.floor(x))
+        return [lo if k < m else hi - (hi - lo) * (x - m) if k == m else hi for k in range(24)]
     b = []
     for k in range(24):
         if k < n - 1:
