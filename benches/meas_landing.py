@@ -28,7 +28,7 @@ NPOS = 25
 T_HOLD_NS = 5.0     # REF's high time: FB falls no later than REF at every ratio
 PROP_KP = 0.1       # PROP step each way for Kp, inside its linear range
 EDGE = 30e-12
-RAILS = (0.0, 1.0)  # passed and resting B as shares of VDD (the chain's VLO and VHI)
+RAILS = (0.22, 0.78)  # passed and resting B as shares of VDD: the chain's VLO and VHI
 
 
 def bvals(x, vdd):
