@@ -28,6 +28,7 @@ NPOS = 25
 T_HOLD_NS = 5.0     # REF's high time: FB falls no later than REF at every ratio
 PROP_KP = 0.1       # PROP step each way for Kp, inside its linear range
 EDGE = 30e-12
+F_EMPTY = (270e6, 373e6, 514e6, 709e6)  # chain-empty frequency of each code at tt: sizes the runs
 RAILS = (0.22, 0.78)  # passed and resting B as shares of VDD: the chain's VLO and VHI
 
 
@@ -83,9 +84,9 @@ def _vco_deck(c, code, points, tag, f_guess):
                 lines.append(f"alter VCELL{k} dc={v:.4f}")
         if prev is None or prev[1] != prop:
             lines.append(f"alter VPROP dc={prop:.4f}")
-        x = sum(1 - b / vdd for b in bv)
-        f_exp = f_guess * 1e6 * 2 ** ((x - 12) / 24)
-        tstop = 10 / (0.8 * f_exp)
+        x = sum((RAILS[1] * vdd - b) / ((RAILS[1] - RAILS[0]) * vdd) for b in bv)
+        f_exp = F_EMPTY[code] * 2 ** (x / 24)
+        tstop = 12 / (0.6 * f_exp)
         tmax = 1 / (50 * 1.4 * f_exp)
         lines += [f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}", f"wrdata {tag}_{i}.txt v(outp)-v(outn)"]
         prev = (bv, prop)
