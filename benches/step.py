@@ -78,7 +78,10 @@ def fit(dev, seq):
 
 
 def main():
-    import cycle
+    try:
+        import cycle   # the cycle model's step_sequence (model/cycle.py)
+    except ImportError as error:
+        raise ngs.BenchError(f"the model's cycle module is missing ({error}): no sequence to compare with")
     c = ngs.corner()
     vdd = c["vdd"]
     start = time.time()
