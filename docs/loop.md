@@ -31,3 +31,21 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 | Corner | Run | Predicted cell | Settled cell | Gap | Locked | Lock time | Static phase | Spur | Power | Wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 9ebb3f8 | 14.25 | 14.58 | 0.33 | 1 | 311 ns | +7.9 ps | −47.7 dBc | 3.74 mW | 2813 s |
+
+The tt loop ran before the chain and VCO branches were merged (first-cut chain, first-cut ring).
+
+| Step run | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/sielto.toml step --corner tt`, commit 4086fd1 | tt, 4 | 0.419, 0.0197 | 0.391, 0.0203 | 11.4 % (limit 20) | 13.8 ps (limit 20) | 2790 s |
+
+In that run the loop landed at 12.44 cells of code 0 (Kp 80.6 MHz/V, Ko 13.4 MHz, Icp/Cp 0.416 V/ns,
+dt 17.1 ns). The largest gap comes after the −300 ps step: the transistor loop returns to a steady
+error 35 ps below the one before the steps, while the linear model returns to zero, so the chain's
+static offset depends on where the pair rests. The steady cycles also carry a ripple of about 16 ps
+peak to peak with a period of four reference cycles. Both benches took longer than the plan's 30
+minutes (47 and 46 minutes) on a machine shared by seven helpers, where a nanosecond of the
+800 MHz loop cost 2.4 to 3.7 s of wall time.
+
+Not run yet: the loop at ss_hot (running at the time of writing, merged chain and VCO) and at
+ff_cold, `make loop-quarter` (ss_hot, REF chosen so that the landing falls at 0.875 of a cell) and
+`make step5` (ratio 5 at tt).
