@@ -139,6 +139,7 @@ def main():
     plot(e, steady.mean(), model, k1, ngs.workdir() / f"step_{c['name']}_n{n_div}.png",
          f"Sielto transistors, {c['name']}, {f_mhz:.0f} MHz: steps of +-300 ps; model Gp {gp:.3f}, Gi {gi:.4f}")
     np.savetxt(ngs.workdir() / "step_errors_ps.txt", e)
+    fig["op_aid_gmin_s"] = 1e-9   # the aid of the starting state alone (loop.OP_AID)
     fig["wall_s"] = time.time() - start
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")
