@@ -1,0 +1,53 @@
+# Whole-loop benches: loop and step
+
+Two command benches run the whole transistor loop (`spice/sielto.spice`). Each measures what it
+needs itself, with short decks on the blocks it runs (benches share no results).
+
+| Bench | Ratio | What it does | Rows |
+|---|---|---|---|
+| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing and the first reference edge 2 ns ahead of the feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
+| step | 4 (400 MHz) | Gp and Gi from block decks at the landing point, then the loop started in lock: 20 settling cycles, 50 steady cycles, a +300 ps reference step and 40 cycles later a −300 ps step | model_step |
+
+## How the decks are built
+
+- REF comes from a kit inverter (sky130_fd_sc_hd__inv_2 on VDDD) fed by the bench's pulse source,
+  and the phase error is read at the inverter's output (design review R20).
+- The VCO curves come from the bias block in front of the `vco` level with both output buffers
+  (R17). A position is counted in cells of charge, with the active pair where the chain holds it
+  at lock (passed cells on VLO, resting on VHI, the pair 0.5 V apart between them).
+- The transients run with the kit's default options (KLU as the solver). Only the starting state,
+  the preset's operating point, is solved with a larger gmin and looser tolerances; every
+  transient starts from it with `uic` and every node set by `.ic` (R18;
+  `docs/failures/loop-operating-point.md` gives the three attempts without it).
+- The step bench holds the chain and PROP by `.ic` while its starting state is solved, keeps INIT
+  low and HOLD high until the first reference edge, and places that edge on a feedback edge found
+  in a first pass, so the loop starts in lock (R24).
+- The model's sequence is `step_sequence` of the cycle model, with Gp = (Kp/f)(Icp/Cp)T_hold and
+  Gi = (Ko/f)T/dt from the step bench's own block decks (architecture, Loop equations and budget).
+  Gp and Gi fitted to the transistor sequence are printed as a diagnostic only (R10, C2).
+
+## Results
+
+| Corner | Run | Predicted cell | Settled cell | Gap | Locked | Lock time | Static phase | Spur | Power | Wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 9ebb3f8 | 14.25 | 14.58 | 0.33 | 1 | 311 ns | +7.9 ps | −47.7 dBc | 3.74 mW | 2813 s |
+
+The tt loop ran before the chain and VCO branches were merged (first-cut chain, first-cut ring).
+
+| Step run | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/sielto.toml step --corner tt`, commit 4086fd1 | tt, 4 | 0.419, 0.0197 | 0.391, 0.0203 | 11.4 % (limit 20) | 13.8 ps (limit 20) | 2790 s |
+
+In that run the loop landed at 12.44 cells of code 0 (Kp 80.6 MHz/V, Ko 13.4 MHz, Icp/Cp 0.416 V/ns,
+dt 17.1 ns). The largest gap comes after the −300 ps step: the transistor loop returns to a steady
+error 35 ps below the one before the steps, while the linear model returns to zero, so the chain's
+static offset depends on where the pair rests. The steady cycles also carry a ripple of about 16 ps
+peak to peak with a period of four reference cycles. Both benches took longer than the plan's 30
+minutes (47 and 46 minutes) on a machine shared by seven helpers, where a nanosecond of the
+800 MHz loop cost 2.4 to 3.7 s of wall time.
+
+Not finished yet: the loop at ss_hot (merged chain and VCO, commit bbde13b): its curves put
+800 MHz at cell 14.35 of code 3 and the preset pass held the chain at 12.99 cells with the feedback
+at 780 MHz. Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter` and
+`make step5` (ratio 5 at tt). From the same ss_hot curves (766.5 to 839.7 MHz over cells 12 to 17),
+`make loop-quarter` puts REF at 100.97 MHz, so that the loop lands at 807.7 MHz, cell 14.875.
