@@ -46,8 +46,9 @@ peak to peak with a period of four reference cycles. Both benches took longer th
 minutes (47 and 46 minutes) on a machine shared by seven helpers, where a nanosecond of the
 800 MHz loop cost 2.4 to 3.7 s of wall time.
 
-Not finished yet: the loop at ss_hot (merged chain and VCO, commit bbde13b): its curves put
-800 MHz at cell 14.35 of code 3 and the preset pass held the chain at 12.99 cells with the feedback
-at 780 MHz. Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter` and
-`make step5` (ratio 5 at tt). From the same ss_hot curves (766.5 to 839.7 MHz over cells 12 to 17),
+The loop at ss_hot (merged chain and VCO, commit bbde13b, `signoff sim signoff/sielto.toml loop
+--corner ss_hot`, 3610 s) predicted cell 14.35 of code 3 and settled at 14.39 (gap 0.04), but is not
+locked: the error reaches 225 ps over the last 500 ns (mean +75 ps, spur −35.9 dBc, 3.61 mW).
+Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter` and `make step5`
+(ratio 5 at tt). From the ss_hot curves (766.5 to 839.7 MHz over cells 12 to 17),
 `make loop-quarter` puts REF at 100.97 MHz, so that the loop lands at 807.7 MHz, cell 14.875.
