@@ -4,10 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists test signoff loop clean check-schematics figures trim
-.PHONY: all schematics netlists test signoff loop jitter clean check-schematics
-.PHONY: all schematics netlists test signoff loop clean check-schematics pumpmm crossings
-.PHONY: all schematics netlists test signoff loop loop-quarter step step5 clean check-schematics
+.PHONY: all schematics netlists check-schematics test signoff loop loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+
 
 all: netlists
 
@@ -83,14 +81,13 @@ test: check-schematics netlists
 	$(PY) -m pytest -q model
 	signoff run signoff/sielto.toml
 	@echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"
-	@grep -h '^\* \(blocks\|loop\) at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"
+	@grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"
 	@echo "--- signoff/pending"; cat signoff/pending
 
 clean:
 	rm -rf build
 
 # The logic: cocotb on Icarus and Verilator, and a Yosys synthesis check (bench `logic`).
-.PHONY: logic
 logic:
 	$(PY) benches/logic.py
 	@mkdir -p docs/img && cp build/logic/logic_acquire_tt.png docs/img/logic_acquire_tt.png && echo "plot: docs/img/logic_acquire_tt.png"
