@@ -118,7 +118,7 @@ def main():
                     shapes = {k: values[k] for k in ("dac_curve", "prop_curve") if k in values}
                     plot_curves(values["curves"], c, ngs.workdir() / f"tuning_{c['name']}.png")
 
-    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": figures, "curves": curves, **shapes}
+    record = {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "figures": dict(figures), "curves": curves, **shapes}
     if {"vco", "chain", "pump"} <= set(chosen) and not {"vco", "chain", "pump"} & set(failed):
         try:
             figures.update(model_rows(record))
@@ -128,7 +128,7 @@ def main():
 
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
-    # every printed number and the VCO curves, for the model (make figures copies it to model/data)
+    # the bench's figures (not the model's rows) and the VCO curves, for the model (make figures copies it)
     (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
     if failed:
