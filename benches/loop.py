@@ -91,37 +91,51 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 
 # The whole loop's operating point does not converge with the kit's default options: the divider's
 # TSPC flops hold dynamic nodes that only leakage defines while the ring sits at its metastable
-# point (docs/failures/loop-operating-point.md). The aid below finds the starting state only: pass 0
-# solves the operating point with it, and every transient starts from that state (uic, every node
-# by .ic) and runs with the default options, so the aid never changes the circuit that is simulated.
+# point (docs/failures/loop-operating-point.md). The aids below find the starting state only: the
+# operating point is solved first at OP_AID_TEMP, where leakage defines those nodes, then at the
+# corner's own temperature from that solution (.nodeset), both under OP_AID; every transient starts
+# from the second (uic, every node by .ic) with the default options, so no aid changes the circuit
+# that is simulated.
 OP_AID = "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3"
+OP_AID_TEMP = 125
 
 
-def start_state(name, text, minutes=30):
-    """The deck's operating point under OP_AID, as .ic entries of every node. It is the operating
-    point of a transient, so that the deck's own .ic (if any) holds its nodes while it is solved."""
-    lines = [l for l in text.splitlines() if not l.startswith(".save")]
-    cut = next(i for i, l in enumerate(lines) if l.startswith(".options"))
-    lines = lines[:cut] + [f".options klu {OP_AID}", ".control", "set num_threads=1", "set wr_vecnames",
-                           "set wr_singlescale", "tran 1e-13 1e-13", f"wrdata {name}.dat all", "echo done = 1",
-                           ".endc", ".end"]
+def _solve(name, head, control, minutes):
+    """Node voltages of the operating point of a transient of the deck's head, under OP_AID."""
+    lines = head + [f".options klu {OP_AID}", ".control", "set num_threads=1", *control, "set wr_vecnames",
+                    "set wr_singlescale", "tran 1e-13 1e-13", f"wrdata {name}.dat all", "echo done = 1",
+                    ".endc", ".end"]
     ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
     with open(ngs.workdir() / f"{name}.dat") as f:
         names = f.readline().split()
         first = [float(x) for x in f.readline().split()]
     if len(names) != len(first):
         raise ngs.BenchError(f"{name}: {len(names)} names and {len(first)} values in its operating point")
-    ics = []
+    state = []
     for k, v in zip(names, first):
         k = k.lower()
         if k.startswith("v(") and k.endswith(")"):
             k = k[2:-1]
         if k == "time" or "#" in k or "(" in k or ":" in k:
             continue
-        ics.append(f"v({k})={v:.6g}")
-    if len(ics) < 500:
-        raise ngs.BenchError(f"{name}: the operating point gave only {len(ics)} node voltages")
-    return ics
+        state.append(f"v({k})={v:.6g}")
+    if len(state) < 500:
+        raise ngs.BenchError(f"{name}: the operating point gave only {len(state)} node voltages")
+    return state
+
+
+def start_state(name, text, minutes=30, hot_first=True):
+    """The deck's operating point, as .ic entries of every node. It is the operating point of a
+    transient, so that the deck's own .ic (if any) holds its nodes while it is solved. hot_first
+    False: solved at the corner's temperature alone (the step deck, whose .ic holds the chain and
+    PROP, converges so at every corner)."""
+    lines = [l for l in text.splitlines() if not l.startswith(".save")]
+    head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
+    if not hot_first:
+        return _solve(name, head, [], minutes)
+    hot = _solve(f"{name}_hot", head, [f"option temp={OP_AID_TEMP}"], minutes)
+    guess = [".nodeset " + " ".join(hot[i:i + 8]) for i in range(0, len(hot), 8)]
+    return _solve(name, head + guess, [], minutes)
 
 
 def with_state(text, ics):

@@ -102,7 +102,7 @@ def main():
     # Pass 0: the operating point with the chain and PROP held at the landing (loop.start_state).
     d = step_deck(c, band, land, ratio, "step_pass1", T_PASS1, 1.0, ref_pwl(vdd, 1e-3, 1, lambda k: 0.0),
                   lock_ics(vdd, land))
-    ics = loop.start_state("step_op", d)
+    ics = loop.start_state("step_op", d, hot_first=False)
     d = step_deck(c, band, land, ratio, "step_pass1", T_PASS1, 1.0, ref_pwl(vdd, 1e-3, 1, lambda k: 0.0), ())
     p1 = loop.simulate(c, "step_pass1", loop.with_state(d, ics), T_PASS1)
     fb = loop.rising(p1["t"], p1["fb"], vdd / 2)
