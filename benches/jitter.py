@@ -643,7 +643,7 @@ def main():
     stamp("bias_noise")
     pm = pump(c)
     stamp("pump")
-    dt_held, _ = meas_chain._held(c, "up", 8)
+    dt_held = meas_chain._held_up(c)[8]
     stamp("chain")
     fp = fbpath(c)
     stamp("fbpath")

@@ -1,27 +1,38 @@
 # Sielto: review table
 
-Each finding of the plan's design review (R1 to R15, *Sielto: design review of the plan*) and of
-the second review of the plan (C1 to C3), with the test or run that shows its fix and its status
-today. "Shown" means the named run exists and prints the figure; a figure is quoted only with the
-run that made it. Runs are `signoff sim signoff/sielto.toml BENCH --corner CORNER` unless said.
+Each finding of the plan's design review (R1 to R15), of the review of the first loop (R16 to R24),
+both in *Sielto: design review of the plan*, and of the second review of the plan (C1 to C3), with
+the test or run that shows its fix and its status today. A figure is quoted with the run that made
+it. "CI run" is `.ci/run` on a clean clone of commit 1314b45 (the integration of issue 6), with
+HOME empty; "landing" figures of the model rows are the blocks bench's model on that run's figures
+with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_cold.
 
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
-| R1 | Slow switched mirror gates give the chain a dead zone | refcur gives static biases VBF/VBS and net pulses; each stcell steers always-on currents into C_s or a dummy | blocks: `dt_train_ratio_min/max` (pulse-train dt for 20 ps to 1 ns, both signs, over held-UP dt), `dead_zone_ps` | built, unmet: dead zone 100 / 200 / 100 ps and pulse-train ratio 0.77–1.20 at tt / ss_hot / ff_cold (blocks bench, CI run of 2026-12-20); listed in pending with the causes |
-| R2 | The reset overlap reaches the chain | the chain sees UP·DNB and DN·UPB only (refcur); the cell's window stays where both sources saturate | loop: `static_phase_ps` at every corner; pumpmm: chain_offset | loop built: static_phase −11 ps at tt (signoff sim loop --corner tt), −131 ps at ss_hot, −115 ps at ff_cold (CI run of commit 36c73c4); pumpmm not built yet (pending) |
-| R3 | Ring current follows the beta multiplier (+50 % drift) | the ring runs from the flat-TC reference (VRN/VRP); range rows take the worst of −40, 27, 125 °C | blocks: `drift_pct_code0..3`; range rows over three temperatures | built, unmet for codes 0 and 1 (16.5 and 16.3 % at tt, up to 24.5 % at ss_hot; codes 2 and 3 8.8 and 3.8 % at tt); range rows met over three temperatures at every corner; bias drift 1.5 / 1.1 / 3.1 % (blocks bench, CI run of 2026-12-20) |
-| R4 | Mid-chain landing impossible at the range ends | units grow 2^(1/24) a cell (dac_bias), span ≈ 2 : 1, codes spaced 1.38 | blocks: `room400_*`, `room800_*` and landing cells; cocotb band search | blocks built: 800 MHz lands mid-chain in code 2 at every corner; cell steps 1.7–3.9 % at tt against 2.9 % ± 25 % (pending); cocotb not built yet (pending) |
-| R5 | Band search rule undefined in the outer quarters | rule in the sequencer's description (architecture, Blocks and ports) | cocotb band search on model curves, every corner and ratio, and a no-landing case | not built yet (logic, pending) |
-| R6 | A trim by landed code can't see R and C corners | ratiometric Kp/f and Ko/f; fixed T_hold; dt measured by calibration; 4-bit taps | blocks: bw_low, bw_high, peaking with the logic's table; cocotb calibration | taps built in cp and refcur; table and rows not built yet (pending) |
-| R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests `model/test_loop.py` (box corners and the two failing points); blocks prints `gp_untrimmed`, `gi_untrimmed` | model test passes in CI; trimmed gains pending with the table |
-| R8 | DAC local slope up to 4.5× its mean | dac_unit steers its position's current with a transfer about VDD/2 wide, so two cells moving together sum to a straight line | blocks: `dac_slope_min`, `dac_slope_max` | built, met: 0.94–1.07 / 0.90–1.17 / 0.76–1.27 of the mean at tt / ss_hot / ff_cold (blocks bench, CI run of 2026-12-20) |
-| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles (divider) | blocks: `fb_high_cycles_N4..N8`, `div_ok`; loop step at ratio 5 | divider figures built; the ratio-5 step not built yet (pending) |
-| R10 | model_step blind to Gi | compare deviations from the pre-step mean, ±300 ps steps | loop: `step_error_pct` | not built yet (pending); see C2 for the gains it must use |
-| R11 | A ramp from the window's edge pins the chain | room counted in per cent; drift ≤ 10 % | model ramp from both edges, both directions, every ratio | not built yet (pending) |
-| R12 | LOL is final | sequencer reruns on writes and LOL | cocotb | not built yet (pending) |
-| R13 | A stopped reference leaves LOCK high | refwatch on FB/4 (CLK_WD from refdiv4), HOLD in the PFD | cocotb; holdover run | PFD HOLD and refdiv4 built; logic not built yet (pending) |
-| R14 | Bias noise reaches the ring | RC ≤ 200 kHz on the ring's bias lines (bias) | jitter: rms by source | filter built in bias; jitter bench not built yet (pending) |
-| R15 | CI time | fm at tt only, loop ≤ 3 µs, faults on short benches | `.ci/run` prints its time; bench times in the README | built |
-| C1 | Pump gains trimmed once drift with temperature (beta multiplier 1.7× from −40 to 125 °C) | cp and refcur are biased from the flat-TC reference (VBN), like the ring | blocks: `bias_drift_pct`; bandwidth, peaking and ramp rows with taps frozen from either extreme | bias built; the frozen-tap model rows are not built yet (pending) |
-| C2 | model_step compares with a model fitted to the same run | model_step takes Gp and Gi from the block benches, fixed before the loop run; fitted values printed only as a diagnostic | loop: `step_error_pct` | not built yet (pending); the rule stands in the loop bench's description |
-| C3 | Calibration runs out of chain on fast parts | when the chain reaches its end, the calibration repeats with a slower known RCT tap (or fewer FUP cycles) and scales the result; dt is tested across the whole tap range | blocks: `dt_tap_min_ns`, `dt_tap_max_ns`; cocotb calibration over the tap range | dt at the tap ends built; sielto_cal not built yet (pending) |
+| R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16) | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet: dead zone 200 / 1000 / 500 ps, pulse-train ratio from 0.34 / 0.39 / 0.31 (CI run); see R16 |
+| R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −68 to −20 ps at 3 sigma (pumpmm, CI run, 27 samples read from their logs); static phase in the README's results |
+| R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | unmet after three attempts: 11.0/10.9/5.2/4.1, 20.1/19.9/10.5/7.8, 13.0/16.0/21.2/19.3 % (CI run); docs/failures/vco-drift-at-flat-current.md |
+| R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.20–3.50 % met at tt; 1.92–3.12 and 2.29–3.78 % unmet (CI run); band search lands mid-chain at every corner and ratio (logic) |
+| R5 | Band search rule undefined in the outer quarters | sielto_band: middle half done, quarters step, no code revisited, FAIL | logic: band search every corner and ratio, gap and too-slow cases | met (logic bench: all 15 cases land in cells 8 to 17; FAIL after 3 tries) |
+| R6 | A trim by landed code can't see R and C corners | table by ratio, measured dt, landed code and cell (R21) | blocks: `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`; logic: calibration picks the entry | met: 5.99–7.59 / 5.49–7.12 / 6.58–8.36 MHz, ≤ 1.47 dB (landing); table entry picked at every corner (logic) |
+| R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests | met (pytest in CI); trimmed gains printed by blocks |
+| R8 | DAC local slope up to 4.5× its mean | dac_unit with a wide transfer | blocks: `dac_slope_min/max` | met: 0.92–1.08 / 0.90–1.14 / 0.84–1.27 (CI run) |
+| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` not run yet (pending) |
+| R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | see the README's results; 21.6 % at ss_hot (CI run), unmet |
+| R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (117 / 124 / 191 ps); ramp_lol unmet: 8 / 8 / 14 of 128 cases (landing), from R3's drift |
+| R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
+| R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | in part: REFLOST, LOCK, HOLD and relock met; the code is lost before HOLD (13 cells), since the PFD holds DN with no REF (docs/failures/logic-holdover-drain.md) |
+| R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines | jitter: `rms_bias_ps` | unmet: ring bias 15.5 ps against 4, from devices after the filter (docs/jitter.md) |
+| R15 | CI time | fm at tt only, short fault benches | `.ci/run` prints its time; README bench table | the integration CI took about 2 hours of wall time in all; two circuit faults are not built yet (pending) |
+| R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
+| R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and `settled_cell` | see the README's results |
+| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias) | blocks `startup_ok`; loop transients with default options | start-up met at every corner (836 / 995 / 692 ns, CI run); the starting state still needs its aids (OP_AID, solved first at 125 °C), printed by loop and step; pending |
+| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
+| R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
+| R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
+| R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset −36..+52 / −37..+44 / −42..+25 ps (CI run: tt 2 ps over the 50 ps target); loop-quarter not run (pending) |
+| R23 | VBF and VBS kicks scale with the position | non-active cells' steering parked | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 3.6 / 5.1 / 2.6 and 2.9 / 3.5 / 3.2 mV from the active pair only; pulse-train ratio unmet (R16) |
+| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); wall time over 30 minutes |
+| C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.61–10.84 / 4.66–9.19 / 4.66–13.13 MHz, up to 2.01 dB through the ramp with taps frozen (landing) |
+| C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.526 bench, 0.472 fitted; CI run) |
+| C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |

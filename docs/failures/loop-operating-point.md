@@ -28,3 +28,17 @@
   stays listed; its effect is on the first time point alone.
 - Open: a ring with a defined start in its own circuit (the VCO's start-up, R18) would let the
   loop start from a supply ramp instead.
+- After the repaired chain and VCO were merged (integration commit 1314b45, `.ci/run` on a clean
+  clone): the aided starting state converged at ss_hot in two minutes by source stepping, but at tt
+  and ff_cold it ran past the bench's 30-minute limit for that deck, so the loop was not simulated
+  there. Attempts on those decks (copies of the CI run's `loop_op.sp`, development folder):
+  4. The same solve at 125 °C (`option temp=125`, the corner's process and supply): converged at
+     tt and ff_cold in about 3 minutes; leakage defines the dynamic nodes there.
+  5. Then the corner's own temperature with `.nodeset` from that solution: tt converged at once by
+     plain Newton; ff_cold (−40 °C) failed every stepping method and stayed in the transient
+     fallback for 14 minutes.
+  6. ff_cold at 27 °C from the 125 °C solution, as a step towards −40 °C: failed gmin stepping and
+     was still in source stepping after 2 minutes (stopped for time).
+  The bench now solves at 125 °C first, then at the corner's temperature from it (attempts 4 and
+  5; the loop at tt with it: README's results). ff_cold stays open: its starting state is not
+  found, so the loop is not simulated there (pending).
