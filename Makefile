@@ -73,13 +73,14 @@ step5: netlists
 	STEP_RATIO=1 signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n5.png docs/img/ && echo "plot: docs/img/step_tt_n5.png"
 
-# Every row at every corner; the last line is the verdict.
+# Every row at every corner; the last line is the verdict. Ten benches at once on eight cores: the
+# long ones (blocks, loop, step at three corners) then all start together.
 signoff: netlists
-	signoff run signoff/sielto.toml
+	signoff run -j 10 signoff/sielto.toml
 
 test: check-schematics netlists
 	$(PY) -m pytest -q model
-	signoff run signoff/sielto.toml
+	signoff run -j 10 signoff/sielto.toml
 	@echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"
 	@grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"
 	@echo "--- signoff/pending"; cat signoff/pending
