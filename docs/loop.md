@@ -52,3 +52,16 @@ locked: the error reaches 225 ps over the last 500 ns (mean +75 ps, spur −35.9
 Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter` and `make step5`
 (ratio 5 at tt). From the ss_hot curves (766.5 to 839.7 MHz over cells 12 to 17),
 `make loop-quarter` puts REF at 100.97 MHz, so that the loop lands at 807.7 MHz, cell 14.875.
+
+## After integration (repaired chain and VCO)
+
+| Corner | Run | Predicted cell | Settled cell | Gap | Locked | Lock time | Static phase | Spur | Power | Wall time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit fa7636b | 16.77 | 16.68 | −0.09 | 1 | 201 ns | +56.5 ps | −37.3 dBc | 4.18 mW | 2995 s |
+| ss_hot | CI run of commit 1314b45 | 14.35 | 14.39 | 0.04 | 0 (215 ps) | — | +73.0 ps | −36.1 dBc | 3.61 mW | 3571 s |
+| ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
+
+The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
+(limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
+800 MHz lands at cell 5.81 of code 2, below the middle half. The loop's starting state at ff_cold is
+not found (`docs/failures/loop-operating-point.md`, attempts 4 to 6).

@@ -103,12 +103,26 @@ from the chain's dead zone and its drift at zero error.
 
 ## Results
 
-Figures from the model on the blocks bench's recorded figures of tt, ss_hot and ff_cold (`make
-figures`, committed in `model/data/`) with the committed table (`make trim`). The blocks bench
-prints the same rows from its own fresh figures: at tt, `signoff sim build/figures/sielto.toml
-blocks --corner tt` (the configuration that `make figures` writes, one ngspice run at a time) gave
-bw_low 5.99 MHz, bw_high 6.85 MHz, peaking 1.36 dB, ramp_lol 24 and ramp_phase 36.7 ps, in
-1732 s with 9 s of model.
+The recorded figures in `model/data/` now come from the blocks bench of the CI run of integration
+commit 1314b45 (the repaired chain and VCO; `.ci/run` on a clean clone), copied from its
+`figures_CORNER.json` as `make figures` copies them, and the table was regenerated from them
+(`make trim`). The rows below are `python3 tools/model_rows.py` on that run's figures with that
+table, which is what the blocks bench prints after its groups on the same circuits:
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| bw_min_mhz | 5.99 | 5.49 | 6.58 | ≥ 5 |
+| bw_max_mhz | 7.59 | 7.12 | 8.36 | ≤ 10 |
+| peaking_max_db | 1.40 | 1.40 | 1.47 | ≤ 2 |
+| Gp after trim | 0.26–0.33 | 0.25–0.31 | 0.29–0.35 | 0.24–0.38 |
+| Gi after trim | 0.0137–0.0186 | 0.0116–0.0163 | 0.0148–0.0236 | 0.011–0.020 |
+| ramp_lol_flags | 8 of 128 | 8 of 128 | 14 of 128 | ≤ 0 |
+| ramp_phase_err_ps | 117 | 124 | 191 | ≤ 200 |
+| ramp bandwidth, taps frozen (MHz) | 4.61–10.84 | 4.66–9.19 | 4.66–13.13 | (C1) |
+
+Gi reaches 0.0236 at ff_cold at the DAC's steepest slope, above the box, while the bandwidth stays
+inside its row. The earlier results below were made on the first-cut circuits' figures (model
+branch commit cdc1760), before the chain and VCO repairs; they show the table's method.
 
 Bandwidth and peaking after trim (bandwidth at the DAC's slope extremes):
 

@@ -10,7 +10,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
 | R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16) | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet: dead zone 200 / 1000 / 500 ps, pulse-train ratio from 0.34 / 0.39 / 0.31 (CI run); see R16 |
-| R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −68 to −20 ps at 3 sigma (pumpmm, CI run, 27 samples read from their logs); static phase in the README's results |
+| R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −68.0 to −21.1 ps at 3 sigma of 30 samples (CI run); static phase +56.5 ps at tt (loop run of commit fa7636b), +73.0 ps at ss_hot (CI run), ff_cold not simulated |
 | R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | unmet after three attempts: 11.0/10.9/5.2/4.1, 20.1/19.9/10.5/7.8, 13.0/16.0/21.2/19.3 % (CI run); docs/failures/vco-drift-at-flat-current.md |
 | R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.20–3.50 % met at tt; 1.92–3.12 and 2.29–3.78 % unmet (CI run); band search lands mid-chain at every corner and ratio (logic) |
 | R5 | Band search rule undefined in the outer quarters | sielto_band: middle half done, quarters step, no code revisited, FAIL | logic: band search every corner and ratio, gap and too-slow cases | met (logic bench: all 15 cases land in cells 8 to 17; FAIL after 3 tries) |
@@ -18,14 +18,14 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests | met (pytest in CI); trimmed gains printed by blocks |
 | R8 | DAC local slope up to 4.5× its mean | dac_unit with a wide transfer | blocks: `dac_slope_min/max` | met: 0.92–1.08 / 0.90–1.14 / 0.84–1.27 (CI run) |
 | R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` not run yet (pending) |
-| R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | see the README's results; 21.6 % at ss_hot (CI run), unmet |
+| R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | 16.6 / 21.6 / 18.5 % (CI run): unmet at ss_hot |
 | R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (117 / 124 / 191 ps); ramp_lol unmet: 8 / 8 / 14 of 128 cases (landing), from R3's drift |
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
 | R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | in part: REFLOST, LOCK, HOLD and relock met; the code is lost before HOLD (13 cells), since the PFD holds DN with no REF (docs/failures/logic-holdover-drain.md) |
 | R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines | jitter: `rms_bias_ps` | unmet: ring bias 15.5 ps against 4, from devices after the filter (docs/jitter.md) |
-| R15 | CI time | fm at tt only, short fault benches | `.ci/run` prints its time; README bench table | the integration CI took about 2 hours of wall time in all; two circuit faults are not built yet (pending) |
+| R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
-| R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and `settled_cell` | see the README's results |
+| R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias) | blocks `startup_ok`; loop transients with default options | start-up met at every corner (836 / 995 / 692 ns, CI run); the starting state still needs its aids (OP_AID, solved first at 125 °C), printed by loop and step; pending |
 | R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
