@@ -206,7 +206,7 @@ def _offset(c):
         groups += [(0.0, 2), (s * move, 1)]
     ref, fb, marks, tstop = _schedule(groups, start)
     lines = _fixture(c, p - 1, ref, fb, fup=t_fup)
-    vec = [f"v(B{k})" for k in range(N)] + ["v(xi.VLO)", "v(xi.VHI)", "v(xi.VBF)", "v(xi.VBS)", "v(UP)"]
+    vec = [f"v(B{k})" for k in range(N)] + ["v(xi.VLO)", "v(xi.VHI)", "v(xi.xrefcur.VBF)", "v(xi.xrefcur.VBS)", "v(UP)"]
     tt, v = _run("chain_offset", lines, tstop, vec, "0.5n")
     stops, kicks_f, kicks_s, widths = [], [], [], []
     for i, (dtp, cycles) in enumerate(groups):

@@ -1,4 +1,4 @@
-.subckt refcur UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM VDDA VSS
+.subckt refcur UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS
 * cell current: 10 uA * R_a(k) / R_tap(k), k = RCT
 XMR0 SA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA unit straight through R_a
 XMB VBF GO SB VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ; wide low Vt: GO above the tail
@@ -73,26 +73,37 @@ XCD3 VLO VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 ; 1 pF: handover snap
 XRM1 VDDA VM VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm: 2 I_cell moves 0.23 V
 XRM2 VM VSS VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm
 XCD2 VM VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 ; 2 pF: steps under 10 mV
-* UPX = UP, UPXB = UPB on 0..VH: rise fast, fall slow
-XMU1 NU1 UP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; 6 fF on the PFD
-XMU2 NU1 UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; 6 fF on the PFD
-XMU3 UPX NU1 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ; 60 fF line; rise first
-XMU4 UPX NU1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; fall a little slower
-XMU5 NU2 UPB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as UPX
-XMU6 NU2 UPB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UPX
-XMU7 UPXB NU2 VH VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ; as UPX
-XMU8 UPXB NU2 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; as UPX
-* DNX = DN, DNXB = DNB on VL..VDD: fall fast, rise slow
-XMD1 ND1 DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; 6 fF on the PFD
-XMD2 ND1 DN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; 6 fF on the PFD
-XMD3 DNX ND1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; rise a little slower
-XMD4 DNX ND1 VL VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.35 ; 80 fF line; fall first
-XMD5 ND2 DNB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as DNX
-XMD6 ND2 DNB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as DNX
-XMD7 DNXB ND2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; as DNX
-XMD8 DNXB ND2 VL VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.35 ; as DNX
-C1 NU1 VSS 1f ; wire load
-C2 NU2 VSS 1f ; wire load
-C3 ND1 VSS 1f ; wire load
-C4 ND2 VSS 1f ; wire load
+* four steered currents: sink and source for each parity line
+XMNE XNE VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; even sink; VBF replica size
+XMNE1 LE UPX XNE VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into the even line
+XMNE2 VM UPXB XNE VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into VM; same XN
+XMNO XNO VBF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ; odd sink
+XMNO1 LO UPX XNO VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into the odd line
+XMNO2 VM UPXB XNO VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; into VM
+XMPE XPE VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; even source; VBS replica size
+XMPE1 LE DNXB XPE VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into the even line
+XMPE2 VM DNX XPE VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM; same XP
+XMPO XPO VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; odd source
+XMPO1 LO DNXB XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into the odd line
+XMPO2 VM DNX XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM
+* UPX = UP on 0..VH: a transmission gate from VH, turned on by the PFD's own edges
+XMU1 UPX UP VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; on from UP 0.4 V: no late turn-on
+XMU2 UPX UPB VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; its kick cancels the NMOS's
+XMU3 UPX UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; fall slower: make before break
+* UPXB = UPB on 0..VH: the same
+XMU4 UPXB UPB VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as UPX
+XMU5 UPXB UP VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; as UPX
+XMU6 UPXB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; as UPX
+* DNXB = DNB on VL..VDD: the mirror of UPX
+XMD1 DNXB DNB VL VDDA sky130_fd_pr__pfet_01v8_lvt W=2.6 L=0.35 ; on from DNB 1.4 V
+XMD2 DNXB DN VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; its kick cancels the PMOS's
+XMD3 DNXB DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 ; rise slower: make before break
+* DNX = DN on VL..VDD: the same
+XMD4 DNX DN VL VDDA sky130_fd_pr__pfet_01v8_lvt W=2.6 L=0.35 ; as DNXB
+XMD5 DNX DNB VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as DNXB
+XMD6 DNX DNB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 ; as DNXB
+C5 UPX VSS 1f ; wire load
+C6 UPXB VSS 1f ; wire load
+C7 DNX VSS 1f ; wire load
+C8 DNXB VSS 1f ; wire load
 .ends
