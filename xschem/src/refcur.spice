@@ -1,4 +1,4 @@
-.subckt refcur UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS
+.subckt refcur UP DN VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS
 * cell current: 10 uA * R_a(k) / R_tap(k), k = RCT
 XMR0 SA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA unit straight through R_a
 XMB VBF GO SB VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ; wide low Vt: GO above the tail
@@ -86,22 +86,32 @@ XMPE2 VM DNX XPE VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM; same XP
 XMPO XPO VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; odd source
 XMPO1 LO DNXB XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into the odd line
 XMPO2 VM DNX XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM
-* UPX = UP on 0..VH: a transmission gate from VH, turned on by the PFD's own edges
+* UPL = not UP; DNL = not DN and DNLL = DN one stage later, so that the DN side is UP's mirror
+XMU7 UPL UP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UP inverter
+XMU8 UPL UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UP inverter
+XMD7 DNL DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DN inverter: DNL falls as UP rises
+XMD8 DNL DN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; DN inverter
+XMD9 DNLL DNL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; as UPL, one stage on
+XMD10 DNLL DNL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UPL
+* UPX = UP on 0..VH: a transmission gate from VH, turned on by UP's own edge
 XMU1 UPX UP VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; on from UP 0.4 V: no late turn-on
-XMU2 UPX UPB VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; its kick cancels the NMOS's
-XMU3 UPX UPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; fall slower: make before break
-* UPXB = UPB on 0..VH: the same
-XMU4 UPXB UPB VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as UPX
+XMU2 UPX UPL VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; passes VH fully
+XMU3 UPX UPL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ; off edge
+* UPXB = not UP on 0..VH: the same
+XMU4 UPXB UPL VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as UPX
 XMU5 UPXB UP VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; as UPX
-XMU6 UPXB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; as UPX
-* DNXB = DNB on VL..VDD: the mirror of UPX
-XMD1 DNXB DNB VL VDDA sky130_fd_pr__pfet_01v8_lvt W=2.6 L=0.35 ; on from DNB 1.4 V
-XMD2 DNXB DN VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; its kick cancels the PMOS's
-XMD3 DNXB DN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 ; rise slower: make before break
+XMU6 UPXB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; slow fall: make before break
+* DNXB = not DN on VL..VDD: the mirror of UPX, from DNL
+XMD1 DNXB DNL VL VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ; on from DNL 1.4 V
+XMD2 DNXB DNLL VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; passes VL fully
+XMD3 DNXB DNLL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ; off edge
 * DNX = DN on VL..VDD: the same
-XMD4 DNX DN VL VDDA sky130_fd_pr__pfet_01v8_lvt W=2.6 L=0.35 ; as DNXB
-XMD5 DNX DNB VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as DNXB
-XMD6 DNX DNB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 ; as DNXB
+XMD4 DNX DNLL VL VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ; as DNXB
+XMD5 DNX DNL VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as DNXB
+XMD6 DNX DNL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.6 L=0.5 ; slow rise: make before break
+C1 UPL VSS 1f ; wire load
+C2 DNL VSS 1f ; wire load
+C3 DNLL VSS 1f ; wire load
 C5 UPX VSS 1f ; wire load
 C6 UPXB VSS 1f ; wire load
 C7 DNX VSS 1f ; wire load

@@ -21,7 +21,7 @@ XMS4 RS RB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; RS buffer
 XCL B LS sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 ; Cc VDD = C_line (VHI - VLO)
 XCR B RS sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 ; the same, going down
 * storage and output
-XCS B VSS sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 MF=1 ; C_s 280 fF: 18 ns at 7.8 uA, 0.5 V
+XCS B VSS sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1 ; C_s 220 fF; with Cc, links and line 290 fF: 18 ns
 XMAP A B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.45 L=0.35 ; low Vt: threshold at VDD/2; drives 6 gates
 XMAN A B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.35 ; A inverter: no lag at 50 mV/ns
 * holds on the rails: passed at VLO, resting at VHI
