@@ -86,25 +86,25 @@ XMPE2 VM DNX XPE VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM; same XP
 XMPO XPO VBS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 ; odd source
 XMPO1 LO DNXB XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into the odd line
 XMPO2 VM DNX XPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; into VM
-* UPL = not UP; DNL = not DN and DNLL = DN one stage later, so that the DN side is UP's mirror
+* local complements: the DN side one stage later, UP's mirror
 XMU7 UPL UP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UP inverter
 XMU8 UPL UP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UP inverter
-XMD7 DNL DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DN inverter: DNL falls as UP rises
+XMD7 DNL DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DN inverter: fast, DNL drives four
 XMD8 DNL DN VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; DN inverter
 XMD9 DNLL DNL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; as UPL, one stage on
 XMD10 DNLL DNL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UPL
 * UPX = UP on 0..VH: a transmission gate from VH, turned on by UP's own edge
-XMU1 UPX UP VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; on from UP 0.4 V: no late turn-on
+XMU1 UPX UP VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; UP's own edge turns it on
 XMU2 UPX UPL VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; passes VH fully
-XMU3 UPX UPL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ; off edge
+XMU3 UPX UPL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ; off edge: dT = 0 nets 0 at tt
 * UPXB = not UP on 0..VH: the same
 XMU4 UPXB UPL VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as UPX
 XMU5 UPXB UP VH VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ; as UPX
 XMU6 UPXB UP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; slow fall: make before break
 * DNXB = not DN on VL..VDD: the mirror of UPX, from DNL
-XMD1 DNXB DNL VL VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ; on from DNL 1.4 V
+XMD1 DNXB DNL VL VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ; DNL's edge turns it on
 XMD2 DNXB DNLL VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; passes VL fully
-XMD3 DNXB DNLL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ; off edge
+XMD3 DNXB DNLL VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ; off edge, as XMU3
 * DNX = DN on VL..VDD: the same
 XMD4 DNX DNLL VL VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ; as DNXB
 XMD5 DNX DNL VL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ; as DNXB

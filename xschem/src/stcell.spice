@@ -1,7 +1,7 @@
 .subckt stcell L LEFT RIGHT INIT PRE VLO VHI A B VDDA VSS
 * link to the parity line: static between handovers
-XMLN B EN L VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; low B: 2 kOhm, 16 mV at I_cell
-XMLP B ENB L VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; high B: source headroom
+XMLN B EN L VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; passes low B
+XMLP B ENB L VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; passes high B
 * active: LEFT high and RIGHT low
 XMR1 RB RIGHT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; RIGHT inverter, low threshold
 XMR2 RB RIGHT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ; leaving cell breaks first
@@ -11,9 +11,9 @@ XME3 ENB LEFT VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; arriving cell mak
 XME4 ENB RB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; NAND2
 XME5 EN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; EN inverter
 XME6 EN ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; EN inverter
-* LS and RS: LEFT and RIGHT at the link's thresholds; they switch the holds and return the line's charge
+* LS, RS: LEFT, RIGHT at the link's thresholds
 XML1 LN LEFT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ; as the NAND's LEFT input
-XML2 LN LEFT VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; same threshold: kick with the make
+XML2 LN LEFT VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; kick and hold with the link
 XML3 LS LN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; LS buffer
 XML4 LS LN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; LS buffer
 XMS3 RS RB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ; RS = RIGHT after RB's threshold
@@ -21,9 +21,9 @@ XMS4 RS RB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ; RS buffer
 XCL B LS sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 ; Cc VDD = C_line (VHI - VLO)
 XCR B RS sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 ; the same, going down
 * storage and output
-XCS B VSS sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1 ; C_s 220 fF; with Cc, links and line 290 fF: 18 ns
-XMAP A B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.45 L=0.35 ; low Vt: threshold at VDD/2; drives 6 gates
-XMAN A B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.35 ; A inverter: no lag at 50 mV/ns
+XCS B VSS sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1 ; C_s 220 fF; 290 fF in all: 18 ns
+XMAP A B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.45 L=0.35 ; low Vt: threshold at VDD/2
+XMAN A B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.35 ; strong: no lag at handover
 * holds on the rails: passed at VLO, resting at VHI
 XMHN B RS VLO VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; passed; off at Vgs -0.4 V; 1 ns
 XMHP B LS VHI VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; resting; off at Vsg -0.4 V; 2 ns

@@ -30,10 +30,10 @@ the plan's table, the reason is given.
 | bias | leaf | EN VBN VBP VRN VRP VDDA VSS (start-up timer inside: no port) |
 | pfd | leaf | REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS |
 | cp | leaf | UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS |
-| refcur | leaf | UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM VDDA VSS |
-| stcell | leaf | UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM LEFT RIGHT INIT PRE A B VDDA VSS |
-| chain | SPICE | UPX UPXB DNX DNXB VBF VBS VH VL VLO VHI VM INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS |
-| intpath | SPICE | UP UPB DN DNB VBN RCT0..RCT3 INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS (refcur and chain; fixed) |
+| refcur | leaf | UP DN VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS |
+| stcell | leaf | L LEFT RIGHT INIT PRE VLO VHI A B VDDA VSS |
+| chain | SPICE | LE LO VLO VHI INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS |
+| intpath | SPICE | UP UPB DN DNB VBN RCT0..RCT3 INIT PRE0..PRE23 B0..B23 A0..A23 VDDA VSS (refcur and chain; fixed; UPB and DNB not used inside) |
 | dac_bias | leaf | VRP ID0..ID23 VDDA VSS (the 24 unit currents, growing along the chain) |
 | dac_unit | leaf | B ID VMID IOUT VDDA VSS |
 | vco_bias | leaf | PROP BAND0 BAND1 VRN VRP IDAC VMID VCN VCP VDDA VSS |
@@ -52,36 +52,42 @@ is the same steering pair at every position. vco_bias gives the DAC's steering r
 
 ## Integral path (refcur, stcell, chain, intpath)
 The chain follows UP and DN themselves, reset overlap included, as the thesis's FAST and SLOW do.
-refcur buffers each PFD output through two inverters onto a steering line: UPX and UPXB swing from
-0 to VH and drive the cells' NMOS steering pairs, DNX and DNXB swing from VL to VDD and drive the
-PMOS pairs. VH and VL come from low-Vt diodes of the steering switch's size at the cells' current
-density, so that the sink's drain XN sits about 0.16 to 0.27 V above VSS and the source's XP about
-0.3 V below VDD; a source follower on each (NMOS for VH, which only sources the lines' charge, PMOS
-for VL, which only sinks it) keeps the rails still under the lines' edges.
-The second inverter of each line rises fast and falls slowly on the NMOS lines (the reverse on the
-PMOS lines), so that of each pair the new switch turns on before the old one turns off.
+The fast steering is done once, in refcur. The active pair is always one even and one odd cell, so
+refcur holds four currents, a sink (VBF) and a source (VBS) for the even line LE and for the odd
+line LO, and steers each between its line and the return rail VM with a pair of long low-Vt
+switches. UPX and UPXB swing from 0 to VH and drive the sinks' pairs, DNX and DNXB swing from VL to
+VDD and drive the sources' pairs; each is about 10 fF. They are made by transmission gates from VH
+and VL that UP and DN turn on themselves, with local complements (UPL, DNL, DNLL) rather than the
+PFD's UPB and DNB, which are runts on the later pulse; the DN side runs one inverter behind as the
+mirror of the UP side. VH and VL come from low-Vt diodes of the switch's size at the current's
+density, so that each sink's drain sits about 0.16 V above VSS and each source's about 0.3 V below
+VDD whichever way it is steered.
 
-Each cell runs a sink (VBF) and a source (VBS) all the time. In the two active cells (LEFT high,
-RIGHT low) the lines pass to the steering gates: UP steers the sink into C_s, DN steers the source
-into C_s, and otherwise both go to the return rail VM. In the overlap both are steered into C_s and
-cancel, so the chain's offset is t_ov times the relative mismatch of the two currents. In every
-other cell the gates are parked (sink and source into VM), so their drains never move and no edge
-of UP or DN reaches VBF or VBS through them. The steering switches are long (L = 0.5 um) so that
-XN and XP hardly depend on the switch's drain voltage.
+Each cell links B to its parity's line through a transmission gate that changes only at a
+handover (EN = LEFT and not RIGHT); nothing in a non-active cell moves on an UP or DN edge. The
+links break before they make: the leaving cell unlinks when the middle cell's B crosses 0.903 V and
+the arriving one links at 0.892 V (tt). A line is about 24 fF (21 fF in the chain, measured with
+every link open), so the arriving cell would give the line 24 fC, 0.075 of a cell, at each
+handover; a capacitor Cc of 12 fF from B to LS (LEFT at the link's threshold) and another to RS
+(RIGHT at the link's threshold) returns it, since Cc VDD = C_line (VHI - VLO). The same LS and RS
+switch the holds, so a cell is kicked, linked and released, or unlinked and held, in one edge, and
+a stop that leaves A half-way never leaves a cell floating.
 
-Passed cells are held on VLO and resting cells on VHI by small long-channel switches that are off
-with 0.4 V of reverse gate drive, and the preset puts cells on the same rails. The two active cells
+Passed cells are held on VLO and resting cells on VHI by long-channel switches that are off with
+0.4 V of reverse gate drive, and the preset puts cells on the same rails. The two active cells
 move together, 0.5 V apart: the lower from VDD/2 to VLO, the upper from VHI to VDD/2, so both stay
-inside their sources' window. A handover comes when the upper crosses VDD/2 (the A inverter's
-threshold), when the lower has just reached VLO. Straight after a preset the pair is 1 V apart (one
-cell on each rail), and the first half cell takes the lower cell under VLO until the first handover.
+inside their currents' window. A handover comes when the upper crosses VDD/2 (the A inverter's
+threshold, 0.897 V at tt), when the lower has just reached VLO. Straight after a preset the pair
+is 1 V apart (one cell on each rail), and the first half cell takes the lower cell under VLO until
+the first handover. C_s is 220 fF; with Cc, the link and the line the storage node is about
+290 fF, for dt near 18 ns at RCT 8.
 
 | Rail | Level | Made by | Load |
 |---|---|---|---|
 | VLO | 0.38 / 0.36 / 0.40 V at tt / ss_hot / ff_cold | res_high_po divider, 1 pF | passed cells' holds and presets |
 | VHI | 1.40 / 1.33 / 1.47 V at tt / ss_hot / ff_cold | the same divider, 1 pF | resting cells' holds and presets |
-| VM | 0.5 VDD | 30 kOhm divider, 2 pF | the dummy currents of every cell (net 0 when idle) |
-| VH, VL | 0.87 V and 0.93 V at tt (development deck `dbg`) | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | steering lines |
+| VM | 0.5 VDD | 30 kOhm divider, 2 pF | the four currents while not steered to a line (net 0 when idle) |
+| VH, VL | 0.876 V and 0.927 V at tt (development deck) | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | the four steering gates' drivers |
 
 The DAC reads B, which now spans VLO to VHI (the chain bench prints b_passed_v and b_resting_v).
 The cell current is 10 uA times R_a(k)/R_tap(k) for the tap k = RCT, both res_high_po; an amplifier
@@ -96,48 +102,46 @@ low at the output gates. UP and DN leave through three inverters, UPB and DNB th
 a pass gate and an inverter, so that each pair crosses at the same time.
 
 ## Integral path: results
-The chain group of the blocks bench, `SIELTO_GROUPS=chain signoff sim signoff/sielto.toml blocks
---corner C` on commit 8717240 (tt and ss_hot with SIELTO_JOBS=1: 1434 s and 1391 s; ff_cold with
-SIELTO_JOBS=2: 888 s). The bench's rules are in its module text (benches/meas_chain.py). A ratio
-of "none" means a width moved the chain the wrong way once the dT = 0 rate was taken off; a dead
-zone of "none" means that no width from 5 ps to 1 ns passed.
+The chain group of the blocks bench, `SIELTO_GROUPS=chain SIELTO_JOBS=3 signoff sim
+signoff/sielto.toml blocks --corner C` on commit ef25773 (runs a4g_tt, a4g_ss_hot, a4g_ff_cold,
+about 200 s each). The bench's rules are in its module text (benches/meas_chain.py). A ratio of
+"none" means a width moved the chain the wrong way once the dT = 0 rate was taken off. The
+previous design's figures (commit 8717240) are in the note on steering-gate runts.
 
 | Figure | Target | tt | ss_hot | ff_cold | Met |
 |---|---|---|---|---|---|
-| dead_zone_ps | <= 20 ps | 200 | none | 500 | no |
-| dt_train_ratio_min | 0.85 to 1.15 | 0.344 | 0.392 | 0.308 | no |
-| dt_train_ratio_max | 0.85 to 1.15 | none | none | none | no |
-| dt_train_ratio_min_p1 | 0.85 to 1.15 | 0.746 | 0.763 | 0.619 | no |
-| dt_train_ratio_max_p1 | 0.85 to 1.15 | none | none | none | no |
-| dt_train_ratio_min_p6 | 0.85 to 1.15 | 0.344 | 0.392 | 0.308 | no |
-| dt_train_ratio_max_p6 | 0.85 to 1.15 | none | none | none | no |
-| dt_train_ratio_min_p12 | 0.85 to 1.15 | 0.729 | 0.581 | 0.537 | no |
-| dt_train_ratio_max_p12 | 0.85 to 1.15 | none | none | none | no |
-| dt_train_ratio_min_p18 | 0.85 to 1.15 | 0.775 | 0.747 | 0.67 | no |
-| dt_train_ratio_max_p18 | 0.85 to 1.15 | 8.35 | none | none | no |
-| dt_train_ratio_min_p23 | 0.85 to 1.15 | 0.773 | 0.677 | 0.668 | no |
-| dt_train_ratio_max_p23 | 0.85 to 1.15 | 7.91 | none | none | no |
-| inj_mv_per_cycle | <= 0.5 mV | 3.29 | 2.67 | 4.24 | no |
-| chain_offset_min_ps | >= -50 ps | -36.3 | -37.2 | -41.6 | yes |
-| chain_offset_max_ps | <= 50 ps | 52.3 | 43.8 | 24.8 | no |
-| pfd_overlap_ps | 80 to 200 ps | 156 | 190 | 123 | yes |
-| vbf_kick_mv | no kick | 3.58 | 5.08 | 2.58 |  |
-| vbs_kick_mv | no kick | 2.91 | 3.47 | 3.22 |  |
-| dt_ns | about 18 ns | 17.2 | 15.6 | 16.4 |  |
-| dt_dn_ns | equal to dt_ns | 19.6 | 22.6 | 16.9 |  |
-| dt_up_over_dn | 1 | 0.879 | 0.69 | 0.969 |  |
-| dt_rct0_ns |  | 10.2 | 11.1 | 9.23 |  |
-| dt_rct4_ns |  | 12.2 | 11.9 | 11.3 |  |
-| dt_rct8_ns |  | 17.2 | 15.6 | 16.4 |  |
-| dt_rct12_ns |  | 22.5 | 22.1 | 21.3 |  |
-| dt_rct15_ns |  | 28.4 | 28.9 | 25.9 |  |
-| b_passed_v | near 0.4 V | 0.378 | 0.359 | 0.399 |  |
-| b_resting_v | near VDD - 0.4 V | 1.4 | 1.33 | 1.47 |  |
-| i_chain_ua |  | 366 | 351 | 390 |  |
-| tap range, dt_rct15/dt_rct0 | >= 3 | 2.78 | 2.60 | 2.81 | no |
+| dead_zone_ps | <= 20 ps | 500 | 500 | 500 | no |
+| dt_train_ratio_min | 0.85 to 1.15 | 0.244 | 0.203 | 0.233 | no |
+| dt_train_ratio_max | 0.85 to 1.15 | 0.865 | 0.833 | none | no |
+| dt_train_ratio_min_p1 | 0.85 to 1.15 | 0.363 | 0.253 | 0.509 | no |
+| dt_train_ratio_max_p1 | 0.85 to 1.15 | 0.852 | 0.824 | 0.922 | no |
+| dt_train_ratio_min_p6 | 0.85 to 1.15 | 0.244 | 0.203 | 0.233 | no |
+| dt_train_ratio_max_p6 | 0.85 to 1.15 | 0.865 | 0.833 | none | no |
+| dt_train_ratio_min_p12 | 0.85 to 1.15 | 0.338 | 0.257 | 0.265 | no |
+| dt_train_ratio_max_p12 | 0.85 to 1.15 | 0.865 | 0.824 | none | no |
+| dt_train_ratio_min_p18 | 0.85 to 1.15 | 0.352 | 0.229 | 0.369 | no |
+| dt_train_ratio_max_p18 | 0.85 to 1.15 | 0.846 | 0.828 | 0.979 | no |
+| dt_train_ratio_min_p23 | 0.85 to 1.15 | 0.340 | 0.213 | 0.367 | no |
+| dt_train_ratio_max_p23 | 0.85 to 1.15 | 0.846 | 0.830 | 0.990 | no |
+| inj_mv_per_cycle | <= 0.5 mV | 2.64 | 4.77 | 5.02 | no |
+| chain_offset_min_ps | >= -50 ps | 5.9 | 45.8 | -65.0 | no (ff_cold) |
+| chain_offset_max_ps | <= 50 ps | 48.4 | 97.8 | -17.0 | no (ss_hot) |
+| pfd_overlap_ps | 80 to 200 ps | 162 | 195 | 123 | yes |
+| vbf_kick_mv | no kick | 5.06 | 9.56 | 3.63 |  |
+| vbs_kick_mv | no kick | 2.64 | 3.13 | 3.43 |  |
+| dt_ns | about 18 ns | 18.27 | 19.42 | 16.59 |  |
+| dt_dn_ns | equal to dt_ns | 18.40 | 21.11 | 15.95 |  |
+| dt_rct0_ns |  | 10.35 | 11.45 | 9.10 |  |
+| dt_rct15_ns |  | 31.78 | 33.74 | 27.65 |  |
+| b_passed_v | near 0.4 V | 0.384 | 0.365 | 0.405 |  |
+| b_resting_v | near VDD - 0.4 V | 1.403 | 1.334 | 1.472 |  |
+| i_chain_ua |  | 197 | 187 | 217 |  |
+| tap range, dt_rct15/dt_rct0 | >= 3 | 3.07 | 2.95 | 3.04 | no (ss_hot) |
 
-Not met: the dead zone, the pulse-train dt, the active pair's drift and the tap range (notes on
-steering-gate runts, on held DN slower than held UP and on the tap range). The PFD's overlap is met
-in this fixture at every corner; the pump group's fixture reads 178 / 216 / 137 ps (PFD overlap
-note). Met: the chain offset at ss_hot and ff_cold (52 ps at tt, next to a handover going
-down). The held-UP dt and the RCT table are the trim table's inputs.
+Met: held UP and DN equal at tt (18.27 and 18.40 ns), the chain offset at tt, and the tap range at
+tt and ff_cold. Not met: the dead zone and the pulse-train dt, now set by the PFD's pulses (at tt
+the net pulse is w + 25 ps: note on steering-gate runts, attempt 7) and by a slope of about 1.09 of
+the held rate; the pair's drift and the offset at ss_hot and ff_cold, where the UP and DN sides
+balanced at tt part by 46 to 98 and -65 to -17 ps a cycle. The held-UP dt and the RCT table are
+the trim table's inputs; the trim table was not regenerated on this design.
+

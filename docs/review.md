@@ -9,7 +9,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
-| R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16) | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet: dead zone 200 / 1000 / 500 ps, pulse-train ratio from 0.34 / 0.39 / 0.31 (CI run); see R16 |
+| R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16); the fast steering done once, in refcur | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet: dead zone 500 / 500 / 500 ps, pulse-train ratio 0.24-0.87 / 0.20-0.83 / 0.23-none (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold); now set by the PFD's net pulse (w + 25 ps at tt) and a slope of 1.09 of the held rate (note on steering-gate runts, attempt 7); see R16 |
 | R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −68.0 to −21.1 ps at 3 sigma of 30 samples (CI run); static phase +56.5 ps at tt (loop run of commit fa7636b), +73.0 ps at ss_hot (CI run), ff_cold not simulated |
 | R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | unmet after three attempts: 11.0/10.9/5.2/4.1, 20.1/19.9/10.5/7.8, 13.0/16.0/21.2/19.3 % (CI run); docs/failures/vco-drift-at-flat-current.md |
 | R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.20–3.50 % met at tt; 1.92–3.12 and 2.29–3.78 % unmet (CI run); band search lands mid-chain at every corner and ratio (logic) |
@@ -24,14 +24,14 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | in part: REFLOST, LOCK, HOLD and relock met; the code is lost before HOLD (13 cells), since the PFD holds DN with no REF (docs/failures/logic-holdover-drain.md) |
 | R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines | jitter: `rms_bias_ps` | unmet: ring bias 15.5 ps against 4, from devices after the filter (docs/jitter.md) |
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
-| R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
+| R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.64 / 4.77 / 5.02 mV a cycle (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold), the UP and DN sides balanced at tt only; overlap 162 / 195 / 123 ps in the chain fixture |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias) | blocks `startup_ok`; loop transients with default options | start-up met at every corner (836 / 995 / 692 ns, CI run); the starting state still needs its aids (OP_AID, solved first at 125 °C), printed by loop and step; pending |
 | R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
-| R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset −36..+52 / −37..+44 / −42..+25 ps (CI run: tt 2 ps over the 50 ps target); loop-quarter not run (pending) |
-| R23 | VBF and VBS kicks scale with the position | non-active cells' steering parked | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 3.6 / 5.1 / 2.6 and 2.9 / 3.5 / 3.2 mV from the active pair only; pulse-train ratio unmet (R16) |
+| R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset +6..+48 / +46..+98 / -65..-17 ps (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold): met at tt; moves across a handover differ by -0.007 / +0.016 cell (up / down, tt); loop-quarter not run (pending) |
+| R23 | VBF and VBS kicks scale with the position | the four currents live in refcur; cells hold no current source, and nothing in a non-active cell moves | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 5.06 / 9.56 / 3.63 and 2.64 / 3.13 / 3.43 mV (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold), independent of the position; pulse-train ratio unmet (R1) |
 | R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); wall time over 30 minutes |
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.61–10.84 / 4.66–9.19 / 4.66–13.13 MHz, up to 2.01 dB through the ramp with taps frozen (landing) |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.526 bench, 0.472 fitted; CI run) |

@@ -12,3 +12,6 @@
   against 0.5, largest next to a handover and in the first 100 ns after a held UP (chain bench,
   chain group, commit 8717240). Still open: it follows the steering-gate runts and the unequal
   held rates (notes on steering-gate runts and on held DN slower than held UP).
+- Steering in refcur (note on steering-gate runts, attempt 7): the drift is 2.64 / 4.77 / 5.02 mV a
+  cycle at tt / ss_hot / ff_cold (chain group, commit ef25773, runs a4g_tt, a4g_ss_hot, a4g_ff_cold); it is the dT = 0 balance of the UP and DN sides, set at
+  tt, which DN wins at ss_hot and UP at ff_cold. Still open.

@@ -13,3 +13,7 @@
   bench's held-DN deck on that netlist, build/dev/fix). The source's window is therefore not the
   cause, or not the only one.
 - Fix: open; next, the held-DN deck's steering gates G3 and G4 and the VM rail during the hold.
+- Redesign (steering in refcur, note on steering-gate runts, attempt 7): the four currents sit in
+  refcur and the cell's B reaches them through a transmission gate. Held DN and UP: 18.40 and
+  18.27 ns at tt, 21.11 and 19.42 ns at ss_hot (DN 9 % slower), 15.95 and 16.59 ns at ff_cold
+  (chain group, commit ef25773, runs a4g_tt, a4g_ss_hot, a4g_ff_cold). Met at tt; the ss_hot gap is open.

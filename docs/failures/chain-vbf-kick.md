@@ -10,3 +10,6 @@
 - Redesign: cells that are not active keep their gates parked, so their drains never move; what
   is left comes from the active pair. vbf_kick_mv 3.6, 5.1, 2.6 at tt, ss_hot, ff_cold; vbs_kick_mv 2.9,
   3.5, 3.2 (chain bench, chain group, commit 8717240).
+- Steering in refcur: the four currents' drains stay at VH - Vgs and VL + Vsg whichever way they
+  are steered; vbf_kick_mv 5.06, 9.56, 3.63 and vbs_kick_mv 2.64, 3.13, 3.43 at tt, ss_hot,
+  ff_cold (chain group, commit ef25773, runs a4g_tt, a4g_ss_hot, a4g_ff_cold).

@@ -13,3 +13,6 @@
   28.9 ns at ss_hot (2.60:1), against 3:1 (chain bench, dt_rct0_ns and dt_rct15_ns, commit
   8717240). The fast end compresses (dt_rct0 10.2 ns against about 9 ns for 8 % steps); the cause
   is not isolated yet.
+- With the steering in refcur (the cells' own sources gone): dt_rct15/dt_rct0 3.07 / 2.95 / 3.04
+  at tt / ss_hot / ff_cold (chain group, commit ef25773, runs a4g_tt, a4g_ss_hot, a4g_ff_cold);
+  ss_hot still under 3.
