@@ -167,7 +167,7 @@ def vco_fixture(c, code, extra=()):
         f"VPROP prop 0 {vdd / 2}",
         f"VBAND0 band0 0 {vdd if code & 1 else 0}", f"VBAND1 band1 0 {vdd if code & 2 else 0}",
         *[f"VB{k} B{k} 0 {vdd}" for k in range(24)],
-        "XVCO " + " ".join(f"B{k}" for k in range(24)) + " prop band0 band1 vrn vrp outp outn vdda 0 vco",
+        "XVCO " + " ".join(f"B{k}" for k in range(24)) + " prop band0 band1 vrn vrp 0 outp outn vdda 0 vco",
         "XBF outp outn yf vddd 0 outbuf", "CLF yf 0 10f",      # outbuf_f and the divider's clock input
         "XBO outp outn yo vddd 0 outbuf", "CLO yo 0 100f",     # outbuf_o into the pin's 100 fF
         *extra,
@@ -327,10 +327,10 @@ def ring_noise(c, op, sens):
     """Each device of ring stage 1 at the NPH bias points; phase noise of the whole ring."""
     ports, devs = subckt("vco_cell")
     bias = sens["bias"]
-    # stage 1 of spice/vco.spice: XR1 OUTN OUTP VCN VCP P2 N2 VDDA VSS
-    conn = dict(zip(ports, ["outn", "outp", "vcn", "vcp", "p2", "n2", "vdda", "0"]))
+    # stage 1 of spice/vco.spice: XR1 OUTN OUTP VCN VCP INIT P2 N2 VDDA VSS, INIT low (running)
+    conn = dict(zip(ports, ["outn", "outp", "vcn", "vcp", "0", "p2", "n2", "vdda", "0"]))
     node_v = lambda n, m: 0.0 if n == "0" else float(bias[n][m])  # noqa: E731
-    local = {"sp": "sp", "sn": "sn"}
+    local = {"sp": "sp", "sn": "sn", "stopb": "vdda"}
     kidx = {"p2": 0, "n2": 1, "sp": 2, "sn": 3}
     # the kicks give each node's shape over the cycle; its mean is the DC current's (the kicks, read
     # 12 cycles on, miss part of the ring's slow settling, which a DC current includes)
@@ -444,7 +444,7 @@ def fbpath(c):
     p_pfd, d_pfd = subckt("pfd")
     # instances and their wiring in this deck
     inst = {"xbf": (p_buf, d_buf, ["inp", "inn", "ckf", "vddd", "0"]),
-            "xdiv.xf0": (p_ff, d_ff, ["xdiv.d0", "ckf", "fb", "xdiv.qb0", "vddd", "0"]),
+            "xdiv.xf0": (p_ff, d_ff, ["xdiv.d0", "ckf", "0", "fb", "xdiv.qb0", "vddd", "0"]),
             "xpfd": (p_pfd, d_pfd, ["ref", "fb", "init", "hold", "fup", "up", "upb", "dn", "dnb", "vddd", "0"])}
     # the timed nodes: FB rising -> DN rising, REF rising -> UP rising
     dn_path = ["xbf.xn", "xbf.z", "ckf", "xdiv.qb0", "fb", "xpfd.sqd", "xpfd.qd", "xpfd.dni", "xpfd.od1",
@@ -474,7 +474,7 @@ def fbpath(c):
             f"VIN inn 0 PULSE({vdd} 0 0 150p 150p {tin / 2 - 150e-12:.4e} {tin:.4e})",
             "XBF inp inn ckf vddd 0 outbuf",
             "VR0 r0 0 0", "VR1 r1 0 0", f"VR2 r2 0 {vdd}",
-            "XDIV ckf r0 r1 r2 fb vddd 0 divider",
+            "XDIV ckf r0 r1 r2 0 fb vddd 0 divider",
             f"VREF ref 0 PULSE(0 {vdd} {t_ref0:.4e} 30p 30p 5n 10n)",
             f"VINIT init 0 PWL(0 {vdd} 2n {vdd} 2.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
             "XPFD ref fb init hold fup up upb dn dnb vddd 0 pfd",

@@ -6,9 +6,9 @@ of the ring (meas_landing, design review R17), picks the range code where 800 MH
 mid-chain, presets the chain one cell below the landing cell, and releases INIT so that the first
 reference edge leads the feedback edge by 2 ns (both errors push the same way). Taps stay at the
 middle (CPT = RCT = 8): the rows are untrimmed. REF enters through a kit inverter fed by the
-bench's pulse source, and the phase is read at that inverter's output (R20). The loop runs with the
-kit's default options from the preset's operating point (R18); only that starting state is
-solved with an aid (OP_AID), which the bench prints.
+bench's pulse source, and the phase is read at that inverter's output (R20). Everything runs with
+the kit's default options from the preset's operating point (R18): INIT holds the ring stopped and
+the divider cleared, so that state is defined in the circuit, and the release starts the ring.
 Figures, as the specification reads them:
   locked          1 when, over the last 500 ns, |phase error| <= 150 ps and the chain moves < 1 cell
   lock_time_ns    from release to the first reference edge after which |error| stays <= 150 ps
@@ -36,7 +36,8 @@ import meas_landing  # noqa: E402
 F_OUT = 800.0        # MHz, ratio 8
 RATIO = 4            # N = 4 + RATIO = 8
 TAP = 8              # middle tap of CPT and RCT: untrimmed
-T_PRE = 60e-9        # INIT (preset) time of the first pass, which finds the feedback's phase
+T_REL = 2e-9         # INIT's fall (the release) in both passes
+T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
 T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock and the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
@@ -89,20 +90,17 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
     return "\n".join(lines)
 
 
-# The whole loop's operating point does not converge with the kit's default options: the divider's
-# TSPC flops hold dynamic nodes that only leakage defines while the ring sits at its metastable
-# point (docs/failures/loop-operating-point.md). The aids below find the starting state only: the
-# operating point is solved first at OP_AID_TEMP, where leakage defines those nodes, then at the
-# corner's own temperature from that solution (.nodeset), both under OP_AID; every transient starts
-# from the second (uic, every node by .ic) with the default options, so no aid changes the circuit
-# that is simulated.
+# The starting state is the preset's operating point with the kit's default options: while INIT is
+# high the ring is held stopped and the divider cleared (docs/failures/loop-operating-point.md,
+# attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
+# OP_AID is the step bench's aid (its INIT stays low, so its ring is not stopped).
 OP_AID = "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3"
 OP_AID_TEMP = 125
 
 
-def _solve(name, head, control, minutes):
-    """Node voltages of the operating point of a transient of the deck's head, under OP_AID."""
-    lines = head + [f".options klu {OP_AID}", ".control", "set num_threads=1", *control, "set wr_vecnames",
+def _solve(name, head, control, minutes, aid=True):
+    """Node voltages of the operating point of a transient of the deck's head (under OP_AID if aid)."""
+    lines = head + [f".options klu {OP_AID if aid else ''}".rstrip(), ".control", "set num_threads=1", *control, "set wr_vecnames",
                     "set wr_singlescale", "tran 1e-13 1e-13", f"wrdata {name}.dat all", "echo done = 1",
                     ".endc", ".end"]
     ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
@@ -124,13 +122,16 @@ def _solve(name, head, control, minutes):
     return state
 
 
-def start_state(name, text, minutes=30, hot_first=True):
+def start_state(name, text, minutes=30, hot_first=True, aid=True):
     """The deck's operating point, as .ic entries of every node. It is the operating point of a
-    transient, so that the deck's own .ic (if any) holds its nodes while it is solved. hot_first
-    False: solved at the corner's temperature alone (the step deck, whose .ic holds the chain and
-    PROP, converges so at every corner)."""
+    transient, so that the deck's own .ic (if any) holds its nodes while it is solved. aid False:
+    the kit's default options (the loop, whose INIT holds the ring stopped). hot_first False:
+    solved at the corner's temperature alone (the step deck, whose .ic holds the chain and PROP,
+    converges so at every corner)."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
+    if not aid:
+        return _solve(name, head, [], minutes, aid=False)
     if not hot_first:
         return _solve(name, head, [], minutes)
     hot = _solve(f"{name}_hot", head, [f"option temp={OP_AID_TEMP}"], minutes)
@@ -255,32 +256,35 @@ def main():
     preset = int(round(land)) - 1
     print(f"* band {band}, {8 * f_ref:.1f} MHz lands at cell {land:.2f}, preset {preset}, REF {f_ref:.3f} MHz",
           file=sys.stderr)
-    # Pass 0: the preset's operating point. Pass 1: the preset alone, to find the feedback's phase.
-    d = deck(c, args.standin, band, preset, 1e-3, 1e-3, T_PRE, "loop_preset", t_ref)
-    ics = start_state("loop_op", d)
-    pre = simulate(c, "loop_preset", with_state(d, ics), T_PRE)
+    # Pass 0: the preset's operating point (INIT high: the ring stopped, the divider cleared).
+    # Pass 1: the release with no REF, to find the feedback's first edges from the stopped ring.
+    t_rel = T_REL
+    d = deck(c, args.standin, band, preset, t_rel, 1e-3, t_rel + T_PASS1, "loop_preset", t_ref)
+    ics = start_state("loop_op", d, aid=args.standin)
+    pre = simulate(c, "loop_preset", with_state(d, ics), t_rel + T_PASS1)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
-    fb = fb[fb > T_PRE / 2]
+    fb = fb[fb > t_rel]
     if len(fb) < 2:
-        raise ngs.BenchError("the feedback does not run during the preset")
+        raise ngs.BenchError("the feedback does not run after the release")
     period = float(np.mean(np.diff(fb)))
-    # The first feedback edge after the release lags the first reference edge by 2 ns; INIT falls
-    # 1 ns before that reference edge, after the feedback edge before it. The pulse falls one
-    # inverter delay (about 30 ps, read in pass 2) before REF rises.
-    n = int(np.ceil((T_PRE + 3e-9 - fb[-1]) / period))
-    t_ref0 = fb[-1] + n * period - 2e-9
-    t_rel = t_ref0 - 1e-9
+    # The first reference edge leads a feedback edge by 2 ns and comes at least 1 ns after the
+    # release (the PFD's reset released first); pass 2 is identical to pass 1 until that edge. The
+    # pulse falls one inverter delay (about 30 ps, read in pass 2) before REF rises.
+    later = fb[fb >= t_rel + 3e-9]
+    if not len(later):
+        raise ngs.BenchError("no feedback edge 3 ns or more after the release in the first pass")
+    t_ref0 = float(later[0]) - 2e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
     w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref), ics),
                  t_rel + T_RUN)
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period,
+               first_fb_ns=(fb[0] - t_rel) * 1e9,
                landing_gap_cells=fig["final_position"] - land, f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
     tag = "" if not quarter else "_quarter"
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
          f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz: "
          f"band {band}, predicted {land:.2f}, preset {preset}")
-    fig["op_aid_gmin_s"] = 1e-9   # the aid of the starting state alone (OP_AID)
     fig["wall_s"] = time.time() - start
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")

@@ -77,7 +77,7 @@ def _ratio_deck(c, f, state, rng, tag, cycles):
     lines = [f"* divider: every ratio at {f / 1e9:.3g} GHz, initial state {tag}", ngs.preamble(["divider"]),
              f"Vddck VDDCK 0 {vdd}", f"Vdd VDDD 0 {vdd}", ".param r0=0 r1=0 r2=0",
              "Vr0 R0 0 {r0*vdd}", "Vr1 R1 0 {r1*vdd}", "Vr2 R2 0 {r2*vdd}", _clock(vdd, f),
-             "xdiv CLK R0 R1 R2 FB VDDD 0 divider", FB_LOAD]
+             "xdiv CLK R0 R1 R2 0 FB VDDD 0 divider", FB_LOAD]
     lines += _ic(state, rng, vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for r in RATIOS:
@@ -143,8 +143,8 @@ def _fmax_deck(c, freqs):
     vdd = c["vdd"]
     lines = ["* tspc_dff as a divide-by-2 with flop 0's load, clock rate sweep", ngs.preamble(), KIT,
              f"Vdd VDDD 0 {vdd}", ".param per=1n", "Vclk CLK 0 PULSE(0 {vdd} {per/4} {0.15*per} {0.15*per} {0.35*per} {per})",
-             "xf QB CLK Q QB VDDD 0 tspc_dff",
-             "xnext Q CLK Qn QBn VDDD 0 tspc_dff", "xg2 Q Q Q 0 0 VDDD VDDD Y2 sky130_fd_sc_hd__o21a_1",
+             "xf QB CLK 0 Q QB VDDD 0 tspc_dff",
+             "xnext Q CLK 0 Qn QBn VDDD 0 tspc_dff", "xg2 Q Q Q 0 0 VDDD VDDD Y2 sky130_fd_sc_hd__o21a_1",
              "Cw Q 0 5f", FB_LOAD.replace("FB", "Q"),
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for k, f in enumerate(freqs):
@@ -180,7 +180,7 @@ def _power_deck(c):
         "* divider power at 800 MHz, N = 8", ngs.preamble(["divider", "refdiv4"]),
         f"Vddck VDDCK 0 {vdd}", f"Vdd VDDD 0 {vdd}", f"Vddr VDDR 0 {vdd}",
         f"Vr0 R0 0 0", "Vr1 R1 0 0", f"Vr2 R2 0 {vdd}", _clock(vdd, f),
-        "xdiv CLK R0 R1 R2 FB VDDD 0 divider", "xref 0 FB CC WD VDDR 0 refdiv4", "Cfbx FB 0 5f",
+        "xdiv CLK R0 R1 R2 0 FB VDDD 0 divider", "xref 0 FB CC WD VDDR 0 refdiv4", "Cfbx FB 0 5f",
         ".control", f"tran {t / 50:.6g} {34 * t:.6g} 0 {t / 50:.6g}",
         f"meas tran idiv avg i(vdd) from={10 * t:.6g} to={34 * t:.6g}", "let power_div_uw = -idiv*" + f"{vdd}" + "*1e6", "print power_div_uw", ".endc", ".end"])
 

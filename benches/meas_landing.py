@@ -73,7 +73,7 @@ def _vco_deck(c, code, points, tag, f_guess):
              f"VBAND0 BAND0 0 {vdd if code & 1 else 0}", f"VBAND1 BAND1 0 {vdd if code & 2 else 0}"]
     lines += [f"VCELL{k} B{k} 0 {v:.4f}" for k, v in enumerate(points[0][0])]
     lines += ["XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
-              "XVCO " + " ".join(f"B{k}" for k in range(24)) + " PROP BAND0 BAND1 VRN VRP OUTP OUTN VDDA 0 vco",
+              "XVCO " + " ".join(f"B{k}" for k in range(24)) + " PROP BAND0 BAND1 VRN VRP 0 OUTP OUTN VDDA 0 vco",
               "XBF OUTP OUTN CKF VDDD 0 outbuf", "CLF CKF 0 15f",      # divider's first flop and wire
               "XBO OUTP OUTN YO VDDD 0 outbuf", "CLO YO 0 100f",
               ".options klu", ".control", "set num_threads=1", "set wr_singlescale"]

@@ -10,20 +10,21 @@
 * (0100 -> 1010 -> ...) and is equal to Q1 on every state of the right sequences. From any of the
 * 16 states the counter is on its sequence within 5 CLK cycles at every ratio (exhaustive check).
 * RATIO is static; E1..E3 are decoded by kit gates off the fast path.
+* INIT high (the ring stopped, CLK low) sets the counter to 1111, FB high (design review R18).
 * Kit cells: the including deck needs
 *   .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 * (with PDK_ROOT written out, e.g. /opt/pdk) and the tspc_dff leaf netlist.
-.subckt divider CLK RATIO0 RATIO1 RATIO2 FB VDDD VSS
+.subckt divider CLK RATIO0 RATIO1 RATIO2 INIT FB VDDD VSS
 * ratio decode (static): E1 = N in {4,5}, E2 = N in {5,6,7}, E3 = N in {7,8} (and RATIO 5..7)
 XE1 RATIO2 RATIO1 VSS VSS VDDD VDDD E1 sky130_fd_sc_hd__nor2_1
 XN01 RATIO0 RATIO1 VSS VSS VDDD VDDD R01N sky130_fd_sc_hd__nor2_1
 XE2 RATIO2 R01N VSS VSS VDDD VDDD E2 sky130_fd_sc_hd__nor2_1
 XE3 RATIO1 RATIO0 RATIO2 VSS VSS VDDD VDDD E3 sky130_fd_sc_hd__a21o_1
 * counter
-XF0 D0 CLK FB QB0 VDDD VSS tspc_dff
-XF1 FB CLK Q1 QB1 VDDD VSS tspc_dff
-XF2 D2 CLK Q2 QB2 VDDD VSS tspc_dff
-XF3 Q2 CLK Q3 QB3 VDDD VSS tspc_dff
+XF0 D0 CLK INIT FB QB0 VDDD VSS tspc_dff
+XF1 FB CLK INIT Q1 QB1 VDDD VSS tspc_dff
+XF2 D2 CLK INIT Q2 QB2 VDDD VSS tspc_dff
+XF3 Q2 CLK INIT Q3 QB3 VDDD VSS tspc_dff
 * feedback (closes the loop at the length N needs) and start-up correction
 XG0 Q1 E1 Q2 E2 Q3 E3 VSS VSS VDDD VDDD D0 sky130_fd_sc_hd__a222oi_1
 XG2 FB Q2 Q1 VSS VSS VDDD VDDD D2 sky130_fd_sc_hd__o21a_1

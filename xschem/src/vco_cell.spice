@@ -7,7 +7,9 @@
 * minimum L, since 2x L halves the ring's top speed (1.19 GHz against 2.7 GHz, tt).
 * PMOS switch bodies on the starved rail SP: no body effect, about 10 % more speed.
 * NMOS switches and loads low-threshold: a smaller threshold share of the delay, less drift (R3).
-.subckt vco_cell INP INN VCN VCP OUTP OUTN VDDA VSS
+* STOP high holds OUTP high and OUTN low (the ring stopped in a defined state, design review R18).
+* Every stage has the stop pair, for equal loading; only the first stage's STOP is driven.
+.subckt vco_cell INP INN VCN VCP STOP OUTP OUTN VDDA VSS
 XMPS SP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.3 ; starver, 2x the VCP diode in vco_bias (ring current 2x the diode's); 2x min L for flicker
 XMNS SN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ; starver, 2x the VCN diode in vco_bias; 2x min L for flicker
 XMP1 OUTN INP SP SP sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; switch; large against the 5 fF wire load so the ring stays near f proportional to current up to 1.2 GHz
@@ -18,6 +20,10 @@ XMP3 OUTN OUTP SP SP sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; cross-coupled load, 
 XMN3 OUTN OUTP SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 ; cross-coupled load, a quarter of the switch
 XMP4 OUTP OUTN SP SP sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; cross-coupled load, as XMP3
 XMN4 OUTP OUTN SN VSS sky130_fd_pr__nfet_01v8_lvt W=0.75 L=0.15 ; cross-coupled load, as XMN3
+XMT1 STOPB STOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; stop inverter, minimum: static
+XMT2 STOPB STOP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; stop inverter
+XMT3 OUTN STOP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; stop: OUTN to VSS, on the rail past the starver, so it outdrives the starved switch
+XMT4 OUTP STOPB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; stop: OUTP to VDDA, 2x the n-device (mobility)
 C1 OUTP VSS 5f ; wire load: the output crosses to the next stage
 C2 OUTN VSS 5f ; wire load: the output crosses to the next stage
 C3 SP VSS 1f ; wire load, short net
