@@ -99,9 +99,11 @@ OP_AID_TEMP = 125
 
 
 def _solve(name, head, control, minutes, aid=True):
-    """Node voltages of the operating point of a transient of the deck's head (under OP_AID if aid)."""
+    """Node voltages of the operating point of a transient of the deck's head, under OP_AID (the deck's
+    .ic holds its nodes); aid False: the plain operating point with the kit's default options."""
+    analysis = "tran 1e-13 1e-13" if aid else "op"
     lines = head + [f".options klu {OP_AID if aid else ''}".rstrip(), ".control", "set num_threads=1", *control, "set wr_vecnames",
-                    "set wr_singlescale", "tran 1e-13 1e-13", f"wrdata {name}.dat all", "echo done = 1",
+                    "set wr_singlescale", analysis, f"wrdata {name}.dat all", "echo done = 1",
                     ".endc", ".end"]
     ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
     with open(ngs.workdir() / f"{name}.dat") as f:
