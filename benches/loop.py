@@ -93,17 +93,12 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 # The starting state is the preset's operating point with the kit's default options: while INIT is
 # high the ring is held stopped and the divider cleared (docs/failures/loop-operating-point.md,
 # attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
-# OP_AID is the step bench's aid (its INIT stays low, so its ring is not stopped).
-OP_AID = "gmin=1e-9 abstol=1e-10 vntol=1e-4 reltol=2e-3"
-OP_AID_TEMP = 125
 
 
-def _solve(name, head, control, minutes, aid=True):
-    """Node voltages of the operating point of a transient of the deck's head, under OP_AID (the deck's
-    .ic holds its nodes); aid False: the plain operating point with the kit's default options."""
-    analysis = "tran 1e-13 1e-13" if aid else "op"
-    lines = head + [f".options klu {OP_AID if aid else ''}".rstrip(), ".control", "set num_threads=1", *control, "set wr_vecnames",
-                    "set wr_singlescale", analysis, f"wrdata {name}.dat all", "echo done = 1",
+def _solve(name, head, minutes):
+    """Node voltages of the operating point of the deck's head (kit's default options, KLU)."""
+    lines = head + [".options klu", ".control", "set num_threads=1", "set wr_vecnames",
+                    "set wr_singlescale", "op", f"wrdata {name}.dat all", "echo done = 1",
                     ".endc", ".end"]
     ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
     with open(ngs.workdir() / f"{name}.dat") as f:
@@ -124,21 +119,11 @@ def _solve(name, head, control, minutes, aid=True):
     return state
 
 
-def start_state(name, text, minutes=30, hot_first=True, aid=True):
-    """The deck's operating point, as .ic entries of every node. It is the operating point of a
-    transient, so that the deck's own .ic (if any) holds its nodes while it is solved. aid False:
-    the kit's default options (the loop, whose INIT holds the ring stopped). hot_first False:
-    solved at the corner's temperature alone (the step deck, whose .ic holds the chain and PROP,
-    converges so at every corner)."""
+def start_state(name, text, minutes=30):
+    """The deck's operating point (INIT high at time 0), as .ic entries of every node."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
-    if not aid:
-        return _solve(name, head, [], minutes, aid=False)
-    if not hot_first:
-        return _solve(name, head, [], minutes)
-    hot = _solve(f"{name}_hot", head, [f"option temp={OP_AID_TEMP}"], minutes)
-    guess = [".nodeset " + " ".join(hot[i:i + 8]) for i in range(0, len(hot), 8)]
-    return _solve(name, head + guess, [], minutes)
+    return _solve(name, head, minutes)
 
 
 def with_state(text, ics):
@@ -262,7 +247,7 @@ def main():
     # Pass 1: the release with no REF, to find the feedback's first edges from the stopped ring.
     t_rel = T_REL
     d = deck(c, args.standin, band, preset, t_rel, 1e-3, t_rel + T_PASS1, "loop_preset", t_ref)
-    ics = start_state("loop_op", d, aid=args.standin)
+    ics = start_state("loop_op", d)
     pre = simulate(c, "loop_preset", with_state(d, ics), t_rel + T_PASS1)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
     fb = fb[fb > t_rel]

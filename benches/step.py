@@ -7,9 +7,11 @@ bias (meas_landing), fixed before the loop runs (C2):
   Gp = (Kp/f)(Icp/Cp)T_hold, Gi = (Ko/f)T/dt   Kp from PROP +-0.1 V, Icp/Cp from the pump driven
   by the pfd, T_hold = REF's high time (5 ns), Ko (the landing cell's step) and dt (UP held from a
   preset at the landing cell) from the VCO curves and intpath.
-Then the loop, started in lock: the chain's cells below the predicted landing full, the active pair
-at the landing's voltages and PROP at VDD/2 by initial conditions (INIT stays low), HOLD high until
-the first reference edge, which comes at a feedback edge (no phase error); a first pass with HOLD
+Then the loop, started in lock: the operating point with INIT high (the ring stopped, the divider
+cleared, the chain preset to the cells below the landing; kit's default options, R18), then the
+active pair at the landing's voltages and PROP at VDD/2 by initial conditions; INIT falls over the
+first 10 ps (the ring starts, the chain keeps its initial conditions), HOLD stays high until the
+first reference edge, which comes at a feedback edge (no phase error); a first pass with HOLD
 always high finds that edge. Then 20 settling cycles, 50 steady cycles, REF's edges 300 ps later
 (+300 ps step), and 40 cycles later back (-300 ps step), each judged over its next 40 cycles.
 Figures:
@@ -38,6 +40,7 @@ T_REF = 10e-9
 STEP = 300e-12
 N_SETTLE, N_STEADY, N_BETWEEN, N_AFTER = 20, 50, 40, 40
 T_PASS1 = 40e-9
+T_INIT = 10e-12      # INIT's fall at the start: the preset acts on the chain for a few ps only
 
 
 def ref_pwl(vdd, t_first, n, shift):
@@ -60,11 +63,13 @@ def lock_ics(vdd, land):
     return ics
 
 
-def step_deck(c, band, land, ratio, name, t_stop, hold_until, ref_lines, ics):
+def step_deck(c, band, land, ratio, name, t_stop, hold_until, ref_lines):
     vdd = c["vdd"]
-    # INIT low from the start (the initial conditions hold the chain); HOLD until the first edge.
-    return loop.deck(c, False, band, 24, 1.0, ref_lines, t_stop, name, T_REF, ratio=ratio, ics=ics,
-                     step=1 / (50 * 100e6 * (4 + ratio)), init="Vinit INIT 0 0",
+    # INIT high at the operating point only (the ring stopped, the chain preset to the cells below
+    # the active pair's upper cell); HOLD until the first edge.
+    preset = int(math.floor(min(max(land, 0.0), 24.0) + 0.5))
+    return loop.deck(c, False, band, preset, 1.0, ref_lines, t_stop, name, T_REF, ratio=ratio,
+                     step=1 / (50 * 100e6 * (4 + ratio)), init=f"Vinit INIT 0 PWL(0 {vdd} {T_INIT:.3g} 0)",
                      hold=f"Vhold HOLD 0 PWL(0 {vdd} {hold_until:.9e} {vdd} {hold_until + 50e-12:.9e} 0)")
 
 
@@ -98,12 +103,12 @@ def main():
     t_blocks = time.time() - start
     print(f"* band {band}, {f_mhz:.0f} MHz lands at {land:.2f}; Kp {kp:.1f} MHz/V, Ko {ko:.2f} MHz, "
           f"Icp/Cp {prop:.4f} V/ns, dt {dt:.2f} ns: Gp {gp:.4f}, Gi {gi:.5f} ({t_blocks:.0f} s)", file=sys.stderr)
-    # Pass 1: HOLD high throughout, to find the feedback's edges.
-    # Pass 0: the operating point with the chain and PROP held at the landing (loop.start_state).
-    d = step_deck(c, band, land, ratio, "step_pass1", T_PASS1, 1.0, ref_pwl(vdd, 1e-3, 1, lambda k: 0.0),
-                  lock_ics(vdd, land))
-    ics = loop.start_state("step_op", d, hot_first=False)
-    d = step_deck(c, band, land, ratio, "step_pass1", T_PASS1, 1.0, ref_pwl(vdd, 1e-3, 1, lambda k: 0.0), ())
+    # Pass 0: the operating point with INIT high (loop.start_state), then the chain and PROP at the
+    # landing. Pass 1: HOLD high throughout, to find the feedback's edges.
+    d = step_deck(c, band, land, ratio, "step_pass1", T_PASS1, 1.0, ref_pwl(vdd, 1e-3, 1, lambda k: 0.0))
+    ics = loop.start_state("step_op", d)
+    held = {i.split("=")[0] for i in lock_ics(vdd, land)}
+    ics = [i for i in ics if i.split("=")[0] not in held] + lock_ics(vdd, land)
     p1 = loop.simulate(c, "step_pass1", loop.with_state(d, ics), T_PASS1)
     fb = loop.rising(p1["t"], p1["fb"], vdd / 2)
     fb = fb[fb > 10e-9]
@@ -118,7 +123,7 @@ def main():
     k1 = N_SETTLE + N_STEADY
     shift = lambda k: STEP if k1 <= k < k1 + N_BETWEEN else 0.0
     t_stop = t_first + (n_edges - 1) * T_REF + 2e-9
-    d = step_deck(c, band, land, ratio, "step", t_stop, hold_until, ref_pwl(vdd, t_first, n_edges, shift), ())
+    d = step_deck(c, band, land, ratio, "step", t_stop, hold_until, ref_pwl(vdd, t_first, n_edges, shift))
     w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=70)
     ref, e = loop.errors(w, vdd, t_first - 1e-9, T_REF)
     if len(ref) < n_edges or not np.all(np.isfinite(e[:n_edges])):
@@ -139,7 +144,6 @@ def main():
     plot(e, steady.mean(), model, k1, ngs.workdir() / f"step_{c['name']}_n{n_div}.png",
          f"Sielto transistors, {c['name']}, {f_mhz:.0f} MHz: steps of +-300 ps; model Gp {gp:.3f}, Gi {gi:.4f}")
     np.savetxt(ngs.workdir() / "step_errors_ps.txt", e)
-    fig["op_aid_gmin_s"] = 1e-9   # the aid of the starting state alone (loop.OP_AID)
     fig["wall_s"] = time.time() - start
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")

@@ -37,13 +37,21 @@ the plan's table, the reason is given.
 | dac_bias | leaf | VRP ID0..ID23 VDDA VSS (the 24 unit currents, growing along the chain) |
 | dac_unit | leaf | B ID VMID IOUT VDDA VSS |
 | vco_bias | leaf | PROP BAND0 BAND1 VRN VRP IDAC VMID VCN VCP VDDA VSS |
-| vco_cell | leaf | INP INN VCN VCP OUTP OUTN VDDA VSS |
-| vco | SPICE | B0..B23 PROP BAND0 BAND1 VRN VRP OUTP OUTN VDDA VSS |
+| vco_cell | leaf | INP INN VCN VCP STOP OUTP OUTN VDDA VSS (STOP high: OUTP high, OUTN low) |
+| vco | SPICE | B0..B23 PROP BAND0 BAND1 VRN VRP INIT OUTP OUTN VDDA VSS (INIT high: the ring stopped) |
 | outbuf | leaf | INP INN Y VDDD VSS |
-| tspc_dff | leaf | D CLK Q QB VDDD VSS |
-| divider | SPICE | CLK RATIO0 RATIO1 RATIO2 FB VDDD VSS |
+| tspc_dff | leaf | D CLK R Q QB VDDD VSS (R high with CLK low: QB low, Q high) |
+| divider | SPICE | CLK RATIO0 RATIO1 RATIO2 INIT FB VDDD VSS (INIT high: Q0..Q3 = 1111) |
 | refdiv4 | SPICE | REF FB CLK_CTRL CLK_WD VDDD VSS |
 | sielto | SPICE | the whole loop (spice/sielto.spice) |
+
+INIT reaches the ring and the divider as well as the PFD and the chain (design review R18): while
+it is high, the first ring stage's stop pair holds P2 high and N2 low, so the ring rests with OUTP
+high, OUTN low and the divider's clock low, and the divider's flops are cleared to 1111 (FB high).
+Each flop's reset is one minimum NMOS on QB, the only node that a low clock leaves floating. The
+fall of INIT starts the ring from that state. Every ring stage carries the stop pair (equal
+loading); stages 2 to 5 tie STOP to VSS. A sequencer that holds INIT high during the preset thus
+holds the VCO in reset, and the loop's operating point has one defined solution.
 
 Why the DAC has two leaves: a unit's size follows its position (units grow by 2^(1/24) a cell so
 that every cell moves the frequency by the same share). xschem writes no parameters on a leaf's

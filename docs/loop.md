@@ -5,7 +5,7 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 
 | Bench | Ratio | What it does | Rows |
 |---|---|---|---|
-| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing and the first reference edge 2 ns ahead of the feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
+| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing, the release 2 ns in and the first reference edge 2 ns ahead of a feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
 | step | 4 (400 MHz) | Gp and Gi from block decks at the landing point, then the loop started in lock: 20 settling cycles, 50 steady cycles, a +300 ps reference step and 40 cycles later a −300 ps step | model_step |
 
 ## How the decks are built
@@ -15,13 +15,18 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 - The VCO curves come from the bias block in front of the `vco` level with both output buffers
   (R17). A position is counted in cells of charge, with the active pair where the chain holds it
   at lock (passed cells on VLO, resting on VHI, the pair 0.5 V apart between them).
-- The transients run with the kit's default options (KLU as the solver). Only the starting state,
-  the preset's operating point, is solved with a larger gmin and looser tolerances; every
-  transient starts from it with `uic` and every node set by `.ic` (R18;
-  `docs/failures/loop-operating-point.md` gives the three attempts without it).
-- The step bench holds the chain and PROP by `.ic` while its starting state is solved, keeps INIT
-  low and HOLD high until the first reference edge, and places that edge on a feedback edge found
-  in a first pass, so the loop starts in lock (R24).
+- Everything runs with the kit's default options (KLU as the solver). The starting state is the
+  preset's operating point: while INIT is high the ring is held stopped (OUTP high, the divider's
+  clock low) and the divider cleared (FB high), so every bistable or dynamic node has a defined
+  state in the circuit and the plain `op` converges (R18; `docs/failures/loop-operating-point.md`,
+  attempt 7). Every transient starts from it with `uic` and every node set by `.ic`.
+- The loop bench's first pass releases INIT 2 ns in with no REF and reads the feedback's first
+  edges from the stopped ring; the second pass is the same until its first reference edge, which
+  leads the first feedback edge at least 3 ns after the release by 2 ns.
+- The step bench solves its operating point with INIT high and the chain preset to the cells below
+  the landing, then sets the active pair and PROP by `.ic`; INIT falls over the first 10 ps (the
+  ring starts), HOLD stays high until the first reference edge, and that edge is placed on a
+  feedback edge found in a first pass, so the loop starts in lock (R24).
 - The model's sequence is `step_sequence` of the cycle model, with Gp = (Kp/f)(Icp/Cp)T_hold and
   Gi = (Ko/f)T/dt from the step bench's own block decks (architecture, Loop equations and budget).
   Gp and Gi fitted to the transistor sequence are printed as a diagnostic only (R10, C2).

@@ -1,4 +1,4 @@
-# Loop: the whole loop's operating point does not converge with the kit's default options
+# Loop: the whole loop's operating point does not converge with the kit's default options (fixed)
 
 - Symptom: the loop bench's preset deck, with the kit's default options, fails every stepping
   method of ngspice (dynamic gmin, true gmin, source stepping) at tt and goes on in the transient
@@ -42,3 +42,29 @@
   The bench now solves at 125 °C first, then at the corner's temperature from it (attempts 4 and
   5; the loop at tt with it: README's results). ff_cold stays open: its starting state is not
   found, so the loop is not simulated there (pending).
+
+Fixed in the circuit (attempt 7): the nodes without a defined state got one.
+
+  7. The ring held stopped and the divider cleared while INIT is high. Every `vco_cell` has a stop
+     pair (NMOS W = 1 from OUTN to VSS, PMOS W = 2 from OUTP to VDDA, and a minimum inverter for the
+     PMOS gate); only the first stage's STOP is INIT, so the ring rests with P2 high and N2 low
+     (stage 1 fights its own starved switches: P2 1.19 to 1.23 V, N2 0.17 to 0.29 V; stage 2 on
+     restores full levels) and OUTP high, OUTN low, the divider's clock low. With the clock low the
+     TSPC flop's only floating node is QB; one minimum NMOS on QB, gated by INIT, clears it (Q high,
+     the counter at 1111, FB high). A first deck with the pair the other way round (clock high) still
+     left A and B floating in a loop through the counter: ff_cold failed every stepping method and
+     tt converged with FB at 0.78 V. With the clock low and the flops cleared, the preset's operating
+     point converges with the kit's default options (true gmin stepping, the ngspice default) in
+     9 s at tt, 3 s at ss_hot and 14 s at ff_cold (operating-point decks of the loop's preset deck,
+     development folder), and every node sits at a rail or a bias level. The transient form of that
+     operating point (`tran 1e-13 1e-13`, which the aided bench used) fails at the default options
+     with "Timestep too small" at its first time point, so the bench now solves a plain `op`. The
+     release starts the ring: at ff_cold the first feedback edge comes 5.97 ns after INIT falls,
+     the next two 10.9 and 11.3 ns apart (the chain drains with no REF).
+     Cost: the stop pair's drain load slows the ring; at ff_cold 800 MHz now lands at cell 7.33 of
+     code 2 (5.81 before). The QB reset adds 6 ps to the divider's FB delay at ss_hot (219.5 ps
+     against 213.7), and the flop still toggles at 2.5 GHz there (blocks, div group at ss_hot).
+  The bench no longer uses OP_AID, the 125 °C first solve or `op_aid_gmin_s`. The step bench starts
+  the same way: its operating point is solved with INIT high (the chain preset to the cells below
+  the landing), then the active pair and PROP are set by initial conditions and INIT falls over the
+  first 10 ps.
