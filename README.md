@@ -94,20 +94,23 @@ and PFD 0.13 ps; the free-running ring's L(1 MHz) is −89.2 dBc/Hz (`docs/jitte
 from a preset one cell below the landing with the first reference edge 2 ns ahead: in 201 ns, with
 +56.5 ps of static phase error, a −37.3 dBc reference spur and 4.18 mW (2995 s). At ss_hot the loop settles at the predicted cell (gap 0.04) with
 +73 ps of mean error and a −36.1 dBc spur but reaches 215 ps over its last 500 ns, so it is not
-locked. At ff_cold the loop's starting state is not found, so the loop is not simulated there
-(`docs/failures/loop-operating-point.md`). The step bench meets model_step at tt (16.6 %) and
-ff_cold (18.5 %), not at ss_hot (21.6 %).
+locked. At ff_cold, with INIT holding the ring stopped and the divider cleared (R18), the loop
+locks in 454 ns with +28.8 ps of static phase error, a −33.2 dBc spur and 4.88 mW; 800 MHz lands at
+cell 7.33 of code 2 and the chain settles at 7.23 (`signoff sim signoff/sielto.toml loop --corner
+ff_cold`, commit 3278ee3, 1641 s). The tt and ss_hot loops above ran before that change. The step
+bench meets model_step at tt (16.6 %) and ff_cold (18.5 %), not at ss_hot (21.6 %) (CI run).
 
-Every transient runs with the kit's default options; only the starting state is solved with an aid
-(R18, printed by the benches). The chain's redesign (R16, R22, R23) follows UP and DN through the
+Everything runs with the kit's default options: the loop's starting state is the preset's
+operating point, in which INIT holds the ring stopped and the divider's flops cleared, so it has one
+defined solution (R18, `docs/failures/loop-operating-point.md`). The chain's redesign (R16, R22, R23) follows UP and DN through the
 reset overlap on rails VLO and VHI, but its dead zone and pulse-train gain miss their targets after
 three attempts (`docs/failures/chain-steering-line-runts.md`); the ring's drift at fixed code (R3)
 misses 10 % after three attempts and drives the ramp's loss-of-lock flags. Notes: `docs/vco.md`,
 `docs/loop.md`, `docs/model.md`, `docs/registers.md`, `docs/jitter.md`, `docs/crossings.md`; the
 review table `docs/review.md`; design failures in `docs/failures/`.
 
-The plots are copied from those runs' folders: the loop's transients at tt and ss_hot
-(`docs/img/lock_tt.png`, `lock_ss_hot.png`, by `benches/loop.py`), the phase steps
+The plots are copied from those runs' folders: the loop's transients at tt, ss_hot and ff_cold
+(`docs/img/lock_tt.png`, `lock_ss_hot.png`, `lock_ff_cold.png`, by `benches/loop.py`), the phase steps
 (`step_tt_n4.png`, `step_ss_hot_n4.png`, `step_ff_cold_n4.png`, by `benches/step.py`), the tuning
 curves (`tuning_tt.png` by `benches/blocks.py`; `vco_tuning_*.png` in `docs/vco.md`), phase noise
 by source (`phase_noise_tt.png`, by `benches/jitter.py`), one acquisition of the logic
@@ -115,6 +118,7 @@ by source (`phase_noise_tt.png`, by `benches/jitter.py`), one acquisition of the
 
 ![transistor loop at tt](docs/img/lock_tt.png)
 ![transistor loop at ss_hot](docs/img/lock_ss_hot.png)
+![transistor loop at ff_cold](docs/img/lock_ff_cold.png)
 ![phase steps at tt](docs/img/step_tt_n4.png)
 ![tuning curves at tt](docs/img/tuning_tt.png)
 ![phase noise by source at tt](docs/img/phase_noise_tt.png)

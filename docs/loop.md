@@ -65,8 +65,21 @@ Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter
 | tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit fa7636b | 16.77 | 16.68 | −0.09 | 1 | 201 ns | +56.5 ps | −37.3 dBc | 4.18 mW | 2995 s |
 | ss_hot | CI run of commit 1314b45 | 14.35 | 14.39 | 0.04 | 0 (215 ps) | — | +73.0 ps | −36.1 dBc | 3.61 mW | 3571 s |
 | ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
+| ff_cold | `signoff sim signoff/sielto.toml loop --corner ff_cold`, commit 3278ee3 (ring stopped and divider cleared by INIT, no aid) | 7.33 | 7.23 | −0.10 | 1 | 454 ns | +28.8 ps | −33.2 dBc | 4.88 mW | 1641 s |
 
 The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
 (limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
-800 MHz lands at cell 5.81 of code 2, below the middle half. The loop's starting state at ff_cold is
-not found (`docs/failures/loop-operating-point.md`, attempts 4 to 6).
+800 MHz landed at cell 5.81 of code 2, below the middle half, and the loop's starting state was not
+found (`docs/failures/loop-operating-point.md`, attempts 4 to 6).
+
+## After the defined start (INIT stops the ring and clears the divider)
+
+With the stop pair in every ring stage and the flops' reset (`docs/blocks.md`, ports), the loop at
+ff_cold starts from the preset's operating point with the kit's default options (solved in about a
+minute) and locks: the first feedback edge comes 5.98 ns after the release, the first reference
+edge 2 ns ahead of it (first error +1945 ps), and the error stays inside 150 ps from 454 ns on (largest
+110 ps over the last 500 ns, chain moving 0.30 cell there, row above). The ring is about 4 % slower
+with the stop pair's drains on every stage, so 800 MHz now lands at cell 7.33 of code 2 at ff_cold,
+inside the middle half. The landing gap is −0.10 cell: over the last 500 ns the chain still creeps
+up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
+
