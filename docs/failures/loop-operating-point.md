@@ -64,6 +64,9 @@ Fixed in the circuit (attempt 7): the nodes without a defined state got one.
      Cost: the stop pair's drain load slows the ring; at ff_cold 800 MHz now lands at cell 7.33 of
      code 2 (5.81 before). The QB reset adds 6 ps to the divider's FB delay at ss_hot (219.5 ps
      against 213.7), and the flop still toggles at 2.5 GHz there (blocks, div group at ss_hot).
+  Run that showed it: `signoff sim signoff/sielto.toml loop --corner ff_cold` on commit 3278ee3
+  solved the starting state in about a minute and locked (454 ns, +28.8 ps static phase, −33.2 dBc,
+  1641 s; `docs/loop.md`), the first loop simulated at ff_cold.
   The bench no longer uses OP_AID, the 125 °C first solve or `op_aid_gmin_s`. The step bench starts
   the same way: its operating point is solved with INIT high (the chain preset to the cells below
   the landing), then the active pair and PROP are set by initial conditions and INIT falls over the
