@@ -83,3 +83,10 @@ with the stop pair's drains on every stage, so 800 MHz now lands at cell 7.33 of
 inside the middle half. The landing gap is −0.10 cell: over the last 500 ns the chain still creeps
 up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
 
+| Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/sielto.toml step --corner tt`, commit 8765580 | tt, 4 | 0.537, 0.0163 | 0.476, 0.0189 | 16.3 % (limit 20) | 13.9 ps (limit 20) | 1509 s |
+
+In that run 400 MHz lands at cell 17.07 of code 0 (Kp 83.4 MHz/V, Ko 11.9 MHz, Icp/Cp 0.515 V/ns,
+dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps.
+
