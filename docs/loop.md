@@ -5,7 +5,7 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 
 | Bench | Ratio | What it does | Rows |
 |---|---|---|---|
-| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing and the first reference edge 2 ns ahead of the feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
+| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing, the release 2 ns in and the first reference edge 2 ns ahead of a feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
 | step | 4 (400 MHz) | Gp and Gi from block decks at the landing point, then the loop started in lock: 20 settling cycles, 50 steady cycles, a +300 ps reference step and 40 cycles later a −300 ps step | model_step |
 
 ## How the decks are built
@@ -15,13 +15,18 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 - The VCO curves come from the bias block in front of the `vco` level with both output buffers
   (R17). A position is counted in cells of charge, with the active pair where the chain holds it
   at lock (passed cells on VLO, resting on VHI, the pair 0.5 V apart between them).
-- The transients run with the kit's default options (KLU as the solver). Only the starting state,
-  the preset's operating point, is solved with a larger gmin and looser tolerances; every
-  transient starts from it with `uic` and every node set by `.ic` (R18;
-  `docs/failures/loop-operating-point.md` gives the three attempts without it).
-- The step bench holds the chain and PROP by `.ic` while its starting state is solved, keeps INIT
-  low and HOLD high until the first reference edge, and places that edge on a feedback edge found
-  in a first pass, so the loop starts in lock (R24).
+- Everything runs with the kit's default options (KLU as the solver). The starting state is the
+  preset's operating point: while INIT is high the ring is held stopped (OUTP high, the divider's
+  clock low) and the divider cleared (FB high), so every bistable or dynamic node has a defined
+  state in the circuit and the plain `op` converges (R18; `docs/failures/loop-operating-point.md`,
+  attempt 7). Every transient starts from it with `uic` and every node set by `.ic`.
+- The loop bench's first pass releases INIT 2 ns in with no REF and reads the feedback's first
+  edges from the stopped ring; the second pass is the same until its first reference edge, which
+  leads the first feedback edge at least 3 ns after the release by 2 ns.
+- The step bench solves its operating point with INIT high and the chain preset to the cells below
+  the landing, then sets the active pair and PROP by `.ic`; INIT falls over the first 10 ps (the
+  ring starts), HOLD stays high until the first reference edge, and that edge is placed on a
+  feedback edge found in a first pass, so the loop starts in lock (R24).
 - The model's sequence is `step_sequence` of the cycle model, with Gp = (Kp/f)(Icp/Cp)T_hold and
   Gi = (Ko/f)T/dt from the step bench's own block decks (architecture, Loop equations and budget).
   Gp and Gi fitted to the transistor sequence are printed as a diagnostic only (R10, C2).
@@ -60,8 +65,28 @@ Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter
 | tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit fa7636b | 16.77 | 16.68 | −0.09 | 1 | 201 ns | +56.5 ps | −37.3 dBc | 4.18 mW | 2995 s |
 | ss_hot | CI run of commit 1314b45 | 14.35 | 14.39 | 0.04 | 0 (215 ps) | — | +73.0 ps | −36.1 dBc | 3.61 mW | 3571 s |
 | ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
+| ff_cold | `signoff sim signoff/sielto.toml loop --corner ff_cold`, commit 3278ee3 (ring stopped and divider cleared by INIT, no aid) | 7.33 | 7.23 | −0.10 | 1 | 454 ns | +28.8 ps | −33.2 dBc | 4.88 mW | 1641 s |
 
 The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
 (limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
-800 MHz lands at cell 5.81 of code 2, below the middle half. The loop's starting state at ff_cold is
-not found (`docs/failures/loop-operating-point.md`, attempts 4 to 6).
+800 MHz landed at cell 5.81 of code 2, below the middle half, and the loop's starting state was not
+found (`docs/failures/loop-operating-point.md`, attempts 4 to 6).
+
+## After the defined start (INIT stops the ring and clears the divider)
+
+With the stop pair in every ring stage and the flops' reset (`docs/blocks.md`, ports), the loop at
+ff_cold starts from the preset's operating point with the kit's default options (solved in about a
+minute) and locks: the first feedback edge comes 5.98 ns after the release, the first reference
+edge 2 ns ahead of it (first error +1945 ps), and the error stays inside 150 ps from 454 ns on (largest
+110 ps over the last 500 ns, chain moving 0.30 cell there, row above). The ring is about 4 % slower
+with the stop pair's drains on every stage, so 800 MHz now lands at cell 7.33 of code 2 at ff_cold,
+inside the middle half. The landing gap is −0.10 cell: over the last 500 ns the chain still creeps
+up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
+
+| Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/sielto.toml step --corner tt`, commit 8765580 | tt, 4 | 0.537, 0.0163 | 0.476, 0.0189 | 16.3 % (limit 20) | 13.9 ps (limit 20) | 1509 s |
+
+In that run 400 MHz lands at cell 17.07 of code 0 (Kp 83.4 MHz/V, Ko 11.9 MHz, Icp/Cp 0.515 V/ns,
+dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps.
+
