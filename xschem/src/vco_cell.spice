@@ -8,8 +8,8 @@
 * PMOS switch bodies on the starved rail SP: no body effect, about 10 % more speed.
 * NMOS switches and loads low-threshold: a smaller threshold share of the delay, less drift (R3).
 .subckt vco_cell INP INN VCN VCP OUTP OUTN VDDA VSS
-XMPS SP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.3 ; starver, 2x the VCP diode in vco_bias (ring current 2x the diode's); 2x min L for flicker
-XMNS SN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ; starver, 2x the VCN diode in vco_bias; 2x min L for flicker
+XMPS SP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.3 ; starver, as the VCP diode in vco_bias (ring current the diode's); 2x min L for flicker
+XMNS SN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.3 ; starver, half the VCN diode in vco_bias; 2x min L for flicker
 XMP1 OUTN INP SP SP sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; switch; large against the 5 fF wire load so the ring stays near f proportional to current up to 1.2 GHz
 XMN1 OUTN INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ; switch, half the PMOS width (mobility)
 XMP2 OUTP INN SP SP sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; switch, as XMP1
