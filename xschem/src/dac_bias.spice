@@ -11,7 +11,7 @@
 XM1 N1 VRP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ; unit mirror of VRP: 10 uA
 XM2 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; folds the unit to NMOS
 XM3 DP N1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA out of the wide PMOS diode
-XM4 DP DP VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=2 ; wide diode: 10 uA at low overdrive, tail headroom about 0.2 V
+XM4 DP DP VDDA VDDA sky130_fd_pr__pfet_01v8 W=18.9 L=2 ; wide diode: 10 uA at low overdrive, tail headroom about 0.2 V; W 18.9 (was 20): the tails 6 % up restore the chain's span
 XT0 ID0 DPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.54 L=2 ; 2.27 uA: cell 0, width from the measured step
 XT1 ID1 DPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.73 L=2 ; 2.37 uA: cell 1, width from the measured step
 XT2 ID2 DPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.97 L=2 ; 2.48 uA: cell 2, width from the measured step
