@@ -41,52 +41,54 @@ Runs: `make jitter` (`signoff sim signoff/sielto.toml jitter --corner tt`), tt, 
 800 MHz landing of code 2 (the VCO behind the bias leaf). Column A: the circuit before the VCO's
 retune (commit 9ae5190, 1603 s on a shared machine). Column B: after `git merge vco` (commit
 aa24284, 1715 s on a shared machine). Column C: after the ring bias's noise was lowered at its
-source (commit a973b10, `signoff sim signoff/sielto.toml jitter --corner tt --out /tmp/vco-runs/j1-tt`,
-690 s); the pump's figures moved with the pump's own changes merged since column B.
+source (commit 304cf53, `signoff sim signoff/sielto.toml jitter --corner tt --out /tmp/vco-runs/j2-tt`,
+768 s); the pump's figures moved with the pump's own changes merged since column B.
 
 | Figure | Budget or limit | A | B | C | Unit |
 |---|---|---|---|---|---|
-| rms_ps (RSS of the sources), 10 kHz to 50 MHz | ≤ 15 (row), target ≤ 10 | 21.7 | 16.2 | 8.66 | ps |
-| rms_ring_ps | 8 | 15.0 | 4.0 | 3.89 | ps |
-| rms_bias_ps (ring bias) | 4 | 15.4 | 15.5 | 7.24 | ps |
-| rms_pump_ps (pumps and mid-supply) | 4 | 2.54 | 2.78 | 2.74 | ps |
+| rms_ps (RSS of the sources), 10 kHz to 50 MHz | ≤ 15 (row), target ≤ 10 | 21.7 | 16.2 | 9.62 | ps |
+| rms_ring_ps | 8 | 15.0 | 4.0 | 3.93 | ps |
+| rms_bias_ps (ring bias) | 4 | 15.4 | 15.5 | 8.38 | ps |
+| rms_pump_ps (pumps and mid-supply) | 4 | 2.54 | 2.78 | 2.62 | ps |
 | rms_div_pfd_ps | 3 | 0.11 | 0.12 | 0.13 | ps |
 | l1m_dbc, free-running ring at 1 MHz | ≤ −88 | −80.0 | −89.2 | −89.4 | dBc/Hz |
-| l1m_bias_dbc, ring and its bias at 1 MHz | | −75.7 | −76.6 | −81.7 | dBc/Hz |
-| flicker_corner_mhz, ring | ≤ 1 | 0.57 | 2.93 | 1.71 | MHz |
-| f_vco_mhz at the landing (code, cell) | | 803.8 (2, 15.2) | 801.3 (2, 14.6) | 801.8 (2, 14.6) | MHz |
-| Kp, Ko | | 115.2 MHz/V, 20.4 MHz | 135.7 MHz/V, 21.9 MHz | 138.1 MHz/V, 21.9 MHz | |
+| l1m_bias_dbc, ring and its bias at 1 MHz | | −75.7 | −76.6 | −81.2 | dBc/Hz |
+| flicker_corner_mhz, ring | ≤ 1 | 0.57 | 2.93 | 1.69 | MHz |
+| f_vco_mhz at the landing (code, cell) | | 803.8 (2, 15.2) | 801.3 (2, 14.6) | 801.5 (2, 14.6) | MHz |
+| Kp, Ko | | 115.2 MHz/V, 20.4 MHz | 135.7 MHz/V, 21.9 MHz | 134.1 MHz/V, 22.0 MHz | |
 | Icp/Cp, Icp, dt | | 0.392 V/ns, 204 µA, 17.1 ns | 0.392 V/ns, 204 µA, 17.1 ns | 0.443 V/ns, 205 µA, 17.2 ns | |
-| Gp, Gi, bandwidth, peaking | | 0.281, 0.0148, 6.38 MHz, 1.06 dB | 0.331, 0.0160, 7.57 MHz, 0.87 dB | 0.382, 0.0159, 8.80 MHz, 0.69 dB | |
+| Gp, Gi, bandwidth, peaking | | 0.281, 0.0148, 6.38 MHz, 1.06 dB | 0.331, 0.0160, 7.57 MHz, 0.87 dB | 0.371, 0.0159, 8.53 MHz, 0.72 dB | |
 | DN, UP edge noise (per edge) | | 205, 139 | 205, 139 | 205, 146 | fs |
-| Held PROP step from the overlap (per cycle) | | 141 | 167 | 180 | fs |
-| Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | 3.83 / 2.12 / −0.02 / 1.82 | −0.67 / −0.55 / 1.59 / 0.58 | |
+| Held PROP step from the overlap (per cycle) | | 141 | 167 | 175 | fs |
+| Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | 3.83 / 2.12 / −0.02 / 1.82 | −0.82 / −0.44 / 1.60 / 0.60 | |
 
 ![phase noise by source at tt](img/phase_noise_tt.png)
 
 ## What the figures say
 
-With the ring bias's devices resized (column C, `docs/failures/jitter-over-limit.md`, attempt 3)
-the estimate meets the row: 8.66 ps against 15. The ring bias falls from 14.4 ps (commit 0e9cc9b)
-to 7.24 ps, still over its 4 ps line: vco_bias 6.5 ps (the VCN diode 3.9, the VCP diode 2.4, the
-band fingers 2.4 and 2.2, the degenerated summing diode 2.0, the code current's mirror 1.8),
-dac_bias 2.4 ps (the tail line's filter resistor 1.5, the tails about 0.4 each) and the bias leaf
-1.9 ps; the summing
-diodes, the fold and the DAC's fold of VRP are gone from the list. The ring's flicker corner reads
-1.71 MHz (2.93 in column B) with the ring's devices unchanged; the cause was not isolated (the
-VCP and VCN lines are stiffer now, their diodes two and four times wider). The plot is from column
-C's run.
+With the ring bias's devices resized (column C, `docs/failures/jitter-over-limit.md`, attempt 4)
+the estimate meets the row: 9.62 ps against 15. The ring bias falls from 14.4 ps (commit 0e9cc9b)
+to 8.38 ps, still over its 4 ps line: vco_bias 7.8 ps (the VCN diode 4.0, the VCP diode 2.5, the
+band fingers 2.4 and 2.2, the degenerated diode 2.1, the fold 2.1 and 2.0, the code current's
+mirror 1.7, the summing diodes 1.4 each and their resistors 1.4 each), dac_bias 2.4 ps (the tail
+line's filter resistor 1.5, the tails about 0.4 each) and the bias leaf 1.8 ps. The DAC's fold of
+VRP is gone from the list. The ring's flicker corner reads 1.69 MHz (2.93 in column B) with the
+ring's devices unchanged; the cause was not isolated (the VCP and VCN lines are stiffer now, their
+diodes two and four times wider). The plot is from column C's run. Without the fold (attempt 3,
+commit a973b10) the estimate read 8.66 ps with the ring bias at 7.24 ps, but the VCO's drift at
+ff_cold grew from 21 to 27 %.
 
 What changed, by device (vco_bias, dac_bias; vco_cell only in its comments):
 
 | Device | Before | After | Why |
 |---|---|---|---|
-| XMS, XMS2, XPY, XPZ (summing diode and fold) | W 40 L 1, W 20 L 1 | removed: IDAC is the degenerated diode XND | 4.2 to 4.3 ps each for XMS and XMS2 in column A, about 2.4 ps each for the fold in a design run; mostly white |
-| XND, fingers XF0..XF3 | L 1 | L 1.5, fingers twice the current | flicker as 1/L²; L 2 slowed PROP's step by 0.3 ns |
+| XMS, XMS2 (summing diode, copy) | W 40 L 1 | W 20 L 0.5, each over 1 kohm | 4.2 to 4.3 ps each in column A, mostly white; 1.4 ps each and 1.4 ps for each resistor in C |
+| XPY, XPZ (fold) | pfet_01v8 | pfet_01v8_lvt | NY near 0.8 V (0.36 V before) leaves XMS2 room above its resistor |
+| XND, fingers XF0..XF3 | L 1 | L 1.5, fingers twice the current | flicker as 1/L²; L 2 slowed PROP's step by about 0.9 ns |
 | XMPD (VCP diode), XMPM | W 24 L 0.3, half a starver | W 48 and 96: one starver, VCN diode at four times the old current | the diodes' noise reaches the ring at a smaller gain |
-| XMND (VCN diode) | W 12 L 0.3, half a starver | W 48: two starvers | 8.2 ps in column A, 3.9 in column C |
+| XMND (VCN diode) | W 12 L 0.3, half a starver | W 48: two starvers | 8.2 ps in column A, 4.0 in column C |
 | dac_bias tail line DPF | from the diode | 150 kohm and 0.8 pF (about 350 kHz) | the DAC's fold (XM2, XM3, 4.4 ps each in column A) carries no signal |
-| XRX, XM4 | L 3.5, W 20 | L 3.8, W 20 | the ring's frequencies at codes 0 and 3 as before |
+| XM4, XRA and XRB | W 20, L 32 | W 18.9, L 30.7 | the chain's span and Kp as before |
 
 The rest of this section reads columns A and B.
 

@@ -22,7 +22,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (117 / 124 / 191 ps); ramp_lol unmet: 8 / 8 / 14 of 128 cases (landing), from R3's drift |
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
 | R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | in part: REFLOST, LOCK, HOLD and relock met; the code is lost before HOLD (13 cells), since the PFD holds DN with no REF (docs/failures/logic-holdover-drain.md) |
-| R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines | jitter: `rms_bias_ps` | unmet: ring bias 15.5 ps against 4, from devices after the filter (docs/jitter.md) |
+| R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines; after it, the VCP and VCN diodes at 1x and 2x a ring starver, fingers and degenerated diode at L 1.5, the summing diode and copy degenerated, the DAC's tail line filtered | jitter: `rms_bias_ps` | unmet: ring bias 8.38 ps against 4 (14.4 before), rms 9.62 ps against the row's 15 (met), tt, commit 304cf53; the rest is vco_bias's mirrors after the filter (docs/jitter.md) |
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
