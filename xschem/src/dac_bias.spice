@@ -2,7 +2,7 @@
 * cell moves the frequency by the same share (about 2.9 %). The ring's f rises slower than its
 * current at the top, so the units grow about 4.8 % a cell, not 2^(1/24): each width is the
 * 2^(k/24) width scaled by the mean step over the codes at tt (VCO bench, cell steps 3.6 to 2.4 %).
-* VRP's unit (10 uA) is folded through an NMOS pair into a wide PMOS diode (10 uA in W=20 L=2),
+* VRP's unit (10 uA) is folded through an NMOS pair into a wide PMOS diode (10 uA in W=18.9 L=2),
 * so the tails need only about 0.2 V: the DAC pair's tail may rise to VDD - 0.2 V.
 * All tails at L=2 (the diode's L), width in proportion to current. The tails' gate line DPF is an
 * RC below 400 kHz from the diode (R14: the fold's flicker reached the ring unfiltered); it carries
