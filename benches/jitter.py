@@ -445,7 +445,7 @@ def fbpath(c):
     # instances and their wiring in this deck
     inst = {"xbf": (p_buf, d_buf, ["inp", "inn", "ckf", "vddd", "0"]),
             "xdiv.xf0": (p_ff, d_ff, ["xdiv.d0", "ckf", "0", "fb", "xdiv.qb0", "vddd", "0"]),
-            "xpfd": (p_pfd, d_pfd, ["ref", "fb", "init", "hold", "fup", "up", "upb", "dn", "dnb", "vddd", "0"])}
+            "xpfd": (p_pfd, d_pfd, ["ref", "fb", "init", "hold", "fup", "lock", "up", "upb", "dn", "dnb", "vddd", "0"])}
     # the timed nodes: FB rising -> DN rising, REF rising -> UP rising
     dn_path = ["xbf.xn", "xbf.z", "ckf", "xdiv.qb0", "fb", "xpfd.sqd", "xpfd.qd", "xpfd.dni", "xpfd.od1",
                "xpfd.od2", "dn"]
@@ -477,7 +477,8 @@ def fbpath(c):
             "XDIV ckf r0 r1 r2 0 fb vddd 0 divider",
             f"VREF ref 0 PULSE(0 {vdd} {t_ref0:.4e} 30p 30p 5n 10n)",
             f"VINIT init 0 PWL(0 {vdd} 2n {vdd} 2.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
-            "XPFD ref fb init hold fup up upb dn dnb vddd 0 pfd",
+            "VLOCK lock 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+            "XPFD ref fb init hold fup lock up upb dn dnb vddd 0 pfd",
             "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",
             *kick_lines, ".options method=trap",
             ".control", "set num_threads=1", "set wr_singlescale",

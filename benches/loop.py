@@ -41,7 +41,7 @@ T_PASS1 = 30e-9      # the first pass after the release, which finds the feedbac
 T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock and the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
-PORTS = ("REF EN INIT HOLD FUP " + " ".join(f"PRE{k}" for k in range(24)) +
+PORTS = ("REF EN INIT HOLD FUP LOCK " + " ".join(f"PRE{k}" for k in range(24)) +
          " BAND0 BAND1 CPT0 CPT1 CPT2 CPT3 RCT0 RCT1 RCT2 RCT3 RATIO0 RATIO1 RATIO2 CLK_OUT FB CLK_CTRL CLK_WD " +
          " ".join(f"A{k}" for k in range(24)) + " VDDA VDDD VSS")
 
@@ -68,6 +68,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
         lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / ngs.KIT_CELLS}"')
     lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}",
               hold or "Vhold HOLD 0 0", "Vfup FUP 0 0",
+              "Vlock LOCK 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD slips as before
               init or f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.9e} {vdd} {t_rel + 50e-12:.9e} 0)"]
     lines += ref_source(vdd, t_ref0, t_ref) if isinstance(t_ref0, float) else t_ref0
     for k in range(24):

@@ -12,6 +12,12 @@ and returns {name: number}:
               from the supply currents over the dT = 0 cycles. Then the reset: a +1 ns and a -1 ns cycle
               each followed by 5 ns with REF and FB low; PROP's error against its rest 1 ns, 1.5 ns and
               5 ns into that window. A second pump with UP and DN off gives the reset switches' injection.
+  pfd_refstop two PFDs on the same REF and FB, LOCK high in one and low in the other: four cycles
+              with REF and FB together and 0.5 ns apart, then REF held low for four cycles while FB
+              runs at 100 MHz, then REF back with FB 0.5 ns ahead. DN's high time from the first FB
+              edge with no REF (the slip flop stops it at the next FB edge with LOCK high; with LOCK
+              low it stays until REF returns), DN's largest level after the stop, and DN's width in
+              the last cycle (the slip flop cleared by REF's return).
   bias_dc     unit currents of VBN, VRN (nfet W=2 L=2, drain at VDD/2) and VBP, VRP (pfet W=4 L=2)
               at -40, 27 and 125 C at the corner's process and supply; the supply current at the
               corner's temperature; outputs with EN low; the output resistance of VBN.
@@ -93,8 +99,9 @@ def _deck_pump_tran(vdd):
         "VREF ref 0 " + _pwl(ref),
         "VFB fb 0 " + _pwl(fb),
         "VINIT init 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
+        "VLOCK lock 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
         "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", "V3 c3 0 {vdd}",
-        "XP ref fb init hold fup up upb dn dnb vddd 0 pfd",
+        "XP ref fb init hold fup lock up upb dn dnb vddd 0 pfd",
         "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",
         # a second pump with UP and DN off: PROP2 moves only by the reset switches' injection
         "VZH zh 0 {vdd}", "VDDZ vddz 0 {vdd}",      # its own supply: the power figure is the first pump's
@@ -123,6 +130,49 @@ def _deck_pump_tran(vdd):
         "wrdata pump_tran_prop.txt v(prop)",
         ".endc", ".end"])
     return deck, dts
+
+
+def _deck_pfd_refstop(vdd):
+    # (REF present, FB's offset from REF's edge in ns) per cycle; REF falls 5 ns after its edge
+    cyc = [(True, 0.0), (True, 0.0), (True, -0.5), (True, 0.5)] + [(False, 0.0)] * 4 + [(True, -0.5)] * 3
+    ref, fb = [(0, 0)], [(0, 0)]
+    for n, (on, dt) in enumerate(cyc):
+        tr = n * T_REF + T0
+        tf = tr + dt * 1e-9
+        if on:
+            ref += [(tr, 0), (tr + EDGE, vdd), (tr + 5e-9, vdd), (tr + 5e-9 + EDGE, 0)]
+        fb += [(tf, 0), (tf + EDGE, vdd), (tf + 5e-9, vdd), (tf + 5e-9 + EDGE, 0)]
+    tstop = len(cyc) * T_REF
+    t_stop = 4 * T_REF + T0                     # the first FB edge with no REF
+    t_back = 8 * T_REF + T0 - 0.5e-9            # FB's edge just before REF's return
+    t_last = 10 * T_REF + T0 - 0.5e-9           # the last cycle's FB edge
+    half = vdd / 2
+    deck = "\n".join([
+        "* pfd_refstop: REF stops while FB runs, LOCK high (XP) and low (XQ)",
+        ngs.preamble(),
+        "VDDD vddd 0 {vdd}",
+        "VREF ref 0 " + _pwl(ref),
+        "VFB fb 0 " + _pwl(fb),
+        "VINIT init 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
+        "VLOCK lock 0 {vdd}", "VUNL unl 0 0",
+        "XP ref fb init hold fup lock up upb dn dnb vddd 0 pfd",
+        "XQ ref fb init hold fup unl up2 upb2 dn2 dnb2 vddd 0 pfd",
+        "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",       # as pump_tran
+        "CWU2 up2 0 15f", "CWUB2 upb2 0 15f", "CWD2 dn2 0 15f", "CWDB2 dnb2 0 15f",
+        f".tran 2p {tstop:.4e} 0 10p",
+        ".control", "run",
+        f"meas tran w_stop TRIG v(dn) VAL={half:.4f} RISE=1 TD={t_stop - 0.1e-9:.4e} "
+        f"TARG v(dn) VAL={half:.4f} FALL=1 TD={t_stop - 0.1e-9:.4e}",
+        f"meas tran dn_off MAX v(dn) from={t_stop + T_REF + 1.5e-9:.4e} to={t_back + 0.4e-9:.4e}",
+        f"meas tran w_unl TRIG v(dn2) VAL={half:.4f} RISE=1 TD={t_stop - 0.1e-9:.4e} "
+        f"TARG v(dn2) VAL={half:.4f} FALL=1 TD={t_stop - 0.1e-9:.4e}",
+        f"meas tran dn2_min MIN v(dn2) from={t_stop + 1e-9:.4e} to={t_back:.4e}",
+        f"meas tran w_ret TRIG v(dn) VAL={half:.4f} RISE=1 TD={t_last - 0.1e-9:.4e} "
+        f"TARG v(dn) VAL={half:.4f} FALL=1 TD={t_last - 0.1e-9:.4e}",
+        f"meas tran w_ret2 TRIG v(dn2) VAL={half:.4f} RISE=1 TD={t_last - 0.1e-9:.4e} "
+        f"TARG v(dn2) VAL={half:.4f} FALL=1 TD={t_last - 0.1e-9:.4e}",
+        ".endc", ".end"])
+    return deck
 
 
 def _deck_bias_dc(vdd, temp):
@@ -181,11 +231,12 @@ def measure(c):
         ("pump_tran", tran_deck, ["w_up", "w_dn", "i_pfd_z", "i_cp_z", "vm_settle", "p_rest", "p_peak", "p_1ns",
                                   "p_15ns", "p_end", "n_peak", "n_1ns", "n_15ns", "n_end", "z_before", "z_after",
                                   "z_max", "z_min"]),
+        ("pfd_refstop", _deck_pfd_refstop(vdd), ["w_stop", "dn_off", "w_unl", "dn2_min", "w_ret", "w_ret2"]),
         ("bias_dc", _deck_bias_dc(vdd, temp), ["ibn_m40", "ibn_p27", "ibn_p125", "irn_m40", "irn_p27",
                                               "irn_p125", "idd_c", "off_vbn", "vbn_a", "vbn_b"]),
         ("bias_tran", _deck_bias_tran(vdd, temp), ["su_ibn_ua", "su_irn_ua", "f3db_rn"]),
     ]
-    dc, tr, bd, bt = ngs.run_many(jobs)
+    dc, tr, rs, bd, bt = ngs.run_many(jobs)
     out = {}
     # --- pump currents
     out["icp_ua"] = dc["icp_k8"]
@@ -241,6 +292,16 @@ def measure(c):
     out["prop_step_0_mv"] = 1e3 * dv[list(dtv).index(0.0)]
     out["power_pfd_cp_uw"] = -1e6 * vdd * (tr["i_pfd_z"] + tr["i_cp_z"])
     out["power_pfd_uw"] = -1e6 * vdd * tr["i_pfd_z"]
+    # --- REF stopped while locked: the slip flop ends DN one FB period after the stop
+    if rs["dn_off"] > vdd / 2:
+        raise ngs.BenchError(f"DN back to {rs['dn_off']:.2f} V after the slip flop stopped it (LOCK high)")
+    if rs["dn2_min"] < vdd / 2:
+        raise ngs.BenchError(f"DN fell to {rs['dn2_min']:.2f} V with REF stopped and LOCK low")
+    out["dn_refstop_ns"] = 1e9 * rs["w_stop"]
+    out["dn_refstop_off_v"] = rs["dn_off"]
+    out["dn_refstop_unlocked_ns"] = 1e9 * rs["w_unl"]
+    out["dn_refstop_return_ps"] = 1e12 * rs["w_ret"]
+    out["dn_refstop_return_unlocked_ps"] = 1e12 * rs["w_ret2"]
     # --- bias
     def drift(key):
         ref = bd[f"{key}_p27"]

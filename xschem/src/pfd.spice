@@ -1,4 +1,4 @@
-.subckt pfd REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS
+.subckt pfd REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD VSS
 * --- REF flop (U) ---
 XMU1 REFB REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; input inverter, minimum-ish
 XMU2 REFB REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p twice n
@@ -71,20 +71,57 @@ XMG1 XB INIT ng1 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; XB = NOR(INIT, HOLD)
 XMG2 ng1 HOLD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack
 XMG3 XB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
 XMG4 XB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
-XMG5 FUPB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; FUP inverter
-XMG6 FUPB FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; FUP inverter
+XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; DKB = NOR(FUP, SLIP), as XB
+XMG6 DKB SLIP ng6 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG1
+XMG19 ng6 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG2
+XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
 XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP
 XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
 XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
 XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
-XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; DNI = OAI21(QD or 0, FUPB): same gate as UPI
+XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
 XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; dummy, matches XMG8
-XMG15 ng13 FUPB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, FUP kills DN
+XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, FUP or SLIP kills DN
 XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; dummy, always on, matches XMG10
 XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
-XMG18 DNI FUPB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+* --- slip flop: DN's flop still set at an FB edge = no REF edge since the last one ---
+XMS1 sq1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD's one added load, minimum
+XMS2 sq1 QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; minimum; sq1 high clears SLIP
+XMS3 SD sq1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ; long L: SD lags QD, hold margin at FB's edge
+XMS4 SD sq1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ; long L, as XMS3
+XMS5 CKB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; FB's one added load, minimum
+XMS6 CKB FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; minimum
+XMS7 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; clock, minimum
+XMS8 CK CKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; clock, minimum
+XMS9 SM CKB SD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master pass gate, open while FB low
+XMS10 SM CK SD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master pass gate
+XMS11 SMB SM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master inverter
+XMS12 SMB SM VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master inverter
+XMS13 smf SMB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master keeper
+XMS14 smf SMB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master keeper
+XMS15 SM CK smf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; keeper gate, closed while FB high
+XMS16 SM CKB smf VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; keeper gate
+XMS17 SS CK SMB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; slave pass gate, open while FB high
+XMS18 SS CKB SMB VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; slave pass gate
+XMS19 SLIP SS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; SLIP = NOR3(SS, sq1, LOCKB)
+XMS20 SLIP sq1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD low clears
+XMS21 SLIP LOCKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK low holds clear
+XMS22 ns22 LOCKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; three-high p stack: not timed
+XMS23 ns23 sq1 ns22 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p stack
+XMS24 SLIP SS ns23 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p stack
+XMS25 ssf SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; slave keeper
+XMS26 ssf SLIP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; slave keeper
+XMS27 SS CKB ssf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; keeper gate, closed while FB low
+XMS28 SS CK ssf VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; keeper gate
+XMS29 LOCKB LOCK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK inverter, static
+XMS30 LOCKB LOCK VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; LOCK inverter
+XMS31 squ1 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS1 on QD
+XMS32 squ1 QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS2
+XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS5 on FB
+XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS6
 * --- output buffers: UP = 3 inverters, UPB = inverter, pass gate, inverter ---
 XMO1 ou1 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; UP path stage 1
 XMO2 ou1 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; UP path stage 1
