@@ -3,7 +3,9 @@
 The chain position x (cells passed, 0..24) follows the circuit's controls:
   INIT            x = ones in PRE (a thermometer from cell 0)
   HOLD            x holds (the PFD gives neither UP nor DN)
-  REF stopped     x falls at the held rate (FB edges alone: DN stays high)
+  REF stopped     LOCK low: x falls at the held rate (FB edges alone: DN stays high);
+                  LOCK high: x falls for one FB period at the ring's frequency (the PFD's slip flop
+                  ends DN at the second FB edge with no REF), then holds until REF returns
   FUP             x rises at the held rate, 4 T / dt(RCT) a cycle
   otherwise       x moves toward the landing x*(code) where f(code, x*) = N * 100 MHz,
                   at most at the held rate, and dithers about it once there
@@ -89,6 +91,7 @@ class Chain:
         self.ratio_n = ratio_n
         self.x = 0.0
         self.ref_on = True
+        self.slipped = False             # the PFD's slip flop: DN stopped while REF is missing
         self.rng = random.Random(seed)
         self.settled = False
 
@@ -100,9 +103,11 @@ class Chain:
     def target(self, code):
         return self.vco.landing(code, 100.0 * self.ratio_n)
 
-    def step(self, init, pre, hold, fup, code, rct):
+    def step(self, init, pre, hold, fup, code, rct, lock=0):
         rate = CYCLE_NS / self.dt(rct)
         self.settled = False
+        if self.ref_on or hold or not lock:
+            self.slipped = False         # cleared by REF's reset, HOLD's reset or LOCK low
         if init:
             ones = bin(pre).count("1")
             if pre != (1 << ones) - 1:
@@ -110,6 +115,11 @@ class Chain:
             self.x = float(ones)
         elif hold:
             pass
+        elif not self.ref_on and lock:
+            if not self.slipped:
+                t_fb = 1e3 * self.ratio_n / self.vco.f(code, self.x)
+                self.x -= min(rate, t_fb / self.dt(rct))
+                self.slipped = True
         elif not self.ref_on:
             self.x -= rate
         elif fup:

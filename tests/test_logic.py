@@ -69,9 +69,9 @@ class Bench:
 
     def _step(self):
         d, c = self.dut, self.chain
-        if not all(known(getattr(d, n)) for n in ("INIT", "PRE", "HOLD", "FUP", "BAND", "RCT")):
+        if not all(known(getattr(d, n)) for n in ("INIT", "PRE", "HOLD", "FUP", "BAND", "RCT", "LOCK")):
             raise AssertionError(f"cycle {self.cycle}: an analog-side control is unknown")
-        c.step(u(d.INIT), u(d.PRE), u(d.HOLD), u(d.FUP), u(d.BAND), u(d.RCT))
+        c.step(u(d.INIT), u(d.PRE), u(d.HOLD), u(d.FUP), u(d.BAND), u(d.RCT), u(d.LOCK))
         d.A.value = c.a_bits()
         if not self.bus_busy:
             self.seq = u(d.BUS_RDATA)
