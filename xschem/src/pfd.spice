@@ -20,8 +20,8 @@ XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it
 XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; pulls SQU up fast on reset
-XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
-XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB
+XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; latch Q pull-down: clears QU fast on RSTB; 1.6 with the slip flop's load
+XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as XMU21
 XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
@@ -49,8 +49,8 @@ XMD17 nd16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD18 SQD FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as REF flop
-XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
-XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as REF flop
+XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
+XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
 XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
