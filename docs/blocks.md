@@ -28,7 +28,7 @@ the plan's table, the reason is given.
 | Block | Kind | Ports |
 |---|---|---|
 | bias | leaf | EN VBN VBP VRN VRP VDDA VSS (start-up timer inside: no port) |
-| pfd | leaf | REF FB INIT HOLD FUP UP UPB DN DNB VDDD VSS |
+| pfd | leaf | REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD VSS (LOCK high: the slip flop may stop DN) |
 | cp | leaf | UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS |
 | refcur | leaf | UP DN VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS |
 | stcell | leaf | L LEFT RIGHT INIT PRE VLO VHI A B VDDA VSS |
@@ -43,7 +43,7 @@ the plan's table, the reason is given.
 | tspc_dff | leaf | D CLK R Q QB VDDD VSS (R high with CLK low: QB low, Q high) |
 | divider | SPICE | CLK RATIO0 RATIO1 RATIO2 INIT FB VDDD VSS (INIT high: Q0..Q3 = 1111) |
 | refdiv4 | SPICE | REF FB CLK_CTRL CLK_WD VDDD VSS |
-| sielto | SPICE | the whole loop (spice/sielto.spice) |
+| sielto | SPICE | the whole loop (spice/sielto.spice); LOCK after FUP, from the logic's LOCK output to the pfd |
 
 INIT reaches the ring and the divider as well as the PFD and the chain (design review R18): while
 it is high, the first ring stage's stop pair holds P2 high and N2 low, so the ring rests with OUTP
@@ -108,6 +108,42 @@ pull-down and the latches' reset pull-ups set the overlap to 80 to 200 ps over t
 chain bench prints pfd_overlap_ps). INIT or HOLD holds both flops cleared; FUP forces UP high and DN
 low at the output gates. UP and DN leave through three inverters, UPB and DNB through an inverter,
 a pass gate and an inverter, so that each pair crosses at the same time.
+
+A slip flop stops DN when REF is missing while locked (design review R13). It is a static
+master-slave flop clocked by FB's rising edge, whose D is QD delayed by two inverters (SD): in
+lock QD rises only after FB's edge and is reset by REF's, so the flop samples 0; a second FB edge
+with QD still high means that no REF edge came in between, and SLIP rises. SLIP enters DN's output
+gate through DKB = NOR(FUP, SLIP), the counterpart of UP's XB = NOR(INIT, HOLD), so the UP and DN
+gates stay alike and DN's timing path from QD is unchanged. SLIP is held clear while QD is low
+(REF's reset, INIT or HOLD clear it) and while LOCK is low, so acquisition, band search and
+calibration see the PFD as before. The flop loads FB and QD with one minimum inverter each; REF
+and QU carry the same dummies, and the latch Q pull-downs are 1.6 um (were 1.5) so that the reset
+overlap stays where it was. The logic's LOCK (`sielto_logic`, LOCK = lock and not REFLOST) drives
+LOCK; HOLD and LOCK change together when the watchdog fires, and HOLD's reset clears the flops.
+Every deck below the whole loop ties LOCK low (the logic is not simulated there).
+
+### PFD results
+
+The pump group of the blocks bench, `SIELTO_GROUPS=pump SIELTO_JOBS=2 signoff sim
+signoff/sielto.toml blocks --corner C --out /tmp/pfd-runs/NAME`, before (commit 58675f1, runs
+base-C) and after (commit d044268, runs fin-C; SIELTO_JOBS=1 at ss_hot and ff_cold). Deck
+`pfd_refstop`: REF held low for four cycles while FB runs at 100 MHz, one PFD with LOCK high and
+one with LOCK low, then REF back with FB 0.5 ns ahead. The slip flop adds about 5 uW (it toggles
+with FB); the other pump figures move by less than 0.6 ps or 0.6 mV.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| reset overlap, ps | 176.0 | 176.5 | 214.5 | 214.6 | 136.1 | 136.2 |
+| systematic offset, ps | 20.0 | 20.0 | 23.6 | 23.8 | 20.5 | 21.0 |
+| PROP gain, V/ns | 0.443 | 0.446 | 0.425 | 0.427 | 0.482 | 0.483 |
+| PROP linearity error, % | 10.4 | 10.6 | 13.1 | 13.3 | 10.3 | 10.3 |
+| PROP step at dT = 0, mV | -16.6 | -16.8 | -21.4 | -21.8 | -18.9 | -19.4 |
+| PROP reset error at 5 ns, mV | 1.43 | 1.44 | 1.06 | 1.06 | 2.27 | 2.27 |
+| PFD power, uW | 99.9 | 105.3 | 92.6 | 97.4 | 107.3 | 113.1 |
+| DN after REF stops, LOCK high (dn_refstop_ns), ns | — | 10.16 | — | 10.21 | — | 10.12 |
+| DN's largest level after, LOCK high, V | — | 7.1e-07 | — | 6.2e-06 | — | 8.7e-07 |
+| DN after REF stops, LOCK low (dn_refstop_unlocked_ns), ns | — | 40.19 | — | 40.23 | — | 40.15 |
+| DN width 0.5 ns ahead after REF's return, LOCK high / low, ps | — | 687 / 687 | — | 732 / 732 | — | 646 / 646 |
 
 ## Integral path: results
 The chain group of the blocks bench, `SIELTO_GROUPS=chain SIELTO_JOBS=3 signoff sim

@@ -63,7 +63,7 @@ N = 4 with the ring at its top).
 | RATIO | out | 3 | divider code, N − 4 |
 | HOLD | out | 1 | PFD hold (holdover, calibration reads) |
 | FUP | out | 1 | PFD forced UP (calibration) |
-| LOCK | out | 1 | locked |
+| LOCK | out | 1 | locked; also to the PFD's LOCK, whose slip flop stops DN when REF is missing |
 | LOL | out | 1 | loss of lock, until the sequencer restarts |
 | FAIL | out | 1 | three failed tries; until a rerunning write or reset |
 | REFLOST | out | 1 | reference lost (CLK_WD domain) |
@@ -97,7 +97,9 @@ latch, `check -assert`), and prints `failures` and `tests`. The analog side is `
 per CLK_CTRL cycle, the chain moves toward the landing position of N × 100 MHz on the model's VCO
 curves of the corner (model/curves.py, from the blocks bench) at the held rate 4 T / dt(RCT), with
 dt from the corner's figures; INIT presets it, HOLD freezes it, FUP pumps it up, and a stopped
-reference drains it (FB alone keeps DN high). The trim table's expected entry is read through a
+reference drains it (FB alone keeps DN high) while LOCK is low; with LOCK high (the bench feeds
+the logic's LOCK to it) it drains for one FB period at the ring's frequency and then holds, as the
+PFD's slip flop does (docs/blocks.md, PFD). The trim table's expected entry is read through a
 probe of the same package in `tests/sielto_tb.sv`, with inputs that the stand-in's own physics
 gives (cells moved from dt, landing from the curves).
 
@@ -113,15 +115,17 @@ gives (cells moved from dt, landing from the curves).
 
 ## Results
 
-Run: `signoff sim signoff/sielto.toml logic --corner tt` of commit 233355a, with the model branch's
-curves (`model/data/*.json`, from the blocks bench at each corner) and trim package of its commit
-cdc1760: 73 tests (36 on Icarus, 36 on Verilator, the Yosys check), 2 failures, both
-`holdover_keeps_code` (a listed miss: the chain drains 13.2 cells before HOLD, see
-`docs/failures/logic-holdover-drain.md`). Bench time 4 min 14 s on the shared machine.
+Run: `python3 benches/logic.py` of commit 7d3e466 (the stand-in with the PFD's slip flop): 73
+tests (36 on Icarus, 36 on Verilator, the Yosys check), 0 failures; `holdover_keeps_code` loses
+0.54 cell before HOLD (tt, RCT 9). Before the slip flop (`signoff sim signoff/sielto.toml logic
+--corner tt` of commit 233355a, with the model branch's curves and trim package of its commit
+cdc1760): 2 failures, both `holdover_keeps_code` (the chain drained 13.2 cells before HOLD, see
+`docs/failures/logic-holdover-drain.md`). The planted fault tests/faults/band_wrong_way.patch,
+applied to a copy of commit 7d3e466: 26 failures of 73.
 
-Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the same run (Icarus;
-Verilator gives the same): codes tried, cell landed, cells moved in calibration (none ran out at
-CAL_RCT), the taps from the table, and the CLK_CTRL cycle of LOCK from reset.
+Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the run of commit
+233355a (Icarus; Verilator gives the same): codes tried, cell landed, cells moved in calibration
+(none ran out at CAL_RCT), the taps from the table, and the CLK_CTRL cycle of LOCK from reset.
 
 | Corner | N | Codes | Cell | Moved | CPT | RCT | LOCK at cycle |
 |---|---|---|---|---|---|---|---|

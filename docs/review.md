@@ -21,7 +21,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | 16.6 / 21.6 / 18.5 % (CI run): unmet at ss_hot |
 | R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (117 / 124 / 191 ps); ramp_lol unmet: 8 / 8 / 14 of 128 cases (landing), from R3's drift |
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
-| R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | in part: REFLOST, LOCK, HOLD and relock met; the code is lost before HOLD (13 cells), since the PFD holds DN with no REF (docs/failures/logic-holdover-drain.md) |
+| R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | met in the logic bench: REFLOST, LOCK, HOLD and relock; the PFD's slip flop stops DN one FB period after REF stops while LOCK is high (DN 10.16 / 10.21 / 10.12 ns, pump group on commit d044268), and the chain loses 0.54 cell before HOLD (tt; `python3 benches/logic.py` on commit 7d3e466: 0 of 73 fail); the whole transistor loop with a REF stop not simulated (docs/failures/logic-holdover-drain.md) |
 | R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines | jitter: `rms_bias_ps` | unmet: ring bias 15.5 ps against 4, from devices after the filter (docs/jitter.md) |
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.64 / 4.77 / 5.02 mV a cycle (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold), the UP and DN sides balanced at tt only; overlap 162 / 195 / 123 ps in the chain fixture |
