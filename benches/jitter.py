@@ -477,7 +477,7 @@ def fbpath(c):
             "XDIV ckf r0 r1 r2 0 fb vddd 0 divider",
             f"VREF ref 0 PULSE(0 {vdd} {t_ref0:.4e} 30p 30p 5n 10n)",
             f"VINIT init 0 PWL(0 {vdd} 2n {vdd} 2.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
-            "VLOCK lock 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+            "VLOCK lock 0 0",   # the logic's LOCK not simulated: slip flop held clear
             "XPFD ref fb init hold fup lock up upb dn dnb vddd 0 pfd",
             "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",
             *kick_lines, ".options method=trap",

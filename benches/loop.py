@@ -68,7 +68,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
         lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / ngs.KIT_CELLS}"')
     lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}",
               hold or "Vhold HOLD 0 0", "Vfup FUP 0 0",
-              "Vlock LOCK 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD slips as before
+              "Vlock LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
               init or f"Vinit INIT 0 PWL(0 {vdd} {t_rel:.9e} {vdd} {t_rel + 50e-12:.9e} 0)"]
     lines += ref_source(vdd, t_ref0, t_ref) if isinstance(t_ref0, float) else t_ref0
     for k in range(24):

@@ -103,7 +103,7 @@ def _fixture(c, pre_k, ref_rises, fb_rises, rct=8, fup=None):
               "XIF FBS 0 0 VDDD VDDD FB sky130_fd_sc_hd__inv_2"]
     fpts = [(0.0, 0)] + ([(fup[0], 0), (fup[0] + EDGE, 1), (fup[1], 1), (fup[1] + EDGE, 0)] if fup else [])
     lines += [_src("FUP", fpts, vdd), "VHOLD HOLD 0 0",
-              "VLOCK LOCK 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+              "VLOCK LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
               "XP REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD 0 pfd",
               "CLU UP 0 20f", "CLUB UPB 0 20f", "CLD DN 0 20f", "CLDB DNB 0 20f"]
     pre = " ".join(f"PRE{k}" for k in range(N))

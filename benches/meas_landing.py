@@ -186,7 +186,7 @@ def prop_v_per_ns(c, t_ref=10e-9):
         f"VINIT INIT 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD HOLD 0 0", "VFUP FUP 0 0",
         "VC0 C0 0 0", "VC1 C1 0 0", "VC2 C2 0 0", f"VC3 C3 0 {vdd}",      # CPT = 8, untrimmed
         "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
-        "VLOCK LOCK 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+        "VLOCK LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
         "XP REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD 0 pfd",
         "XC UP UPB DN DNB REF FB VBN C0 C1 C2 C3 PROP VDDA 0 cp",
         "CWU UP 0 20f", "CWUB UPB 0 15f", "CWD DN 0 20f", "CWDB DNB 0 15f",   # refcur's gates and wire

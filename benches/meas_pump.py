@@ -99,7 +99,7 @@ def _deck_pump_tran(vdd):
         "VREF ref 0 " + _pwl(ref),
         "VFB fb 0 " + _pwl(fb),
         "VINIT init 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD hold 0 0", "VFUP fup 0 0",
-        "VLOCK lock 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+        "VLOCK lock 0 0",   # the logic's LOCK not simulated: slip flop held clear
         "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", "V3 c3 0 {vdd}",
         "XP ref fb init hold fup lock up upb dn dnb vddd 0 pfd",
         "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",

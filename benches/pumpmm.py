@@ -117,7 +117,7 @@ def deck(vdd):
     lines += [f"VRCT{k} RCT{k} 0 {vdd * ((TAP >> k) & 1)}" for k in range(4)]
     lines += [f"VPRE{k} PRE{k} 0 {vdd if k < PRESET else 0}" for k in range(N)]
     lines += [
-        "VLOCK LOCK 0 0",   # the logic's LOCK is not simulated here: LOCK low, the PFD without its slip flop
+        "VLOCK LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
         "XP REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD 0 pfd",
         "XC UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA 0 cp",
         f"XI UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT {pre}\n+ {b}\n+ {a} VDDA 0 intpath",
