@@ -131,6 +131,14 @@ base-C) and after (commit d044268, runs fin-C; SIELTO_JOBS=1 at ss_hot and ff_co
 one with LOCK low, then REF back with FB 0.5 ns ahead. The slip flop adds about 5 uW (it toggles
 with FB); the other pump figures move by less than 0.6 ps or 0.6 mV.
 
+The chain group at tt (`SIELTO_GROUPS=chain SIELTO_JOBS=2`, commit c735a48 against 58675f1, runs
+chain-tt and chainbase-tt) moves more: pfd_overlap_ps 161.6 to 179.7, dt_tap_max_ns 31.8 to 29.6,
+the offset stops +5.9..+48.4 to -25.2..+37.8 ps, dt_train_ratio_max 0.87 to 1000 (no value at
+position 6). The chain decks step at up to 0.5 ns. Their offset deck run by hand at a 20 ps
+largest step (160 ns, the first dT = 0 cycles) gives UP 167.8 and 167.3 ps and DN 173.1 and 174.1
+ps before and after, so the overlap's move is the coarse step's; the other chain figures were not
+rerun at a finer step, and ss_hot and ff_cold were not run.
+
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
 | reset overlap, ps | 176.0 | 176.5 | 214.5 | 214.6 | 136.1 | 136.2 |
