@@ -136,8 +136,9 @@ chain-tt and chainbase-tt) moves more: pfd_overlap_ps 161.6 to 179.7, dt_tap_max
 the offset stops +5.9..+48.4 to -25.2..+37.8 ps, dt_train_ratio_max 0.87 to 1000 (no value at
 position 6). The chain decks step at up to 0.5 ns. Their offset deck run by hand at a 20 ps
 largest step (160 ns, the first dT = 0 cycles) gives UP 167.8 and 167.3 ps and DN 173.1 and 174.1
-ps before and after, so the overlap's move is the coarse step's; the other chain figures were not
-rerun at a finer step, and ss_hot and ff_cold were not run.
+ps before and after, so the overlap's move is the coarse step's. In the held-UP deck REF and FB
+stay still and FUP holds UP, so the PFD is static there and dt_tap_max_ns's move is numerical too;
+the other chain figures were not rerun at a finer step, and ss_hot and ff_cold were not run.
 
 | Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
