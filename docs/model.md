@@ -103,25 +103,32 @@ from the chain's dead zone and its drift at zero error.
 
 ## Results
 
-The recorded figures in `model/data/` now come from the blocks bench of the CI run of integration
-commit 1314b45 (the repaired chain and VCO; `.ci/run` on a clean clone), copied from its
-`figures_CORNER.json` as `make figures` copies them, and the table was regenerated from them
-(`make trim`). The rows below are `python3 tools/model_rows.py` on that run's figures with that
-table, which is what the blocks bench prints after its groups on the same circuits:
+The recorded figures in `model/data/` now come from `make figures` on integration commit ec79a76
+(the parity-steered chain, the ring's stop pair and the quieter ring bias; blocks bench at the three
+corners, 1490 / 1319 / 1704 s), and the table was regenerated from them (`make trim`). The rows
+below are `python3 tools/model_rows.py` on those figures with that table, which is what the blocks
+bench prints after its groups on the same circuits:
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| bw_min_mhz | 5.99 | 5.49 | 6.58 | ≥ 5 |
-| bw_max_mhz | 7.59 | 7.12 | 8.36 | ≤ 10 |
-| peaking_max_db | 1.40 | 1.40 | 1.47 | ≤ 2 |
-| Gp after trim | 0.26–0.33 | 0.25–0.31 | 0.29–0.35 | 0.24–0.38 |
-| Gi after trim | 0.0137–0.0186 | 0.0116–0.0163 | 0.0148–0.0236 | 0.011–0.020 |
-| ramp_lol_flags | 8 of 128 | 8 of 128 | 14 of 128 | ≤ 0 |
-| ramp_phase_err_ps | 117 | 124 | 191 | ≤ 200 |
-| ramp bandwidth, taps frozen (MHz) | 4.61–10.84 | 4.66–9.19 | 4.66–13.13 | (C1) |
+| bw_min_mhz | 6.06 | 6.02 | 6.53 | ≥ 5 |
+| bw_max_mhz | 7.51 | 7.07 | 7.72 | ≤ 10 |
+| peaking_max_db | 1.38 | 1.09 | 1.14 | ≤ 2 |
+| Gp after trim | 0.26–0.33 | 0.27–0.32 | 0.29–0.33 | 0.24–0.38 |
+| Gi after trim | 0.0140–0.0189 | 0.0104–0.0146 | 0.0120–0.0201 | 0.011–0.020 |
+| ramp_lol_flags | 12 of 128 | 8 of 128 | 16 of 128 | ≤ 0 |
+| ramp_phase_err_ps | 23 | 57 | 40 | ≤ 200 |
+| ramp bandwidth, taps frozen (MHz) | 4.99–11.73 | 5.47–16.05 | 4.50–13.19 | (C1) |
 
-Gi reaches 0.0236 at ff_cold at the DAC's steepest slope, above the box, while the bandwidth stays
-inside its row. The earlier results below were made on the first-cut circuits' figures (model
+The same figures with the table of the previous circuits gave 3.99 MHz and 2.54 dB at ss_hot
+(the blocks bench's model in that `make figures` run): the table must follow the circuits it trims.
+Gi leaves the box at ss_hot's shallowest DAC slope (0.0104) and ff_cold's steepest (0.0201), while
+the bandwidth stays inside its row. The results of the figures of the CI run of integration
+commit 1314b45 (before this session's chain, start and bias changes) were bandwidth 5.99–7.59 /
+5.49–7.12 / 6.58–8.36 MHz, peaking up to 1.47 dB, ramp_lol 8 / 8 / 14 and ramp_phase 117 / 124 /
+191 ps.
+
+The earlier results below were made on the first-cut circuits' figures (model
 branch commit cdc1760), before the chain and VCO repairs; they show the table's method.
 
 Bandwidth and peaking after trim (bandwidth at the DAC's slope extremes):
