@@ -97,7 +97,9 @@ from a preset one cell below the landing with the first reference edge 2 ns ahea
 locked. At ff_cold, with INIT holding the ring stopped and the divider cleared (R18), the loop
 locks in 454 ns with +28.8 ps of static phase error, a −33.2 dBc spur and 4.88 mW; 800 MHz lands at
 cell 7.33 of code 2 and the chain settles at 7.23 (`signoff sim signoff/sielto.toml loop --corner
-ff_cold`, commit 3278ee3, 1641 s). The tt and ss_hot loops above ran before that change. The step
+ff_cold`, commit 3278ee3, 1641 s); at tt, from the same start, it locks in 94 ns with +37.1 ps,
+−37.2 dBc and 4.14 mW, landing at cell 6.75 of code 3 (commit 8765580, 1464 s). The figures in the
+tables above and the ss_hot loop ran before that change. The step
 bench meets model_step at tt (16.6 %) and ff_cold (18.5 %), not at ss_hot (21.6 %) (CI run).
 
 Everything runs with the kit's default options: the loop's starting state is the preset's

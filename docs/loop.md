@@ -66,6 +66,7 @@ Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter
 | ss_hot | CI run of commit 1314b45 | 14.35 | 14.39 | 0.04 | 0 (215 ps) | — | +73.0 ps | −36.1 dBc | 3.61 mW | 3571 s |
 | ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
 | ff_cold | `signoff sim signoff/sielto.toml loop --corner ff_cold`, commit 3278ee3 (ring stopped and divider cleared by INIT, no aid) | 7.33 | 7.23 | −0.10 | 1 | 454 ns | +28.8 ps | −33.2 dBc | 4.88 mW | 1641 s |
+| tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 8765580 (the same start) | 6.75 (code 3) | 6.67 | −0.08 | 1 | 94 ns | +37.1 ps | −37.2 dBc | 4.14 mW | 1464 s |
 
 The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
 (limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
@@ -82,6 +83,9 @@ edge 2 ns ahead of it (first error +1945 ps), and the error stays inside 150 ps 
 with the stop pair's drains on every stage, so 800 MHz now lands at cell 7.33 of code 2 at ff_cold,
 inside the middle half. The landing gap is −0.10 cell: over the last 500 ns the chain still creeps
 up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
+At tt the same start locks in 94 ns (largest error 47 ps over the last 500 ns). There the slower
+ring puts 800 MHz at cell 6.75 of code 3 (code 2 would land above cell 17), near the low edge of
+the middle half, where the integration run had it at 16.77 of code 2.
 
 | Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
 |---|---|---|---|---|---|---|
