@@ -90,7 +90,10 @@ the middle half, where the integration run had it at 16.77 of code 2.
 | Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/sielto.toml step --corner tt`, commit 8765580 | tt, 4 | 0.537, 0.0163 | 0.476, 0.0189 | 16.3 % (limit 20) | 13.9 ps (limit 20) | 1509 s |
+| `signoff sim signoff/sielto.toml step --corner ss_hot`, commit 4d3041a | ss_hot, 4 | 0.493, 0.0109 | 0.444, 0.0186 | 19.3 % (limit 20) | 6.2 ps (limit 20) | 1362 s |
 
 In that run 400 MHz lands at cell 17.07 of code 0 (Kp 83.4 MHz/V, Ko 11.9 MHz, Icp/Cp 0.515 V/ns,
-dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps.
+dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps. At ss_hot 400 MHz lands at
+cell 11.93 of code 1 (Kp 84.9 MHz/V, Ko 9.3 MHz, dt 21.5 ns), the first error is −75 ps and the
+steady mean +33.7 ps; the fitted Gi is 1.7 times the bench's, as in earlier runs the largest gap.
 
