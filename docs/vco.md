@@ -74,6 +74,30 @@ Start-up: the ring oscillates from 0.69 to 1.0 us after the start of a 200 ns su
 0.4 us of that is VRP's master slewing 2.6 pF at 10 uA. A loop bench that starts from a ramp
 needs about 1 us before the ring runs.
 
+## The stop pair (R18)
+
+Every vco_cell now carries a stop pair (NMOS W = 1 from OUTN to VSS, PMOS W = 2 from OUTP to VDDA,
+on the rails past the starvers) and a minimum inverter for the PMOS gate; the level's INIT drives
+the first stage's STOP and stages 2 to 5 tie it to VSS. Its drains slow the ring by about 4 %. The
+VCO bench at tt on commit 3278ee3 (`SIELTO_GROUPS=vco signoff sim signoff/sielto.toml blocks --corner
+tt`, 795 s) against the integration run's tt column:
+
+| Figure | Before (CI run) | With the stop pair | Unit |
+|---|---|---|---|
+| f_low_mhz, f_high_mhz | 274.1, 1228 | 261.5, 1179 | MHz |
+| overlap_min_pct, step_over_prop | 35.85, 0.327 | 36.10, 0.325 |  |
+| Kp at 800 MHz (share of f) | 134.5 (16.7) | 127.3 (16.1) | MHz/V (%/V) |
+| Ko, cell steps min / max | 21.8, 2.20 / 3.50 | 22.1, 2.23 / 3.51 | MHz, % |
+| drift, codes 0 / 1 / 2 / 3 (R3) | 11.0 / 10.9 / 5.2 / 4.1 | 8.5 / 8.5 / 5.2 / 5.6 | % |
+| 800 MHz: code, cell at 27 °C; cells over the temperatures | 2 / 13.8; 13.8 to 16.0 | 2 / 15.4; 6.5 to 15.4 | |
+| 800 MHz: room down / up, worst temperature | 32.2 / 22.1 | 14.1 / 25.7 | % |
+| power, VCO and DAC at 800 MHz | 1.95 | 1.98 | mW |
+| start-up from a ramp | 836 ns | 849 ns | |
+
+The range rows hold. At 125 °C code 2 now puts 800 MHz at cell 17.8, so the bench takes code 3 at
+cell 6.5 there, whose room down is 14.1 % (R4's 18 % target, pending). The ss_hot and ff_cold
+columns were not rerun.
+
 ![tuning curves, tt](img/vco_tuning_tt.png)
 ![tuning curves, ss_hot](img/vco_tuning_ss_hot.png)
 ![tuning curves, ff_cold](img/vco_tuning_ff_cold.png)
