@@ -53,8 +53,10 @@ Fixed in the circuit (attempt 7): the nodes without a defined state got one.
      TSPC flop's only floating node is QB; one minimum NMOS on QB, gated by INIT, clears it (Q high,
      the counter at 1111, FB high). A first deck with the pair the other way round (clock high) still
      left A and B floating in a loop through the counter: ff_cold failed every stepping method and
-     tt converged with FB at 0.78 V. With the clock low and the flops cleared, the preset's operating
-     point converges with the kit's default options (true gmin stepping, the ngspice default) in
+     tt converged with FB at 0.78 V. With the clock low and no reset both converged, but QB sat at
+     0.83 V (ff_cold) and 1.58 V (tt), so FB was 1.40 V at ff_cold: hence the reset. With the clock
+     low and the flops cleared, the preset's operating point converges with the kit's default
+     options (ngspice's own gmin stepping) in
      9 s at tt, 3 s at ss_hot and 14 s at ff_cold (operating-point decks of the loop's preset deck,
      development folder), and every node sits at a rail or a bias level. The transient form of that
      operating point (`tran 1e-13 1e-13`, which the aided bench used) fails at the default options
@@ -63,7 +65,8 @@ Fixed in the circuit (attempt 7): the nodes without a defined state got one.
      the next two 10.9 and 11.3 ns apart (the chain drains with no REF).
      Cost: the stop pair's drain load slows the ring; at ff_cold 800 MHz now lands at cell 7.33 of
      code 2 (5.81 before). The QB reset adds 6 ps to the divider's FB delay at ss_hot (219.5 ps
-     against 213.7), and the flop still toggles at 2.5 GHz there (blocks, div group at ss_hot).
+     against 213.7), and the flop still toggles at 2.5 GHz there (`SIELTO_GROUPS=div signoff sim
+     signoff/sielto.toml blocks --corner ss_hot` on commit 68b2f1a; div_ok 1 at the 1.0 GHz top rate).
   Run that showed it: `signoff sim signoff/sielto.toml loop --corner ff_cold` on commit 3278ee3
   solved the starting state in about a minute and locked (454 ns, +28.8 ps static phase, −33.2 dBc,
   1641 s; `docs/loop.md`), the first loop simulated at ff_cold.
