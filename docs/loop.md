@@ -67,6 +67,7 @@ Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter
 | ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
 | ff_cold | `signoff sim signoff/sielto.toml loop --corner ff_cold`, commit 3278ee3 (ring stopped and divider cleared by INIT, no aid) | 7.33 | 7.23 | −0.10 | 1 | 454 ns | +28.8 ps | −33.2 dBc | 4.88 mW | 1641 s |
 | tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 8765580 (the same start) | 6.75 (code 3) | 6.67 | −0.08 | 1 | 94 ns | +37.1 ps | −37.2 dBc | 4.14 mW | 1464 s |
+| ss_hot | `signoff sim signoff/sielto.toml loop --corner ss_hot`, commit 05f5714 (the same start) | 16.97 (code 3) | 16.98 | 0.02 | 0 (215 ps) | — | +100.3 ps | −36.1 dBc | 3.66 mW | 1661 s |
 
 The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
 (limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
@@ -85,7 +86,10 @@ inside the middle half. The landing gap is −0.10 cell: over the last 500 ns th
 up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
 At tt the same start locks in 94 ns (largest error 47 ps over the last 500 ns). There the slower
 ring puts 800 MHz at cell 6.75 of code 3 (code 2 would land above cell 17), near the low edge of
-the middle half, where the integration run had it at 16.77 of code 2.
+the middle half, where the integration run had it at 16.77 of code 2. At ss_hot the start works
+as well (first feedback edge 5.84 ns after the release), but the loop is still not locked: it
+settles at the predicted cell (16.97 of code 3, 14.35 before) and reaches 215 ps over its last
+500 ns, as in the integration run, with a larger mean error (+100 ps against +73 ps).
 
 | Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
 |---|---|---|---|---|---|---|

@@ -26,7 +26,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
-| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop locked with no aid at ff_cold (commit 3278ee3) and tt (commit 8765580), step at tt 16.3 %; the loop at ss_hot not rerun on the change; pending |
+| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop locked with no aid at ff_cold (commit 3278ee3) and tt (commit 8765580), the loop at ss_hot starts so but is not locked (215 ps); step at tt 16.3 %, ss_hot 19.3 %; pending |
 | R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
