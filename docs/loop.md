@@ -95,9 +95,13 @@ settles at the predicted cell (16.97 of code 3, 14.35 before) and reaches 215 ps
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/sielto.toml step --corner tt`, commit 8765580 | tt, 4 | 0.537, 0.0163 | 0.476, 0.0189 | 16.3 % (limit 20) | 13.9 ps (limit 20) | 1509 s |
 | `signoff sim signoff/sielto.toml step --corner ss_hot`, commit 4d3041a | ss_hot, 4 | 0.493, 0.0109 | 0.444, 0.0186 | 19.3 % (limit 20) | 6.2 ps (limit 20) | 1362 s |
+| `signoff sim signoff/sielto.toml step --corner ff_cold`, commit 0897071 | ff_cold, 4 | 0.877, 0.0204 | 0.736, 0.0270 | 22.6 % (limit 20) | 22.7 ps (limit 20) | 2116 s |
 
 In that run 400 MHz lands at cell 17.07 of code 0 (Kp 83.4 MHz/V, Ko 11.9 MHz, Icp/Cp 0.515 V/ns,
 dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps. At ss_hot 400 MHz lands at
 cell 11.93 of code 1 (Kp 84.9 MHz/V, Ko 9.3 MHz, dt 21.5 ns), the first error is −75 ps and the
 steady mean +33.7 ps; the fitted Gi is 1.7 times the bench's, as in earlier runs the largest gap.
+At ff_cold 400 MHz lands at cell 8.20 of code 0 (Kp 111.5 MHz/V, Icp/Cp 0.629 V/ns, dt 14.8 ns), so
+the untrimmed Gp is 0.88, and both model_step (22.6 %) and the transient (22.7 ps) miss their
+limits; the integration run, with 400 MHz elsewhere on the faster ring, read 18.5 % and 15.0 ps.
 

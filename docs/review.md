@@ -26,13 +26,13 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap, sources steered into C_s or a return rail, only the active pair's steering gates move; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after three attempts (docs/failures/chain-steering-line-runts.md): dead zone above; pair drift 3.3 / 2.7 / 4.2 mV a cycle; overlap 176 / 214 / 136 ps (CI run) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
-| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop locked with no aid at ff_cold (commit 3278ee3) and tt (commit 8765580), the loop at ss_hot starts so but is not locked (215 ps); step at tt 16.3 %, ss_hot 19.3 %; pending |
+| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop locked with no aid at ff_cold (commit 3278ee3) and tt (commit 8765580), the loop at ss_hot starts so but is not locked (215 ps); step 16.3 / 19.3 / 22.6 %; pending |
 | R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
 | R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset −36..+52 / −37..+44 / −42..+25 ps (CI run: tt 2 ps over the 50 ps target); loop-quarter not run (pending) |
 | R23 | VBF and VBS kicks scale with the position | non-active cells' steering parked | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 3.6 / 5.1 / 2.6 and 2.9 / 3.5 / 3.2 mV from the active pair only; pulse-train ratio unmet (R16) |
-| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); wall time over 30 minutes |
+| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); from the defined start (R18) 13.9 / 6.2 / 22.7 ps, unmet at ff_cold (step runs on this branch, docs/loop.md); wall time over 30 minutes |
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.61–10.84 / 4.66–9.19 / 4.66–13.13 MHz, up to 2.01 dB through the ramp with taps frozen (landing) |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.526 bench, 0.472 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
