@@ -100,7 +100,8 @@ cell 7.33 of code 2 and the chain settles at 7.23 (`signoff sim signoff/sielto.t
 ff_cold`, commit 3278ee3, 1641 s); at tt, from the same start, it locks in 94 ns with +37.1 ps,
 −37.2 dBc and 4.14 mW, landing at cell 6.75 of code 3 (commit 8765580, 1464 s). The figures in the
 tables above and the ss_hot loop ran before that change. The step
-bench meets model_step at tt (16.6 %) and ff_cold (18.5 %), not at ss_hot (21.6 %) (CI run).
+bench meets model_step at tt (16.6 %) and ff_cold (18.5 %), not at ss_hot (21.6 %) (CI run); from the
+defined start it reads 16.3 / 19.3 / 22.6 % at tt / ss_hot / ff_cold (`docs/loop.md`).
 
 Everything runs with the kit's default options: the loop's starting state is the preset's
 operating point, in which INIT holds the ring stopped and the divider's flops cleared, so it has one
