@@ -66,6 +66,8 @@ Not run: the loop at ff_cold, the step at ss_hot and ff_cold, `make loop-quarter
 | ss_hot | CI run of commit 1314b45 | 14.35 | 14.39 | 0.04 | 0 (215 ps) | — | +73.0 ps | −36.1 dBc | 3.61 mW | 3571 s |
 | ff_cold | CI run of commit 1314b45; commit fa7636b's starting state | 5.81 | — | — | not simulated | — | — | — | — | — |
 | ff_cold | `signoff sim signoff/sielto.toml loop --corner ff_cold`, commit 3278ee3 (ring stopped and divider cleared by INIT, no aid) | 7.33 | 7.23 | −0.10 | 1 | 454 ns | +28.8 ps | −33.2 dBc | 4.88 mW | 1641 s |
+| tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 8765580 (the same start) | 6.75 (code 3) | 6.67 | −0.08 | 1 | 94 ns | +37.1 ps | −37.2 dBc | 4.14 mW | 1464 s |
+| ss_hot | `signoff sim signoff/sielto.toml loop --corner ss_hot`, commit 05f5714 (the same start) | 16.97 (code 3) | 16.98 | 0.02 | 0 (215 ps) | — | +100.3 ps | −36.1 dBc | 3.66 mW | 1661 s |
 
 The step bench in the same CI run: step_error_pct 16.6 / 21.6 / 18.5 % at tt / ss_hot / ff_cold
 (limit 20), transient before the first step 16.0 / 14.0 / 15.0 ps, 3503 / 3172 / 3472 s. At ff_cold
@@ -82,11 +84,24 @@ edge 2 ns ahead of it (first error +1945 ps), and the error stays inside 150 ps 
 with the stop pair's drains on every stage, so 800 MHz now lands at cell 7.33 of code 2 at ff_cold,
 inside the middle half. The landing gap is −0.10 cell: over the last 500 ns the chain still creeps
 up (mean 7.23, reaching 7.33 at the end). The ff_cold run took 1641 s with one other bench beside it.
+At tt the same start locks in 94 ns (largest error 47 ps over the last 500 ns). There the slower
+ring puts 800 MHz at cell 6.75 of code 3 (code 2 would land above cell 17), near the low edge of
+the middle half, where the integration run had it at 16.77 of code 2. At ss_hot the start works
+as well (first feedback edge 5.84 ns after the release), but the loop is still not locked: it
+settles at the predicted cell (16.97 of code 3, 14.35 before) and reaches 215 ps over its last
+500 ns, as in the integration run, with a larger mean error (+100 ps against +73 ps).
 
 | Step run (defined start, no aid) | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/sielto.toml step --corner tt`, commit 8765580 | tt, 4 | 0.537, 0.0163 | 0.476, 0.0189 | 16.3 % (limit 20) | 13.9 ps (limit 20) | 1509 s |
+| `signoff sim signoff/sielto.toml step --corner ss_hot`, commit 4d3041a | ss_hot, 4 | 0.493, 0.0109 | 0.444, 0.0186 | 19.3 % (limit 20) | 6.2 ps (limit 20) | 1362 s |
+| `signoff sim signoff/sielto.toml step --corner ff_cold`, commit 0897071 | ff_cold, 4 | 0.877, 0.0204 | 0.736, 0.0270 | 22.6 % (limit 20) | 22.7 ps (limit 20) | 2116 s |
 
 In that run 400 MHz lands at cell 17.07 of code 0 (Kp 83.4 MHz/V, Ko 11.9 MHz, Icp/Cp 0.515 V/ns,
-dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps.
+dt 18.4 ns); the first error is −57 ps and the steady mean +4.6 ps. At ss_hot 400 MHz lands at
+cell 11.93 of code 1 (Kp 84.9 MHz/V, Ko 9.3 MHz, dt 21.5 ns), the first error is −75 ps and the
+steady mean +33.7 ps; the fitted Gi is 1.7 times the bench's, as in earlier runs the largest gap.
+At ff_cold 400 MHz lands at cell 8.20 of code 0 (Kp 111.5 MHz/V, Icp/Cp 0.629 V/ns, dt 14.8 ns), so
+the untrimmed Gp is 0.88, and both model_step (22.6 %) and the transient (22.7 ps) miss their
+limits; the integration run, with 400 MHz elsewhere on the faster ring, read 18.5 % and 15.0 ps.
 

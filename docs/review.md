@@ -26,13 +26,13 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 93 minutes in its spec check with eight benches at once; `make test` now runs ten at once; two circuit faults are not built yet (pending) |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.64 / 4.77 / 5.02 mV a cycle (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold), the UP and DN sides balanced at tt only; overlap 162 / 195 / 123 ps in the chain fixture |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met where simulated: gap −0.09 cell at tt (loop run of commit fa7636b), 0.04 at ss_hot (CI run); ff_cold not simulated |
-| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop at ff_cold locked with no aid (commit 3278ee3); the other corners' loop and step not rerun on the change; pending |
+| R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | start-up met at every corner (836 / 995 / 692 ns, CI run); the preset's operating point converges with default options at tt, ss_hot and ff_cold; loop locked with no aid at ff_cold (commit 3278ee3) and tt (commit 8765580), the loop at ss_hot starts so but is not locked (215 ps); step 16.3 / 19.3 / 22.6 %; pending |
 | R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | built; step took 3172 s at ss_hot in the CI run, over the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
 | R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset +6..+48 / +46..+98 / -65..-17 ps (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold): met at tt; moves across a handover differ by -0.007 / +0.016 cell (up / down, tt); loop-quarter not run (pending) |
 | R23 | VBF and VBS kicks scale with the position | the four currents live in refcur; cells hold no current source, and nothing in a non-active cell moves | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 5.06 / 9.56 / 3.63 and 2.64 / 3.13 / 3.43 mV (chain group, commit ef25773, runs a4g_tt / a4g_ss_hot / a4g_ff_cold), independent of the position; pulse-train ratio unmet (R1) |
-| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); wall time over 30 minutes |
+| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | 14.0 ps at ss_hot (CI run, ≤ 20 met); from the defined start (R18) 13.9 / 6.2 / 22.7 ps, unmet at ff_cold (step runs on this branch, docs/loop.md); wall time over 30 minutes |
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.61–10.84 / 4.66–9.19 / 4.66–13.13 MHz, up to 2.01 dB through the ramp with taps frozen (landing) |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.526 bench, 0.472 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
