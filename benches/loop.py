@@ -38,7 +38,7 @@ RATIO = 4            # N = 4 + RATIO = 8
 TAP = 8              # middle tap of CPT and RCT: untrimmed
 T_REL = 2e-9         # INIT's fall (the release) in both passes
 T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
-T_RUN = 1.0e-6       # after the release, within the plan's 3 us: lock and the 500 ns window
+T_RUN = 2.0e-6       # after the release, within the plan's 3 us: lock within 1.5 us, then the 500 ns window
 ERROR_WINDOW = 150e-12
 LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
 PORTS = ("REF EN INIT HOLD FUP LOCK " + " ".join(f"PRE{k}" for k in range(24)) +

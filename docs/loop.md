@@ -5,7 +5,7 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 
 | Bench | Ratio | What it does | Rows |
 |---|---|---|---|
-| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing, the release 2 ns in and the first reference edge 2 ns ahead of a feedback edge; 1 µs after the release | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
+| loop | 8 (800 MHz) | VCO curves with the real bias, the code where 800 MHz lands nearest mid-chain, a preset one cell below the landing, the release 2 ns in and the first reference edge 2 ns ahead of a feedback edge; 2 µs after the release (see the failure note on the ss_hot window) | lock_800, lock_800_typical, lock_time, static_phase, ref_spur, power |
 | step | 4 (400 MHz) | Gp and Gi from block decks at the landing point, then the loop started in lock: 20 settling cycles, 50 steady cycles, a +300 ps reference step and 40 cycles later a −300 ps step | model_step |
 
 ## How the decks are built
