@@ -17,7 +17,7 @@ with the regenerated table (see docs/model.md). Figures are tt / ss_hot / ff_col
 | R6 | A trim by landed code can't see R and C corners | table by ratio, measured dt, landed code and cell (R21) | blocks: `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`; logic: calibration picks the entry | met: 5.99–7.59 / 5.49–7.12 / 6.58–8.36 MHz, ≤ 1.47 dB (landing); table entry picked at every corner (logic) |
 | R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests | met (pytest in CI); trimmed gains printed by blocks |
 | R8 | DAC local slope up to 4.5× its mean | dac_unit with a wide transfer | blocks: `dac_slope_min/max` | met: 0.92–1.08 / 0.90–1.14 / 0.84–1.27 (CI run) |
-| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` not run yet (pending) |
+| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` met on commit 9eb4e5b (before this session's chain, start and bias changes): step_error_pct 18.2 % at ratio 5, transient 10.6 ps, 1578 s; not rerun on the final circuits |
 | R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | 16.6 / 21.6 / 18.5 % (CI run): unmet at ss_hot |
 | R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (117 / 124 / 191 ps); ramp_lol unmet: 8 / 8 / 14 of 128 cases (landing), from R3's drift |
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
