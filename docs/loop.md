@@ -105,3 +105,29 @@ At ff_cold 400 MHz lands at cell 8.20 of code 0 (Kp 111.5 MHz/V, Icp/Cp 0.629 V/
 the untrimmed Gp is 0.88, and both model_step (22.6 %) and the transient (22.7 ps) miss their
 limits; the integration run, with 400 MHz elsewhere on the faster ring, read 18.5 % and 15.0 ps.
 
+
+## This session's integration (CI run of commit 274bc04)
+
+The parity-steered chain, the defined start (INIT holds the ring stopped and the divider cleared;
+no aid in any solve), the quieter ring bias and the PFD's slip flop, with the loop run 2 µs after
+the release (`docs/failures/loop-ss-hot-window.md`). `.ci/run` on a clean clone, empty HOME:
+
+| Corner | Code | Predicted cell | Settled cell | Gap | Locked | Lock time | Largest error, last 500 ns | Static phase | Spur | Power | Wall time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 6.66 | 6.68 | 0.02 | 1 | 84 ns | 31.1 ps | +13.1 ps | −44.7 dBc | 4.43 mW | 3786 s |
+| ss_hot | 3 | 16.61 | 16.82 | 0.20 | 1 | 194 ns | 13.1 ps | −12.8 ps | −59.3 dBc | 3.93 mW | 3696 s |
+| ff_cold | 2 | 7.88 | 8.06 | 0.18 | 1 | 64 ns | 20.1 ps | −18.9 ps | −40.8 dBc | 5.08 mW | 4077 s |
+
+`make loop-quarter` (ss_hot, REF 100.489 MHz so that the landing falls at cell 16.875, on commit
+274bc04): locked in 472 ns, −10.0 ps, settled at 17.07, largest error over the last 500 ns 10.6 ps
+(3643 s; `docs/img/lock_ss_hot_quarter.png`).
+
+| Step run | Corner, ratio | Gp, Gi (bench, fixed before the run) | Gp, Gi (fitted) | step_error_pct | Transient before the step | Wall time |
+|---|---|---|---|---|---|---|
+| CI run of 274bc04 | tt, 4 | 0.538, 0.0161 | 0.475, 0.0194 | 19.2 % | 9.9 ps | 2453 s |
+| CI run of 274bc04 | ss_hot, 4 | 0.500, 0.0105 | 0.461, 0.0160 | 19.3 % | 6.2 ps | 2354 s |
+| CI run of 274bc04 | ff_cold, 4 | 0.861, 0.0205 | 0.787, 0.0267 | 12.8 % | 21.3 ps | 2895 s |
+| `make step5`, commit 9eb4e5b | tt, 5 | 0.594, 0.0144 | 0.509, 0.0262 | 18.2 % | 10.6 ps | 1578 s |
+
+The step at ratio 5 ran before this session's circuit changes (landing 11.82 of code 1, Kp 115.3
+MHz/V, Ko 13.2 MHz, dt 18.4 ns); it has not been rerun on the final circuits.

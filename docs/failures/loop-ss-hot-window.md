@@ -16,4 +16,7 @@
   (within +-150 ps and under one cell of movement over the last 500 ns) is unchanged, and the
   lock time is printed as before. The handover's set-back in the loop (0.15 cell, against 0.007
   to 0.016 cell in the chain bench's offset deck) stays open under R22.
-- Run that showed it: the whole `.ci/run` on the final commit of this session (README's results).
+- Run that showed it: the CI run of commit 274bc04 (`.ci/run` on a clean clone), where the loop
+  locks at every corner with the 2 us run; on those circuits (the PFD's slip flop and the quieter
+  ring bias merged too) ss_hot locks in 194 ns and its largest error over the last 500 ns is
+  13.1 ps, and the handover's set-back is still seen near 600 ns (its plot, docs/img/lock_ss_hot.png).
