@@ -1,7 +1,7 @@
 """The logic's rules as the model applies them (architecture, Blocks and ports: the logic paragraph).
 
 Band search: from code 2 at ratios N >= 6 and code 1 below, preset mid-chain, settle, read the
-position (ones in A): above 18 → code up, below 6 → code down, else done; no code revisited;
+position (ones in A; the RTL takes the rounded mean of 16 reads, which is this read with no dither): above 18 → code up, below 6 → code down, else done; no code revisited;
 FAIL when none lands. Calibration: preset at CAL_PRESET, FUP for CAL_CYCLES reference cycles at
 CAL_RCT, read the cells moved; when the chain runs out, again at CAL_RCT_SLOW; FAIL if it runs out
 there too. Lock detector: per 64-cycle window of CLK_CTRL (256 reference cycles), LOCK after 4

@@ -16,6 +16,7 @@ module sielto_band (
 );
   localparam int unsigned PRESET_CYCLES = 8;
   localparam int unsigned SETTLE_CYCLES = 64;
+  localparam int unsigned AVG_CYCLES    = 16;    // last reads averaged: the chain dithers at lock
   localparam logic [4:0] MID   = 5'd12;  // preset mid-chain
   localparam logic [4:0] LOW_Q = 5'd6;   // below: lower quarter
   localparam logic [4:0] UP_Q  = 5'd18;  // above: upper quarter
@@ -26,9 +27,12 @@ module sielto_band (
   logic [3:0] visited;
   logic [1:0] next;
   logic       go_up, go_down, can_up, can_down;
+  logic [8:0] pos_sum;
+  logic [4:0] pos_avg;
 
-  assign go_up    = position > UP_Q;
-  assign go_down  = position < LOW_Q;
+  assign pos_avg  = 5'((pos_sum + 9'd8) >> 4);   // rounded mean of AVG_CYCLES reads
+  assign go_up    = pos_avg > UP_Q;
+  assign go_down  = pos_avg < LOW_Q;
   assign can_up   = code != 2'd3 && !visited[code + 2'd1];
   assign can_down = code != 2'd0 && !visited[code - 2'd1];
   assign next     = go_up ? code + 2'd1 : code - 2'd1;
@@ -45,6 +49,7 @@ module sielto_band (
       done       <= 1'b0;
       fail       <= 1'b0;
       landed_pos <= MID;
+      pos_sum    <= '0;
     end else if (abort) begin
       state <= IDLE;
       cnt   <= '0;
@@ -64,17 +69,19 @@ module sielto_band (
         PRESET: begin
           cnt <= cnt + 7'd1;
           if (cnt == 7'(PRESET_CYCLES - 1)) begin
-            cnt   <= '0;
-            state <= SETTLE;
+            cnt     <= '0;
+            pos_sum <= '0;
+            state   <= SETTLE;
           end
         end
         SETTLE: begin
           cnt <= cnt + 7'd1;
+          if (cnt >= 7'(SETTLE_CYCLES - AVG_CYCLES)) pos_sum <= pos_sum + 9'(position);
           if (cnt == 7'(SETTLE_CYCLES - 1)) state <= DECIDE;
         end
         DECIDE: begin
           visited[code] <= 1'b1;
-          landed_pos    <= position;
+          landed_pos    <= pos_avg;
           cnt           <= '0;
           if (force_en || !(go_up || go_down)) begin
             done  <= 1'b1;

@@ -18,7 +18,7 @@ ones in it.
 |---|---|
 | `sielto_logic` | top: synchronisers, position count, the blocks below, output flags |
 | `sielto_seq` | preset (INIT 8 cycles, PRE mid-chain), band search, calibration, trim, landing preset, track, holdover; reruns on reset, on writes to RATIO, BAND, CPT, RCT or CTRL.RESTART, and on LOL; FAIL after 3 failed tries in a row |
-| `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited, fail when none lands; starts at code 2 for N ≥ 6, else code 1 |
+| `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read the rounded mean of the last 16 position reads: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited, fail when none lands; starts at code 2 for N ≥ 6, else code 1 |
 | `sielto_cal` | preset at CAL_PRESET, HOLD while A is read, FUP for CAL_CYCLES reference cycles at CAL_RCT, HOLD, read the cells moved; when the chain reaches cell 24, again at CAL_RCT_SLOW (slow = 1); fails if it runs out there too |
 | `sielto_lockdet` | 64-cycle windows: LOCK after 4 windows whose position spans at most 1 cell, off both ends; LOL at either end, or on a span of 3 cells in one window while locked |
 | `sielto_refwatch` | on CLK_WD: a 3-bit Johnson count of CLK_CTRL, synchronised; 8 CLK_WD cycles with no change raise REFLOST, 8 changes clear it |
@@ -122,6 +122,14 @@ tests (36 on Icarus, 36 on Verilator, the Yosys check), 0 failures; `holdover_ke
 cdc1760): 2 failures, both `holdover_keeps_code` (the chain drained 13.2 cells before HOLD, see
 `docs/failures/logic-holdover-drain.md`). The planted fault tests/faults/band_wrong_way.patch,
 applied to a copy of commit 7d3e466: 26 failures of 73.
+
+With the figures recorded on commit ec79a76 and their table, the CI run of commit 274bc04 found 2
+failures, `acquire_every_corner_ratio` at ss_hot and ratio 7 on both simulators: 700 MHz lands at
+cell 18.40 of code 2 there, at the upper quarter's edge, and the band search's single read saw 19
+with the chain's dither (docs/failures/logic-band-edge-dither.md). The band search now decides on
+the rounded mean of its last 16 reads: `python3 benches/logic.py` on the commit that follows this
+note's: 73 tests, 0 failures; the planted fault, regenerated against that file and applied to a
+copy of it: 20 failures of 73.
 
 Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the run of commit
 233355a (Icarus; Verilator gives the same): codes tried, cell landed, cells moved in calibration
