@@ -75,7 +75,7 @@ More figures of the same run:
 | loop: largest error over the last 500 ns | 31.1 ps | 13.1 ps | 20.1 ps |
 | step: Gp, Gi from the bench's block decks; fitted | 0.538, 0.0161; 0.475, 0.0194 | 0.500, 0.0105; 0.461, 0.0160 | 0.861, 0.0205; 0.787, 0.0267 |
 | step: transient before the first step | 9.9 ps | 6.2 ps | 21.3 ps |
-| logic (Icarus and Verilator, model curves of all corners) | 73 tests, 2 failures (acquire ss_hot N = 7 on both) | n/a | n/a |
+| logic (Icarus and Verilator, model curves of all corners) | 73 tests, 2 failures (acquire ss_hot N = 7 on both); 0 failures after the band search's averaged read (`python3 benches/logic.py` on commit 69a16e9) | n/a | n/a |
 | jitter by source: ring, ring bias, pumps, divider and PFD | 4.06, 8.40, 2.51, 0.13 ps | n/a | n/a |
 | ring start-up from a supply ramp | 827 ns | 973 ns | 680 ns |
 | PFD overlap (pump group) | 176 ps | 215 ps | 136 ps |
@@ -97,8 +97,9 @@ loop with the bench's own Gp and Gi; the reference is ideal): 9.66 ps rms from 1
 against 15; the free-running ring's L(1 MHz) is −89.4 dBc/Hz (`docs/jitter.md`).
 
 Not met: ramp_lol (12 / 8 / 16 of 128 ramp cases flag loss of lock, from the ring's drift at fixed
-code at ss_hot and ff_cold, R3) and one logic case (a landing at the edge of the middle half at
-ss_hot, ratio 7); the integral path's dead zone and pulse-train gain (R1, R16) miss their targets
+code at ss_hot and ff_cold, R3); the logic case that the CI run found (a landing at the edge of the
+middle half at ss_hot, ratio 7) passes since the band search averages its reads
+(`docs/failures/logic-band-edge-dither.md`); the integral path's dead zone and pulse-train gain (R1, R16) miss their targets
 after seven attempts (`docs/failures/chain-steering-line-runts.md`). The flow, fm, layout and
 datasheet rows come with issues 7 and 8. Notes: `docs/vco.md`, `docs/loop.md`, `docs/model.md`,
 `docs/registers.md`, `docs/jitter.md`, `docs/crossings.md`, `docs/blocks.md`; the review table

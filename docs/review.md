@@ -12,7 +12,7 @@ regenerated from `make figures`), with HOME empty. Figures are tt / ss_hot / ff_
 | R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16); the fast steering done once, in refcur | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet after seven attempts: dead zone 500 / 500 / 500 ps, pulse-train ratio 0.20–1000 / 0.27–0.88 / 0.22–0.96 (CI run; 1000: a width with no or the wrong movement, position 6 at tt); now set by the PFD's net pulse (w + 25 ps at tt) and a slope of 1.09 of the held rate (note on steering-gate runts); see R16 |
 | R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −24.7 to 40.9 ps and pump offset −16.3 to 47.7 ps at mean ± 3 sigma of 30 samples; static phase +13.1 / −12.8 / −18.9 ps (CI run) |
 | R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | met at tt, unmet at ss_hot and ff_cold after three attempts: 5.7/5.1/5.9/8.9, 11.4/9.2/4.1/1.1, 14.0/18.9/21.9/21.7 % (CI run); docs/failures/vco-drift-at-flat-current.md |
-| R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.22–3.50 % met at tt; 1.87–3.02 and 2.37–3.94 % unmet; room at 800 MHz downwards 15.2 / 26.5 / 21.3 % (CI run), tt under 18 since the ring's stop pair; band search lands mid-chain at every corner and ratio but one edge case (logic) |
+| R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.22–3.50 % met at tt; 1.87–3.02 and 2.37–3.94 % unmet; room at 800 MHz downwards 15.2 / 26.5 / 21.3 % (CI run), tt under 18 since the ring's stop pair; band search lands mid-chain at every corner and ratio (logic bench on commit 69a16e9; the CI run of 274bc04 found one edge case, mended by the averaged read) |
 | R5 | Band search rule undefined in the outer quarters | sielto_band: middle half done, quarters step, no code revisited, FAIL | logic: band search every corner and ratio, gap and too-slow cases | met (logic bench: all 15 cases land in cells 8 to 17; FAIL after 3 tries) |
 | R6 | A trim by landed code can't see R and C corners | table by ratio, measured dt, landed code and cell (R21) | blocks: `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`; logic: calibration picks the entry | met: 6.11–8.98 / 6.05–7.12 / 6.55–7.74 MHz, ≤ 1.29 dB (CI run, table from `make figures` on ec79a76); table entry picked at every corner (logic) |
 | R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests | met (pytest in CI); trimmed gains printed by blocks |
