@@ -36,6 +36,47 @@ The table lands in `build/crossings/crossings.md` and `values.csv`.
 
 ## Results
 
+Run: `make crossings` on commit 5b83203 (this session's circuits: the parity-steered chain, the
+ring's stop pair, the quieter ring bias and the PFD's slip flop), wall time 461 s on two ngspice
+runs:
+
+| figure | bound | ss_cold | ff_hot_1v71 | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| icp_ua | printed | 182.9 | 218.3 | 206.1 | 207.7 |
+| icp_dn_ua | printed | 195.7 | 209.4 | 205 | 207.3 |
+| icp_range | printed | 3.767 | 3.498 | 3.46 | 4.042 |
+| t_reset_ps | 80 to 200 (pfd overlap) | 228.6 MISS | 166.5 | 215.9 MISS | 136.4 |
+| prop_gain_v_per_ns | printed | 0.4122 | 0.4851 | 0.4932 | 0.4164 |
+| pump_offset_sys_ps | -50 to 50 (cp offset) | 31.89 | 4.3 | 22.42 | 21.29 |
+| prop_lin_err_pct | printed | 11.43 | 11.52 | 13.43 | 10.01 |
+| prop_reset_1p5ns_mv | printed | 5.069 | 3.416 | 2.408 | 1.931 |
+| power_pfd_cp_uw | printed | 530.6 | 657 | 603.5 | 689 |
+| bias_drift_pct | printed | 5.184 | 3.512 | 4.876 | 4.216 |
+| i_vbn_unit_ua | printed | 8.731 | 11.68 | 12.15 | 8.603 |
+| i_vrn_unit_ua | printed | 8.807 | 10.41 | 10.92 | 8.574 |
+| bias_startup_ibn_ua | printed | 8.731 | 11.68 | 12.15 | 8.603 |
+| bias_startup_irn_ua | printed | 8.807 | 10.41 | 10.92 | 8.574 |
+| bias_started | ≥ 1 (bias start-up reaches its DC currents) | 1 | 1 | 1 | 1 |
+| f_low_mhz | ≤ 400 (range_low, at this temperature only) | 183.4 | 277.3 | 256.8 | 269 |
+| f_code0_mid_mhz | printed | 280.3 | 373.2 | 354.2 | 421 |
+| f_code3_mid_mhz | printed | 762.7 | 920.8 | 840.2 | 1142 |
+| f_high_mhz | ≥ 800 (range_high, at this temperature only) | 1044 | 1178 | 1035 | 1583 |
+| div_ok | ≥ 1 (divider at the ring's top rate) | 1 | 1 | 1 | 1 |
+| div_top_ghz | printed | 1.044 | 1.178 | 1.035 | 1.583 |
+| fb_delay_ps | printed | 236 | 164.2 | 219.4 | 147.8 |
+| dt_ns | printed | 22.05 | 14.6 | 15.36 | 22.22 |
+
+Misses: ss_cold.t_reset_ps, ss_rc_low.t_reset_ps. Groups that did not simulate: none.
+
+Misses: the PFD's overlap at ss_cold (228.6 ps) and ss_rc_low (215.9 ps), over the pfd row's
+200 ps: slow transistors at 1.71 V give the reset's AOI and the latches' pull-ups the least drive,
+and the fix of the first-cut PFD (note on the overlap) took ss_hot to 215 ps only. The other
+bounds are met: the range at each crossing's own temperature, the pump's systematic offset within
+4 to 32 ps, the divider at the ring's top rate, the bias's start-up. PROP's linearity error is 10
+to 13 % (printed, no row).
+
+The earlier runs below were made on earlier circuits.
+
 Run: `make crossings` on commit fc66571 (the first-cut integral path and pfd, before the pump fix),
 wall time 664 s on two ngspice runs.
 
