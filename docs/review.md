@@ -23,7 +23,7 @@ regenerated from `make figures`), with HOME empty. Figures are tt / ss_hot / ff_
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
 | R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | met in the logic bench: REFLOST, LOCK, HOLD and relock; the PFD's slip flop stops DN one FB period after REF stops while LOCK is high (DN 10.16 / 10.21 / 10.12 ns, CI run), and the chain loses 0.54 cell before HOLD (tt; holdover_keeps_code passes in the CI run); the whole transistor loop with a REF stop not simulated (docs/failures/logic-holdover-drain.md) |
 | R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines; after it, the VCP and VCN diodes at 1x and 2x a ring starver, fingers and degenerated diode at L 1.5, the summing diode and copy degenerated, the DAC's tail line filtered | jitter: `rms_bias_ps` | unmet: ring bias 8.40 ps against 4, rms 9.66 ps against the row's 15 (met) (CI run); the rest is vco_bias's mirrors after the filter (docs/jitter.md) |
-| R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run spent 4078 s in its spec check with ten benches at once, then the faults; one circuit fault (the pump's multiplier, caught by jitter: 29.5 ps on the fault's copy in a trial run) and one logic fault; the second circuit fault is not built (pending) |
+| R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run of 274bc04 took about 85 minutes: its spec check 4078 s with ten benches at once, then the faults, run side by side (967 s); faults: the band search stepping the wrong way (logic), the pump's multiplier dropped to a tenth and its MIM drawn ten times (both caught by the jitter row: 29.5 and 24.7 ps on the faults' copies in trial runs of the jitter bench; the first also in the CI run); a first try, the ring bias filter's capacitors a tenth on a side, left jitter at 11.87 ps and was dropped as no catch |
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.58 / 6.28 / 4.08 mV a cycle (CI run), the UP and DN sides balanced at tt only; overlap 176 / 215 / 136 ps (pump group), over 200 at ss_hot |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met: predicted and settled cell 6.66 and 6.68, 16.61 and 16.82, 7.88 and 8.06 (gap ≤ 0.20 cell, CI run) |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | met: start-up from a supply ramp 827 / 973 / 680 ns; the loop and step start from the preset's operating point with the kit's default options and no aid at every corner, INIT holding the ring stopped and the divider cleared (CI run; docs/failures/loop-operating-point.md, attempt 7) |
