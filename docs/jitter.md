@@ -116,3 +116,7 @@ noise for the same current (degenerated starvers, or a larger share of the ring'
 switches); the ring's bias needs the filter after vco_bias's mirrors rather than before them, with
 the proportional current added after the filter so that Kp keeps its speed, and larger VCN and VCP
 diodes and DAC fold devices for flicker.
+
+In the CI run of commit 274bc04 (this session's integration, the same ring bias): 9.66 ps rms, of
+which the ring 4.06, the ring's bias 8.40, the pumps 2.51, the divider and PFD 0.13 ps; L(1 MHz)
+−89.4 dBc/Hz; flicker corner 1.81 MHz (1005 s).
