@@ -33,6 +33,9 @@ needs itself, with short decks on the blocks it runs (benches share no results).
 
 ## Results
 
+The figures of the final circuits are in the last section (CI run of commit 274bc04); the tables
+before it record earlier runs, each with its commit.
+
 | Corner | Run | Predicted cell | Settled cell | Gap | Locked | Lock time | Static phase | Spur | Power | Wall time |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | `signoff sim signoff/sielto.toml loop --corner tt`, commit 9ebb3f8 | 14.25 | 14.58 | 0.33 | 1 | 311 ns | +7.9 ps | −47.7 dBc | 3.74 mW | 2813 s |
