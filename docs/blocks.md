@@ -191,6 +191,13 @@ previous design's figures (commit 8717240) are in the note on steering-gate runt
 | i_chain_ua |  | 197 | 187 | 217 |  |
 | tap range, dt_rct15/dt_rct0 | >= 3 | 3.07 | 2.95 | 3.04 | no (ss_hot) |
 
+The same chain in the CI run of commit 274bc04 (with the PFD's slip flop, whose extra load moved
+the PFD's pulses in this fixture): dead_zone_ps 500 / 500 / 500; dt_train_ratio 0.202–1000 /
+0.265–0.880 / 0.225–0.961 (1000: a width that moved the chain the wrong way or not at all,
+position 6 at tt); inj_mv_per_cycle 2.58 / 6.28 / 4.08; chain offset −25.2..+37.8 / +41.7..+128.9 /
+−53.0..−7.3 ps; dt_ns and dt_dn_ns 18.49 and 18.38 / 19.40 and 21.12 / 16.74 and 15.91; tap range
+2.87 / 2.69 / 3.05; pfd_overlap_ps 180 / 224 / 119 at tt / ss_hot / ff_cold.
+
 Met: held UP and DN equal at tt (18.27 and 18.40 ns), the chain offset at tt, and the tap range at
 tt and ff_cold. Not met: the dead zone and the pulse-train dt, now set by the PFD's pulses (at tt
 the net pulse is w + 25 ps: note on steering-gate runts, attempt 7) and by a slope of about 1.09 of
