@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
 PY ?= python3
 
-.PHONY: all schematics netlists check-schematics test signoff loop loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -20,6 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no netlist of $*: see build/xschem/$*.log"; exit 1; }
+
+# The drawn blocks: each layout/NAME.tcl, run in Magic from the project's root, writes
+# build/layout/NAME.gds (and NAME.mag).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layouts: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@: see build/layout/$*.log"; exit 1; }
 
 # The committed schematics must be what the generator makes of the sources.
 check-schematics:
