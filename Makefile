@@ -88,12 +88,16 @@ step5: netlists
 signoff: netlists
 	signoff run -j 10 signoff/sielto.toml
 
-test: check-schematics netlists
+# Every configuration in signoff/: the drawn blocks' first (minutes), then the whole clock multiplier.
+# Each must end OPEN or PASS; all run even when one fails.
+BLOCK_CONFIGS := $(filter-out signoff/sielto.toml %.limits.toml,$(wildcard signoff/*.toml))
+test: check-schematics netlists layouts
 	$(PY) -m pytest -q model
-	signoff run -j 10 signoff/sielto.toml
-	@echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"
-	@grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"
-	@echo "--- signoff/pending"; cat signoff/pending
+	@rc=0; for c in $(BLOCK_CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || rc=1; done; \
+	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
+	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \
+	grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
 clean:
 	rm -rf build
