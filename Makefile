@@ -1,7 +1,11 @@
 # Sielto: build steps. `make test` is what CI runs (see README).
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := $(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice))
+# Schematics drawn by hand in xschem: no generator touches them, whether or not a source of theirs
+# is still in xschem/src.
+HAND_SCH := pfd cp
+LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xschem/src/*.spice)))
+SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
 .PHONY: all schematics netlists layouts check-schematics test signoff loop loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
@@ -9,13 +13,14 @@ PY ?= python3
 
 all: netlists
 
-# xschem/NAME.sch and .sym are generated from the hand-written leaf xschem/src/NAME.spice.
+# xschem/NAME.sch and .sym of each leaf in LEAVES are generated from the hand-written leaf
+# xschem/src/NAME.spice; those in HAND_SCH are drawn by hand.
 schematics: $(LEAVES:%=xschem/%.sch)
-xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
+$(LEAVES:%=xschem/%.sch): xschem/%.sch: xschem/src/%.spice tools/spice2sch.py
 	$(PY) tools/spice2sch.py $<
 
-# The netlists that signoff simulates come from the schematics, through xschem.
-netlists: $(LEAVES:%=build/xschem/%.spice)
+# The netlists that signoff simulates come from the schematics (every xschem/*.sch), through xschem.
+netlists: $(SCHEMATICS:%=build/xschem/%.spice)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
@@ -31,9 +36,9 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@: see build/layout/$*.log"; exit 1; }
 
-# The committed schematics must be what the generator makes of the sources.
+# The committed generated schematics must be what the generator makes of their sources.
 check-schematics:
-	@tmp=$$(mktemp -d); for s in xschem/src/*.spice; do cp $$s $$tmp/; done; mkdir -p $$tmp/src; mv $$tmp/*.spice $$tmp/src/; \
+	@tmp=$$(mktemp -d); for s in $(LEAVES:%=xschem/src/%.spice); do cp $$s $$tmp/; done; mkdir -p $$tmp/src; mv $$tmp/*.spice $$tmp/src/; \
 	for s in $$tmp/src/*.spice; do $(PY) tools/spice2sch.py $$s; done; \
 	for f in $$tmp/*.sch $$tmp/*.sym; do cmp -s $$f xschem/$$(basename $$f) || { echo "xschem/$$(basename $$f) is not what tools/spice2sch.py makes of its source: run make schematics"; exit 1; }; done; \
 	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
