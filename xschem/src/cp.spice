@@ -81,8 +81,4 @@ XFN DA VGN PROP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 m=14 ; n follower, 14
 XFP DB VGP PROP VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 m=14 ; p follower, 14 x replica; m=14 meets 10 mV in 1.5 ns at ss 125 C
 XSA DA RSB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; FN's drain to VDDA only in reset: no current and no pull while REF or FB is high
 XSB DB RS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ; FP's drain to VSS only in reset; the drains' dumps at release cancel to about 1 mV on PROP
-* --- wire loads ---
-C1 PROP VSS 5f ; PROP crosses to the VCO
-C2 GN VSS 5f ; gate line
-C3 GP VSS 5f ; gate line
 .ends
