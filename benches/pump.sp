@@ -1,8 +1,9 @@
 * pump: systematic offset of cp driven by the pfd, REF and FB rising together
 * REF and FB come from the bench's pulses through kit inverters, as in the loop. Cycles of 10 ns,
-* REF at 2 ns in each: dT = 0, 0 (settling), 0 (read), +50 ps, -50 ps, 0 (read). PROP's step over
-* a cycle is read from before the earlier edge to 4.5 ns after REF (both high, the reset off), so
-* the offset is the step at dT = 0 over the step's slope in dT: net charge over Icp, as input phase.
+* REF at 2 ns in each: dT = 0, 0 (settling), 0 (read), +50 ps, -50 ps, 0 (read), +0.4 ns, -0.4 ns.
+* PROP's step over a cycle is read from before the earlier edge to 4.5 ns after REF (both high, the
+* reset off), so the offset is the step at dT = 0 over the step's slope in dT: net charge over Icp, as input phase.
+* The +-0.4 ns cycles give the large-signal gain, Icp/Cp, beside it.
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
 * VBN from a 10 uA reference into its unit device, as the pump group does
@@ -12,11 +13,13 @@ XNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
 VREFN refn 0 PWL(0 {vdd} 1.985n {vdd} 2.015n 0 6.985n 0 7.015n {vdd} 11.985n {vdd} 12.015n 0
 + 16.985n 0 17.015n {vdd} 21.985n {vdd} 22.015n 0 26.985n 0 27.015n {vdd} 31.985n {vdd} 32.015n 0
 + 36.985n 0 37.015n {vdd} 41.985n {vdd} 42.015n 0 46.985n 0 47.015n {vdd} 51.985n {vdd} 52.015n 0
-+ 56.985n 0 57.015n {vdd})
++ 56.985n 0 57.015n {vdd} 61.985n {vdd} 62.015n 0 66.985n 0 67.015n {vdd} 71.985n {vdd} 72.015n 0
++ 76.985n 0 77.015n {vdd})
 VFBN fbn 0 PWL(0 {vdd} 1.985n {vdd} 2.015n 0 6.985n 0 7.015n {vdd} 11.985n {vdd} 12.015n 0
 + 16.985n 0 17.015n {vdd} 21.985n {vdd} 22.015n 0 26.985n 0 27.015n {vdd} 32.035n {vdd} 32.065n 0
 + 37.035n 0 37.065n {vdd} 41.935n {vdd} 41.965n 0 46.935n 0 46.965n {vdd} 51.985n {vdd} 52.015n 0
-+ 56.985n 0 57.015n {vdd})
++ 56.985n 0 57.015n {vdd} 62.385n {vdd} 62.415n 0 67.385n 0 67.415n {vdd} 71.585n {vdd} 71.615n 0
++ 76.585n 0 76.615n {vdd})
 XIR refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 XIF fbn 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
 * PFD held free: INIT released at 1 ns, no hold, no forced UP, slip flop clear
@@ -36,7 +39,7 @@ CWU up 0 15f
 CWUB upb 0 15f
 CWD dn 0 15f
 CWDB dnb 0 15f
-.tran 2p 60n 0 10p
+.tran 2p 80n 0 10p
 .control
 set num_threads=1
 run
@@ -52,6 +55,11 @@ let step0_mv = 1e3*((b2 - a2) + (b5 - a5))/2
 let gain_uv_per_ps = 1e6*((b3 - a3) - (b4 - a4))/100
 let offset_ps = -1e3*step0_mv/gain_uv_per_ps
 let step_repeat_mv = 1e3*((b5 - a5) - (b2 - a2))
-print step0_mv gain_uv_per_ps step_repeat_mv offset_ps
+meas tran a6 FIND v(prop) AT=61.9n
+meas tran b6 FIND v(prop) AT=66.5n
+meas tran a7 FIND v(prop) AT=71.5n
+meas tran b7 FIND v(prop) AT=76.5n
+let gain_large_v_per_ns = ((b6 - a6) - (b7 - a7))/0.8
+print step0_mv gain_uv_per_ps step_repeat_mv gain_large_v_per_ns offset_ps
 .endc
 .end

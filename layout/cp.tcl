@@ -215,16 +215,17 @@ set xm [mim XCVM 10 10 VM VSS [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCGN 10 10 GN VSS [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCGP 10 10 VDDA GP [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCDM 22 22 DM VSS [expr {$xm + 1.5 + 11.0}]]
-set xm [mim XCP 12.6 12.6 PROP VSS [expr {max($xm + 1.5 + 6.3, $xn1 - 6.3)}]]
+set xm [mim XCP 11.2 11.2 PROP VSS [expr {max($xm + 1.5 + 5.6, $xn1 - 5.6)}]]
 
-# --- channel: one metal3 track a net, rails first ---
+# --- channel: one metal3 track a net; PROP and the follower drains nearest the row ---
 set CH0 [expr {$ROWTOP + 1.6}]
 set nets {}
 foreach t $terms {
     set n [lindex $t 0]
     if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
 }
-set nets [concat {VSS VDDA} [lsearch -all -inline -not -regexp $nets {^(VSS|VDDA)$}]]
+set first {PROP DA DB VSS VDDA}
+set nets [concat $first [lsearch -all -inline -not -regexp $nets {^(PROP|DA|DB|VSS|VDDA)$}]]
 set ytr [dict create]
 set y $CH0
 foreach n $nets {

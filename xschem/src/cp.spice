@@ -58,7 +58,7 @@ XNS1 PROP DN DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN on: PROP to DD
 XNS2 DM DNB DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN off: dummy to DD
 XCDM DM VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 ; 1 pF: dummy node takes a 1 ns single-sided pulse with 0.2 V swing
 * --- capacitor and damping reset ---
-XCP PROP VSS sky130_fd_pr__cap_mim_m3_1 W=12.6 L=12.6 MF=1 ; 0.33 pF: with the followers' 0.17 pF, Cp = 0.5 pF
+XCP PROP VSS sky130_fd_pr__cap_mim_m3_1 W=11.2 L=11.2 MF=1 ; 0.26 pF: with the followers' 0.17 pF and about 60 fF of drawn wiring, Cp = 0.5 pF
 XRS1 RS REF nrs VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; RS = NOR(REF, FB): high when both low; W=2 so the reset starts within 0.1 ns
 XRS2 nrs FB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; NOR p stack
 XRS3 RS REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n
