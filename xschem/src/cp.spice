@@ -10,8 +10,9 @@
 * CPT<3:0> = k adds k x 5.5 % of R1c to R1 and takes k x 5.5 % of R2c from R2:
 * I2 ~ (1 + a(k-7.5))/(1 - a(k-7.5)): 3.06 to 3.38 : 1 over 16 codes, steps 6.5 to 9.5 % over the corners
 * (the top steps shrink at 125 C as Vsg(P2) grows with I2).
-* Cp = 0.5 pF in all: a 0.33 pF MIM and the followers' gate and drain capacitance (about 0.17 pF, set so
-* that Icp/Cp = 0.4 V/ns). Icp/Cp is set by one resistor ratio and the MIM: one corner factor.
+* Cp = 0.5 pF in all: a 0.26 pF MIM, the followers' gate and drain capacitance (about 0.17 pF) and the
+* drawn wiring on PROP (the MIM shrunk from 0.33 pF for it), set so that Icp/Cp = 0.4 V/ns. Icp/Cp is set
+* by one resistor ratio and the MIM: one corner factor.
 .subckt cp UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS
 * --- current reference: 10 uA from VBN, resistor-ratio multiplier ---
 XN0 G1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; unit device of VBN: 10 uA
