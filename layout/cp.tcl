@@ -141,30 +141,14 @@ proc mim {name w l ttop tbot xc} {
     return [expr {$x0 + $w / 2.0 + 1.0}]
 }
 
-# --- the row: resistors, nfets, pfets ---
-set xcur 0.0
-res XR1A 10.75 2 VDDA R1A
-res XR1B 1.5 1 R1A R1B
-res XR1C 3.7 1 R1B R1C
-res XR1D 8.1 1 R1C R1D
-res XR1E 8.45 2 R1D S1
-res XR2A 10.75 2 VDDA R2A
-res XR2B 1.5 1 R2A R2B
-res XR2C 3.7 1 R2B R2C
-res XR2D 8.1 1 R2C R2D
-res XR2E 8.45 2 R2D S2
-res XRT 13 4 VDDA VGN
-res XRB 12.5 8 VGP VSS
-set xres $xcur
-
+# --- the row: bias resistors and n section, p section, tap inverters' n side and tap strings ---
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
-mos XN0 $N 2 2 1 G1 VBN VSS VSS
-mos XN3 $N 4 1 1 GN GN VSS VSS
-mos XN4 $N 4 1 1 GP GN VSS VSS
-foreach k {0 1 2 3} { mos XI${k}N $N 0.42 0.15 1 CB$k CPT$k VSS VSS }
+set xcur 0.0
+res XRB 12.5 8 VGP VSS
+res XRT 13 4 VDDA VGN
 mos XMT $N 2.4 4 1 VDDA VDDA VM VSS
 mos XMN $N 0.6 4 1 VM VM VSS VSS
 mos XRN $NL 2 0.35 1 VGN VGN VM VSS
@@ -173,69 +157,100 @@ mos XDB $N 1 2 1 DM DM VSS VSS
 mos XRS3 $N 1 0.15 1 RS REF VSS VSS
 mos XRS4 $N 1 0.15 1 RS FB VSS VSS
 mos XRS5 $N 1 0.15 1 RSB RS VSS VSS
-mos XSB $N 8 0.15 1 DB RS VSS VSS
+mos XN3 $N 4 1 1 GN GN VSS VSS
+mos XN4 $N 4 1 1 GP GN VSS VSS
+set xnd $xcur
 mos XND $N 4 1 20 DD GN VSS VSS
 mos XNS2 $N 3 0.15 1 DM DNB DD VSS
 mos XNS1 $N 3 0.15 1 PROP DN DD VSS
+mos XSB $N 8 0.15 1 DB RS VSS VSS
 mos XFN $NL 2 0.35 14 DA VGN PROP VSS
-set xn1 $xcur
+set xcore $xcur
 set xcur [expr {$xcur + 1.5}]
 set xp0 $xcur
 mos XFP $PL 3 0.35 14 DB VGP PROP VDDA
+mos XSA $P 4 0.15 1 DA RSB VDDA VDDA
 mos XPS1 $P 12 0.15 1 PROP UPB DU VDDA
 mos XPS2 $P 12 0.15 1 DM UP DU VDDA
+set xpu $xcur
 mos XPU $PL 8 1 20 DU GP VDDA VDDA
 mos XP4 $PL 8.25 1 1 GP GP VDDA VDDA
 mos XRP $PL 3 0.35 1 VGP VGP VM VDDA
-mos XSA $P 4 0.15 1 DA RSB VDDA VDDA
 mos XRS1 $P 2 0.15 1 RS REF nrs VDDA
 mos XRS2 $P 2 0.15 1 nrs FB VDDA VDDA
 mos XRS6 $P 2 0.15 1 RSB RS VDDA VDDA
-foreach k {0 1 2 3} { mos XI${k}P $P 0.84 0.15 1 CB$k CPT$k VDDA VDDA }
-mos XPB1 $P 16 0.15 1 R1B CPT0 R1A VDDA
-mos XPB2 $P 16 0.15 1 R1C CPT1 R1B VDDA
-mos XPB3 $P 16 0.15 1 R1D CPT2 R1C VDDA
-mos XPB4 $P 16 0.15 1 S1 CPT3 R1D VDDA
-mos XPC1 $P 16 0.15 1 R2B CB0 R2A VDDA
-mos XPC2 $P 16 0.15 1 R2C CB1 R2B VDDA
-mos XPC3 $P 16 0.15 1 R2D CB2 R2C VDDA
-mos XPC4 $P 16 0.15 1 S2 CB3 R2D VDDA
 mos XP1 $PL 4 1 4 G1 G1 S1 VDDA
 mos XP2 $PL 4 1 4 GN G1 S2 VDDA
+mos XPB4 $P 16 0.15 1 S1 CPT3 R1D VDDA
+mos XPB3 $P 16 0.15 1 R1D CPT2 R1C VDDA
+mos XPB2 $P 16 0.15 1 R1C CPT1 R1B VDDA
+mos XPB1 $P 16 0.15 1 R1B CPT0 R1A VDDA
+mos XPC4 $P 16 0.15 1 S2 CB3 R2D VDDA
+mos XPC3 $P 16 0.15 1 R2D CB2 R2C VDDA
+mos XPC2 $P 16 0.15 1 R2C CB1 R2B VDDA
+mos XPC1 $P 16 0.15 1 R2B CB0 R2A VDDA
+foreach k {0 1 2 3} { mos XI${k}P $P 0.84 0.15 1 CB$k CPT$k VDDA VDDA }
 set xp1 $xcur
+set xcur [expr {$xcur + 1.5}]
+foreach k {0 1 2 3} { mos XI${k}N $N 0.42 0.15 1 CB$k CPT$k VSS VSS }
+mos XN0 $N 2 2 1 G1 VBN VSS VSS
+res XR1E 8.45 2 S1 R1D
+res XR1D 8.1 1 R1D R1C
+res XR1C 3.7 1 R1C R1B
+res XR1B 1.5 1 R1B R1A
+res XR1A 10.75 2 R1A VDDA
+res XR2E 8.45 2 S2 R2D
+res XR2D 8.1 1 R2D R2C
+res XR2C 3.7 1 R2C R2B
+res XR2B 1.5 1 R2B R2A
+res XR2A 10.75 2 R2A VDDA
 
 # one n-well over the p section
 rect nwell [expr {$xp0 - 0.4}] -20.0 [expr {$xp1 - $GAP + 0.4}] [expr {$ROWTOP + 0.4}]
 
-# --- MIMs over the row ---
-set xm 2.0
-set xm [mim XCGA 22 22 VGN VSS [expr {$xm + 11.0}]]
-set xm [mim XCGB 22 22 VGP VSS [expr {$xm + 1.5 + 11.0}]]
+# --- MIMs over the row, each near its devices ---
+set xm [mim XCGB 22 22 VGP VSS 11.9]
+set xm [mim XCGA 22 22 VGN VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCVM 10 10 VM VSS [expr {$xm + 1.5 + 5.0}]]
-set xm [mim XCGN 10 10 GN VSS [expr {$xm + 1.5 + 5.0}]]
-set xm [mim XCGP 10 10 VDDA GP [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCDM 22 22 DM VSS [expr {$xm + 1.5 + 11.0}]]
-set xm [mim XCP 11.2 11.2 PROP VSS [expr {max($xm + 1.5 + 5.6, $xn1 - 5.6)}]]
+set xm [mim XCGN 10 10 GN VSS [expr {max($xm + 1.5 + 5.0, $xnd)}]]
+set xm [mim XCP 11.9 11.9 PROP VSS [expr {max($xm + 1.5 + 5.95, $xcore - 5.95)}]]
+set xm [mim XCGP 10 10 VDDA GP [expr {max($xm + 1.5 + 5.0, $xpu + 15.0)}]]
 
-# --- channel: one metal3 track a net; PROP and the follower drains nearest the row ---
+# --- channel: metal3 tracks; PROP, the follower drains and the rails nearest the row, each
+# alone; the other nets share tracks where their spans leave 1.4 um between them ---
 set CH0 [expr {$ROWTOP + 1.6}]
-set nets {}
 foreach t $terms {
-    set n [lindex $t 0]
-    if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+    lassign $t n x
+    dict lappend xs $n $x
 }
 set first {PROP DA DB VSS VDDA}
-set nets [concat $first [lsearch -all -inline -not -regexp $nets {^(PROP|DA|DB|VSS|VDDA)$}]]
-set ytr [dict create]
+set rest {}
+dict for {n v} $xs {
+    if {$n ni $first} { lappend rest [list $n [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]] }
+}
+set ends {}
+foreach r [lsort -real -index 1 $rest] {
+    lassign $r n xl xr
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] + 1.4 > $xl} { incr k }
+    if {$k == [llength $ends]} { lappend ends $xr } else { lset ends $k $xr }
+    dict set trk $n $k
+}
 set y $CH0
-foreach n $nets {
+foreach n $first {
     set wt [expr {$n eq "VSS" || $n eq "VDDA" ? $PW : $TW}]
     set y [expr {$y + $wt / 2.0}]
     dict set ytr $n $y
     dict set wtr $n $wt
     set y [expr {$y + $wt / 2.0 + $TRACK - $TW}]
 }
-set CH1 $y
+dict for {n k} $trk {
+    dict set ytr $n [expr {$y + $TW / 2.0 + $k * $TRACK}]
+    dict set wtr $n $TW
+}
+set CH1 [expr {$y + [llength $ends] * $TRACK}]
+set nets [dict keys $xs]
 
 # stubs up to the tracks
 set stubs {}
@@ -255,7 +270,6 @@ foreach t $terms {
         set hw 0.24
     }
     lappend stubs [list $kind [expr {$x - $hw}] [expr {$x + $hw}] $y $yt $n]
-    dict lappend xs $n $x
 }
 # no two stubs of a layer may meet
 set sorted [lsort -real -index 1 $stubs]
@@ -305,7 +319,7 @@ foreach n {UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS} {
 }
 
 select top cell
-puts "cp: [llength $terms] terminals, [llength $nets] tracks, channel [format %.2f [expr {$CH1 - $CH0}]] um"
+puts "cp: [llength $terms] terminals, [llength $nets] nets, [expr {[llength $ends] + 5}] tracks, channel [format %.2f [expr {$CH1 - $CH0}]] um"
 puts "cp: bbox [box values]"
 gds write $out/cp.gds
 quit -noprompt

@@ -7,7 +7,8 @@
   tracks in the middle of the channel, PROP beside DA and DB for up to 30 um: 125 fF of wiring
   on PROP, 34 fF of it to each follower drain.
 - Fix: PROP, DA and DB take the three tracks nearest the row (PROP's wiring 46 fF), and Cp's MIM
-  is shrunk from 12.6 to 11.2 um a side (327 to 259 fF) so that the extracted gain is within 1 %
-  of the schematic's: 0.481 V/ns at tt.
+  is shrunk so that the extracted gain is within 1 % of the schematic's: 11.2 um a side (0.481
+  V/ns) on that layout, 11.9 um (292 fF, 0.488 V/ns) on the compacted one, whose current-source
+  nodes DU and DD carry 23 and 17 fF less.
 - Run that showed it: `signoff sim signoff/cp.toml pump --corner tt` on the extracted pump, before
   and after commit c24150f (against `--schematic` on the 12.6 um MIM).
