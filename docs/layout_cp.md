@@ -1,0 +1,114 @@
+# Sielto: the charge pump drawn (cp)
+
+`layout/cp.tcl` draws the actively damped proportional pump with Cp and all its other MIMs and
+res_high_po resistors in Magic, from the kit's device generators, and writes
+`build/layout/cp.gds` (`make layouts`). The circuit is `xschem/src/cp.spice`; its wire loads are
+gone now that it is drawn.
+
+![cp layout](img/cp_layout.png)
+
+## Floorplan
+
+All devices stand in one row, each in its own guard ring, with their tops aligned. Above the row
+runs a channel of horizontal metal3 tracks. Every terminal (each source and drain finger, each
+gate bus, each ring and resistor head) rises on its own vertical metal2 stub to its net's track and
+lands there on a via2. Stubs have distinct x positions (the script stops if two would meet), so no
+wire can cross another of its layer and the block is correct by construction. The seven MIMs lie
+over the row, on metal3 and metal4 above the devices' metal2, and rise on metal4 across the channel
+to their tracks.
+
+From left to right the row holds:
+
+| Part | Devices | Why there |
+|---|---|---|
+| Replica resistors | RB (8 segments), RT (4) | VGN and VGP next to their replicas |
+| n section | MT, MN, RN, DT, DB, RS3..RS5, N3, N4, ND, NS2, NS1, SB, FN | ends with the output sink, its switches and the n follower |
+| p section, one n-well | FP, SA, PS1, PS2, PU, P4, RP, RS1, RS2, RS6, P1, P2, PB4..PB1, PC4..PC1, I0P..I3P | starts with the p follower: PROP's devices sit on both sides of the well's edge |
+| Tap string | I0N..I3N, N0, R1E..R1A, R2E..R2A | each tap resistor beside its bypass switch |
+
+PROP, DA and DB take the three tracks nearest the row, alone, then the rails VSS and VDDA (0.8 um
+wide). The other nets share tracks wherever their spans leave 1.4 um between them: 24 tracks for
+42 nets, a channel 17.7 um high. Cp's MIM lies under the PROP devices; CGA, CGB and CVM under the
+replica resistors, CDM and CGN under the sink, CGP under the UP source.
+
+Long resistors are straight segments joined by metal1 at alternate ends, each segment a
+generator cell: R1A and R2A 2 x 10.75 um, R1E and R2E 2 x 8.45 um, RT 4 x 13 um, RB 8 x 12.5 um,
+the total length as in the schematic (LVS merges the series segments and compares their length).
+
+## Area and ports
+
+The block is 265.2 x 42.0 um, 11128 um² (`cp.area_um2`).
+
+| Port | Direction | Function |
+|---|---|---|
+| UP, UPB | in | PFD: UP source to PROP while UP is high |
+| DN, DNB | in | PFD: DN sink from PROP while DN is high |
+| REF, FB | in | reset NOR: the followers hold PROP while both are low |
+| VBN | in | bias: gate of the 10 uA unit nfet |
+| CPT0..CPT3 | in | static tap code of Icp |
+| PROP | out | proportional node to the VCO |
+| VDDA, VSS | supply | analog supply and ground |
+
+Each port is labelled on its metal3 track in the top cell.
+
+## Results
+
+Run on commit 9f4364c (the layout and circuit of this note): `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
+--corner C` (extracted) or with `--schematic`.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 63 devices and 14 ports match |
+| Wiring capacitance, whole block (`cp.wiring_fF`) | 1166 fF |
+| Wiring capacitance on PROP | 48.6 fF: 19.4 to VSS, 9.2 to DA, 8.5 to DB, 3.6 to VDDA, 2.4 to DU, 2.0 to VGP, 1.7 to VGN |
+
+The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
+the same bench, `gain_large_v_per_ns`):
+
+| Pump, PFD | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Schematic before drawing (12.6 um MIM, no wire loads), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
+| same: gain | 0.485 V/ns | 0.473 V/ns | 0.522 V/ns |
+| Schematic now (11.9 um MIM), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
+| same: gain | 0.518 V/ns | 0.505 V/ns | 0.556 V/ns |
+| Extracted, schematic PFD: offset | 20.3 ps | 30.6 ps | 23.3 ps |
+| same: gain | 0.488 V/ns | 0.498 V/ns | 0.498 V/ns |
+| Extracted, the PFD branch's drawn PFD (its commit eeab77f): offset | 33.5 ps | 43.1 ps | 23.2 ps |
+
+The last row comes from a configuration in `build/cross/` (not committed) that gives the pfd cell
+the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In `signoff/cp.toml` the
+PFD has no layout, so signoff calls the row met on the schematic, and `signoff/pending_cp.txt`
+holds its pending row until the pfd cell gets its layout.
+
+## Cp and PROP's wiring
+
+Cp is 0.5 pF in all: the MIM, the followers' gate and drain capacitance and the drawn wiring. The
+MIM went from 12.6 to 11.9 um a side (327 to 292 fF) so that the extracted pump's large-signal gain
+at tt is within 1 % of the schematic's before drawing. That takes 35 fF off the MIM for 48.6 fF of
+wiring on PROP, since about 17 fF of it couples to DA and DB, which follow PROP. The gain's spread
+over the corners narrows (0.488 to 0.498 against 0.473 to 0.522 V/ns), since the wiring does not
+follow the MIM's capacitance corner.
+
+## What the drawing changes
+
+- Resistor heads: each segment carries its own pair of heads (about 0.96 kΩ in all), which the
+  schematic's single resistor counts once. RB is 6.7 kΩ higher than in the schematic, RT 2.9 kΩ,
+  R1A, R2A, R1E and R2E 0.96 kΩ each. Icp at the middle code is 209.3 uA extracted against 205.2
+  uA on the schematic at tt (+2.0 %); at codes 0 and 15 within 0.4 % (104.0 and 391.4 uA).
+- The offset's balance: at release the followers' drains DA and DB dump their charge into PROP
+  in opposite senses. On the extracted pump at tt with the drawn PFD, 1 fF more on DA moves the
+  offset by -1 ps, 1 fF more on DB by +1 ps, 1 fF more on RS (the reset line) by -0.4 ps, and 2.3
+  fF from REF to RS with 1.6 fF from FB to nrs by +7 ps. The first, longer layout (commit
+  c24150f, 14402 um²) gave 12.4 / 26.2 / 15.2 ps with the schematic PFD and 23.4 / 31.8 / 6.9 ps
+  with the drawn one; the compacted layout costs 4 to 16 ps of that margin, mostly through its lighter reset line
+  (RS 38 against 52 fF).
+
+## Not done
+
+- The mirror pairs (P1 and P2, N3 with N4 and ND, P4 with PU) stand side by side, with no common
+  centroid and no dummies.
+- Antenna and density rules are not run (signoff runs neither on this block).
+- The MIM is sized at tt only; the other corners' gains are in the table.
+- `xschem/cp.sch` is generated from the source here; the hand-drawn schematic needs Cp's MIM at
+  11.9 um.
