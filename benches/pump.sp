@@ -1,15 +1,10 @@
 * pump: systematic offset of cp driven by the pfd, REF and FB rising together
-* REF and FB come from the bench's pulses through kit inverters, as in the loop. Cycles of 10 ns,
-* REF at 2 ns in each: dT = 0, 0 (settling), 0 (read), +50 ps, -50 ps, 0 (read), +0.4 ns, -0.4 ns.
-* PROP's step over a cycle is read from before the earlier edge to 4.5 ns after REF (both high, the
-* reset off), so the offset is the step at dT = 0 over the step's slope in dT: net charge over Icp, as input phase.
-* The +-0.4 ns cycles give the large-signal gain, Icp/Cp, beside it.
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}
-* VBN from a 10 uA reference into its unit device, as the pump group does
+* VBN: 10 uA into a unit nfet
 IBN vdda vbn 10u
 XNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-* inverted pulses into the kit inverters
+* REF and FB through kit inverters
 VREFN refn 0 PWL(0 {vdd} 1.985n {vdd} 2.015n 0 6.985n 0 7.015n {vdd} 11.985n {vdd} 12.015n 0
 + 16.985n 0 17.015n {vdd} 21.985n {vdd} 22.015n 0 26.985n 0 27.015n {vdd} 31.985n {vdd} 32.015n 0
 + 36.985n 0 37.015n {vdd} 41.985n {vdd} 42.015n 0 46.985n 0 47.015n {vdd} 51.985n {vdd} 52.015n 0
@@ -22,19 +17,19 @@ VFBN fbn 0 PWL(0 {vdd} 1.985n {vdd} 2.015n 0 6.985n 0 7.015n {vdd} 11.985n {vdd}
 + 76.585n 0 76.615n {vdd})
 XIR refn 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
 XIF fbn 0 0 vddd vddd fb sky130_fd_sc_hd__inv_2
-* PFD held free: INIT released at 1 ns, no hold, no forced UP, slip flop clear
+* PFD free after 1 ns
 VINIT init 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)
 VHOLD hold 0 0
 VFUP fup 0 0
 VLOCK lock 0 0
-* middle tap, CPT = 8: untrimmed
+* middle tap, untrimmed
 VC0 c0 0 0
 VC1 c1 0 0
 VC2 c2 0 0
 VC3 c3 0 {vdd}
 XP ref fb init hold fup lock up upb dn dnb vddd 0 pfd
 XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp
-* refcur's gates and the wire to the chain
+* refcur's gates and wire
 CWU up 0 15f
 CWUB upb 0 15f
 CWD dn 0 15f

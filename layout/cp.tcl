@@ -1,6 +1,3 @@
-# cp: one row of devices, a channel of metal3 tracks above it, MIMs over the row.
-# Every terminal rises on its own metal2 stub to its net's track; MIMs rise on metal4.
-
 snap internal
 set out build/layout
 file mkdir $out
@@ -17,13 +14,13 @@ proc crect {layer x y wx wy} {
     rect $layer [expr {$x - $wx / 2.0}] [expr {$y - $wy / 2.0}] [expr {$x + $wx / 2.0}] [expr {$y + $wy / 2.0}]
 }
 
-# --- rules used ---
+# --- pitches ---
 set GAP 0.8        ;# guard ring to guard ring
 set TRACK 0.7      ;# track pitch
 set TW 0.34        ;# track width
 set PW 0.8         ;# rail track width
 
-# terminals: {net x y kind}, kind m2 (a via1 there) or m4 (a MIM feed)
+# terminals: net x y m2|m4
 set terms {}
 set vias {}
 proc term {net x y kind} {
@@ -59,7 +56,7 @@ load $top
 set xcur 0.0
 set ROWTOP 0.0
 
-# a MOSFET: fingers alternate S D S ...; gate bus over the top contacts, body on the left ring
+# MOSFET: S D S fingers, gate bus, body
 proc mos {name gen w l nf d g s b} {
     global xcur ROWTOP GAP
     set cell [devcell $gen w $w l $l nf $nf botc 0 viagl 100]
@@ -86,7 +83,7 @@ proc mos {name gen w l nf d g s b} {
     set xcur [expr {$x0 + $x2 + $GAP}]
 }
 
-# res_high_po_0p35 in straight segments of length l in series from a to z
+# resistor: n segments of l, a to z
 proc res {name l n a z} {
     global xcur ROWTOP GAP
     set cell [devcell sky130_fd_pr__res_high_po_0p35 l $l]
@@ -98,14 +95,14 @@ proc res {name l n a z} {
     for {set k 0} {$k < $n} {incr k} {
         set x0 [expr {$xcur - $x1 + $k * $pitch}]
         place $cell $x0 $y0
-        # body: a contact on the left ring above the head
+        # body contact
         set yr [expr {$y0 + $y2 - 0.35}]
         rect locali [expr {$x0 + $x1 - 0.115}] [expr {$yr - 0.2}] [expr {$x0 + $x1 + 0.115}] [expr {$y0 + $y2 + 0.085}]
         crect viali [expr {$x0 + $x1}] $yr 0.17 0.17
         crect metal1 [expr {$x0 + $x1}] $yr 0.26 0.32
         term VSS [expr {$x0 + $x1}] $yr m2
         if {$k > 0} {
-            # series joint: bottom for odd k, top for even k
+            # series joint
             set yj [expr {$k % 2 ? $yb : $yt}]
             rect metal1 [expr {$x0 - $pitch}] [expr {$yj - 0.15}] $x0 [expr {$yj + 0.15}]
         }
@@ -115,7 +112,7 @@ proc res {name l n a z} {
     crect metal1 $xl $yt 0.26 0.32
     term $a $xl $yt m2
     if {$n % 2} {
-        # odd count: the far end is at the bottom, brought out beside the ring
+        # odd count: far end beside
         set xo [expr {$xr + $x2 + 0.4}]
         rect metal1 $xr [expr {$yb - 0.15}] [expr {$xo + 0.13}] [expr {$yb + 0.15}]
         crect metal1 $xo $yb 0.26 0.32
@@ -128,7 +125,7 @@ proc res {name l n a z} {
     }
 }
 
-# MIM centred at xc under the row's top; top plate and bottom plate fed up on metal4
+# MIM: both plates up on metal4
 proc mim {name w l ttop tbot xc} {
     global ROWTOP
     set cell [devcell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -141,7 +138,7 @@ proc mim {name w l ttop tbot xc} {
     return [expr {$x0 + $w / 2.0 + 1.0}]
 }
 
-# --- the row: bias resistors and n section, p section, tap inverters' n side and tap strings ---
+# --- the row ---
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set P sky130_fd_pr__pfet_01v8
@@ -208,7 +205,7 @@ res XR2A 10.75 2 R2A VDDA
 # one n-well over the p section
 rect nwell [expr {$xp0 - 0.4}] -20.0 [expr {$xp1 - $GAP + 0.4}] [expr {$ROWTOP + 0.4}]
 
-# --- MIMs over the row, each near its devices ---
+# --- MIMs over the row ---
 set xm [mim XCGB 22 22 VGP VSS 11.9]
 set xm [mim XCGA 22 22 VGN VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCVM 10 10 VM VSS [expr {$xm + 1.5 + 5.0}]]
@@ -217,8 +214,7 @@ set xm [mim XCGN 10 10 GN VSS [expr {max($xm + 1.5 + 5.0, $xnd)}]]
 set xm [mim XCP 11.9 11.9 PROP VSS [expr {max($xm + 1.5 + 5.95, $xcore - 5.95)}]]
 set xm [mim XCGP 10 10 VDDA GP [expr {max($xm + 1.5 + 5.0, $xpu + 15.0)}]]
 
-# --- channel: metal3 tracks; PROP, the follower drains and the rails nearest the row, each
-# alone; the other nets share tracks where their spans leave 1.4 um between them ---
+# --- channel: own tracks first, then shared ---
 set CH0 [expr {$ROWTOP + 1.6}]
 foreach t $terms {
     lassign $t n x
@@ -252,7 +248,7 @@ dict for {n k} $trk {
 set CH1 [expr {$y + [llength $ends] * $TRACK}]
 set nets [dict keys $xs]
 
-# stubs up to the tracks
+# stubs
 set stubs {}
 foreach t $terms {
     lassign $t n x y kind
@@ -271,7 +267,7 @@ foreach t $terms {
     }
     lappend stubs [list $kind [expr {$x - $hw}] [expr {$x + $hw}] $y $yt $n]
 }
-# no two stubs of a layer may meet
+# stub clash check
 set sorted [lsort -real -index 1 $stubs]
 set ns [llength $sorted]
 for {set i 0} {$i < $ns} {incr i} {
@@ -296,7 +292,7 @@ foreach n $nets {
     rect metal3 [expr {$xl - 0.5}] [expr {$yt - $wt / 2.0}] [expr {$xr + 0.5}] [expr {$yt + $wt / 2.0}]
 }
 
-# vias last: they sit on the metal painted above
+# vias last
 foreach v $vias {
     lassign $v type x y
     switch $type {
@@ -306,7 +302,7 @@ foreach v $vias {
     }
 }
 
-# --- ports, in the schematic's order, on their tracks ---
+# --- ports, schematic order ---
 set i 0
 foreach n {UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS} {
     set xl [tcl::mathfunc::min {*}[dict get $xs $n]]

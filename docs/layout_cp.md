@@ -81,6 +81,17 @@ the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In `sig
 PFD has no layout, so signoff calls the row met on the schematic, and `signoff/pending_cp.txt`
 holds its pending row until the pfd cell gets its layout.
 
+## The bench
+
+`benches/pump.sp` (bench `pump` of `signoff/cp.toml`) drives the pump from the PFD, with REF and
+FB from the bench's pulses through kit inverters (sky130_fd_sc_hd__inv_2), VBN from 10 uA into a
+unit nfet, the middle tap (CPT = 8) and 15 fF on each of UP, UPB, DN and DNB for refcur's gates and
+wire. Cycles are 10 ns long with REF rising 2 ns into each: dT = 0 twice to settle, then 0, +50
+ps, -50 ps, 0, +0.4 ns and -0.4 ns. PROP's step over a cycle is read from 0.1 ns before the
+earlier edge to 4.5 ns after REF, with both inputs still high and the reset off. The offset is the
+mean step at dT = 0 over the step's slope between ±50 ps, as input phase: the net charge over Icp,
+positive when DN's charge wins. The ±0.4 ns cycles give the large-signal gain, Icp over Cp.
+
 ## Cp and PROP's wiring
 
 Cp is 0.5 pF in all: the MIM, the followers' gate and drain capacitance and the drawn wiring. The
