@@ -55,14 +55,16 @@ set top cp
 load $top
 set xcur 0.0
 set ROWTOP 0.0
+set ybot 0.0
 
 # MOSFET: S D S fingers, gate bus, body
 proc mos {name gen w l nf d g s b} {
-    global xcur ROWTOP GAP
+    global xcur ROWTOP GAP ybot
     set cell [devcell $gen w $w l $l nf $nf botc 0 viagl 100]
     lassign [fbox $cell] x1 y1 x2 y2
     set x0 [expr {$xcur - $x1}]
     set y0 [expr {$ROWTOP - $y2}]
+    set ybot [expr {min($ybot, $y0 + $y1)}]
     place $cell $x0 $y0
     set p [expr {$l + 0.29}]
     set ytop [expr {$y0 + $w / 2.0 - 0.155}]
@@ -165,6 +167,7 @@ mos XFN $NL 2 0.35 14 DA VGN PROP VSS
 set xcore $xcur
 set xcur [expr {$xcur + 1.5}]
 set xp0 $xcur
+set ybot 0.0
 mos XFP $PL 3 0.35 14 DB VGP PROP VDDA
 mos XSA $P 4 0.15 1 DA RSB VDDA VDDA
 mos XPS1 $P 12 0.15 1 PROP UPB DU VDDA
@@ -203,7 +206,7 @@ res XR2B 1.5 1 R2B R2A
 res XR2A 10.75 2 R2A VDDA
 
 # one n-well over the p section
-rect nwell [expr {$xp0 - 0.4}] -20.0 [expr {$xp1 - $GAP + 0.4}] [expr {$ROWTOP + 0.4}]
+rect nwell [expr {$xp0 - 0.4}] [expr {$ybot - 0.4}] [expr {$xp1 - $GAP + 0.4}] [expr {$ROWTOP + 0.4}]
 
 # --- MIMs over the row ---
 set xm [mim XCGB 22 22 VGP VSS 11.9]
