@@ -53,14 +53,16 @@ Each port is labelled on its metal3 track in the top cell.
 
 ## Results
 
-Run on commit 9f4364c (the layout and circuit of this note): `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
+Run on commit cbc5640 (the layout and circuit of this note; the offsets and gains are unchanged
+from its parent 9f4364c): `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
 --corner C` (extracted) or with `--schematic`.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
 | LVS | 63 devices and 14 ports match |
-| Wiring capacitance, whole block (`cp.wiring_fF`) | 1166 fF |
+| Wiring capacitance, whole block (`cp.wiring_fF`) | 1138 fF |
 | Wiring capacitance on PROP | 48.6 fF: 19.4 to VSS, 9.2 to DA, 8.5 to DB, 3.6 to VDDA, 2.4 to DU, 2.0 to VGP, 1.7 to VGN |
 
 The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
