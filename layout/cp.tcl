@@ -153,9 +153,6 @@ mos XMN $N 0.6 4 1 VM VM VSS VSS
 mos XRN $NL 2 0.35 1 VGN VGN VM VSS
 mos XDT $N 4 2 1 VDDA VDDA DM VSS
 mos XDB $N 1 2 1 DM DM VSS VSS
-mos XRS3 $N 1 0.15 1 RS REF VSS VSS
-mos XRS4 $N 1 0.15 1 RS FB VSS VSS
-mos XRS5 $N 1 0.15 1 RSB RS VSS VSS
 mos XN3 $N 4 1 1 GN GN VSS VSS
 mos XN4 $N 4 1 1 GP GN VSS VSS
 set xnd $xcur
@@ -165,9 +162,15 @@ mos XNS1 $N 3 0.15 1 PROP DN DD VSS
 mos XSB $N 8 0.15 1 DB RS VSS VSS
 mos XFN $NL 2 0.35 14 DA VGN PROP VSS
 set xcore $xcur
+mos XRS5 $N 1 0.15 1 RSB RS VSS VSS
+mos XRS4 $N 1 0.15 1 RS FB VSS VSS
+mos XRS3 $N 1 0.15 1 RS REF VSS VSS
 set xcur [expr {$xcur + 1.5}]
 set xp0 $xcur
 set ybot 0.0
+mos XRS1 $P 2 0.15 1 RS REF nrs VDDA
+mos XRS2 $P 2 0.15 1 nrs FB VDDA VDDA
+mos XRS6 $P 2 0.15 1 RSB RS VDDA VDDA
 mos XFP $PL 3 0.35 14 DB VGP PROP VDDA
 mos XSA $P 4 0.15 1 DA RSB VDDA VDDA
 mos XPS1 $P 12 0.15 1 PROP UPB DU VDDA
@@ -176,9 +179,6 @@ set xpu $xcur
 mos XPU $PL 8 1 20 DU GP VDDA VDDA
 mos XP4 $PL 8.25 1 1 GP GP VDDA VDDA
 mos XRP $PL 3 0.35 1 VGP VGP VM VDDA
-mos XRS1 $P 2 0.15 1 RS REF nrs VDDA
-mos XRS2 $P 2 0.15 1 nrs FB VDDA VDDA
-mos XRS6 $P 2 0.15 1 RSB RS VDDA VDDA
 mos XP1 $PL 4 1 4 G1 G1 S1 VDDA
 mos XP2 $PL 4 1 4 GN G1 S2 VDDA
 mos XPB4 $P 16 0.15 1 S1 CPT3 R1D VDDA
@@ -214,7 +214,7 @@ set xm [mim XCGA 22 22 VGN VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCVM 10 10 VM VSS [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCDM 22 22 DM VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCGN 10 10 GN VSS [expr {max($xm + 1.5 + 5.0, $xnd)}]]
-set xm [mim XCP 11.9 11.9 PROP VSS [expr {max($xm + 1.5 + 5.95, $xcore - 5.95)}]]
+set xm [mim XCP 11.6 11.6 PROP VSS [expr {max($xm + 1.5 + 5.8, $xcore - 5.8)}]]
 set xm [mim XCGP 10 10 VDDA GP [expr {max($xm + 1.5 + 5.0, $xpu + 15.0)}]]
 
 # --- channel: own tracks first, then shared ---
