@@ -22,8 +22,8 @@ From left to right the row holds:
 | Part | Devices | Why there |
 |---|---|---|
 | Replica resistors | RB (8 segments), RT (4) | VGN and VGP next to their replicas |
-| n section | MT, MN, RN, DT, DB, RS3..RS5, N3, N4, ND, NS2, NS1, SB, FN | ends with the output sink, its switches and the n follower |
-| p section, one n-well | FP, SA, PS1, PS2, PU, P4, RP, RS1, RS2, RS6, P1, P2, PB4..PB1, PC4..PC1, I0P..I3P | starts with the p follower: PROP's devices sit on both sides of the well's edge |
+| n section | MT, MN, RN, DT, DB, N3, N4, ND, NS2, NS1, SB, FN, RS5, RS4, RS3 | ends with the output sink, its switches, the n follower and the reset NOR's n side |
+| p section, one n-well | RS1, RS2, RS6, FP, SA, PS1, PS2, PU, P4, RP, P1, P2, PB4..PB1, PC4..PC1, I0P..I3P | starts with the NOR's p side and the p follower: REF, FB, RS and RSB stay within 20 um, PROP's devices on both sides of the well's edge |
 | Tap string | I0N..I3N, N0, R1E..R1A, R2E..R2A | each tap resistor beside its bypass switch |
 
 PROP, DA and DB take the three tracks nearest the row, alone, then the rails VSS and VDDA (0.8 um
@@ -53,17 +53,16 @@ Each port is labelled on its metal3 track in the top cell.
 
 ## Results
 
-Run on commit cbc5640 (the layout and circuit of this note; the offsets and gains are unchanged
-from its parent 9f4364c): `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
+Run on commit 4c3880b: `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
 --corner C` (extracted) or with `--schematic`.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
 | LVS | 63 devices and 14 ports match |
-| Wiring capacitance, whole block (`cp.wiring_fF`) | 1138 fF |
-| Wiring capacitance on PROP | 48.6 fF: 19.4 to VSS, 9.2 to DA, 8.5 to DB, 3.6 to VDDA, 2.4 to DU, 2.0 to VGP, 1.7 to VGN |
+| Wiring capacitance, whole block (`cp.wiring_fF`) | 1104 fF |
+| Wiring capacitance on PROP | 50.5 fF: 18.9 to VSS, 10.5 to DA, 8.5 to DB, 3.8 to VDDA, 2.4 to DU, 2.1 to VGP, 1.6 to VGN |
+| Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
 
 The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
 the same bench, `gain_large_v_per_ns`):
@@ -72,16 +71,17 @@ the same bench, `gain_large_v_per_ns`):
 |---|---|---|---|
 | Schematic before drawing (12.6 um MIM, no wire loads), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
 | same: gain | 0.485 V/ns | 0.473 V/ns | 0.522 V/ns |
-| Schematic now (11.9 um MIM), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
-| same: gain | 0.518 V/ns | 0.505 V/ns | 0.556 V/ns |
-| Extracted, schematic PFD: offset | 20.3 ps | 30.6 ps | 23.3 ps |
-| same: gain | 0.488 V/ns | 0.498 V/ns | 0.498 V/ns |
-| Extracted, the PFD branch's drawn PFD (its commit eeab77f): offset | 33.5 ps | 43.1 ps | 23.2 ps |
+| Schematic now (11.6 um MIM), schematic PFD: offset | 16.6 ps | 19.1 ps | 16.4 ps |
+| Extracted, schematic PFD: offset | 9.4 ps | 12.4 ps | 9.5 ps |
+| same: gain | 0.486 V/ns | 0.487 V/ns | 0.509 V/ns |
+| Schematic pump, the PFD branch's drawn PFD (its commit b66e34a): offset | 11.7 ps | 6.0 ps | 9.3 ps |
+| Extracted pump, the same drawn PFD: offset | 2.2 ps | -3.3 ps | -0.4 ps |
+| same: gain | 0.505 V/ns | 0.523 V/ns | 0.527 V/ns |
 
-The last row comes from a configuration in `build/cross/` (not committed) that gives the pfd cell
-the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In `signoff/cp.toml` the
-PFD has no layout, so signoff calls the row met on the schematic, and `signoff/pending_cp.txt`
-holds its pending row until the pfd cell gets its layout.
+The rows with the drawn PFD come from configurations in `build/cross/` (not committed) that give the
+pfd cell the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In
+`signoff/cp.toml` the PFD has no layout, so signoff calls the row met on the schematic, and
+`signoff/pending_cp.txt` holds its pending row until the pfd cell gets its layout.
 
 ## The bench
 
@@ -97,11 +97,10 @@ positive when DN's charge wins. The ±0.4 ns cycles give the large-signal gain, 
 ## Cp and PROP's wiring
 
 Cp is 0.5 pF in all: the MIM, the followers' gate and drain capacitance and the drawn wiring. The
-MIM went from 12.6 to 11.9 um a side (327 to 292 fF) so that the extracted pump's large-signal gain
-at tt is within 1 % of the schematic's before drawing. That takes 35 fF off the MIM for 48.6 fF of
-wiring on PROP, since about 17 fF of it couples to DA and DB, which follow PROP. The gain's spread
-over the corners narrows (0.488 to 0.498 against 0.473 to 0.522 V/ns), since the wiring does not
-follow the MIM's capacitance corner.
+MIM went from 12.6 to 11.6 um a side (327 to 278 fF, 49 fF off for 50.5 fF of wiring on PROP) so
+that the extracted pump's large-signal gain at tt is within 1 % of the schematic's before drawing.
+The gain's spread over the corners narrows (0.486 to 0.509 against 0.473 to 0.522 V/ns), since the
+wiring does not follow the MIM's capacitance corner.
 
 ## What the drawing changes
 
@@ -109,13 +108,13 @@ follow the MIM's capacitance corner.
   schematic's single resistor counts once. RB is 6.7 kΩ higher than in the schematic, RT 2.9 kΩ,
   R1A, R2A, R1E and R2E 0.96 kΩ each. Icp at the middle code is 209.3 uA extracted against 205.2
   uA on the schematic at tt (+2.0 %); at codes 0 and 15 within 0.4 % (104.0 and 391.4 uA).
-- The offset's balance: at release the followers' drains DA and DB dump their charge into PROP
-  in opposite senses. On the extracted pump at tt with the drawn PFD, 1 fF more on DA moves the
-  offset by -1 ps, 1 fF more on DB by +1 ps, 1 fF more on RS (the reset line) by -0.4 ps, and 2.3
-  fF from REF to RS with 1.6 fF from FB to nrs by +7 ps. The first, longer layout (commit
-  c24150f, 14402 um²) gave 12.4 / 26.2 / 15.2 ps with the schematic PFD and 23.4 / 31.8 / 6.9 ps
-  with the drawn one; the compacted layout costs 4 to 16 ps of that margin, mostly through its lighter reset line
-  (RS 38 against 52 fF).
+- REF and FB: the reset NOR loads REF and FB, and any wire of RS or RSB beside them loads them
+  unequally (RS falls as REF rises, RSB rises with FB), so the PFD sees REF late. With the NOR at
+  the far end of the n section, REF ran 115 um between RS and FB (13 fF to RS, 11 fF from FB to
+  RSB) and the offset with the drawn PFD reached 48 ps at ff_cold; with the NOR at the n/p boundary
+  the couplings are 2.1 and 2.3 fF (docs/failures/cp-layout-ref-fb-coupling.md).
+- At release the followers' drains DA and DB dump charge into PROP in opposite senses: on the
+  extracted pump at tt, 1 fF more on DA moves the offset by about -1 ps, on DB by +1 ps.
 
 ## Not done
 
@@ -124,4 +123,4 @@ follow the MIM's capacitance corner.
 - Antenna and density rules are not run (signoff runs neither on this block).
 - The MIM is sized at tt only; the other corners' gains are in the table.
 - `xschem/cp.sch` is generated from the source here; the hand-drawn schematic needs Cp's MIM at
-  11.9 um.
+  11.6 um and no wire loads.
