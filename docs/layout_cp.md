@@ -13,7 +13,7 @@ All devices stand in one row, each in its own guard ring, with their tops aligne
 runs a channel of horizontal metal3 tracks. Every terminal (each source and drain finger, each
 gate bus, each ring and resistor head) rises on its own vertical metal2 stub to its net's track and
 lands there on a via2. Stubs have distinct x positions (the script stops if two would meet), so no
-wire can cross another of its layer and the block is correct by construction. The seven MIMs lie
+two wires of a layer can cross; LVS confirms the connections. The seven MIMs lie
 over the row, on metal3 and metal4 above the devices' metal2, and rise on metal4 across the channel
 to their tracks.
 
@@ -112,9 +112,11 @@ wiring does not follow the MIM's capacitance corner.
   unequally (RS falls as REF rises, RSB rises with FB), so the PFD sees REF late. With the NOR at
   the far end of the n section, REF ran 115 um between RS and FB (13 fF to RS, 11 fF from FB to
   RSB) and the offset with the drawn PFD reached 48 ps at ff_cold; with the NOR at the n/p boundary
-  the couplings are 2.1 and 2.3 fF (docs/failures/cp-layout-ref-fb-coupling.md).
+  the couplings are 2.1 and 2.3 fF (failure note "Pump layout: REF and FB loaded unequally by the
+  reset lines").
 - At release the followers' drains DA and DB dump charge into PROP in opposite senses: on the
-  extracted pump at tt, 1 fF more on DA moves the offset by about -1 ps, on DB by +1 ps.
+  extracted pump at tt with the drawn PFD (layout of commit cbc5640), 1 fF more on DA moved the
+  offset by about -1 ps, 1 fF more on DB by +1 ps.
 
 ## Not done
 
