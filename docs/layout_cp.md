@@ -54,7 +54,7 @@ Each port is labelled on its metal3 track in the top cell.
 ## Results
 
 Run on commit 4c3880b: `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
---corner C` (extracted) or with `--schematic`.
+--corner C` (extracted) or with `--schematic`; `pump_cp` below on its child commit, same layout.
 
 | Check | Result |
 |---|---|
@@ -101,6 +101,20 @@ MIM went from 12.6 to 11.6 um a side (327 to 278 fF, 49 fF off for 50.5 fF of wi
 that the extracted pump's large-signal gain at tt is within 1 % of the schematic's before drawing.
 The gain's spread over the corners narrows (0.486 to 0.509 against 0.473 to 0.522 V/ns), since the
 wiring does not follow the MIM's capacitance corner.
+
+The bench `pump_cp` reads Cp at PROP's rest with the reset off and both sources steered to the
+dummy (10 MHz AC):
+
+| Cp, switches off | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Schematic before drawing (12.6 um MIM) | 515 fF | 577 fF | 458 fF |
+| Schematic now (11.6 um MIM) | 466 fF | 522 fF | 415 fF |
+| Extracted | 492 fF | 555 fF | 443 fF |
+
+With the switches off the extracted Cp is 4.5 % below the schematic's before drawing: 19 fF of
+PROP's wiring couples to DA and DB, which float while the reset is off. While a source pumps, its
+own node (DU or DD, with 51 and 36 fF of wiring) follows PROP through the closed switch and adds to
+Cp, so the gain in pulses, which the loop sees, is the measure the MIM is sized by.
 
 ## What the drawing changes
 
