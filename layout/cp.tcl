@@ -194,16 +194,16 @@ set xp1 $xcur
 set xcur [expr {$xcur + 1.5}]
 foreach k {0 1 2 3} { mos XI${k}N $N 0.42 0.15 1 CB$k CPT$k VSS VSS }
 mos XN0 $N 2 2 1 G1 VBN VSS VSS
-res XR1E 8.45 2 S1 R1D
+res XR1E 16.9 1 S1 R1D
 res XR1D 8.1 1 R1D R1C
 res XR1C 3.7 1 R1C R1B
 res XR1B 1.5 1 R1B R1A
-res XR1A 10.75 2 R1A VDDA
-res XR2E 8.45 2 S2 R2D
+res XR1A 21.5 1 R1A VDDA
+res XR2E 16.9 1 S2 R2D
 res XR2D 8.1 1 R2D R2C
 res XR2C 3.7 1 R2C R2B
 res XR2B 1.5 1 R2B R2A
-res XR2A 10.75 2 R2A VDDA
+res XR2A 21.5 1 R2A VDDA
 
 # one n-well over the p section
 rect nwell [expr {$xp0 - 0.4}] [expr {$ybot - 0.4}] [expr {$xp1 - $GAP + 0.4}] [expr {$ROWTOP + 0.4}]
@@ -214,7 +214,7 @@ set xm [mim XCGA 22 22 VGN VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCVM 10 10 VM VSS [expr {$xm + 1.5 + 5.0}]]
 set xm [mim XCDM 22 22 DM VSS [expr {$xm + 1.5 + 11.0}]]
 set xm [mim XCGN 10 10 GN VSS [expr {max($xm + 1.5 + 5.0, $xnd)}]]
-set xm [mim XCP 11.6 11.6 PROP VSS [expr {max($xm + 1.5 + 5.8, $xcore - 5.8)}]]
+set xm [mim XCP 11.45 11.45 PROP VSS [expr {max($xm + 1.5 + 5.725, $xcore - 5.725)}]]
 set xm [mim XCGP 10 10 VDDA GP [expr {max($xm + 1.5 + 5.0, $xpu + 15.0)}]]
 
 # --- channel: own tracks first, then shared ---

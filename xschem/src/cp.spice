@@ -10,7 +10,7 @@
 * CPT<3:0> = k adds k x 5.5 % of R1c to R1 and takes k x 5.5 % of R2c from R2:
 * I2 ~ (1 + a(k-7.5))/(1 - a(k-7.5)): 3.06 to 3.38 : 1 over 16 codes, steps 6.5 to 9.5 % over the corners
 * (the top steps shrink at 125 C as Vsg(P2) grows with I2).
-* Cp = 0.5 pF in all: a 0.28 pF MIM, the followers' gate and drain capacitance (about 0.17 pF) and the
+* Cp = 0.5 pF in all: a 0.27 pF MIM, the followers' gate and drain capacitance (about 0.17 pF) and the
 * drawn wiring on PROP (the MIM shrunk from 0.33 pF for it), set so that Icp/Cp = 0.4 V/ns. Icp/Cp is set
 * by one resistor ratio and the MIM: one corner factor.
 .subckt cp UP UPB DN DNB REF FB VBN CPT0 CPT1 CPT2 CPT3 PROP VDDA VSS
@@ -59,7 +59,7 @@ XNS1 PROP DN DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN on: PROP to DD
 XNS2 DM DNB DD VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DN off: dummy to DD
 XCDM DM VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 ; 1 pF: dummy node takes a 1 ns single-sided pulse with 0.2 V swing
 * --- capacitor and damping reset ---
-XCP PROP VSS sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 MF=1 ; 0.28 pF: with the followers' 0.17 pF and PROP's drawn wiring, Cp = 0.5 pF
+XCP PROP VSS sky130_fd_pr__cap_mim_m3_1 W=11.45 L=11.45 MF=1 ; 0.27 pF: with the followers' 0.17 pF and PROP's drawn wiring, Cp = 0.5 pF
 XRS1 RS REF nrs VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; RS = NOR(REF, FB): high when both low; W=2 so the reset starts within 0.1 ns
 XRS2 nrs FB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; NOR p stack
 XRS3 RS REF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n
