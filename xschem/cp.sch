@@ -389,8 +389,8 @@ C {lab_pin.sym} 4760 620 0 0 {name=l32 sig_type=std_logic lab=RS}
 T {FP's drain to VSS in reset only;} 4810 655 0 0 0.15 0.15 {}
 T {release dumps cancel to 1 mV} 4810 670 0 0 0.15 0.15 {}
 N 4800 650 4800 760 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 370 0 0 {name=CP model=cap_mim_m3_1 W=12.6 L=12.6 MF=1 spiceprefix=X}
-T {0.33 pF; with the followers'} 5010 405 0 0 0.15 0.15 {}
-T {0.17 pF, Cp = 0.5 pF} 5010 420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 370 0 0 {name=CP model=cap_mim_m3_1 W=11.45 L=11.45 MF=1 spiceprefix=X}
+T {0.27 pF; with the followers' 0.17 pF} 5010 405 0 0 0.15 0.15 {}
+T {and PROP's wiring, Cp = 0.5 pF} 5010 420 0 0 0.15 0.15 {}
 N 5000 400 5000 760 {}
 C {iopin.sym} 5100 340 0 0 {name=p12 lab=PROP}

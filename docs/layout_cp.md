@@ -1,0 +1,142 @@
+# Sielto: the charge pump drawn (cp)
+
+`layout/cp.tcl` draws the actively damped proportional pump with Cp and all its other MIMs and
+res_high_po resistors in Magic, from the kit's device generators, and writes
+`build/layout/cp.gds` (`make layouts`). The circuit is `xschem/src/cp.spice`; its wire loads are
+gone now that it is drawn.
+
+![cp layout](img/cp_layout.png)
+
+## Floorplan
+
+All devices stand in one row, each in its own guard ring, with their tops aligned. Above the row
+runs a channel of horizontal metal3 tracks. Every terminal (each source and drain finger, each
+gate bus, each ring and resistor head) rises on its own vertical metal2 stub to its net's track and
+lands there on a via2. Stubs have distinct x positions (the script stops if two would meet), so no
+two wires of a layer can cross; LVS confirms the connections. The seven MIMs lie
+over the row, on metal3 and metal4 above the devices' metal2, and rise on metal4 across the channel
+to their tracks.
+
+From left to right the row holds:
+
+| Part | Devices | Why there |
+|---|---|---|
+| Replica resistors | RB (8 segments), RT (4) | VGN and VGP next to their replicas |
+| n section | MT, MN, RN, DT, DB, N3, N4, ND, NS2, NS1, SB, FN, RS5, RS4, RS3 | ends with the output sink, its switches, the n follower and the reset NOR's n side |
+| p section, one n-well | RS1, RS2, RS6, FP, SA, PS1, PS2, PU, P4, RP, P1, P2, PB4..PB1, PC4..PC1, I0P..I3P | starts with the NOR's p side and the p follower: REF, FB, RS and RSB stay within 20 um, PROP's devices on both sides of the well's edge |
+| Tap string | I0N..I3N, N0, R1E..R1A, R2E..R2A | each tap resistor beside its bypass switch |
+
+PROP, DA and DB take the three tracks nearest the row, alone, then the rails VSS and VDDA (0.8 um
+wide). The other nets share tracks wherever their spans leave 1.4 um between them: 24 tracks for
+42 nets, a channel 17.7 um high. Cp's MIM lies under the PROP devices; CGA, CGB and CVM under the
+replica resistors, CDM and CGN under the sink, CGP under the UP source.
+
+Long resistors are straight segments joined by metal1 at alternate ends, each segment a
+generator cell: R1A and R2A 2 x 10.75 um, R1E and R2E 2 x 8.45 um, RT 4 x 13 um, RB 8 x 12.5 um,
+the total length as in the schematic (LVS merges the series segments and compares their length).
+
+## Area and ports
+
+The block is 265.2 x 42.0 um, 11128 um² (`cp.area_um2`).
+
+| Port | Direction | Function |
+|---|---|---|
+| UP, UPB | in | PFD: UP source to PROP while UP is high |
+| DN, DNB | in | PFD: DN sink from PROP while DN is high |
+| REF, FB | in | reset NOR: the followers hold PROP while both are low |
+| VBN | in | bias: gate of the 10 uA unit nfet |
+| CPT0..CPT3 | in | static tap code of Icp |
+| PROP | out | proportional node to the VCO |
+| VDDA, VSS | supply | analog supply and ground |
+
+Each port is labelled on its metal3 track in the top cell.
+
+## Results
+
+Run on commit 4c3880b: `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
+--corner C` (extracted) or with `--schematic`; `pump_cp` below on its child commit, same layout.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 63 devices and 14 ports match |
+| Wiring capacitance, whole block (`cp.wiring_fF`) | 1104 fF |
+| Wiring capacitance on PROP | 50.5 fF: 18.9 to VSS, 10.5 to DA, 8.5 to DB, 3.8 to VDDA, 2.4 to DU, 2.1 to VGP, 1.6 to VGN |
+| Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
+
+The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
+the same bench, `gain_large_v_per_ns`):
+
+| Pump, PFD | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Schematic before drawing (12.6 um MIM, no wire loads), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
+| same: gain | 0.485 V/ns | 0.473 V/ns | 0.522 V/ns |
+| Schematic now (11.6 um MIM), schematic PFD: offset | 16.6 ps | 19.1 ps | 16.4 ps |
+| Extracted, schematic PFD: offset | 9.4 ps | 12.4 ps | 9.5 ps |
+| same: gain | 0.486 V/ns | 0.487 V/ns | 0.509 V/ns |
+| Schematic pump, the PFD branch's drawn PFD (its commit b66e34a): offset | 11.7 ps | 6.0 ps | 9.3 ps |
+| Extracted pump, the same drawn PFD: offset | 2.2 ps | -3.3 ps | -0.4 ps |
+| same: gain | 0.505 V/ns | 0.523 V/ns | 0.527 V/ns |
+
+The rows with the drawn PFD come from configurations in `build/cross/` (not committed) that give the
+pfd cell the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In
+`signoff/cp.toml` the PFD has no layout, so signoff calls the row met on the schematic, and
+`signoff/pending_cp.txt` holds its pending row until the pfd cell gets its layout.
+
+## The bench
+
+`benches/pump.sp` (bench `pump` of `signoff/cp.toml`) drives the pump from the PFD, with REF and
+FB from the bench's pulses through kit inverters (sky130_fd_sc_hd__inv_2), VBN from 10 uA into a
+unit nfet, the middle tap (CPT = 8) and 15 fF on each of UP, UPB, DN and DNB for refcur's gates and
+wire. Cycles are 10 ns long with REF rising 2 ns into each: dT = 0 twice to settle, then 0, +50
+ps, -50 ps, 0, +0.4 ns and -0.4 ns. PROP's step over a cycle is read from 0.1 ns before the
+earlier edge to 4.5 ns after REF, with both inputs still high and the reset off. The offset is the
+mean step at dT = 0 over the step's slope between ±50 ps, as input phase: the net charge over Icp,
+positive when DN's charge wins. The ±0.4 ns cycles give the large-signal gain, Icp over Cp.
+
+## Cp and PROP's wiring
+
+Cp is 0.5 pF in all: the MIM, the followers' gate and drain capacitance and the drawn wiring. The
+MIM went from 12.6 to 11.6 um a side (327 to 278 fF, 49 fF off for 50.5 fF of wiring on PROP) so
+that the extracted pump's large-signal gain at tt is within 1 % of the schematic's before drawing.
+The gain's spread over the corners narrows (0.486 to 0.509 against 0.473 to 0.522 V/ns), since the
+wiring does not follow the MIM's capacitance corner.
+
+The bench `pump_cp` reads Cp at PROP's rest with the reset off and both sources steered to the
+dummy (10 MHz AC):
+
+| Cp, switches off | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Schematic before drawing (12.6 um MIM) | 515 fF | 577 fF | 458 fF |
+| Schematic now (11.6 um MIM) | 466 fF | 522 fF | 415 fF |
+| Extracted | 492 fF | 555 fF | 443 fF |
+
+With the switches off the extracted Cp is 4.5 % below the schematic's before drawing: 19 fF of
+PROP's wiring couples to DA and DB, which float while the reset is off. While a source pumps, its
+own node (DU or DD, with 51 and 36 fF of wiring) follows PROP through the closed switch and adds to
+Cp, so the gain in pulses, which the loop sees, is the measure the MIM is sized by.
+
+## What the drawing changes
+
+- Resistor heads: each segment carries its own pair of heads (about 0.96 kΩ in all), which the
+  schematic's single resistor counts once. RB is 6.7 kΩ higher than in the schematic, RT 2.9 kΩ,
+  R1A, R2A, R1E and R2E 0.96 kΩ each. Icp at the middle code is 209.3 uA extracted against 205.2
+  uA on the schematic at tt (+2.0 %); at codes 0 and 15 within 0.4 % (104.0 and 391.4 uA).
+- REF and FB: the reset NOR loads REF and FB, and any wire of RS or RSB beside them loads them
+  unequally (RS falls as REF rises, RSB rises with FB), so the PFD sees REF late. With the NOR at
+  the far end of the n section, REF ran 115 um between RS and FB (13 fF to RS, 11 fF from FB to
+  RSB) and the offset with the drawn PFD reached 48 ps at ff_cold; with the NOR at the n/p boundary
+  the couplings are 2.1 and 2.3 fF (failure note "Pump layout: REF and FB loaded unequally by the
+  reset lines").
+- At release the followers' drains DA and DB dump charge into PROP in opposite senses: on the
+  extracted pump at tt with the drawn PFD (layout of commit cbc5640), 1 fF more on DA moved the
+  offset by about -1 ps, 1 fF more on DB by +1 ps.
+
+## Not done
+
+- The mirror pairs (P1 and P2, N3 with N4 and ND, P4 with PU) stand side by side, with no common
+  centroid and no dummies.
+- Antenna and density rules are not run (signoff runs neither on this block).
+- The MIM is sized at tt only; the other corners' gains are in the table.
+- `xschem/cp.sch` is generated from the source here; the hand-drawn schematic needs Cp's MIM at
+  11.6 um and no wire loads.
