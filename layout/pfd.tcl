@@ -1,4 +1,4 @@
-# pfd: one row of single-finger devices, n below and p above a channel of metal3 tracks
+# pfd: one row of single-finger devices, n below p, metal3 tracks over both
 drc off
 snap internal
 units internal
@@ -8,10 +8,10 @@ cellname rename [cellname list self] pfd
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
 set ntop 4.4 ;# n diffusions' top
-set trk0 5.6 ;# first track
+set trk0 2.0 ;# first track, over the n row
 set pitch_t 0.7 ;# track pitch
-set pbot 13.3 ;# p diffusions' bottom
-set vdd_y 18.3 ;# VDDD rail centre
+set pbot 5.7 ;# p diffusions' bottom
+set vdd_y 10.7 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -206,11 +206,11 @@ set tracks {
     1 {UPI nr9 nr5 ng13 ng16 sq1 ssf LOCK}
     2 {ou2 ou4 INIT DNI od4 SLIP}
     3 {ng1 REFB nu7 nu11 nu15 nu21 nu25 squ1 refd FUP CKB}
-    4 {HOLD DKB CK}
+    4 {RSTB}
     5 {REF ng10 nr1 nr6 QBD FB SM SS}
     6 {nu3 AU QU nd25 SQD ABD nd3 od2 smf ns22}
     7 {SAU SQU ng7 nd21 nd16 nd11 SAD ns23}
-    8 {RSTB}
+    8 {HOLD DKB CK}
     9 {ABU nu16 QBU nd15 nd7}
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
@@ -227,8 +227,16 @@ proc drop {net x y} {
         set yd $trk($net)
         lappend span($net) $x
     }
-    rect metal2 [expr {$x - 0.14}] [expr {min($y, $yd) - 0.2}] [expr {$x + 0.14}] [expr {max($y, $yd) + 0.2}]
-    if {$net eq "VSS" || $net eq "VDDD"} { sq via1 $x $yd 0.13 } else { sq via2 $x $yd 0.14 }
+    set hw [expr {abs($y - $yd) < 0.7 ? 0.14 : 0.07}]
+    rect metal2 [expr {$x - $hw}] [expr {min($y, $yd)}] [expr {$x + $hw}] [expr {max($y, $yd)}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    if {$net eq "VSS" || $net eq "VDDD"} {
+        sq via1 $x $yd 0.13
+        rect metal2 [expr {$x - 0.13}] [expr {$yd - 0.16}] [expr {$x + 0.13}] [expr {$yd + 0.16}]
+    } else {
+        sq via2 $x $yd 0.14
+        rect metal2 [expr {$x - 0.14}] [expr {$yd - 0.185}] [expr {$x + 0.14}] [expr {$yd + 0.185}]
+    }
 }
 
 # columns
@@ -240,7 +248,8 @@ foreach {name t w l d g s} $devices {
     set cell [devcell $t $w $l]
     set key $t/$w/$l
     set yo [expr {$t eq "n" ? $ntop - $diff_hi($key) : $pbot - $diff_lo($key)}]
-    set yc [expr {$yo + ($diff_lo($key) + $diff_hi($key)) / 2.0}]
+    # pads at the diffusion's edge nearest the other row
+    set yc [expr {$t eq "n" ? $ntop - 0.15 : $pbot + 0.15}]
     box [u $x] [u $yo] [u $x] [u $yo]
     getcell $cell child 0 0
     identify $name
