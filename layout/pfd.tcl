@@ -54,18 +54,6 @@ proc devcell {t w l} {
 
 # name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
 set devices {
-    XMO1   n 0.7  0.15 ou1   UPI   VSS
-    XMO2   p 1.4  0.15 ou1   UPI   VDDD
-    XMO3   n 1    0.15 ou2   ou1   VSS
-    XMO4   p 2    0.15 ou2   ou1   VDDD
-    XMO5   n 2    0.15 UP    ou2   VSS
-    XMO6   p 4    0.15 UP    ou2   VDDD
-    XMO7   n 1    0.15 ou3   UPI   VSS
-    XMO8   p 2    0.15 ou3   UPI   VDDD
-    XMO9   n 1.5  0.15 ou4   VDDD  ou3
-    XMO10  p 1.5  0.15 ou4   VSS   ou3
-    XMO11  n 3    0.15 UPB   ou4   VSS
-    XMO12  p 4    0.15 UPB   ou4   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
     XMG3   n 0.42 0.15 XB    INIT  VSS
@@ -92,7 +80,7 @@ set devices {
     XMU20  p 3    0.15 SQU   RSTB  VDDD
     XMU21  n 1.6  0.15 QU    SQU   nu21
     XMU22  n 1.6  0.15 nu21  QBU   VSS
-    XMU23  p 1.2  0.15 QU    SQU   VDDD
+    XMU23  p 2    0.15 QU    SQU   VDDD
     XMU24  p 0.7  0.15 QU    QBU   VDDD
     XMU25  n 0.7  0.15 QBU   RSTB  nu25
     XMU26  n 0.7  0.15 nu25  QU    VSS
@@ -102,9 +90,21 @@ set devices {
     XMS32  p 0.42 0.15 squ1  QU    VDDD
     XMS33  n 0.42 0.15 refd  REF   VSS
     XMS34  p 0.42 0.15 refd  REF   VDDD
-    XMG7   n 1    0.15 UPI   QU    ng7
-    XMG8   n 1    0.15 UPI   FUP   ng7
-    XMG9   n 1    0.15 ng7   XB    VSS
+    XMO12  p 4    0.15 UPB   ou4   VDDD
+    XMO11  n 3    0.15 UPB   ou4   VSS
+    XMO10  p 1.5  0.15 ou4   VSS   ou3
+    XMO9   n 1.5  0.15 ou4   VDDD  ou3
+    XMO8   p 2    0.15 ou3   UPI   VDDD
+    XMO7   n 1    0.15 ou3   UPI   VSS
+    XMO6   p 4    0.15 UP    ou2   VDDD
+    XMO5   n 2    0.15 UP    ou2   VSS
+    XMO4   p 2    0.15 ou2   ou1   VDDD
+    XMO3   n 1    0.15 ou2   ou1   VSS
+    XMO2   p 1.4  0.15 ou1   UPI   VDDD
+    XMO1   n 0.7  0.15 ou1   UPI   VSS
+    XMG7   n 2    0.15 UPI   QU    ng7
+    XMG8   n 2    0.15 UPI   FUP   ng7
+    XMG9   n 2    0.15 ng7   XB    VSS
     XMG10  p 2    0.15 ng10  FUP   VDDD
     XMG11  p 2    0.15 UPI   QU    ng10
     XMG12  p 1    0.15 UPI   XB    VDDD
@@ -118,12 +118,24 @@ set devices {
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
     XMR5   p 2    0.15 nr5   INIT  VDDD
     XMR6   p 2    0.15 nr6   HOLD  nr5
-    XMG13  n 1    0.15 DNI   QD    ng13
-    XMG14  n 1    0.15 DNI   VSS   ng13
-    XMG15  n 1    0.15 ng13  DKB   VSS
+    XMG13  n 2    0.15 DNI   QD    ng13
+    XMG14  n 2    0.15 DNI   VSS   ng13
+    XMG15  n 2    0.15 ng13  DKB   VSS
     XMG16  p 2    0.15 ng16  VSS   VDDD
     XMG17  p 2    0.15 DNI   QD    ng16
     XMG18  p 1    0.15 DNI   DKB   VDDD
+    XMO13  n 0.7  0.15 od1   DNI   VSS
+    XMO14  p 1.4  0.15 od1   DNI   VDDD
+    XMO15  n 1    0.15 od2   od1   VSS
+    XMO16  p 2    0.15 od2   od1   VDDD
+    XMO17  n 2    0.15 DN    od2   VSS
+    XMO18  p 4    0.15 DN    od2   VDDD
+    XMO19  n 1    0.15 od3   DNI   VSS
+    XMO20  p 2    0.15 od3   DNI   VDDD
+    XMO21  n 1.5  0.15 od4   VDDD  od3
+    XMO22  p 1.5  0.15 od4   VSS   od3
+    XMO23  n 3    0.15 DNB   od4   VSS
+    XMO24  p 4    0.15 DNB   od4   VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMD28  p 0.7  0.15 QBD   QD    VDDD
@@ -131,7 +143,7 @@ set devices {
     XMD26  n 0.7  0.15 nd25  QD    VSS
     XMD25  n 0.7  0.15 QBD   RSTB  nd25
     XMD24  p 0.7  0.15 QD    QBD   VDDD
-    XMD23  p 1.2  0.15 QD    SQD   VDDD
+    XMD23  p 2    0.15 QD    SQD   VDDD
     XMD22  n 1.6  0.15 nd21  QBD   VSS
     XMD21  n 1.6  0.15 QD    SQD   nd21
     XMD20  p 3    0.15 SQD   RSTB  VDDD
@@ -154,18 +166,6 @@ set devices {
     XMD3   n 0.7  0.15 SAD   FBB   nd3
     XMD2   p 1    0.15 FBB   FB    VDDD
     XMD1   n 0.5  0.15 FBB   FB    VSS
-    XMO13  n 0.7  0.15 od1   DNI   VSS
-    XMO14  p 1.4  0.15 od1   DNI   VDDD
-    XMO15  n 1    0.15 od2   od1   VSS
-    XMO16  p 2    0.15 od2   od1   VDDD
-    XMO17  n 2    0.15 DN    od2   VSS
-    XMO18  p 4    0.15 DN    od2   VDDD
-    XMO19  n 1    0.15 od3   DNI   VSS
-    XMO20  p 2    0.15 od3   DNI   VDDD
-    XMO21  n 1.5  0.15 od4   VDDD  od3
-    XMO22  p 1.5  0.15 od4   VSS   od3
-    XMO23  n 3    0.15 DNB   od4   VSS
-    XMO24  p 4    0.15 DNB   od4   VDDD
     XMG5   n 0.42 0.15 DKB   FUP   VSS
     XMG6   p 1    0.15 DKB   SLIP  ng6
     XMG19  p 1    0.15 ng6   FUP   VDDD
@@ -202,16 +202,15 @@ set devices {
 
 # tracks: one net a track, nets that don't overlap share one
 set tracks {
-    0 {ou1 UP ou3 UPB XB QD AD FBB od1 DN od3 DNB ng6 SD SMB LOCKB}
-    1 {UPI nr9 nr5 ng13 ng16 sq1 ssf LOCK}
-    2 {ou2 ou4 INIT DNI od4 SLIP}
-    3 {ng1 REFB nu7 nu11 nu15 nu21 nu25 squ1 refd FUP CKB}
-    4 {RSTB}
-    5 {REF ng10 nr1 nr6 QBD FB SM SS}
-    6 {nu3 AU QU nd25 SQD ABD nd3 od2 smf ns22}
-    7 {SAU SQU ng7 nd21 nd16 nd11 SAD ns23}
-    8 {HOLD DKB CK}
-    9 {ABU nu16 QBU nd15 nd7}
+    0 {ng1 REFB nu7 nu11 nu15 nu21 nu25 squ1 refd UPB UPI QD AD FBB ng6 SD SMB LOCKB}
+    1 {XB nr9 nr5 ng13 ng16 od1 DN od3 DNB sq1 ssf LOCK}
+    2 {INIT DNI od4 QBD FB CK}
+    3 {HOLD DKB CKB}
+    4 {REF ou4 UP ou1 FUP SM SS}
+    5 {nu3 AU QU od2 nd25 SQD ABD nd3 SLIP}
+    6 {SAU SQU ou3 ou2 ng7 ng10 nr1 nr6 nd21 nd16 nd11 SAD smf ns22}
+    7 {RSTB ns23}
+    8 {ABU nu16 QBU nd15 nd7}
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 

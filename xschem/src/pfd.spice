@@ -22,7 +22,7 @@ XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; pulls SQU up fast on reset: overlap at ss_hot
 XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; latch Q pull-down: clears QU fast on RSTB; 1.6 with the slip flop's load
 XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as XMU21
-XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; rising Q is the speed path, wider p: W=2 drives QU's wire
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
@@ -51,7 +51,7 @@ XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; as REF flop
 XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
 XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
-XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
@@ -77,15 +77,15 @@ XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; DKB = NOR(FUP, SLIP
 XMG6 DKB SLIP ng6 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG1
 XMG19 ng6 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG2
 XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
-XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP
-XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n
-XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
+XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP; W=2 pulls UPI's wire down before the reset
+XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n
+XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
 XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
 XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
-XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
-XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; dummy, matches XMG8
-XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; OAI21 n, FUP or SLIP kills DN
+XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
+XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; dummy, matches XMG8
+XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, FUP or SLIP kills DN
 XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; dummy, always on, matches XMG10
 XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
 XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
