@@ -7,11 +7,11 @@ cellname rename [cellname list self] pfd
 
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
-set ntop 4.4 ;# n diffusions' top
-set trk0 2.0 ;# first track, over the n row
+set ntop 6.4 ;# n diffusions' top
+set trk0 4.2 ;# first track, over the n row
 set pitch_t 0.7 ;# track pitch
-set pbot 5.7 ;# p diffusions' bottom
-set vdd_y 10.7 ;# VDDD rail centre
+set pbot 7.7 ;# p diffusions' bottom
+set vdd_y 13.2 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -77,14 +77,14 @@ set devices {
     XMU17  n 1.2  0.15 nu16  RSTB  VSS
     XMU18  p 0.7  0.15 SQU   REF   VDDD
     XMU19  p 0.7  0.15 SQU   AU    VDDD
-    XMU20  p 3    0.15 SQU   RSTB  VDDD
-    XMU21  n 1.6  0.15 QU    SQU   nu21
-    XMU22  n 1.6  0.15 nu21  QBU   VSS
-    XMU23  p 2    0.15 QU    SQU   VDDD
+    XMU20  p 4.5  0.15 SQU   RSTB  VDDD
+    XMU21  n 2.5  0.15 QU    SQU   nu21
+    XMU22  n 2.5  0.15 nu21  QBU   VSS
+    XMU23  p 1.2  0.15 QU    SQU   VDDD
     XMU24  p 0.7  0.15 QU    QBU   VDDD
     XMU25  n 0.7  0.15 QBU   RSTB  nu25
     XMU26  n 0.7  0.15 nu25  QU    VSS
-    XMU27  p 3    0.15 QBU   RSTB  VDDD
+    XMU27  p 4.5  0.15 QBU   RSTB  VDDD
     XMU28  p 0.7  0.15 QBU   QU    VDDD
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
@@ -105,13 +105,13 @@ set devices {
     XMG7   n 2    0.15 UPI   QU    ng7
     XMG8   n 2    0.15 UPI   FUP   ng7
     XMG9   n 2    0.15 ng7   XB    VSS
-    XMG10  p 2    0.15 ng10  FUP   VDDD
-    XMG11  p 2    0.15 UPI   QU    ng10
+    XMG10  p 4    0.15 ng10  FUP   VDDD
+    XMG11  p 4    0.15 UPI   QU    ng10
     XMG12  p 1    0.15 UPI   XB    VDDD
-    XMR1   n 3    0.15 RSTB  QU    nr1
-    XMR2   n 3    0.15 nr1   QD    VSS
-    XMR9   n 3    0.15 RSTB  QD    nr9
-    XMR10  n 3    0.15 nr9   QU    VSS
+    XMR1   n 5    0.15 RSTB  QU    nr1
+    XMR2   n 5    0.15 nr1   QD    VSS
+    XMR9   n 5    0.15 RSTB  QD    nr9
+    XMR10  n 5    0.15 nr9   QU    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
@@ -121,8 +121,8 @@ set devices {
     XMG13  n 2    0.15 DNI   QD    ng13
     XMG14  n 2    0.15 DNI   VSS   ng13
     XMG15  n 2    0.15 ng13  DKB   VSS
-    XMG16  p 2    0.15 ng16  VSS   VDDD
-    XMG17  p 2    0.15 DNI   QD    ng16
+    XMG16  p 4    0.15 ng16  VSS   VDDD
+    XMG17  p 4    0.15 DNI   QD    ng16
     XMG18  p 1    0.15 DNI   DKB   VDDD
     XMO13  n 0.7  0.15 od1   DNI   VSS
     XMO14  p 1.4  0.15 od1   DNI   VDDD
@@ -139,14 +139,14 @@ set devices {
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMD28  p 0.7  0.15 QBD   QD    VDDD
-    XMD27  p 3    0.15 QBD   RSTB  VDDD
+    XMD27  p 4.5  0.15 QBD   RSTB  VDDD
     XMD26  n 0.7  0.15 nd25  QD    VSS
     XMD25  n 0.7  0.15 QBD   RSTB  nd25
     XMD24  p 0.7  0.15 QD    QBD   VDDD
-    XMD23  p 2    0.15 QD    SQD   VDDD
-    XMD22  n 1.6  0.15 nd21  QBD   VSS
-    XMD21  n 1.6  0.15 QD    SQD   nd21
-    XMD20  p 3    0.15 SQD   RSTB  VDDD
+    XMD23  p 1.2  0.15 QD    SQD   VDDD
+    XMD22  n 2.5  0.15 nd21  QBD   VSS
+    XMD21  n 2.5  0.15 QD    SQD   nd21
+    XMD20  p 4.5  0.15 SQD   RSTB  VDDD
     XMD19  p 0.7  0.15 SQD   AD    VDDD
     XMD18  p 0.7  0.15 SQD   FB    VDDD
     XMD17  n 1.2  0.15 nd16  RSTB  VSS

@@ -19,14 +19,14 @@ XMU16 nu15 AU nu16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3
 XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it makes reset dominant
 XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
-XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; pulls SQU up fast on reset: overlap at ss_hot
-XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; latch Q pull-down: clears QU fast on RSTB; 1.6 with the slip flop's load
-XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as XMU21
-XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; rising Q is the speed path, wider p: W=2 drives QU's wire
+XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; pulls SQU up fast on reset: the reset loop sets the overlap
+XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB, through QU's wire
+XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as XMU21
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
-XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; latch Q, fast on reset
+XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; latch Q, fast on reset
 XMU28 QBU QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 * --- FB flop (D), the same ---
 XMD1 FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; as REF flop
@@ -48,20 +48,20 @@ XMD16 nd15 AD nd16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD17 nd16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD18 SQD FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; as REF flop
-XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
-XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ; as REF flop
-XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as REF flop
+XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; as REF flop
+XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as REF flop
+XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as REF flop
+XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; as REF flop
+XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 * --- reset: AOI211 ---
-XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; QU and QD in series: overlap 80-200 ps
-XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; series n, as XMR1
-XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
-XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; mirrored stack
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; QU and QD in series: overlap 80-200 ps on the drawn reset line
+XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; series n, as XMR1
+XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
+XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; mirrored stack
 XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
 XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
 XMR5 nr5 INIT VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack: release is not timed
@@ -80,14 +80,14 @@ XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
 XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP; W=2 pulls UPI's wire down before the reset
 XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
-XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
-XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
+XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack
+XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack; W=4 raises UPI through its wire soon after QU falls
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
 XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
 XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; dummy, matches XMG8
 XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, FUP or SLIP kills DN
-XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; dummy, always on, matches XMG10
-XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p stack
+XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; dummy, always on, matches XMG10
+XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack
 XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
 * --- slip flop: DN's flop still set at an FB edge = no REF edge since the last one ---
 XMS1 sq1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD's one added load, minimum
