@@ -4,7 +4,7 @@ VDDA vdda 0 {vdd}
 * bias: 10 uA into a unit nfet stands in for VBN
 IBN vdda vbn 10u
 XNB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2
-* REF and FB through kit inverters, rising together at 2, 12, 22, 32 ns
+* REF and FB through kit inverters, rising together at 2, 12, 22, 32 ns; the third pair is measured
 VREFS refs 0 PULSE({vdd} 0 2n 30p 30p 4.97n 10n)
 VFBS fbs 0 PULSE({vdd} 0 2n 30p 30p 4.97n 10n)
 XIR refs 0 0 vddd vddd ref sky130_fd_sc_hd__inv_2
@@ -28,8 +28,8 @@ CLO lo 0 50f
 set num_threads=1
 tran 2p 40n 0 5p
 let half = v(vddd)[0]/2
-meas tran wu TRIG v(up) VAL=$&half RISE=4 TARG v(up) VAL=$&half FALL=4
-meas tran wd TRIG v(dn) VAL=$&half RISE=4 TARG v(dn) VAL=$&half FALL=4
+meas tran wu TRIG v(up) VAL=$&half TD=20n RISE=1 TARG v(up) VAL=$&half TD=20n FALL=1
+meas tran wd TRIG v(dn) VAL=$&half TD=20n RISE=1 TARG v(dn) VAL=$&half TD=20n FALL=1
 let wn = 1e12*(wu + wd - abs(wu - wd))/2
 let wx = 1e12*(wu + wd + abs(wu - wd))/2
 let wdiff = 1e12*(wu - wd)
