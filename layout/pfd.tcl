@@ -8,8 +8,8 @@ cellname rename [cellname list self] pfd
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
 set ntop 6.4 ;# n diffusions' top
-set trk0 4.2 ;# first track, over the n row
-set pitch_t 0.7 ;# track pitch
+set trk0 1.65 ;# first track, over the n row
+set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
 set pbot 7.7 ;# p diffusions' bottom
 set vdd_y 13.2 ;# VDDD rail centre
 set x0 1.0 ;# first column
@@ -54,10 +54,24 @@ proc devcell {t w l} {
 
 # name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
 set devices {
+    XMS33  n 0.42 0.15 refd  REF   VSS
+    XMS34  p 0.42 0.15 refd  REF   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
     XMG3   n 0.42 0.15 XB    INIT  VSS
     XMG4   n 0.42 0.15 XB    HOLD  VSS
+    XMO11  n 3    0.15 UPB   ou4   VSS
+    XMO12  p 4    0.15 UPB   ou4   VDDD
+    XMO9   n 1.5  0.15 ou4   VDDD  ou3
+    XMO10  p 1.5  0.15 ou4   VSS   ou3
+    XMO5   n 2    0.15 UP    ou2   VSS
+    XMO6   p 4    0.15 UP    ou2   VDDD
+    XMO3   n 1    0.15 ou2   ou1   VSS
+    XMO4   p 2    0.15 ou2   ou1   VDDD
+    XMO7   n 1    0.15 ou3   UPI   VSS
+    XMO8   p 2    0.15 ou3   UPI   VDDD
+    XMO1   n 0.7  0.15 ou1   UPI   VSS
+    XMO2   p 1.4  0.15 ou1   UPI   VDDD
     XMU1   n 0.5  0.15 REFB  REF   VSS
     XMU2   p 1    0.15 REFB  REF   VDDD
     XMU3   n 0.7  0.15 SAU   REFB  nu3
@@ -88,54 +102,28 @@ set devices {
     XMU28  p 0.7  0.15 QBU   QU    VDDD
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
-    XMS33  n 0.42 0.15 refd  REF   VSS
-    XMS34  p 0.42 0.15 refd  REF   VDDD
-    XMO12  p 4    0.15 UPB   ou4   VDDD
-    XMO11  n 3    0.15 UPB   ou4   VSS
-    XMO10  p 1.5  0.15 ou4   VSS   ou3
-    XMO9   n 1.5  0.15 ou4   VDDD  ou3
-    XMO8   p 2    0.15 ou3   UPI   VDDD
-    XMO7   n 1    0.15 ou3   UPI   VSS
-    XMO6   p 4    0.15 UP    ou2   VDDD
-    XMO5   n 2    0.15 UP    ou2   VSS
-    XMO4   p 2    0.15 ou2   ou1   VDDD
-    XMO3   n 1    0.15 ou2   ou1   VSS
-    XMO2   p 1.4  0.15 ou1   UPI   VDDD
-    XMO1   n 0.7  0.15 ou1   UPI   VSS
-    XMG7   n 2    0.15 UPI   QU    ng7
     XMG8   n 2    0.15 UPI   FUP   ng7
-    XMG9   n 2    0.15 ng7   XB    VSS
     XMG10  p 4    0.15 ng10  FUP   VDDD
-    XMG11  p 4    0.15 UPI   QU    ng10
+    XMG9   n 2    0.15 ng7   XB    VSS
     XMG12  p 1    0.15 UPI   XB    VDDD
+    XMG7   n 2    0.15 UPI   QU    ng7
+    XMG11  p 4    0.15 UPI   QU    ng10
+    XMR3   n 0.5  0.15 RSTB  INIT  VSS
+    XMR5   p 2    0.15 nr5   INIT  VDDD
     XMR1   n 5    0.15 RSTB  QU    nr1
     XMR2   n 5    0.15 nr1   QD    VSS
-    XMR9   n 5    0.15 RSTB  QD    nr9
-    XMR10  n 5    0.15 nr9   QU    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
-    XMR3   n 0.5  0.15 RSTB  INIT  VSS
-    XMR4   n 0.5  0.15 RSTB  HOLD  VSS
-    XMR5   p 2    0.15 nr5   INIT  VDDD
+    XMR9   n 5    0.15 RSTB  QD    nr9
+    XMR10  n 5    0.15 nr9   QU    VSS
     XMR6   p 2    0.15 nr6   HOLD  nr5
+    XMR4   n 0.5  0.15 RSTB  HOLD  VSS
     XMG13  n 2    0.15 DNI   QD    ng13
-    XMG14  n 2    0.15 DNI   VSS   ng13
-    XMG15  n 2    0.15 ng13  DKB   VSS
-    XMG16  p 4    0.15 ng16  VSS   VDDD
     XMG17  p 4    0.15 DNI   QD    ng16
+    XMG15  n 2    0.15 ng13  DKB   VSS
     XMG18  p 1    0.15 DNI   DKB   VDDD
-    XMO13  n 0.7  0.15 od1   DNI   VSS
-    XMO14  p 1.4  0.15 od1   DNI   VDDD
-    XMO15  n 1    0.15 od2   od1   VSS
-    XMO16  p 2    0.15 od2   od1   VDDD
-    XMO17  n 2    0.15 DN    od2   VSS
-    XMO18  p 4    0.15 DN    od2   VDDD
-    XMO19  n 1    0.15 od3   DNI   VSS
-    XMO20  p 2    0.15 od3   DNI   VDDD
-    XMO21  n 1.5  0.15 od4   VDDD  od3
-    XMO22  p 1.5  0.15 od4   VSS   od3
-    XMO23  n 3    0.15 DNB   od4   VSS
-    XMO24  p 4    0.15 DNB   od4   VDDD
+    XMG14  n 2    0.15 DNI   VSS   ng13
+    XMG16  p 4    0.15 ng16  VSS   VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMD28  p 0.7  0.15 QBD   QD    VDDD
@@ -166,6 +154,18 @@ set devices {
     XMD3   n 0.7  0.15 SAD   FBB   nd3
     XMD2   p 1    0.15 FBB   FB    VDDD
     XMD1   n 0.5  0.15 FBB   FB    VSS
+    XMO14  p 1.4  0.15 od1   DNI   VDDD
+    XMO13  n 0.7  0.15 od1   DNI   VSS
+    XMO20  p 2    0.15 od3   DNI   VDDD
+    XMO19  n 1    0.15 od3   DNI   VSS
+    XMO16  p 2    0.15 od2   od1   VDDD
+    XMO15  n 1    0.15 od2   od1   VSS
+    XMO18  p 4    0.15 DN    od2   VDDD
+    XMO17  n 2    0.15 DN    od2   VSS
+    XMO22  p 1.5  0.15 od4   VSS   od3
+    XMO21  n 1.5  0.15 od4   VDDD  od3
+    XMO24  p 4    0.15 DNB   od4   VDDD
+    XMO23  n 3    0.15 DNB   od4   VSS
     XMG5   n 0.42 0.15 DKB   FUP   VSS
     XMG6   p 1    0.15 DKB   SLIP  ng6
     XMG19  p 1    0.15 ng6   FUP   VDDD
@@ -202,15 +202,16 @@ set devices {
 
 # tracks: one net a track, nets that don't overlap share one
 set tracks {
-    0 {ng1 REFB nu7 nu11 nu15 nu21 nu25 squ1 refd UPB UPI QD AD FBB ng6 SD SMB LOCKB}
-    1 {XB nr9 nr5 ng13 ng16 od1 DN od3 DNB sq1 ssf LOCK}
-    2 {INIT DNI od4 QBD FB CK}
-    3 {HOLD DKB CKB}
-    4 {REF ou4 UP ou1 FUP SM SS}
-    5 {nu3 AU QU od2 nd25 SQD ABD nd3 SLIP}
-    6 {SAU SQU ou3 ou2 ng7 ng10 nr1 nr6 nd21 nd16 nd11 SAD smf ns22}
-    7 {RSTB ns23}
-    8 {ABU nu16 QBU nd15 nd7}
+    0 {refd XB nr5 ng13 sq1 ssf LOCK}
+    1 {REF nu21 nu25 squ1 FUP SD SMB LOCKB}
+    2 {ou4 ou2 UPI nr1 nr9 DKB SM SS}
+    3 {ng1 UPB UP ou1 REFB nu7 nu11 nu15 QU DNI od2 od4 ng6 CKB}
+    4 {RSTB}
+    5 {INIT QD AD FBB od1 DN DNB SLIP}
+    6 {ou3 nu3 AU QBU ng7 nr6 nd25 SQD ABD nd3 od3 smf ns22}
+    7 {SAU SQU ng10 nd21 nd16 nd11 SAD ns23}
+    8 {HOLD ng16 QBD FB CK}
+    9 {ABU nu16 nd15 nd7}
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 
