@@ -8,7 +8,7 @@ cellname rename [cellname list self] pfd
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
 set ntop 6.4 ;# n diffusions' top
-set trk0 1.65 ;# first track, over the n row
+set trk0 2.25 ;# first track: the reset track midway between the rows
 set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
 set pbot 7.7 ;# p diffusions' bottom
 set vdd_y 13.2 ;# VDDD rail centre
@@ -114,18 +114,18 @@ set devices {
     XMR2   n 5    0.15 nr1   QD    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
-    XMR9   n 5    0.15 RSTB  QD    nr9
     XMR10  n 5    0.15 nr9   QU    VSS
+    XMR9   n 5    0.15 RSTB  QD    nr9
     XMR6   p 2    0.15 nr6   HOLD  nr5
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
-    XMG13  n 2    0.15 DNI   QD    ng13
     XMG17  p 4    0.15 DNI   QD    ng16
-    XMG15  n 2    0.15 ng13  DKB   VSS
+    XMG13  n 2    0.15 DNI   QD    ng13
     XMG18  p 1    0.15 DNI   DKB   VDDD
-    XMG14  n 2    0.15 DNI   VSS   ng13
+    XMG15  n 2    0.15 ng13  DKB   VSS
     XMG16  p 4    0.15 ng16  VSS   VDDD
-    XMS1   n 0.42 0.15 sq1   QD    VSS
+    XMG14  n 2    0.15 DNI   VSS   ng13
     XMS2   p 0.42 0.15 sq1   QD    VDDD
+    XMS1   n 0.42 0.15 sq1   QD    VSS
     XMD28  p 0.7  0.15 QBD   QD    VDDD
     XMD27  p 4.5  0.15 QBD   RSTB  VDDD
     XMD26  n 0.7  0.15 nd25  QD    VSS
@@ -202,16 +202,16 @@ set devices {
 
 # tracks: one net a track, nets that don't overlap share one
 set tracks {
-    0 {refd XB nr5 ng13 sq1 ssf LOCK}
+    0 {refd XB nr5 ng16 sq1 ssf LOCK}
     1 {REF nu21 nu25 squ1 FUP SD SMB LOCKB}
-    2 {ou4 ou2 UPI nr1 nr9 DKB SM SS}
-    3 {ng1 UPB UP ou1 REFB nu7 nu11 nu15 QU DNI od2 od4 ng6 CKB}
+    2 {ou4 ou2 UPI QBD nd16 ABD nd3 od3 DNB SLIP}
+    3 {ou3 nu3 AU QU SQD nd11 SAD od2 smf ns22}
     4 {RSTB}
-    5 {INIT QD AD FBB od1 DN DNB SLIP}
-    6 {ou3 nu3 AU QBU ng7 nr6 nd25 SQD ABD nd3 od3 smf ns22}
-    7 {SAU SQU ng10 nd21 nd16 nd11 SAD ns23}
-    8 {HOLD ng16 QBD FB CK}
-    9 {ABU nu16 nd15 nd7}
+    5 {SAU SQU ng10 QD nd15 nd7 ns23}
+    6 {ABU nu16 QBU DNI}
+    7 {ng1 UPB UP ou1 REFB nu7 nu11 nu15 ng7 nr1 nr9 ng13 nd25 nd21 AD FBB od1 DN od4 ng6 CKB}
+    8 {INIT nr6 DKB CK}
+    9 {HOLD FB SM SS}
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 
