@@ -7,11 +7,11 @@ cellname rename [cellname list self] pfd
 
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
-set ntop 6.4 ;# n diffusions' top
-set trk0 2.25 ;# first track: the reset track midway between the rows
+set ntop 5.4 ;# n diffusions' top
+set trk0 1.25 ;# first track: the reset track midway between the rows
 set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
-set pbot 7.7 ;# p diffusions' bottom
-set vdd_y 13.2 ;# VDDD rail centre
+set pbot 6.7 ;# p diffusions' bottom
+set vdd_y 12.2 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -94,7 +94,7 @@ set devices {
     XMU20  p 4.5  0.15 SQU   RSTB  VDDD
     XMU21  n 2.5  0.15 QU    SQU   nu21
     XMU22  n 2.5  0.15 nu21  QBU   VSS
-    XMU23  p 1.2  0.15 QU    SQU   VDDD
+    XMU23  p 4    0.15 QU    SQU   VDDD
     XMU24  p 0.7  0.15 QU    QBU   VDDD
     XMU25  n 0.7  0.15 QBU   RSTB  nu25
     XMU26  n 0.7  0.15 nu25  QU    VSS
@@ -110,12 +110,12 @@ set devices {
     XMG11  p 4    0.15 UPI   QU    ng10
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
     XMR5   p 2    0.15 nr5   INIT  VDDD
-    XMR1   n 5    0.15 RSTB  QU    nr1
-    XMR2   n 5    0.15 nr1   QD    VSS
+    XMR1   n 4    0.15 RSTB  QU    nr1
+    XMR2   n 4    0.15 nr1   QD    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
-    XMR10  n 5    0.15 nr9   QU    VSS
-    XMR9   n 5    0.15 RSTB  QD    nr9
+    XMR10  n 4    0.15 nr9   QU    VSS
+    XMR9   n 4    0.15 RSTB  QD    nr9
     XMR6   p 2    0.15 nr6   HOLD  nr5
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
     XMG17  p 4    0.15 DNI   QD    ng16
@@ -131,7 +131,7 @@ set devices {
     XMD26  n 0.7  0.15 nd25  QD    VSS
     XMD25  n 0.7  0.15 QBD   RSTB  nd25
     XMD24  p 0.7  0.15 QD    QBD   VDDD
-    XMD23  p 1.2  0.15 QD    SQD   VDDD
+    XMD23  p 4    0.15 QD    SQD   VDDD
     XMD22  n 2.5  0.15 nd21  QBD   VSS
     XMD21  n 2.5  0.15 QD    SQD   nd21
     XMD20  p 4.5  0.15 SQD   RSTB  VDDD

@@ -22,7 +22,7 @@ XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; pulls SQU up fast on reset: the reset loop sets the overlap
 XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB, through QU's wire
 XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as XMU21
-XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; rising Q is the speed path, wider p
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; rising Q drives the AOI, the gating and its wire: full swing before the reset
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
@@ -51,17 +51,17 @@ XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; as REF flop
 XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as REF flop
 XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ; as REF flop
-XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; as REF flop
+XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 * --- reset: AOI211 ---
-XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; QU and QD in series: overlap 80-200 ps on the drawn reset line
-XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; series n, as XMR1
-XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
-XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; mirrored stack
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; QU and QD in series: the reset loop sets the overlap
+XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; series n, as XMR1
+XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
+XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; mirrored stack
 XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
 XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
 XMR5 nr5 INIT VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack: release is not timed
