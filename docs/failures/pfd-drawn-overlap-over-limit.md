@@ -19,8 +19,8 @@
 | 028bdeb | as above, AOI 7 | no pulse | | |
 | 6139e77 | AOI 5 (rows reshaped for 5 um) | 184 to 196 | 226 to 247 | 125 to 132 |
 | 6139e77 | tracks at 1.2 um pitch | 169 to 199 | 213 to 244 | 91 to 144 (runt) |
-| 5b74d30 | Q pull-up 1.2, 2 | no pulse | no pulse | no pulse |
-| 5b74d30 | Q pull-up 3 | | | 53 to 142 (runt) |
+| 5b74d30 | Q pull-up 1.2 or 2, AOI 5 | | no pulse | no pulse |
+| 5b74d30 | Q pull-up 3, AOI 5 | | 180 to 245 (runt) | 53 to 142 (runt) |
 | 5b74d30 | Q pull-up 3, AOI 3 | | 280 to 301 | 165 to 181 |
 | 5b74d30 | Q pull-up 4, AOI 4 | | 247 to 277 | 141 to 163 |
 | 5b74d30 | and UP/DN drivers skewed (rise slow, fall fast) | | no pulse | no pulse |

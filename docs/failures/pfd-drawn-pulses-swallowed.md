@@ -11,7 +11,8 @@
 - Fix: the UP and DN drivers moved beside their gating and the critical tracks were pinned
   symmetric about the reset track (commits 028bdeb, a44bbfa, 5b74d30); the OAI pull-downs went to
   2 um and its series pull-ups to 4 um; the Q pull-ups (XMU23, XMD23) to 4 um and the AOI stacks
-  to 4 um, so QU and QD swing to 1.68 and 1.63 V at ff_cold before the reset (commit caf2787).
+  to 4 um, so QU and QD swing to 1.68 and 1.63 V at ff_cold before the reset (on the extraction
+  of 5b74d30; these sizes are commit caf2787).
 - Run that showed the fix: `signoff sim signoff/pfd.toml pfd --corner C` on caf2787: pulses at
   every corner, UP and DN within 28 ps. The price is the overlap: see the note on the drawn
   overlap over its limit.
