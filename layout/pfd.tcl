@@ -7,11 +7,11 @@ cellname rename [cellname list self] pfd
 
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
-set ntop 5.4 ;# n diffusions' top
-set trk0 1.25 ;# first track: the reset track midway between the rows
+set ntop 5.9 ;# n diffusions' top
+set trk0 1.75 ;# first track: the reset track midway between the rows
 set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
-set pbot 6.7 ;# p diffusions' bottom
-set vdd_y 13.7 ;# VDDD rail centre
+set pbot 7.2 ;# p diffusions' bottom
+set vdd_y 16.2 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -91,14 +91,14 @@ set devices {
     XMU17  n 1.2  0.15 nu16  RSTB  VSS
     XMU18  p 0.7  0.15 SQU   REF   VDDD
     XMU19  p 0.7  0.15 SQU   AU    VDDD
-    XMU20  p 6    0.15 SQU   RSTB  VDDD
-    XMU21  n 3.5  0.15 QU    SQU   nu21
-    XMU22  n 3.5  0.15 nu21  QBU   VSS
-    XMU23  p 5    0.15 QU    SQU   VDDD
+    XMU20  p 8    0.15 SQU   RSTB  VDDD
+    XMU21  n 4.5  0.15 QU    SQU   nu21
+    XMU22  n 4.5  0.15 nu21  QBU   VSS
+    XMU23  p 6    0.15 QU    SQU   VDDD
     XMU24  p 0.7  0.15 QU    QBU   VDDD
     XMU25  n 0.7  0.15 QBU   RSTB  nu25
     XMU26  n 0.7  0.15 nu25  QU    VSS
-    XMU27  p 6    0.15 QBU   RSTB  VDDD
+    XMU27  p 8    0.15 QBU   RSTB  VDDD
     XMU28  p 0.7  0.15 QBU   QU    VDDD
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
@@ -127,14 +127,14 @@ set devices {
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMD28  p 0.7  0.15 QBD   QD    VDDD
-    XMD27  p 6    0.15 QBD   RSTB  VDDD
+    XMD27  p 8    0.15 QBD   RSTB  VDDD
     XMD26  n 0.7  0.15 nd25  QD    VSS
     XMD25  n 0.7  0.15 QBD   RSTB  nd25
     XMD24  p 0.7  0.15 QD    QBD   VDDD
-    XMD23  p 5    0.15 QD    SQD   VDDD
-    XMD22  n 3.5  0.15 nd21  QBD   VSS
-    XMD21  n 3.5  0.15 QD    SQD   nd21
-    XMD20  p 6    0.15 SQD   RSTB  VDDD
+    XMD23  p 6    0.15 QD    SQD   VDDD
+    XMD22  n 4.5  0.15 nd21  QBD   VSS
+    XMD21  n 4.5  0.15 QD    SQD   nd21
+    XMD20  p 8    0.15 SQD   RSTB  VDDD
     XMD19  p 0.7  0.15 SQD   AD    VDDD
     XMD18  p 0.7  0.15 SQD   FB    VDDD
     XMD17  n 1.2  0.15 nd16  RSTB  VSS
@@ -209,9 +209,9 @@ set tracks {
     4 {RSTB}
     5 {SAU SQU ng10 QD nd15 nd7 ns23}
     6 {ABU nu16 QBU DNI}
-    7 {ng1 UPB UP ou1 REFB nu7 nu11 nu15 ng7 nr1 nr9 ng13 nd25 nd21 AD FBB od1 DN od4 ng6 CKB}
-    8 {INIT nr6 DKB CK}
-    9 {HOLD FB SM SS}
+    7 {ng1 UPB UP ou1 REFB nu7 nu11 nu15 ng7 nr1 nr9 ng13 nd25 nd21 FB CK}
+    8 {INIT nr6 DKB CKB}
+    9 {HOLD AD FBB od1 DN od4 ng6 SM SS}
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 

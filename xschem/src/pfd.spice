@@ -19,14 +19,14 @@ XMU16 nu15 AU nu16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3
 XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it makes reset dominant
 XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
-XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; pulls SQU up fast on reset: the reset loop sets the overlap
-XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB, through QU's wire
-XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ; as XMU21
-XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ; rising Q drives the AOI, the gating and its wire: full swing before the reset
+XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; pulls SQU up fast on reset: the reset loop sets the overlap
+XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB, through QU's wire
+XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; as XMU21
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; rising Q drives the AOI, the gating and its wire: full swing before the reset
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
-XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; latch Q, fast on reset
+XMU27 QBU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; latch Q, fast on reset
 XMU28 QBU QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 * --- FB flop (D), the same ---
 XMD1 FBB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; as REF flop
@@ -48,14 +48,14 @@ XMD16 nd15 AD nd16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD17 nd16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; as REF flop
 XMD18 SQD FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD19 SQD AD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; as REF flop
-XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ; as REF flop
-XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ; as REF flop
-XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ; as REF flop
+XMD20 SQD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; as REF flop
+XMD21 QD SQD nd21 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; as REF flop
+XMD22 nd21 QBD VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; as REF flop
+XMD23 QD SQD VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; as REF flop
 XMD24 QD QBD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD25 QBD RSTB nd25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
-XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; as REF flop
+XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 * --- reset: AOI211 ---
 XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; QU and QD in series: the reset loop sets the overlap
