@@ -1,26 +1,31 @@
-"""Write a small PNG of a GDS: klayout -z -r tools/layout_png.py -rd gds=IN.gds -rd png=OUT.png"""
-import pya
+"""Small PNG of a drawn block: python3 tools/layout_png.py GDS PNG (KLayout's Python module)."""
+import sys
 
-lv = pya.LayoutView()
-lv.set_config("background-color", "#ffffff")
-lv.set_config("grid-visible", "false")
-lv.set_config("text-visible", "false")
-lv.load_layout(gds, 0)  # noqa: F821 (given by -rd)
-lv.max_hier()
-colors = {(64, 20): "#c0c0ff", (65, 20): "#40c040", (66, 20): "#d02020", (67, 20): "#a040a0",
-          (68, 20): "#2040ff", (69, 20): "#e08000", (70, 20): "#00a0a0", (71, 20): "#8080ff",
-          (89, 44): "#ff40ff", (66, 13): "#ffd000", (94, 20): "#606060"}
-it = lv.begin_layers()
-while not it.at_end():
-    lp = it.current()
-    key = (lp.source_layer, lp.source_datatype)
-    lp.visible = key in colors
-    if key in colors:
-        lp.fill_color = lp.frame_color = int(colors[key][1:], 16)
-        lp.dither_pattern = 5 if key in ((64, 20), (70, 20), (71, 20), (89, 44)) else 1
-        lv.set_layer_properties(it, lp)
-    else:
-        lv.set_layer_properties(it, lp)
-    it.next()
-lv.zoom_fit()
-lv.save_image(png, 1400, 320)  # noqa: F821
+import klayout.lay as lay
+
+LAYERS = [  # (layer, datatype, colour, name)
+    (64, 20, 0xccccff, "nwell"), (65, 20, 0x00cc66, "diff"), (66, 20, 0xff3333, "poly"),
+    (67, 20, 0x9999ff, "li1"), (68, 20, 0x3366ff, "met1"), (69, 20, 0xff66ff, "met2"),
+    (70, 20, 0x66cccc, "met3"),
+    (71, 20, 0x8080ff, "met4"), (89, 44, 0xffd000, "capm"), (68, 44, 0x000000, "via1"), (69, 44, 0x333333, "via2"),
+]
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.clear_layers()
+for layer, dt, colour, name in LAYERS:
+    p = lay.LayerProperties()
+    p.source = f"{layer}/{dt}"
+    p.name = name
+    p.fill_color = p.frame_color = colour
+    p.dither_pattern = 5 if layer in (64, 70, 71, 89) else 1
+    view.insert_layer(view.end_layers(), p)
+view.max_hier()
+bb = view.active_cellview().layout().top_cell().dbbox()
+view.zoom_box(bb.enlarged(0.5, 0.5))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+width = 1800
+view.save_image(png, width, int(width * (bb.height() + 1) / (bb.width() + 1)))
