@@ -31,13 +31,14 @@ wide). The other nets share tracks wherever their spans leave 1.4 um between the
 42 nets, a channel 17.7 um high. Cp's MIM lies under the PROP devices; CGA, CGB and CVM under the
 replica resistors, CDM and CGN under the sink, CGP under the UP source.
 
-Long resistors are straight segments joined by metal1 at alternate ends, each segment a
-generator cell: R1A and R2A 2 x 10.75 um, R1E and R2E 2 x 8.45 um, RT 4 x 13 um, RB 8 x 12.5 um,
-the total length as in the schematic (LVS merges the series segments and compares their length).
+Each resistor is a generator cell. The tap resistors are one segment each, as in the schematic,
+so their heads count once; the longest, R1A and R2A (21.5 um), reach 8 um below the other devices.
+RT and RB are straight segments joined by metal1 at alternate ends, 4 x 13 um and 8 x 12.5 um, the
+total length as in the schematic (LVS merges the series segments and compares their length).
 
 ## Area and ports
 
-The block is 265.2 x 42.0 um, 11128 um² (`cp.area_um2`).
+The block is about 259 x 46 um, 11911 um² (`cp.area_um2`).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -53,15 +54,15 @@ Each port is labelled on its metal3 track in the top cell.
 
 ## Results
 
-Run on commit 4c3880b: `signoff run signoff/cp.toml -v`, and `signoff sim signoff/cp.toml pump
---corner C` (extracted) or with `--schematic`; `pump_cp` below on its child commit, same layout.
+Run on commit 213c5d8 (layout of 4352f3f): `signoff run signoff/cp.toml -v`, and `signoff sim
+signoff/cp.toml BENCH --corner C` (extracted) or with `--schematic`.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 63 devices and 14 ports match |
-| Wiring capacitance, whole block (`cp.wiring_fF`) | 1104 fF |
-| Wiring capacitance on PROP | 50.5 fF: 18.9 to VSS, 10.5 to DA, 8.5 to DB, 3.8 to VDDA, 2.4 to DU, 2.1 to VGP, 1.6 to VGN |
+| Wiring capacitance, whole block (`cp.wiring_fF`) | 1101 fF |
+| Wiring capacitance on PROP | 50.2 fF: 18.6 to VSS, 10.5 to DA, 8.5 to DB, 3.8 to VDDA, 2.4 to DU, 2.1 to VGP, 1.6 to VGN |
 | Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
 
 The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
@@ -71,12 +72,13 @@ the same bench, `gain_large_v_per_ns`):
 |---|---|---|---|
 | Schematic before drawing (12.6 um MIM, no wire loads), schematic PFD: offset | 16.6 ps | 19.0 ps | 16.4 ps |
 | same: gain | 0.485 V/ns | 0.473 V/ns | 0.522 V/ns |
-| Schematic now (11.6 um MIM), schematic PFD: offset | 16.6 ps | 19.1 ps | 16.4 ps |
-| Extracted, schematic PFD: offset | 9.4 ps | 12.4 ps | 9.5 ps |
-| same: gain | 0.486 V/ns | 0.487 V/ns | 0.509 V/ns |
-| Schematic pump, the PFD branch's drawn PFD (its commit b66e34a): offset | 11.7 ps | 6.0 ps | 9.3 ps |
-| Extracted pump, the same drawn PFD: offset | 2.2 ps | -3.3 ps | -0.4 ps |
-| same: gain | 0.505 V/ns | 0.523 V/ns | 0.527 V/ns |
+| Schematic now (11.45 um MIM), schematic PFD: offset | 16.6 ps | 19.1 ps | 16.4 ps |
+| same: gain | 0.540 V/ns | 0.527 V/ns | 0.579 V/ns |
+| Extracted, schematic PFD: offset | 9.3 ps | 12.4 ps | 9.5 ps |
+| same: gain | 0.485 V/ns | 0.487 V/ns | 0.507 V/ns |
+| Schematic pump, the PFD branch's drawn PFD (its commit b66e34a): offset | 11.8 ps | 6.0 ps | 9.3 ps |
+| Extracted pump, the same drawn PFD: offset | 2.2 ps | -3.3 ps | -0.5 ps |
+| same: gain | 0.504 V/ns | 0.522 V/ns | 0.525 V/ns |
 
 The rows with the drawn PFD come from configurations in `build/cross/` (not committed) that give the
 pfd cell the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In
@@ -97,31 +99,33 @@ positive when DN's charge wins. The ±0.4 ns cycles give the large-signal gain, 
 ## Cp and PROP's wiring
 
 Cp is 0.5 pF in all: the MIM, the followers' gate and drain capacitance and the drawn wiring. The
-MIM went from 12.6 to 11.6 um a side (327 to 278 fF, 49 fF off for 50.5 fF of wiring on PROP) so
-that the extracted pump's large-signal gain at tt is within 1 % of the schematic's before drawing.
-The gain's spread over the corners narrows (0.486 to 0.509 against 0.473 to 0.522 V/ns), since the
-wiring does not follow the MIM's capacitance corner.
+MIM went from 12.6 to 11.45 um a side (327 to 271 fF, 56 fF off for 50.2 fF of wiring on PROP) so
+that the extracted pump's large-signal gain at tt is within 1 % of the schematic's before drawing
+(0.485 V/ns both). The gain's spread over the corners narrows (0.485 to 0.507 against 0.473 to
+0.522 V/ns), since the wiring does not follow the MIM's capacitance corner.
 
 The bench `pump_cp` reads Cp at PROP's rest with the reset off and both sources steered to the
-dummy (10 MHz AC):
+dummy (10 MHz AC), and Icp of UP into PROP at VDD/2 at four codes:
 
-| Cp, switches off | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Schematic before drawing (12.6 um MIM) | 515 fF | 577 fF | 458 fF |
-| Schematic now (11.6 um MIM) | 466 fF | 522 fF | 415 fF |
-| Extracted | 492 fF | 555 fF | 443 fF |
+| Figure | Netlist | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Cp, switches off | schematic before drawing (12.6 um MIM) | 515 fF | 577 fF | 458 fF |
+| | schematic now (11.45 um MIM) | 459 fF | 514 fF | 408 fF |
+| | extracted | 485 fF | 546 fF | 437 fF |
+| Icp, codes 0 / 7 / 8 / 15 | schematic | 103.5 / 189.0 / 205.2 / 391.3 uA | 103.1 / 187.3 / 203.9 / 377.1 uA | 106.1 / 193.8 / 209.9 / 405.2 uA |
+| | extracted | 104.0 / 190.1 / 206.0 / 393.5 uA | 103.5 / 188.3 / 204.7 / 379.6 uA | 106.8 / 195.0 / 210.7 / 407.8 uA |
 
-With the switches off the extracted Cp is 4.5 % below the schematic's before drawing: 19 fF of
+With the switches off the extracted Cp is 6 % below the schematic's before drawing: 19 fF of
 PROP's wiring couples to DA and DB, which float while the reset is off. While a source pumps, its
 own node (DU or DD, with 51 and 36 fF of wiring) follows PROP through the closed switch and adds to
 Cp, so the gain in pulses, which the loop sees, is the measure the MIM is sized by.
 
 ## What the drawing changes
 
-- Resistor heads: each segment carries its own pair of heads (about 0.96 kΩ in all), which the
-  schematic's single resistor counts once. RB is 6.7 kΩ higher than in the schematic, RT 2.9 kΩ,
-  R1A, R2A, R1E and R2E 0.96 kΩ each. Icp at the middle code is 209.3 uA extracted against 205.2
-  uA on the schematic at tt (+2.0 %); at codes 0 and 15 within 0.4 % (104.0 and 391.4 uA).
+- Resistor heads: each segment of RT and RB carries its own pair of heads (about 0.96 kΩ), which
+  the schematic's single resistor counts once: RB is 6.7 kΩ (6.7 %) and RT 2.9 kΩ (5.5 %) higher
+  than in the schematic, which moves both followers' bias together. The tap resistors are single
+  segments, and Icp follows the schematic within 0.6 % at every code measured.
 - REF and FB: the reset NOR loads REF and FB, and any wire of RS or RSB beside them loads them
   unequally (RS falls as REF rises, RSB rises with FB), so the PFD sees REF late. With the NOR at
   the far end of the n section, REF ran 115 um between RS and FB (13 fF to RS, 11 fF from FB to
@@ -139,4 +143,4 @@ Cp, so the gain in pulses, which the loop sees, is the measure the MIM is sized 
 - Antenna and density rules are not run (signoff runs neither on this block).
 - The MIM is sized at tt only; the other corners' gains are in the table.
 - `xschem/cp.sch` is generated from the source here; the hand-drawn schematic needs Cp's MIM at
-  11.6 um and no wire loads.
+  11.45 um and no wire loads.

@@ -8,7 +8,7 @@
   on PROP, 34 fF of it to each follower drain.
 - Fix: PROP, DA and DB take the three tracks nearest the row (PROP's wiring 46 fF), and Cp's MIM
   is shrunk so that the extracted gain is within 1 % of the schematic's: 11.2 um a side (0.481
-  V/ns) on that layout; on the final one, with PROP's wiring at 50.5 fF, 11.6 um (278 fF,
-  0.486 V/ns).
+  V/ns) on that layout; on the final one, with PROP's wiring at 50.2 fF, 11.45 um (271 fF,
+  0.485 V/ns).
 - Run that showed it: `signoff sim signoff/cp.toml pump --corner tt` on the extracted pump, before
-  and after commit c24150f, and on 4c3880b (against `--schematic` on the 12.6 um MIM).
+  and after commit c24150f, and on 4352f3f (against `--schematic` on the 12.6 um MIM).
