@@ -7,11 +7,11 @@ cellname rename [cellname list self] pfd
 
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
-set ntop 5.9 ;# n diffusions' top
-set trk0 1.75 ;# first track: the reset track midway between the rows
+set ntop 7.4 ;# n diffusions' top
+set trk0 3.25 ;# first track: the reset track midway between the rows
 set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
-set pbot 7.2 ;# p diffusions' bottom
-set vdd_y 16.2 ;# VDDD rail centre
+set pbot 8.7 ;# p diffusions' bottom
+set vdd_y 17.7 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -54,8 +54,8 @@ proc devcell {t w l} {
 
 # name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
 set devices {
-    XMS33  n 0.42 0.15 refd  REF   VSS
-    XMS34  p 0.42 0.15 refd  REF   VDDD
+    XMS33  n 0.8  0.15 refd  REF   VSS
+    XMS34  p 1.2  0.15 refd  REF   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
     XMG3   n 0.42 0.15 XB    INIT  VSS
@@ -102,28 +102,28 @@ set devices {
     XMU28  p 0.7  0.15 QBU   QU    VDDD
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
-    XMG8   n 2    0.15 UPI   FUP   ng7
-    XMG10  p 4    0.15 ng10  FUP   VDDD
-    XMG9   n 2    0.15 ng7   XB    VSS
+    XMG8   n 3    0.15 UPI   FUP   ng7
+    XMG10  p 5.5  0.15 ng10  FUP   VDDD
+    XMG9   n 3    0.15 ng7   XB    VSS
     XMG12  p 1    0.15 UPI   XB    VDDD
-    XMG7   n 2    0.15 UPI   QU    ng7
-    XMG11  p 4    0.15 UPI   QU    ng10
+    XMG7   n 3    0.15 UPI   QU    ng7
+    XMG11  p 5.5  0.15 UPI   QU    ng10
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
     XMR5   p 2    0.15 nr5   INIT  VDDD
-    XMR1   n 4    0.15 RSTB  QU    nr1
-    XMR2   n 4    0.15 nr1   QD    VSS
+    XMR1   n 6    0.15 RSTB  QU    nr1
+    XMR2   n 6    0.15 nr1   QD    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
-    XMR10  n 4    0.15 nr9   QU    VSS
-    XMR9   n 4    0.15 RSTB  QD    nr9
+    XMR10  n 6    0.15 nr9   QU    VSS
+    XMR9   n 6    0.15 RSTB  QD    nr9
     XMR6   p 2    0.15 nr6   HOLD  nr5
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
-    XMG17  p 4    0.15 DNI   QD    ng16
-    XMG13  n 2    0.15 DNI   QD    ng13
+    XMG17  p 5.5  0.15 DNI   QD    ng16
+    XMG13  n 3    0.15 DNI   QD    ng13
     XMG18  p 1    0.15 DNI   DKB   VDDD
-    XMG15  n 2    0.15 ng13  DKB   VSS
-    XMG16  p 4    0.15 ng16  VSS   VDDD
-    XMG14  n 2    0.15 DNI   VSS   ng13
+    XMG15  n 3    0.15 ng13  DKB   VSS
+    XMG16  p 5.5  0.15 ng16  VSS   VDDD
+    XMG14  n 3    0.15 DNI   VSS   ng13
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMD28  p 0.7  0.15 QBD   QD    VDDD

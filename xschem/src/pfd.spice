@@ -58,10 +58,10 @@ XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 * --- reset: AOI211 ---
-XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; QU and QD in series: the reset loop sets the overlap
-XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; series n, as XMR1
-XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
-XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; mirrored stack
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; QU and QD in series: the reset loop sets the overlap
+XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; series n, as XMR1
+XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
+XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; mirrored stack
 XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
 XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
 XMR5 nr5 INIT VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack: release is not timed
@@ -77,17 +77,17 @@ XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; DKB = NOR(FUP, SLIP
 XMG6 DKB SLIP ng6 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG1
 XMG19 ng6 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG2
 XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
-XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP; W=2 pulls UPI's wire down before the reset
-XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n
-XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
-XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack
-XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack; W=4 raises UPI through its wire soon after QU falls
+XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP; W=3: UPI falls to its rail within the pulse
+XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n
+XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
+XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack
+XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack; W=5.5 raises UPI soon after QU falls: sets the overlap's end
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
-XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
-XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; dummy, matches XMG8
-XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; OAI21 n, FUP or SLIP kills DN
-XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; dummy, always on, matches XMG10
-XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; OAI21 p stack
+XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
+XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; dummy, matches XMG8
+XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, FUP or SLIP kills DN
+XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; dummy, always on, matches XMG10
+XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack
 XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
 * --- slip flop: DN's flop still set at an FB edge = no REF edge since the last one ---
 XMS1 sq1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD's one added load, minimum
@@ -122,8 +122,8 @@ XMS29 LOCKB LOCK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK inverter, 
 XMS30 LOCKB LOCK VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; LOCK inverter
 XMS31 squ1 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS1 on QD
 XMS32 squ1 QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS2
-XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS5 on FB
-XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS6
+XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ; dummy: REF's load equals FB's (slip flop, longer wire, the pump's NOR)
+XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; dummy, as XMS33
 * --- output buffers: UP = 3 inverters, UPB = inverter, pass gate, inverter ---
 XMO1 ou1 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; UP path stage 1
 XMO2 ou1 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; UP path stage 1
