@@ -19,10 +19,10 @@ XMU16 nu15 AU nu16 VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3
 XMU17 nu16 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 ; NAND3, RSTB in it makes reset dominant
 XMU18 SQU REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
 XMU19 SQU AU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; NAND3 p
-XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; pulls SQU up fast on reset: the reset loop sets the overlap
-XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; latch Q pull-down: clears QU fast on RSTB, through QU's wire
+XMU20 SQU RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; SQU up fast on reset
+XMU21 QU SQU nu21 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; clears QU through its wire
 XMU22 nu21 QBU VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ; as XMU21
-XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; rising Q drives the AOI, the gating and its wire: full swing before the reset
+XMU23 QU SQU VDDD VDDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ; full QU swing before the reset
 XMU24 QU QBU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; latch Q
 XMU25 QBU RSTB nu25 VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q: QBU = NAND(RSTB, QU)
 XMU26 nu25 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; latch Q
@@ -58,9 +58,9 @@ XMD26 nd25 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; as REF flop
 XMD27 QBD RSTB VDDD VDDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ; as REF flop
 XMD28 QBD QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ; as REF flop
 * --- reset: AOI211 ---
-XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; QU and QD in series: the reset loop sets the overlap
+XMR1 RSTB QU nr1 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; QU top, QD bottom
 XMR2 nr1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; series n, as XMR1
-XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; mirrored stack: QU and QD each top once, UP/DN widths match
+XMR9 RSTB QD nr9 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; mirrored stack: UP and DN match
 XMR10 nr9 QU VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; mirrored stack
 XMR3 RSTB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; INIT clears
 XMR4 RSTB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ; HOLD clears
@@ -77,11 +77,11 @@ XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; DKB = NOR(FUP, SLIP
 XMG6 DKB SLIP ng6 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG1
 XMG19 ng6 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG2
 XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
-XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPI = OAI21(QU or FUP, XB): QU or FUP; W=3: UPI falls to its rail within the pulse
+XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPI = OAI21(QU or FUP, XB); falls to its rail
 XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
 XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack
-XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack; W=5.5 raises UPI soon after QU falls: sets the overlap's end
+XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack; sets the overlap's end
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
 XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
 XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; dummy, matches XMG8
@@ -122,7 +122,7 @@ XMS29 LOCKB LOCK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK inverter, 
 XMS30 LOCKB LOCK VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; LOCK inverter
 XMS31 squ1 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS1 on QD
 XMS32 squ1 QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS2
-XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ; dummy: REF's load equals FB's (slip flop, longer wire, the pump's NOR)
+XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ; dummy: REF's load equals FB's
 XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; dummy, as XMS33
 * --- output buffers: UP = 3 inverters, UPB = inverter, pass gate, inverter ---
 XMO1 ou1 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; UP path stage 1

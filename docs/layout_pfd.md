@@ -14,19 +14,19 @@ generator; placement and wiring are written out in the script. The plot is made 
   reset AOI, DN gating, FB flop (mirrored), DN and DNB drivers, DKB's NOR, slip flop.
 - The UP side and the DN side are mirror images about the AOI, and the AOI's two series stacks
   are mirrored (QU on top in one, QD in the other), so that QU and QD, UPI and DNI carry equal
-  wire: 13.2 and 13.5 fF, 15.0 and 15.7 fF.
+  wire: 15.4 and 15.5 fF, 16.0 and 16.7 fF.
 - Each terminal drops on metal2 from a pad at its row's inner edge to its net's metal3 track, or
   to a metal1 rail. Ten tracks at 1.2 um pitch run over both rows; nets that do not overlap share a
   track. RSTB has a track of its own midway between the rows, with QU and SQD, QD and SQU, UPI and
-  QBD, DNI and QBU on the tracks either side of it.
+  QBD, DNI and QBU, REF and FB on mirrored tracks either side of it.
 - VSS rail with substrate taps at the bottom, VDDD rail with well taps at the top, one n-well over
   the p row.
 
 | Figure | Value |
 |---|---|
-| Size | 204.7 um x 12.9 um |
-| Area (signoff, pfd.area_um2) | 2640.6 um² |
-| Wiring capacitance (pfd.wiring_fF) | 519 fF, RSTB 30.1 fF, QU 13.2 fF, QD 13.5 fF |
+| Size | 204.7 um x 18.4 um |
+| Area (signoff, pfd.area_um2) | 3766.5 um² |
+| Wiring capacitance (pfd.wiring_fF) | 617 fF; RSTB 31.1 fF, QU 15.4 fF, QD 15.5 fF |
 | Transistors | 144 |
 
 ## Ports
@@ -48,15 +48,18 @@ All labelled in the top cell.
 
 ## Results
 
-Commit caf2787 (the sizes and layout of this note). `signoff run signoff/pfd.toml`:
+Commit 4908fd8 (the sizes and layout of this note; later commits change comments and docs only).
+`signoff run signoff/pfd.toml` ends OPEN with the one pending row of signoff/pending_pfd.txt added
+to the pending list:
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | clean |
 | LVS (Magic extraction, netgen) | matched |
-| Capacitance extraction (pex) | done, 519 fF |
+| Capacitance extraction (pex) | done, 617 fF |
 | Fault `reset_gate_on_qd` (a reset gate typed onto the QD track) | caught by LVS |
-| Row overlap | missed at tt and ss_hot (below), pending |
+| Row overlap on the extracted PFD, loads from schematics | met at tt, ss_hot, ff_cold |
+| Row overlap, whole | open: the pump and refcur are not drawn |
 
 Row `pfd.overlap_ps` (80 to 200 ps), bench `pfd`: the PFD driven by REF and FB through
 sky130_fd_sc_hd__inv_2, loaded by the pump (cp, middle tap) and refcur, REF and FB rising
@@ -64,31 +67,36 @@ together; the third pair is measured. Narrower and wider of UP's and DN's widths
 
 | Netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Schematic, no wire (`--schematic`) | 131 to 139 | 170 to 178 | 93 to 101 |
-| Extracted PFD, loads from their schematics | 207 to 226 | 257 to 285 | 145 to 166 |
+| Extracted PFD, loads from their schematics | 157.7 to 158.0 | 193.8 to 195.4 | 81.4 to 89.5 |
+| Schematic, no wire (`--schematic`) | 100.6 to 123.6 | 129.1 to 155.8 | 60.8 to 85.0 |
 
-The extracted figures miss the limit at tt and ss_hot. UP is 20 to 28 ps wider than DN on the
-extracted netlist (DN is 8 ps wider on the schematic). Every sizing attempt on the drawn wires is
-in the failure note on the drawn overlap; sizes short enough for ss_hot let the reset clear QU
-before it reaches its rail, and the pulses turn to runts at ff_cold. The denser floorplan that
-should close the row (n and p of a gate in one column, shared diffusion) is not drawn.
+The row is met on the drawn PFD with little margin: 4.6 ps under the limit at ss_hot and 1.4 ps
+over it at ff_cold. The sizes were set on the extracted netlist; the bare schematic has no wire,
+so its pulses are shorter and UP is 23 to 27 ps narrower than DN there (REF's dummy load stands in
+for FB's longer wire). On the extracted netlist UP and DN differ by 0.3, 1.6 and 8.1 ps at tt,
+ss_hot and ff_cold. Every sizing attempt is in the failure note on the drawn overlap.
 
-Sizes changed from main (a25ba5d), all on the reset loop and the output gating:
+Sizes changed from main (a25ba5d), all on the reset loop, the output gating and REF's dummy:
 
 | Devices | Old W (um) | New W (um) | Why |
 |---|---|---|---|
-| XMU20, XMU27, XMD20, XMD27 | 2 | 4.5 | SQ and QB rise fast on RSTB |
-| XMU21, XMU22, XMD21, XMD22 | 1.6 | 2.5 | Q falls fast through its wire |
-| XMU23, XMD23 | 1.2 | 4 | Q swings fully before the reset |
-| XMR1, XMR2 | 4 | 4 | one of two mirrored stacks |
-| XMR9, XMR10 (new) | | 4 | the mirrored stack: QD on top |
-| XMG7, XMG8, XMG9, XMG13, XMG14, XMG15 | 1 | 2 | OAI pulls UPI, DNI down |
-| XMG10, XMG11, XMG16, XMG17 | 2 | 4 | OAI raises UPI, DNI |
+| XMU20, XMU27, XMD20, XMD27 | 2 | 8 | SQ and QB rise fast on RSTB |
+| XMU21, XMU22, XMD21, XMD22 | 1.6 | 4.5 | Q falls fast through its wire |
+| XMU23, XMD23 | 1.2 | 6 | Q swings fully before the reset |
+| XMR1, XMR2 | 4 | 6 | one of two mirrored stacks |
+| XMR9, XMR10 (new) | | 6 | the mirrored stack: QD on top |
+| XMG7, XMG8, XMG9, XMG13, XMG14, XMG15 | 1 | 3 | OAI pulls UPI, DNI to the rail |
+| XMG10, XMG11, XMG16, XMG17 | 2 | 5.5 | OAI raises UPI, DNI: the pulse's end |
+| XMS33 | 0.42 | 0.8 | REF's dummy load equals FB's |
+| XMS34 | 0.42 | 1.2 | as XMS33 |
 | C1 to C5 | | removed | wire now extracted |
 
 The new stack XMR9, XMR10 is the one change of topology: a second AOI pull-down in parallel with
 the first, its inputs in the other order, so that neither QU nor QD alone sees the stack's top
-(the one-stack AOI made UP 40 ps narrower than DN at ss_hot).
+(the one-stack AOI made UP 40 ps narrower than DN at ss_hot on the schematic). All lengths stay
+0.15 um except the slip flop's XMS3, XMS4 (1 um, unchanged).
 
-Not run: the PFD extracted in the loop (signoff/sielto.toml is not in this branch's scope); UPB's
-and DNB's widths are not measured by the bench.
+Not run: the PFD extracted in the loop (signoff/sielto.toml is not in this branch's scope), so the
+pump's offset and the chain with these sizes are not rerun; UPB's and DNB's widths are not
+measured by the bench; the slip flop's behaviour (DN ends one FB period after REF stops while LOCK
+is high) is unchanged in circuit but not simulated on the extracted netlist.

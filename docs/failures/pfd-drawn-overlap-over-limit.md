@@ -1,12 +1,12 @@
 # PFD drawn: reset overlap over 200 ps on the extracted netlist
 
-- Symptom: `pfd.overlap_ps` on the extracted PFD (pump and refcur from their schematics) is 207 to
-  226 ps at tt and 257 to 285 ps at ss_hot, over the 200 ps limit; 145 to 166 ps at ff_cold
+- Symptom: `pfd.overlap_ps` on the extracted PFD (pump and refcur from their schematics) was 207
+  to 226 ps at tt and 257 to 285 ps at ss_hot, over the 200 ps limit; 145 to 166 ps at ff_cold
   (`signoff run signoff/pfd.toml`, commit caf2787). The same sizes without wires give 131 to 139,
   170 to 178 and 93 to 101 ps (`signoff sim signoff/pfd.toml pfd --corner C --schematic`).
 - Cause: the one-row floorplan (one device a column, 200 um long) puts 30 fF of wire on RSTB and
-  13 fF each on QU and QD. The reset loop (QU up, RSTB down, SQU up, QU down) is 162 ps at ff_cold
-  and 265 ps at ss_hot on it. Sizes that shorten the loop enough for ss_hot (AOI 5 um, Q pull-ups
+  13 fF each on QU and QD. The reset loop (QU up, RSTB down, SQU up, QU down) was 162 ps at
+  ff_cold and 265 ps at ss_hot on it. Sizes that shorten the loop enough for ss_hot (AOI 5 um, Q pull-ups
   1.2 to 3 um) reset the flops before QU reaches its rail, and the pulses turn to runts or vanish
   at ff_cold (the note on swallowed pulses).
 - Attempts, each on the extracted netlist of the layout named:
@@ -25,7 +25,22 @@
 | 5b74d30 | Q pull-up 4, AOI 4 | | 247 to 277 | 141 to 163 |
 | 5b74d30 | and UP/DN drivers skewed (rise slow, fall fast) | | no pulse | no pulse |
 | caf2787 | Q pull-up 4, AOI 4 (rows 1 um lower) | 207 to 226 | 257 to 285 | 145 to 166 |
+| 7fa40aa | reset pull-ups 6, Q pull-downs 3.5, Q pull-ups 5 | 184 to 200 | 220 to 245 | 129 to 147 |
+| ceaf0af | reset pull-ups 8, Q pull-downs 4.5, Q pull-ups 6, REF and FB tracks mirrored | 162 to 183 | 186 to 220 | 87 to 125 |
+| ceaf0af | and REF dummy 1 / 1.5 | 169 to 177 | 200 to 209 | 105 to 114 |
+| ceaf0af | and AOI 4.5 | | 168 to 179 | no UP pulse |
+| ceaf0af | OAI n 4 (UPI, DNI swing to the rail), REF dummy 1 / 1.5 | | 300 to 311 | 169 to 175 |
+| ceaf0af | OAI n 3, AOI 6, REF dummy 1 / 1.5 | | 230 to 241 | 119 to 128 |
+| ceaf0af | and OAI p 6 | | 180 to 191 | 74 to 87 |
+| ceaf0af | and OAI p 5.5 | | 190 to 201 | 85 to 96 |
+| 4908fd8 | OAI n 3, AOI 6, OAI p 5.5, REF dummy 0.8 / 1.2 (drawn) | 158 to 158 | 194 to 195 | 81 to 90 |
 
-- Fix: not found yet. The row stands pending with these figures. What should close it: a denser
-  floorplan (n and p of a gate in one column, shared diffusion), which about halves the wire on
-  RSTB, QU and QD; then the sizes of the schematic (170 to 178 ps at ss_hot) come within reach.
+- Fix: the loop made fast by wide devices rather than short wires (reset pull-ups 8 um, Q
+  pull-downs 4.5 um, Q pull-ups 6 um, AOI stacks 6 um), the OAI's pull-downs 3 um so that UPI and
+  DNI reach their rails, and its series pull-ups 5.5 um, which set the pulse's end. REF and FB got
+  mirrored tracks and REF's dummy load was raised to FB's, which had kept DN up to 38 ps narrower.
+- Run that showed the fix: `signoff run signoff/pfd.toml` on 4908fd8: 158 ps at tt, 194 to 195 ps
+  at ss_hot, 81 to 90 ps at ff_cold. The margins are 5 ps at ss_hot and 1 ps at ff_cold: the loop's
+  spread between the corners (2.1 times) and the output path's leave the window's ratio (2.5) all
+  but used. A denser floorplan (n and p of a gate in one column, shared diffusion) would shorten
+  RSTB's, QU's and QD's wires and give room; it is not drawn.
