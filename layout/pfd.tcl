@@ -58,8 +58,8 @@ set devices {
     XMS34  p 1.2  0.15 refd  REF   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
-    XMG3   n 0.42 0.15 XB    INIT  VSS
-    XMG4   n 0.42 0.15 XB    HOLD  VSS
+    XMG3   n 1    0.15 XB    INIT  VSS
+    XMG4   n 1    0.15 XB    HOLD  VSS
     XMO11  n 3    0.15 UPB   ou4   VSS
     XMO12  p 4    0.15 UPB   ou4   VDDD
     XMO9   n 1.5  0.15 ou4   VDDD  ou3
@@ -166,10 +166,10 @@ set devices {
     XMO21  n 1.5  0.15 od4   VDDD  od3
     XMO24  p 4    0.15 DNB   od4   VDDD
     XMO23  n 3    0.15 DNB   od4   VSS
-    XMG5   n 0.42 0.15 DKB   FUP   VSS
+    XMG5   n 1    0.15 DKB   FUP   VSS
     XMG6   p 1    0.15 DKB   SLIP  ng6
     XMG19  p 1    0.15 ng6   FUP   VDDD
-    XMG20  n 0.42 0.15 DKB   SLIP  VSS
+    XMG20  n 1    0.15 DKB   SLIP  VSS
     XMS3   n 0.42 1    SD    sq1   VSS
     XMS4   p 0.42 1    SD    sq1   VDDD
     XMS5   n 0.42 0.15 CKB   FB    VSS
@@ -189,9 +189,9 @@ set devices {
     XMS19  n 0.42 0.15 SLIP  SS    VSS
     XMS20  n 0.42 0.15 SLIP  sq1   VSS
     XMS21  n 0.42 0.15 SLIP  LOCKB VSS
-    XMS22  p 1    0.15 ns22  LOCKB VDDD
-    XMS23  p 1    0.15 ns23  sq1   ns22
-    XMS24  p 1    0.15 SLIP  SS    ns23
+    XMS22  p 2    0.15 ns22  LOCKB VDDD
+    XMS23  p 2    0.15 ns23  sq1   ns22
+    XMS24  p 2    0.15 SLIP  SS    ns23
     XMS25  n 0.42 0.15 ssf   SLIP  VSS
     XMS26  p 0.42 0.15 ssf   SLIP  VDDD
     XMS27  n 0.42 0.15 SS    CKB   ssf

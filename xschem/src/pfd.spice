@@ -71,12 +71,12 @@ XMR8 RSTB QD nr6 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack, QU or QD
 * --- output gating ---
 XMG1 XB INIT ng1 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; XB = NOR(INIT, HOLD)
 XMG2 ng1 HOLD VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack
-XMG3 XB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
-XMG4 XB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n
-XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; DKB = NOR(FUP, SLIP), as XB
+XMG3 XB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n; W=1 drives XB's wire and the OAI
+XMG4 XB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n
+XMG5 DKB FUP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; DKB = NOR(FUP, SLIP), as XB; W=1: DN stops soon after SLIP
 XMG6 DKB SLIP ng6 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG1
 XMG19 ng6 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; NOR p stack, as XMG2
-XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; NOR n, as XMG4
+XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n, as XMG4
 XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPI = OAI21(QU or FUP, XB); falls to its rail
 XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
@@ -111,9 +111,9 @@ XMS18 SS CKB SMB VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; slave pass gate
 XMS19 SLIP SS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; SLIP = NOR3(SS, sq1, LOCKB)
 XMS20 SLIP sq1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD low clears
 XMS21 SLIP LOCKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK low holds clear
-XMS22 ns22 LOCKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; three-high p stack: not timed
-XMS23 ns23 sq1 ns22 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p stack
-XMS24 SLIP SS ns23 VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; p stack
+XMS22 ns22 LOCKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; three-high p stack; W=2 drives SLIP's wire
+XMS23 ns23 sq1 ns22 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack
+XMS24 SLIP SS ns23 VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; p stack
 XMS25 ssf SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; slave keeper
 XMS26 ssf SLIP VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; slave keeper
 XMS27 SS CKB ssf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; keeper gate, closed while FB low
