@@ -105,7 +105,7 @@ set devices {
     XMG8   n 3    0.15 UPI   FUP   ng7
     XMG10  p 5.5  0.15 ng10  FUP   VDDD
     XMG9   n 3    0.15 ng7   XB    VSS
-    XMG12  p 1    0.15 UPI   XB    VDDD
+    XMG12  p 2    0.15 UPI   XB    VDDD
     XMG7   n 3    0.15 UPI   QU    ng7
     XMG11  p 5.5  0.15 UPI   QU    ng10
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
@@ -120,7 +120,7 @@ set devices {
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
     XMG17  p 5.5  0.15 DNI   QD    ng16
     XMG13  n 3    0.15 DNI   QD    ng13
-    XMG18  p 1    0.15 DNI   DKB   VDDD
+    XMG18  p 2    0.15 DNI   DKB   VDDD
     XMG15  n 3    0.15 ng13  DKB   VSS
     XMG16  p 5.5  0.15 ng16  VSS   VDDD
     XMG14  n 3    0.15 DNI   VSS   ng13
@@ -174,18 +174,18 @@ set devices {
     XMS4   p 0.42 1    SD    sq1   VDDD
     XMS5   n 0.42 0.15 CKB   FB    VSS
     XMS6   p 0.42 0.15 CKB   FB    VDDD
-    XMS7   n 0.42 0.15 CK    CKB   VSS
-    XMS8   p 0.42 0.15 CK    CKB   VDDD
+    XMS7   n 1    0.15 CK    CKB   VSS
+    XMS8   p 1    0.15 CK    CKB   VDDD
     XMS9   n 0.42 0.15 SM    CKB   SD
     XMS10  p 0.42 0.15 SM    CK    SD
-    XMS11  n 0.42 0.15 SMB   SM    VSS
-    XMS12  p 0.42 0.15 SMB   SM    VDDD
+    XMS11  n 1    0.15 SMB   SM    VSS
+    XMS12  p 1    0.15 SMB   SM    VDDD
     XMS13  n 0.42 0.15 smf   SMB   VSS
     XMS14  p 0.42 0.15 smf   SMB   VDDD
     XMS15  n 0.42 0.15 SM    CK    smf
     XMS16  p 0.42 0.15 SM    CKB   smf
-    XMS17  n 0.42 0.15 SS    CK    SMB
-    XMS18  p 0.42 0.15 SS    CKB   SMB
+    XMS17  n 1    0.15 SS    CK    SMB
+    XMS18  p 1    0.15 SS    CKB   SMB
     XMS19  n 0.42 0.15 SLIP  SS    VSS
     XMS20  n 0.42 0.15 SLIP  sq1   VSS
     XMS21  n 0.42 0.15 SLIP  LOCKB VSS

@@ -82,13 +82,13 @@ XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
 XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack
 XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack; sets the overlap's end
-XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p; W=2 raises UPI when XB falls
 XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
 XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; dummy, matches XMG8
 XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, FUP or SLIP kills DN
 XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; dummy, always on, matches XMG10
 XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 ; OAI21 p stack
-XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; OAI21 p
+XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p; W=2: DN stops soon after a slip
 * --- slip flop: DN's flop still set at an FB edge = no REF edge since the last one ---
 XMS1 sq1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD's one added load, minimum
 XMS2 sq1 QD VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; minimum; sq1 high clears SLIP
@@ -96,18 +96,18 @@ XMS3 SD sq1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ; long L: SD lags QD, hol
 XMS4 SD sq1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ; long L, as XMS3
 XMS5 CKB FB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; FB's one added load, minimum
 XMS6 CKB FB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; minimum
-XMS7 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; clock, minimum
-XMS8 CK CKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; clock, minimum
+XMS7 CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; clock; W=1 drives CK's wire
+XMS8 CK CKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; clock, minimum
 XMS9 SM CKB SD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master pass gate, open while FB low
 XMS10 SM CK SD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master pass gate
-XMS11 SMB SM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master inverter
-XMS12 SMB SM VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master inverter
+XMS11 SMB SM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; master inverter; W=1 drives the slave
+XMS12 SMB SM VDDD VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; master inverter
 XMS13 smf SMB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; master keeper
 XMS14 smf SMB VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; master keeper
 XMS15 SM CK smf VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; keeper gate, closed while FB high
 XMS16 SM CKB smf VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; keeper gate
-XMS17 SS CK SMB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; slave pass gate, open while FB high
-XMS18 SS CKB SMB VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; slave pass gate
+XMS17 SS CK SMB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; slave pass gate, open while FB high; W=1
+XMS18 SS CKB SMB VDDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ; slave pass gate
 XMS19 SLIP SS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; SLIP = NOR3(SS, sq1, LOCKB)
 XMS20 SLIP sq1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD low clears
 XMS21 SLIP LOCKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK low holds clear
