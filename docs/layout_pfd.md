@@ -14,7 +14,7 @@ generator; placement and wiring are written out in the script. The plot is made 
   reset AOI, DN gating, FB flop (mirrored), DN and DNB drivers, DKB's NOR, slip flop.
 - The UP side and the DN side are mirror images about the AOI, and the AOI's two series stacks
   are mirrored (QU on top in one, QD in the other), so that QU and QD, UPI and DNI carry equal
-  wire: 15.4 and 15.5 fF, 16.0 and 16.7 fF.
+  wire: 15.4 and 15.5 fF, 16.3 and 16.9 fF.
 - Each terminal drops on metal2 from a pad at its row's inner edge to its net's metal3 track, or
   to a metal1 rail. Ten tracks at 1.2 um pitch run over both rows; nets that do not overlap share a
   track. RSTB has a track of its own midway between the rows, with QU and SQD, QD and SQU, UPI and
@@ -26,7 +26,7 @@ generator; placement and wiring are written out in the script. The plot is made 
 |---|---|
 | Size | 204.7 um x 18.4 um |
 | Area (signoff, pfd.area_um2) | 3766.5 um² |
-| Wiring capacitance (pfd.wiring_fF) | 617 fF; RSTB 31.1 fF, QU 15.4 fF, QD 15.5 fF |
+| Wiring capacitance (pfd.wiring_fF) | 620 fF; RSTB 31.1 fF, QU 15.4 fF, QD 15.5 fF |
 | Transistors | 144 |
 
 ## Ports
@@ -48,7 +48,7 @@ All labelled in the top cell.
 
 ## Results
 
-Commit 4908fd8 (the sizes and layout of this note; later commits change comments and docs only).
+Commit 8183e97 (the sizes and layout of this note; later commits change docs only).
 `signoff run signoff/pfd.toml` ends OPEN with the one pending row of signoff/pending_pfd.txt added
 to the pending list:
 
@@ -56,7 +56,7 @@ to the pending list:
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | clean |
 | LVS (Magic extraction, netgen) | matched |
-| Capacitance extraction (pex) | done, 617 fF |
+| Capacitance extraction (pex) | done, 620 fF |
 | Fault `reset_gate_on_qd` (a reset gate typed onto the QD track) | caught by LVS |
 | Row overlap on the extracted PFD, loads from schematics | met at tt, ss_hot, ff_cold |
 | Row overlap, whole | open: the pump and refcur are not drawn |
@@ -67,16 +67,16 @@ together; the third pair is measured. Narrower and wider of UP's and DN's widths
 
 | Netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted PFD, loads from their schematics | 157.7 to 158.0 | 193.8 to 195.4 | 81.4 to 89.5 |
-| Schematic, no wire (`--schematic`) | 100.6 to 123.6 | 129.1 to 155.8 | 60.8 to 85.0 |
+| Extracted PFD, loads from their schematics | 159.5 to 159.7 | 195.0 to 196.2 | 82.8 to 89.4 |
+| Schematic, no wire (`--schematic`) | 101.7 to 124.8 | 130.1 to 157.0 | 61.6 to 86.0 |
 
-The row is met on the drawn PFD with little margin: 4.6 ps under the limit at ss_hot and 1.4 ps
+The row is met on the drawn PFD with little margin: 3.8 ps under the limit at ss_hot and 2.8 ps
 over it at ff_cold. The sizes were set on the extracted netlist; the bare schematic has no wire,
 so its pulses are shorter and UP is 23 to 27 ps narrower than DN there (REF's dummy load stands in
-for FB's longer wire). On the extracted netlist UP and DN differ by 0.3, 1.6 and 8.1 ps at tt,
+for FB's longer wire). On the extracted netlist UP and DN differ by 0.2, 1.1 and 6.7 ps at tt,
 ss_hot and ff_cold. Every sizing attempt is in the failure note on the drawn overlap.
 
-Sizes changed from main (a25ba5d), all on the reset loop, the output gating and REF's dummy:
+Sizes changed from main (a25ba5d): the reset loop, the output gating, REF's dummy and the slip path:
 
 | Devices | Old W (um) | New W (um) | Why |
 |---|---|---|---|
@@ -86,7 +86,11 @@ Sizes changed from main (a25ba5d), all on the reset loop, the output gating and 
 | XMR1, XMR2 | 4 | 6 | one of two mirrored stacks |
 | XMR9, XMR10 (new) | | 6 | the mirrored stack: QD on top |
 | XMG7, XMG8, XMG9, XMG13, XMG14, XMG15 | 1 | 3 | OAI pulls UPI, DNI to the rail |
-| XMG10, XMG11, XMG16, XMG17 | 2 | 5.5 | OAI raises UPI, DNI: the pulse's end |
+| XMG10, XMG11, XMG16, XMG17 | 2 | 5.4 | OAI raises UPI, DNI: the pulse's end |
+| XMG12, XMG18 | 1 | 2 | UPI, DNI rise when XB, DKB fall |
+| XMG3, XMG4, XMG5, XMG20 | 0.42 | 1 | XB, DKB fall through their wires |
+| XMS7, XMS8, XMS11, XMS12, XMS17, XMS18 | 0.42 | 1 | slip flop's clock, master, slave on the drawn wires |
+| XMS22, XMS23, XMS24 | 1 | 2 | SLIP rises through its wire |
 | XMS33 | 0.42 | 0.8 | REF's dummy load equals FB's |
 | XMS34 | 0.42 | 1.2 | as XMS33 |
 | C1 to C5 | | removed | wire now extracted |
@@ -96,7 +100,13 @@ the first, its inputs in the other order, so that neither QU nor QD alone sees t
 (the one-stack AOI made UP 40 ps narrower than DN at ss_hot on the schematic). All lengths stay
 0.15 um except the slip flop's XMS3, XMS4 (1 um, unchanged).
 
+The slip flop keeps its behaviour on the extracted netlist: the pump group's `pfd_refstop` deck
+(benches/meas_pump.py), run through signoff on the drawn PFD at 8183e97, gives DN's high time from
+the first FB edge without REF of 10.54, 10.67 and 10.44 ns at tt, ss_hot and ff_cold with LOCK high
+(10.15 ns at ss_hot on main's schematic), DN's largest level after the stop under 4 mV, and with
+LOCK low DN held until REF returns (40.2 ns). Before the slip path was widened, DN stopped 1.6 ns
+after the FB edge at ss_hot, late for that deck's window.
+
 Not run: the PFD extracted in the loop (signoff/sielto.toml is not in this branch's scope), so the
 pump's offset and the chain with these sizes are not rerun; UPB's and DNB's widths are not
-measured by the bench; the slip flop's behaviour (DN ends one FB period after REF stops while LOCK
-is high) is unchanged in circuit but not simulated on the extracted netlist.
+measured by the bench.
