@@ -60,7 +60,7 @@ set devices {
     XMG2   p 1    0.15 ng1   HOLD  VDDD
     XMG3   n 1    0.15 XB    INIT  VSS
     XMG4   n 1    0.15 XB    HOLD  VSS
-    XMO11  n 3    0.15 UPB   ou4   VSS
+    XMO11  n 4    0.15 UPB   ou4   VSS
     XMO12  p 4    0.15 UPB   ou4   VDDD
     XMO9   n 1.5  0.15 ou4   VDDD  ou3
     XMO10  p 1.5  0.15 ou4   VSS   ou3
@@ -69,7 +69,7 @@ set devices {
     XMO3   n 1    0.15 ou2   ou1   VSS
     XMO4   p 2    0.15 ou2   ou1   VDDD
     XMO7   n 1    0.15 ou3   UPI   VSS
-    XMO8   p 2    0.15 ou3   UPI   VDDD
+    XMO8   p 2.5  0.15 ou3   UPI   VDDD
     XMO1   n 0.7  0.15 ou1   UPI   VSS
     XMO2   p 1.4  0.15 ou1   UPI   VDDD
     XMU1   n 0.5  0.15 REFB  REF   VSS
@@ -156,7 +156,7 @@ set devices {
     XMD1   n 0.5  0.15 FBB   FB    VSS
     XMO14  p 1.4  0.15 od1   DNI   VDDD
     XMO13  n 0.7  0.15 od1   DNI   VSS
-    XMO20  p 2    0.15 od3   DNI   VDDD
+    XMO20  p 2.5  0.15 od3   DNI   VDDD
     XMO19  n 1    0.15 od3   DNI   VSS
     XMO16  p 2    0.15 od2   od1   VDDD
     XMO15  n 1    0.15 od2   od1   VSS
@@ -165,7 +165,7 @@ set devices {
     XMO22  p 1.5  0.15 od4   VSS   od3
     XMO21  n 1.5  0.15 od4   VDDD  od3
     XMO24  p 4    0.15 DNB   od4   VDDD
-    XMO23  n 3    0.15 DNB   od4   VSS
+    XMO23  n 4    0.15 DNB   od4   VSS
     XMG5   n 1    0.15 DKB   FUP   VSS
     XMG6   p 1    0.15 DKB   SLIP  ng6
     XMG19  p 1    0.15 ng6   FUP   VDDD

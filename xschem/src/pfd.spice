@@ -132,10 +132,10 @@ XMO4 ou2 ou1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UP path stage 2
 XMO5 UP ou2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; UP driver into 30 fF
 XMO6 UP ou2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; UP driver into 30 fF
 XMO7 ou3 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; UPB path stage 1
-XMO8 ou3 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; UPB path stage 1
+XMO8 ou3 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ; UPB path stage 1; W=2.5 keeps UPB's low pulse at ff_cold
 XMO9 ou4 VDDD ou3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; pass gate: one stage of delay without inversion
 XMO10 ou4 VSS ou3 VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; pass gate
-XMO11 UPB ou4 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPB/DNB driver into 30 fF, n wider so that its fall meets the rise of UP/DN
+XMO11 UPB ou4 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; UPB/DNB driver into 30 fF; n wider: UPB's fall meets UP's rise
 XMO12 UPB ou4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; UPB driver into 30 fF
 XMO13 od1 DNI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; DN path, as UP
 XMO14 od1 DNI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; as UP
@@ -144,9 +144,9 @@ XMO16 od2 od1 VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UP
 XMO17 DN od2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ; as UP
 XMO18 DN od2 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UP
 XMO19 od3 DNI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; as UPB
-XMO20 od3 DNI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; as UPB
+XMO20 od3 DNI VDDD VDDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ; as UPB
 XMO21 od4 VDDD od3 VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; as UPB
 XMO22 od4 VSS od3 VDDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ; as UPB
-XMO23 DNB od4 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPB/DNB driver into 30 fF, n wider so that its fall meets the rise of UP/DN
+XMO23 DNB od4 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ; UPB/DNB driver into 30 fF, n wider so that its fall meets the rise of UP/DN
 XMO24 DNB od4 VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ; as UPB
 .ends

@@ -49,8 +49,8 @@ All labelled in the top cell.
 ## Results
 
 Commit 8183e97 (the sizes and layout of this note; later commits change docs only).
-`signoff run signoff/pfd.toml` ends OPEN with the one pending row of signoff/pending_pfd.txt added
-to the pending list:
+`signoff run signoff/pfd.toml` ends OPEN once the PFD's pending row (the loads are not drawn) is on
+the pending list:
 
 | Check | Result |
 |---|---|
