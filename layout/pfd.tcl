@@ -54,8 +54,8 @@ proc devcell {t w l} {
 
 # name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
 set devices {
-    XMS33  n 0.8  0.15 refd  REF   VSS
-    XMS34  p 1.2  0.15 refd  REF   VDDD
+    XMS33  n 0.85 0.15 refd  REF   VSS
+    XMS34  p 1.3  0.15 refd  REF   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
     XMG3   n 1    0.15 XB    INIT  VSS
@@ -103,11 +103,11 @@ set devices {
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
     XMG8   n 3    0.15 UPI   FUP   ng7
-    XMG10  p 5.4  0.15 ng10  FUP   VDDD
+    XMG10  p 5.35 0.15 ng10  FUP   VDDD
     XMG9   n 3    0.15 ng7   XB    VSS
     XMG12  p 2    0.15 UPI   XB    VDDD
     XMG7   n 3    0.15 UPI   QU    ng7
-    XMG11  p 5.4  0.15 UPI   QU    ng10
+    XMG11  p 5.35 0.15 UPI   QU    ng10
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
     XMR5   p 2    0.15 nr5   INIT  VDDD
     XMR1   n 6    0.15 RSTB  QU    nr1
@@ -118,11 +118,11 @@ set devices {
     XMR9   n 6    0.15 RSTB  QD    nr9
     XMR6   p 2    0.15 nr6   HOLD  nr5
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
-    XMG17  p 5.4  0.15 DNI   QD    ng16
+    XMG17  p 5.35 0.15 DNI   QD    ng16
     XMG13  n 3    0.15 DNI   QD    ng13
     XMG18  p 2    0.15 DNI   DKB   VDDD
     XMG15  n 3    0.15 ng13  DKB   VSS
-    XMG16  p 5.4  0.15 ng16  VSS   VDDD
+    XMG16  p 5.35 0.15 ng16  VSS   VDDD
     XMG14  n 3    0.15 DNI   VSS   ng13
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS

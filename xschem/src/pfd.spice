@@ -80,14 +80,14 @@ XMG20 DKB SLIP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ; NOR n, as XMG4
 XMG7 UPI QU ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; UPI = OAI21(QU or FUP, XB); falls to its rail
 XMG8 UPI FUP ng7 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n
 XMG9 ng7 XB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, INIT/HOLD kill FUP too
-XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.4 L=0.15 ; OAI21 p stack
-XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.4 L=0.15 ; OAI21 p stack; sets the overlap's end
+XMG10 ng10 FUP VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.35 L=0.15 ; OAI21 p stack
+XMG11 UPI QU ng10 VDDD sky130_fd_pr__pfet_01v8 W=5.35 L=0.15 ; OAI21 p stack; sets the overlap's end
 XMG12 UPI XB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p; W=2 raises UPI when XB falls
 XMG13 DNI QD ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; DNI = OAI21(QD or 0, DKB): same gate as UPI
 XMG14 DNI VSS ng13 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; dummy, matches XMG8
 XMG15 ng13 DKB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ; OAI21 n, FUP or SLIP kills DN
-XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.4 L=0.15 ; dummy, always on, matches XMG10
-XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=5.4 L=0.15 ; OAI21 p stack
+XMG16 ng16 VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=5.35 L=0.15 ; dummy, always on, matches XMG10
+XMG17 DNI QD ng16 VDDD sky130_fd_pr__pfet_01v8 W=5.35 L=0.15 ; OAI21 p stack
 XMG18 DNI DKB VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ; OAI21 p; W=2: DN stops soon after a slip
 * --- slip flop: DN's flop still set at an FB edge = no REF edge since the last one ---
 XMS1 sq1 QD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; QD's one added load, minimum
@@ -122,8 +122,8 @@ XMS29 LOCKB LOCK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; LOCK inverter, 
 XMS30 LOCKB LOCK VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; LOCK inverter
 XMS31 squ1 QU VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS1 on QD
 XMS32 squ1 QU VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ; dummy, matches XMS2
-XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ; dummy: REF's load equals FB's
-XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ; dummy, as XMS33
+XMS33 refd REF VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ; dummy: REF's load equals FB's
+XMS34 refd REF VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 ; dummy, as XMS33
 * --- output buffers: UP = 3 inverters, UPB = inverter, pass gate, inverter ---
 XMO1 ou1 UPI VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ; UP path stage 1
 XMO2 ou1 UPI VDDD VDDD sky130_fd_pr__pfet_01v8 W=1.4 L=0.15 ; UP path stage 1
