@@ -26,7 +26,7 @@ generator; placement and wiring are written out in the script. The plot is made 
 |---|---|
 | Size | 204.7 um x 18.4 um |
 | Area (signoff, pfd.area_um2) | 3766.5 um² |
-| Wiring capacitance (pfd.wiring_fF) | 620 fF; RSTB 31.1 fF, QU 15.4 fF, QD 15.5 fF |
+| Wiring capacitance (pfd.wiring_fF) | 621 fF; RSTB 31.1 fF, QU 15.4 fF, QD 15.5 fF |
 | Transistors | 144 |
 
 ## Ports
@@ -48,7 +48,7 @@ All labelled in the top cell.
 
 ## Results
 
-Commit 8183e97 (the sizes and layout of this note; later commits change docs only).
+Commit 1fcf6e4 (the sizes and layout of this note; later commits change docs only).
 `signoff run signoff/pfd.toml` ends OPEN once the PFD's pending row (the loads are not drawn) is on
 the pending list:
 
@@ -56,7 +56,7 @@ the pending list:
 |---|---|
 | DRC, kit KLayout deck and Magic full rules | clean |
 | LVS (Magic extraction, netgen) | matched |
-| Capacitance extraction (pex) | done, 620 fF |
+| Capacitance extraction (pex) | done, 621 fF |
 | Fault `reset_gate_on_qd` (a reset gate typed onto the QD track) | caught by LVS |
 | Row overlap on the extracted PFD, loads from schematics | met at tt, ss_hot, ff_cold |
 | Row overlap, whole | open: the pump and refcur are not drawn |
@@ -67,16 +67,18 @@ together; the third pair is measured. Narrower and wider of UP's and DN's widths
 
 | Netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted PFD, loads from their schematics | 159.5 to 159.7 | 195.0 to 196.2 | 82.8 to 89.4 |
-| Schematic, no wire (`--schematic`) | 101.7 to 124.8 | 130.1 to 157.0 | 61.6 to 86.0 |
+| Extracted PFD, loads from their schematics | 158.9 to 162.0 | 193.3 to 197.1 | 86.1 to 86.4 |
+| Schematic, no wire (`--schematic`) | 102.1 to 127.2 | 129.6 to 159.6 | 62.1 to 88.3 |
 
-The row is met on the drawn PFD with little margin: 3.8 ps under the limit at ss_hot and 2.8 ps
-over it at ff_cold. The sizes were set on the extracted netlist; the bare schematic has no wire,
-so its pulses are shorter and UP is 23 to 27 ps narrower than DN there (REF's dummy load stands in
-for FB's longer wire). On the extracted netlist UP and DN differ by 0.2, 1.1 and 6.7 ps at tt,
-ss_hot and ff_cold. Every sizing attempt is in the failure note on the drawn overlap.
+The row is met on the drawn PFD with little margin: 2.9 ps under the limit at ss_hot and 6.1 ps
+over it at ff_cold. UPB's and DNB's low pulses, read the same way (not judged), are 136.7 to 148.8,
+158.7 to 178.0 and 79.8 to 82.2 ps at tt, ss_hot and ff_cold. The sizes were set on the extracted netlist; the bare schematic has no wire,
+so its pulses are shorter (it would miss the row at ff_cold, 62.1 ps) and UP is 25 to 30 ps
+narrower than DN there (REF's dummy load stands in for FB's longer wire). On the extracted netlist
+UP and DN differ by 3.1, 3.8 and 0.2 ps at tt, ss_hot and ff_cold. Every sizing attempt is in the failure note on the drawn overlap.
 
-Sizes changed from main (a25ba5d): the reset loop, the output gating, REF's dummy and the slip path:
+Sizes changed from main (a25ba5d): the reset loop, the output gating, the UPB and DNB paths, REF's
+dummy and the slip path:
 
 | Devices | Old W (um) | New W (um) | Why |
 |---|---|---|---|
@@ -86,13 +88,15 @@ Sizes changed from main (a25ba5d): the reset loop, the output gating, REF's dumm
 | XMR1, XMR2 | 4 | 6 | one of two mirrored stacks |
 | XMR9, XMR10 (new) | | 6 | the mirrored stack: QD on top |
 | XMG7, XMG8, XMG9, XMG13, XMG14, XMG15 | 1 | 3 | OAI pulls UPI, DNI to the rail |
-| XMG10, XMG11, XMG16, XMG17 | 2 | 5.4 | OAI raises UPI, DNI: the pulse's end |
+| XMG10, XMG11, XMG16, XMG17 | 2 | 5.35 | OAI raises UPI, DNI: the pulse's end |
 | XMG12, XMG18 | 1 | 2 | UPI, DNI rise when XB, DKB fall |
 | XMG3, XMG4, XMG5, XMG20 | 0.42 | 1 | XB, DKB fall through their wires |
 | XMS7, XMS8, XMS11, XMS12, XMS17, XMS18 | 0.42 | 1 | slip flop's clock, master, slave on the drawn wires |
 | XMS22, XMS23, XMS24 | 1 | 2 | SLIP rises through its wire |
-| XMS33 | 0.42 | 0.8 | REF's dummy load equals FB's |
-| XMS34 | 0.42 | 1.2 | as XMS33 |
+| XMS33 | 0.42 | 0.85 | REF's dummy load equals FB's |
+| XMS34 | 0.42 | 1.3 | as XMS33 |
+| XMO8, XMO20 | 2 | 2.5 | UPB, DNB fall sooner: their low pulse survives |
+| XMO11, XMO23 | 3 | 4 | as XMO8 |
 | C1 to C5 | | removed | wire now extracted |
 
 The new stack XMR9, XMR10 is the one change of topology: a second AOI pull-down in parallel with
@@ -101,12 +105,12 @@ the first, its inputs in the other order, so that neither QU nor QD alone sees t
 0.15 um except the slip flop's XMS3, XMS4 (1 um, unchanged).
 
 The slip flop keeps its behaviour on the extracted netlist: the pump group's `pfd_refstop` deck
-(benches/meas_pump.py), run through signoff on the drawn PFD at 8183e97, gives DN's high time from
+(benches/meas_pump.py), run through signoff on the drawn PFD at 1fcf6e4, gives DN's high time from
 the first FB edge without REF of 10.54, 10.67 and 10.44 ns at tt, ss_hot and ff_cold with LOCK high
 (10.15 ns at ss_hot on main's schematic), DN's largest level after the stop under 4 mV, and with
 LOCK low DN held until REF returns (40.2 ns). Before the slip path was widened, DN stopped 1.6 ns
 after the FB edge at ss_hot, late for that deck's window.
 
 Not run: the PFD extracted in the loop (signoff/sielto.toml is not in this branch's scope), so the
-pump's offset and the chain with these sizes are not rerun; UPB's and DNB's widths are not
-measured by the bench.
+pump's offset and the chain with these sizes are not rerun. UPB's and DNB's pulses were read with
+a copy of the bench, not by the bench itself.

@@ -36,14 +36,16 @@
 | 4908fd8 | OAI n 3, AOI 6, OAI p 5.5, REF dummy 0.8 / 1.2 (drawn) | 158 to 158 | 194 to 195 | 81 to 90 |
 | b2e090b | and the slip path widened (XMG12, XMG18 2) | 157 to 158 | 192 to 193 | 79 to 87 |
 | 8183e97 | and OAI p 5.4 | 159.5 to 159.7 | 195.0 to 196.2 | 82.8 to 89.4 |
+| 941ba82 | and the UPB, DNB paths' fall stronger (their low pulse vanished at ff_cold) | 159.1 to 159.4 | 193.5 to 193.8 | 80.0 to 87.7 |
+| 1fcf6e4 | and OAI p 5.35, REF dummy 0.85 / 1.3 | 158.9 to 162.0 | 193.3 to 197.1 | 86.1 to 86.4 |
 
 - Fix: the loop made fast by wide devices rather than short wires (reset pull-ups 8 um, Q
   pull-downs 4.5 um, Q pull-ups 6 um, AOI stacks 6 um), the OAI's pull-downs 3 um so that UPI and
-  DNI reach their rails, and its series pull-ups 5.4 um, which set the pulse's end. REF and FB got
+  DNI reach their rails, and its series pull-ups 5.35 um, which set the pulse's end. REF and FB got
   mirrored tracks and REF's dummy load was raised to FB's, which had kept DN up to 38 ps narrower.
-- Run that showed the fix: `signoff run signoff/pfd.toml` on 8183e97: 159.5 to 159.7 ps at tt,
-  195.0 to 196.2 ps at ss_hot, 82.8 to 89.4 ps at ff_cold. The margins are 3.8 ps at ss_hot and
-  2.8 ps at ff_cold: the loop's
+- Run that showed the fix: `signoff run signoff/pfd.toml` on 1fcf6e4: 158.9 to 162.0 ps at tt,
+  193.3 to 197.1 ps at ss_hot, 86.1 to 86.4 ps at ff_cold. The margins are 2.9 ps at ss_hot and
+  6.1 ps at ff_cold: the loop's
   spread between the corners (2.1 times) and the output path's leave the window's ratio (2.5) all
   but used. A denser floorplan (n and p of a gate in one column, shared diffusion) would shorten
   RSTB's, QU's and QD's wires and give room; it is not drawn.

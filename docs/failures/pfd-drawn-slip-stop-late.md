@@ -11,5 +11,5 @@
 - Fix: the clock inverter, master inverter and slave pass gate 1 um (XMS7, XMS8, XMS11, XMS12,
   XMS17, XMS18), SLIP's p stack 2 um, the XB and DKB NORs' pull-downs 1 um, the OAI's XB and DKB
   pull-ups 2 um (XMG12, XMG18, matched).
-- Run that showed the fix: the same deck on 8183e97: DN's high time 10.54, 10.67 and 10.44 ns at
+- Run that showed the fix: the same deck on 8183e97 and 1fcf6e4: DN's high time 10.54, 10.67 and 10.44 ns at
   tt, ss_hot and ff_cold, DN under 4 mV after the stop, DN held until REF returns with LOCK low.
