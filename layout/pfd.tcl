@@ -1,4 +1,4 @@
-# pfd: one row of single-finger devices, n below p, metal3 tracks over both
+# The PFD drawn as one row of single-finger devices under metal3 tracks.
 drc off
 snap internal
 units internal
@@ -8,8 +8,8 @@ cellname rename [cellname list self] pfd
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
 set ntop 7.4 ;# n diffusions' top
-set trk0 3.25 ;# first track: the reset track midway between the rows
-set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
+set trk0 3.25 ;# first track
+set pitch_t 1.2 ;# track pitch
 set pbot 8.7 ;# p diffusions' bottom
 set vdd_y 17.7 ;# VDDD rail centre
 set x0 1.0 ;# first column
@@ -21,7 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
-# device cells, one for each type and size; gate contact towards the channel
+# device cells, gate contact inward
 proc devcell {t w l} {
     global defs gate_dy diff_lo diff_hi
     set key $t/$w/$l
@@ -52,7 +52,7 @@ proc devcell {t w l} {
     return $g
 }
 
-# name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
+# name, type, W, L, drain, gate, source
 set devices {
     XMS33  n 0.85 0.15 refd  REF   VSS
     XMS34  p 1.3  0.15 refd  REF   VDDD
@@ -200,7 +200,7 @@ set devices {
     XMS30  p 0.42 0.15 LOCKB LOCK  VDDD
 }
 
-# tracks: one net a track, nets that don't overlap share one
+# tracks and their nets
 set tracks {
     0 {refd XB nr5 ng16 sq1 ssf LOCK}
     1 {REF nu21 nu25 squ1 FUP SD SMB LOCKB}
@@ -215,7 +215,7 @@ set tracks {
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 
-# one terminal: pad and via1 at (x, y), a metal2 drop to its rail or track
+# terminal drop to rail or track
 proc drop {net x y} {
     global trk vss_y vdd_y span
     sq via1 $x $y 0.13
@@ -248,7 +248,7 @@ foreach {name t w l d g s} $devices {
     set cell [devcell $t $w $l]
     set key $t/$w/$l
     set yo [expr {$t eq "n" ? $ntop - $diff_hi($key) : $pbot - $diff_lo($key)}]
-    # pads at the diffusion's edge nearest the other row
+    # pads at inner diffusion edge
     set yc [expr {$t eq "n" ? $ntop - 0.15 : $pbot + 0.15}]
     box [u $x] [u $yo] [u $x] [u $yo]
     getcell $cell child 0 0
