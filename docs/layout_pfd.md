@@ -48,7 +48,7 @@ All labelled in the top cell.
 
 ## Results
 
-Commit 1fcf6e4 (the sizes and layout of this note; later commits change docs only).
+Commit 1fcf6e4 (the sizes and layout of this note; later commits change docs and comments only).
 `signoff run signoff/pfd.toml` ends OPEN once the PFD's pending row (the loads are not drawn) is on
 the pending list:
 
