@@ -1,4 +1,4 @@
-# pfd: one row of single-finger devices, n below p, metal3 tracks over both
+# The PFD drawn as one row of single-finger devices under metal3 tracks.
 drc off
 snap internal
 units internal
@@ -7,11 +7,11 @@ cellname rename [cellname list self] pfd
 
 # rows and rails (um)
 set vss_y 0.4 ;# VSS rail centre
-set ntop 5.9 ;# n diffusions' top
-set trk0 1.75 ;# first track: the reset track midway between the rows
-set pitch_t 1.2 ;# track pitch: metal3 is thick, so its tracks stand apart
-set pbot 7.2 ;# p diffusions' bottom
-set vdd_y 16.2 ;# VDDD rail centre
+set ntop 7.4 ;# n diffusions' top
+set trk0 3.25 ;# first track
+set pitch_t 1.2 ;# track pitch
+set pbot 8.7 ;# p diffusions' bottom
+set vdd_y 17.7 ;# VDDD rail centre
 set x0 1.0 ;# first column
 
 proc u {v} { return [expr {round($v * 200)}] }
@@ -21,7 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
-# device cells, one for each type and size; gate contact towards the channel
+# device cells, gate contact inward
 proc devcell {t w l} {
     global defs gate_dy diff_lo diff_hi
     set key $t/$w/$l
@@ -52,15 +52,15 @@ proc devcell {t w l} {
     return $g
 }
 
-# name, type, W, L, drain, gate, source (as xschem/src/pfd.spice)
+# name, type, W, L, drain, gate, source
 set devices {
-    XMS33  n 0.42 0.15 refd  REF   VSS
-    XMS34  p 0.42 0.15 refd  REF   VDDD
+    XMS33  n 0.85 0.15 refd  REF   VSS
+    XMS34  p 1.3  0.15 refd  REF   VDDD
     XMG1   p 1    0.15 XB    INIT  ng1
     XMG2   p 1    0.15 ng1   HOLD  VDDD
-    XMG3   n 0.42 0.15 XB    INIT  VSS
-    XMG4   n 0.42 0.15 XB    HOLD  VSS
-    XMO11  n 3    0.15 UPB   ou4   VSS
+    XMG3   n 1    0.15 XB    INIT  VSS
+    XMG4   n 1    0.15 XB    HOLD  VSS
+    XMO11  n 4    0.15 UPB   ou4   VSS
     XMO12  p 4    0.15 UPB   ou4   VDDD
     XMO9   n 1.5  0.15 ou4   VDDD  ou3
     XMO10  p 1.5  0.15 ou4   VSS   ou3
@@ -69,7 +69,7 @@ set devices {
     XMO3   n 1    0.15 ou2   ou1   VSS
     XMO4   p 2    0.15 ou2   ou1   VDDD
     XMO7   n 1    0.15 ou3   UPI   VSS
-    XMO8   p 2    0.15 ou3   UPI   VDDD
+    XMO8   p 2.5  0.15 ou3   UPI   VDDD
     XMO1   n 0.7  0.15 ou1   UPI   VSS
     XMO2   p 1.4  0.15 ou1   UPI   VDDD
     XMU1   n 0.5  0.15 REFB  REF   VSS
@@ -102,28 +102,28 @@ set devices {
     XMU28  p 0.7  0.15 QBU   QU    VDDD
     XMS31  n 0.42 0.15 squ1  QU    VSS
     XMS32  p 0.42 0.15 squ1  QU    VDDD
-    XMG8   n 2    0.15 UPI   FUP   ng7
-    XMG10  p 4    0.15 ng10  FUP   VDDD
-    XMG9   n 2    0.15 ng7   XB    VSS
-    XMG12  p 1    0.15 UPI   XB    VDDD
-    XMG7   n 2    0.15 UPI   QU    ng7
-    XMG11  p 4    0.15 UPI   QU    ng10
+    XMG8   n 3    0.15 UPI   FUP   ng7
+    XMG10  p 5.35 0.15 ng10  FUP   VDDD
+    XMG9   n 3    0.15 ng7   XB    VSS
+    XMG12  p 2    0.15 UPI   XB    VDDD
+    XMG7   n 3    0.15 UPI   QU    ng7
+    XMG11  p 5.35 0.15 UPI   QU    ng10
     XMR3   n 0.5  0.15 RSTB  INIT  VSS
     XMR5   p 2    0.15 nr5   INIT  VDDD
-    XMR1   n 4    0.15 RSTB  QU    nr1
-    XMR2   n 4    0.15 nr1   QD    VSS
+    XMR1   n 6    0.15 RSTB  QU    nr1
+    XMR2   n 6    0.15 nr1   QD    VSS
     XMR7   p 2    0.15 RSTB  QU    nr6
     XMR8   p 2    0.15 RSTB  QD    nr6
-    XMR10  n 4    0.15 nr9   QU    VSS
-    XMR9   n 4    0.15 RSTB  QD    nr9
+    XMR10  n 6    0.15 nr9   QU    VSS
+    XMR9   n 6    0.15 RSTB  QD    nr9
     XMR6   p 2    0.15 nr6   HOLD  nr5
     XMR4   n 0.5  0.15 RSTB  HOLD  VSS
-    XMG17  p 4    0.15 DNI   QD    ng16
-    XMG13  n 2    0.15 DNI   QD    ng13
-    XMG18  p 1    0.15 DNI   DKB   VDDD
-    XMG15  n 2    0.15 ng13  DKB   VSS
-    XMG16  p 4    0.15 ng16  VSS   VDDD
-    XMG14  n 2    0.15 DNI   VSS   ng13
+    XMG17  p 5.35 0.15 DNI   QD    ng16
+    XMG13  n 3    0.15 DNI   QD    ng13
+    XMG18  p 2    0.15 DNI   DKB   VDDD
+    XMG15  n 3    0.15 ng13  DKB   VSS
+    XMG16  p 5.35 0.15 ng16  VSS   VDDD
+    XMG14  n 3    0.15 DNI   VSS   ng13
     XMS2   p 0.42 0.15 sq1   QD    VDDD
     XMS1   n 0.42 0.15 sq1   QD    VSS
     XMD28  p 0.7  0.15 QBD   QD    VDDD
@@ -156,7 +156,7 @@ set devices {
     XMD1   n 0.5  0.15 FBB   FB    VSS
     XMO14  p 1.4  0.15 od1   DNI   VDDD
     XMO13  n 0.7  0.15 od1   DNI   VSS
-    XMO20  p 2    0.15 od3   DNI   VDDD
+    XMO20  p 2.5  0.15 od3   DNI   VDDD
     XMO19  n 1    0.15 od3   DNI   VSS
     XMO16  p 2    0.15 od2   od1   VDDD
     XMO15  n 1    0.15 od2   od1   VSS
@@ -165,33 +165,33 @@ set devices {
     XMO22  p 1.5  0.15 od4   VSS   od3
     XMO21  n 1.5  0.15 od4   VDDD  od3
     XMO24  p 4    0.15 DNB   od4   VDDD
-    XMO23  n 3    0.15 DNB   od4   VSS
-    XMG5   n 0.42 0.15 DKB   FUP   VSS
+    XMO23  n 4    0.15 DNB   od4   VSS
+    XMG5   n 1    0.15 DKB   FUP   VSS
     XMG6   p 1    0.15 DKB   SLIP  ng6
     XMG19  p 1    0.15 ng6   FUP   VDDD
-    XMG20  n 0.42 0.15 DKB   SLIP  VSS
+    XMG20  n 1    0.15 DKB   SLIP  VSS
     XMS3   n 0.42 1    SD    sq1   VSS
     XMS4   p 0.42 1    SD    sq1   VDDD
     XMS5   n 0.42 0.15 CKB   FB    VSS
     XMS6   p 0.42 0.15 CKB   FB    VDDD
-    XMS7   n 0.42 0.15 CK    CKB   VSS
-    XMS8   p 0.42 0.15 CK    CKB   VDDD
+    XMS7   n 1    0.15 CK    CKB   VSS
+    XMS8   p 1    0.15 CK    CKB   VDDD
     XMS9   n 0.42 0.15 SM    CKB   SD
     XMS10  p 0.42 0.15 SM    CK    SD
-    XMS11  n 0.42 0.15 SMB   SM    VSS
-    XMS12  p 0.42 0.15 SMB   SM    VDDD
+    XMS11  n 1    0.15 SMB   SM    VSS
+    XMS12  p 1    0.15 SMB   SM    VDDD
     XMS13  n 0.42 0.15 smf   SMB   VSS
     XMS14  p 0.42 0.15 smf   SMB   VDDD
     XMS15  n 0.42 0.15 SM    CK    smf
     XMS16  p 0.42 0.15 SM    CKB   smf
-    XMS17  n 0.42 0.15 SS    CK    SMB
-    XMS18  p 0.42 0.15 SS    CKB   SMB
+    XMS17  n 1    0.15 SS    CK    SMB
+    XMS18  p 1    0.15 SS    CKB   SMB
     XMS19  n 0.42 0.15 SLIP  SS    VSS
     XMS20  n 0.42 0.15 SLIP  sq1   VSS
     XMS21  n 0.42 0.15 SLIP  LOCKB VSS
-    XMS22  p 1    0.15 ns22  LOCKB VDDD
-    XMS23  p 1    0.15 ns23  sq1   ns22
-    XMS24  p 1    0.15 SLIP  SS    ns23
+    XMS22  p 2    0.15 ns22  LOCKB VDDD
+    XMS23  p 2    0.15 ns23  sq1   ns22
+    XMS24  p 2    0.15 SLIP  SS    ns23
     XMS25  n 0.42 0.15 ssf   SLIP  VSS
     XMS26  p 0.42 0.15 ssf   SLIP  VDDD
     XMS27  n 0.42 0.15 SS    CKB   ssf
@@ -200,7 +200,7 @@ set devices {
     XMS30  p 0.42 0.15 LOCKB LOCK  VDDD
 }
 
-# tracks: one net a track, nets that don't overlap share one
+# tracks and their nets
 set tracks {
     0 {refd XB nr5 ng16 sq1 ssf LOCK}
     1 {REF nu21 nu25 squ1 FUP SD SMB LOCKB}
@@ -215,7 +215,7 @@ set tracks {
 }
 foreach {k nets} $tracks { foreach n $nets { set trk($n) [expr {$trk0 + $k * $pitch_t}] } }
 
-# one terminal: pad and via1 at (x, y), a metal2 drop to its rail or track
+# terminal drop to rail or track
 proc drop {net x y} {
     global trk vss_y vdd_y span
     sq via1 $x $y 0.13
@@ -248,7 +248,7 @@ foreach {name t w l d g s} $devices {
     set cell [devcell $t $w $l]
     set key $t/$w/$l
     set yo [expr {$t eq "n" ? $ntop - $diff_hi($key) : $pbot - $diff_lo($key)}]
-    # pads at the diffusion's edge nearest the other row
+    # pads at inner diffusion edge
     set yc [expr {$t eq "n" ? $ntop - 0.15 : $pbot + 0.15}]
     box [u $x] [u $yo] [u $x] [u $yo]
     getcell $cell child 0 0
