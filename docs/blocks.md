@@ -104,8 +104,10 @@ holds the two resistor heads equal so that the switches' resistances are folded 
 ## PFD
 Two static set-on-rising-edge flops (reset-dominant NAND latches) and an AOI211 reset: RSTB falls
 when QU and QD are both high, or on INIT or HOLD. The reset needs no delay line: the AOI's series
-pull-down and the latches' reset pull-ups set the overlap to 80 to 200 ps over the corners (the
-chain bench prints pfd_overlap_ps). INIT or HOLD holds both flops cleared; FUP forces UP high and DN
+pull-downs and the latches' reset pull-ups set the overlap. The AOI has two series stacks in
+parallel, QU on top in one and QD in the other, so that UP and DN see the same gate. Since the PFD
+is drawn, its sizes are set on the extracted netlist, whose wires (about 15 fF on QU and QD, 31 fF
+on RSTB) add a third to the loop's delay (`docs/layout_pfd.md`). INIT or HOLD holds both flops cleared; FUP forces UP high and DN
 low at the output gates. UP and DN leave through three inverters, UPB and DNB through an inverter,
 a pass gate and an inverter, so that each pair crosses at the same time.
 
@@ -118,9 +120,28 @@ gates stay alike and DN's timing path from QD is unchanged. SLIP is held clear w
 (REF's reset, INIT or HOLD clear it) and while LOCK is low, so acquisition, band search and
 calibration see the PFD as before. The flop loads FB and QD with one minimum inverter each; REF
 and QU carry the same dummies, and the latch Q pull-downs are 1.6 um (were 1.5) so that the reset
-overlap stays where it was. The logic's LOCK (`sielto_logic`, LOCK = lock and not REFLOST) drives
+overlap stays where it was (before the drawn sizes). The logic's LOCK (`sielto_logic`, LOCK = lock and not REFLOST) drives
 LOCK; HOLD and LOCK change together when the watchdog fires, and HOLD's reset clears the flops.
 Every deck below the whole loop ties LOCK low (the logic is not simulated there).
+
+## Charge pump (cp)
+The actively damped proportional pump of the thesis (section on the charge pump with active
+damping). UP sources Icp into PROP and DN sinks Icp; both sources run always and are steered to
+PROP or to a dummy node DM, which its own diode pair holds at VDD/2, so that no triode kick reaches
+the mirror gates and no drain charge is dumped. When REF and FB are both low, a class-AB follower
+pair (FN pulls up, FP pulls down) returns PROP to VDD/2: their gates sit one replica Vgs above and
+below VM, a quiet 2 uA diode pair, so they carry 47 to 82 uA at rest and milliamperes while PROP is
+away; their drains are switched to the rails only while RS = NOR(REF, FB) is high, so they draw
+nothing and leave PROP free while REF or FB is high.
+
+Icp = 20 x I2, with I2 = 10 uA (the VBN unit) x R1/R2: P1 and P2 are equal pfets at equal current
+at the middle tap, so their source drops match and the ratio of two res_high_po strings sets I2.
+CPT<3:0> = k adds k x 5.5 % of R1c to R1 and takes k x 5.5 % of R2c from R2, so that
+I2 ~ (1 + a(k - 7.5))/(1 - a(k - 7.5)): 3.06 to 3.38 : 1 over 16 codes, steps 6.5 to 9.5 % over the
+corners (the top steps shrink at 125 C as Vsg(P2) grows with I2). Cp = 0.5 pF in all: a 0.27 pF
+MIM, the followers' gate and drain capacitance (about 0.17 pF) and PROP's drawn wiring (about
+50 fF; the MIM was shrunk from 0.33 pF for it), so that Icp/Cp = 0.4 V/ns. Icp/Cp is set by one
+resistor ratio and the MIM: one corner factor. The drawn pump is in `docs/layout_cp.md`.
 
 ### PFD results
 
