@@ -67,10 +67,15 @@ together; the third pair is measured. Narrower and wider of UP's and DN's widths
 
 | Netlist | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| Extracted PFD and pump, refcur from its schematic (the configuration as committed) | 153.6 to 163.9 | 185.0 to 201.1 | 48.6 to 96.6 |
 | Extracted PFD, loads from their schematics | 158.9 to 162.0 | 193.3 to 197.1 | 86.1 to 86.4 |
 | Schematic, no wire (`--schematic`) | 102.1 to 127.2 | 129.6 to 159.6 | 62.1 to 88.3 |
 
-The row is met on the drawn PFD with little margin: 2.9 ps under the limit at ss_hot and 6.1 ps
+The first line is `signoff run signoff/pfd.toml` on the integration of both drawn blocks (the
+commit that added this line): with the pump's extracted netlist as load the row misses at ff_cold,
+DN 48 ps narrower than UP, and by 1 ps at ss_hot (`docs/failures/pfd-drawn-ff-cold-race.md`);
+it is pending. The lines below were run on the PFD branch alone. With the pump from its schematic
+the row was met with little margin: 2.9 ps under the limit at ss_hot and 6.1 ps
 over it at ff_cold. UPB's and DNB's low pulses, read the same way (not judged), are 136.7 to 148.8,
 158.7 to 178.0 and 79.8 to 82.2 ps at tt, ss_hot and ff_cold. The sizes were set on the extracted netlist; the bare schematic has no wire,
 so its pulses are shorter (it would miss the row at ff_cold, 62.1 ps) and UP is 25 to 30 ps
@@ -111,6 +116,7 @@ the first FB edge without REF of 10.54, 10.67 and 10.44 ns at tt, ss_hot and ff_
 LOCK low DN held until REF returns (40.2 ns). Before the slip path was widened, DN stopped 1.6 ns
 after the FB edge at ss_hot, late for that deck's window.
 
-Not run: the PFD extracted in the loop (signoff/sielto.toml is not in this branch's scope), so the
-pump's offset and the chain with these sizes are not rerun. UPB's and DNB's pulses were read with
+The loop, step, pumpmm and jitter benches run on the extracted PFD and pump since the integration
+(signoff/sielto.toml); their figures are in the README. The chain fixture's overlap is not rerun
+with these sizes. UPB's and DNB's pulses were read with
 a copy of the bench, not by the bench itself.
