@@ -103,11 +103,31 @@ from the chain's dead zone and its drift at zero error.
 
 ## Results
 
-The recorded figures in `model/data/` now come from `make figures` on integration commit ec79a76
+The recorded figures in `model/data/` now come from the drawn PFD and pump: they are the
+`figures_CORNER.json` of the blocks bench in a whole `.ci/run` on a clean clone of commit 7123c6c
+(the bench that `make figures` runs, on the same circuits, copied rather than rerun), and the table
+was regenerated from them (`make trim`). With the previous table that run's blocks bench gave
+bw_max 10.26 MHz at tt, over its row: the drawn PFD's overlap and the extracted pump's gain moved Gp.
+`python3 tools/model_rows.py` on those figures with the new table:
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| bw_min_mhz | 5.74 | 6.21 | 6.40 | ≥ 5 |
+| bw_max_mhz | 8.36 | 7.06 | 8.24 | ≤ 10 |
+| peaking_max_db | 1.36 | 1.05 | 1.17 | ≤ 2 |
+| Gp after trim | 0.25–0.37 | 0.28–0.31 | 0.29–0.35 | 0.24–0.38 |
+| Gi after trim | 0.0124–0.0178 | 0.0112–0.0148 | 0.0124–0.0200 | 0.011–0.020 |
+| ramp_lol_flags | 12 of 128 | 8 of 128 | 16 of 128 | ≤ 0 |
+| ramp_phase_err_ps | 6.0 | 2.8 | 15.6 | ≤ 200 |
+| ramp bandwidth, taps frozen (MHz) | 4.86–10.85 | 5.47–12.12 | 4.37–12.78 | (C1) |
+
+The logic bench passes on the new table (`python3 benches/logic.py`: 73 tests, 0 failures).
+
+Before the blocks were drawn, the recorded figures came from `make figures` on integration commit ec79a76
 (the parity-steered chain, the ring's stop pair and the quieter ring bias; blocks bench at the three
 corners, 1490 / 1319 / 1704 s), and the table was regenerated from them (`make trim`). The rows
 below are `python3 tools/model_rows.py` on those figures with that table, which is what the blocks
-bench prints after its groups on the same circuits:
+bench prints after its groups on the same circuits; they were:
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
