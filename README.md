@@ -69,49 +69,73 @@ More figures of the same run:
 
 | What | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| pump_offset, mean ± 3 sigma (pumpmm, 30 samples; limit ±150) | −16.3 to 47.7 ps | n/a | n/a |
-| chain_offset, mean ± 3 sigma (pumpmm, 30 samples; limit ±150) | −24.7 to 40.9 ps | n/a | n/a |
-| loop: predicted and settled cell (gap), code | 6.66, 6.68 (0.02), 3 | 16.61, 16.82 (0.20), 3 | 7.88, 8.06 (0.18), 2 |
-| loop: largest error over the last 500 ns | 31.1 ps | 13.1 ps | 20.1 ps |
-| step: Gp, Gi from the bench's block decks; fitted | 0.538, 0.0161; 0.475, 0.0194 | 0.500, 0.0105; 0.461, 0.0160 | 0.861, 0.0205; 0.787, 0.0267 |
-| step: transient before the first step | 9.9 ps | 6.2 ps | 21.3 ps |
-| logic (Icarus and Verilator, model curves of all corners) | 73 tests, 2 failures (acquire ss_hot N = 7 on both); 0 failures after the band search's averaged read (`python3 benches/logic.py` on commit 69a16e9) | n/a | n/a |
-| jitter by source: ring, ring bias, pumps, divider and PFD | 4.06, 8.40, 2.51, 0.13 ps | n/a | n/a |
+| pump_offset, mean ± 3 sigma (pumpmm, 30 samples; limit ±150) | −27.9 to 46.0 ps | n/a | n/a |
+| chain_offset, mean ± 3 sigma (pumpmm, 30 samples; limit ±150) | −37.8 to 30.4 ps | n/a | n/a |
+| loop: predicted and settled cell (gap), code | 6.66, 6.77 (0.11), 3 | 16.61, 16.82 (0.21), 3 | 7.88, 7.99 (0.11), 2 |
+| loop: largest error over the last 500 ns | 50.5 ps | 62.0 ps | 82.1 ps |
+| step: Gp, Gi from the bench's block decks; fitted | 0.629, 0.0161; 0.643, 0.0068 | 0.602, 0.0105; 0.587, 0.0159 | 0.911, 0.0205; 0.758, 0.0322 |
+| step: transient before the first step | 47.1 ps | 12.5 ps | 55.6 ps |
+| jitter by source: ring, ring bias, pumps, divider and PFD | 3.84, 7.93, 2.39, 0.14 ps | n/a | n/a |
 | ring start-up from a supply ramp | 827 ns | 973 ns | 680 ns |
-| PFD overlap (pump group) | 176 ps | 215 ps | 136 ps |
-| PFD: DN after REF stops, LOCK high | 10.16 ns | 10.21 ns | 10.12 ns |
+| PFD overlap (pump group, t_reset_ps) | 161 ps | 199 ps | 72 ps |
+| PFD: DN after REF stops, LOCK high | 10.54 ns | 10.68 ns | 10.44 ns |
 
-**The loop at 800 MHz.** The whole transistor loop locks at every corner from a preset one cell
-below the landing with the first reference edge 2 ns ahead: in 84 / 194 / 64 ns at tt / ss_hot /
-ff_cold, with +13.1 / −12.8 / −18.9 ps of static phase error, −44.7 / −59.3 / −40.8 dBc of
-reference spur, and 4.43 mW at tt. It starts from the preset's operating point with the kit's
-default options and no aid: INIT holds the ring stopped and the divider's flops cleared, so that
-state has one solution (R18). At ss_hot with the landing in the last quarter of a cell (R22,
-`make loop-quarter`, REF 100.489 MHz, landing 16.875) it locks in 472 ns with −10.0 ps (`signoff
-sim signoff/sielto.toml loop --corner ss_hot` with LOOP_LANDING=0.875 on commit 274bc04, 3643 s).
-The phase steps at ratio 4 agree with the model within 19.2 / 19.3 / 12.8 % (limit 20), and at
-ratio 5 at tt within 18.2 % (`make step5` on commit 9eb4e5b, before this session's circuit changes).
+**Drawn against schematic.** The loop, step, pumpmm and jitter benches run on the extracted PFD
+and pump since they were drawn. The same benches on the schematics (with estimated wire loads and
+the PFD's earlier sizes) are the CI run of commit 274bc04:
+
+| Figure | netlist (run) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| static phase error | schematic (274bc04) | +13.1 ps | −12.8 ps | −18.9 ps |
+| | extracted (7123c6c) | −42.8 ps | −61.6 ps | −38.7 ps |
+| reference spur | schematic (274bc04) | −44.7 dBc | −59.3 dBc | −40.8 dBc |
+| | extracted (7123c6c) | −48.9 dBc | −57.5 dBc | −52.0 dBc |
+| Gp (step bench's block decks) | schematic (274bc04) | 0.538 | 0.500 | 0.861 |
+| | extracted (7123c6c) | 0.629 | 0.602 | 0.911 |
+| lock time | schematic (274bc04) | 84 ns | 194 ns | 64 ns |
+| | extracted (7123c6c) | 54 ns | 124 ns | 44 ns |
+
+The drawn PFD pulls the static phase error 40 to 50 ps towards DN's side and raises Gp by 6 to
+20 % (its faster, wider devices); the loop still locks at every corner and its rows hold, but
+the steady phase wanders by up to ±50 to 80 ps and the step row misses (below).
+
+**The loop at 800 MHz.** The whole transistor loop, with the PFD and pump extracted from their
+layouts, locks at every corner from a preset one cell below the landing with the first reference
+edge 2 ns ahead: in 54 / 124 / 44 ns at tt / ss_hot / ff_cold, with −42.8 / −61.6 / −38.7 ps of
+static phase error, −48.9 / −57.5 / −52.0 dBc of reference spur, and 4.56 mW at tt (the CI run of
+commit 7123c6c; its circuits are those of the final run above, which differs in the trim table
+only, a table the loop bench does not use). It starts from the preset's operating point with the
+kit's default options and no aid: INIT holds the ring stopped and the divider's flops cleared, so
+that state has one solution (R18). At ss_hot with the landing in the last quarter of a cell (R22,
+`make loop-quarter`) it locked in 472 ns with −10.0 ps on the schematics (commit 274bc04, 3643 s);
+not rerun on the drawn blocks. The phase steps at ratio 4 miss the model: 28.8 / 28.6 / 26.9 %
+against 20 (the chain's pulse-train gain on the drawn PFD's pulses;
+`docs/failures/step-drawn-pfd-integral-gain.md`); on the schematics they were 19.2 / 19.3 / 12.8 %,
+and at ratio 5 at tt 18.2 % (`make step5` on commit 9eb4e5b).
 
 Jitter at tt, 800 MHz (an estimate from the impulse sensitivity function and .noise, shaped by the
-loop with the bench's own Gp and Gi; the reference is ideal): 9.66 ps rms from 10 kHz to 50 MHz
-against 15; the free-running ring's L(1 MHz) is −89.4 dBc/Hz (`docs/jitter.md`).
+loop with the bench's own Gp and Gi; the reference is ideal): 9.13 ps rms from 10 kHz to 50 MHz
+against 15 on the drawn blocks (9.66 ps on the schematics); the free-running ring's L(1 MHz) is
+−89.4 dBc/Hz (`docs/jitter.md`).
 
 Not met: ramp_lol (12 / 8 / 16 of 128 ramp cases flag loss of lock, from the ring's drift at fixed
-code at ss_hot and ff_cold, R3); the logic case that the CI run found (a landing at the edge of the
-middle half at ss_hot, ratio 7) passes since the band search averages its reads
-(`docs/failures/logic-band-edge-dither.md`); the integral path's dead zone and pulse-train gain (R1, R16) miss their targets
-after seven attempts (`docs/failures/chain-steering-line-runts.md`). The flow, fm, layout and
-datasheet rows come with issues 7 and 8. Notes: `docs/vco.md`, `docs/loop.md`, `docs/model.md`,
-`docs/registers.md`, `docs/jitter.md`, `docs/crossings.md`, `docs/blocks.md`; the review table
+code at ss_hot and ff_cold, R3); model_step on the drawn blocks (above); the drawn PFD's overlap
+row (`signoff/pfd.toml`: 48.6 ps at ff_cold, 201.1 ps at ss_hot; `docs/layout_pfd.md`); the
+integral path's dead zone and pulse-train gain (R1, R16) miss their targets after seven attempts
+(`docs/failures/chain-steering-line-runts.md`). The flow, fm and datasheet rows come with issue 8.
+Notes: `docs/vco.md`, `docs/loop.md`, `docs/model.md`, `docs/registers.md`, `docs/jitter.md`,
+`docs/crossings.md`, `docs/blocks.md`, `docs/layout_pfd.md`, `docs/layout_cp.md`; the review table
 `docs/review.md`; design failures in `docs/failures/`.
 
-The plots are copied from that run's folders: the loop's transients (`docs/img/lock_tt.png`,
+The plots are copied from the run folders of the CI run of commit 7123c6c (the drawn blocks): the loop's transients (`docs/img/lock_tt.png`,
 `lock_ss_hot.png`, `lock_ff_cold.png`, by `benches/loop.py`; `lock_ss_hot_quarter.png` from the
-loop-quarter run), the phase steps (`step_tt_n4.png`, `step_ss_hot_n4.png`, `step_ff_cold_n4.png`,
-by `benches/step.py`; `step_tt_n5.png` from `make step5`), the tuning curves (`tuning_tt.png` by
-`benches/blocks.py`; `vco_tuning_*.png` in `docs/vco.md`), phase noise by source
-(`phase_noise_tt.png`, by `benches/jitter.py`), one acquisition of the logic
-(`logic_acquire_tt.png`, by `benches/logic.py`), and the stand-ins' lock (`lock_standin_tt.png`).
+loop-quarter run on the schematics, commit 274bc04), the phase steps (`step_tt_n4.png`,
+`step_ss_hot_n4.png`, `step_ff_cold_n4.png`, by `benches/step.py`; `step_tt_n5.png` from
+`make step5` on the schematics), the tuning curves (`tuning_tt.png` by `benches/blocks.py`;
+`vco_tuning_*.png` in `docs/vco.md`), phase noise by source (`phase_noise_tt.png`, by
+`benches/jitter.py`), one acquisition of the logic (`logic_acquire_tt.png`, by `benches/logic.py`,
+earlier), the stand-ins' lock (`lock_standin_tt.png`), and the layouts (`pfd_layout.png`,
+`cp_layout.png`, by `tools/layout_png.py`).
 
 ![transistor loop at tt](docs/img/lock_tt.png)
 ![transistor loop at ss_hot](docs/img/lock_ss_hot.png)

@@ -11,5 +11,7 @@
   the small errors that end each step. The drawn PFD's pulses are shaped by its wider devices and
   its wires (faster edges, UP and DN widths that depend on the phase: see the PFD's notes), and
   the chain follows UP and DN themselves (design review R16), so what reaches the cells changed.
+  The steady cycles before the first step also wander by up to about 50 ps at tt and ff_cold
+  (`docs/img/step_tt_n4.png`), which the linear model does not have.
 - Fix: not done in this change. The PFD's denser floorplan (shorter reset loop, room in the
   overlap window) comes first, then the pulse-train gain (R1, R16) on the drawn PFD.
