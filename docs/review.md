@@ -5,11 +5,14 @@ both in *Sielto: design review of the plan*, and of the second review of the pla
 the test or run that shows its fix and its status today. A figure is quoted with the run that made
 it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (this session's integration: the
 parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
-regenerated from `make figures`), with HOME empty. Figures are tt / ss_hot / ff_cold.
+regenerated from `make figures`), with HOME empty. "Drawn run" is `.ci/run` on a clean clone of
+commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlists in every bench
+(its circuits are those of later commits; only the trim table was regenerated since). Figures are
+tt / ss_hot / ff_cold.
 
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
-| R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16); the fast steering done once, in refcur | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet after seven attempts: dead zone 500 / 500 / 500 ps, pulse-train ratio 0.20–1000 / 0.27–0.88 / 0.22–0.96 (CI run; 1000: a width with no or the wrong movement, position 6 at tt); now set by the PFD's net pulse (w + 25 ps at tt) and a slope of 1.09 of the held rate (note on steering-gate runts); see R16 |
+| R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16); the fast steering done once, in refcur | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet after seven attempts: dead zone 500 / 1000 / 500 ps, pulse-train ratio 0.11–0.81 / 0.09–0.82 / 0.15–0.93 (drawn run; 500 / 500 / 500 ps and 0.20–1000 / 0.27–0.88 / 0.22–0.96 in the CI run, 1000: a width with no or the wrong movement); set by the PFD's net pulse and the held rate's slope (note on steering-gate runts); see R16 |
 | R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −24.7 to 40.9 ps and pump offset −16.3 to 47.7 ps at mean ± 3 sigma of 30 samples; static phase +13.1 / −12.8 / −18.9 ps (CI run) |
 | R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | met at tt, unmet at ss_hot and ff_cold after three attempts: 5.7/5.1/5.9/8.9, 11.4/9.2/4.1/1.1, 14.0/18.9/21.9/21.7 % (CI run); docs/failures/vco-drift-at-flat-current.md |
 | R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.22–3.50 % met at tt; 1.87–3.02 and 2.37–3.94 % unmet; room at 800 MHz downwards 15.2 / 26.5 / 21.3 % (CI run), tt under 18 since the ring's stop pair; band search lands mid-chain at every corner and ratio (logic bench on commit 69a16e9; the CI run of 274bc04 found one edge case, mended by the averaged read) |
@@ -24,15 +27,15 @@ regenerated from `make figures`), with HOME empty. Figures are tt / ss_hot / ff_
 | R13 | A stopped reference leaves LOCK high | sielto_refwatch on CLK_WD: REFLOST, LOCK cleared, HOLD; relock from the held code | logic: REF stop and return, holdover | met in the logic bench: REFLOST, LOCK, HOLD and relock; the PFD's slip flop stops DN one FB period after REF stops while LOCK is high (DN 10.16 / 10.21 / 10.12 ns, CI run), and the chain loses 0.54 cell before HOLD (tt; holdover_keeps_code passes in the CI run); the whole transistor loop with a REF stop not simulated (docs/failures/logic-holdover-drain.md) |
 | R14 | Bias noise reaches the ring | RC on the bias leaf's ring lines; after it, the VCP and VCN diodes at 1x and 2x a ring starver, fingers and degenerated diode at L 1.5, the summing diode and copy degenerated, the DAC's tail line filtered | jitter: `rms_bias_ps` | unmet: ring bias 8.40 ps against 4, rms 9.66 ps against the row's 15 (met) (CI run); the rest is vco_bias's mirrors after the filter (docs/jitter.md) |
 | R15 | CI time | fm at tt only, short fault benches; ten benches at once | `.ci/run` prints its time; README bench table | the CI run of 274bc04 took about 85 minutes: its spec check 4078 s with ten benches at once, then the faults, run side by side (967 s); faults: the band search stepping the wrong way (logic), the pump's multiplier dropped to a tenth and its MIM drawn ten times (both caught by the jitter row: 29.5 and 24.7 ps on the faults' copies in trial runs of the jitter bench; the first also in the CI run); a first try, the ring bias filter's capacitors a tenth on a side, left jitter at 11.87 ps and was dropped as no catch |
-| R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.58 / 6.28 / 4.08 mV a cycle (CI run), the UP and DN sides balanced at tt only; overlap 176 / 215 / 136 ps (pump group), over 200 at ss_hot |
+| R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.08 / 1.91 / 2.78 mV a cycle (drawn run; 2.58 / 6.28 / 4.08 in the CI run); the drawn PFD's overlap 161 / 199 / 72 ps in the pump group, and its own row in `signoff/pfd.toml` misses at ff_cold (48.6 ps) and ss_hot (201.1 ps) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met: predicted and settled cell 6.66 and 6.68, 16.61 and 16.82, 7.88 and 8.06 (gap ≤ 0.20 cell, CI run) |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | met: start-up from a supply ramp 827 / 973 / 680 ns; the loop and step start from the preset's operating point with the kit's default options and no aid at every corner, INIT holding the ring stopped and the divider cleared (CI run; docs/failures/loop-operating-point.md, attempt 7) |
-| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | over budget: loop 3786 / 3696 / 4077 s (2 µs after the release), step 2453 / 2354 / 2895 s in the CI run, against the plan's 30 minutes |
+| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | over budget: loop 4598 / 4308 / 5062 s and step 2877 / 2725 / 3238 s in the drawn run (a helper's flow run shared the machine), 3786 / 3696 / 4077 s and 2453 / 2354 / 2895 s in the CI run, against the plan's 30 minutes |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
-| R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | offset −25..+38 / +42..+129 / −53..−7 ps (CI run): met at tt only; in the loop a handover sets the chain back by about 0.15 cell at ss_hot (docs/failures/loop-ss-hot-window.md); `make loop-quarter` locks at ss_hot in 472 ns with −10.0 ps (LOOP_LANDING=0.875 on commit 274bc04) |
-| R23 | VBF and VBS kicks scale with the position | the four currents live in refcur; cells hold no current source, and nothing in a non-active cell moves | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 4.78 / 8.04 / 3.65 and 2.54 / 2.90 / 3.51 mV (CI run), independent of the position; pulse-train ratio per position unmet (R1) |
-| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | met at tt and ss_hot, unmet at ff_cold: transient 9.9 / 6.2 / 21.3 ps (CI run) |
-| C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz, up to 2.77 dB through the ramp with taps frozen (CI run) |
+| R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | chain offset −11.9..+38.3 / −13.0..+39.2 / −29.1..+3.6 ps (drawn run): met at every corner (−25..+38 / +42..+129 / −53..−7 ps in the CI run); in the loop a handover set the chain back by about 0.15 cell at ss_hot on the schematics (docs/failures/loop-ss-hot-window.md); `make loop-quarter` locks at ss_hot in 472 ns with −10.0 ps (commit 274bc04, schematics; not rerun on the drawn blocks) |
+| R23 | VBF and VBS kicks scale with the position | the four currents live in refcur; cells hold no current source, and nothing in a non-active cell moves | blocks `vbf_kick_mv`, `vbs_kick_mv`, pulse-train ratio per position | kicks 5.49 / 11.55 / 6.31 and 2.78 / 4.44 / 3.58 mV (drawn run; 4.78 / 8.04 / 3.65 and 2.54 / 2.90 / 3.51 in the CI run), independent of the position; pulse-train ratio per position unmet (R1) |
+| R24 | A step bench cannot start in lock | step at ratio 4, started in lock by .ic | step `transient_ps` | unmet on the drawn blocks: transient 47.1 / 12.5 / 55.6 ps (drawn run; the steady phase wanders, note on the step's integral gain); 9.9 / 6.2 / 21.3 ps in the CI run |
+| C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.86–10.85 / 5.47–12.12 / 4.37–12.78 MHz, up to 2.55 dB through the ramp with taps frozen (the drawn run's figures with the regenerated table, `tools/model_rows.py`); 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz in the CI run |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.500 bench, 0.461 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
