@@ -175,9 +175,8 @@ are what LVS matches. Notes: `docs/layout_pfd.md`, `docs/layout_cp.md`.
 | pfd | 204.7 x 18.4 um, 3767 um² | 144 | clean | matched | overlap_ps (80 to 200) | 153.6 to 163.9 | 185.0 to 201.1 | 48.6 to 96.6 |
 | cp | 259 x 46 um, 11911 um² | 63 devices | clean | matched | offset_ps (±50) | 11.7 | 12.4 | −1.4 |
 
-Source: `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml` on the integration of
-both blocks (the commit that added this section); each block's bench drives it with the other
-drawn, refcur from its schematic. The PFD's overlap misses at ff_cold (DN 48 ps narrower than UP,
+Source: `signoff run signoff/pfd.toml` and `signoff run signoff/cp.toml` in the CI run of commit
+7123c6c; each block's bench drives it with the other drawn, refcur from its schematic. The PFD's overlap misses at ff_cold (DN 48 ps narrower than UP,
 a race of its reset loop against the flops' outputs that the pump's drawn wiring on REF and FB
 tips; `docs/failures/pfd-drawn-ff-cold-race.md`) and by 1 ps at ss_hot; it is pending.
 

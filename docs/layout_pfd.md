@@ -71,8 +71,8 @@ together; the third pair is measured. Narrower and wider of UP's and DN's widths
 | Extracted PFD, loads from their schematics | 158.9 to 162.0 | 193.3 to 197.1 | 86.1 to 86.4 |
 | Schematic, no wire (`--schematic`) | 102.1 to 127.2 | 129.6 to 159.6 | 62.1 to 88.3 |
 
-The first line is `signoff run signoff/pfd.toml` on the integration of both drawn blocks (the
-commit that added this line): with the pump's extracted netlist as load the row misses at ff_cold,
+The first line is `signoff run signoff/pfd.toml` in the CI run of commit 7123c6c, both blocks
+drawn: with the pump's extracted netlist as load the row misses at ff_cold,
 DN 48 ps narrower than UP, and by 1 ps at ss_hot (`docs/failures/pfd-drawn-ff-cold-race.md`);
 it is pending. The lines below were run on the PFD branch alone. With the pump from its schematic
 the row was met with little margin: 2.9 ps under the limit at ss_hot and 6.1 ps

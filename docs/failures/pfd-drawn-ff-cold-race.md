@@ -3,7 +3,8 @@
 - Symptom: with the pump's extracted netlist in place of its schematic as the PFD's load,
   `pfd.overlap_ps` at ff_cold went from 86.1 to 86.4 ps to 48.6 to 96.6 ps, DN 48 ps narrower than
   UP; tt and ss_hot moved by 5 ps or less (153.6 to 163.9, 185.0 to 201.1 ps). Run:
-  `signoff run signoff/pfd.toml` on the integration of the drawn PFD and pump (commit of this note).
+  `signoff run signoff/pfd.toml` on the integration of the drawn PFD and pump, and again in the CI
+  run of commit 7123c6c.
 - Cause: at ff_cold the reset loop is about as fast as a flop's Q rise, so the reset clears the
   later flop while its Q is still rising and that output's pulse shrinks to a runt (the note on
   swallowed pulses). The drawn pump adds 6.4 fF of wire on REF and 7.4 fF on FB (the pump's
