@@ -134,3 +134,28 @@ the release (`docs/failures/loop-ss-hot-window.md`). `.ci/run` on a clean clone,
 
 The step at ratio 5 ran before this session's circuit changes (landing 11.82 of code 1, Kp 115.3
 MHz/V, Ko 13.2 MHz, dt 18.4 ns); it has not been rerun on the final circuits.
+
+## On the drawn PFD and pump (CI run of commit 7123c6c)
+
+Since the PFD and the pump are drawn, every loop and step deck simulates their extracted
+netlists (capacitance). `.ci/run` on a clean clone of commit 7123c6c:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked, lock time | yes, 54 ns | yes, 124 ns | yes, 44 ns |
+| static phase error | −42.8 ps | −61.6 ps | −38.7 ps |
+| reference spur | −48.9 dBc | −57.5 dBc | −52.0 dBc |
+| largest error over the last 500 ns | 50.5 ps | 62.0 ps | 82.1 ps |
+| predicted and settled cell (gap) | 6.66, 6.77 (0.11) | 16.61, 16.82 (0.21) | 7.88, 7.99 (0.11) |
+| power | 4.56 mW | 4.06 mW | 5.21 mW |
+| loop wall time | 4598 s | 4308 s | 5062 s |
+| step_error_pct (row model_step, limit 20) | 28.8 % | 28.6 % | 26.9 % |
+| step transient before the first step | 47.1 ps | 12.5 ps | 55.6 ps |
+| Gp, Gi from block decks; fitted | 0.629, 0.0161; 0.643, 0.0068 | 0.602, 0.0105; 0.587, 0.0159 | 0.911, 0.0205; 0.758, 0.0322 |
+| step wall time | 2877 s | 2725 s | 3238 s |
+
+The loop locks at every corner and its rows hold, but the static phase error moved 40 to 50 ps
+towards DN's side against the schematics (+13.1 / −12.8 / −18.9 ps in the CI run of 274bc04),
+the steady phase wanders more, and the step row misses: see
+`docs/failures/step-drawn-pfd-integral-gain.md` and the PFD's notes (`docs/layout_pfd.md`). The
+wall times are longer than in the run of 274bc04 partly because a flow run shared the machine.
