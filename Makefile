@@ -118,3 +118,8 @@ pumpmm: netlists
 # Each block's shortest bench once at the corner crossings; table in build/crossings/crossings.md.
 crossings: netlists
 	SIELTO_JOBS=2 $(PY) benches/crossings.py
+
+# The logic's OpenROAD flow and its checks (bench `flow`), in build/flowbench.
+.PHONY: flow
+flow:
+	$(PY) benches/flow.py
