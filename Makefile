@@ -119,7 +119,8 @@ pumpmm: netlists
 crossings: netlists
 	SIELTO_JOBS=2 $(PY) benches/crossings.py
 
-# The logic's OpenROAD flow and its checks (bench `flow`), in build/flowbench.
+# The logic's OpenROAD flow and its checks (bench `flow`), in build/flowbench, with the layout plot.
 .PHONY: flow
 flow:
 	$(PY) benches/flow.py
+	@mkdir -p docs/img && cp build/flowbench/logic_layout.png docs/img/logic_layout.png && echo "plot: docs/img/logic_layout.png"

@@ -128,6 +128,19 @@ def lvs_errors(result, report):
     return errors
 
 
+def plot_layout(gds, work):
+    """Small PNG of the final GDS, by the project's layout plotter, for the docs."""
+    big, png = work / "logic_layout_big.png", work / "logic_layout.png"
+    python = os.environ.get("PYTHON_EXE", "python3")
+    done = subprocess.run([python, str(ROOT / "tools" / "layout_png.py"), str(gds), str(big)],
+                          capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or not big.exists():
+        print(f"* layout plot: none ({done.stderr.strip()[-200:]})", file=sys.stderr)
+        return
+    from PIL import Image
+    Image.open(big).convert("RGB").resize((560, 560), Image.LANCZOS).quantize(colors=32).save(png, optimize=True)
+
+
 def main():
     start = time.time()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flowbench")).resolve()
@@ -139,7 +152,7 @@ def main():
             fail(f"missing {lib}")
 
     # the flow, from synthesis to the final GDS
-    run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 25)
+    run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 45)
     results = orfs / "results" / "sky130hd" / TOP / "base"
     odb, gds, spef = results / "6_final.odb", results / "6_final.gds", results / "6_final.spef"
     for f in (odb, gds, spef):
@@ -166,6 +179,7 @@ def main():
 
     violations = drc(gds, work)
     errors = lvs(gds, odb, work)
+    plot_layout(gds, work)
 
     print(f"* flow: {time.time() - start:.0f} s", file=sys.stderr)
     print(f"setup_slack_ns = {setup:.3f}")
