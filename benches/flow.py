@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -138,7 +139,7 @@ def plot_layout(gds, work):
         print(f"* layout plot: none ({done.stderr.strip()[-200:]})", file=sys.stderr)
         return
     from PIL import Image
-    Image.open(big).convert("RGB").resize((560, 560), Image.LANCZOS).quantize(colors=32).save(png, optimize=True)
+    Image.open(big).convert("RGB").resize((420, 420), Image.LANCZOS).quantize(colors=16).save(png, optimize=True)
 
 
 def main():
@@ -151,7 +152,8 @@ def main():
         if not lib.exists():
             fail(f"missing {lib}")
 
-    # the flow, from synthesis to the final GDS
+    # the flow, from synthesis to the final GDS, afresh
+    shutil.rmtree(orfs, ignore_errors=True)
     run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 45)
     results = orfs / "results" / "sky130hd" / TOP / "base"
     odb, gds, spef = results / "6_final.odb", results / "6_final.gds", results / "6_final.spef"

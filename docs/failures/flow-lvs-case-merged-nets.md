@@ -10,4 +10,4 @@
   (`lock_int`, `rst_n_int`) before it writes the powered netlist for LVS; the connectivity is the
   flow's. Names that differ in case alone should leave the RTL (the logic's owner).
 - Run that showed the fix: the same layout against the renamed netlist: "Circuits match
-  uniquely", 0 errors; then bench `flow` on commit 3fe733d.
+  uniquely", 0 errors; then bench `flow` on commit 3fe733d, lvs_errors = 0.

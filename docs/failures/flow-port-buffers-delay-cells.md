@@ -7,4 +7,6 @@
   all 38 inputs and 52 outputs, and with MATCH_CELL_FOOTPRINT the resizer cannot swap it for a
   plain buffer later. The path also ran through a buf_2 with a fanout of 11.
 - Fix: `BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4` in `flow/config.mk`.
-- Run that showed the fix: bench `flow` on commit 3fe733d; see docs/flow.md.
+- Run that showed the fix: bench `flow` on commit 3fe733d (`signoff sim signoff/sielto.toml
+  flow --out build/flowsim`): the same path is the design's worst at +0.311 ns, and setup holds
+  everywhere at the slow corner.

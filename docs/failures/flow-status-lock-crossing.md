@@ -12,4 +12,5 @@
   while REFLOST changes. The RTL should read the synchronised flag there (`lock & ~reflost_s`)
   or the host must treat the bit as asynchronous; the logic's owner decides (not changed here).
 - Run that showed the fix: bench `flow` on commit 3fe733d (`signoff sim signoff/sielto.toml
-  flow --out build/flowsim`): the path is no longer the worst; see docs/flow.md.
+  flow --out build/flowsim`): `reflost` to BUS_RDATA[0] has 2.55 ns of slack at the slow corner
+  (2.45 ns of its 5 ns), and the bus's own worst path, BUS_ADDR to BUS_RDATA, 6.92 ns.

@@ -8,5 +8,5 @@
   that size would be a mistake; these are constant tables that become gates.
 - Fix: `SYNTH_MEMORY_MAX_BITS = 65536` in `flow/config.mk`. Synthesis then maps them to about
   2,300 cells in all, 22,664 um² before placement, with no latch and no check problem.
-- Run that showed the fix: `make -C flow synth`, then the whole flow (`make -C flow all`) on the
-  files of commit 3fe733d.
+- Run that showed the fix: `make -C flow synth`, then bench `flow` (the whole flow) on commit
+  3fe733d: 0 DRC, LVS and antenna errors.
