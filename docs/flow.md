@@ -123,5 +123,8 @@ simulation of the sequencer's real activity, which sits still once the loop trac
   project's choice: the specification sets no port timing.
 - Not run: a gate-level simulation or an equivalence check of the final netlist against the RTL,
   and ORFS's IR-drop figures (reported by the flow, not judged).
-- The bench's time in CI, with every bench at once, is not measured; `minutes = 45` in
-  `signoff/sielto.toml` follows that file's rule of twice the time alone.
+- The bench is not yet in `signoff/sielto.toml`: it joins the configuration (with `minutes = 45`,
+  twice its time alone) once a whole CI run carries it; until then the five rows stay pending
+  with the figures above. Its time in CI, with every bench at once, is not measured.
+- These figures were made before the trim table was regenerated for the drawn PFD and pump (the
+  table is part of the synthesised logic); not rerun since.
