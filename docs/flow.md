@@ -14,8 +14,8 @@ with a non-zero exit; no figure stands for a check that did not run.
 | Setting | Value | Why |
 |---|---|---|
 | CORNERS | slow fast | the stock flow repairs setup at one corner and hold at another only with both loaded |
-| SLOW_LIB_FILES | sky130_fd_sc_hd ss, 1.60 V, 100 °C | the kit's slowest hd view; below the 1.71 V supply floor |
-| FAST_LIB_FILES | sky130_fd_sc_hd ff, 1.95 V, −40 °C | the kit's fastest hd view; above the 1.89 V supply ceiling |
+| SLOW_LIB_FILES | sky130_fd_sc_hd ss, 1.60 V, 100 °C | the kit's hottest ss view; its nearest supply below the 1.71 V floor |
+| FAST_LIB_FILES | sky130_fd_sc_hd ff, 1.95 V, −40 °C | the kit's coldest ff view; its nearest supply above the 1.89 V ceiling |
 | Synthesis | Yosys with read_slang | the project's SystemVerilog as the logic bench reads it |
 | SYNTH_MEMORY_MAX_BITS | 65536 | the trim tables are case ROMs that map to gates |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.55 | a square core with room for the tree and repair |
@@ -71,7 +71,8 @@ Run: `signoff sim signoff/sielto.toml flow --out build/flowsim` on commit 3fe733
 2 cores: 1014 s for the bench (ORFS 936 s, of which detailed routing about 14 minutes; KLayout's
 DRC 46 s; Magic 19 s; Netgen 3 s; each timing, antenna and power session 2 to 3 s). `make flow`
 on commit 00d3acf, with another job on the machine, gave the same figures to the last digit in
-1225 s (ORFS 1113 s).
+1225 s (ORFS 1113 s), and so did the same `signoff sim` on commit a0c6865 in 1220 s (ORFS
+1123 s).
 
 | Row | Figure | Limit | Result | Where |
 |---|---|---|---|---|
@@ -113,7 +114,11 @@ simulation of the sequencer's real activity, which sits still once the loop trac
 - Internal nets that differ from ports only in case (`lock`, `rst_n`) are renamed for Netgen in
   the flow's LVS netlist (docs/failures/flow-lvs-case-merged-nets.md).
 - The slow view is at 100 °C, not 125 °C: the kit has no hotter hd Liberty. Its 1.60 V covers
-  the supply floor with 110 mV to spare.
+  the supply floor with 110 mV to spare. The cold ss view at the same 1.60 V is slower still
+  (temperature inversion): the same session on the layout of the a0c6865 run, by hand with
+  `flow/slack.tcl`, gives 0.042 ns of setup slack with ss at −40 °C and 1.60 V, 0.774 ns at
+  −40 °C and 1.76 V, on the same reflost to HOLD path; hold gives 0.121 ns with ff at 100 °C and
+  1.95 V and 0.117 ns at −40 °C and 1.76 V. The flow repairs at the hot view only.
 - One SPEF from the platform's nominal OpenRCX rules serves both corners; sign-off's own timing
   (minimum and maximum RC) has not been run on this block, since the logic has no configuration
   of kind block. The worst setup slack, 0.311 ns on a 5 ns clock, is thin against a slower RC.
@@ -124,4 +129,8 @@ simulation of the sequencer's real activity, which sits still once the loop trac
 - Not run: a gate-level simulation or an equivalence check of the final netlist against the RTL,
   and ORFS's IR-drop figures (reported by the flow, not judged).
 - The bench's time in CI, with every bench at once, is not measured; `minutes = 45` in
-  `signoff/sielto.toml` follows that file's rule of twice the time alone.
+  `signoff/sielto.toml` follows that file's rule of twice the time alone. Detailed routing is
+  most of it: its first three passes take about 2 minutes each on met1 shorts. A global-route
+  adjustment of 0.5 on met1 cut the first pass from 2,943 to 1,868 violations but not its time,
+  so it was stopped there and not adopted (`make -C flow all` with a FASTROUTE_TCL of its own,
+  on commit a0c6865).
