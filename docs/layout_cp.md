@@ -63,7 +63,7 @@ signoff/cp.toml BENCH --corner C` (extracted) or with `--schematic`.
 | LVS | 63 devices and 14 ports match |
 | Wiring capacitance, whole block (`cp.wiring_fF`) | 1101 fF |
 | Wiring capacitance on PROP | 50.2 fF: 18.6 to VSS, 10.5 to DA, 8.5 to DB, 3.8 to VDDA, 2.4 to DU, 2.1 to VGP, 1.6 to VGN |
-| Whole run, `signoff run signoff/cp.toml` | FAIL on the offset row alone (met on the schematic, see below); OPEN with the pending row merged into signoff/pending (tried on a copy) |
+| Whole run, `signoff run signoff/cp.toml`, both blocks drawn (CI run of commit 7123c6c) | SIGNOFF PASS |
 
 The row `pump.offset_ps` (limit ±50 ps), and the pump's large-signal gain (the ±0.4 ns cycles of
 the same bench, `gain_large_v_per_ns`):
@@ -79,11 +79,13 @@ the same bench, `gain_large_v_per_ns`):
 | Schematic pump, the PFD branch's drawn PFD (its commit b66e34a): offset | 11.8 ps | 6.0 ps | 9.3 ps |
 | Extracted pump, the same drawn PFD: offset | 2.2 ps | -3.3 ps | -0.5 ps |
 | same: gain | 0.504 V/ns | 0.522 V/ns | 0.525 V/ns |
+| Extracted pump, the final drawn PFD (CI run of commit 7123c6c, `signoff/cp.toml`): offset | 11.7 ps | 12.4 ps | -1.4 ps |
+| same: gain | 0.551 V/ns | 0.564 V/ns | 0.542 V/ns |
 
-The rows with the drawn PFD come from configurations in `build/cross/` (not committed) that give the
-pfd cell the PFD branch's netlist and GDS; DRC and LVS pass on both blocks there. In
-`signoff/cp.toml` the PFD has no layout, so signoff calls the row met on the schematic, and
-`signoff/pending_cp.txt` holds its pending row until the pfd cell gets its layout.
+The rows with the PFD branch's drawn PFD come from configurations in `build/cross/` (not
+committed) that give the pfd cell that branch's netlist and GDS. Since the integration,
+`signoff/cp.toml` lists the drawn PFD with its layout, so the row is judged with both blocks
+extracted; the last two lines are that configuration in the CI run of 7123c6c.
 
 ## The bench
 
