@@ -225,11 +225,12 @@ about three minutes each before them.
 | bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | blocks | 2421 s | 2282 s | 2674 s |
-| loop (2 µs after the release) | ? | ? | ? |
+| loop (2 µs after the release; CI run of 7123c6c, a flow run on two cores beside it) | 4598 s | 4308 s | 5062 s |
 | step | 3445 s | 3154 s | 3954 s |
 | pumpmm | 97 to 355 s a sample, 30 samples | n/a | n/a |
 | jitter | 1205 s | n/a | n/a |
 | logic | 20 s Icarus, 45 s Verilator | n/a | n/a |
 
-The CI run's spec check took 0 s (0 minutes); the faults run after it (a logic bench for the
-band-search fault, a jitter bench for the pump's).
+The CI run of 7123c6c took about 90 minutes up to its faults, which were stopped there; in the
+run of 2f130f8 each loop took over 75 minutes (its total is in the closing note). The faults run
+after the spec check: a logic bench for the band-search fault, two jitter benches for the pump's.
