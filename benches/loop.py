@@ -138,7 +138,7 @@ def with_state(text, ics):
     return "\n".join(out)
 
 
-def simulate(c, name, text, t_stop, minutes=80):
+def simulate(c, name, text, t_stop, minutes=105):
     ngs.run(name, text, minutes=minutes, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:

@@ -124,7 +124,7 @@ def main():
     shift = lambda k: STEP if k1 <= k < k1 + N_BETWEEN else 0.0
     t_stop = t_first + (n_edges - 1) * T_REF + 2e-9
     d = step_deck(c, band, land, ratio, "step", t_stop, hold_until, ref_pwl(vdd, t_first, n_edges, shift))
-    w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=70)
+    w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=95)
     ref, e = loop.errors(w, vdd, t_first - 1e-9, T_REF)
     if len(ref) < n_edges or not np.all(np.isfinite(e[:n_edges])):
         raise ngs.BenchError(f"step: {len(ref)} reference edges, {np.sum(~np.isfinite(e))} without a feedback edge")

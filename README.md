@@ -231,6 +231,9 @@ about three minutes each before them.
 | jitter | 1205 s | n/a | n/a |
 | logic | 20 s Icarus, 45 s Verilator | n/a | n/a |
 
-The CI run of 7123c6c took about 90 minutes up to its faults, which were stopped there; in the
-run of 2f130f8 each loop took over 75 minutes (its total is in the closing note). The faults run
+The CI run of 7123c6c took about 90 minutes up to its faults, which were stopped there. In the
+run of 2f130f8 the loop took 5308 and 5121 s at tt and ss_hot, and at ff_cold its ngspice run
+passed the bench's 80-minute limit, so that run failed; the limits are now 105 minutes for the
+loop's run and 95 for the step's (`docs/failures/loop-extracted-timeout.md`), not yet shown by a
+whole run. The faults run
 after the spec check: a logic bench for the band-search fault, two jitter benches for the pump's.
