@@ -30,8 +30,8 @@ Source: the CI runs of commits 2f130f8 and 7123c6c (`.ci/run` on a clean clone, 
 this machine on 2026-12-21; `python3 tools/results.py "CI run" RUN_7123c6c/spec RUN_2f130f8/spec`,
 the later run's figure where it printed one). Both simulate the PFD and pump from their extracted
 layouts and have the same circuits; 2f130f8 adds the trim table regenerated for them, which the
-blocks bench's model rows and the logic bench use. The loop rows come from 7123c6c's run where
-2f130f8's had not ended when this table was made. An empty cell was not measured (see
+blocks bench's model rows and the logic bench use. The loop rows at ff_cold come from 7123c6c's
+run: in 2f130f8's the loop bench ran past its time-out there (`docs/failures/loop-extracted-timeout.md`). An empty cell was not measured (see
 `signoff/pending`); n/a: the row is not judged at that corner. The pump-mismatch rows are a
 statistic of 30 samples, in the second table.
 
