@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -44,15 +44,24 @@ check-schematics:
 	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
 
 # The main job: the whole transistor loop locking at 800 MHz at tt, with its plot.
-loop: netlists
-	signoff sim signoff/sielto.toml loop --corner tt
+loop: netlists layouts
+	LOOP_RUN=whole signoff sim signoff/sielto.toml loop --corner tt
 	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
+
+# The whole transistor loop at the three corners at once, one ngspice run each, in build/loop/CORNER.
+LOOP_CORNERS := tt ss_hot ff_cold
+loop-corners: netlists layouts
+	@mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
+	@pids=""; for c in $(LOOP_CORNERS); do \
+	  LOOP_RUN=whole signoff sim build/loop/sielto.toml loop --corner $$c --out build/loop/$$c >build/loop/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  for c in $(LOOP_CORNERS); do echo "--- $$c"; grep -h ' = ' build/loop/$$c/spec/loop/$$c/command.log || grep -h ' = ' build/loop/$$c.log; done; exit $$rc
 
 # The model's bench figures: the blocks bench at the three corners at once (one ngspice run each,
 # so three times the bench's time-out: patience 3), its JSON copied to model/data/CORNER.json.
 # Commit them with the trim package they feed.
 MODEL_CORNERS := tt ss_hot ff_cold
-figures: netlists
+figures: netlists layouts
 	@mkdir -p build/figures && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/figures/sielto.toml
 	@pids=""; for c in $(MODEL_CORNERS); do \
 	  SIELTO_JOBS=1 signoff sim build/figures/sielto.toml blocks --corner $$c --out build/figures/$$c >build/figures_$$c.log 2>&1 & pids="$$pids $$!"; done; \
@@ -69,28 +78,28 @@ rtl/sielto_trim_pkg.sv: model/trim.py model/plant.py model/logic.py model/curves
 	$(PY) model/trim.py --out $@
 # The jitter estimate at tt, 800 MHz (ISF and .noise by source), with its plot.
 # The plot is copied whether or not the row is met; make fails with signoff's verdict.
-jitter: netlists
+jitter: netlists layouts
 	@signoff sim signoff/sielto.toml jitter --corner tt; status=$$?; mkdir -p docs/img; \
 	cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"; \
 	exit $$status
 # The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.
-loop-quarter: netlists
+loop-quarter: netlists layouts
 	LOOP_LANDING=0.875 signoff sim signoff/sielto.toml loop --corner ss_hot
 	@cp build/signoff/sielto.sim.loop/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
 
 # Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).
-step: netlists
+step: netlists layouts
 	signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n4.png docs/img/ && echo "plot: docs/img/step_tt_n4.png"
 
-step5: netlists
+step5: netlists layouts
 	STEP_RATIO=1 signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n5.png docs/img/ && echo "plot: docs/img/step_tt_n5.png"
 
 # Every row at every corner; the last line is the verdict. Ten benches at once on eight cores: the
 # long ones (blocks, loop, step at three corners) then all start together.
-signoff: netlists
+signoff: netlists layouts
 	signoff run -j 10 signoff/sielto.toml
 
 # Every configuration in signoff/: the drawn blocks' first (minutes), then the whole clock multiplier.
@@ -112,11 +121,11 @@ logic:
 	$(PY) benches/logic.py
 	@mkdir -p docs/img && cp build/logic/logic_acquire_tt.png docs/img/logic_acquire_tt.png && echo "plot: docs/img/logic_acquire_tt.png"
 # The pump-mismatch bench, 30 samples at tt (two at a time).
-pumpmm: netlists
+pumpmm: netlists layouts
 	signoff sim signoff/sielto.toml pumpmm --corner tt -j 2
 
 # Each block's shortest bench once at the corner crossings; table in build/crossings/crossings.md.
-crossings: netlists
+crossings: netlists layouts
 	SIELTO_JOBS=2 $(PY) benches/crossings.py
 
 # The logic's OpenROAD flow and its checks (bench `flow`), in build/flowbench, with the layout plot.

@@ -138,7 +138,7 @@ def with_state(text, ics):
     return "\n".join(out)
 
 
-def simulate(c, name, text, t_stop, minutes=105):
+def simulate(c, name, text, t_stop, minutes=int(os.environ.get("LOOP_MINUTES", "105"))):
     ngs.run(name, text, minutes=minutes, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
@@ -163,6 +163,17 @@ def errors(w, vdd, t_from, t_ref):
         near = fb[np.abs(fb - t) < t_ref / 2]
         e.append(near[np.argmin(np.abs(near - t))] - t if len(near) else np.nan)
     return ref, np.asarray(e)
+
+
+def largest_spur(out, phase, t_ref, cycles):
+    """Largest phase-modulation tone of the output, in dBc, at offsets k/(cycles*t_ref) up to the
+    reference frequency, and its offset in MHz."""
+    tones = []
+    for k in range(1, cycles + 1):
+        f = k / (cycles * t_ref)
+        tone = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * f * out))) / len(out)
+        tones.append((20 * np.log10(max(tone / 2, 1e-12)), f * 1e-6))
+    return max(tones)
 
 
 def analyse(w, vdd, t_rel, t_ref0, t_ref):
@@ -194,6 +205,13 @@ def analyse(w, vdd, t_rel, t_ref0, t_ref):
     tone = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * out / t_ref))) / len(out)
     fig["spur_dbc"] = float(20 * np.log10(max(tone / 2, 1e-12)))
     fig["f_out_mhz"] = 1e-6 / period
+    worst, offset = largest_spur(out, phase, t_ref, 64)
+    fig["spur_max_dbc"], fig["spur_max_offset_mhz"] = worst, offset
+    # Wander: the noiseless loop's phase error over its last 50 cycles
+    last50 = e[-50:]
+    if np.all(np.isfinite(last50)):
+        fig["wander_pp_ps"] = float(np.ptp(last50) * 1e12)
+        fig["wander_rms_ps"] = float(np.std(last50) * 1e12)
     # Power: mean of the supplies' power over the same cycles (the bench's REF inverter included).
     sel = w["t"] >= t0
     p = -vdd * (w["idda"][sel] + w["iddd"][sel])
