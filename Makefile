@@ -102,13 +102,16 @@ step5: netlists layouts
 signoff: netlists layouts
 	signoff run -j 10 signoff/sielto.toml
 
-# Every configuration in signoff/: the drawn blocks' first (minutes), then the whole clock multiplier.
-# Each must end OPEN or PASS; all run even when one fails.
+# Every configuration in signoff/: the drawn blocks' beside the whole clock multiplier (their logs
+# printed after it). Each must end OPEN or PASS; all run even when one fails.
 BLOCK_CONFIGS := $(filter-out signoff/sielto.toml %.limits.toml,$(wildcard signoff/*.toml))
 test: check-schematics netlists layouts
 	$(PY) -m pytest -q model
-	@rc=0; for c in $(BLOCK_CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || rc=1; done; \
+	@mkdir -p build/configs; rc=0; pids=""; \
+	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); signoff run $$c >build/configs/$$n.log 2>&1 & pids="$$pids $$!"; done; \
 	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); echo "--- signoff run $$c"; cat build/configs/$$n.log; done; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \
 	grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc

@@ -129,7 +129,7 @@ integral path's dead zone and pulse-train gain (R1, R16) miss their targets afte
 (`docs/failures/chain-steering-line-runts.md`). The logic's OpenROAD flow is built (`make flow`,
 `docs/flow.md`: setup slack 0.311 ns, hold slack 0.104 ns, no DRC, LVS or antenna error, on commit
 3fe733d) but is not yet a bench of `signoff/sielto.toml`, so its five rows stay pending; fm and
-the datasheet come with issue 8.
+the datasheet are not built yet.
 Notes: `docs/vco.md`, `docs/loop.md`, `docs/model.md`, `docs/registers.md`, `docs/jitter.md`,
 `docs/crossings.md`, `docs/blocks.md`, `docs/layout_pfd.md`, `docs/layout_cp.md`; the review table
 `docs/review.md`; design failures in `docs/failures/`.

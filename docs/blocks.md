@@ -1,9 +1,8 @@
 # Sielto: blocks, ports and conventions of the first cut
 
 
-The plan is the architecture document (Blocks and ports, Loop equations and budget). This page
-fixes what the plan leaves open, so that every block fits its neighbours. Where a port differs from
-the plan's table, the reason is given.
+This page fixes the ports and conventions that every block shares, so that each fits its
+neighbours. Where a port differs from the first block table, the reason is given.
 
 ## Conventions
 - Supplies: `VDDA` (ring, bias, pumps, chain), `VDDD` (PFD, divider, flops, buffers), `VSS`. Both
@@ -146,7 +145,7 @@ resistor ratio and the MIM: one corner factor. The drawn pump is in `docs/layout
 ### PFD results
 
 The pump group of the blocks bench, `SIELTO_GROUPS=pump SIELTO_JOBS=2 signoff sim
-signoff/sielto.toml blocks --corner C --out /tmp/pfd-runs/NAME`, before (commit 58675f1, runs
+signoff/sielto.toml blocks --corner C --out build/pfd-runs/NAME`, before (commit 58675f1, runs
 base-C) and after (commit d044268, runs fin-C; SIELTO_JOBS=1 at ss_hot and ff_cold). Deck
 `pfd_refstop`: REF held low for four cycles while FB runs at 100 MHz, one PFD with LOCK high and
 one with LOCK low, then REF back with FB 0.5 ns ahead. The slip flop adds about 5 uW (it toggles

@@ -36,7 +36,7 @@ The table lands in `build/crossings/crossings.md` and `values.csv`.
 
 ## Results
 
-Run: `make crossings` on commit 5b83203 (this session's circuits: the parity-steered chain, the
+Run: `make crossings` on commit 5b83203 (the circuits of that commit: the parity-steered chain, the
 ring's stop pair, the quieter ring bias and the PFD's slip flop), wall time 461 s on two ngspice
 runs:
 

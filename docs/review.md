@@ -3,8 +3,7 @@
 Each finding of the plan's design review (R1 to R15), of the review of the first loop (R16 to R24),
 both in *Sielto: design review of the plan*, and of the second review of the plan (C1 to C3), with
 the test or run that shows its fix and its status today. A figure is quoted with the run that made
-it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (this session's integration: the
-parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
+it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (the parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
 regenerated from `make figures`), with HOME empty. "Drawn run" is `.ci/run` on a clean clone of
 commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlists in every bench
 (its circuits are those of later commits; only the trim table was regenerated since). Figures are
@@ -20,7 +19,7 @@ tt / ss_hot / ff_cold.
 | R6 | A trim by landed code can't see R and C corners | table by ratio, measured dt, landed code and cell (R21) | blocks: `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`; logic: calibration picks the entry | met: 6.11–8.98 / 6.05–7.12 / 6.55–7.74 MHz, ≤ 1.29 dB (CI run, table from `make figures` on ec79a76); table entry picked at every corner (logic) |
 | R7 | The stated gain window admitted failing points | the box Gp 0.24–0.38 × Gi 0.011–0.020 | model tests | met (pytest in CI); trimmed gains printed by blocks |
 | R8 | DAC local slope up to 4.5× its mean | dac_unit with a wide transfer | blocks: `dac_slope_min/max` | met: 0.91–1.08 / 0.93–1.14 / 0.87–1.15 (CI run) |
-| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` met on commit 9eb4e5b (before this session's chain, start and bias changes): step_error_pct 18.2 % at ratio 5, transient 10.6 ps, 1578 s; not rerun on the final circuits |
+| R9 | T_hold defined two ways; odd ratios move Gp | FB high ⌊N/2⌋ VCO cycles | blocks `fb_high_cycles_N4..N8`; `make step5` | divider met; `make step5` met on commit 9eb4e5b (before the chain, start and bias changes of commit 274bc04): step_error_pct 18.2 % at ratio 5, transient 10.6 ps, 1578 s; not rerun on the final circuits |
 | R10 | model_step blind to Gi | deviations from the pre-step mean, ±300 ps | step: `step_error_pct` | met: 19.2 / 19.3 / 12.8 % (CI run) |
 | R11 | A ramp from the window's edge pins the chain | room in per cent; the ramp from both edges | blocks: `ramp_lol_flags`, `ramp_phase_err_ps` | ramp_phase met (33 / 58 / 28 ps); ramp_lol unmet: 12 / 8 / 16 of 128 cases (CI run), from R3's drift |
 | R12 | LOL is final | sielto_seq reruns on writes and LOL, FAIL after 3 tries | logic: ratio change, overrides, reset mid-search, LOL recovery | met (logic bench) |
@@ -30,7 +29,7 @@ tt / ss_hot / ff_cold.
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.08 / 1.91 / 2.78 mV a cycle (drawn run; 2.58 / 6.28 / 4.08 in the CI run); the drawn PFD's overlap 161 / 199 / 72 ps in the pump group, and its own row in `signoff/pfd.toml` misses at ff_cold (48.6 ps) and ss_hot (201.1 ps) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met: predicted and settled cell 6.66 and 6.68, 16.61 and 16.82, 7.88 and 8.06 (gap ≤ 0.20 cell, CI run) |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | met: start-up from a supply ramp 827 / 973 / 680 ns; the loop and step start from the preset's operating point with the kit's default options and no aid at every corner, INIT holding the ring stopped and the divider cleared (CI run; docs/failures/loop-operating-point.md, attempt 7) |
-| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | over budget: loop 4598 / 4308 / 5062 s and step 2877 / 2725 / 3238 s in the drawn run (a helper's flow run shared the machine), 3786 / 3696 / 4077 s and 2453 / 2354 / 2895 s in the CI run, against the plan's 30 minutes |
+| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | over budget: loop 4598 / 4308 / 5062 s and step 2877 / 2725 / 3238 s in the drawn run (a flow run shared the machine), 3786 / 3696 / 4077 s and 2453 / 2354 / 2895 s in the CI run, against 30 minutes a corner |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
 | R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | chain offset −11.9..+38.3 / −13.0..+39.2 / −29.1..+3.6 ps (drawn run): met at every corner (−25..+38 / +42..+129 / −53..−7 ps in the CI run); in the loop a handover set the chain back by about 0.15 cell at ss_hot on the schematics (docs/failures/loop-ss-hot-window.md); `make loop-quarter` locks at ss_hot in 472 ns with −10.0 ps (commit 274bc04, schematics; not rerun on the drawn blocks) |

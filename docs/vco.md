@@ -6,7 +6,7 @@ driven by the chain's storage nodes B0..B23, and the proportional current from P
 gives the ring's lines VRN and VRP, filtered below 200 kHz. Ports are in the blocks note (Ports);
 the level `vco` keeps its port line.
 
-## What this issue changed
+## Changes since the first loop
 
 | Block | Change | Why |
 |---|---|---|
@@ -113,10 +113,10 @@ degenerated diode and the band fingers at L 1.5, the summing diode and its copy 
 1 kohm with a low-threshold fold, and the DAC's tail line filtered below 400 kHz. The jitter bench's
 ring bias fell from 14.4 to 8.38 ps at tt (commit 304cf53). The cost is about 0.5 mW at 800 MHz.
 
-Each column pair is the VCO bench before (tt: commit 9eb4e5b, `--out /tmp/vco-runs/base-blocks-tt2`;
+Each column pair is the VCO bench before (tt: commit 9eb4e5b, `--out build/vco-runs/base-blocks-tt2`;
 ss_hot: the Results table above, commit c1720bf, at the bench's coarser steps before a30a332; ff_cold: commit a30a332 where it gave them, else
 c1720bf) and after (commit 304cf53, `SIELTO_GROUPS=vco SIELTO_JOBS=1 signoff sim
-signoff/sielto.toml blocks --corner C --out /tmp/vco-runs/b2-C`, 660 / 626 / 858 s at tt / ss_hot /
+signoff/sielto.toml blocks --corner C --out build/vco-runs/b2-C`, 660 / 626 / 858 s at tt / ss_hot /
 ff_cold).
 
 | Figure | Target | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after | Unit |
@@ -139,5 +139,4 @@ ff_cold).
 The specification's rows hold at every corner. Kp moves by −1.2 / +4.5 / −0.1 % and Ko by
 +0.2 / −1.3 / +1.9 %; the landing cells at 800 MHz move by at most 0.2 of a cell, the cell steps by at
 most 0.1 point. Drift improves at tt and ss_hot and worsens at ff_cold by 0.7 to 2.9 points
-(worst case 21.9 % at code 2, 21.2 before). Whether the model's figures must be re-recorded is the
-lead's call on these columns; the blocks bench's model rows were not rerun here.
+(worst case 21.9 % at code 2, 21.2 before). The blocks bench's model rows were not rerun on these columns.

@@ -11,7 +11,7 @@
   devices that sit after the bias leaf's RC filter (vco_bias's VCN diode, band fingers, summing
   diodes, the DAC's fold of VRP), which R14's filter does not reach. The bench's sensitivity of the
   ring is itself an estimate (`docs/failures/jitter-kick-settling.md`).
-- Fix: not in the bench. The VCO and its bias belong to the VCO's issue; `docs/jitter.md` lists
+- Fix: not in the bench. The VCO and its bias belong to the VCO's own repair; `docs/jitter.md` lists
   the devices by share and what would bring each in.
 
 ## Attempts on the ring's bias (R14)

@@ -11,7 +11,7 @@
   static value near 600 ns. The run lasted 1 us after the release, so the window of the last
   500 ns opened while the error was still on its way down. The error falls monotonically: no
   limit cycle, no excursion after 600 ns (the run's plot, lock transient).
-- Fix: the loop bench runs 2 us after the release, inside the plan's 3 us for the loop transient,
+- Fix: the loop bench runs 2 us after the release, inside 3 us for the loop transient,
   so that a loop that locks within 1.5 us is judged on its settled state; the row's definition
   (within +-150 ps and under one cell of movement over the last 500 ns) is unchanged, and the
   lock time is printed as before. The handover's set-back in the loop (0.15 cell, against 0.007

@@ -1,7 +1,7 @@
 # PFD: reset overlap of 580 ps
 
 - Symptom: the reset overlap (UP and DN both high when REF and FB rise together) was 580 ps at tt,
-  against the plan's 150 to 250 ps.
+  against the 150 to 250 ps then aimed at.
 - Cause: the reset went through two long-channel delay inverters on top of the flops' own delay.
 - Fix: the AOI drives the reset directly and the flops' pull-downs are stronger.
 - Run that showed the fix: the pump bench's `pump_tran` deck: t_reset_ps 211 at tt, 262 at ss_hot,

@@ -16,7 +16,7 @@
   recorded figures when they do.
 - Run that showed it: the model rows of the blocks bench on the recorded figures of tt, ss_hot and
   ff_cold (`make figures`, then `signoff sim build/figures/sielto.toml blocks --corner tt`).
-- After this session's circuits (the CI run of commit 274bc04): 12 / 8 / 16 of 128 cases flag LOL
+- On the circuits of the CI run of commit 274bc04: 12 / 8 / 16 of 128 cases flag LOL
   at tt / ss_hot / ff_cold, and the largest phase error is 33 / 58 / 28 ps. The ring's drift at
   fixed code is now under 10 % at tt (5.1 to 8.9 %) but 11.4 % (code 0) at ss_hot and 14 to 22 %
   at ff_cold, where the fold of the quieter ring bias kept the drift it had (the jitter note's

@@ -13,7 +13,7 @@
   correction cannot remove a curve. Open: more ring current at the same frequency, or a curved
   correction stronger for the low codes.
 
-## Second issue: three more attempts, with the real bias in front (R3, R17)
+## Three more attempts, with the real bias in front (R3, R17)
 
 With VRN/VRP from the bias leaf instead of an ideal 10 uA, drift at mid-chain was, codes 0 / 3:
 18.2 / 5.7 % at tt, 31.4 / 15.9 % at ss_hot, 11.1 / 11.6 % at ff_cold. The shape differs by
