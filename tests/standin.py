@@ -69,6 +69,13 @@ class Vco:
         return 0.5 * (lo + hi)
 
 
+def landing_shape(vco, f_target, code, x):
+    """Scales one code so that f_target lands at cell x of it (design review R32)."""
+    scale = [1.0] * 4
+    scale[code] = f_target / vco.f(code, x)
+    return scale
+
+
 def gap_shape(vco, f_target):
     """Scales two adjacent codes so that f_target falls in the upper quarter of the lower one
     and the lower quarter of the upper one: no code lands (design review R5)."""
@@ -82,7 +89,7 @@ def gap_shape(vco, f_target):
 
 
 class Chain:
-    def __init__(self, corner, ratio_n, dt_scale=1.0, shape=None, seed=1):
+    def __init__(self, corner, ratio_n, dt_scale=1.0, shape=None, seed=1, dither=DITHER):
         self.vco = Vco(corner, shape)
         fig = self.vco.c.figures
         self.dt8 = fig["dt_ns"] * dt_scale
@@ -93,6 +100,7 @@ class Chain:
         self.ref_on = True
         self.slipped = False             # the PFD's slip flop: DN stopped while REF is missing
         self.rng = random.Random(seed)
+        self.dither = dither
         self.settled = False
 
     def dt(self, rct):
@@ -131,7 +139,7 @@ class Chain:
         self.x = min(max(self.x, 0.0), float(NCELL))
 
     def ones(self):
-        x = self.x + (self.rng.uniform(-DITHER, DITHER) if self.settled else 0.0)
+        x = self.x + (self.rng.uniform(-self.dither, self.dither) if self.settled else 0.0)
         return int(math.floor(min(max(x, 0.0), NCELL) + 0.5))
 
     def a_bits(self):

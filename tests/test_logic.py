@@ -2,16 +2,22 @@
 import json
 import os
 
+import math
+
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape
+from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape, landing_shape
 
 RATIOS = (4, 5, 6, 7, 8)
 A_CTRL, A_RATIO, A_BAND, A_CPT, A_RCT, A_STATUS, A_POS, A_DT, A_TAPS, A_SEQ, A_LAND = range(11)
 S_PRESET, S_BAND, S_CAL, S_TRIM, S_LAND, S_TRACK, S_HOLDOVER, S_FAIL, S_WAITREF, S_RESTORE = range(10)
 ST_LOCK, ST_LOL, ST_FAIL, ST_REFLOST, ST_RATIO_ERR, ST_LOL_SEEN, ST_SLOW = (1 << k for k in range(7))
 ACQUIRE_CYCLES = 3000       # preset, up to four bands, two calibrations, four windows
+WINDOW = 64                 # lock detector's window, CLK_CTRL cycles
+TRACK_WINDOWS = 16          # windows of tracking a try may take to LOCK
+LANDING = (6, 18)           # the band search's landing window, cells
 OUTPUTS = ("BUS_RDATA", "INIT", "PRE", "BAND", "CPT", "RCT", "RATIO", "HOLD", "FUP",
            "LOCK", "LOL", "FAIL", "REFLOST")
 SIM = os.environ.get("SIELTO_SIM", "")
@@ -35,6 +41,7 @@ class Bench:
         self.log = []            # per cycle: dict of outputs, x and the sequencer's state
         self.bus_busy = False
         self.seq = 0
+        self.last_rise = None    # ps, CLK_CTRL's last rising edge
 
     async def start(self, reset_cycles=4):
         d = self.dut
@@ -59,6 +66,7 @@ class Bench:
         while True:
             if self.chain.ref_on:
                 await Timer(half, unit="ns")
+                self.last_rise = get_sim_time("ps")
                 d.CLK_CTRL.value = 1
                 await Timer(half, unit="ns")
                 d.CLK_CTRL.value = 0
@@ -176,6 +184,18 @@ async def acquire(b, ratio_n=8):
     return b.cycle
 
 
+def runs(log, state):
+    """Lengths of the runs of consecutive log entries in state."""
+    out, n = [], 0
+    for r in log:
+        if r["state"] == state:
+            n += 1
+        elif n:
+            out.append(n)
+            n = 0
+    return out + [n] if n else out
+
+
 def tries_of(log):
     """Split the log at each entry into the sequencer's preset: the band codes each try preset."""
     tries, cur, prev = [], None, None
@@ -283,8 +303,9 @@ async def calibration_over_tap_range(dut, dt_scale):
 @cocotb.test()
 @cocotb.parametrize(corner=tuple(CORNERS), case=("gap", "too_slow"))
 async def no_landing_fails(dut, corner, case):
-    """No code lands: the search never revisits a code, FAIL after 3 tries (R5); a restart
-    with landing curves then locks and clears FAIL."""
+    """No code lands: the search never revisits a code and FAIL rises at once, with no second
+    try, since the same search would give the same answer (R5, R32); a restart with landing
+    curves then locks and clears FAIL."""
     vco = Vco(corner)
     shape = gap_shape(vco, 800.0) if case == "gap" else [0.45] * 4
     chain = Chain(corner, 8, shape=shape)
@@ -293,9 +314,10 @@ async def no_landing_fails(dut, corner, case):
     n = await b.until(lambda: u(dut.FAIL) == 1, ACQUIRE_CYCLES)
     assert n is not None, "no FAIL"
     tries = tries_of(b.log)
-    assert len(tries) == 3, f"{len(tries)} tries before FAIL"
-    for t in tries:
-        assert len(t) == len(set(t)), f"a code was revisited: {t}"
+    assert len(tries) == 1, f"{len(tries)} tries before FAIL: {tries}"
+    assert len(tries[0]) == len(set(tries[0])), f"a code was revisited: {tries[0]}"
+    last_band = max(i for i, r in enumerate(b.log) if r["state"] == S_BAND)
+    assert len(b.log) - last_band <= 3, f"FAIL {len(b.log) - last_band} cycles after the search"
     assert not any(r["LOCK"] for r in b.log)
     chain.vco.scale = [1.0] * 4
     await b.write(A_CTRL, 1)
@@ -485,3 +507,148 @@ async def holdover_keeps_code(dut):
     f_lock, f_held = chain.vco.f(u(dut.BAND), x_lock), chain.vco.f(u(dut.BAND), chain.x)
     assert lost <= 1.0, \
         f"the chain lost {lost:.1f} cells before HOLD ({n} cycles): {f_lock:.0f} MHz locked, {f_held:.0f} MHz held"
+
+
+@cocotb.test()
+async def tracking_timeout_fails(dut):
+    """A landing at cell 13.0 whose reads dither by +-0.6 cell spans two cells in every window,
+    so it never locks: each try gives up after 16 lock windows of tracking and FAIL follows the
+    third, with no LOCK and no LOL (R32)."""
+    vco = Vco("tt")
+    chain = Chain("tt", 8, shape=landing_shape(vco, 800.0, 2, 13.0), dither=0.6)
+    b = Bench(dut, chain)
+    await b.start()
+    limit = 3 * (TRACK_WINDOWS * WINDOW + 600)
+    n = await b.until(lambda: u(dut.FAIL) == 1, limit)
+    tracks = runs(b.log, S_TRACK)
+    assert n is not None, f"no FAIL in {limit} cycles; tracking stretches {tracks} cycles, LOCK never"
+    assert len(tracks) == 3, f"tracking stretches {tracks}, expected 3 tries"
+    assert max(tracks) <= TRACK_WINDOWS * WINDOW + 2, f"tracking stretches {tracks} cycles"
+    assert min(tracks) >= TRACK_WINDOWS * WINDOW - 2, f"tracking stretches {tracks} cycles"
+    assert not any(r["LOCK"] or r["LOL"] for r in b.log), "LOCK or LOL on a landing that never settles"
+    assert len(tries_of(b.log)) == 3
+
+
+@cocotb.test()
+async def ref_lost_before_lock(dut):
+    """REF stops in tracking before the try's first LOCK and the chain drains to cell 0: the lock
+    detector judges nothing while the reference is lost or before LOCK, so neither LOL nor
+    LOL_SEEN rises; on REF's return the loop locks (R32)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    n = await b.until(lambda: b.seq & 0xF == S_TRACK, ACQUIRE_CYCLES)
+    assert n is not None, "tracking not reached"
+    await b.cycles(20)
+    assert u(dut.LOCK) == 0, "locked within 20 cycles of tracking"
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.REFLOST) == 1, 20)
+    assert n is not None, "no REFLOST"
+    await b.cycles(40)
+    assert chain.x == 0.0, f"the chain held at {chain.x:.1f}: not the drained case"
+    chain.ref_on = True
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after REF's return"
+    assert not any(r["LOL"] for r in b.log), "LOL while the reference was lost or before LOCK"
+    assert not (await b.read(A_STATUS)) & ST_LOL_SEEN, "LOL_SEEN set"
+
+
+@cocotb.test()
+async def holdover_relock_outside_window(dut):
+    """REF returns 12 % high after holdover (the ring scaled by 1/1.12): the loop relocks near
+    cell 19.6, outside the landing window, so the sequencer runs the band search again, which
+    lands mid-chain; LOCK does not rise at the relock outside the window (R32)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    code = u(dut.BAND)
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.HOLD) == 1, 20)
+    assert n is not None, "no HOLD"
+    await b.cycles(50)
+    chain.vco.scale = [1 / 1.12] * 4
+    relock = chain.target(code)
+    assert relock > LANDING[1] + 1 and relock < NCELL - 1, f"relock at {relock:.1f}: not the case"
+    chain.ref_on = True
+    mark = len(b.log)
+    n = await b.until(lambda: u(dut.LOCK) == 1 and any(r["state"] == S_BAND for r in b.since(mark)),
+                      ACQUIRE_CYCLES)
+    log = b.since(mark)
+    assert n is not None, f"no band search after the relock at {chain.x:.1f} (curve {relock:.2f})"
+    first_band = next(i for i, r in enumerate(log) if r["state"] == S_BAND)
+    assert not any(r["LOCK"] for r in log[:first_band]), "LOCK at the relock outside the window"
+    landed = await b.read(A_LAND)
+    assert LANDING[0] <= landed <= LANDING[1], f"landed at {landed}"
+    assert abs(chain.x - chain.target(u(dut.BAND))) < 1.0
+
+
+@cocotb.test()
+async def status_changes_on_clk_ctrl(dut):
+    """STATUS is read from CLK_CTRL registers only: with BUS_ADDR at STATUS, BUS_RDATA changes
+    only at a CLK_CTRL rising edge through acquisition, a REF stop (the watchdog on CLK_WD) and
+    REF's return (R32)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    b.bus_busy = True
+    dut.BUS_ADDR.value = A_STATUS
+    stray, seen = [], []
+
+    async def status():
+        while True:
+            await dut.BUS_RDATA.value_change
+            t = get_sim_time("ps")
+            seen.append(t)
+            if t != b.last_rise:
+                stray.append((t, u(dut.BUS_RDATA) if known(dut.BUS_RDATA) else None))
+
+    cocotb.start_soon(status())
+    await acquire(b)
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.REFLOST) == 1, 20)
+    assert n is not None, "no REFLOST"
+    await b.cycles(40)
+    chain.ref_on = True
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after REF's return"
+    assert len(seen) >= 2, f"STATUS changed {len(seen)} times: LOCK's rise and fall not seen"
+    assert not stray, f"STATUS changed between CLK_CTRL edges: (ps, value) {stray[:4]}"
+
+
+@cocotb.test()
+@cocotb.parametrize(end=("top", "bottom"))
+async def lol_at_chain_end(dut, end):
+    """The ring drifts while locked, one cell a lock window (too slow for the 3-cell jump): the
+    chain follows to its end, where LOL rises, LOCK having held until then; the rerun locks in
+    another code (R12, R32: the chain-end detection)."""
+    chain = Chain("tt", 8)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    code = u(dut.BAND)
+    vco = chain.vco
+    cell = math.log(vco.f(code, NCELL) / vco.f(code, 0)) / NCELL    # ln f per cell
+    if end == "top":                 # ring slows: the landing climbs past cell 24
+        s_end, sign = 800.0 / vco.f(code, NCELL) * math.exp(-cell), -1
+    else:                            # ring speeds up: the landing falls past cell 0
+        s_end, sign = 800.0 / vco.f(code, 0) * math.exp(cell), 1
+    ramp = math.ceil(abs(math.log(s_end)) / cell * WINDOW)
+    mark = len(b.log)
+    for k in range(ramp + 4 * WINDOW):
+        vco.scale = [math.exp(sign * cell * min(k, ramp) / WINDOW)] * 4
+        if b.log[-1]["LOL"]:
+            break
+        await b.cycles(1)
+    vco.scale = [s_end] * 4
+    log = b.since(mark)
+    first = next((i for i, r in enumerate(log) if r["LOL"]), None)
+    assert first is not None, f"no LOL: the chain rests at {chain.x:.1f} with LOCK {u(dut.LOCK)}"
+    assert first > 0 and all(r["LOCK"] for r in log[:first]), "LOCK lost before the chain's end"
+    x = log[first - 1]["x"]
+    assert (x >= NCELL - 1) if end == "top" else (x <= 1), f"LOL with the chain at {x:.1f}"
+    seen, landing = band_reference(vco, 8, 2)
+    assert landing is not None and landing != code, f"the drifted curves land in {seen}, not the case"
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after the LOL"
+    assert u(dut.BAND) == landing and u(dut.LOL) == 0
