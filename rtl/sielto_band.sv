@@ -23,7 +23,7 @@ module sielto_band (
 
   typedef enum logic [1:0] {IDLE, PRESET, SETTLE, DECIDE} state_t;
   state_t     state;
-  logic [6:0] cnt;
+  logic [6:0] count;
   logic [3:0] visited;
   logic [1:0] next;
   logic       go_up, go_down, can_up, can_down;
@@ -43,7 +43,7 @@ module sielto_band (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state      <= IDLE;
-      cnt        <= '0;
+      count      <= '0;
       code       <= 2'd0;
       visited    <= '0;
       done       <= 1'b0;
@@ -52,7 +52,7 @@ module sielto_band (
       pos_sum    <= '0;
     end else if (abort) begin
       state <= IDLE;
-      cnt   <= '0;
+      count <= '0;
       done  <= 1'b0;
       fail  <= 1'b0;
     end else begin
@@ -63,26 +63,26 @@ module sielto_band (
           if (start) begin
             code    <= start_code;
             visited <= '0;
-            cnt     <= '0;
+            count   <= '0;
             state   <= PRESET;
           end
         PRESET: begin
-          cnt <= cnt + 7'd1;
-          if (cnt == 7'(PRESET_CYCLES - 1)) begin
-            cnt     <= '0;
+          count <= count + 7'd1;
+          if (count == 7'(PRESET_CYCLES - 1)) begin
+            count   <= '0;
             pos_sum <= '0;
             state   <= SETTLE;
           end
         end
         SETTLE: begin
-          cnt <= cnt + 7'd1;
-          if (cnt >= 7'(SETTLE_CYCLES - AVG_CYCLES)) pos_sum <= pos_sum + 9'(position);
-          if (cnt == 7'(SETTLE_CYCLES - 1)) state <= DECIDE;
+          count <= count + 7'd1;
+          if (count >= 7'(SETTLE_CYCLES - AVG_CYCLES)) pos_sum <= pos_sum + 9'(position);
+          if (count == 7'(SETTLE_CYCLES - 1)) state <= DECIDE;
         end
         DECIDE: begin
           visited[code] <= 1'b1;
           landed_pos    <= pos_avg;
-          cnt           <= '0;
+          count         <= '0;
           if (force_en || !(go_up || go_down)) begin
             done  <= 1'b1;
             state <= IDLE;

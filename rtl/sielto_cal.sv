@@ -24,7 +24,7 @@ module sielto_cal
 
   typedef enum logic [2:0] {IDLE, PRESET, START, PUMP, STOP, READ} state_t;
   state_t     state;
-  logic [4:0] cnt;
+  logic [4:0] count;
   logic [4:0] p0;
 
   assign init    = state == PRESET;
@@ -36,7 +36,7 @@ module sielto_cal
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= IDLE;
-      cnt   <= '0;
+      count <= '0;
       p0    <= '0;
       moved <= '0;
       slow  <= 1'b0;
@@ -44,7 +44,7 @@ module sielto_cal
       fail  <= 1'b0;
     end else if (abort) begin
       state <= IDLE;
-      cnt   <= '0;
+      count <= '0;
       done  <= 1'b0;
       fail  <= 1'b0;
     end else begin
@@ -54,37 +54,37 @@ module sielto_cal
         IDLE:
           if (start) begin
             slow  <= 1'b0;
-            cnt   <= '0;
+            count <= '0;
             state <= PRESET;
           end
         PRESET: begin
-          cnt <= cnt + 5'd1;
-          if (cnt == 5'(PRESET_CYCLES - 1)) begin
-            cnt   <= '0;
+          count <= count + 5'd1;
+          if (count == 5'(PRESET_CYCLES - 1)) begin
+            count <= '0;
             state <= START;
           end
         end
         START: begin                       // the preset seen through the synchroniser
-          cnt <= cnt + 5'd1;
-          if (cnt == 5'(SYNC_CYCLES - 1)) begin
+          count <= count + 5'd1;
+          if (count == 5'(SYNC_CYCLES - 1)) begin
             p0    <= position;
-            cnt   <= '0;
+            count <= '0;
             state <= PUMP;
           end
         end
         PUMP: begin
-          cnt <= cnt + 5'd1;
-          if (cnt == 5'(FUP_CYCLES - 1)) begin
-            cnt   <= '0;
+          count <= count + 5'd1;
+          if (count == 5'(FUP_CYCLES - 1)) begin
+            count <= '0;
             state <= STOP;
           end
         end
         STOP: begin
-          cnt <= cnt + 5'd1;
-          if (cnt == 5'(SYNC_CYCLES - 1)) state <= READ;
+          count <= count + 5'd1;
+          if (count == 5'(SYNC_CYCLES - 1)) state <= READ;
         end
         READ: begin
-          cnt   <= '0;
+          count <= '0;
           moved <= position - p0;
           if (position < FULL) begin
             done  <= 1'b1;

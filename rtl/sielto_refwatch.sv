@@ -9,27 +9,27 @@ module sielto_refwatch (
   localparam int unsigned SILENT = 8;  // CLK_WD cycles without an edge: lost
   localparam int unsigned BACK   = 8;  // edges seen again: returned
 
-  // Johnson count: 240 ns period, no aliasing
-  logic [2:0] jc;
+  // JOHNSON COUNT: 240 ns period, no aliasing
+  logic [2:0] johnson;
   always_ff @(posedge clk_ctrl or negedge rst_ctrl_n)
-    if (!rst_ctrl_n) jc <= '0;
-    else             jc <= {jc[1:0], ~jc[2]};
+    if (!rst_ctrl_n) johnson <= '0;
+    else             johnson <= {johnson[1:0], ~johnson[2]};
 
-  logic [2:0] jc_s, jc_last;
-  sielto_sync #(.W(3)) u_sync (.clk(clk_wd), .rst_n(rst_wd_n), .d(jc), .q(jc_s));
+  logic [2:0] johnson_s, johnson_last;
+  sielto_sync #(.W(3)) u_sync (.clk(clk_wd), .rst_n(rst_wd_n), .d(johnson), .q(johnson_s));
 
   logic       edge_seen;
   logic [3:0] silent, back;
-  assign edge_seen = jc_s != jc_last;
+  assign edge_seen = johnson_s != johnson_last;
 
   always_ff @(posedge clk_wd or negedge rst_wd_n)
     if (!rst_wd_n) begin
-      jc_last <= '0;
+      johnson_last <= '0;
       silent  <= '0;
       back    <= '0;
       reflost <= 1'b0;
     end else begin
-      jc_last <= jc_s;
+      johnson_last <= johnson_s;
       if (edge_seen) begin
         silent <= '0;
         if (reflost) begin

@@ -2,12 +2,12 @@
 module sielto_regs (
   input  logic       clk,
   input  logic       rst_n,
-  // bus
+  // BUS
   input  logic [3:0] addr,
   input  logic [7:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
-  // to the sequencer
+  // TO THE SEQUENCER
   output logic [3:0] ratio_n,      // divide ratio N, 4..8
   output logic       band_ovr_en,
   output logic [1:0] band_ovr,
@@ -16,7 +16,7 @@ module sielto_regs (
   output logic       rct_ovr_en,
   output logic [3:0] rct_ovr,
   output logic       restart,      // pulse: rerun from preset
-  // status
+  // STATUS
   input  logic       lock,
   input  logic       lol,
   input  logic       fail,
