@@ -89,6 +89,7 @@ def main():
         print(f"* failed {name}", file=sys.stderr)
     print(f"failures = {len(failed)}")
     print(f"tests = {ran}")
+    print(f"* logic at {os.environ.get('SIGNOFF_CORNER', 'tt')}: {time.time() - start:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

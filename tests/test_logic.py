@@ -318,6 +318,7 @@ async def no_landing_fails(dut, corner, case):
     assert len(tries[0]) == len(set(tries[0])), f"a code was revisited: {tries[0]}"
     last_band = max(i for i, r in enumerate(b.log) if r["state"] == S_BAND)
     assert len(b.log) - last_band <= 3, f"FAIL {len(b.log) - last_band} cycles after the search"
+    dut._log.info(f"no landing {corner} {case}: codes {tries[0]}, FAIL at cycle {len(b.log)}")
     assert not any(r["LOCK"] for r in b.log)
     chain.vco.scale = [1.0] * 4
     await b.write(A_CTRL, 1)
@@ -527,6 +528,7 @@ async def tracking_timeout_fails(dut):
     assert min(tracks) >= TRACK_WINDOWS * WINDOW - 2, f"tracking stretches {tracks} cycles"
     assert not any(r["LOCK"] or r["LOL"] for r in b.log), "LOCK or LOL on a landing that never settles"
     assert len(tries_of(b.log)) == 3
+    dut._log.info(f"tracking stretches {tracks} cycles, FAIL at cycle {len(b.log)}")
 
 
 @cocotb.test()
@@ -581,6 +583,8 @@ async def holdover_relock_outside_window(dut):
     landed = await b.read(A_LAND)
     assert LANDING[0] <= landed <= LANDING[1], f"landed at {landed}"
     assert abs(chain.x - chain.target(u(dut.BAND))) < 1.0
+    dut._log.info(f"relock at {relock:.2f} in code {code}: band search, landed at {landed} in code "
+                  f"{u(dut.BAND)}, LOCK {len(log)} cycles after REF's return")
 
 
 @cocotb.test()
@@ -614,6 +618,7 @@ async def status_changes_on_clk_ctrl(dut):
     assert n is not None, "no LOCK after REF's return"
     assert len(seen) >= 2, f"STATUS changed {len(seen)} times: LOCK's rise and fall not seen"
     assert not stray, f"STATUS changed between CLK_CTRL edges: (ps, value) {stray[:4]}"
+    dut._log.info(f"STATUS changed {len(seen)} times, each at a CLK_CTRL rising edge")
 
 
 @cocotb.test()
@@ -652,3 +657,5 @@ async def lol_at_chain_end(dut, end):
     n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
     assert n is not None, "no LOCK after the LOL"
     assert u(dut.BAND) == landing and u(dut.LOL) == 0
+    dut._log.info(f"drift to the {end}: LOL at cell {x:.2f}, {first} cycles into the drift; "
+                  f"relocked in code {landing}")
