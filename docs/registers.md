@@ -4,8 +4,8 @@ The logic (`rtl/`, SystemVerilog, one module a file) starts the loop and watches
 chain, searches the range code, calibrates the chain's cell time, sets the pump and chain taps from
 the generated table (`rtl/sielto_trim_pkg.sv`, made by `model/trim.py`), tracks lock and loss of
 lock, and holds the chain when the reference stops. It follows the architecture's logic paragraph
-(Blocks and ports) and design-review findings R5, R6, R12, R13 and R21, and the second review's
-case 3.
+(Blocks and ports) and design-review findings R5, R6, R12, R13, R21 and R32, and the second
+review's case 3.
 
 Everything runs on CLK_CTRL (REF / 4, 25 MHz) except the reference watchdog, which runs on CLK_WD
 (FB / 4). RST_N is asserted asynchronously and released through a two-flop synchroniser on each
@@ -17,17 +17,19 @@ ones in it.
 | Module | Role |
 |---|---|
 | `sielto_logic` | top: synchronisers, position count, the blocks below, output flags |
-| `sielto_seq` | preset (INIT 8 cycles, PRE mid-chain), band search, calibration, trim, landing preset, track, holdover; reruns on reset, on writes to RATIO, BAND, CPT, RCT or CTRL.RESTART, and on LOL; FAIL after 3 failed tries in a row |
+| `sielto_seq` | preset (INIT 8 cycles, PRE mid-chain), band search, calibration, trim, landing preset, track, holdover; reruns on reset, on writes to RATIO, BAND, CPT, RCT or CTRL.RESTART, and on LOL; FAIL at once when the band search finds no code, else after 3 failed tries in a row; a try with no LOCK within 16 lock windows of tracking has failed; a relock after holdover outside cells 6 to 18 reruns the band search |
 | `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read the rounded mean of the last 16 position reads: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited, fail when none lands; starts at code 2 for N ≥ 6, else code 1 |
 | `sielto_cal` | preset at CAL_PRESET, HOLD while A is read, FUP for CAL_CYCLES reference cycles at CAL_RCT, HOLD, read the cells moved; when the chain reaches cell 24, again at CAL_RCT_SLOW (slow = 1); fails if it runs out there too |
-| `sielto_lockdet` | 64-cycle windows: LOCK after 4 windows whose position spans at most 1 cell, off both ends; LOL at either end, or on a span of 3 cells in one window while locked |
+| `sielto_lockdet` | 64-cycle windows: LOCK after 4 windows whose position spans at most 1 cell, off both ends; once locked, LOL at either end or on a span of 3 cells in one window; judges nothing while REFLOST (synchronised) is high or before LOCK; a pulse at each window's end for the sequencer's time-out |
 | `sielto_refwatch` | on CLK_WD: a 3-bit Johnson count of CLK_CTRL, synchronised; 8 CLK_WD cycles with no change raise REFLOST, 8 changes clear it |
 | `sielto_regs` | 8-bit registers on a 4-bit address |
 | `sielto_sync` | two-flop synchroniser |
 
-A try fails when the band search finds no code, the calibration runs out at both taps, or LOL
-comes before the try's first LOCK. LOL after a LOCK reruns with the count of tries at zero. The
-sequencer clears LOL when it restarts, and CTRL.RESTART or any other rerunning write clears FAIL.
+A band search that finds no code raises FAIL at once: the same search would give the same
+answer. A try fails when the calibration runs out at both taps, or when tracking reaches no LOCK
+within 16 lock windows (1,024 CLK_CTRL cycles, 41 µs); FAIL follows the third failed try in a
+row. LOL comes only after a LOCK, and reruns with the count of tries at zero. The sequencer
+clears LOL when it restarts, and CTRL.RESTART or any other rerunning write clears FAIL.
 
 The trim reads the table with the ratio (N − 4), the slow flag and cells moved of the
 calibration, and the landed code and position of the band search (R21: they measure the ring's
@@ -37,8 +39,13 @@ The watchdog acts on its own clock, since CLK_CTRL stops with REF: REFLOST raise
 LOCK at the outputs directly. The held code is the locked position as read eight CLK_CTRL cycles
 earlier: CLK_CTRL stops with REF, and on its return the first reads show a chain that drained
 until HOLD; the delay keeps them out until the sequencer has seen REFLOST. When CLK_CTRL runs again the sequencer sees REFLOST, waits in holdover
-until it clears, and tracks again from the held code without a preset (a REF loss during
-acquisition restarts from preset). The Johnson count repeats every six CLK_CTRL cycles (240 ns),
+until it clears, presets the held code and tracks again (a REF loss during acquisition restarts
+from preset). The lock detector judges nothing while REFLOST is high and nothing before the
+relock's LOCK, so the drained reads of a stop before the first LOCK raise no LOL. At the relock
+the sequencer takes the rounded mean of the last 8 position reads: inside cells 6 to 18 (the band
+search's landing window) LOCK rises one cycle later; outside it, LOCK stays low and the sequencer
+reruns from preset, band search included (a reference that returns 12 % high relocks near cell
+19.6). The Johnson count repeats every six CLK_CTRL cycles (240 ns),
 longer than the slowest CLK_WD period (4 × 8 / 282 MHz = 113 ns), so a running reference never
 aliases into silence; eight silent cycles stay clear of the fastest CLK_WD (3.3 × CLK_CTRL at
 N = 4 with the ring at its top).
@@ -63,7 +70,7 @@ N = 4 with the ring at its top).
 | RATIO | out | 3 | divider code, N − 4 |
 | HOLD | out | 1 | PFD hold (holdover, calibration reads) |
 | FUP | out | 1 | PFD forced UP (calibration) |
-| LOCK | out | 1 | locked; also to the PFD's LOCK, whose slip flop stops DN when REF is missing |
+| LOCK | out | 1 | locked (tracking, relock check passed); cleared by the watchdog's REFLOST without CLK_CTRL; also to the PFD's LOCK, whose slip flop stops DN when REF is missing |
 | LOL | out | 1 | loss of lock, until the sequencer restarts |
 | FAIL | out | 1 | three failed tries; until a rerunning write or reset |
 | REFLOST | out | 1 | reference lost (CLK_WD domain) |
@@ -79,7 +86,7 @@ Reset values: INIT 1, PRE 0, BAND 0, CPT 8, RCT CAL_RCT, RATIO 4 (N = 8), HOLD 0
 | 0x2 | BAND | RW | [7] override, [1:0] code; a write reruns; with the override the search presets that code alone |
 | 0x3 | CPT | RW | [7] override, [3:0] tap; a write reruns; the override replaces the table's CPT |
 | 0x4 | RCT | RW | [7] override, [3:0] tap; a write reruns; the override replaces the table's RCT outside calibration |
-| 0x5 | STATUS | R, W1C | [0] LOCK, [1] LOL, [2] FAIL, [3] REFLOST, [4] RATIO_ERR (sticky, W1C), [5] LOL_SEEN (sticky, W1C), [6] SLOW |
+| 0x5 | STATUS | R, W1C | [0] LOCK (CLK_CTRL terms only: cleared by the synchronised REFLOST), [1] LOL, [2] FAIL, [3] REFLOST (synchronised), [4] RATIO_ERR (sticky, W1C), [5] LOL_SEEN (sticky, W1C), [6] SLOW |
 | 0x6 | POSITION | R | [4:0] ones in A |
 | 0x7 | DT | R | [4:0] cells moved in calibration, [7] SLOW (counted at CAL_RCT_SLOW) |
 | 0x8 | TAPS | R | [3:0] CPT, [7:4] RCT in use |
@@ -87,7 +94,8 @@ Reset values: INIT 1, PRE 0, BAND 0, CPT 8, RCT CAL_RCT, RATIO 4 (N = 8), HOLD 0
 | 0xA | LANDING | R | [4:0] position read by the band search where it landed |
 
 Sequencer states (SEQ[3:0]): 0 preset, 1 band search, 2 calibration, 3 trim, 4 landing preset,
-5 track, 6 holdover, 7 fail, 8 waiting for the reference during acquisition.
+5 track, 6 holdover, 7 fail, 8 waiting for the reference during acquisition, 9 held-code preset
+after holdover.
 
 ## Verification
 
@@ -108,55 +116,78 @@ gives (cells moved from dt, landing from the curves).
 | reset_outputs_known | every output known and at its reset value in reset, asynchronously, and for 400 cycles after (Icarus catches X) |
 | acquire_every_corner_ratio (3 corners × 5 ratios) | band search by the rule, landing in cells 6 to 18 (R4, R5); calibration's cells moved; taps equal to the table entry (R6, R21); LOCK |
 | calibration_over_tap_range (6 chain speeds) | cells moved, the retry at CAL_RCT_SLOW when the chain runs out, FAIL when it runs out twice (second review, case 3) |
-| no_landing_fails (3 corners × gap, too slow) | no code revisited, FAIL after 3 tries, RESTART relocks (R5) |
+| no_landing_fails (3 corners × gap, too slow) | no code revisited, FAIL at once after one search, RESTART relocks (R5, R32) |
 | ratio_change_reruns, ratio_refused, band_override, tap_overrides, reset_mid_search, lol_recovery | R12 |
 | ref_stop_and_return | REFLOST, LOCK cleared, HOLD, the chain held, relock on return (R13) |
 | holdover_keeps_code | the chain loses at most one cell before HOLD, and relocks without a preset (R13) |
+| tracking_timeout_fails | a landing at cell 13.0 read with ±0.6 cell of dither never locks: each try leaves tracking after 16 windows, FAIL after the third, no LOCK or LOL (R32) |
+| ref_lost_before_lock | REF stops in tracking before LOCK and the chain drains to cell 0: no LOL and no LOL_SEEN; LOCK after REF's return (R32) |
+| holdover_relock_outside_window | REF back 12 % high: the relock near cell 19.6 raises no LOCK and reruns the band search, which lands mid-chain (R32) |
+| status_changes_on_clk_ctrl | with BUS_ADDR at STATUS, BUS_RDATA changes only at CLK_CTRL's rising edges through lock, a REF stop and its return (R32) |
+| lol_at_chain_end (top, bottom) | the ring drifts one cell a lock window while locked: LOL at the chain's end with LOCK held until then, relock in the next code; it fails when the chain-end detection is tied off (R32) |
 
 ## Results
 
-Run: `python3 benches/logic.py` of commit 7d3e466 (the stand-in with the PFD's slip flop): 73
-tests (36 on Icarus, 36 on Verilator, the Yosys check), 0 failures; `holdover_keeps_code` loses
-0.54 cell before HOLD (tt, RCT 9). Before the slip flop (`signoff sim signoff/sielto.toml logic
---corner tt` of commit 233355a, with the model branch's curves and trim package of its commit
-cdc1760): 2 failures, both `holdover_keeps_code` (the chain drained 13.2 cells before HOLD, see
-`docs/failures/logic-holdover-drain.md`). The planted fault tests/faults/band_wrong_way.patch,
-applied to a copy of commit 7d3e466: 26 failures of 73.
+Run: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756 (the RTL of e194a02):
+85 tests (42 on Icarus, 42 on Verilator, the Yosys check), 0 failures, in 102 s of wall time and
+100 s of CPU (Icarus 32 s, Verilator 98 s, as the bench prints them). Yosys maps sielto_logic to
+3,681 generic cells (3,454 before the R32 repairs) with no latch, and no net is named as a port
+but for case (before: lock, lol, fail, rst_n).
 
-With the figures recorded on commit ec79a76 and their table, the CI run of commit 274bc04 found 2
-failures, `acquire_every_corner_ratio` at ss_hot and ratio 7 on both simulators: 700 MHz lands at
-cell 18.40 of code 2 there, at the upper quarter's edge, and the band search's single read saw 19
-with the chain's dither (docs/failures/logic-band-edge-dither.md). The band search now decides on
-the rounded mean of its last 16 reads: `python3 benches/logic.py` on the commit that follows this
-note's: 73 tests, 0 failures; the planted fault, regenerated against that file and applied to a
-copy of it: 20 failures of 73.
+The R32 cases, on the RTL before the repairs (`python3 benches/logic.py` on a copy of commit
+5d7ed11, which has the tests and the RTL of 6e86116: 20 failures of 85, the same ten cases on
+Icarus and Verilator) and after them (the run above); each line is the same on both simulators.
 
-Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the run of commit
-233355a (Icarus; Verilator gives the same): codes tried, cell landed, cells moved in calibration
-(none ran out at CAL_RCT), the taps from the table, and the CLK_CTRL cycle of LOCK from reset.
+| Case | Before (5d7ed11) | After (f8a6756) |
+|---|---|---|
+| tracking_timeout_fails | no FAIL in 4,872 cycles: 4,636 cycles in tracking, no LOCK, LOL or FAIL | three tries of 1,025 tracking cycles each, FAIL at cycle 3,438, no LOCK or LOL |
+| no_landing_fails, 3 corners × 2 cases | FAIL after three tries, each trying two codes | FAIL after one search of two codes, at cycle 162 |
+| ref_lost_before_lock | LOL and LOL_SEEN on REF's return | no LOL; LOCK after REF's return |
+| holdover_relock_outside_window | relocked at cell 19.6 and kept, no band search | no LOCK at 19.6; band search: code 3, cell 10, LOCK 793 cycles after REF's return |
+| status_changes_on_clk_ctrl | STATUS.LOCK fell at a CLK_WD edge while CLK_CTRL was stopped | 5 (Icarus) and 4 (Verilator) changes, each at a CLK_CTRL rising edge |
+| lol_at_chain_end, top and bottom | passes | LOL at cell 23.36 and 0.51, LOCK held until then; relock in code 3 and 1 |
+
+The chain-end detection tied off in a copy (`assign at_end = 1'b0;` in `sielto_lockdet`,
+`python3 benches/logic.py`): on commit e194a02, 4 failures of 85, `lol_at_chain_end` at both ends
+on both simulators ("no LOL: the chain rests at 24.0 with LOCK 1", and at 0.0). On commit 5d7ed11
+it gave 22 failures of 85: the two chain-end cases and nine of the ten repair cases on each
+simulator (`ref_lost_before_lock` passed, its LOL having come from the chain end); every test
+from before R32 passed with it, `no_landing_fails` apart, whose expectation R32 changed. The planted fault `tests/faults/band_wrong_way.patch` applies to commit e194a02
+and its copy gives 26 failures of 85.
+
+Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the run above (Icarus
+and Verilator agree): codes tried, cell landed, cells moved in calibration (none ran out at
+CAL_RCT), the taps from the table, and the CLK_CTRL cycle of LOCK from reset.
 
 | Corner | N | Codes | Cell | Moved | CPT | RCT | LOCK at cycle |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 1, 0 | 11 | 19 | 3 | 11 | 459 |
-| tt | 5 | 1 | 8 | 19 | 3 | 11 | 386 |
-| tt | 6 | 2, 1 | 14 | 19 | 6 | 10 | 459 |
-| tt | 7 | 2 | 8 | 19 | 4 | 9 | 386 |
-| tt | 8 | 2 | 13 | 19 | 7 | 8 | 382 |
-| ss_hot | 4 | 1, 0 | 11 | 17 | 11 | 6 | 459 |
-| ss_hot | 5 | 1 | 9 | 17 | 12 | 6 | 386 |
-| ss_hot | 6 | 2, 1 | 16 | 17 | 15 | 4 | 459 |
-| ss_hot | 7 | 2 | 10 | 17 | 14 | 4 | 386 |
-| ss_hot | 8 | 2 | 17 | 17 | 15 | 1 | 382 |
-| ff_cold | 4 | 1, 0 | 14 | 20 | 3 | 12 | 459 |
-| ff_cold | 5 | 1 | 11 | 20 | 2 | 12 | 386 |
-| ff_cold | 6 | 2, 1 | 15 | 20 | 3 | 12 | 459 |
-| ff_cold | 7 | 2 | 9 | 20 | 1 | 12 | 386 |
-| ff_cold | 8 | 2 | 13 | 20 | 3 | 12 | 382 |
+| tt | 4 | 1, 0 | 14 | 17 | 1 | 10 | 459 |
+| tt | 5 | 1 | 11 | 17 | 3 | 12 | 386 |
+| tt | 6 | 2, 1 | 17 | 17 | 2 | 10 | 459 |
+| tt | 7 | 2 | 11 | 17 | 5 | 10 | 386 |
+| tt | 8 | 2 | 15 | 17 | 4 | 9 | 382 |
+| ss_hot | 4 | 1 | 9 | 16 | 2 | 10 | 386 |
+| ss_hot | 5 | 1 | 17 | 16 | 5 | 10 | 386 |
+| ss_hot | 6 | 2 | 12 | 16 | 4 | 8 | 386 |
+| ss_hot | 7 | 2 | 18 | 16 | 7 | 7 | 386 |
+| ss_hot | 8 | 2, 3 | 14 | 16 | 7 | 6 | 455 |
+| ff_cold | 4 | 1, 0 | 7 | 19 | 0 | 11 | 459 |
+| ff_cold | 5 | 1, 0 | 13 | 19 | 0 | 13 | 459 |
+| ff_cold | 6 | 2, 1 | 9 | 19 | 0 | 12 | 459 |
+| ff_cold | 7 | 2, 1 | 13 | 19 | 1 | 13 | 459 |
+| ff_cold | 8 | 2 | 6 | 19 | 0 | 11 | 382 |
 
-At ss_hot the table asks for CPT 15, the top tap, at N = 6 and 8: the pump's range ends there.
+At ss_hot N = 7 the landing reads cell 18 and at ff_cold N = 8 cell 6, on the landing window's
+edges; the search's rule keeps them (docs/failures/logic-band-edge-dither.md).
 
 ![Acquisition at tt, N = 8](img/logic_acquire_tt.png)
 
-`docs/img/logic_acquire_tt.png` is the bench's plot from that run: the preset mid-chain, the
-search in code 2 landing at cell 13, the calibration from cell 2 (held, pumped 32 reference
+`docs/img/logic_acquire_tt.png` is the bench's plot from the run above: the preset mid-chain, the
+search in code 2 landing at cell 15, the calibration from cell 2 (held, pumped 32 reference
 cycles, held), the landing preset, and LOCK after four quiet windows.
+
+The logic's earlier runs and their misses are in the failure notes: `logic-holdover-drain.md`,
+`logic-lol-on-ref-return.md`, `logic-band-edge-dither.md` and the R32 notes
+(`logic-tracking-without-timeout.md`, `logic-band-failure-retried.md`,
+`logic-lol-before-first-lock.md`, `logic-relock-outside-window-kept.md`,
+`logic-status-lock-unsynchronised.md`, `logic-chain-end-lol-untested.md`).
