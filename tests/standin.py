@@ -89,7 +89,7 @@ def gap_shape(vco, f_target):
 
 
 class Chain:
-    def __init__(self, corner, ratio_n, dt_scale=1.0, shape=None, seed=1, dither=DITHER):
+    def __init__(self, corner, ratio_n, dt_scale=1.0, shape=None, seed=1, dither=DITHER, slip=True):
         self.vco = Vco(corner, shape)
         fig = self.vco.c.figures
         self.dt8 = fig["dt_ns"] * dt_scale
@@ -99,6 +99,7 @@ class Chain:
         self.x = 0.0
         self.ref_on = True
         self.slipped = False             # the PFD's slip flop: DN stopped while REF is missing
+        self.slip = slip                 # False: a PFD whose slip flop never acts
         self.rng = random.Random(seed)
         self.dither = dither
         self.settled = False
@@ -123,7 +124,7 @@ class Chain:
             self.x = float(ones)
         elif hold:
             pass
-        elif not self.ref_on and lock:
+        elif not self.ref_on and lock and self.slip:
             if not self.slipped:
                 t_fb = 1e3 * self.ratio_n / self.vco.f(code, self.x)
                 self.x -= min(rate, t_fb / self.dt(rct))

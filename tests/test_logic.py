@@ -556,6 +556,31 @@ async def ref_lost_before_lock(dut):
 
 
 @cocotb.test()
+async def ref_lost_while_locked_drained(dut):
+    """REF stops while locked and, with a PFD whose slip flop never acts, the chain drains to cell
+    0 before HOLD: the first drained read reaches the lock detector with the synchronised REFLOST,
+    and the detector judges nothing while the reference is lost, so neither LOL nor LOL_SEEN
+    rises; on REF's return the loop relocks from the held code (R32)."""
+    chain = Chain("tt", 8, slip=False)
+    b = Bench(dut, chain)
+    await b.start()
+    await acquire(b)
+    mark = len(b.log)
+    chain.ref_on = False
+    n = await b.until(lambda: u(dut.REFLOST) == 1, 20)
+    assert n is not None, "no REFLOST"
+    await b.cycles(40)
+    assert chain.x == 0.0, f"the chain held at {chain.x:.1f}: not the drained case"
+    chain.ref_on = True
+    n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
+    assert n is not None, "no LOCK after REF's return"
+    log = b.since(mark)
+    assert not any(r["LOL"] for r in log), "LOL while the reference was lost"
+    assert not (await b.read(A_STATUS)) & ST_LOL_SEEN, "LOL_SEEN set"
+    assert not any(r["state"] in (S_PRESET, S_BAND, S_CAL) for r in log), "acquired again from the start"
+
+
+@cocotb.test()
 async def holdover_relock_outside_window(dut):
     """REF returns 12 % high after holdover (the ring scaled by 1/1.12): the loop relocks near
     cell 19.6, outside the landing window, so the sequencer runs the band search again, which
