@@ -37,18 +37,19 @@ speed). Then the chain is preset to the landed position and the loop tracks.
 
 The watchdog acts on its own clock, since CLK_CTRL stops with REF: REFLOST raises HOLD and clears
 LOCK at the outputs directly. The held code is the locked position as read eight CLK_CTRL cycles
-earlier: CLK_CTRL stops with REF, and on its return the first reads show a chain that drained
-until HOLD; the delay keeps them out until the sequencer has seen REFLOST. When CLK_CTRL runs again the sequencer sees REFLOST, waits in holdover
-until it clears, presets the held code and tracks again (a REF loss during acquisition restarts
-from preset). The lock detector judges nothing while REFLOST is high and nothing before the
-relock's LOCK, so the drained reads of a stop before the first LOCK raise no LOL. At the relock
-the sequencer takes the rounded mean of the last 8 position reads: inside cells 6 to 18 (the band
-search's landing window) LOCK rises one cycle later; outside it, LOCK stays low and the sequencer
-reruns from preset, band search included (a reference that returns 12 % high relocks near cell
-19.6). The Johnson count repeats every six CLK_CTRL cycles (240 ns),
-longer than the slowest CLK_WD period (4 × 8 / 282 MHz = 113 ns), so a running reference never
-aliases into silence; eight silent cycles stay clear of the fastest CLK_WD (3.3 × CLK_CTRL at
-N = 4 with the ring at its top).
+earlier: CLK_CTRL stops with REF, and on its return the first reads show a chain that drained until
+HOLD; the delay keeps them out until the sequencer has seen REFLOST. When CLK_CTRL runs again the
+sequencer sees REFLOST, waits in holdover until it clears, presets the held code and tracks again
+(a REF loss during acquisition restarts from preset). The lock detector judges nothing while
+REFLOST is high and nothing before the relock's LOCK, so the drained reads of a stop before the
+first LOCK raise no LOL. At the relock the sequencer takes the rounded mean of the last 8 position
+reads: inside cells 6 to 18 (the band search's landing window) LOCK rises one cycle later; outside
+it, LOCK stays low and the sequencer reruns from preset, band search included (a reference that
+returns 12 % high relocks near cell 19.6).
+
+The Johnson count repeats every six CLK_CTRL cycles (240 ns), longer than the slowest CLK_WD
+period (4 × 8 / 282 MHz = 113 ns), so a running reference never aliases into silence; eight silent
+cycles stay clear of the fastest CLK_WD (3.3 × CLK_CTRL at N = 4 with the ring at its top).
 
 ## Ports of `sielto_logic`
 
@@ -105,11 +106,12 @@ latch, `check -assert`), and prints `failures` and `tests`. The analog side is `
 per CLK_CTRL cycle, the chain moves toward the landing position of N × 100 MHz on the model's VCO
 curves of the corner (model/curves.py, from the blocks bench) at the held rate 4 T / dt(RCT), with
 dt from the corner's figures; INIT presets it, HOLD freezes it, FUP pumps it up, and a stopped
-reference drains it (FB alone keeps DN high) while LOCK is low; with LOCK high (the bench feeds
-the logic's LOCK to it) it drains for one FB period at the ring's frequency and then holds, as the
-PFD's slip flop does (docs/blocks.md, PFD). The trim table's expected entry is read through a
-probe of the same package in `tests/sielto_tb.sv`, with inputs that the stand-in's own physics
-gives (cells moved from dt, landing from the curves).
+reference drains it (FB alone keeps DN high) while LOCK is low; with LOCK high (the bench feeds the
+logic's LOCK to it) it drains for one FB period at the ring's frequency and then holds, as the
+PFD's slip flop does (docs/blocks.md, PFD). Once settled, its reads dither by ±0.2 cell; the R32
+tests widen the dither or drop the slip flop where their case needs it. The trim table's expected
+entry is read through a probe of the same package in `tests/sielto_tb.sv`, with inputs that the
+stand-in's own physics gives (cells moved from dt, landing from the curves).
 
 | Test | Shows |
 |---|---|
@@ -122,38 +124,43 @@ gives (cells moved from dt, landing from the curves).
 | holdover_keeps_code | the chain loses at most one cell before HOLD, and relocks without a preset (R13) |
 | tracking_timeout_fails | a landing at cell 13.0 read with ±0.6 cell of dither never locks: each try leaves tracking after 16 windows, FAIL after the third, no LOCK or LOL (R32) |
 | ref_lost_before_lock | REF stops in tracking before LOCK and the chain drains to cell 0: no LOL and no LOL_SEEN; LOCK after REF's return (R32) |
+| ref_lost_while_locked_drained | with a PFD whose slip flop never acts, REF stops while locked and the chain drains to cell 0: no LOL or LOL_SEEN while REFLOST is high, relock from the held code (R32) |
 | holdover_relock_outside_window | REF back 12 % high: the relock near cell 19.6 raises no LOCK and reruns the band search, which lands mid-chain (R32) |
 | status_changes_on_clk_ctrl | with BUS_ADDR at STATUS, BUS_RDATA changes only at CLK_CTRL's rising edges through lock, a REF stop and its return (R32) |
 | lol_at_chain_end (top, bottom) | the ring drifts one cell a lock window while locked: LOL at the chain's end with LOCK held until then, relock in the next code; it fails when the chain-end detection is tied off (R32) |
 
 ## Results
 
-Run: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756 (the RTL of e194a02):
-85 tests (42 on Icarus, 42 on Verilator, the Yosys check), 0 failures, in 102 s of wall time and
-100 s of CPU (Icarus 32 s, Verilator 98 s, as the bench prints them). Yosys maps sielto_logic to
+Run: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b (the RTL of e194a02):
+87 tests (43 on Icarus, 43 on Verilator, the Yosys check), 0 failures, in 103 s of wall time and
+99 s of CPU (Icarus 29 s, Verilator 98 s, as the bench prints them). Yosys maps sielto_logic to
 3,681 generic cells (3,454 before the R32 repairs) with no latch, and no net is named as a port
 but for case (before: lock, lol, fail, rst_n).
 
 The R32 cases, on the RTL before the repairs (`python3 benches/logic.py` on a copy of commit
 5d7ed11, which has the tests and the RTL of 6e86116: 20 failures of 85, the same ten cases on
-Icarus and Verilator) and after them (the run above); each line is the same on both simulators.
+Icarus and Verilator; `ref_lost_while_locked_drained`, added in 496a67b, on a copy of 5d7ed11's
+RTL alone) and after them (the run above); each line is the same on both simulators.
 
-| Case | Before (5d7ed11) | After (f8a6756) |
+| Case | Before (6e86116's RTL) | After (496a67b) |
 |---|---|---|
 | tracking_timeout_fails | no FAIL in 4,872 cycles: 4,636 cycles in tracking, no LOCK, LOL or FAIL | three tries of 1,025 tracking cycles each, FAIL at cycle 3,438, no LOCK or LOL |
 | no_landing_fails, 3 corners × 2 cases | FAIL after three tries, each trying two codes | FAIL after one search of two codes, at cycle 162 |
 | ref_lost_before_lock | LOL and LOL_SEEN on REF's return | no LOL; LOCK after REF's return |
+| ref_lost_while_locked_drained | LOL while the reference was lost | no LOL; relock from the held code |
 | holdover_relock_outside_window | relocked at cell 19.6 and kept, no band search | no LOCK at 19.6; band search: code 3, cell 10, LOCK 793 cycles after REF's return |
 | status_changes_on_clk_ctrl | STATUS.LOCK fell at a CLK_WD edge while CLK_CTRL was stopped | 5 (Icarus) and 4 (Verilator) changes, each at a CLK_CTRL rising edge |
 | lol_at_chain_end, top and bottom | passes | LOL at cell 23.36 and 0.51, LOCK held until then; relock in code 3 and 1 |
 
-The chain-end detection tied off in a copy (`assign at_end = 1'b0;` in `sielto_lockdet`,
-`python3 benches/logic.py`): on commit e194a02, 4 failures of 85, `lol_at_chain_end` at both ends
-on both simulators ("no LOL: the chain rests at 24.0 with LOCK 1", and at 0.0). On commit 5d7ed11
-it gave 22 failures of 85: the two chain-end cases and nine of the ten repair cases on each
-simulator (`ref_lost_before_lock` passed, its LOL having come from the chain end); every test
-from before R32 passed with it, `no_landing_fails` apart, whose expectation R32 changed. The planted fault `tests/faults/band_wrong_way.patch` applies to commit e194a02
-and its copy gives 26 failures of 85.
+The chain-end detection tied off in a copy (`assign at_end = 1'b0;` in `sielto_lockdet`, `python3
+benches/logic.py`): on commit 496a67b, 4 failures of 87, `lol_at_chain_end` at both ends on both
+simulators ("no LOL: the chain rests at 24.0 with LOCK 1", and at 0.0). On commit 5d7ed11 it gave 22
+failures of 85: the two chain-end cases and nine of the ten repair cases on each simulator
+(`ref_lost_before_lock` passed, its LOL having come from the chain end); every test from before R32
+passed with it, `no_landing_fails` apart, whose expectation R32 changed. With the lock detector's
+REFLOST input ignored in a copy of 496a67b, `ref_lost_while_locked_drained` fails on both
+simulators. The planted fault `tests/faults/band_wrong_way.patch` applies to commit 496a67b and its
+copy gives 26 failures of 87.
 
 Acquisition on the stand-in, as logged by `acquire_every_corner_ratio` in the run above (Icarus
 and Verilator agree): codes tried, cell landed, cells moved in calibration (none ran out at

@@ -7,5 +7,5 @@
   the search reads the same curves each time and gives the same answer.
 - Fix: a band failure raises FAIL at once; retries stay for the calibration, the tracking
   time-out and loss of lock (`rtl/sielto_seq.sv`, commit e194a02). The test now expects one search.
-- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756:
+- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b:
   one search of two codes, FAIL at cycle 162 in all six cases on both simulators.

@@ -9,7 +9,7 @@
   for the jump rule, until the landing leaves the chain at the top and, in a second case, at the
   bottom; LOL must rise at the end with LOCK held until then, and the rerun must lock in the next
   code.
-- Run that showed it: the tie-off in a copy of commit e194a02, `python3 benches/logic.py`:
-  4 failures of 85, `lol_at_chain_end` at both ends on both simulators ("no LOL: the chain rests
+- Run that showed it: the tie-off in a copy of commit 496a67b, `python3 benches/logic.py`:
+  4 failures of 87, `lol_at_chain_end` at both ends on both simulators ("no LOL: the chain rests
   at 24.0 with LOCK 1", and at 0.0); without the tie-off (`signoff sim signoff/sielto.toml logic
-  --corner tt` on commit f8a6756) LOL rises at cell 23.36 and 0.51.
+  --corner tt` on commit 496a67b) LOL rises at cell 23.36 and 0.51.

@@ -9,7 +9,7 @@
 - Fix: at the relock's LOCK the sequencer takes the rounded mean of the last 8 position reads;
   outside cells 6 to 18 it reruns from preset (band search, calibration, trim), and LOCK stays
   low until that check has passed (`rtl/sielto_seq.sv`, `rtl/sielto_logic.sv`, commit e194a02).
-- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756:
+- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b:
   no LOCK at cell 19.6; the band search landed in code 3 at cell 10, LOCK 793 CLK_CTRL cycles
   after REF's return, on both simulators; `ref_stop_and_return` (a relock inside the window)
   still relocks without a preset.

@@ -10,6 +10,6 @@
   LOCK port keeps the watchdog's term, since it must clear while CLK_CTRL is stopped
   (`rtl/sielto_logic.sv`, commit e194a02). The flow's 15 ns bound from CLK_WD to BUS_RDATA now
   has no path to constrain.
-- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756:
+- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b:
   STATUS changed 5 times on Icarus and 4 on Verilator through lock, a REF stop and its return,
   each at a CLK_CTRL rising edge.

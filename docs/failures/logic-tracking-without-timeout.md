@@ -10,6 +10,6 @@
 - Fix: the lock detector pulses at each window's end, and the sequencer fails a try that reaches
   no LOCK within 16 windows of tracking (1,024 cycles, 41 µs); FAIL follows the third failed try
   (`rtl/sielto_seq.sv`, commit e194a02).
-- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit f8a6756:
-  three tries of 1,025 tracking cycles each, FAIL at cycle 3,438, no LOCK or LOL; 85 tests,
+- Run that showed the fix: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b:
+  three tries of 1,025 tracking cycles each, FAIL at cycle 3,438, no LOCK or LOL; 87 tests,
   0 failures.
