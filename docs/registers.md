@@ -131,11 +131,11 @@ stand-in's own physics gives (cells moved from dt, landing from the curves).
 
 ## Results
 
-Run: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b (the RTL of e194a02):
-87 tests (43 on Icarus, 43 on Verilator, the Yosys check), 0 failures, in 103 s of wall time and
-99 s of CPU (Icarus 29 s, Verilator 98 s, as the bench prints them). Yosys maps sielto_logic to
-3,681 generic cells (3,454 before the R32 repairs) with no latch, and no net is named as a port
-but for case (before: lock, lol, fail, rst_n).
+Run: `signoff sim signoff/sielto.toml logic --corner tt` on commit 496a67b (the RTL of e194a02): 87
+tests (43 on Icarus, 43 on Verilator, the Yosys check), 0 failures, in 103 s of wall time and 99 s
+of CPU (the bench's running time: Yosys and Icarus done at 29 s, Verilator at 98 s). Yosys maps
+sielto_logic to 3,681 generic cells (3,454 before the R32 repairs) with no latch, and no net is
+named as a port but for case (before: lock, lol, fail, rst_n).
 
 The R32 cases, on the RTL before the repairs (`python3 benches/logic.py` on a copy of commit
 5d7ed11, which has the tests and the RTL of 6e86116: 20 failures of 85, the same ten cases on
