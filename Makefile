@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-fit loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -82,10 +82,15 @@ jitter: netlists layouts
 	@signoff sim signoff/sielto.toml jitter --corner tt; status=$$?; mkdir -p docs/img; \
 	cp build/signoff/sielto.sim.jitter/spec/jitter/tt/phase_noise_tt.png docs/img/phase_noise_tt.png && echo "plot: docs/img/phase_noise_tt.png"; \
 	exit $$status
+# The settling run's fit moved by 0.2 cell (design review R38), in the bench's copy of the fit: the
+# gap between the runs' settled cells (cell_gap_runs) must show it.
+loop-fit: netlists layouts
+	LOOP_FIT_SHIFT=0.2 signoff sim signoff/sielto.toml loop --corner tt --out build/loop-fit
+
 # The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.
 loop-quarter: netlists layouts
-	LOOP_LANDING=0.875 signoff sim signoff/sielto.toml loop --corner ss_hot
+	LOOP_RUN=whole LOOP_LANDING=0.875 signoff sim signoff/sielto.toml loop --corner ss_hot
 	@cp build/signoff/sielto.sim.loop/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
 
 # Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).

@@ -1,30 +1,11 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the whole transistor loop locking at 800 MHz (ratio 8) at one corner.
-
-Benches share nothing, so this one measures the VCO curves again with the real bias block in front
-of the ring (meas_landing, design review R17), picks the range code where 800 MHz lands nearest
-mid-chain, presets the chain one cell below the landing cell, and releases INIT so that the first
-reference edge leads the feedback edge by 2 ns (both errors push the same way). Taps stay at the
-middle (CPT = RCT = 8): the rows are untrimmed. REF enters through a kit inverter fed by the
-bench's pulse source, and the phase is read at that inverter's output (R20). Everything runs with
-the kit's default options from the preset's operating point (R18): INIT holds the ring stopped and
-the divider cleared, so that state is defined in the circuit, and the release starts the ring.
-Figures, as the specification reads them:
-  locked          1 when, over the last 500 ns, |phase error| <= 150 ps and the chain moves < 1 cell
-  lock_time_ns    from release to the first reference edge after which |error| stays <= 150 ps
-  static_phase_ps mean phase error (t_FB - t_REF) over the last 50 reference cycles
-  spur_dbc        phase modulation at 100 MHz from CLK_OUT's edge times over the last 64 cycles
-  power_mw        mean supply power over the last 64 cycles, CLK_OUT into 100 fF
-  landing_cell, final_position, landing_gap_cells   predicted and settled cell, and their gap
-  wall_s          the bench's own wall time
-LOOP_LANDING=0.875 (make loop-quarter) moves the reference a little off 100 MHz so that the
-predicted landing falls at that fraction of its cell (design review R22).
-`--standin` runs the behavioural loop of benches/standins.spice instead (a bench aid).
-"""
 import argparse
+import math
 import os
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +21,15 @@ T_REL = 2e-9         # INIT's fall (the release) in both passes
 T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
 T_RUN = 2.0e-6       # after the release, within the plan's 3 us: lock within 1.5 us, then the 500 ns window
 ERROR_WINDOW = 150e-12
+T_SETTLE = 0.8e-6    # settling run after the release: locks took 44 to 124 ns, then the 500 ns window
+SETTLE_STEP = 200e-12  # longest step: edges set shorter ones
+SETTLE_LEVELS = ["chain", "intpath", "refdiv4"]
+PROP_POINTS = (-0.5, -0.2, 0.0, 0.2, 0.5)   # PROP from VDD/2 for the fit (V)
+N_TRANSISTOR = 30    # transistor run: reference cycles from the first edge
+N_JUDGED = 16        # its last cycles, judged
+EARLY = 100e-12      # its first reference edge ahead of a feedback edge
+T_PASS1_TRANS = 12e-9  # its first pass (and the settling run's): the first feedback edge, 6 to 8 ns
+T_PROBE = 10.5e-9    # a reference edge in that pass, after that edge: the REF inverter's delay
 LEVELS = ["chain", "intpath", "vco", "divider", "refdiv4", "sielto"]
 PORTS = ("REF EN INIT HOLD FUP LOCK " + " ".join(f"PRE{k}" for k in range(24)) +
          " BAND0 BAND1 CPT0 CPT1 CPT2 CPT3 RCT0 RCT1 RCT2 RCT3 RATIO0 RATIO1 RATIO2 CLK_OUT FB CLK_CTRL CLK_WD " +
@@ -58,12 +48,16 @@ def ref_source(vdd, t_first, t_ref):
 
 
 def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RATIO, ics=(), step=25e-12,
-         init=None, hold=None):
+         init=None, hold=None, osc=None):
     """The loop's deck. t_ref0: the first reference edge of a 100 MHz pulse, or the REF source's lines;
-    init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low."""
+    init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low; osc: the
+    fitted oscillator's subcircuit, which makes it the settling run's deck (sielto_settle)."""
     vdd = c["vdd"]
-    lines = [f"* Sielto loop, ratio {4 + ratio}, {c['name']}", ngs.preamble([] if standin else LEVELS)]
-    if standin:
+    levels = SETTLE_LEVELS if osc else [] if standin else LEVELS
+    lines = [f"* Sielto loop, ratio {4 + ratio}, {c['name']}", ngs.preamble(levels)]
+    if osc:
+        lines += [f'.include "{ngs.ROOT / "benches" / "settle.spice"}"', osc]
+    elif standin:
         lines.append(f'.include "{ngs.ROOT / "benches" / "standins.spice"}"')
         lines.append(f'.include "{Path(os.environ["PDK_ROOT"]) / ngs.KIT_CELLS}"')
     lines += [f"Vdda VDDA 0 {vdd}", f"Vddd VDDD 0 {vdd}", "Vss VSS 0 0", f"Ven EN 0 {vdd}",
@@ -75,18 +69,23 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
         lines.append(f"Vpre{k} PRE{k} 0 {vdd if k < preset else 0}")
     for name_, value, n in (("BAND", band, 2), ("CPT", TAP, 4), ("RCT", TAP, 4), ("RATIO", ratio, 3)):
         lines += [f"V{name_.lower()}{k} {name_}{k} 0 {vdd * b}" for k, b in enumerate(bits(value, n))]
-    lines += [f"xs {PORTS} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
-    pos = "v(xs.pos)" if standin else meas_landing.position(vdd)
+    top = "sielto_settle" if osc else "sielto_bhv" if standin else "sielto"
+    lines += [f"xs {PORTS} {top}", "Cload CLK_OUT 0 100f"]
+    pos = "v(xs.pos)" if standin and not osc else meas_landing.position(vdd)
+    out = "v(xs.ph)" if osc else "v(clk_out)"   # the settling run's output: its phase in cycles
     # Keep only what the analysis reads: the loop has about a thousand nodes.
-    kept = ["v(ref)", "v(fb)", "v(clk_out)", "v(xs.prop)", "i(vdda)", "i(vddd)"]
-    kept += ["v(xs.pos)"] if standin else [f"v(xs.b{k})" for k in range(24)]
+    kept = ["v(ref)", "v(fb)", out, "v(xs.prop)", "i(vdda)", "i(vddd)"]
+    kept += ["v(xs.pos)"] if standin and not osc else [f"v(xs.b{k})" for k in range(24)]
     lines.append(".save " + " ".join(kept))
     if ics:
         lines.append(".ic " + " ".join(ics))
     # KLU is the solver, not a tolerance: the kit's default options otherwise.
-    lines += [".options klu", f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
+    # The fitted oscillator's edges come from B sources, which set no breakpoint: trtol 1 (the value
+    # ngspice itself takes beside XSPICE models) lets the truncation error find them.
+    options = ".options klu trtol=1" if osc else ".options klu"
+    lines += [options, f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) v(clk_out) v(xs.prop) pos i(vdda) i(vddd)",
+              f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) {out} v(xs.prop) pos i(vdda) i(vddd)",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -96,7 +95,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 # attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
 
 
-def _solve(name, head, minutes):
+def _solve(name, head, minutes, least=500):
     """Node voltages of the operating point of the deck's head (kit's default options, KLU)."""
     lines = head + [".options klu", ".control", "set num_threads=1", "set wr_vecnames",
                     "set wr_singlescale", "op", f"wrdata {name}.dat all", "echo done = 1",
@@ -115,16 +114,16 @@ def _solve(name, head, minutes):
         if k == "time" or "#" in k or "(" in k or ":" in k:
             continue
         state.append(f"v({k})={v:.6g}")
-    if len(state) < 500:
+    if len(state) < least:
         raise ngs.BenchError(f"{name}: the operating point gave only {len(state)} node voltages")
     return state
 
 
-def start_state(name, text, minutes=30):
+def start_state(name, text, minutes=30, least=500):
     """The deck's operating point (INIT high at time 0), as .ic entries of every node."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
-    return _solve(name, head, minutes)
+    return _solve(name, head, minutes, least)
 
 
 def with_state(text, ics):
@@ -176,7 +175,55 @@ def largest_spur(out, phase, t_ref, cycles):
     return max(tones)
 
 
-def analyse(w, vdd, t_rel, t_ref0, t_ref):
+def phase_edges(t, cycles, t_from):
+    """Times at which the oscillator's phase (cycles) passes each whole cycle after t_from."""
+    sel = t > t_from
+    t, cycles = t[sel], cycles[sel]
+    if len(t) < 2 or not np.all(np.diff(cycles) > 0):
+        raise ngs.BenchError("the oscillator's phase does not rise steadily after the release")
+    k = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(k, cycles, t)
+
+
+def output_phase(out):
+    """Phase deviation (rad) of the output's edges from a straight line, and the mean period."""
+    if len(out) < 16:
+        raise ngs.BenchError(f"only {len(out)} output edges to judge")
+    k = np.arange(len(out))
+    line = np.polyfit(k, out, 1)
+    return 2 * np.pi * (out - np.polyval(line, k)) / line[0], float(line[0])
+
+
+def tone_dbc(out, phase, f):
+    """The phase modulation of edges `out` at frequency f, as the sideband in dBc."""
+    return float(20 * np.log10(max(np.abs(np.sum(phase * np.exp(-2j * np.pi * f * out))) / len(out), 1e-12)))
+
+
+def wander(e):
+    """Peak-to-peak and rms of the phase error (s); any missing edge fails."""
+    e = np.asarray(e, dtype=float)
+    if len(e) < 2 or not np.all(np.isfinite(e)):
+        raise ngs.BenchError("the phase error has missing edges where the wander is judged")
+    return float(np.ptp(e)), float(np.std(e))
+
+
+def edges_per_reference(ref, out):
+    """Output edges in each reference cycle [ref[k], ref[k+1])."""
+    if len(ref) < 2:
+        raise ngs.BenchError("fewer than two reference edges to count output edges between")
+    return np.diff(np.searchsorted(np.sort(out), ref))
+
+
+def spurs(out, t_ref, cycles):
+    """Reference spur, largest spur and its offset (MHz) over output edges `out`."""
+    phase, period = output_phase(out)
+    worst, offset = largest_spur(out, phase, t_ref, cycles)
+    return dict(spur_dbc=tone_dbc(out, phase, 1 / t_ref), f_out_mhz=1e-6 / period, spur_max_dbc=worst,
+                spur_max_offset_mhz=offset)
+
+
+def analyse(w, vdd, t_rel, t_ref0, t_ref, out=None):
+    """The rows' figures of a run from the preset. out: the output's edges (default CLK_OUT's)."""
     ref, e = errors(w, vdd, t_ref0 - 1e-9, t_ref)
     if len(ref) < 90:
         raise ngs.BenchError(f"too few reference edges: {len(ref)}")
@@ -196,27 +243,21 @@ def analyse(w, vdd, t_rel, t_ref0, t_ref):
         fig["static_phase_ps"] = float(np.mean(e[-50:]) * 1e12)
     # Spur: the output's edge times over the last 64 reference cycles, less a straight line.
     t0 = ref[-64]
-    out = rising(w["t"], w["out"], vdd / 2)
-    out = out[out >= t0]
-    k = np.arange(len(out))
-    period = np.polyfit(k, out, 1)[0]
-    dev = out - np.polyval(np.polyfit(k, out, 1), k)
-    phase = 2 * np.pi * dev / period
-    tone = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * out / t_ref))) / len(out)
-    fig["spur_dbc"] = float(20 * np.log10(max(tone / 2, 1e-12)))
-    fig["f_out_mhz"] = 1e-6 / period
-    worst, offset = largest_spur(out, phase, t_ref, 64)
-    fig["spur_max_dbc"], fig["spur_max_offset_mhz"] = worst, offset
+    out = rising(w["t"], w["out"], vdd / 2) if out is None else out
+    fig.update(spurs(out[out >= t0], t_ref, 64))
     # Wander: the noiseless loop's phase error over its last 50 cycles
-    last50 = e[-50:]
-    if np.all(np.isfinite(last50)):
-        fig["wander_pp_ps"] = float(np.ptp(last50) * 1e12)
-        fig["wander_rms_ps"] = float(np.std(last50) * 1e12)
-    # Power: mean of the supplies' power over the same cycles (the bench's REF inverter included).
+    if np.all(np.isfinite(e[-50:])):
+        pp, rms = wander(e[-50:])
+        fig["wander_pp_ps"], fig["wander_rms_ps"] = pp * 1e12, rms * 1e12
+    fig["power_mw"] = power_mw(w, vdd, t0)
+    return fig, ref, e
+
+
+def power_mw(w, vdd, t0):
+    """Mean power of both supplies from t0 (the bench's REF inverter included)."""
     sel = w["t"] >= t0
     p = -vdd * (w["idda"][sel] + w["iddd"][sel])
-    fig["power_mw"] = float(np.trapezoid(p, w["t"][sel]) / (w["t"][sel][-1] - w["t"][sel][0]) * 1e3)
-    return fig, ref, e
+    return float(np.trapezoid(p, w["t"][sel]) / (w["t"][sel][-1] - w["t"][sel][0]) * 1e3)
 
 
 def plot(w, ref, e, t_rel, path, title):
@@ -240,12 +281,159 @@ def plot(w, ref, e, t_rel, path, title):
     plt.close(f)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", action="store_true", help="the behavioural loop (a bench aid)")
-    args = parser.parse_args()
-    c = ngs.corner()
-    start = time.time()
+# ---- THE SETTLING RUN: fitted oscillator and divider, every other block transistors ----
+
+def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
+    """The settling run's oscillator and divider, fitted at this corner: f = F(position) G(PROP), F
+    interpolated in log between the measured positions, G the frequency at each PROP over the
+    frequency at VDD/2. F is held at zero while INIT is high. PH integrates f - F_OUT (cycles, so
+    it stays small): the output's cycle count is PH + F_OUT t. FBI falls at the middle of every
+    eighth cycle (FB, behind the kit inverter, rises there) and is low while INIT holds the phase,
+    so FB starts high as from the cleared divider."""
+    lo, hi = meas_landing.RAILS[0] * vdd, meas_landing.RAILS[1] * vdd
+    order = np.argsort(pos)
+    pos, lnf = np.asarray(pos, float)[order] + shift, np.log(np.asarray(f_mhz, float)[order] * 1e6)
+    table = ", ".join(f"{x:.4f},{y:.6f}" for x, y in zip(pos, lnf))
+    gtable = ", ".join(f"{x:.4f},{y:.6f}" for x, y in zip(props, gains))
+    f0 = F_OUT * 1e6
+    b = " ".join(f"B{k}" for k in range(24))
+    total = "+".join(f"v(B{k})" for k in range(24))
+    return "\n".join([
+        f".subckt osc_fit {b} PROP INIT PH FBI VSS",
+        f"Bpos POS VSS V=({24 * hi:.5f}-({total}))/{hi - lo:.5f}",
+        f"Bf F VSS V=v(INIT) > {vdd / 2:.4f} ? 0 : "
+        f"1e-9*exp(pwl(v(POS), {table}))*max(pwl(v(PROP), {gtable}), 0.2)",
+        "Bph VSS PH I=time > 0 ? v(F) - " + f"{f0 * 1e-9:.6g} : 0",
+        "Cph PH VSS 1n",
+        "Rph PH VSS 1e12",
+        "Rpos POS VSS 1G",   # a diagonal entry for .ic under KLU
+        "Rf F VSS 1G",
+        f"Bfb FBI VSS V={vdd / 2:.4f}*(1-tanh(100*sin(0.785398163*(v(PH)+{f0:.6g}*time+3.5))))",
+        ".ends osc_fit"])
+
+
+def settling_run(c, band, land, f_ref, fit):
+    """The preset one cell below the landing, the first reference edge 2 ns before a feedback edge."""
+    vdd, t_ref, t_rel = c["vdd"], 1e-6 / f_ref, T_REL
+    preset = int(round(land)) - 1
+    d = deck(c, False, band, preset, t_rel, 1e-3, t_rel + T_PASS1_TRANS, "settle_preset", t_ref, osc=fit,
+             step=SETTLE_STEP)
+    ics = start_state("settle_op", d, least=200)
+    pre = simulate(c, "settle_preset", with_state(d, ics), t_rel + T_PASS1_TRANS)
+    fb = rising(pre["t"], pre["fb"], vdd / 2)
+    later = fb[fb >= t_rel + 3e-9]
+    if not len(later):
+        raise ngs.BenchError("settle: no feedback edge 3 ns or more after the release")
+    t_ref0 = float(later[0]) - 2e-9
+    t_stop = t_rel + T_SETTLE
+    w = simulate(c, "settle", with_state(deck(c, False, band, preset, t_rel, t_ref0, t_stop, "settle", t_ref, osc=fit,
+                                              step=SETTLE_STEP), ics), t_stop)
+    out = phase_edges(w["t"], w["out"] + F_OUT * 1e6 * w["t"], t_rel + 1e-9)
+    fig, ref, e = analyse(w, vdd, t_rel, t_ref0, t_ref, out=out)
+    fig.pop("power_mw")
+    fig["first_error_ps"] = e[0] * 1e12
+    plot(w, ref, e, t_rel, ngs.workdir() / f"lock_settle_{c['name']}.png",
+         f"Sielto settling run (fitted oscillator and divider), {c['name']}: band {band}, predicted {land:.2f}, "
+         f"preset {preset}")
+    return fig
+
+
+# ---- THE TRANSISTOR RUN: every block transistors, started in lock ----
+
+def transistor_run(c, band, land, f_ref):
+    """Chain, active pair and PROP at the transistor curves' landing; HOLD until 2 ns before the
+    first reference edge, which comes 100 ps before a feedback edge of the first pass."""
+    from step import lock_ics
+    vdd, t_ref = c["vdd"], 1e-6 / f_ref
+    preset = int(math.floor(min(max(land, 0.0), 24.0) + 0.5))
+    init = f"Vinit INIT 0 PWL(0 {vdd} 10p 0)"
+
+    def tdeck(name, t_stop, hold_until, t_first):
+        hold = f"Vhold HOLD 0 PWL(0 {vdd} {hold_until:.9e} {vdd} {hold_until + 50e-12:.9e} 0)"
+        return deck(c, False, band, preset, 1.0, t_first, t_stop, name, t_ref, init=init, hold=hold)
+
+    d = tdeck("trans_pass1", T_PASS1_TRANS, 1.0, T_PROBE)
+    ics = start_state("trans_op", d)
+    held = {i.split("=")[0] for i in lock_ics(vdd, land)}
+    ics = [i for i in ics if i.split("=")[0] not in held] + lock_ics(vdd, land)
+    p1 = simulate(c, "trans_pass1", with_state(d, ics), T_PASS1_TRANS)
+    fb = rising(p1["t"], p1["fb"], vdd / 2)
+    fb = fb[(fb > 4e-9) & (fb < T_PROBE - 0.5e-9)]
+    probe = rising(p1["t"], p1["ref"], vdd / 2)
+    if not len(fb) or len(probe) != 1:
+        raise ngs.BenchError(f"transistor run: {len(fb)} feedback edges between 4 ns and the probe, "
+                             f"{len(probe)} probe edges in the first pass")
+    delay = float(probe[0]) - T_PROBE
+    # REF's edge 100 ps before that feedback edge: the pulse leads it by the inverter's delay
+    t_first = float(fb[-1]) - EARLY - delay
+    t_stop = t_first + N_TRANSISTOR * t_ref + 3e-9
+    w = simulate(c, "trans", with_state(tdeck("trans", t_stop, t_first - 2e-9, t_first), ics), t_stop)
+    ref, e = errors(w, vdd, t_first - 1e-9, t_ref)
+    ref, e = ref[:N_TRANSISTOR + 1], e[:N_TRANSISTOR + 1]
+    if len(ref) < N_TRANSISTOR + 1:
+        raise ngs.BenchError(f"transistor run: {len(ref)} reference edges of {N_TRANSISTOR + 1}")
+    fig = judge_short(w, vdd, ref, e, t_ref, N_JUDGED)
+    fig["ref_delay_ps"] = delay * 1e12
+    return fig, ref, e
+
+
+def judge_short(w, vdd, ref, e, t_ref, judged):
+    """Figures of a run started in lock: output edges per reference cycle, the first correction,
+    and static phase, wander, spurs, position and power over the last `judged` cycles."""
+    out = rising(w["t"], w["out"], vdd / 2)
+    counts = edges_per_reference(ref, out)
+    fig = dict(edges_per_ref=float(np.mean(counts)), edge_count_misses=float(np.sum(counts != RATIO + 4)),
+               first_error_ps=float(e[0] * 1e12))
+    before = np.interp(ref[0] - 0.2e-9, w["t"], w["prop"])
+    after = np.interp(ref[0] + 3e-9, w["t"], w["prop"])
+    fig["prop_step_mv"] = float((after - before) * 1e3)
+    fig["error_change_ps"] = float((e[1] - e[0]) * 1e12)
+    pp, rms = wander(e[-judged:])
+    fig.update(static_phase_ps=float(np.mean(e[-judged:]) * 1e12), wander_pp_ps=pp * 1e12, wander_rms_ps=rms * 1e12)
+    t0 = ref[-judged - 1]
+    fig.update(spurs(out[(out >= t0) & (out < ref[-1])], t_ref, judged))
+    sel = (w["t"] >= t0) & (w["t"] <= ref[-1])
+    fig["final_position"] = float(np.mean(w["pos"][sel]))
+    fig["power_mw"] = power_mw({k: v[w["t"] <= ref[-1]] for k, v in w.items()}, vdd, t0)
+    return fig
+
+
+def two_runs(c, start):
+    """The specification's two-run form: the settling run and the transistor run."""
+    props = [c["vdd"] / 2 + d for d in PROP_POINTS]
+    curves, band, land, f_prop = meas_landing.curves(c, F_OUT, props=props, coarse=6)
+    f_mid = f_prop[PROP_POINTS.index(0.0)]
+    gains = [f / f_mid for f in f_prop]
+    pos, f = curves[band]
+    shift = float(os.environ.get("LOOP_FIT_SHIFT", "0"))
+    fit = osc_fit(c["vdd"], pos, f, props, gains, shift)
+    (ngs.workdir() / "osc_fit.spice").write_text(fit + "\n")
+    print(f"* band {band}, 800 MHz lands at cell {land:.2f}; fitted on {len(pos)} positions and "
+          f"{len(props)} PROP points, shift {shift:+.2f} cell", file=sys.stderr)
+    f_ref = F_OUT / 8
+    jobs = int(os.environ.get("SIELTO_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
+        settle = pool.submit(settling_run, c, band, land, f_ref, fit)
+        trans = pool.submit(transistor_run, c, band, land, f_ref)
+        s = settle.result()
+        t, ref, e = trans.result()
+    kp_sign = np.sign(gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)])
+    right = t["prop_step_mv"] * kp_sign > 0 and t["error_change_ps"] < 0 and t["first_error_ps"] > 0
+    fig = {k: s[k] for k in ("locked", "lock_time_ns", "static_phase_ps", "spur_dbc") if k in s}
+    fig.update({f"{k}_settle": v for k, v in s.items() if k not in fig})
+    fig["landing_gap_cells_settle"] = s["final_position"] - land
+    fig["power_mw"] = t.pop("power_mw")
+    fig.update({f"{k}_transistor": v for k, v in t.items()})
+    fig.update(correction_right_transistor=1.0 if right else 0.0,
+               landing_gap_cells_transistor=t["final_position"] - land,
+               cell_gap_runs=t["final_position"] - s["final_position"],
+               band=band, landing_cell=land, fit_shift_cells=shift, kp_rel_per_v=float(
+                   (gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)]) / 0.4))
+    return fig
+
+
+def whole(c, args):
+    """The whole transistor loop from the preset (LOOP_RUN=whole), or the stand-ins (--standin)."""
     quarter = os.environ.get("LOOP_LANDING")
     if args.standin:
         band, land, f_ref = 0, 24 * np.log2(F_OUT / 560.0), 100.0
@@ -291,10 +479,25 @@ def main():
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
          f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz: "
          f"band {band}, predicted {land:.2f}, preset {preset}")
+    return fig
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--standin", action="store_true", help="the behavioural loop (a bench aid)")
+    args = parser.parse_args()
+    c = ngs.corner()
+    start = time.time()
+    mode = os.environ.get("LOOP_RUN", "two")
+    if mode not in ("two", "whole"):
+        raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'two' (the default) or 'whole'")
+    fig = whole(c, args) if mode == "whole" or args.standin else two_runs(c, start)
     fig["wall_s"] = time.time() - start
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fig["cpu_s"] = children.ru_utime + children.ru_stime
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")
-    print(f"* loop at {c['name']}: {fig['wall_s']:.0f} s", file=sys.stderr)
+    print(f"* loop at {c['name']}: {fig['wall_s']:.0f} s, ngspice CPU {fig['cpu_s']:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

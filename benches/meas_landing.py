@@ -120,15 +120,18 @@ def _land(pos, f, freq_mhz):
     return float(np.interp(math.log(freq_mhz), np.log(f), pos))
 
 
-def curves(c, freq_mhz, name="land"):
-    """Every code at positions 0, 4, .., 24; then the code where freq lands nearest cell 12 at every
+def curves(c, freq_mhz, name="land", props=(), coarse=4):
+    """Every code at positions 0, coarse, .., 24; then the code where freq lands nearest cell 12 at every
     position from two cells below its landing to three above. Returns {code: (positions, f in
-    MHz)}, the code and the landing position (cells, log interpolation on the fine points)."""
+    MHz)}, the landing code's curve being its fine points within their span and its coarse points
+    outside it, the code and the landing position (cells, log interpolation on the fine points).
+    props: PROP voltages also run at the coarse landing of that code, beside the fine points;
+    with props the frequencies there come back as a fourth value."""
     vdd = c["vdd"]
-    coarse = list(range(0, NPOS, 4))
-    jobs = [(f"{name}_c{code}", code, [(bvals(p, vdd), vdd / 2) for p in coarse]) for code in CODES]
+    grid = list(range(0, NPOS, coarse))
+    jobs = [(f"{name}_c{code}", code, [(bvals(p, vdd), vdd / 2) for p in grid]) for code in CODES]
     res = _run_points(c, jobs, freq_mhz)
-    cur = {code: (coarse, res[f"{name}_c{code}"]) for code in CODES}
+    cur = {code: (grid, res[f"{name}_c{code}"]) for code in CODES}
     best = None
     for code, (pos, f) in cur.items():
         land = _land(pos, f, freq_mhz)
@@ -138,11 +141,18 @@ def curves(c, freq_mhz, name="land"):
         raise ngs.BenchError(f"{freq_mhz:.0f} MHz lies on no monotonic range code at {c['name']}: {cur}")
     code = best[0]
     fine = list(range(max(0, int(best[1]) - 2), min(NPOS, int(best[1]) + 4)))
-    f = _run_points(c, [(f"{name}_fine", code, [(bvals(p, vdd), vdd / 2) for p in fine])], freq_mhz)[f"{name}_fine"]
+    jobs = [(f"{name}_fine", code, [(bvals(p, vdd), vdd / 2) for p in fine])]
+    if props:
+        jobs.append((f"{name}_prop", code, [(bvals(best[1], vdd), p) for p in props]))
+    res = _run_points(c, jobs, freq_mhz)
+    f = res[f"{name}_fine"]
     land = _land(fine, f, freq_mhz)
     if land is None:
         raise ngs.BenchError(f"{freq_mhz:.0f} MHz is not inside cells {fine[0]} to {fine[-1]} of code {code}: {f}")
-    cur[code] = (fine, f)
+    outside = [(p, g) for p, g in zip(*cur[code]) if p < fine[0] or p > fine[-1]]
+    cur[code] = tuple(map(list, zip(*sorted(outside + list(zip(fine, f))))))
+    if props:
+        return cur, code, land, res[f"{name}_prop"]
     return cur, code, land
 
 

@@ -1,0 +1,151 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def load_bench():
+    # benches/loop.py, not the model's loop module of the same name
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCHES / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    saved = list(sys.path)
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.path[:] = saved
+    return module
+
+
+bench = load_bench()
+T_REF = 10e-9
+T_OUT = 1.25e-9
+
+
+def modulated(n, amplitude, f_mod, t0=3e-9):
+    k = np.arange(n)
+    return t0 + k * T_OUT + amplitude * np.sin(2 * np.pi * f_mod * k * T_OUT)
+
+
+# EDGE COUNTING
+
+def test_rising_edges_of_a_sine():
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 400e6 * t)
+    edges = bench.rising(t, v, 0.9)
+    assert len(edges) == 3                        # the start at the level is no crossing
+    assert np.allclose(np.diff(edges), 2.5e-9, atol=1e-13)
+    assert abs(edges[0] - 2.5e-9) < 1e-12        # rising, not falling (1.25 ns)
+
+
+def test_eight_edges_per_reference():
+    ref = 1e-9 + np.arange(5) * T_REF
+    out = 1.1e-9 + np.arange(40) * T_OUT
+    assert list(bench.edges_per_reference(ref, out)) == [8, 8, 8, 8]
+    assert list(bench.edges_per_reference(ref, out[::2])) == [4, 4, 4, 4]
+    assert list(bench.edges_per_reference(ref, np.delete(out, 20))) == [8, 8, 7, 8]
+
+
+def test_edge_count_needs_two_reference_edges():
+    with pytest.raises(bench.ngs.BenchError):
+        bench.edges_per_reference(np.array([1e-9]), np.arange(8) * T_OUT)
+
+
+def test_phase_edges_from_a_cycle_count():
+    t = np.linspace(0, 20e-9, 2001)
+    cycles = np.where(t > 2e-9, (t - 2e-9) * 800e6, 0.0)
+    edges = bench.phase_edges(t, cycles, 2.5e-9)
+    assert np.allclose(np.diff(edges), T_OUT, atol=1e-15)
+    assert abs(edges[0] - (2e-9 + T_OUT)) < 1e-15
+
+
+def test_phase_edges_refuse_a_stalled_phase():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(bench.ngs.BenchError):
+        bench.phase_edges(t, np.minimum(t * 800e6, 5.0), 1e-9)
+    with pytest.raises(bench.ngs.BenchError):
+        bench.phase_edges(t[:1], t[:1], 0.0)
+
+
+# PHASE ERROR AND WANDER
+
+def test_error_sign_and_missing_edge():
+    t = np.linspace(0, 35e-9, 35001)
+    ref = ((t % T_REF) < 5e-9) & (t > 1e-9)
+    fb = (((t - 100e-12) % T_REF) < 5e-9) & (t > 1e-9)
+    fb[(t > 19e-9) & (t < 26e-9)] = False          # one feedback edge lost
+    w = dict(t=t, ref=1.8 * ref, fb=1.8 * fb)
+    edges, e = bench.errors(w, 1.8, 5e-9, T_REF)
+    assert len(edges) == 3
+    assert abs(e[0] - 100e-12) < 2e-12             # FB late: positive
+    assert np.isnan(e[1])
+    assert abs(e[2] - 100e-12) < 2e-12
+
+
+def test_wander_of_a_period_two_cycle():
+    pp, rms = bench.wander(np.tile([-78e-12, 0.0], 25))
+    assert abs(pp - 78e-12) < 1e-15
+    assert abs(rms - 39e-12) < 1e-15
+    pp, rms = bench.wander(np.tile([0.0, -78e-12], 25))
+    assert abs(pp - 78e-12) < 1e-15
+
+
+def test_wander_refuses_missing_edges():
+    with pytest.raises(bench.ngs.BenchError):
+        bench.wander(np.array([1e-12, np.nan, 2e-12]))
+    with pytest.raises(bench.ngs.BenchError):
+        bench.wander(np.array([]))
+
+
+# SPURS
+
+def test_reference_spur_known_answer():
+    # 2 ps of sinusoidal edge shift at 100 MHz on 800 MHz: beta = 2 pi 2 ps / 1.25 ns, sideband beta/2
+    out = modulated(512, 2e-12, 100e6)
+    s = bench.spurs(out, T_REF, 64)
+    expected = 20 * np.log10(np.pi * 2e-12 / T_OUT)
+    assert abs(s["spur_dbc"] - expected) < 0.1
+    assert abs(s["f_out_mhz"] - 800) < 1e-3
+    assert abs(s["spur_max_offset_mhz"] - 100) < 1e-6
+
+
+def test_largest_spur_picks_the_larger_in_both_orders():
+    for big, small in ((50e6, 100e6), (100e6, 50e6)):
+        k = np.arange(512)
+        out = 3e-9 + k * T_OUT + 4e-12 * np.sin(2 * np.pi * big * k * T_OUT) + 1e-12 * np.sin(
+            2 * np.pi * small * k * T_OUT)
+        s = bench.spurs(out, T_REF, 64)
+        assert abs(s["spur_max_offset_mhz"] - big * 1e-6) < 1e-6
+        assert abs(s["spur_max_dbc"] - 20 * np.log10(np.pi * 4e-12 / T_OUT)) < 0.1
+
+
+def test_period_two_limit_cycle_shows_at_half_the_reference():
+    # the error alternating -78 and 0 ps from cycle to cycle moves all eight edges of a cycle
+    k = np.arange(512)
+    out = 3e-9 + k * T_OUT - 78e-12 * ((k // 8) % 2)
+    s = bench.spurs(out, T_REF, 64)
+    assert abs(s["spur_max_offset_mhz"] - 50) < 1e-6
+    assert s["spur_max_dbc"] > -25
+    assert s["spur_dbc"] < s["spur_max_dbc"] - 20
+
+
+def test_spurs_refuse_too_few_edges():
+    with pytest.raises(bench.ngs.BenchError):
+        bench.spurs(np.arange(5) * T_OUT, T_REF, 64)
+
+
+# FIT
+
+def test_fit_shift_moves_every_position():
+    pos, f = [0, 4, 8, 12], [500.0, 560.0, 630.0, 700.0]
+    props, g = [0.3, 0.9, 1.5], [0.9, 1.0, 1.1]
+    plain = bench.osc_fit(1.8, pos, f, props, g)
+    moved = bench.osc_fit(1.8, pos, f, props, g, shift=0.2)
+    table = lambda text: [float(p.split(",")[0]) for p in text.split("pwl(v(POS), ")[1].split(")")[0].split(", ")]
+    assert "0.0000,20.030" in plain and "0.2000,20.030" in moved
+    assert "12.0000," in plain and "12.2000," in moved
+    assert plain.count("pwl(") == moved.count("pwl(") == 2
+    assert np.allclose(np.array(table(moved)) - table(plain), 0.2)
