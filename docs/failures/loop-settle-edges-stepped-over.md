@@ -12,7 +12,7 @@
   refcur, once its breakpoints moved with the control voltage.
 - Fix: the settling deck runs with `trtol=1`, the value ngspice itself takes beside XSPICE models,
   and a longest step of 200 ps. The edge is then resolved in 25 to 40 ps steps, FB's edges sit
-  within 8 ps of the 25 ps deck's, and the pass costs 0.8 s a simulated ns. The behavioural
+  within 6 to 14 ps of the 25 ps deck's, and the pass costs 0.8 s a simulated ns. The behavioural
   divider stays a B source.
 - Run that showed it: the settling decks `settle_preset` of the first pass at tt at both steps,
   run by hand from the loop bench's functions on that working tree.
