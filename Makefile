@@ -43,15 +43,18 @@ check-schematics:
 	for f in $$tmp/*.sch $$tmp/*.sym; do cmp -s $$f xschem/$$(basename $$f) || { echo "xschem/$$(basename $$f) is not what tools/spice2sch.py makes of its source: run make schematics"; exit 1; }; done; \
 	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
 
-# The main job: the whole transistor loop locking at 800 MHz at tt, with its plot.
+# The main job: the whole transistor loop locking at 800 MHz at tt, with its plot. The whole loop
+# runs 75 to 90 minutes, past the CI bench's 60: build/loop/sielto.toml gives it patience 3.
+LOOP_CONFIG = mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
 loop: netlists layouts
-	LOOP_RUN=whole signoff sim signoff/sielto.toml loop --corner tt
-	@mkdir -p docs/img && cp build/signoff/sielto.sim.loop/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
+	@$(LOOP_CONFIG)
+	LOOP_RUN=whole signoff sim build/loop/sielto.toml loop --corner tt --out build/loop/tt
+	@mkdir -p docs/img && cp build/loop/tt/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
 # The whole transistor loop at the three corners at once, one ngspice run each, in build/loop/CORNER.
 LOOP_CORNERS := tt ss_hot ff_cold
 loop-corners: netlists layouts
-	@mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
+	@$(LOOP_CONFIG)
 	@pids=""; for c in $(LOOP_CORNERS); do \
 	  LOOP_RUN=whole signoff sim build/loop/sielto.toml loop --corner $$c --out build/loop/$$c >build/loop/$$c.log 2>&1 & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
@@ -90,8 +93,9 @@ loop-fit: netlists layouts
 # The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.
 loop-quarter: netlists layouts
-	LOOP_RUN=whole LOOP_LANDING=0.875 signoff sim signoff/sielto.toml loop --corner ss_hot
-	@cp build/signoff/sielto.sim.loop/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
+	@$(LOOP_CONFIG)
+	LOOP_RUN=whole LOOP_LANDING=0.875 signoff sim build/loop/sielto.toml loop --corner ss_hot --out build/loop/quarter
+	@cp build/loop/quarter/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
 
 # Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).
 step: netlists layouts
