@@ -149,3 +149,44 @@ def test_fit_shift_moves_every_position():
     assert "12.0000," in plain and "12.2000," in moved
     assert plain.count("pwl(") == moved.count("pwl(") == 2
     assert np.allclose(np.array(table(moved)) - table(plain), 0.2)
+
+
+# TRANSISTOR RUN'S JUDGE
+
+def short_run(errors_ps, prop_step=0.05, current=-2e-3):
+    """A run started in lock: REF every 10 ns from 10 ns, FB late by errors_ps, CLK_OUT at 800 MHz."""
+    t = np.arange(0, 10e-9 * (len(errors_ps) + 2), 5e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for k, err in enumerate(errors_ps):
+        t_ref = 10e-9 * (k + 1)
+        ref[(t >= t_ref) & (t < t_ref + 5e-9)] = 1.8
+        fb[(t >= t_ref + err * 1e-12) & (t < t_ref + err * 1e-12 + 5e-9)] = 1.8
+    out = np.where(((t - 10.3e-9) % T_OUT) < T_OUT / 2, 1.8, 0.0)
+    prop = 0.9 + prop_step * (t > 10.1e-9)
+    w = dict(t=t, ref=ref, fb=fb, out=out, prop=prop, pos=np.full_like(t, 6.5),
+             idda=np.full_like(t, current), iddd=np.full_like(t, current / 2))
+    edges, e = bench.errors(w, 1.8, 9e-9, T_REF)
+    return w, edges, e
+
+
+def test_short_run_figures():
+    errors_ps = [100, 40] + [-20, -30] * 15
+    w, ref, e = short_run(errors_ps)
+    fig = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    assert fig["edges_per_ref"] == 8 and fig["edge_count_misses"] == 0
+    assert abs(fig["first_error_ps"] - 100) < 6
+    assert abs(fig["error_change_ps"] + 60) < 6
+    assert abs(fig["prop_step_mv"] - 50) < 1
+    assert abs(fig["static_phase_ps"] + 25) < 6
+    assert abs(fig["wander_pp_ps"] - 10) < 6
+    assert abs(fig["power_mw"] - 1.8 * 3) < 0.01           # both supplies, 2 + 1 mA
+    assert abs(fig["final_position"] - 6.5) < 1e-9
+
+
+def test_short_run_counts_a_lost_edge():
+    w, ref, e = short_run([100] + [0] * 30)
+    w["out"][(w["t"] > 150.3e-9) & (w["t"] < 151.6e-9)] = 0.0
+    fig = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    assert fig["edge_count_misses"] == 1
+    assert fig["edges_per_ref"] < 8
