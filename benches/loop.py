@@ -207,6 +207,21 @@ def wander(e):
     return float(np.ptp(e)), float(np.std(e))
 
 
+def transition_ps(t, v, vdd):
+    """Median 10-90 % rise and fall times (ps) of a logic signal."""
+    def crossing(level, up):
+        k = np.nonzero((v[:-1] < level) & (v[1:] >= level) if up else (v[:-1] > level) & (v[1:] <= level))[0]
+        return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    times = []
+    for start, stop, up in ((0.1, 0.9, True), (0.9, 0.1, False)):
+        a, b = crossing(start * vdd, up), crossing(stop * vdd, up)
+        pairs = [y - x for x in a for y in b[(b > x)][:1] if y - x < 2e-9]
+        if not pairs:
+            raise ngs.BenchError("no whole edge to time")
+        times.append(float(np.median(pairs) * 1e12))
+    return tuple(times)
+
+
 def edges_per_reference(ref, out):
     """Output edges in each reference cycle [ref[k], ref[k+1])."""
     if len(ref) < 2:
@@ -222,10 +237,11 @@ def spurs(out, t_ref, cycles):
                 spur_max_offset_mhz=offset)
 
 
-def analyse(w, vdd, t_rel, t_ref0, t_ref, out=None):
-    """The rows' figures of a run from the preset. out: the output's edges (default CLK_OUT's)."""
+def analyse(w, vdd, t_rel, t_ref0, t_ref, out=None, least=90):
+    """The rows' figures of a run from the preset. out: the output's edges (default CLK_OUT's);
+    least: the reference edges it must have."""
     ref, e = errors(w, vdd, t_ref0 - 1e-9, t_ref)
-    if len(ref) < 90:
+    if len(ref) < least:
         raise ngs.BenchError(f"too few reference edges: {len(ref)}")
     t_end = w["t"][-1]
     last = ref > t_end - 500e-9 - 1e-12
@@ -329,9 +345,10 @@ def settling_run(c, band, land, f_ref, fit):
     w = simulate(c, "settle", with_state(deck(c, False, band, preset, t_rel, t_ref0, t_stop, "settle", t_ref, osc=fit,
                                               step=SETTLE_STEP), ics), t_stop)
     out = phase_edges(w["t"], w["out"] + F_OUT * 1e6 * w["t"], t_rel + 1e-9)
-    fig, ref, e = analyse(w, vdd, t_rel, t_ref0, t_ref, out=out)
+    fig, ref, e = analyse(w, vdd, t_rel, t_ref0, t_ref, out=out, least=int(T_SETTLE / t_ref) - 4)
     fig.pop("power_mw")
     fig["first_error_ps"] = e[0] * 1e12
+    fig["fb_rise_ps"], fig["fb_fall_ps"] = transition_ps(w["t"], w["fb"], vdd)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_settle_{c['name']}.png",
          f"Sielto settling run (fitted oscillator and divider), {c['name']}: band {band}, predicted {land:.2f}, "
          f"preset {preset}")
@@ -374,6 +391,7 @@ def transistor_run(c, band, land, f_ref):
         raise ngs.BenchError(f"transistor run: {len(ref)} reference edges of {N_TRANSISTOR + 1}")
     fig = judge_short(w, vdd, ref, e, t_ref, N_JUDGED)
     fig["ref_delay_ps"] = delay * 1e12
+    fig["fb_rise_ps"], fig["fb_fall_ps"] = transition_ps(w["t"], w["fb"], vdd)
     return fig, ref, e
 
 

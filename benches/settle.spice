@@ -10,8 +10,8 @@ xint UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PR
 * ring, buffers and divider: osc_fit, fitted and written by the loop bench
 xosc B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23
 + PROP INIT PH FBI VSS osc_fit
-* FB from a kit gate: real edges into the PFD and refdiv4
-xfb FBI VSS VSS VDDD VDDD FB sky130_fd_sc_hd__inv_2
+* FB from a kit gate, near the divider flop's edges (590 ps rise, 350 ps fall at tt)
+xfb FBI VSS VSS VDDD VDDD FB sky130_fd_sc_hd__inv_1
 xrefdiv REF FB CLK_CTRL CLK_WD VDDD VSS refdiv4
 * output edges are read from PH; CLK_OUT is left at ground
 rout CLK_OUT VSS 1k

@@ -190,3 +190,13 @@ def test_short_run_counts_a_lost_edge():
     fig = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
     assert fig["edge_count_misses"] == 1
     assert fig["edges_per_ref"] < 8
+
+
+def test_transition_times_known_ramps():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.interp(t, [0, 2e-9, 2.5e-9, 7e-9, 7.2e-9, 12e-9, 12.5e-9],
+                  [0, 0, 1.8, 1.8, 0, 0, 1.8])
+    rise, fall = bench.transition_ps(t, v, 1.8)
+    assert abs(rise - 400) < 2 and abs(fall - 160) < 2     # rise and fall not swapped
+    with pytest.raises(bench.ngs.BenchError):
+        bench.transition_ps(t, np.zeros_like(t), 1.8)
