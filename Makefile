@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-fit loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-two loop-fit loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -44,7 +44,7 @@ check-schematics:
 	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
 
 # The main job: the whole transistor loop locking at 800 MHz at tt, with its plot. The whole loop
-# runs 75 to 90 minutes, past the CI bench's 60: build/loop/sielto.toml gives it patience 3.
+# runs 75 to 90 minutes a corner: build/loop/sielto.toml gives it patience 3.
 LOOP_CONFIG = mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
 loop: netlists layouts
 	@$(LOOP_CONFIG)
@@ -88,7 +88,14 @@ jitter: netlists layouts
 # The settling run's fit moved by 0.2 cell (design review R38), in the bench's copy of the fit: the
 # gap between the runs' settled cells (cell_gap_runs) must show it.
 loop-fit: netlists layouts
-	LOOP_FIT_SHIFT=0.2 signoff sim signoff/sielto.toml loop --corner tt --out build/loop-fit
+	LOOP_RUN=two LOOP_FIT_SHIFT=0.2 signoff sim signoff/sielto.toml loop --corner tt --out build/loop-fit
+
+# The specification's two-run form at the three corners, one ngspice run each, in build/loop/two-CORNER.
+loop-two: netlists layouts
+	@mkdir -p build/loop; pids=""; for c in $(LOOP_CORNERS); do \
+	  LOOP_RUN=two SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop --corner $$c --out build/loop/two-$$c >build/loop/two-$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  for c in $(LOOP_CORNERS); do echo "--- $$c"; grep -h ' = ' build/loop/two-$$c/spec/loop/$$c/command.log || grep -h ' = ' build/loop/two-$$c.log; done; exit $$rc
 
 # The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.

@@ -506,9 +506,11 @@ def main():
     args = parser.parse_args()
     c = ngs.corner()
     start = time.time()
-    mode = os.environ.get("LOOP_RUN", "two")
+    # The whole loop stays the default until the settling run locks at ss_hot
+    # (docs/failures/loop-settle-ss-hot-unlocked.md).
+    mode = os.environ.get("LOOP_RUN", "whole")
     if mode not in ("two", "whole"):
-        raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'two' (the default) or 'whole'")
+        raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'whole' (the default) or 'two'")
     fig = whole(c, args) if mode == "whole" or args.standin else two_runs(c, start)
     fig["wall_s"] = time.time() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

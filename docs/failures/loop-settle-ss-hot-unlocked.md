@@ -1,0 +1,18 @@
+# Loop: the settling run at ss_hot does not lock
+
+- Symptom: the settling run at ss_hot (`SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop
+  --corner ss_hot`, commit c8e56af) prints `locked = 0`: its error sits at −100 to −110 ps with
+  single cycles of −140 to −166 ps every 8 to 16 cycles, largest 166 ps over the last 500 ns,
+  static phase −107.6 ps, and its largest spur is −29.4 dBc at 12.5 MHz. The whole transistor loop
+  at ss_hot locked with −61.6 ps and 62.0 ps at most (CI run of 7123c6c).
+- Cause: the static phase of the loop follows the edges of FB into the PFD and the pump, and the
+  stand-in's kit inverter does not give the divider flop's edges. At tt the divider's FB rises in
+  587 ps and falls in 349 ps (transistor run); inv_2 gave 384 and 132 ps, and the settling run
+  read +2.8 ps against the transistor run's −51.9 ps (working tree of commit 6e096f4). inv_1 at
+  ss_hot gives 943 and 398 ps, and the error moved about 45 ps the other way, into the range where
+  the drawn PFD gives false pulses (R43). At ff_cold inv_1 reads −41.7 ps against −38.7 ps in the
+  whole loop.
+- Fix, not yet run: FB from the divider's own output flop (tspc_dff, transistors), clocked by a
+  kit gate from the fitted phase, so that FB's edges are the flop's at every corner; the run then
+  compares its FB edge times with the transistor run's (`fb_rise_ps_*`, `fb_fall_ps_*`).
+- Run that showed it: the ss_hot settling deck of that run, analysed with the bench's `analyse`.
