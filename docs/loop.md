@@ -2,10 +2,12 @@
 
 The loop bench shows that Sielto locks at 800 MHz (ratio 8) at every corner, from a preset one
 cell off with a 2 ns phase error, with untrimmed taps (CPT = RCT = 8). The whole transistor loop
-costs 75 to 90 minutes a corner on the drawn PFD and pump, so CI runs it in the specification's
-two-run form: a settling run with a behavioural oscillator and divider fitted at that corner, and
-a transistor run of every block, started in lock. The whole loop stays a recorded make target
-(`LOOP_RUN=whole`, below). Benches share no results: each run measures what it needs itself.
+costs 75 to 90 minutes a corner on the drawn PFD and pump, so the bench also has the
+specification's two-run form (`LOOP_RUN=two`): a settling run with a behavioural oscillator and
+divider fitted at that corner, and a transistor run of every block, started in lock. The whole
+loop is still the bench's default and CI's, because the settling run does not yet lock at ss_hot
+(`docs/failures/loop-settle-ss-hot-unlocked.md`). Benches share no results: each run measures
+what it needs itself.
 
 ## Curves and the fit
 
@@ -33,8 +35,9 @@ position of the bench's copy of the fit by that many cells (`make loop-fit`, 0.2
 and every B node carry a kit-device copy of the input they drive in the ring (the input branch
 of vco_bias, and each dac_unit's gate). The oscillator's phase is integrated on a 1 nF capacitor
 (PH, in cycles, less 800 MHz · t so that it stays small). The divider's output is a tanh of the
-phase divided by 8 into a kit inverter (sky130_fd_sc_hd__inv_2), so FB reaches the PFD with a
-gate's edge: 400 ps from 10 to 90 % against 590 ps from the divider's flop on transistors (tt).
+phase divided by 8 into a kit inverter (sky130_fd_sc_hd__inv_1), so FB reaches the PFD with a
+gate's edge. At tt it rises in 776 ps and falls in 276 ps, where the divider's flop gives 587 and
+349 ps on transistors; the loop's static phase follows these edges (failure note above).
 FB starts high, as from the cleared divider, and INIT holds the phase. The output's edges are
 read from PH; CLK_OUT is not driven in this run.
 
@@ -80,7 +83,49 @@ before: locked, lock time, static phase, spurs, wander and power of one 2 µs ru
 
 ## Results
 
-RESULTS
+The two-run form at the three corners, commit c8e56af (when it was the default), run as
+`SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop --corner CORNER`, the three corners at once
+on a machine shared with other runs (each ngspice run got 40 to 60 % of a core):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Settling run: locked, lock time | yes, 64 ns | no | yes, 64 ns |
+| largest error over the last 500 ns | 117.6 ps | 166.3 ps | 103.6 ps |
+| static phase (row) | -73.1 ps | -107.5 ps | -41.7 ps |
+| reference spur (row) | -40.6 dBc | -43.6 dBc | -32.1 dBc |
+| wander, peak-to-peak and rms | 113.9, 30.2 ps | 93.3, 20.8 ps | 157.6, 36.0 ps |
+| largest spur, offset | -31.6 dBc, 28.1 MHz | -29.4 dBc, 12.5 MHz | -31.0 dBc, 29.7 MHz |
+| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.73 |
+| FB rise and fall (inv_1) | 776, 276 ps | 943, 398 ps | 672, 198 ps |
+| Transistor run: output edges per reference, misses | 8.000, 0 | 8.000, 0 | — |
+| first error, next less first, PROP step | 101.0 ps, -110.3 ps, +116 mV | 95.4 ps, -34.3 ps, +117 mV | — |
+| correction right | 1 | 1 | — |
+| static phase, last 16 cycles | -51.9 ps | -53.2 ps | — |
+| reference spur; largest spur, offset | -46.7 dBc; -41.7 dBc, 50.0 MHz | -48.3 dBc; -48.3 dBc, 100.0 MHz | — |
+| wander, peak-to-peak and rms | 10.9, 3.6 ps | 4.0, 1.2 ps | — |
+| power (row) | 4.54 mW | 4.05 mW | — |
+| settled cell; gap to the settling run | 6.76; +0.16 | 16.75; +0.15 | — |
+| FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | — |
+| Bench: ngspice CPU, wall | 1700 s, 3547 s | 1537 s, 3333 s | timed out at 60 min of wall time in the transistor run |
+
+At ff_cold the bench ran past its 60-minute limit (wall time, three corners and other workers on
+eight cores) while its transistor run was still going, so it printed nothing. The ff_cold
+settling figures above are its `settle` deck's data read with the bench's own `analyse`. The tt
+bench finished (rc 0) and ss_hot finished with `locked = 0`. The CPU figures are ngspice's CPU
+seconds for every deck of the bench, on the loaded machine.
+
+The settling run locks at tt and ff_cold but not at ss_hot, and its static phase sits 20 to 55 ps
+from the transistor run's. We trace both to the stand-in's FB edges, which are not the divider
+flop's (the FB rows of each run, and the failure note on ss_hot). The settling runs also wander
+more than the transistor runs (90 to 160 ps peak-to-peak against 4 to 11 ps over 16 cycles). The
+transistor run counts 8.000 output edges per reference at tt and ss_hot, and from its +100 ps
+start PROP rises by over 100 mV and the next error is smaller.
+
+The fit test (`make loop-fit`, tt, every position of the fit moved by 0.2 cell) is built and has
+not been run: the gap between the runs' settled cells (`cell_gap_runs`) is the figure it moves.
+
+![settling run at tt](img/lock_settle_tt.png)
+![settling run at ss_hot](img/lock_settle_ss_hot.png)
 
 ## The whole transistor loop
 
