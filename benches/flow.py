@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,8 @@ CORES = "2"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd"
 TYPICAL = CELLS / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+VIEWS = ("tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
+NO_PATH_NS = 1e3
 DRC_DECK = PDK / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
 MAGICRC = PDK / "libs.tech" / "magic" / "sky130A.magicrc"
 NETGEN_SETUP = PDK / "libs.tech" / "netgen" / "sky130A_setup.tcl"
@@ -27,7 +30,7 @@ def fail(text):
 
 def run(name, cmd, work, log, minutes, env=None):
     """Runs one tool; a tool that fails or times out ends the bench."""
-    start = time.time()
+    start, cpu = time.time(), children_cpu()
     full = dict(os.environ, TMPDIR="/tmp", NUM_CORES=CORES, **(env or {}))
     try:
         with open(log, "w") as out:
@@ -37,16 +40,42 @@ def run(name, cmd, work, log, minutes, env=None):
         fail(f"{name} cannot run: {error}; see {log}")
     if done.returncode != 0:
         fail(f"{name} exited with {done.returncode}; see {log}")
-    print(f"* {name}: {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"* {name}: {time.time() - start:.0f} s, CPU {children_cpu() - cpu:.0f} s", file=sys.stderr)
     return log.read_text(errors="replace")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def figure(pattern, text, what, log):
     """The one number a log must hold."""
-    found = re.findall(pattern, text)
+    found = re.findall(pattern, text, re.M)
     if len(found) != 1:
         fail(f"{what}: {len(found)} matches of '{pattern}' in {log}")
-    return float(found[0])
+    try:
+        return float(found[0])
+    except ValueError:
+        fail(f"{what}: '{found[0]}' is not a number in {log}")
+
+
+def view_slacks(text, log):
+    """Setup and hold slack of one view's session; a view with no timed path fails."""
+    setup = figure(r"^worst max slack = (\S+)$", text, "setup slack", log)
+    hold = figure(r"^worst min slack = (\S+)$", text, "hold slack", log)
+    for side, slack in (("setup", setup), ("hold", hold)):
+        if not abs(slack) < NO_PATH_NS:
+            fail(f"{side} slack {slack} ns in {log}: no path timed")
+    return setup, hold
+
+
+def worst(slacks):
+    """The view with the least slack, and that slack."""
+    if not slacks:
+        fail("no view timed")
+    view = min(slacks, key=lambda name: slacks[name])
+    return view, slacks[view]
 
 
 def corner_libs():
@@ -62,6 +91,10 @@ def corner_libs():
     return libs
 
 
+def view_lib(view):
+    return CELLS / "lib" / f"sky130_fd_sc_hd__{view}.lib"
+
+
 def openroad(name, script, work, env):
     return run(name, ["openroad", "-no_init", "-no_splash", "-threads", CORES, "-exit", str(FLOW / script)],
                work, work / f"{name}.log", 10, env)
@@ -73,11 +106,19 @@ def drc(gds, work):
     run("drc", ["klayout", "-b", "-r", str(DRC_DECK), "-rd", f"input={gds}", "-rd", f"top_cell={TOP}",
                 "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true",
                 "-rd", f"thr={CORES}"], work, work / "drc.log", 20)
+    return drc_count(report)
+
+
+def drc_count(report):
+    """Items in a KLayout report database, by rule."""
     if not report.exists():
         fail(f"drc wrote no {report}")
-    root = ET.parse(report).getroot()
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as error:
+        fail(f"drc: {report} cannot be read: {error}")
     if not list(root.iter("category")):
-        fail(f"drc: no rule ran; see {work / 'drc.log'}")
+        fail(f"drc: no rule ran; see {report}")
     rules = {}
     for item in root.iter("item"):
         rule = item.findtext("category", "").strip("'")
@@ -105,8 +146,14 @@ def lvs_errors(result, report):
     """Mismatched devices, nets and pins of every circuit compared, and property errors."""
     if not result.exists():
         fail(f"netgen wrote no {result}")
+    try:
+        circuits = json.loads(result.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"lvs: {result} cannot be read: {error}")
+    if not isinstance(circuits, list) or not circuits:
+        fail(f"lvs: no circuit compared in {result}")
     errors = 0
-    for circuit in json.loads(result.read_text()):
+    for circuit in circuits:
         name = circuit.get("name", ["?"])[0]
         if "devices" in circuit:
             left, right = circuit["devices"]
@@ -148,14 +195,27 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     orfs = work / "orfs"
     libs = corner_libs()
-    for lib in list(libs.values()) + [TYPICAL, DRC_DECK, MAGICRC, NETGEN_SETUP]:
+    for corner, lib in libs.items():
+        if lib not in map(view_lib, VIEWS):
+            fail(f"the flow's {corner} corner {lib.name} is not a timed view")
+    for lib in list(libs.values()) + [view_lib(view) for view in VIEWS] + [DRC_DECK, MAGICRC, NETGEN_SETUP]:
         if not lib.exists():
             fail(f"missing {lib}")
+
+    # the bench's parsers on known answers and garbled reports
+    run("parsers", [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(ROOT / "benches" / "test_flow.py")],
+        ROOT, work / "parsers.log", 2, {"PYTHONDONTWRITEBYTECODE": "1"})
 
     # the flow, from synthesis to the final GDS, afresh
     shutil.rmtree(orfs, ignore_errors=True)
     run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 45)
-    results = orfs / "results" / "sky130hd" / TOP / "base"
+    judge(orfs / "results" / "sky130hd" / TOP / "base", work)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    print(f"* flow at {corner}: {time.time() - start:.0f} s, CPU {children_cpu():.0f} s", file=sys.stderr)
+
+
+def judge(results, work):
+    """Slack at every view, antennas, power and area, DRC and LVS of the flow's final layout."""
     odb, gds, spef = results / "6_final.odb", results / "6_final.gds", results / "6_final.spef"
     for f in (odb, gds, spef):
         if not f.exists():
@@ -163,11 +223,12 @@ def main():
     sdc = FLOW / "constraint.sdc"
     common = {"FLOW_ODB": str(odb), "FLOW_SPEF": str(spef), "FLOW_SDC": str(sdc)}
 
-    # slack, one corner a session
-    text = openroad("setup", "slack.tcl", work, dict(common, FLOW_LIB=str(libs["slow"]), FLOW_SIDE="max"))
-    setup = figure(r"worst max slack = (-?[\d.]+)", text, "setup slack", "setup.log")
-    text = openroad("hold", "slack.tcl", work, dict(common, FLOW_LIB=str(libs["fast"]), FLOW_SIDE="min"))
-    hold = figure(r"worst min slack = (-?[\d.]+)", text, "hold slack", "hold.log")
+    # setup and hold at every view, one view a session
+    setup, hold = {}, {}
+    for view in VIEWS:
+        name = f"slack_{view}"
+        text = openroad(name, "slack.tcl", work, dict(common, FLOW_LIB=str(view_lib(view))))
+        setup[view], hold[view] = view_slacks(text, work / f"{name}.log")
 
     # antennas, OpenROAD's check on the routed layout
     text = openroad("antenna", "antenna.tcl", work, {"FLOW_ODB": str(odb), "FLOW_REPORT": str(work / "antenna.rpt")})
@@ -183,9 +244,13 @@ def main():
     errors = lvs(gds, odb, work)
     plot_layout(gds, work)
 
-    print(f"* flow: {time.time() - start:.0f} s", file=sys.stderr)
-    print(f"setup_slack_ns = {setup:.3f}")
-    print(f"hold_slack_ns = {hold:.3f}")
+    for view in VIEWS:
+        print(f"setup_slack_ns_{view.lower()} = {setup[view]:.3f}")
+        print(f"hold_slack_ns_{view.lower()} = {hold[view]:.3f}")
+    for side, slacks in (("setup", setup), ("hold", hold)):
+        view, slack = worst(slacks)
+        print(f"* worst {side} at {view}", file=sys.stderr)
+        print(f"{side}_slack_ns = {slack:.3f}")
     print(f"drc_violations = {violations}")
     print(f"lvs_errors = {errors}")
     print(f"antenna_violations = {antenna:.0f}")

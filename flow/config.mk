@@ -11,9 +11,10 @@ export VERILOG_FILES = $(addprefix $(SIELTO_ROOT)/rtl/,sielto_trim_pkg.sv sielto
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SIELTO_ROOT)/flow/constraint.sdc
 
-# slow: ss 1.60 V 100 C; fast: ff 1.95 V -40 C (both outside 1.71 to 1.89 V)
+# slow: ss 1.60 V -40 C, slower than ss at 100 C (temperature inversion)
+# fast: ff 1.95 V -40 C; both outside 1.71 to 1.89 V
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
