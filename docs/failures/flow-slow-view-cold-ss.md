@@ -10,4 +10,7 @@
 - Fix: SLOW_LIB_FILES is the ss −40 °C 1.60 V view, so repair works against the slower one, and
   bench `flow` times setup and hold at five views (tt 1.80 V 25 °C, ss 1.60 V 100 and −40 °C,
   ff 1.95 V −40 and 100 °C), one view a session, and reports the worst of each.
-- Run that showed the fix: see the results table in the flow note (docs/flow.md).
+- Run that showed the fix: `make -C flow all` on the tree of commit fd9df0b and the bench's
+  checks on its result: 0.254 ns of setup slack at ss −40 °C and 0.505 ns at ss 100 °C, both on
+  `reflost` to LOCK, with every view timed. On the logic's final RTL (commit 805a91d) the cold
+  view shows a new miss (docs/failures/flow-lock-port-cold-ss.md).

@@ -14,3 +14,5 @@
 - Run that showed the fix: bench `flow` on commit 3fe733d (`signoff sim signoff/sielto.toml
   flow --out build/flowsim`): `reflost` to BUS_RDATA[0] has 2.55 ns of slack at the slow corner
   (2.45 ns of its 5 ns), and the bus's own worst path, BUS_ADDR to BUS_RDATA, 6.92 ns.
+- Since commit 805a91d (the logic's final RTL) STATUS.LOCK reads synchronised terms only, and
+  OpenSTA finds no path from CLK_WD to BUS_RDATA on that run's layout.
