@@ -48,7 +48,7 @@ check-schematics:
 LOOP_CONFIG = mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
 loop: netlists layouts
 	@$(LOOP_CONFIG)
-	LOOP_RUN=whole signoff sim build/loop/sielto.toml loop --corner tt --out build/loop/tt
+	LOOP_RUN=whole LOOP_US=2 signoff sim build/loop/sielto.toml loop --corner tt --out build/loop/tt
 	@mkdir -p docs/img && cp build/loop/tt/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
 # The whole transistor loop at the three corners at once, one ngspice run each, in build/loop/CORNER.
@@ -56,7 +56,7 @@ LOOP_CORNERS := tt ss_hot ff_cold
 loop-corners: netlists layouts
 	@$(LOOP_CONFIG)
 	@pids=""; for c in $(LOOP_CORNERS); do \
-	  LOOP_RUN=whole signoff sim build/loop/sielto.toml loop --corner $$c --out build/loop/$$c >build/loop/$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	  LOOP_RUN=whole LOOP_US=2 signoff sim build/loop/sielto.toml loop --corner $$c --out build/loop/$$c >build/loop/$$c.log 2>&1 & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	  for c in $(LOOP_CORNERS); do echo "--- $$c"; grep -h ' = ' build/loop/$$c/spec/loop/$$c/command.log || grep -h ' = ' build/loop/$$c.log; done; exit $$rc
 
@@ -101,7 +101,7 @@ loop-two: netlists layouts
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.
 loop-quarter: netlists layouts
 	@$(LOOP_CONFIG)
-	LOOP_RUN=whole LOOP_LANDING=0.875 signoff sim build/loop/sielto.toml loop --corner ss_hot --out build/loop/quarter
+	LOOP_RUN=whole LOOP_US=2 LOOP_LANDING=0.875 signoff sim build/loop/sielto.toml loop --corner ss_hot --out build/loop/quarter
 	@cp build/loop/quarter/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
 
 # Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).

@@ -19,7 +19,7 @@ RATIO = 4            # N = 4 + RATIO = 8
 TAP = 8              # middle tap of CPT and RCT: untrimmed
 T_REL = 2e-9         # INIT's fall (the release) in both passes
 T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
-T_RUN = 2.0e-6       # after the release, within the plan's 3 us: lock within 1.5 us, then the 500 ns window
+T_RUN = float(os.environ.get("LOOP_US", "1")) * 1e-6   # after the release: lock, then the 500 ns window
 ERROR_WINDOW = 150e-12
 T_SETTLE = 0.8e-6    # settling run after the release: locks took 44 to 124 ns, then the 500 ns window
 SETTLE_STEP = 200e-12  # longest step: edges set shorter ones
@@ -489,7 +489,7 @@ def whole(c, args):
     # Pass 2: the whole loop; identical to pass 1 until the release.
     w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref), ics),
                  t_rel + T_RUN)
-    fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref)
+    fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref, least=int(T_RUN / t_ref) - 10)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period,
                first_fb_ns=(fb[0] - t_rel) * 1e9,
                landing_gap_cells=fig["final_position"] - land, f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
