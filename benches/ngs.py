@@ -9,6 +9,9 @@ then exits non-zero and prints no figure it did not measure.
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +25,11 @@ VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 
 class BenchError(RuntimeError):
     pass
+
+
+# ngspice runs at once in this process, whatever the threads; CPU seconds of each deck by name
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("SIELTO_JOBS", "2")))
+CPU = {}
 
 
 def env(name):
@@ -65,15 +73,26 @@ def run(name, deck, minutes=30, expect=()):
     folder = workdir()
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0 or (bad := ERRORS.search(text)):
-        line = bad.group(0) if done.returncode == 0 else f"exit {done.returncode}"
+    log = folder / f"{name}.log"
+    with SLOTS, open(log, "w") as out:
+        start = time.time()
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - start > minutes * 60:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
+            time.sleep(0.2)
+    returncode = os.waitstatus_to_exitcode(status)
+    proc.returncode = returncode
+    CPU[name] = usage.ru_utime + usage.ru_stime
+    print(f"* deck {name}: {CPU[name]:.0f} s cpu, {time.time() - start:.0f} s wall", file=sys.stderr)
+    text = log.read_text(errors="replace")
+    if returncode != 0 or (bad := ERRORS.search(text)):
+        line = bad.group(0) if returncode == 0 else f"exit {returncode}"
         raise BenchError(f"{name}: ngspice failed ({line}); see {folder / (name + '.log')}")
     if failed := [a or b for a, b in FAILED.findall(text)]:
         raise BenchError(f"{name}: measure {', '.join(failed)} failed; see {folder / (name + '.log')}")
