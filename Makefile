@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff review loop loop-corners loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -97,6 +97,22 @@ step5: netlists layouts
 	STEP_RATIO=1 signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n5.png docs/img/ && echo "plot: docs/img/step_tt_n5.png"
 
+# The design review's decks (benches/review.py): trains at five positions, the chain offset at 18
+# stops with the VBF and VBS kicks, the VCO's start-up, REF stopped, the bias's start-up, the
+# divider; one corner after another, two ngspice runs at a time, in build/review/CORNER, then the
+# table build/review/review.md.
+REVIEW_CORNERS ?= tt ss_hot ff_cold
+review: netlists layouts
+	@mkdir -p build/review && printf '%s\n' 'include = "signoff/sielto.toml"' '' '[[bench]]' 'name = "review"' \
+	  'command = "python3 benches/review.py"' \
+	  'cell = ["bias", "pfd", "cp", "refcur", "stcell", "dac_bias", "dac_unit", "vco_bias", "vco_cell", "outbuf", "tspc_dff"]' \
+	  'minutes = 120' >build/review/sielto.toml
+	@rc=0; for c in $(REVIEW_CORNERS); do echo "--- review at $$c"; \
+	  SIELTO_JOBS=2 signoff sim build/review/sielto.toml review --corner $$c --out build/review/$$c >build/review/$$c.log 2>&1 || rc=1; \
+	  grep -h '^\* review' build/review/$$c/spec/review/$$c/command.log || tail -5 build/review/$$c.log; done; \
+	$(PY) benches/review.py --table $(foreach c,$(REVIEW_CORNERS),build/review/$(c)/spec/review/$(c)/review_$(c).json) >build/review/review.md || rc=1; \
+	cat build/review/review.md; exit $$rc
+
 # Every row at every corner; the last line is the verdict. Ten benches at once on eight cores: the
 # long ones (blocks, loop, step at three corners) then all start together.
 signoff: netlists layouts
@@ -106,7 +122,7 @@ signoff: netlists layouts
 # Each must end OPEN or PASS; all run even when one fails.
 BLOCK_CONFIGS := $(filter-out signoff/sielto.toml %.limits.toml,$(wildcard signoff/*.toml))
 test: check-schematics netlists layouts
-	$(PY) -m pytest -q model
+	$(PY) -m pytest -q model benches
 	@rc=0; for c in $(BLOCK_CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \

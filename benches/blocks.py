@@ -3,9 +3,10 @@
 
 signoff runs it once a corner (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 through benches/ngs.py and prints 'name = number' lines. The specification's rows read f_low_mhz,
-f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp_ua; the rest are
-the design review's figures (goals) and the model's gains. A group whose simulation fails prints
-nothing of its own, says why on stderr, and the bench exits non-zero.
+f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp_ua; the rest feed
+the model (its gains, bandwidth, peaking and ramp rows) or come free from the same decks. The
+design review's own decks are benches/review.py (`make review`). A group whose simulation fails
+prints nothing of its own, says why on stderr, and the bench exits non-zero.
 """
 import json
 import os
@@ -20,7 +21,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import ngs  # noqa: E402
 import meas_chain  # noqa: E402
-import meas_div  # noqa: E402
 import meas_pump  # noqa: E402
 import meas_vco  # noqa: E402
 import curves as model_curves  # noqa: E402
@@ -30,7 +30,7 @@ from plant import Plant  # noqa: E402
 from ramp import ramp_rows  # noqa: E402
 from rows import bandwidth_rows  # noqa: E402
 
-GROUPS = {"vco": meas_vco, "chain": meas_chain, "pump": meas_pump, "div": meas_div}
+GROUPS = {"vco": meas_vco, "chain": meas_chain, "pump": meas_pump}
 F_OP_MHZ = 800.0  # kp and ko are measured at the 800 MHz operating point
 T_HOLD_NS = 5.0  # REF's high time: FB is high floor(N/2) VCO cycles, so it falls no later than REF
 
@@ -105,7 +105,8 @@ def main():
     chosen = [g for g in os.environ.get("SIELTO_GROUPS", ",".join(GROUPS)).split(",") if g]
     if unknown := [g for g in chosen if g not in GROUPS]:
         sys.exit(f"blocks: no group {', '.join(unknown)}")
-    with ThreadPoolExecutor(max_workers=1) as pool:   # one group at a time, two ngspice runs each
+    # every group at once; ngs.SLOTS keeps SIELTO_JOBS ngspice runs going (two by default)
+    with ThreadPoolExecutor(max_workers=len(GROUPS)) as pool:
         for name, values, error, seconds in pool.map(one, chosen):
             print(f"* group {name}: {seconds:.0f} s", file=sys.stderr)
             if error:
@@ -131,6 +132,8 @@ def main():
     # the bench's figures (not the model's rows) and the VCO curves, for the model (make figures copies it)
     (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"* blocks ngspice cpu at {c['name']}: {sum(ngs.CPU.values()):.0f} s in {len(ngs.CPU)} decks, "
+          f"longest {max(ngs.CPU.values(), default=0):.0f} s", file=sys.stderr)
     if failed:
         sys.exit(f"blocks: {', '.join(failed)} could not be measured")
 

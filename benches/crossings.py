@@ -103,7 +103,7 @@ def div(c, f_top):
 
 
 def pump_bias(c):
-    p = meas_pump.measure(c)
+    p = {**meas_pump.measure(c), **meas_pump.review(c)}
     keep = ["icp_ua", "icp_dn_ua", "icp_range", "t_reset_ps", "prop_gain_v_per_ns", "pump_offset_sys_ps",
             "prop_lin_err_pct", "prop_reset_1p5ns_mv", "power_pfd_cp_uw", "bias_drift_pct", "i_vbn_unit_ua",
             "i_vrn_unit_ua", "bias_startup_ibn_ua", "bias_startup_irn_ua"]

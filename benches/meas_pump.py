@@ -1,7 +1,8 @@
 """Measurements of the PFD, the proportional pump and the bias (leaves pfd, cp, bias).
 
-measure(c) runs four decks at the corner c (dict name, process, vdd, temp) through benches/ngs.py
-and returns {name: number}:
+measure(c) runs pump_dc, pump_tran and bias_dc at the corner c (dict name, process, vdd, temp)
+through benches/ngs.py and returns {name: number}; review(c) runs pfd_refstop and bias_tran, the
+design review's decks (`make review`):
   pump_dc     operating points: Icp of UP into PROP held at VDD/2 for every tap CPT = 0..15, Icp of
               DN at the middle tap (CPT = 8), the pump's quiescent supply current.
   pump_tran   PFD in front of the pump, REF at 100 MHz: the reset overlap (REF and FB rising
@@ -231,12 +232,10 @@ def measure(c):
         ("pump_tran", tran_deck, ["w_up", "w_dn", "i_pfd_z", "i_cp_z", "vm_settle", "p_rest", "p_peak", "p_1ns",
                                   "p_15ns", "p_end", "n_peak", "n_1ns", "n_15ns", "n_end", "z_before", "z_after",
                                   "z_max", "z_min"]),
-        ("pfd_refstop", _deck_pfd_refstop(vdd), ["w_stop", "dn_off", "w_unl", "dn2_min", "w_ret", "w_ret2"]),
         ("bias_dc", _deck_bias_dc(vdd, temp), ["ibn_m40", "ibn_p27", "ibn_p125", "irn_m40", "irn_p27",
                                               "irn_p125", "idd_c", "off_vbn", "vbn_a", "vbn_b"]),
-        ("bias_tran", _deck_bias_tran(vdd, temp), ["su_ibn_ua", "su_irn_ua", "f3db_rn"]),
     ]
-    dc, tr, rs, bd, bt = ngs.run_many(jobs)
+    dc, tr, bd = ngs.run_many(jobs)
     out = {}
     # --- pump currents
     out["icp_ua"] = dc["icp_k8"]
@@ -292,6 +291,17 @@ def measure(c):
     out["prop_step_0_mv"] = 1e3 * dv[list(dtv).index(0.0)]
     out["power_pfd_cp_uw"] = -1e6 * vdd * (tr["i_pfd_z"] + tr["i_cp_z"])
     out["power_pfd_uw"] = -1e6 * vdd * tr["i_pfd_z"]
+    return _bias_figures(out, bd, vdd)
+
+
+def review(c):
+    """The design review's decks of this group: REF stopped (R13) and the bias's start-up and
+    ring filter (R18, R14)."""
+    vdd, temp = c["vdd"], c["temp"]
+    rs, bt = ngs.run_many([
+        ("pfd_refstop", _deck_pfd_refstop(vdd), ["w_stop", "dn_off", "w_unl", "dn2_min", "w_ret", "w_ret2"]),
+        ("bias_tran", _deck_bias_tran(vdd, temp), ["su_ibn_ua", "su_irn_ua", "f3db_rn"])])
+    out = {}
     # --- REF stopped while locked: the slip flop ends DN one FB period after the stop
     if rs["dn_off"] > vdd / 2:
         raise ngs.BenchError(f"DN back to {rs['dn_off']:.2f} V after the slip flop stopped it (LOCK high)")
@@ -302,7 +312,13 @@ def measure(c):
     out["dn_refstop_unlocked_ns"] = 1e9 * rs["w_unl"]
     out["dn_refstop_return_ps"] = 1e12 * rs["w_ret"]
     out["dn_refstop_return_unlocked_ps"] = 1e12 * rs["w_ret2"]
-    # --- bias
+    out["bias_startup_ibn_ua"] = bt["su_ibn_ua"]
+    out["bias_startup_irn_ua"] = bt["su_irn_ua"]
+    out["ring_filter_corner_khz"] = bt["f3db_rn"] / 1e3
+    return out
+
+
+def _bias_figures(out, bd, vdd):
     def drift(key):
         ref = bd[f"{key}_p27"]
         return max(abs(bd[f"{key}_m40"] / ref - 1), abs(bd[f"{key}_p125"] / ref - 1)) * 100
@@ -317,9 +333,6 @@ def measure(c):
     out["bias_off_max_vbn_vrn_v"] = max(bd["off_vbn"], bd["off_vrn"])
     out["bias_off_min_vbp_vrp_v"] = min(bd["off_vbp"], bd["off_vrp"])
     out["bias_rout_vbn_kohm"] = (bd["vbn_b"] - bd["vbn_a"]) / 1e-6 / 1e3
-    out["bias_startup_ibn_ua"] = bt["su_ibn_ua"]
-    out["bias_startup_irn_ua"] = bt["su_irn_ua"]
-    out["ring_filter_corner_khz"] = bt["f3db_rn"] / 1e3
     return out
 
 

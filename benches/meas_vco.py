@@ -1,14 +1,15 @@
 """VCO bench: tuning curves f(code, position, PROP, temperature), cell steps, DAC local slope,
 proportional gain, landing room, drift and power (block group vco: vco_cell, vco_bias, dac_bias,
-dac_unit, outbuf; SPICE level vco).
+dac_unit, outbuf; SPICE level vco). The start-up deck is the design review's (startup(c)).
 
 Fixture: VRN and VRP come from the bias leaf (EN high) on a supply of its own, so that the VCO's
 power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources. Both output
 buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
 One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
 `tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range
-and to VDD/2 +- 0.3 V (the model's Kp at every landing point). A start-up deck (R18) ramps the
-supply from 0 V with `uic` under bias and VCO, code 0, chain empty, PROP at its lower end.
+and to VDD/2 +- 0.3 V (the model's Kp at every landing point). The start-up deck (R18, in
+`make review`) ramps the supply from 0 V with `uic` under bias and VCO, code 0, chain empty, PROP
+at its lower end.
 The frequency is read from the last four periods of OUTP - OUTN after a short start-up.
 Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
 """
@@ -158,7 +159,7 @@ def measure(c):
             if temp == tc:
                 pts += [(_bvals(p, vdd), pr) for pr in props + pmodel for p in COARSE]
             jobs.append((f"vco_c{code}_t{int(temp)}", code, temp, pts))
-    res = _run_set(c, jobs, extra=[("vco_start", _start_deck(c), ())])
+    res = _run_set(c, jobs)
     curves = {(code, temp): np.array([r[0] for r in res[f"vco_c{code}_t{int(temp)}"][:len(where[(code, temp)])]])
               for code in CODES for temp in temps}
     nc = len(COARSE)
@@ -247,7 +248,6 @@ def measure(c):
     out["f_op_mhz"] = f0 / 1e6
     out["power_vco_mw"] = ia * vdd * 1e3
     out["power_outbuf_mw"] = idd * vdd * 1e3 / 2
-    out.update(_start_eval(c))
     out["curves"] = {"temp": tc, "f_mhz": [[float(v / 1e6) for v in curves[(k, tc)]] for k in CODES],
                      "by_temp": {str(t): {"positions": where[(0, t)], "f_mhz": [[float(v / 1e6) for v in curves[(k, t)]] for k in CODES]} for t in temps},
                      "prop_positions": COARSE, "prop_lo_mhz": [[float(v / 1e6) for v in plo[k]] for k in CODES],
