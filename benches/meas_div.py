@@ -79,7 +79,7 @@ def _ratio_deck(c, f, state, rng, tag, cycles):
              "Vr0 R0 0 {r0*vdd}", "Vr1 R1 0 {r1*vdd}", "Vr2 R2 0 {r2*vdd}", _clock(vdd, f),
              "xdiv CLK R0 R1 R2 0 FB VDDD 0 divider", FB_LOAD]
     lines += _ic(state, rng, vdd)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for r in RATIOS:
         lines += [f"alterparam r0={r & 1}", f"alterparam r1={(r >> 1) & 1}", f"alterparam r2={(r >> 2) & 1}", "reset",
                   f"tran {t / 50:.6g} {stop:.6g} 0 {t / 50:.6g}",
@@ -146,7 +146,7 @@ def _fmax_deck(c, freqs):
              "xf QB CLK 0 Q QB VDDD 0 tspc_dff",
              "xnext Q CLK 0 Qn QBn VDDD 0 tspc_dff", "xg2 Q Q Q 0 0 VDDD VDDD Y2 sky130_fd_sc_hd__o21a_1",
              "Cw Q 0 5f", FB_LOAD.replace("FB", "Q"),
-             ".control", "set wr_singlescale", "set wr_vecnames"]
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k, f in enumerate(freqs):
         t = 1 / f
         lines += [f"alterparam per={t:.6g}", "reset", f"tran {t / 50:.6g} {24.25 * t:.6g} 0 {t / 50:.6g}",
@@ -181,7 +181,7 @@ def _power_deck(c):
         f"Vddck VDDCK 0 {vdd}", f"Vdd VDDD 0 {vdd}", f"Vddr VDDR 0 {vdd}",
         f"Vr0 R0 0 0", "Vr1 R1 0 0", f"Vr2 R2 0 {vdd}", _clock(vdd, f),
         "xdiv CLK R0 R1 R2 0 FB VDDD 0 divider", "xref 0 FB CC WD VDDR 0 refdiv4", "Cfbx FB 0 5f",
-        ".control", f"tran {t / 50:.6g} {34 * t:.6g} 0 {t / 50:.6g}",
+        ".control", "set num_threads=1", f"tran {t / 50:.6g} {34 * t:.6g} 0 {t / 50:.6g}",
         f"meas tran idiv avg i(vdd) from={10 * t:.6g} to={34 * t:.6g}", "let power_div_uw = -idiv*" + f"{vdd}" + "*1e6", "print power_div_uw", ".endc", ".end"])
 
 
@@ -191,7 +191,7 @@ def _refdiv_deck(c):
         "* refdiv4: REF and FB at 100 MHz", ngs.preamble(["refdiv4"]), f"Vdd VDDD 0 {vdd}",
         f"Vref REF 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)", f"Vfb FB 0 PULSE(0 {vdd} 4n 100p 100p 4.9n 10n)",
         "xref REF FB CC WD VDDD 0 refdiv4", "Ccc CC 0 10f", "Cwd WD 0 10f",
-        ".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 121n 0 0.1n",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 121n 0 0.1n",
         "meas tran iref avg i(vdd) from=40n to=120n", "wrdata refdiv.dat v(ref) v(fb) v(cc) v(wd)",
         f"let power_refdiv_uw = -iref*{vdd}*1e6", "print power_refdiv_uw", ".endc", ".end"])
 

@@ -55,7 +55,7 @@ def _deck_pump_dc(vdd):
         "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", "V3 c3 0 0",
         "VP prop 0 {vdd/2}",
         "X1 up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",
-        ".control",
+        ".control", "set num_threads=1",
     ]
     for k in TAPS:
         for b in range(4):
@@ -109,7 +109,7 @@ def _deck_pump_tran(vdd):
         "XZ 0 zh 0 zh ref fb vbn c0 c1 c2 c3 prop2 vddz 0 cp",
         "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",   # refcur's gates and wire
         f".tran 2p {tstop:.4e} 0 10p",
-        ".control", "run",
+        ".control", "set num_threads=1", "run",
         f"meas tran w_up TRIG v(up) VAL={vdd / 2:.4f} RISE=1 TARG v(up) VAL={vdd / 2:.4f} FALL=1",
         f"meas tran w_dn TRIG v(dn) VAL={vdd / 2:.4f} RISE=1 TARG v(dn) VAL={vdd / 2:.4f} FALL=1",
         f"meas tran i_pfd_z AVG i(vddd) from={(len(dts) - 2) * T_REF:.4e} to={len(dts) * T_REF:.4e}",
@@ -161,7 +161,7 @@ def _deck_pfd_refstop(vdd):
         "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",       # as pump_tran
         "CWU2 up2 0 15f", "CWUB2 upb2 0 15f", "CWD2 dn2 0 15f", "CWDB2 dnb2 0 15f",
         f".tran 2p {tstop:.4e} 0 10p",
-        ".control", "run",
+        ".control", "set num_threads=1", "run",
         f"meas tran w_stop TRIG v(dn) VAL={half:.4f} RISE=1 TD={t_stop - 0.1e-9:.4e} "
         f"TARG v(dn) VAL={half:.4f} FALL=1 TD={t_stop - 0.1e-9:.4e}",
         f"meas tran dn_off MAX v(dn) from={t_stop + T_REF + 1.5e-9:.4e} to={t_back + 0.4e-9:.4e}",
@@ -187,7 +187,7 @@ def _deck_bias_dc(vdd, temp):
         "VMP dp 0 {vdd/2}", "XLP dp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2",
         "VMQ dq 0 {vdd/2}", "XLQ dq vrp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2",
         "IX 0 vbn 0",
-        ".control",
+        ".control", "set num_threads=1",
     ]
     for name, t in (("m40", -40), ("p27", 27), ("p125", 125), ("c", temp)):
         lines += [f"option temp={t}", "op",
@@ -212,7 +212,7 @@ def _deck_bias_tran(vdd, temp):
         "X1 vdda vbn vbp vrn vrp vdda 0 bias",
         "VMN dn 0 {vdd/2}", "XLN dn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
         "VMR dr 0 {vdd/2}", "XLR dr vrn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
-        ".control",
+        ".control", "set num_threads=1",
         "tran 20n 30u 0 20n",
         "meas tran su_ibn FIND i(vmn) AT=30u",
         "meas tran su_irn FIND i(vmr) AT=30u",

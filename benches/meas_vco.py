@@ -97,7 +97,7 @@ def _deck(c, code, temp, points, tag):
         ctl.append(f"wrdata {tag}_{i}.txt v(outp)-v(outn) i(VDDA) i(VDDD)")
         prev = (bv, prop)
     return "\n".join([f"* vco curves code {code} at {temp} C", ngs.preamble(levels=["vco"], temp=temp),
-                      _fixture(c, code, vdd), ".control", "set wr_singlescale", *ctl, ".endc", ".end"])
+                      _fixture(c, code, vdd), ".control", "set num_threads=1", "set wr_singlescale", *ctl, ".endc", ".end"])
 
 
 def _freq(path, periods=4):
@@ -282,7 +282,7 @@ def _start_deck(c):
         "CLF yf 0 10f",
         "XBO outp outn yo vddd 0 outbuf",
         "CLO yo 0 100f",
-        ".control", "set wr_singlescale",
+        ".control", "set num_threads=1", "set wr_singlescale",
         f"tran {tmax:.3e} {START_STOP:.3e} 0 {tmax:.3e} uic",
         "wrdata start.txt v(outp)-v(outn) v(vrp) v(vrn) v(xbias.fs)",
         ".endc", ".end"])

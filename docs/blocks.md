@@ -178,7 +178,7 @@ the other chain figures were not rerun at a finer step, and ss_hot and ff_cold w
 ## Integral path: results
 The chain group of the blocks bench, `SIELTO_GROUPS=chain SIELTO_JOBS=3 signoff sim
 signoff/sielto.toml blocks --corner C` on commit ef25773 (runs a4g_tt, a4g_ss_hot, a4g_ff_cold,
-about 200 s each). The bench's rules are in its module text (benches/meas_chain.py). A ratio of
+about 200 s each), before the interleaved trains (rules of today's figures: Chain figures, below). A ratio of
 "none" means a width moved the chain the wrong way once the dT = 0 rate was taken off. The
 previous design's figures (commit 8717240) are in the note on steering-gate runts.
 
@@ -225,4 +225,27 @@ the net pulse is w + 25 ps: note on steering-gate runts, attempt 7) and by a slo
 the held rate; the pair's drift and the offset at ss_hot and ff_cold, where the UP and DN sides
 balanced at tt part by 46 to 98 and -65 to -17 ps a cycle. The held-UP dt and the RCT table are
 the trim table's inputs; the trim table was not regenerated on this design.
+
+### Chain figures
+Fixture of every chain deck (`benches/meas_chain.py`): an ideal 10 µA into a unit VBN diode; REF
+and FB from pulse sources, each through a kit inv_2, into the pfd; 20 fF on UP, UPB, DN and DNB
+for the pump's gates; intpath preset by INIT for 20 ns (and by `.ic`). A deck for position x
+presets floor(x − 0.6) cells and holds FUP for (x − preset + 0.5) nominal dt (the count moves at
+half rate until the preset's first handover). Position is the sum over cells of
+(VHI − B)/(VHI − VLO), each clipped to 0..1, read 1 ns before a group's first REF edge.
+
+| Figure | Bench | Rule |
+|---|---|---|
+| `dt_rctK_ns`, `dt_ns`, `dt_tap_min_ns`, `dt_tap_max_ns` | blocks | held UP from cell 1 with RCT stepped 0, 4, 8, 12, 15 (3.6 dt each): mean time between successive A crossings of VDD/2 in each segment, the first interval after the preset left out; `dt_ns` at RCT 8 |
+| `dt_dn_ns`, `i_chain_ua` | blocks | DN held from cell 20 (REF stopped, one FB edge), the same rule; supply current before the edge |
+| `chain_gain_wW` | blocks | position 12.0, after 12 cycles of dT = 0 for VM: for each width W (5 to 1000 ps) groups of n cycles with REF leading by W (+), FB leading (−), −, + (n = 4 up to 20 ps, 2 up to 200 ps, 1 above); odd response = (rate in + groups − rate in − groups)/2 in cells a cycle, times held-UP dt, over W: 1.0 = as held UP |
+| `chain_odd_step_ps` | blocks | the odd response in ps of UP time a cycle, least-squares line through W = 20 to 200 ps, at W = 0; design target ≤ 20 ps. `chain_odd_slope` is that line's slope |
+| `chain_gain_position`, `chain_vm_settle_mv` | blocks | position when the trains start; VM's distance then from its value before FUP |
+| `train_gain_pW`, `train_gain_mW` | blocks | the + (−) groups' rate less the dT = 0 rate (mean of two 4-cycle groups around the trains), over W/dt_ns (W/dt_dn_ns): the model's ramp reads them |
+| `inj_mv_per_cycle` | blocks | largest \|rate\| of the two dT = 0 groups times VHI − VLO |
+| `dead_zone_ps` | blocks | smallest width from which every width, both signs, has `train_gain` within 0.5 to 1.5; 1e4 when none |
+| `pfd_overlap_ps`, `b_passed_v`, `b_resting_v`, `dv_cell_p12_v` | blocks | UP's width in the dT = 0 groups; VLO and VHI at the trains' start; their difference |
+| `chain_gain_wW_pP`, `chain_odd_step_ps_pP`, `chain_gain_min`, `chain_gain_max` | review | the same trains at positions 1.3, 6.3, 12.3, 18.3, 23.3 with W = 20, 200, 1000 ps (the odd step from the 20 and 200 ps points); extremes over positions and widths |
+| `chain_offset_min_ps`, `chain_offset_max_ps`, `inj_stop_mv_per_cycle` | review | from position 12.3, 18 stops of 2 cycles at dT = 0, each followed by one cycle with REF (9) or FB (9) leading by dt/8: −(cells a cycle) × dt at each stop, extremes |
+| `vbf_kick_mv`, `vbs_kick_mv` | review | largest peak-to-peak of VBF and VBS within one dT = 0 cycle of those stops |
 
