@@ -16,6 +16,8 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
@@ -53,6 +55,32 @@ def plot_curves(curves, c, path):
     ax.set_ylabel("frequency (MHz)")
     ax.set_title(f"Sielto VCO, {c['name']}: {curves['temp']:g} C solid; -40/27/125 C dashed", fontsize=9)
     ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def plot_gain(figures, c, path):
+    """The chain's g(dt): odd response in ps of UP time a cycle against the width, with the line
+    that gives the odd step, and the ideal response (gain 1)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = np.array(meas_chain.WIDTHS_PS, dtype=float)
+    g = np.array([figures[f"chain_gain_w{x}"] for x in meas_chain.WIDTHS_PS])
+    fig, (a, b) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    a.plot(w, g * w, "o-", label="odd response")
+    a.plot(w, figures["chain_odd_step_ps"] + figures["chain_odd_slope"] * w, "--", lw=0.8, label="line at w = 0")
+    a.plot(w, w, ":", color="grey", label="as held UP")
+    a.set_xlabel("width w (ps)")
+    a.set_ylabel("ps of UP time a cycle")
+    a.legend(fontsize=7)
+    b.semilogx(w, g, "o-")
+    b.axhline(1.0, color="grey", lw=0.5)
+    b.set_xlabel("width w (ps)")
+    b.set_ylabel("gain (1.0 = as held UP)")
+    fig.suptitle(f"Sielto chain g(dt), {c['name']}, position {figures['chain_gain_position']:.2f}: "
+                 f"odd step {figures['chain_odd_step_ps']:.0f} ps", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
@@ -114,6 +142,8 @@ def main():
                 print(f"blocks: group {name} failed: {error}", file=sys.stderr)
             else:
                 figures.update({k: v for k, v in values.items() if isinstance(v, (int, float))})
+                if name == "chain":
+                    plot_gain(values, c, ngs.workdir() / f"chain_gain_{c['name']}.png")
                 if name == "vco":
                     curves = values["curves"]
                     shapes = {k: values[k] for k in ("dac_curve", "prop_curve") if k in values}
