@@ -39,3 +39,47 @@ tt / ss_hot / ff_cold.
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.86–10.85 / 5.47–12.12 / 4.37–12.78 MHz, up to 2.55 dB through the ramp with taps frozen (the drawn run's figures with the regenerated table, `tools/model_rows.py`); 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz in the CI run |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.500 bench, 0.461 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
+
+## Review decks: results
+
+The design review's decks left the blocks bench for `make review` (`benches/review.py`): the
+interleaved trains at positions 1.3, 6.3, 12.3, 18.3 and 23.3 (widths 20, 200 and 1000 ps), the
+chain offset at 18 stops with the VBF and VBS kicks, the VCO's start-up from a supply ramp (R18),
+REF stopped (R13), the bias's start-up and ring filter, and the divider group (R9). It runs one
+corner after another, two ngspice runs at a time, into `build/review/CORNER`, and writes the table
+`build/review/review.md`. The rules of the chain figures are in `docs/blocks.md` (Chain figures).
+Every locked row and every figure the model reads stays in the blocks bench, which at tt took 2370
+s of ngspice CPU in 20 decks (about 20 minutes two at a time alone; 2009 s of wall time on the
+loaded machine) and at ss_hot 2023 s (1489 s of wall time).
+
+### The chain's g(dt) in the blocks bench
+Interleaved +w, −w, −w, +w trains at one position, mid-cell, after VM has settled: the odd part
+over the held-UP rate (1.0 = as held UP). Runs: tt `signoff sim signoff/sielto.toml blocks
+--corner tt` on commit 718a1e6 (run blocks-tt); ss_hot the same on commit 0dc59c2 (run
+blocks-ss_hot); ff_cold the chain group alone (`SIELTO_GROUPS=chain`) on commit 0838f4b (run
+chain-ff_cold). The design target is a gain within 0.8 to 1.25 from 20 ps to 1 ns and an odd step
+of at most 20 ps.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| position at the trains' start | 12.11 | 11.97 | 12.30 |
+| gain at 5 ps | 6.50 | 15.88 | 5.98 |
+| gain at 10 ps | 11.07 | 11.96 | 2.97 |
+| gain at 20 ps | 7.51 | 8.37 | 5.51 |
+| gain at 50 ps | 4.48 | 4.32 | 3.20 |
+| gain at 100 ps | 3.06 | 3.13 | 2.36 |
+| gain at 200 ps | 2.06 | 2.07 | 1.71 |
+| gain at 500 ps | 1.45 | 1.49 | 1.31 |
+| gain at 1000 ps | 1.26 | 1.24 | 1.17 |
+| odd step, ps of UP time (`chain_odd_step_ps`) | 143.2 | 151.1 | 94.7 |
+| slope of the odd response, 20 to 200 ps | 1.40 | 1.37 | 1.27 |
+| VM from its rest at the trains' start, mV | 1.83 | 6.73 | 0.57 |
+| held-UP dt, ns | 18.36 | 19.47 | 16.59 |
+| chain deck, ngspice CPU s | 292 | 268 | 429 |
+
+Not met at any corner: the odd step is 95 to 151 ps against 20, and the gain stays above 1.25 up
+to 500 ps. Above the step the response grows 1.27 to 1.40 times as fast as held UP. The first
+version of the deck started at a handover (position 11.56 at tt) and gave 0.64 at 1 ns there
+(`docs/failures/chain-gain-at-handover.md`): the gain depends on where in the cell the chain
+rests. At ss_hot VM was still 6.7 mV from its rest when the trains began; the interleaving cancels
+its linear part.
