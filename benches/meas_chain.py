@@ -131,14 +131,16 @@ def _held_dn(c):
 
 
 def schedule(groups, t):
-    """groups: [(dT in s, cycles)], dT > 0 with REF leading (UP); REF and FB rises, group marks
-    1 ns before each group's first edge (and after the last), end time."""
+    """groups: [(dT in s, cycles[, recovery])], dT > 0 with REF leading (UP), then `recovery`
+    cycles of dT = 0 inside the same group; REF and FB rises, group marks 1 ns before each group's
+    first edge (and after the last), end time."""
     ref, fb, marks = [], [], []
-    for dtp, n in groups:
+    for dtp, n, *rest in groups:
         marks.append(t - 1e-9)
-        for _ in range(n):
-            ref.append(t + max(0.0, -dtp))
-            fb.append(t + max(0.0, dtp))
+        for k in range(n + (rest[0] if rest else 0)):
+            d = dtp if k < n else 0.0
+            ref.append(t + max(0.0, -d))
+            fb.append(t + max(0.0, d))
             t += T_REF
     marks.append(t - 1e-9)
     return ref, fb, marks, t
@@ -146,11 +148,12 @@ def schedule(groups, t):
 
 def train_groups(widths_ps):
     """+w, -w, -w, +w for each width (a drifting offset cancels in the odd part), between dT = 0
-    groups."""
+    groups; each group ends with one dT = 0 cycle that takes its own slow tail, so no group reads
+    the tail of the one before."""
     groups = [(0.0, ZERO_CYCLES)]
     for w in widths_ps:
         n = cycles(w)
-        groups += [(s * w * 1e-12, n) for s in (+1, -1, -1, +1)]
+        groups += [(s * w * 1e-12, n, 1) for s in (+1, -1, -1, +1)]
     return groups + [(0.0, ZERO_CYCLES)]
 
 
@@ -167,24 +170,26 @@ def odd_even(groups, positions):
     if len(positions) != len(groups) + 1 or not np.all(np.isfinite(positions)):
         raise ngs.BenchError(f"{len(groups)} groups but {len(positions)} positions, or a position missing")
     sums, zeros = {}, []
-    for (dtp, n), a, b in zip(groups, positions[:-1], positions[1:]):
+    for (dtp, n, *rest), a, b in zip(groups, positions[:-1], positions[1:]):
         if n < 1:
             raise ngs.BenchError(f"a group of {n} cycles")
         if dtp == 0.0:
             zeros.append((b - a) / n)
             continue
         w = round(abs(dtp) * 1e12, 3)
-        s = sums.setdefault(w, {+1: [0.0, 0], -1: [0.0, 0]})[1 if dtp > 0 else -1]
+        s = sums.setdefault(w, {+1: [0.0, 0, 0], -1: [0.0, 0, 0]})[1 if dtp > 0 else -1]
         s[0] += b - a
         s[1] += n
-    out = {}
-    for w, s in sums.items():
-        if s[+1][1] != s[-1][1] or s[+1][1] == 0:
-            raise ngs.BenchError(f"width {w} ps: {s[+1][1]} cycles leading and {s[-1][1]} lagging")
-        up, dn = s[+1][0] / s[+1][1], s[-1][0] / s[-1][1]
-        out[w] = ((up - dn) / 2, (up + dn) / 2)
+        s[2] += rest[0] if rest else 0
     if not zeros:
         raise ngs.BenchError("no dT = 0 group")
+    rate0 = float(np.mean(zeros))
+    out = {}
+    for w, s in sums.items():
+        if s[+1][1:] != s[-1][1:] or s[+1][1] == 0:
+            raise ngs.BenchError(f"width {w} ps: {s[+1][1:]} cycles leading and {s[-1][1:]} lagging")
+        up, dn = ((x[0] - x[2] * rate0) / x[1] for x in (s[+1], s[-1]))   # recovery cycles' offset off
+        out[w] = ((up - dn) / 2, (up + dn) / 2)
     return out, zeros
 
 

@@ -13,10 +13,10 @@ def chain(groups, step_ps, slope, drift_ps=0.0, offset_ps=0.0, sign=1.0):
     """Positions of a chain whose response a cycle, in ps of UP time, is sign(dT) step + slope dT,
     plus an offset drifting by drift_ps a cycle."""
     pos, cycle = [12.3], 0
-    for dtp, n in groups:
+    for dtp, n, *rest in groups:
         moved = 0.0
-        for _ in range(n):
-            w = dtp * 1e12
+        for k in range(n + (rest[0] if rest else 0)):
+            w = dtp * 1e12 if k < n else 0.0
             r = (math.copysign(step_ps, w) if w else 0.0) + slope * w
             moved += (sign * r + offset_ps + drift_ps * cycle) / (DT_NS * 1e3)
             cycle += 1
@@ -89,7 +89,7 @@ def test_garbled_decks_fail():
     with pytest.raises(ngs.BenchError):
         mc.odd_even(groups, pos[:3] + [float("nan")] + pos[4:])
     with pytest.raises(ngs.BenchError):
-        mc.odd_even(groups[:-2] + [(-200e-12, 2), (0.0, 4)], pos)   # unequal sides
+        mc.odd_even(groups[:-2] + [(200e-12, 2), (0.0, 4)], pos)    # unequal sides
     with pytest.raises(ngs.BenchError):
         mc.odd_even([g for g in groups if g[0] != 0.0], pos[:len(groups) - 1])   # no dT = 0
     odd, _ = mc.odd_even(groups, pos)
@@ -100,10 +100,27 @@ def test_garbled_decks_fail():
 
 
 def test_schedule_leads():
-    ref, fb, marks, end = mc.schedule([(0.0, 1), (50e-12, 1), (-50e-12, 1)], 100e-9)
+    ref, fb, marks, end = mc.schedule([(0.0, 1), (50e-12, 1, 1), (-50e-12, 1)], 100e-9)
     assert ref[1] == pytest.approx(110e-9) and fb[1] == pytest.approx(110.05e-9)    # REF leads: UP
-    assert fb[2] == pytest.approx(120e-9) and ref[2] == pytest.approx(120.05e-9)
-    assert marks == pytest.approx([99e-9, 109e-9, 119e-9, 129e-9]) and end == pytest.approx(130e-9)
+    assert ref[2] == pytest.approx(120e-9) and fb[2] == pytest.approx(120e-9)       # recovery cycle
+    assert fb[3] == pytest.approx(130e-9) and ref[3] == pytest.approx(130.05e-9)
+    assert marks == pytest.approx([99e-9, 109e-9, 129e-9, 139e-9]) and end == pytest.approx(140e-9)
+
+
+def test_tail_of_a_group_stays_in_it():
+    """A response half of which lands a cycle late: the recovery cycle keeps it in its own group."""
+    groups = mc.train_groups([20, 200, 1000])
+    pos, late = [12.0], 0.0
+    for dtp, n, *rest in groups:
+        moved = 0.0
+        for k in range(n + (rest[0] if rest else 0)):
+            now = dtp * 1e12 if k < n else 0.0
+            moved += (late + now / 2) / (DT_NS * 1e3)
+            late = now / 2
+        pos.append(pos[-1] + moved)
+    odd, _ = mc.odd_even(groups, pos)
+    f = mc.gain_figures(odd, DT_NS)
+    assert f["chain_gain_w1000"] == pytest.approx(1.0, rel=1e-9) and f["chain_gain_w20"] == pytest.approx(1.0, rel=1e-9)
 
 
 def test_preset_move():

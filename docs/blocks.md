@@ -238,7 +238,7 @@ half rate until the preset's first handover). Position is the sum over cells of
 |---|---|---|
 | `dt_rctK_ns`, `dt_ns`, `dt_tap_min_ns`, `dt_tap_max_ns` | blocks | held UP from cell 1 with RCT stepped 0, 4, 8, 12, 15 (3.6 dt each): mean time between successive A crossings of VDD/2 in each segment, the first interval after the preset left out; `dt_ns` at RCT 8 |
 | `dt_dn_ns`, `i_chain_ua` | blocks | DN held from cell 20 (REF stopped, one FB edge), the same rule; supply current before the edge |
-| `chain_gain_wW` | blocks | position 12.0, after 12 cycles of dT = 0 for VM: for each width W (5 to 1000 ps) groups of n cycles with REF leading by W (+), FB leading (−), −, + (n = 4 up to 20 ps, 2 up to 200 ps, 1 above); odd response = (rate in + groups − rate in − groups)/2 in cells a cycle, times held-UP dt, over W: 1.0 = as held UP |
+| `chain_gain_wW` | blocks | position 12.0, after 12 cycles of dT = 0 for VM: for each width W (5 to 1000 ps) groups of n cycles with REF leading by W (+), FB leading (−), −, + (n = 4 up to 20 ps, 2 up to 200 ps, 1 above), each followed by one dT = 0 cycle counted in it (its own slow tail; the dT = 0 rate taken off); odd response = (rate in + groups − rate in − groups)/2 in cells a cycle, times held-UP dt, over W: 1.0 = as held UP |
 | `chain_odd_step_ps` | blocks | the odd response in ps of UP time a cycle, least-squares line through W = 20 to 200 ps, at W = 0; design target ≤ 20 ps. `chain_odd_slope` is that line's slope |
 | `chain_gain_position`, `chain_vm_settle_mv` | blocks | position when the trains start; VM's distance then from its value before FUP |
 | `train_gain_pW`, `train_gain_mW` | blocks | the + (−) groups' rate less the dT = 0 rate (mean of two 4-cycle groups around the trains), over W/dt_ns (W/dt_dn_ns): the model's ramp reads them |
