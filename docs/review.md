@@ -53,33 +53,65 @@ s of ngspice CPU in 20 decks (about 20 minutes two at a time alone; 2009 s of wa
 loaded machine) and at ss_hot 2023 s (1489 s of wall time).
 
 ### The chain's g(dt) in the blocks bench
-Interleaved +w, −w, −w, +w trains at one position, mid-cell, after VM has settled: the odd part
-over the held-UP rate (1.0 = as held UP). Runs: tt `signoff sim signoff/sielto.toml blocks
---corner tt` on commit 718a1e6 (run blocks-tt); ss_hot the same on commit 0dc59c2 (run
-blocks-ss_hot); ff_cold the chain group alone (`SIELTO_GROUPS=chain`) on commit 0838f4b (run
-chain-ff_cold). The design target is a gain within 0.8 to 1.25 from 20 ps to 1 ns and an odd step
-of at most 20 ps.
+Interleaved +w, −w, −w, +w trains at one position, mid-cell, after VM has settled, each group
+ending with one dT = 0 cycle: the odd part over the held-UP rate (1.0 = as held UP). Runs: the
+chain group alone, `SIELTO_GROUPS=chain SIELTO_JOBS=2 signoff sim signoff/sielto.toml blocks
+--corner tt` on commit c9da23e (run chain2-tt; ss_hot and ff_cold with `SIELTO_JOBS=1`, runs
+chain2-ss_hot and chain2-ff_cold). The design target is a gain within 0.8 to 1.25 from 20 ps to
+1 ns and an odd step of at most 20 ps.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | position at the trains' start | 12.11 | 11.97 | 12.30 |
-| gain at 5 ps | 6.50 | 15.88 | 5.98 |
-| gain at 10 ps | 11.07 | 11.96 | 2.97 |
-| gain at 20 ps | 7.51 | 8.37 | 5.51 |
-| gain at 50 ps | 4.48 | 4.32 | 3.20 |
-| gain at 100 ps | 3.06 | 3.13 | 2.36 |
-| gain at 200 ps | 2.06 | 2.07 | 1.71 |
-| gain at 500 ps | 1.45 | 1.49 | 1.31 |
+| gain at 5 ps | 6.33 | 15.91 | 6.09 |
+| gain at 10 ps | 10.84 | 11.96 | 3.16 |
+| gain at 20 ps | 7.43 | 8.38 | 5.49 |
+| gain at 50 ps | 4.45 | 4.29 | 3.21 |
+| gain at 100 ps | 3.06 | 3.05 | 2.36 |
+| gain at 200 ps | 2.07 | 2.04 | 1.67 |
+| gain at 500 ps | 1.45 | 1.48 | 1.31 |
 | gain at 1000 ps | 1.26 | 1.24 | 1.17 |
-| odd step, ps of UP time (`chain_odd_step_ps`) | 143.2 | 151.1 | 94.7 |
-| slope of the odd response, 20 to 200 ps | 1.40 | 1.37 | 1.27 |
+| odd step, ps of UP time (`chain_odd_step_ps`) | 141.3 | 150.1 | 96.6 |
+| slope of the odd response, 20 to 200 ps | 1.42 | 1.34 | 1.23 |
 | VM from its rest at the trains' start, mV | 1.83 | 6.73 | 0.57 |
 | held-UP dt, ns | 18.36 | 19.47 | 16.59 |
-| chain deck, ngspice CPU s | 292 | 268 | 429 |
+| chain deck, ngspice CPU s | 372 | 336 | 552 |
 
-Not met at any corner: the odd step is 95 to 151 ps against 20, and the gain stays above 1.25 up
-to 500 ps. Above the step the response grows 1.27 to 1.40 times as fast as held UP. The first
-version of the deck started at a handover (position 11.56 at tt) and gave 0.64 at 1 ns there
+Not met at any corner: the odd step is 96.6 to 150.1 ps against 20, and the gain stays above 1.25 up
+to 500 ps; above the step the response grows 1.23 to 1.42 times as fast as held UP. The deck
+before the recovery cycle (runs blocks-tt on 718a1e6, blocks-ss_hot on 0dc59c2, chain-ff_cold on
+0838f4b) gave the same within 2 ps of odd step and 0.002 of gain at 1 ns at every corner. The first version of the deck started at a
+handover (position 11.56 at tt) and gave 0.64 at 1 ns there
 (`docs/failures/chain-gain-at-handover.md`): the gain depends on where in the cell the chain
 rests. At ss_hot VM was still 6.7 mV from its rest when the trains began; the interleaving cancels
-its linear part.
+its linear part. `docs/img/chain_gain_tt.png` is the plot of run chain2-tt (`blocks.plot_gain`).
+
+### `make review` at tt
+`make review REVIEW_CORNERS=tt` on commit 0838f4b: 1308 s of ngspice CPU in 18 decks, 961 s of
+wall time two at a time on the loaded machine. Its trains ran before commit c9da23e, without the
+dT = 0 cycle that now ends each group. At 1 ns (one cycle a group) they read 0.96 to 1.06 where the
+blocks deck reads 1.26 at position 12.11, while the 20 and 200 ps gains agree within the 2.6 % of
+the two decks' held-UP dt. The recovery cycle did not move the blocks deck (1.262 against 1.264 at
+tt), so the gap is no one-cycle tail; the suspects are VM, which the 500 ps trains before it pull
+about 10 mV low for tens of ns (run blocks-tt), and the position inside the cell. ss_hot and
+ff_cold were not run.
+
+| Finding | Figure | tt |
+|---|---|---|
+| R23 | gain at 20 ps, positions 1, 6, 12, 18, 23 | 7.66, 7.69, 7.70, 7.69, 7.68 |
+| R23 | gain at 200 ps, same positions | 2.07, 2.13, 2.13, 2.13, 2.12 |
+| R23 | gain at 1 ns, same positions | 1.06, 0.99, 0.97, 0.97, 0.96 |
+| R27 | odd step from the 20 and 200 ps points, ps | 124.2, 123.7, 123.8, 123.7, 123.5 |
+| R27 | VM from its rest at the trains' start, largest, mV | 1.79 |
+| R22 | chain offset over 18 stops, ps | −17.7 to +28.3 |
+| R16 | pair drift at the stops, mV a cycle (`inj_stop_mv_per_cycle`) | 1.50 |
+| R23 | VBF and VBS kicks, mV | 5.47 and 2.90 |
+| R27 | held-UP dt from cell 1 at RCT 8, ns | 18.85 |
+| R18 | ring start-up from a supply ramp: started, time, frequency | 1, 827 ns, 212.8 MHz |
+| R13 | DN after REF stops, LOCK high / low, ns | 10.54 / 40.18 |
+| R13 | DN width 0.5 ns ahead after REF's return, ps | 681.4 |
+| R14 | ring bias filter corner, kHz | 120.3 |
+| R18 | bias start-up: VBN and VRN unit currents, µA | 9.998 and 9.554 |
+| R9 | divider: every ratio right at 1.25 GHz and at 400 MHz; FB high cycles N = 4 to 8 | 1 and 1; 2, 2, 3, 3, 4 |
+| R9 | FB delay and its spread over the ratios, ps | 175.4 and 0.67 |
+| | tspc_dff top rate, GHz; divider and refdiv4 power, µW | 3.5; 62.0 and 16.3 |
