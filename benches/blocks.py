@@ -3,9 +3,10 @@
 
 signoff runs it once a corner (a command bench): it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 through benches/ngs.py and prints 'name = number' lines. The specification's rows read f_low_mhz,
-f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp_ua; the rest are
-the design review's figures (goals) and the model's gains. A group whose simulation fails prints
-nothing of its own, says why on stderr, and the bench exits non-zero.
+f_high_mhz, overlap_min_pct, step_over_prop, kp_mhz_per_v, ko_mhz, dt_ns and icp_ua; the rest feed
+the model (its gains, bandwidth, peaking and ramp rows) or come free from the same decks. The
+design review's own decks are benches/review.py (`make review`). A group whose simulation fails
+prints nothing of its own, says why on stderr, and the bench exits non-zero.
 """
 import json
 import os
@@ -15,12 +16,13 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import ngs  # noqa: E402
 import meas_chain  # noqa: E402
-import meas_div  # noqa: E402
 import meas_pump  # noqa: E402
 import meas_vco  # noqa: E402
 import curves as model_curves  # noqa: E402
@@ -30,7 +32,7 @@ from plant import Plant  # noqa: E402
 from ramp import ramp_rows  # noqa: E402
 from rows import bandwidth_rows  # noqa: E402
 
-GROUPS = {"vco": meas_vco, "chain": meas_chain, "pump": meas_pump, "div": meas_div}
+GROUPS = {"vco": meas_vco, "chain": meas_chain, "pump": meas_pump}
 F_OP_MHZ = 800.0  # kp and ko are measured at the 800 MHz operating point
 T_HOLD_NS = 5.0  # REF's high time: FB is high floor(N/2) VCO cycles, so it falls no later than REF
 
@@ -53,6 +55,32 @@ def plot_curves(curves, c, path):
     ax.set_ylabel("frequency (MHz)")
     ax.set_title(f"Sielto VCO, {c['name']}: {curves['temp']:g} C solid; -40/27/125 C dashed", fontsize=9)
     ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def plot_gain(figures, c, path):
+    """The chain's g(dt): odd response in ps of UP time a cycle against the width, with the line
+    that gives the odd step, and the ideal response (gain 1)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = np.array(meas_chain.WIDTHS_PS, dtype=float)
+    g = np.array([figures[f"chain_gain_w{x}"] for x in meas_chain.WIDTHS_PS])
+    fig, (a, b) = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    a.plot(w, g * w, "o-", label="odd response")
+    a.plot(w, figures["chain_odd_step_ps"] + figures["chain_odd_slope"] * w, "--", lw=0.8, label="line at w = 0")
+    a.plot(w, w, ":", color="grey", label="as held UP")
+    a.set_xlabel("width w (ps)")
+    a.set_ylabel("ps of UP time a cycle")
+    a.legend(fontsize=7)
+    b.semilogx(w, g, "o-")
+    b.axhline(1.0, color="grey", lw=0.5)
+    b.set_xlabel("width w (ps)")
+    b.set_ylabel("gain (1.0 = as held UP)")
+    fig.suptitle(f"Sielto chain g(dt), {c['name']}, position {figures['chain_gain_position']:.2f}: "
+                 f"odd step {figures['chain_odd_step_ps']:.0f} ps", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)
@@ -105,7 +133,8 @@ def main():
     chosen = [g for g in os.environ.get("SIELTO_GROUPS", ",".join(GROUPS)).split(",") if g]
     if unknown := [g for g in chosen if g not in GROUPS]:
         sys.exit(f"blocks: no group {', '.join(unknown)}")
-    with ThreadPoolExecutor(max_workers=1) as pool:   # one group at a time, two ngspice runs each
+    # every group at once; ngs.SLOTS keeps SIELTO_JOBS ngspice runs going (two by default)
+    with ThreadPoolExecutor(max_workers=len(GROUPS)) as pool:
         for name, values, error, seconds in pool.map(one, chosen):
             print(f"* group {name}: {seconds:.0f} s", file=sys.stderr)
             if error:
@@ -113,6 +142,8 @@ def main():
                 print(f"blocks: group {name} failed: {error}", file=sys.stderr)
             else:
                 figures.update({k: v for k, v in values.items() if isinstance(v, (int, float))})
+                if name == "chain":
+                    plot_gain(values, c, ngs.workdir() / f"chain_gain_{c['name']}.png")
                 if name == "vco":
                     curves = values["curves"]
                     shapes = {k: values[k] for k in ("dac_curve", "prop_curve") if k in values}
@@ -131,6 +162,8 @@ def main():
     # the bench's figures (not the model's rows) and the VCO curves, for the model (make figures copies it)
     (ngs.workdir() / f"figures_{c['name']}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"* blocks at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
+    print(f"* blocks ngspice cpu at {c['name']}: {sum(ngs.CPU.values()):.0f} s in {len(ngs.CPU)} decks, "
+          f"longest {max(ngs.CPU.values(), default=0):.0f} s", file=sys.stderr)
     if failed:
         sys.exit(f"blocks: {', '.join(failed)} could not be measured")
 

@@ -1,7 +1,8 @@
 """Measurements of the PFD, the proportional pump and the bias (leaves pfd, cp, bias).
 
-measure(c) runs four decks at the corner c (dict name, process, vdd, temp) through benches/ngs.py
-and returns {name: number}:
+measure(c) runs pump_dc, pump_tran and bias_dc at the corner c (dict name, process, vdd, temp)
+through benches/ngs.py and returns {name: number}; review(c) runs pfd_refstop and bias_tran, the
+design review's decks (`make review`):
   pump_dc     operating points: Icp of UP into PROP held at VDD/2 for every tap CPT = 0..15, Icp of
               DN at the middle tap (CPT = 8), the pump's quiescent supply current.
   pump_tran   PFD in front of the pump, REF at 100 MHz: the reset overlap (REF and FB rising
@@ -54,7 +55,7 @@ def _deck_pump_dc(vdd):
         "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", "V3 c3 0 0",
         "VP prop 0 {vdd/2}",
         "X1 up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",
-        ".control",
+        ".control", "set num_threads=1",
     ]
     for k in TAPS:
         for b in range(4):
@@ -108,7 +109,7 @@ def _deck_pump_tran(vdd):
         "XZ 0 zh 0 zh ref fb vbn c0 c1 c2 c3 prop2 vddz 0 cp",
         "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",   # refcur's gates and wire
         f".tran 2p {tstop:.4e} 0 10p",
-        ".control", "run",
+        ".control", "set num_threads=1", "run",
         f"meas tran w_up TRIG v(up) VAL={vdd / 2:.4f} RISE=1 TARG v(up) VAL={vdd / 2:.4f} FALL=1",
         f"meas tran w_dn TRIG v(dn) VAL={vdd / 2:.4f} RISE=1 TARG v(dn) VAL={vdd / 2:.4f} FALL=1",
         f"meas tran i_pfd_z AVG i(vddd) from={(len(dts) - 2) * T_REF:.4e} to={len(dts) * T_REF:.4e}",
@@ -160,7 +161,7 @@ def _deck_pfd_refstop(vdd):
         "CWU up 0 15f", "CWUB upb 0 15f", "CWD dn 0 15f", "CWDB dnb 0 15f",       # as pump_tran
         "CWU2 up2 0 15f", "CWUB2 upb2 0 15f", "CWD2 dn2 0 15f", "CWDB2 dnb2 0 15f",
         f".tran 2p {tstop:.4e} 0 10p",
-        ".control", "run",
+        ".control", "set num_threads=1", "run",
         f"meas tran w_stop TRIG v(dn) VAL={half:.4f} RISE=1 TD={t_stop - 0.1e-9:.4e} "
         f"TARG v(dn) VAL={half:.4f} FALL=1 TD={t_stop - 0.1e-9:.4e}",
         f"meas tran dn_off MAX v(dn) from={t_stop + T_REF + 1.5e-9:.4e} to={t_back + 0.4e-9:.4e}",
@@ -186,7 +187,7 @@ def _deck_bias_dc(vdd, temp):
         "VMP dp 0 {vdd/2}", "XLP dp vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2",
         "VMQ dq 0 {vdd/2}", "XLQ dq vrp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=2",
         "IX 0 vbn 0",
-        ".control",
+        ".control", "set num_threads=1",
     ]
     for name, t in (("m40", -40), ("p27", 27), ("p125", 125), ("c", temp)):
         lines += [f"option temp={t}", "op",
@@ -211,7 +212,7 @@ def _deck_bias_tran(vdd, temp):
         "X1 vdda vbn vbp vrn vrp vdda 0 bias",
         "VMN dn 0 {vdd/2}", "XLN dn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
         "VMR dr 0 {vdd/2}", "XLR dr vrn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2",
-        ".control",
+        ".control", "set num_threads=1",
         "tran 20n 30u 0 20n",
         "meas tran su_ibn FIND i(vmn) AT=30u",
         "meas tran su_irn FIND i(vmr) AT=30u",
@@ -231,12 +232,10 @@ def measure(c):
         ("pump_tran", tran_deck, ["w_up", "w_dn", "i_pfd_z", "i_cp_z", "vm_settle", "p_rest", "p_peak", "p_1ns",
                                   "p_15ns", "p_end", "n_peak", "n_1ns", "n_15ns", "n_end", "z_before", "z_after",
                                   "z_max", "z_min"]),
-        ("pfd_refstop", _deck_pfd_refstop(vdd), ["w_stop", "dn_off", "w_unl", "dn2_min", "w_ret", "w_ret2"]),
         ("bias_dc", _deck_bias_dc(vdd, temp), ["ibn_m40", "ibn_p27", "ibn_p125", "irn_m40", "irn_p27",
                                               "irn_p125", "idd_c", "off_vbn", "vbn_a", "vbn_b"]),
-        ("bias_tran", _deck_bias_tran(vdd, temp), ["su_ibn_ua", "su_irn_ua", "f3db_rn"]),
     ]
-    dc, tr, rs, bd, bt = ngs.run_many(jobs)
+    dc, tr, bd = ngs.run_many(jobs)
     out = {}
     # --- pump currents
     out["icp_ua"] = dc["icp_k8"]
@@ -292,6 +291,17 @@ def measure(c):
     out["prop_step_0_mv"] = 1e3 * dv[list(dtv).index(0.0)]
     out["power_pfd_cp_uw"] = -1e6 * vdd * (tr["i_pfd_z"] + tr["i_cp_z"])
     out["power_pfd_uw"] = -1e6 * vdd * tr["i_pfd_z"]
+    return _bias_figures(out, bd, vdd)
+
+
+def review(c):
+    """The design review's decks of this group: REF stopped (R13) and the bias's start-up and
+    ring filter (R18, R14)."""
+    vdd, temp = c["vdd"], c["temp"]
+    rs, bt = ngs.run_many([
+        ("pfd_refstop", _deck_pfd_refstop(vdd), ["w_stop", "dn_off", "w_unl", "dn2_min", "w_ret", "w_ret2"]),
+        ("bias_tran", _deck_bias_tran(vdd, temp), ["su_ibn_ua", "su_irn_ua", "f3db_rn"])])
+    out = {}
     # --- REF stopped while locked: the slip flop ends DN one FB period after the stop
     if rs["dn_off"] > vdd / 2:
         raise ngs.BenchError(f"DN back to {rs['dn_off']:.2f} V after the slip flop stopped it (LOCK high)")
@@ -302,7 +312,13 @@ def measure(c):
     out["dn_refstop_unlocked_ns"] = 1e9 * rs["w_unl"]
     out["dn_refstop_return_ps"] = 1e12 * rs["w_ret"]
     out["dn_refstop_return_unlocked_ps"] = 1e12 * rs["w_ret2"]
-    # --- bias
+    out["bias_startup_ibn_ua"] = bt["su_ibn_ua"]
+    out["bias_startup_irn_ua"] = bt["su_irn_ua"]
+    out["ring_filter_corner_khz"] = bt["f3db_rn"] / 1e3
+    return out
+
+
+def _bias_figures(out, bd, vdd):
     def drift(key):
         ref = bd[f"{key}_p27"]
         return max(abs(bd[f"{key}_m40"] / ref - 1), abs(bd[f"{key}_p125"] / ref - 1)) * 100
@@ -317,9 +333,6 @@ def measure(c):
     out["bias_off_max_vbn_vrn_v"] = max(bd["off_vbn"], bd["off_vrn"])
     out["bias_off_min_vbp_vrp_v"] = min(bd["off_vbp"], bd["off_vrp"])
     out["bias_rout_vbn_kohm"] = (bd["vbn_b"] - bd["vbn_a"]) / 1e-6 / 1e3
-    out["bias_startup_ibn_ua"] = bt["su_ibn_ua"]
-    out["bias_startup_irn_ua"] = bt["su_irn_ua"]
-    out["ring_filter_corner_khz"] = bt["f3db_rn"] / 1e3
     return out
 
 
