@@ -101,6 +101,28 @@ last 256 cycles count. The ramp moves the rest position by about 10⁻⁶ cells 
 chain follows with about 0.02 ps of error at unit pulse-train gain; the error that matters comes
 from the chain's dead zone and its drift at zero error.
 
+## The chain gain against today's table
+
+The committed table was made with the chain at unit gain: it sets RCT from the held-UP dt that
+calibration measures. A chain whose odd response g over the held-UP rate is above 1 where H(z) reads
+it multiplies Gi by g. With the committed figures of commit 6e86116 and the committed table, Gi
+scaled by g at every ratio and both DAC slope extremes:
+
+| g | bw_min_mhz tt / ss_hot / ff_cold | bw_max_mhz | peaking_max_db | Gi after trim |
+|---|---|---|---|---|
+| 1.0 | 5.74 / 6.21 / 6.40 | 8.36 / 7.06 / 8.24 | 1.36 / 1.05 / 1.17 | 0.0112–0.0200 |
+| 1.5 | 6.23 / 6.63 / 6.85 | 8.81 / 7.52 / 8.83 | 1.86 / 1.45 / 1.61 | 0.0169–0.0300 |
+| 2.5 | 7.14 / 7.41 / 7.69 | 9.65 / 8.37 / 9.95 | 2.68 / 2.14 / 2.36 | 0.0281–0.0500 |
+
+At g = 1.5 every row still holds, with 0.14 dB of peaking left at tt; at g = 2.5 peaking misses at
+every corner. A table regenerated with g (RCT raised so that dt grows by g) holds the rows at
+g = 1.5 (5.79–8.41 MHz, at most 1.45 dB), but RCT reaches its top tap (15) at every ratio at tt
+and ff_cold, and Gi at ff_cold leaves the box (0.0229). At g = 2.5 RCT is at 15 everywhere and
+peaking stays at 2.08 dB (tt) and 2.13 dB (ff_cold). Picking CPT for the least peaking at RCT 15
+then gives at most 1.6 dB, but only with Gp at 0.35 to 0.42 and bw_max at 9.2 to 9.9 MHz, at the
+row's edge and outside the gain box. A chain gain near 2.5 therefore needs about twice the refcur's
+dt range (a smaller chain current or a larger C_s), not a new table.
+
 ## Results
 
 The recorded figures in `model/data/` now come from the drawn PFD and pump: they are the
