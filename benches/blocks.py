@@ -75,11 +75,11 @@ def model_rows(record):
         out["bw_untrimmed_mhz"], out["peaking_untrimmed_db"] = r.bandwidth_mhz, r.peaking_db
     curves = model_curves.Curves(record)
     table = model_trim.read_sv()
-    bw, problems = bandwidth_rows(Plant(curves), table)
+    # the other corners' committed figures set the directions of process for the blends and the ramp
+    others = [model_curves.load(o) for o in model_curves.CORNERS if o != record["corner"]]
+    bw, problems = bandwidth_rows(Plant(curves), table, others=others)
     if problems:
         raise RuntimeError("bandwidth rows: " + "; ".join(problems))
-    # the other corners' committed figures set the directions of process for the ramp's edge parts
-    others = [model_curves.load(o) for o in model_curves.CORNERS if o != record["corner"]]
     ramp, notes = ramp_rows(curves, table, others)
     for note in notes:
         print(f"blocks: ramp: {note}", file=sys.stderr)

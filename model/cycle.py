@@ -1,78 +1,55 @@
-"""Sielto's cycle model: the loop one reference cycle at a time (architecture, Loop equations and budget).
-
-Edge n of REF comes at t_REF[n]; feedback's edge n at t_FB[n]; the phase error is
-e[n] = t_FB[n] - t_REF[n] (positive: feedback late, so UP). In the linear loop
-
-    s[n]       = s[n-1] + Gi * e[n]                      chain: every later period shorter
-    t_FB[n+1]  = t_FB[n] + T - Gp * e[n] - s[n]          PROP pulse held for T_hold, then the chain
-
-which is L(z) = (Gp + Gi/(1 - z^-1)) * z^-1/(1 - z^-1). The full model (CycleModel) replaces Gp and
-Gi by the circuit: the PFD's overlap, Icp*dT/Cp held for T_hold on the VCO's curve f(code, pos,
-PROP, T), and the chain's position moved by the net UP time over the pulse-train dt, each cell
-with its own measured step and the DAC's local slope inside the cell.
-"""
 import numpy as np
 
 T_REF_PS = 10000.0   # 100 MHz reference
 
 
-def linear_errors(t_ref_ps, gp, gi):
-    """Phase errors e[n] (ps) of the linear loop for reference edge deviations t_ref_ps[n] (ps, from
-    the nominal n*T), starting in lock (t_FB = t_REF = 0, chain at rest)."""
+def linear_errors(t_ref_ps, gp, gi, chain=None):
+    """Phase errors e[n] (ps) for reference edge deviations t_ref_ps[n] (ps, from the nominal n T),
+    starting in lock (t_FB = t_REF = 0, chain at rest).
+
+        s[n]      = s[n-1] + Gi u(e[n])          u: the chain's held-UP time (chain.py); e without one
+        t_FB[n+1] = t_FB[n] + T - Gp e[n] - s[n]
+    """
     t_ref = np.asarray(t_ref_ps, dtype=float)
     e = np.empty(len(t_ref))
     t_fb, s = 0.0, 0.0
     for n in range(len(t_ref)):
         e[n] = t_fb - t_ref[n]
-        s += gi * e[n]
+        s += gi * (e[n] if chain is None else float(chain.equivalent_ps(e[n])))
         t_fb += -gp * e[n] - s
     return e
 
 
-def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40):
-    """The specification's phase-step response as the model gives it: the phase-error deviations (ps)
-    from the mean of the n_steady cycles before the first step, for the n_between cycles after the
-    +step_ps step and the n_after cycles after the -step_ps step (80 values by default).
-
-    A +step_ps step moves REF's edges step_ps later, from edge n_steady on; the -step_ps step moves
-    them back, from edge n_steady + n_between on. The first judged cycle of each step is the first
-    REF edge that carries it, so the sequence starts at -step_ps. The loop is linear: a bench that
-    reads the step the other way round compares against the negated sequence."""
+def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40, chain=None):
+    """The phase-step response: deviations (ps) from the mean of the n_steady cycles before the
+    first step, over the n_between cycles after the +step_ps step and the n_after cycles after the
+    -step_ps step. The +step moves REF's edges step_ps later from edge n_steady on, so the sequence
+    starts at -step_ps. Gi is the held-UP gain and chain the chain's g(e) of this run (chain.py);
+    without it the loop is linear, which is what a fit of Gp and Gi to a sequence wants."""
     ref = np.zeros(n_steady + n_between + n_after)
     ref[n_steady:n_steady + n_between] = step_ps
-    e = linear_errors(ref, gp, gi)
+    e = linear_errors(ref, gp, gi, chain)
     return e[n_steady:] - e[:n_steady].mean()
 
 
-TRAIN_WIDTHS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)   # the chain bench's pulse trains
-PROP_SWING_V = 0.4                                      # PROP's working range about VDD/2
-
-
-def train_gain(figures, sign):
-    """Pulse-train gain of the chain (moved over what held-UP dt predicts) against the pulse width,
-    for UP (sign +1) or DN (sign -1) leading; held at the ends of the measured widths."""
-    tag = "p" if sign > 0 else "m"
-    w = np.array(TRAIN_WIDTHS_PS, dtype=float)
-    g = np.array([figures[f"train_gain_{tag}{int(x)}"] for x in w])
-    lw = np.log(w)
-    return lambda e: np.interp(np.log(np.abs(e) + 1e-3), lw, g)
+PROP_SWING_V = 0.4   # PROP's working range about VDD/2
 
 
 class CycleModel:
     """The loop per reference cycle for a set of cases at once (arrays over cases).
 
     Per case: the VCO curve f[pos] (MHz) of its code at its temperature, scaled by the part's speed,
-    Kp/f[pos], N, Icp/Cp (V/ns), held-UP dt (ns), the chain's pulse-train gains, the pump's offset and
-    the chain's drift (cells a cycle). Per cycle n, with e = t_FB - t_REF (ns):
+    Kp/f[pos], N, Icp/Cp (V/ns), held-UP dt (ns), the pump's offset and the chain's drift (cells a
+    cycle); for all, the chain's g(e) (chain.py). Per cycle n, with e = t_FB - t_REF (ns):
 
         dV     = clip(Icp/Cp * (e - t_off), +-0.4 V)            proportional pulse, held for T_hold
-        x     += g(e) * e / dt + drift                           chain: net UP over pulse-train dt
+        x     += u(e) / dt + drift                               chain: held-UP time u(e) = g(e) e
         f0     = f(x)                                            the DAC's motion inside the cell
         tau    = (N - f0 * (Kp/f)(x) * dV * T_hold) / f0         N VCO cycles to the next FB edge
         t_FB  += tau
     """
 
-    def __init__(self, f_mhz, kp_share, n, icp_over_cp, dt_ns, gain_up, gain_dn,
+    def __init__(self, f_mhz, kp_share, n, icp_over_cp, dt_ns, chain,
                  t_hold_ns=5.0, pump_offset_ns=0.0, drift_cells=0.0, shape=None):
         self.f = np.atleast_2d(np.asarray(f_mhz, dtype=float)) / 1000.0      # GHz [case][pos]
         self.kp = np.atleast_2d(np.asarray(kp_share, dtype=float))
@@ -80,7 +57,7 @@ class CycleModel:
         self.n = np.broadcast_to(np.asarray(n, dtype=float), (k,))
         self.icp = np.broadcast_to(np.asarray(icp_over_cp, dtype=float), (k,))
         self.dt = np.broadcast_to(np.asarray(dt_ns, dtype=float), (k,))
-        self.gain_up, self.gain_dn = gain_up, gain_dn
+        self.chain = chain
         self.t_hold = t_hold_ns
         self.t_off = np.broadcast_to(np.asarray(pump_offset_ns, dtype=float), (k,))
         self.drift = np.broadcast_to(np.asarray(drift_cells, dtype=float), (k,))
@@ -125,8 +102,8 @@ class CycleModel:
             en = t_fb - (t_ref + dev[m])
             e[m] = en
             dv = np.clip(self.icp * (en - self.t_off), -PROP_SWING_V, PROP_SWING_V)
-            g = np.where(en >= 0, self.gain_up(en * 1000.0), self.gain_dn(en * 1000.0))
-            x = np.minimum(np.maximum(x + g * en / self.dt + self.drift, 0.0), float(self.top))
+            u = self.chain.equivalent_ps(en * 1000.0) / 1000.0
+            x = np.minimum(np.maximum(x + u / self.dt + self.drift, 0.0), float(self.top))
             if keep_x:
                 xs[m] = x
             f0 = self._at(self.f, x)

@@ -37,21 +37,25 @@ def closed_loop(gp, gi, f_over_fref):
 class Response:
     bandwidth_mhz: float
     peaking_db: float
+    crossed: bool = True      # False: |H| stays above -3 dB up to half the reference
 
 
 def response(gp, gi, f_ref_mhz=100.0, points=20000):
-    """-3 dB bandwidth (the highest offset where |H| is still above 1/sqrt(2)) and peaking."""
+    """-3 dB bandwidth (the highest offset where |H| is still above 1/sqrt(2)) and peaking. A loop
+    whose |H| never falls to -3 dB below half the reference gets half the reference as its bandwidth,
+    a figure that fails its row."""
     x = np.linspace(1e-5, 0.5, points)
     mag = np.abs(closed_loop(gp, gi, x))
-    peaking = 20 * np.log10(mag.max())
+    peaking = max(20 * np.log10(mag.max()), 0.0)
     above = np.nonzero(mag >= 1 / np.sqrt(2))[0]
-    if len(above) == 0 or above[-1] == len(x) - 1:
-        raise ValueError(f"no -3 dB point below half the reference for Gp={gp}, Gi={gi}")
+    if len(above) == 0:
+        return Response(x[0] * f_ref_mhz, peaking, False)
     k = above[-1]
-    # Interpolate the crossing between samples k and k+1.
+    if k == len(x) - 1:
+        return Response(0.5 * f_ref_mhz, peaking, False)
     m0, m1 = mag[k], mag[k + 1]
     xc = x[k] + (x[k + 1] - x[k]) * (m0 - 1 / np.sqrt(2)) / (m0 - m1)
-    return Response(xc * f_ref_mhz, max(peaking, 0.0))
+    return Response(xc * f_ref_mhz, peaking)
 
 
 def stable(gp, gi):

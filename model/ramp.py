@@ -1,38 +1,22 @@
-"""The temperature ramp at one corner: -40 to 125 C at 10 C/ms and back (specification; R11, C1).
-
-Cases: every ratio; starting at -40 C (heat, then cool) and at 125 C (cool, then heat); every part
-whose process lies between this corner and another (curves.blend, 0 to 1 of the way: every curve
-and figure interpolated geometrically, as the tap table assumes) and whose band search at the start
-lands on an edge of the landing window (read position 6 or 18); the corner itself; the corner's
-ring scaled in speed so that it lands on either edge in its own code (a ring's wiring load scales
-f, Kp and Ko alike, and within the box few parts reach an edge); taps calibrated at the start and
-frozen; the pump and chain bias drifting either way (plant.py); the chain's drift at zero error
-either sign.
-
-Two time scales. The lock detector sees the chain's position once a window (64 CLK_CTRL cycles,
-256 reference cycles, 0.0256 C): the loop's own settling (tens of cycles) is far shorter, so the
-position is the rest position x*(T) of the code at that temperature, and a window reads from
-x*(T) at its start to x*(T) at its end. The phase error comes from the cycle model (cycle.py),
-run for BURST cycles from x*(T) at every STEP_C of the ramp with the curves, gains and drift at
-that temperature and the ramp's own motion of x* added as a drift; the last JUDGE cycles count.
-"""
 import math
 
 import numpy as np
 
+from chain import ChainGain
 from curves import NPOS, blend
-from cycle import CycleModel, train_gain
-from loop import response, stable
+from cycle import CycleModel
 from logic import CAL_RCT, LockDetector, band_search, calibrate, read_position
 from plant import T_HOLD_NS, Plant
+from rows import Worst, chain_figures
 from trim import RATIOS
 
 T_LOW, T_HIGH = -40.0, 125.0
 RATE_C_PER_MS = 10.0
-WINDOW_NS = 256 * 10.0
-STEP_C = 15.0
+WINDOW_NS = 256 * 10.0                  # one lock-detector window
+STEP_C = 15.0                           # cycle-model bursts
 BURST, JUDGE = 512, 256
-EDGES = (5.51, 18.49)                     # read as 6 and 18: the landing window's edges
+EDGES = (5.51, 18.49)                   # read as 6 and 18: the landing window's edges
+READ_LOW, READ_HIGH = 0.5, NPOS - 1.5   # read as 0 and 24: LOL at a chain end
 
 
 def _temps():
@@ -41,12 +25,22 @@ def _temps():
     return np.arange(T_LOW, T_HIGH + per_window / 2, per_window)
 
 
+def speed_span(curves, others, code, temp):
+    """The corners' ring speeds over this corner's, in one code at one temperature (geometric mean
+    over the chain), with this corner's own 1.0."""
+    mine = np.log(curves.row(code, temp))
+    ratios = [float(np.exp(np.mean(np.log(o.row(code, temp)) - mine))) for o in others]
+    return min([1.0] + ratios), max([1.0] + ratios)
+
+
 def edge_parts(curves, others, n, start):
-    """(part, speed scale, label): parts inside the process box (blends w = 0..1 from this corner
-    toward each other corner) whose band search at ratio N and the start temperature lands on an
-    edge of the landing window; the corner itself; the corner's ring scaled to each edge."""
+    """(part, speed scale, label) at ratio N and the start temperature: parts between this corner
+    and each other one whose band search lands on an edge of the landing window; the corner itself;
+    its ring scaled in speed so that the band search lands on an edge in any code, kept only inside
+    the corners' speed span (a ring's wiring load scales f, Kp and Ko alike). Also the scaled parts
+    left out."""
     f = n * 100.0
-    found = []
+    found, left_out = [], []
     for other in others:
         def land(w):
             part = blend(curves, other, w)
@@ -68,26 +62,46 @@ def edge_parts(curves, others, n, start):
                     else:
                         a, ga = mid, gm
                 found.append((land((a + b) / 2)[0], 1.0, f"box edge {edge:g}"))
-    # the corner itself, and its ring scaled in speed to land on each edge in its own code (a
-    # ring's wiring load scales f, Kp and Ko alike, so Kp/f and Ko/f stay the corner's)
     found.append((curves, 1.0, "corner"))
-    code = band_search(Plant(curves), n, start).band
-    for edge in EDGES:
-        found.append((curves, f / curves.f_mhz(code, edge, start), f"scaled to edge {edge:g}"))
-    return found
+    plant = Plant(curves)
+    for code in range(curves.codes):
+        lo, hi = speed_span(curves, others, code, start)
+        for edge in EDGES:
+            scale = f / curves.f_mhz(code, edge, start)
+            land = band_search(plant, n, start, scale)
+            if land.fail or land.band != code or abs(land.x - edge) > 0.01:
+                continue                      # the band search lands elsewhere first
+            if lo <= scale <= hi:
+                found.append((curves, scale, f"scaled to edge {edge:g} of code {code}"))
+            else:
+                left_out.append(f"N={n} from {start:g} C: scale {scale:.3f} to edge {edge:g} of code {code} "
+                                f"outside the corners' span {lo:.3f} to {hi:.3f}")
+    return found, left_out
+
+
+class Variant:
+    """One case's bias and injection signs, calibrated at the start and frozen."""
+
+    def __init__(self, case, drift_sign, inj_sign, table):
+        self.case, self.inj_sign = case, inj_sign
+        self.plant = plant = Plant(case.curves, drift_sign=drift_sign)
+        land = band_search(plant, case.n, case.start, case.scale)
+        cal = calibrate(plant.dt_ns(CAL_RCT, case.start), plant.dt_ns(table.cal_rct_slow, case.start))
+        self.failed = land.fail or cal.fail
+        self.code = land.band
+        self.cpt = table.cpt(case.n - 4, cal.slow, cal.moved, land.band, land.pos)
+        self.rct = table.rct(case.n - 4, cal.slow, cal.moved, land.band, land.pos)
 
 
 class Case:
-    def __init__(self, part, scale, label, drift_sign, n, start, inj_sign, table):
-        self.n, self.start, self.label, self.inj_sign = n, start, label, inj_sign
-        self.curves, self.scale = part, scale
-        self.plant = plant = Plant(part, drift_sign=drift_sign)
-        self.land = band_search(plant, n, start, self.scale)
-        self.cal = calibrate(plant.dt_ns(CAL_RCT, start), plant.dt_ns(table.cal_rct_slow, start))
-        self.failed = self.land.fail or self.cal.fail
-        self.code = self.land.band
-        self.cpt = table.cpt(n - 4, self.cal.slow, self.cal.moved, self.land.band, self.land.pos)
-        self.rct = table.rct(n - 4, self.cal.slow, self.cal.moved, self.land.band, self.land.pos)
+    """A distinct case: part, ratio, start, window edge."""
+
+    def __init__(self, part, scale, label, n, start):
+        self.curves, self.scale, self.label, self.n, self.start = part, scale, label, n, start
+        self.flags, self.margin = [], math.inf
+
+    def name(self):
+        return f"N={self.n} from {self.start:g} C, {self.label} ({self.curves.corner})"
 
 
 def _rest_grid(curves, code, scale, f_mhz, temps):
@@ -95,103 +109,94 @@ def _rest_grid(curves, code, scale, f_mhz, temps):
     for j, t in enumerate(temps):
         f = curves.row(code, t) * scale
         out[j] = np.interp(math.log(f_mhz), np.log(f), np.arange(NPOS))   # held at the ends
-        if f_mhz <= f[0]:
-            out[j] = 0.0
-        elif f_mhz >= f[-1]:
-            out[j] = NPOS - 1.0
     return out
 
 
-def ramp_rows(curves, table, others):
-    """ramp_lol_flags, ramp_phase_err_ps and diagnostics at one corner; others: the other corners'
-    curves, which set the directions of process for the parts at the window's edges."""
+def lock_path(case, code, grid):
+    """The rest position through both legs, window by window, and what the lock detector says."""
+    rest = _rest_grid(case.curves, code, case.scale, case.n * 100.0, grid)
+    leg = _temps() if case.start == T_LOW else _temps()[::-1]
+    x = np.interp(np.concatenate([leg, leg[::-1][1:]]), grid, rest)
+    ld, lol = LockDetector(), False
+    reads = [read_position(v) for v in x]
+    for a, b in zip(reads, reads[1:]):
+        _, lol = ld.window(min(a, b), max(a, b))
+        if lol:
+            break
+    margin = min(float(x.min()) - READ_LOW, READ_HIGH - float(x.max()))
+    return rest, ("LOL" if lol else "no LOCK" if not ld.lock else None), margin, (x.min(), x.max())
+
+
+def ramp_rows(curves, table, others, chain=None, ratios=RATIOS):
+    """ramp_lol_flags (distinct cases flagged), ramp_phase_err_ps, the margin in cells and the
+    frozen-tap bandwidths at one corner; others: the other corners' curves."""
     fig = curves.figures
-    vdd = curves.vdd
-    drift_cells = fig["inj_mv_per_cycle"] * 1e-3 / vdd          # chain drift at zero error, cells a cycle
-    gain_up, gain_dn = train_gain(fig, +1), train_gain(fig, -1)
+    chain = ChainGain.from_figures(fig) if chain is None else chain
+    _, dfs = chain_figures(chain)
+    drift_cells = fig["inj_mv_per_cycle"] * 1e-3 / curves.vdd        # chain drift at zero error, a cycle
     t_off = fig.get("cp_offset_ps", 0.0) / 1000.0
     grid = np.arange(T_LOW, T_HIGH + 0.01, 1.0)
-    leg = _temps()
-    bursts = np.arange(T_LOW, T_HIGH + 0.01, STEP_C)
-    flags, cases, worst_e = 0, 0, 0.0
-    pos_lo, pos_hi, gains = NPOS, 0.0, []
-    notes = []
-    parts = {(r + 4, start): edge_parts(curves, others, r + 4, start) for r in RATIOS for start in (T_LOW, T_HIGH)}
-    for sign in (+1.0, -1.0):
-        group = []
-        for (n, start), found in parts.items():
-            for part, scale, label in found:
-                for inj in (+1.0, -1.0):
-                        case = Case(part, scale, label, sign, n, start, inj, table)
-                        cases += 1
-                        if case.failed:
-                            flags += 1
-                            notes.append(f"N={n} from {start:g} C, {label} ({part.corner}): band search or calibration failed")
-                            continue
-                        group.append(case)
-        # the lock detector, window by window, for every case of this bias sign
-        for case in group:
-            rest = _rest_grid(case.curves, case.code, case.scale, case.n * 100.0, grid)
-            path = leg if case.start == T_LOW else leg[::-1]
-            path = np.concatenate([path, path[::-1][1:]])
-            x = np.interp(path, grid, rest)
-            pos_lo, pos_hi = min(pos_lo, x.min()), max(pos_hi, x.max())
-            ld = LockDetector()
-            reads = [read_position(v) for v in x]
-            lol = False
-            for a, b in zip(reads, reads[1:]):
-                _, lol = ld.window(min(a, b), max(a, b))
-                if lol:
-                    break
-            case.rest = rest
-            case.flagged = lol or not ld.lock
-            if case.flagged:
-                flags += 1
-                notes.append(f"N={case.n} from {case.start:g} C, {case.label} ({case.curves.corner}), bias {sign:+g}: "
-                             f"{'LOL' if lol else 'no LOCK'}, position {x.min():.1f} to {x.max():.1f}")
-        # phase error: cycle-model bursts at every STEP_C, both directions of travel
-        for t in bursts:
-            for direction in (+1.0, -1.0):
-                # cases still tracking here: a rest position at a chain end has raised LOL already
-                live = [cs for cs in group if 0.5 <= np.interp(t, grid, cs.rest) <= NPOS - 1.5]
-                if not live:
+    notes, cases, variants, left_out = [], [], [], []
+    for r in ratios:
+        for start in (T_LOW, T_HIGH):
+            found, outside = edge_parts(curves, others, r + 4, start)
+            left_out += outside
+            cases += [Case(part, scale, label, r + 4, start) for part, scale, label in found]
+    if left_out:
+        notes.append(f"{len(left_out)} scaled parts outside the corners' speed span are not cases, "
+                     f"for example {left_out[0]}")
+    for case in cases:
+        for drift in (+1.0, -1.0):
+            for inj in (+1.0, -1.0):
+                v = Variant(case, drift, inj, table)
+                if v.failed:
+                    case.flags.append("band search or calibration failed")
                     continue
-                f = [cs.curves.row(cs.code, t) * cs.scale for cs in live]
-                kp = [cs.curves.kp_row(cs.code) for cs in live]
-                slope = np.array([np.interp(t, grid, np.gradient(cs.rest, grid)) for cs in live])
-                ramp = direction * slope * RATE_C_PER_MS * 1e-5     # cells a reference cycle (10 ns)
-                model = CycleModel(f, kp, [cs.n for cs in live],
-                                   [cs.plant.icp_over_cp(cs.cpt, t) for cs in live],
-                                   [cs.plant.dt_ns(cs.rct, t) for cs in live], gain_up, gain_dn,
-                                   t_hold_ns=T_HOLD_NS, pump_offset_ns=t_off,
-                                   drift_cells=np.array([cs.inj_sign for cs in live]) * drift_cells - ramp)
-                e, xs = model.run(np.zeros(BURST), model.rest(np.array([cs.n * 100.0 for cs in live])), keep_x=True)
-                judged = np.abs(e[-JUDGE:]) * 1000.0
-                worst_e = max(worst_e, float(np.nanmax(judged)))
-                ends = (np.floor(xs[-JUDGE:] + 0.5) <= 0) | (np.floor(xs[-JUDGE:] + 0.5) >= NPOS - 1)
-                for k in np.nonzero(ends.any(axis=0))[0]:
-                    if not getattr(live[k], "flagged", False):
-                        live[k].flagged = True
-                        flags += 1
-                        notes.append(f"N={live[k].n} from {live[k].start:g} C, {live[k].label}, at {t:g} C: "
-                                     "the chain reaches its end in the cycle model")
-                for cs in live:
-                    band, x = cs.code, float(np.interp(t, grid, cs.rest))
-                    gains.append((cs.plant.gp(band, x, cs.cpt, t), cs.plant.gi(band, x, cs.rct, 1.0, t)))
-    g = np.array(gains) if gains else np.full((1, 2), math.nan)
-    # C1: the loop's bandwidth and peaking with the taps frozen at the start, through the ramp
-    bws, peak, unstable = [], 0.0, 0
-    for gp, gi in {(round(a, 3), round(b, 4)) for a, b in gains}:
-        if not stable(gp, gi):
-            unstable += 1
+                variants.append(v)
+        paths = {}
+        for v in (v for v in variants if v.case is case):
+            if v.code not in paths:
+                paths[v.code] = lock_path(case, v.code, grid)
+                _, flag, margin, (x_lo, x_hi) = paths[v.code]
+                case.margin = min(case.margin, margin)
+                if flag:
+                    case.flags.append(f"{flag}, position {x_lo:.1f} to {x_hi:.1f}")
+            v.rest = paths[v.code][0]
+    # phase error: cycle-model bursts at every STEP_C, both directions of travel
+    worst_e, gains = 0.0, []
+    for t in np.arange(T_LOW, T_HIGH + 0.01, STEP_C):
+        live = [v for v in variants if READ_LOW <= np.interp(t, grid, v.rest) <= READ_HIGH]
+        if not live:
             continue
-        resp = response(gp, gi, points=4000)
-        bws.append(resp.bandwidth_mhz)
-        peak = max(peak, resp.peaking_db)
-    out = {"ramp_lol_flags": float(flags), "ramp_phase_err_ps": worst_e, "ramp_cases": float(cases),
-           "ramp_pos_min": float(pos_lo), "ramp_pos_max": float(pos_hi),
-           "ramp_gp_min": float(g[:, 0].min()), "ramp_gp_max": float(g[:, 0].max()),
-           "ramp_gi_min": float(g[:, 1].min()), "ramp_gi_max": float(g[:, 1].max()),
-           "ramp_bw_min_mhz": min(bws, default=math.nan), "ramp_bw_max_mhz": max(bws, default=math.nan),
-           "ramp_peaking_max_db": peak, "ramp_unstable": float(unstable)}
+        for direction in (+1.0, -1.0):
+            f = [v.case.curves.row(v.code, t) * v.case.scale for v in live]
+            kp = [v.case.curves.kp_row(v.code) for v in live]
+            slope = np.array([np.interp(t, grid, np.gradient(v.rest, grid)) for v in live])
+            ramp = direction * slope * RATE_C_PER_MS * 1e-5              # cells a reference cycle
+            model = CycleModel(f, kp, [v.case.n for v in live], [v.plant.icp_over_cp(v.cpt, t) for v in live],
+                               [v.plant.dt_ns(v.rct, t) for v in live], chain, t_hold_ns=T_HOLD_NS,
+                               pump_offset_ns=t_off,
+                               drift_cells=np.array([v.inj_sign for v in live]) * drift_cells - ramp)
+            e, xs = model.run(np.zeros(BURST), model.rest(np.array([v.case.n * 100.0 for v in live])), keep_x=True)
+            worst_e = max(worst_e, float(np.nanmax(np.abs(e[-JUDGE:]))) * 1000.0)
+            reads = np.floor(xs[-JUDGE:] + 0.5)
+            for k in np.nonzero(((reads <= 0) | (reads >= NPOS - 1)).any(axis=0))[0]:
+                live[k].case.flags.append(f"at {t:g} C the chain reaches its end in the cycle model")
+        for v in live:
+            x = float(np.interp(t, grid, v.rest))
+            gains.append((v.plant.gp(v.code, x, v.cpt, t), v.plant.gi(v.code, x, v.rct, 1.0, t)))
+    # C1: the loop with the taps frozen at the start, through the ramp
+    worst = Worst(points=4000)
+    for gp, gi in {(round(a, 3), round(b, 4)) for a, b in gains}:
+        for df in dfs:
+            worst.add(gp, df * gi)
+    flagged = [c for c in cases if c.flags]
+    notes += [f"{c.name()}: {c.flags[0]} (margin {c.margin:.2f} cells)" for c in flagged]
+    margins = [c.margin for c in cases if math.isfinite(c.margin)]
+    out = {"ramp_lol_flags": float(len(flagged)), "ramp_cases": float(len(cases)),
+           "ramp_phase_err_ps": worst_e, "ramp_margin_cells": min(margins, default=-math.inf),
+           "ramp_left_out": float(len(left_out)),
+           "ramp_bw_min_mhz": worst.bw_min, "ramp_bw_max_mhz": worst.bw_max,
+           "ramp_peaking_max_db": worst.peaking, "ramp_gp_min": worst.gp_min, "ramp_gp_max": worst.gp_max,
+           "ramp_gi_min": worst.gi_min, "ramp_gi_max": worst.gi_max, "ramp_unstable": float(worst.unstable)}
     return out, notes

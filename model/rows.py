@@ -1,20 +1,21 @@
-"""The model's rows at one corner: bandwidth and peaking after trim, and the temperature ramp.
-
-Bandwidth and peaking (specification, How the rows are read): at each ratio 4 to 8 the band search
-lands f = N x 100 MHz, calibration counts the cells moved, the committed tap table gives CPT and
-RCT, and H(z) is taken with Gp at the landing and Gi at both ends of the DAC's local slope, with
-the held-UP dt that calibration measures. As a diagnostic, bw_train_min_mhz and bw_train_max_mhz
-also take the chain's pulse-train dt at its extremes (dt_train_ratio_min/max of the chain bench).
-"""
 import math
 
+from chain import AMPLITUDES_PS, ChainGain
+from curves import blend
 from logic import CAL_RCT, band_search, calibrate
 from loop import response, stable
+from plant import Plant
 from trim import RATIOS
+
+F_REF_MHZ = 100.0
+BLEND_WEIGHTS = (0.25, 0.5, 0.75)       # of the way to another corner
+CAL_TEMPS = (-40.0, 125.0)              # taps frozen from either extreme
+BLEND_TEMPS = (-40.0, 27.0, 125.0)
 
 
 def trimmed(plant, table, n, temp=None, scale=1.0, cal_temp=None):
-    """Landing, calibration and taps at ratio N (calibrated at cal_temp, the corner's by default)."""
+    """Landing, calibration and taps at ratio N, as the logic picks them from the cells that FUP
+    moves at this part's held-UP dt (calibrated at cal_temp, the corner's by default)."""
     land = band_search(plant, n, temp, scale)
     cal = calibrate(plant.dt_ns(CAL_RCT, cal_temp), plant.dt_ns(table.cal_rct_slow, cal_temp))
     cpt = table.cpt(n - 4, cal.slow, cal.moved, land.band, land.pos)
@@ -22,10 +23,44 @@ def trimmed(plant, table, n, temp=None, scale=1.0, cal_temp=None):
     return land, cal, cpt, rct
 
 
-def bandwidth_rows(plant, table):
-    """bw_min_mhz, bw_max_mhz, peaking_max_db over ratios and slope extremes, with the gains."""
-    out = {"bw_min_mhz": math.inf, "bw_max_mhz": -math.inf, "peaking_max_db": -math.inf,
-           "gp_trim_min": math.inf, "gp_trim_max": -math.inf, "gi_trim_min": math.inf, "gi_trim_max": -math.inf}
+class Worst:
+    """Bandwidth and peaking extremes over the loops seen. An unstable loop has no H(z): it counts
+    as half the reference in bandwidth and infinite peaking, so both rows fail."""
+
+    def __init__(self, points=20000):
+        self.points = points
+        self.bw_min, self.bw_max, self.peaking = math.inf, -math.inf, -math.inf
+        self.gp_min, self.gp_max, self.gi_min, self.gi_max = math.inf, -math.inf, math.inf, -math.inf
+        self.unstable, self.uncrossed = 0, 0
+
+    def add(self, gp, gi):
+        self.gp_min, self.gp_max = min(self.gp_min, gp), max(self.gp_max, gp)
+        self.gi_min, self.gi_max = min(self.gi_min, gi), max(self.gi_max, gi)
+        if not stable(gp, gi):
+            self.unstable += 1
+            self.bw_max, self.peaking = max(self.bw_max, F_REF_MHZ / 2), math.inf
+            return
+        r = response(gp, gi, F_REF_MHZ, self.points)
+        self.uncrossed += not r.crossed
+        self.bw_min, self.bw_max = min(self.bw_min, r.bandwidth_mhz), max(self.bw_max, r.bandwidth_mhz)
+        self.peaking = max(self.peaking, r.peaking_db)
+
+
+def chain_figures(chain):
+    n = {a: chain.describing(a) for a in AMPLITUDES_PS}
+    out = {f"chain_df_a{a}": v for a, v in n.items()}
+    out["chain_df_min"], out["chain_df_max"] = min(n.values()), max(n.values())
+    return out, sorted(set(n.values()))
+
+
+def bandwidth_rows(plant, table, chain=None, others=()):
+    """bw_min_mhz, bw_max_mhz, peaking_max_db over ratios 4 to 8, both DAC slope extremes and the
+    chain's describing function over AMPLITUDES_PS, with the taps and gains used; with others (the
+    other corners' curves), the blended parts' figures beside them."""
+    chain = ChainGain.from_figures(plant.curves.figures) if chain is None else chain
+    out, dfs = chain_figures(chain)
+    out["dt_cal_ns"] = plant.dt_ns(CAL_RCT)
+    worst = Worst()
     failed = []
     for r in RATIOS:
         n = r + 4
@@ -34,24 +69,48 @@ def bandwidth_rows(plant, table):
             failed.append(f"N={n}: {'band search' if land.fail else 'calibration'} failed")
             continue
         gp = plant.gp(land.band, land.x, cpt)
-        out[f"cpt_n{n}"], out[f"rct_n{n}"], out[f"band_n{n}"], out[f"pos_n{n}"] = cpt, rct, land.band, land.x
-        out[f"moved_n{n}"] = cal.moved
+        out.update({f"cpt_n{n}": cpt, f"rct_n{n}": rct, f"band_n{n}": land.band, f"pos_n{n}": land.x,
+                    f"moved_n{n}": cal.moved, f"gp_n{n}": gp})
         for tag, slope in (("lo", plant.slope_min), ("hi", plant.slope_max)):
             gi = plant.gi(land.band, land.x, rct, slope)
-            out[f"gp_n{n}"], out[f"gi_{tag}_n{n}"] = gp, gi
-            for key, v in (("gp_trim", gp), ("gi_trim", gi)):
-                out[key + "_min"], out[key + "_max"] = min(out[key + "_min"], v), max(out[key + "_max"], v)
-            if not stable(gp, gi):
-                failed.append(f"N={n}: unstable at Gp {gp:.3f}, Gi {gi:.4f}")
-                continue
-            resp = response(gp, gi)
-            out["bw_min_mhz"] = min(out["bw_min_mhz"], resp.bandwidth_mhz)
-            out["bw_max_mhz"] = max(out["bw_max_mhz"], resp.bandwidth_mhz)
-            out["peaking_max_db"] = max(out["peaking_max_db"], resp.peaking_db)
-            ratios = [plant.curves.figures.get(k) for k in ("dt_train_ratio_min", "dt_train_ratio_max")]
-            for ratio in ratios:
-                if ratio and 0.2 < ratio < 5 and stable(gp, gi / ratio):
-                    bw = response(gp, gi / ratio).bandwidth_mhz
-                    out["bw_train_min_mhz"] = min(out.get("bw_train_min_mhz", math.inf), bw)
-                    out["bw_train_max_mhz"] = max(out.get("bw_train_max_mhz", -math.inf), bw)
+            out[f"gi_{tag}_n{n}"] = gi
+            for df in dfs:
+                worst.add(gp, df * gi)
+    out.update(bw_min_mhz=worst.bw_min, bw_max_mhz=worst.bw_max, peaking_max_db=worst.peaking,
+               gp_trim_min=worst.gp_min, gp_trim_max=worst.gp_max, gi_trim_min=worst.gi_min,
+               gi_trim_max=worst.gi_max, loop_unstable=float(worst.unstable),
+               loop_uncrossed=float(worst.uncrossed))
+    if others:
+        out.update(blend_figures(plant.curves, table, others, chain))
     return out, failed
+
+
+def blend_figures(curves, table, others, chain):
+    """C1: parts between this corner and each other one, calibrated at either temperature extreme
+    with their taps then frozen, at every temperature; bias drift either way. Figures, not rows."""
+    _, dfs = chain_figures(chain)
+    worst = Worst(points=4000)
+    failed = 0
+    for other in others:
+        for w in BLEND_WEIGHTS:
+            part = blend(curves, other, w)
+            for drift in (+1.0, -1.0):
+                plant = Plant(part, drift_sign=drift)
+                for cal_temp in CAL_TEMPS:
+                    for r in RATIOS:
+                        n = r + 4
+                        land, cal, cpt, rct = trimmed(plant, table, n, cal_temp, cal_temp=cal_temp)
+                        if land.fail or cal.fail:
+                            failed += 1
+                            continue
+                        for temp in BLEND_TEMPS:
+                            x = plant.landing(land.band, n * 100.0, temp)
+                            gp = plant.gp(land.band, x, cpt, temp)
+                            for slope in (plant.slope_min, plant.slope_max):
+                                gi = plant.gi(land.band, x, rct, slope, temp)
+                                for df in dfs:
+                                    worst.add(gp, df * gi)
+    return {"blend_bw_min_mhz": worst.bw_min, "blend_bw_max_mhz": worst.bw_max,
+            "blend_peaking_max_db": worst.peaking, "blend_gp_min": worst.gp_min, "blend_gp_max": worst.gp_max,
+            "blend_gi_min": worst.gi_min, "blend_gi_max": worst.gi_max,
+            "blend_unstable": float(worst.unstable), "blend_failed": float(failed)}

@@ -1,5 +1,3 @@
-"""Checks of the tap table: the committed package is what model/trim.py makes of the committed
-figures, the RTL computes what the model applies, and the bandwidth rows hold at every corner."""
 import shutil
 import subprocess
 import tempfile
@@ -9,6 +7,7 @@ import pytest
 
 import curves
 import trim
+from chain import ChainGain
 from plant import Plant
 from rows import bandwidth_rows
 
@@ -58,6 +57,12 @@ def test_rtl_computes_the_same_taps():
 
 @pytest.mark.parametrize("corner", curves.CORNERS)
 def test_bandwidth_rows_at_committed_figures(corner):
-    out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG))
+    # the table was made for a chain at unit gain; the committed figures carry no chain gain yet
+    out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG), ChainGain.flat(1.0))
     assert not problems
     assert out["bw_min_mhz"] >= 5.0 and out["bw_max_mhz"] <= 10.0 and out["peaking_max_db"] <= 2.0, out
+
+
+def test_committed_figures_without_a_chain_gain_fail():
+    with pytest.raises(KeyError, match="chain_gain_w"):
+        bandwidth_rows(Plant(curves.load("tt")), trim.read_sv(PKG))
