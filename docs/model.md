@@ -10,17 +10,18 @@ blocks bench runs it on its own fresh figures at every corner, with the committe
 | `model/curves.py` | loader of `model/data/CORNER.json`: f(code, pos, T, PROP), Kp/f, the cell step |
 | `model/plant.py` | Gp and Gi of a landing at given taps and temperature |
 | `model/loop.py` | H(z), bandwidth, peaking, stability |
+| `model/chain.py` | the chain's gain g(e) from this run's figures, its held-UP time u(e) and describing function |
 | `model/cycle.py` | the linear loop, the phase-step sequence, the per-cycle model |
 | `model/logic.py` | band search, calibration and lock detector, as the logic does them |
 | `model/trim.py` | the tap table generator and reader of `rtl/sielto_trim_pkg.sv` |
-| `model/rows.py`, `model/ramp.py` | the bandwidth, peaking and ramp rows |
+| `model/rows.py`, `model/ramp.py` | the bandwidth, peaking and ramp rows, and the blended parts |
 
 ## Equations
 
 Per reference cycle n (T = 10 ns), with e[n] = t_FB[n] − t_REF[n] (positive: feedback late, UP):
 
     dV[n]     = clip(Icp/Cp · (e[n] − t_off), ±0.4 V)          proportional pulse, held for T_hold
-    x[n+1]    = x[n] + g(e[n]) · e[n] / dt + d                 chain position, pulse-train gain g
+    x[n+1]    = x[n] + u(e[n]) / dt + d                        chain position, u(e) = g(e)·e
     f         = f(code, x[n+1], T) · (1 + Kp/f · dV[n])          the VCO's curve
     t_FB[n+1] = t_FB[n] + (N − f(x)·(Kp/f)·dV·T_hold) / f(x)   N VCO cycles to the next FB edge
 
@@ -33,6 +34,37 @@ and `model/test_cycle.py` checks that the per-cycle model follows the linear loo
 linearly (each cell its own measured step); the DAC's local slope enters the bandwidth rows at
 its measured extremes. The blocks bench now records the VCO bench's DAC sweep (`dac_curve`) beside
 the curves, for the in-cell shape (`CycleModel(shape=...)`) once the recorded figures carry it.
+
+## The chain's gain
+
+The chain bench drives interleaved ±w trains (+w, −w, −w, +w, after VM has settled) and prints the
+odd part of the chain's response over the held-UP rate, g(w), at w = 5, 10, 20, 50, 100, 200, 500
+and 1000 ps, and the odd step s0, that response extrapolated to w = 0 in ps of held-UP time.
+`model/chain.py` reads exactly these figures of the run at hand. A missing, non-numeric or
+non-finite one fails the model, and the older `train_gain_p*`/`m*` figures are never read. One
+function serves every row:
+
+    u(e) = sign(e)·U(|e|)          held-UP time that one cycle at error e is worth to the chain
+    U(w) = g(w)·w                  w ≥ 5 ps, g linear in ln w, held at g(1 ns) beyond
+    U(w) = s0 + (5·g(5) − s0)·w/5  below 5 ps
+
+The time-domain rows use u(e) cycle by cycle: the ramp's cycle model moves the chain by u(e)/dt and
+the step sequence (`cycle.step_sequence(..., chain=...)`) takes Gi·u(e) off every later period. Without a chain
+the step sequence is the linear loop, which is what the step bench's fit of Gp and Gi needs.
+
+H(z) is linear, so the bandwidth rows take the chain through its describing function for a
+sinusoidal phase error of amplitude A:
+
+    N(A) = 2/(π·A) · ∫₀^π U(A·sin θ)·sin θ dθ,     Gi = N(A)·(Ko/f)·T/dt
+
+For a linear chain N = g, and an odd step adds 4·s0/(π·A). The rows take the worst bandwidth and
+peaking over A = 100, 150, 200 and 300 ps. The upper end is the specification's phase step, the
+largest error on which the loop's linear response is judged. The lower end is where the chain's design
+target (g within 0.8 to 1.25 from 20 ps to 1 ns, odd step at most 20 ps) still keeps N within
+0.8 to 1.5. Below it the odd step's relay dominates, and the loop's behaviour there is the steady
+wander that the loop and step benches judge (R37, R43), not a bandwidth. The bench prints
+`chain_df_a100` to `chain_df_a300`, `chain_df_min` and `chain_df_max` beside the rows, and
+`gi_trim_min`/`gi_trim_max` include N.
 
 ## Parameters and where they come from
 
@@ -47,7 +79,8 @@ the curves, for the in-cell shape (`CycleModel(shape=...)`) once the recorded fi
 | Pump offset | `cp_offset_ps` (pump) | t_off |
 | Bias drift −40 to 125 °C | `bias_drift_pct` (pump) | pump and chain currents away from the corner's temperature, either sign |
 | Held-UP dt at RCT 0, 8, 15 | `dt_tap_min_ns`, `dt_ns`, `dt_tap_max_ns` (chain) | ln dt linear over the tap between them |
-| Pulse-train gain at 5 ps to 1 ns, both signs | `train_gain_pW`, `train_gain_mW` (chain) | g(e), held beyond the measured widths |
+| Chain gain at 5 ps to 1 ns, odd part of interleaved ±w trains over the held-UP rate | `chain_gain_w5` … `chain_gain_w1000` (chain) | g(w), linear in ln w, held past 1 ns |
+| Chain odd step (the trains' response extrapolated to w = 0) | `chain_odd_step_ps` (chain) | u(0+) |
 | Chain drift at zero error | `inj_mv_per_cycle` (chain), over VDD | d, either sign |
 
 Once the pump and chain benches print every tap (`icp_cptK_ua`, `dt_rctK_ns`), `plant.py` uses them
@@ -67,39 +100,91 @@ In units of 1/32 neper:
 and each function returns the tap whose measured ln ratio is nearest. At each ratio ln(Kp/f) and
 ln(Ko/f) are planes a + b·s + c·ln dt(8), fitted by least squares to every corner's landing at
 −40, 27 and 125 °C (calibration runs at whatever temperature the die has): s = ln(f_tt(code, pos)/f)
-says how far up tt's own curve the landing sits (the lead's answer to R21), and dt(8) carries the
+says how far up tt's own curve the landing sits (R21), and dt(8) carries the
 resistor corner, which sets the proportional transconductor's degeneration. The landing alone was
 not enough (failure note "Tap table: Kp/f read from the landing alone"). dt(8) is 320 ns over the
 cells moved, and ln(Icp(8)/Cp) is interpolated in ln dt(8) between the corners (one resistor type
 and one MIM set both). CAL_RCT_SLOW is 12 (dt about 1.35 times that at RCT 8). `model/test_trim.py` checks that the committed package is what the generator
 makes of the committed figures, and that Icarus computes the same taps as the model.
 
+The committed table was made for a chain at unit gain: it targets Gi = 0.016 with the held-UP dt.
+Once `make figures` records the chain's gains, the generator must take ln N(A) into the Ko/f plane
+and the table must be regenerated (`make trim`), or Gi after trim is N(A) times its target. The
+section on the chain gain below shows what that is worth.
+
 ## The rows
 
-**Bandwidth and peaking.** At each ratio the band search lands N × 100 MHz, calibration counts the
-cells moved, the committed table gives the taps, and H(z) is taken with Gp at the landing and Gi at
-both DAC slope extremes; the bench prints the extremes over ratios and slopes with the gains.
+**Bandwidth and peaking.** At each ratio the band search lands N × 100 MHz on this run's curves.
+Calibration counts the cells that FUP moves in 32 cycles at this run's held-UP dt (`dt_cal_ns`),
+and the committed table turns ratio, landing and cells moved into CPT and RCT, as the logic does
+(no lookup by corner name). H(z) is taken with Gp at the landing and Gi at both DAC slope extremes
+and every N(A). The bench prints the extremes (`bw_min_mhz`, `bw_max_mhz`, `peaking_max_db`), the
+trimmed gains, and per ratio the taps, landing and cells moved (`cpt_nN`, `rct_nN`, `pos_nN`,
+`moved_nN`). A loop whose |H| stays above −3 dB up to half the reference gets 50 MHz as its
+bandwidth (`loop_uncrossed` counts them), and an unstable loop gets 50 MHz and infinite peaking
+(`loop_unstable`), so both fail their rows instead of stopping the model.
 
-**Temperature ramp.** −40 to 125 °C at 10 °C/ms and back (16.5 ms each way), at every ratio, from
-both ends of the range. The parts: the corner itself; its ring scaled in speed so that the band
-search lands on either edge of the landing window (read position 6 or 18) in the corner's own code
-(a ring's wiring load scales f, Kp and Ko alike); and every part between this corner and another
-(all curves and figures interpolated geometrically) whose landing falls on an edge. Taps are
-calibrated at the start and frozen (second review, case 1); the bias drifts either way; the
-chain's zero-error drift takes either sign: about 120 cases a corner. A case counts one flag when
-the lock detector raises LOL or never locks, or when the cycle model carries the chain to an end;
-the phase error is taken while the case is tracking (its rest position inside the chain).
+**Blended parts (C1).** Parts a quarter, a half and three quarters of the way from this corner to
+each other corner (every curve and figure interpolated geometrically, this run's chain gain), with
+the bias drifting either way, are calibrated at −40 °C and at 125 °C, and their taps are frozen.
+H(z) is then taken at −40, 27 and 125 °C at the landing of that temperature. These are figures
+beside the rows (`blend_bw_min_mhz`, `blend_bw_max_mhz`, `blend_peaking_max_db`, `blend_gp_*`,
+`blend_gi_*`), not rows.
+
+**Temperature ramp.** −40 to 125 °C at 10 °C/ms and back (16.5 ms each way), at every ratio,
+starting at either end. A case is one part, ratio, start and window edge. The parts are the corner
+itself, every part between this corner and another whose band search lands on an edge of the
+landing window (read position 6 or 18), and the corner's ring scaled in speed so that the band
+search lands on an edge in some code. A scaled part is a case only inside the corners' speed span
+at the start temperature, the other corners' rings over this one's (a ring's wiring load scales
+f, Kp and Ko alike). The others are counted in `ramp_left_out`. Each case runs with the bias
+drifting either way and the chain's zero-error drift of either sign, taps calibrated at the start
+and frozen. A case is flagged once when any of these raises LOL, never locks, or runs the chain to
+an end in the cycle model, or when its band search or calibration fails. `ramp_lol_flags` counts
+flagged cases of `ramp_cases`. `ramp_margin_cells` is the smallest distance in cells, over cases
+and both legs, between the rest position and the read that raises LOL at a chain end (0.5 and
+23.5). It is negative for a case that reaches an end.
 
 The step is one lock-detector window (64 CLK_CTRL cycles, 2.56 µs, 0.026 °C). The loop settles in
 tens of reference cycles and the window is 256, so inside a window the chain sits at its rest
-position for the window's temperature; the lock detector reads the positions at the window's ends
+position for the window's temperature. The lock detector reads the positions at the window's ends
 (they move monotonically inside it) and raises LOL at an end of the chain or on 3 cells in a
-window while locked, as the RTL does. The phase error comes from the per-cycle model, run for
-512 cycles from the rest position every 15 °C of the ramp in both directions, with the curves,
-gains and drift at that temperature and the ramp's motion of the rest position as a drift; the
-last 256 cycles count. The ramp moves the rest position by about 10⁻⁶ cells a cycle, which the
-chain follows with about 0.02 ps of error at unit pulse-train gain; the error that matters comes
-from the chain's dead zone and its drift at zero error.
+window while locked, as the RTL does. The phase error comes from the cycle model, run for 512
+cycles from the rest position every 15 °C of the ramp in both directions, with the curves, gains
+and drift at that temperature and the ramp's motion of the rest position as a drift. The last 256
+cycles count. `ramp_bw_*` and `ramp_peaking_max_db` are H(z) along the ramp with the taps frozen
+and every N(A).
+
+## Results
+
+The committed figures (`model/data/`, the blocks bench of the drawn run on commit 7123c6c) carry
+no chain gains, so the model stops on them with "no figure chain_gain_w5". The rows below are
+`python3 tools/model_rows.py --chain-gain G` on those figures with the committed table, the flat
+gain G given by hand and the odd step at 0. The first column is the same tool at commit 6e86116,
+before the chain gain entered (bandwidth at unit gain, the ramp with the old train figures and
+every case counted four times).
+
+| Figure | 6e86116 | G = 1 | G = 1.5 | G = 2.5 | Limit |
+|---|---|---|---|---|---|
+| bw_min_mhz tt / ss_hot / ff_cold | 5.74 / 6.21 / 6.40 | 5.74 / 6.21 / 6.40 | 6.23 / 6.63 / 6.85 | 7.14 / 7.41 / 7.69 | ≥ 5 |
+| bw_max_mhz | 8.36 / 7.06 / 8.24 | 8.36 / 7.06 / 8.24 | 8.81 / 7.52 / 8.83 | 9.65 / 8.37 / 9.95 | ≤ 10 |
+| peaking_max_db | 1.36 / 1.05 / 1.17 | 1.36 / 1.05 / 1.17 | 1.86 / 1.45 / 1.61 | 2.68 / 2.14 / 2.36 | ≤ 2 |
+| ramp_lol_flags | 12 / 8 / 16 of 128 | 1 of 19 / 2 of 20 / 4 of 22 | same | same | ≤ 0 |
+| ramp_phase_err_ps | 6.0 / 2.8 / 15.6 | 34.9 / 36.6 / 37.1 | 23.3 / 24.4 / 24.7 | 14.0 / 14.6 / 14.9 | ≤ 200 |
+| ramp_margin_cells | | −0.05 / −0.05 / −0.50 | same | same | |
+| blend bandwidth (MHz) | | 4.29–11.70 / 4.58–10.64 / 4.22–11.44 | 4.75–12.32 / 5.04–11.29 / 4.68–12.04 | 5.58–13.49 / 5.83–12.51 / 5.50–13.20 | (C1) |
+| blend_peaking_max_db | | 1.94 / 1.97 / 1.96 | 2.58 / 2.64 / 2.61 | 3.63 / 3.72 / 3.66 | (C1) |
+| ramp bandwidth, taps frozen (MHz) | 4.86–10.85 / 5.47–12.12 / 4.37–12.78 | 4.86–10.85 / 5.09–12.12 / 4.37–12.97 | | | (C1) |
+
+At unit gain the bandwidth rows are unchanged. The ramp's flags are now distinct cases. At tt the
+flagged case is N = 8 from −40 °C, the ring scaled to the upper edge of code 2. At ss_hot it is
+N = 4 and 5 from −40 °C at the lower edge of code 1, and at ff_cold N = 5, 7 and 8 from −40 °C at an
+upper edge and N = 6 from 125 °C at the lower edge of code 2. Each is a ring that drifts at fixed
+code (R3, R29) from a window edge to a chain end. The phase error grew because the old train
+figures gave the chain gains of 3 to 12 near lock, which hid the chain's zero-error drift. The
+blended parts reach 4.2 MHz and 11.7 MHz with the taps frozen at one temperature extreme, the
+finding of C1. Each corner's model takes 24 to 27 s of CPU time (`tools/model_rows.py`, 71 to
+74 s for the three corners, `/usr/bin/time`).
 
 ## The chain gain against today's table
 
@@ -123,91 +208,16 @@ then gives at most 1.6 dB, but only with Gp at 0.35 to 0.42 and bw_max at 9.2 to
 row's edge and outside the gain box. A chain gain near 2.5 therefore needs about twice the refcur's
 dt range (a smaller chain current or a larger C_s), not a new table.
 
-## Results
+The old train figures, read as the odd response they were meant to be (the mean of `train_gain_pW`
+and `train_gain_mW`, no odd step), would give N(A) over 100 to 300 ps of 1.96 to 3.44 at tt, 2.03 to
+3.58 at ss_hot and 1.61 to 2.53 at ff_cold, so peaking would miss at every corner. The model does
+not use them. The sound figures of the blocks bench decide which of the cases above holds.
 
-The recorded figures in `model/data/` now come from the drawn PFD and pump: they are the
-`figures_CORNER.json` of the blocks bench in a whole `.ci/run` on a clean clone of commit 7123c6c
-(the bench that `make figures` runs, on the same circuits, copied rather than rerun), and the table
-was regenerated from them (`make trim`). With the previous table that run's blocks bench gave
-bw_max 10.26 MHz at tt, over its row: the drawn PFD's overlap and the extracted pump's gain moved Gp.
-`python3 tools/model_rows.py` on those figures with the new table:
+## Earlier results
 
-| Row | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| bw_min_mhz | 5.74 | 6.21 | 6.40 | ≥ 5 |
-| bw_max_mhz | 8.36 | 7.06 | 8.24 | ≤ 10 |
-| peaking_max_db | 1.36 | 1.05 | 1.17 | ≤ 2 |
-| Gp after trim | 0.25–0.37 | 0.28–0.31 | 0.29–0.35 | 0.24–0.38 |
-| Gi after trim | 0.0124–0.0178 | 0.0112–0.0148 | 0.0124–0.0200 | 0.011–0.020 |
-| ramp_lol_flags | 12 of 128 | 8 of 128 | 16 of 128 | ≤ 0 |
-| ramp_phase_err_ps | 6.0 | 2.8 | 15.6 | ≤ 200 |
-| ramp bandwidth, taps frozen (MHz) | 4.86–10.85 | 5.47–12.12 | 4.37–12.78 | (C1) |
-
-The logic bench passes on the new table (`python3 benches/logic.py`: 73 tests, 0 failures).
-
-Before the blocks were drawn, the recorded figures came from `make figures` on integration commit ec79a76
-(the parity-steered chain, the ring's stop pair and the quieter ring bias; blocks bench at the three
-corners, 1490 / 1319 / 1704 s), and the table was regenerated from them (`make trim`). The rows
-below are `python3 tools/model_rows.py` on those figures with that table, which is what the blocks
-bench prints after its groups on the same circuits; they were:
-
-| Row | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| bw_min_mhz | 6.06 | 6.02 | 6.53 | ≥ 5 |
-| bw_max_mhz | 7.51 | 7.07 | 7.72 | ≤ 10 |
-| peaking_max_db | 1.38 | 1.09 | 1.14 | ≤ 2 |
-| Gp after trim | 0.26–0.33 | 0.27–0.32 | 0.29–0.33 | 0.24–0.38 |
-| Gi after trim | 0.0140–0.0189 | 0.0104–0.0146 | 0.0120–0.0201 | 0.011–0.020 |
-| ramp_lol_flags | 12 of 128 | 8 of 128 | 16 of 128 | ≤ 0 |
-| ramp_phase_err_ps | 23 | 57 | 40 | ≤ 200 |
-| ramp bandwidth, taps frozen (MHz) | 4.99–11.73 | 5.47–16.05 | 4.50–13.19 | (C1) |
-
-The same figures with the table of the previous circuits gave 3.99 MHz and 2.54 dB at ss_hot
-(the blocks bench's model in that `make figures` run): the table must follow the circuits it trims.
-Gi leaves the box at ss_hot's shallowest DAC slope (0.0104) and ff_cold's steepest (0.0201), while
-the bandwidth stays inside its row. The results of the figures of the CI run of integration
-commit 1314b45 (before this session's chain, start and bias changes) were bandwidth 5.99–7.59 /
-5.49–7.12 / 6.58–8.36 MHz, peaking up to 1.47 dB, ramp_lol 8 / 8 / 14 and ramp_phase 117 / 124 /
-191 ps.
-
-The earlier results below were made on the first-cut circuits' figures (model
-branch commit cdc1760), before the chain and VCO repairs; they show the table's method.
-
-Bandwidth and peaking after trim (bandwidth at the DAC's slope extremes):
-
-| Corner | N | Code, position | Moved | CPT | RCT | Gp | Gi (slope min–max) | Bandwidth (MHz) | Peaking (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0, 11.1 | 19 | 4 | 10 | 0.287 | 0.0153–0.0175 | 6.53–6.68 | 1.17 |
-| tt | 5 | 1, 8.2 | 19 | 4 | 10 | 0.297 | 0.0148–0.0168 | 6.71–6.85 | 1.08 |
-| tt | 6 | 1, 14.2 | 19 | 6 | 8 | 0.269 | 0.0159–0.0181 | 6.21–6.36 | 1.33 |
-| tt | 7 | 2, 8.2 | 19 | 4 | 8 | 0.259 | 0.0154–0.0175 | 5.99–6.14 | 1.36 |
-| tt | 8 | 2, 13.2 | 19 | 8 | 7 | 0.284 | 0.0153–0.0174 | 6.47–6.61 | 1.19 |
-| ss_hot | 4 | 0, 11.3 | 17 | 10 | 7 | 0.292 | 0.0149–0.0193 | 6.61–6.90 | 1.23 |
-| ss_hot | 5 | 1, 8.6 | 17 | 11 | 6 | 0.318 | 0.0156–0.0202 | 7.23–7.52 | 1.12 |
-| ss_hot | 6 | 1, 16.2 | 17 | 15 | 5 | 0.291 | 0.0142–0.0184 | 6.56–6.84 | 1.19 |
-| ss_hot | 7 | 2, 10.1 | 17 | 14 | 4 | 0.314 | 0.0155–0.0200 | 7.13–7.43 | 1.14 |
-| ss_hot | 8 | 2, 16.8 | 17 | 15 | 3 | 0.236 | 0.0144–0.0186 | 5.47–5.78 | 1.65 |
-| ff_cold | 4 | 0, 13.8 | 20 | 2 | 12 | 0.298 | 0.0122–0.0206 | 6.57–7.13 | 1.26 |
-| ff_cold | 5 | 1, 10.6 | 20 | 2 | 12 | 0.332 | 0.0125–0.0211 | 7.36–7.91 | 1.09 |
-| ff_cold | 6 | 1, 15.7 | 20 | 2 | 12 | 0.284 | 0.0123–0.0207 | 6.27–6.84 | 1.36 |
-| ff_cold | 7 | 2, 9.1 | 20 | 1 | 11 | 0.317 | 0.0137–0.0230 | 7.09–7.69 | 1.25 |
-| ff_cold | 8 | 2, 12.7 | 20 | 2 | 11 | 0.305 | 0.0137–0.0230 | 6.82–7.43 | 1.33 |
-
-| Row | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| bw_min_mhz | 5.99 | 5.47 | 6.27 | ≥ 5 |
-| bw_max_mhz | 6.85 | 7.52 | 7.91 | ≤ 10 |
-| peaking_max_db | 1.36 | 1.65 | 1.36 | ≤ 2 |
-| ramp_lol_flags | 24 of 124 | 22 of 120 | 0 of 124 | ≤ 0 |
-| ramp_phase_err_ps | 37 | 177 | 11 | ≤ 200 |
-
-At ss_hot N = 8 the pump's top tap is not enough: CPT 15 gives Gp 0.236 against 0.30 (Kp/f is
-0.080 /V there against 0.145 at tt). With the taps frozen through the ramp, the gains move over
-Gp 0.12 to 0.56 and Gi 0.005 to 0.039: bandwidth 3.0 to 15.5 MHz and peaking up to 2.5 dB
-(`ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db`), from the speed-scaled parts that
-the table reads as another process and from calibrations at the range's ends. The ramp's flags come
-from the ring's drift at fixed code (R3) carrying parts that start at −40 °C near the window's
-lower edge, or at 125 °C near its upper edge, off the chain; the phase error at ss_hot from the
-chain's own drift and dead zone (failure note "Ramp: the tt part at N = 4 runs out of chain").
-
-The model adds 9 to 20 s to a blocks run at each corner.
+The CI run of integration commit 274bc04, with the table regenerated from `make figures` on
+ec79a76, gave 6.11–8.98 / 6.05–7.12 / 6.55–7.74 MHz and at most 1.29 dB. The figures of ec79a76
+with the table of the previous circuits gave 3.99 MHz and 2.54 dB at ss_hot: the table must follow
+the circuits it trims.
+On the first-cut circuits' figures the table held 5.47 to 7.91 MHz and at most 1.65 dB, with CPT at
+its top tap at ss_hot for N = 8 (Gp 0.236, Kp/f 0.080 /V against 0.145 at tt).
