@@ -2,9 +2,9 @@
 
 - Symptom: ramp_lol_flags read 12 / 8 / 16 of 128 cases. Each flag was one part, ratio and start
   counted once for each sign of the bias drift and of the chain's zero-error drift, though neither
-  sign moves the rest position that the lock detector reads. The scaled rings ran at 0.44 to 1.67
-  times the corner's speed, beyond the other corners, and a ring scaled to an edge of its own code
-  could land mid-window in the next code while still labelled as an edge
+  sign moves the rest position that the lock detector reads. The scaled rings ran at 0.63 to 1.61
+  times the corner's speed, beyond the other corners, and 9 of the 60 rings scaled to an edge of
+  their own code landed elsewhere, in another code or off the edge, while still labelled as edges
   (`tools/model_rows.py` at commit 6e86116; the ramp of `model/ramp.py` on a synthetic corner).
 - Cause: the cases were the variants themselves, and the scale was whatever put the landing on the
   edge, with no look at the band search's own result or the corners' speeds.
