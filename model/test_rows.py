@@ -6,7 +6,7 @@ from chain import ChainGain
 from conftest import FixedTable
 from loop import response
 from plant import Plant
-from rows import bandwidth_rows
+from rows import Worst, bandwidth_rows
 
 CENTRE = response(0.30, 0.016)
 
@@ -114,3 +114,29 @@ def test_blends_see_a_drifting_bias(corner):
     assert out["blend_gp_min"] == pytest.approx(0.30 * (1 - 0.1 * 98 / 165), rel=1e-3)
     assert out["blend_gi_max"] == pytest.approx(0.016 * (1 + 0.1 * 98 / 165), rel=1e-3)
     assert out["blend_bw_min_mhz"] < CENTRE.bandwidth_mhz < out["blend_bw_max_mhz"]
+
+
+@pytest.mark.parametrize("order", [(0.30, 0.60), (0.60, 0.30)])
+def test_worst_in_either_order(order):
+    w = Worst()
+    for gp in order:
+        w.add(gp, 0.016)
+    fast, centre = response(0.60, 0.016), response(0.30, 0.016)
+    assert (w.bw_min, w.bw_max) == pytest.approx((centre.bandwidth_mhz, fast.bandwidth_mhz), rel=1e-6)
+    assert w.peaking == pytest.approx(max(fast.peaking_db, centre.peaking_db), rel=1e-6)
+    assert (w.gp_min, w.gp_max) == (0.30, 0.60)
+
+
+@pytest.mark.parametrize("slopes", [(0.8, 1.25), (1.25, 0.8)])
+def test_dac_slope_extremes_in_either_order(corner, slopes):
+    c = corner()
+    c.figures["dac_slope_min"], c.figures["dac_slope_max"] = slopes
+    out = rows(c)
+    assert out["gi_trim_min"] == pytest.approx(0.016 * 0.8, rel=1e-3)
+    assert out["gi_trim_max"] == pytest.approx(0.016 * 1.25, rel=1e-3)
+    assert out["peaking_max_db"] == pytest.approx(response(0.30, 0.02).peaking_db, rel=1e-3)
+
+
+def test_rows_do_not_read_the_corner_name(corner):
+    a, b = rows(corner(name="tt")), rows(corner(name="ff_cold"))
+    assert a == b
