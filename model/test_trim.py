@@ -15,8 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PKG = ROOT / "rtl" / "sielto_trim_pkg.sv"
 
 
+UNIT = [ChainGain.flat(1.0)] * len(curves.CORNERS)     # the committed table's chain, at unit gain
+
+
 def test_committed_package_is_generated():
-    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS], UNIT)
     with tempfile.TemporaryDirectory() as d:
         out = Path(d) / "pkg.sv"
         trim.write_sv(table, out, "make trim")
@@ -24,7 +27,7 @@ def test_committed_package_is_generated():
 
 
 def test_package_reads_back():
-    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS], UNIT)
     back = trim.read_sv(PKG)
     for r in trim.RATIOS:
         for band in range(4):
@@ -34,6 +37,23 @@ def test_package_reads_back():
                         args = (r, slow, moved, band, pos)
                         assert back.cpt(*args) == table.cpt(*args)
                         assert back.rct(*args) == table.rct(*args)
+
+
+def test_chain_gain_moves_rct():
+    # a chain twice as fast wants dt twice as long: every RCT base entry up by ln 2 in 1/32 neper
+    plants = [Plant(curves.load(c)) for c in curves.CORNERS]
+    one, two = trim.build(plants, UNIT), trim.build(plants, [ChainGain.flat(2.0)] * len(plants))
+    shift = {two.gi[k] - one.gi[k] for k in one.gi}
+    assert shift <= {22, 23}
+    assert two.gp == one.gp and two.qp == one.qp
+
+
+def test_trim_needs_the_chain_gains(monkeypatch, tmp_path):
+    # the committed figures carry no chain gains: make trim stops rather than assume one
+    monkeypatch.setattr("sys.argv", ["trim.py", "--out", str(tmp_path / "pkg.sv")])
+    with pytest.raises(KeyError, match="chain_gain_w"):
+        trim.main()
+    assert not (tmp_path / "pkg.sv").exists()
 
 
 def test_rtl_computes_the_same_taps():

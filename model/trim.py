@@ -6,7 +6,7 @@ resistor and MIM corner that Icp/Cp shares). In natural-log units of 1/32:
 
     CPT: ln Icp(CPT)/Icp(8) = ln Gp* - ln(Kp/f) - ln T_hold - ln(Icp(8)/Cp)
          = GP[ratio][band][pos] + QP[ratio][slow][moved]
-    RCT: ln dt(RCT)/dt(8)   = ln((Ko/f) T / Gi*) - ln dt(8)
+    RCT: ln dt(RCT)/dt(8)   = ln((Ko/f) N T / Gi*) - ln dt(8)     N: the chain's describing function
          = GI[ratio][band][pos] + QI[ratio][slow][moved]
 
 and the tap is the one whose measured ln ratio is nearest. At each ratio, Kp/f and Ko/f are
@@ -30,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from chain import ChainGain  # noqa: E402
 from curves import CORNERS, NPOS, load  # noqa: E402
 from logic import CAL_CYCLES, CAL_PRESET, CAL_RCT, T_REF_NS, band_search, calibrate  # noqa: E402
 from plant import T_HOLD_NS, TAPS, Plant  # noqa: E402
@@ -80,8 +81,11 @@ def _units(x):
     return int(round(x / UNIT))
 
 
-def build(plants):
-    """The table from the plants of the three corners (each at its own temperature)."""
+def build(plants, chains):
+    """The table from the plants of the three corners (each at its own temperature) and their
+    chains' gains: Ko/f is taken times the geometric mean of the chain's describing function over
+    chain.AMPLITUDES_PS, so that RCT centres N(A) Gi on its target."""
+    chain_share = [0.5 * math.log(lo * hi) for lo, hi in (c.describing_range() for c in chains)]
     n_c = len(plants)
     icp_lv = {k: np.mean([math.log(p.icp_over_cp(k) / p.icp_over_cp(8)) for p in plants]) for k in range(TAPS)}
     dt_lv = {k: np.mean([math.log(p.dt_ns(k) / p.dt_ns(CAL_RCT)) for p in plants]) for k in range(TAPS)}
@@ -100,7 +104,7 @@ def build(plants):
                 land = band_search(p, r + 4, temp)
                 rows.append([1.0, math.log(ref.f_mhz(land.band, land.x) / f), ldt[i]])
                 lkp.append(math.log(p.curves.kp_share(land.band, land.x)))
-                lko.append(math.log(p.curves.ko_share(land.band, land.x, temp)))
+                lko.append(math.log(p.curves.ko_share(land.band, land.x, temp)) + chain_share[i])
         kp_fit = np.linalg.lstsq(np.array(rows), np.array(lkp), rcond=None)[0]
         ko_fit = np.linalg.lstsq(np.array(rows), np.array(lko), rcond=None)[0]
         fits[r] = (kp_fit, ko_fit)
@@ -204,7 +208,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(ROOT / "rtl" / "sielto_trim_pkg.sv"))
     args = ap.parse_args()
-    table = build([Plant(load(c)) for c in CORNERS])
+    plants = [Plant(load(c)) for c in CORNERS]
+    table = build(plants, [ChainGain.from_figures(p.curves.figures) for p in plants])
     write_sv(table, args.out, "make trim")
     print(f"trim: {args.out} (CAL_RCT_SLOW {table.cal_rct_slow})")
 

@@ -107,9 +107,12 @@ cells moved, and ln(Icp(8)/Cp) is interpolated in ln dt(8) between the corners (
 and one MIM set both). CAL_RCT_SLOW is 12 (dt about 1.35 times that at RCT 8). `model/test_trim.py` checks that the committed package is what the generator
 makes of the committed figures, and that Icarus computes the same taps as the model.
 
-The committed table was made for a chain at unit gain: it targets Gi = 0.016 with the held-UP dt.
-Once `make figures` records the chain's gains, the generator must take ln N(A) into the Ko/f plane
-and the table must be regenerated (`make trim`), or Gi after trim is N(A) times its target. The
+The generator takes Ko/f times the geometric mean of the chain's N(A) over 100 to 300 ps at each
+corner, so the RCT planes centre N(A)·Gi on 0.016 (RCT: ln dt(RCT)/dt(8) = ln((Ko/f)·N·T/0.016) −
+ln dt(8)). It reads the chain's gains from the committed figures and stops without them, so
+`make trim` fails until `make figures` has recorded a blocks run that prints them. The committed
+table is the one made for a chain at unit gain (`model/test_trim.py` rebuilds it with N = 1), so
+Gi after trim is N(A) times its target until the table is regenerated from such figures. The
 section on the chain gain below shows what that is worth.
 
 ## The rows
