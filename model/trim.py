@@ -1,7 +1,7 @@
 """The tap table: writes rtl/sielto_trim_pkg.sv from the bench figures of tt, ss_hot and ff_cold.
 
 The logic picks CPT and RCT from what it has measured: the ratio, the landed code and position
-(the ring's speed, second review R21) and the cells moved by calibration (dt, and with it the
+(the ring's speed, R21) and the cells moved by calibration (dt, and with it the
 resistor and MIM corner that Icp/Cp shares). In natural-log units of 1/32:
 
     CPT: ln Icp(CPT)/Icp(8) = ln Gp* - ln(Kp/f) - ln T_hold - ln(Icp(8)/Cp)
