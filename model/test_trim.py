@@ -1,5 +1,3 @@
-"""Checks of the tap table: the committed package is what model/trim.py makes of the committed
-figures, the RTL computes what the model applies, and the bandwidth rows hold at every corner."""
 import shutil
 import subprocess
 import tempfile
@@ -9,6 +7,7 @@ import pytest
 
 import curves
 import trim
+from chain import ChainGain
 from plant import Plant
 from rows import bandwidth_rows
 
@@ -16,8 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PKG = ROOT / "rtl" / "sielto_trim_pkg.sv"
 
 
+UNIT = [ChainGain.flat(1.0)] * len(curves.CORNERS)     # the committed table's chain, at unit gain
+
+
 def test_committed_package_is_generated():
-    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS], UNIT)
     with tempfile.TemporaryDirectory() as d:
         out = Path(d) / "pkg.sv"
         trim.write_sv(table, out, "make trim")
@@ -25,7 +27,7 @@ def test_committed_package_is_generated():
 
 
 def test_package_reads_back():
-    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS])
+    table = trim.build([Plant(curves.load(c)) for c in curves.CORNERS], UNIT)
     back = trim.read_sv(PKG)
     for r in trim.RATIOS:
         for band in range(4):
@@ -35,6 +37,23 @@ def test_package_reads_back():
                         args = (r, slow, moved, band, pos)
                         assert back.cpt(*args) == table.cpt(*args)
                         assert back.rct(*args) == table.rct(*args)
+
+
+def test_chain_gain_moves_rct():
+    # a chain twice as fast wants dt twice as long: every RCT base entry up by ln 2 in 1/32 neper
+    plants = [Plant(curves.load(c)) for c in curves.CORNERS]
+    one, two = trim.build(plants, UNIT), trim.build(plants, [ChainGain.flat(2.0)] * len(plants))
+    shift = {two.gi[k] - one.gi[k] for k in one.gi}
+    assert shift <= {22, 23}
+    assert two.gp == one.gp and two.qp == one.qp
+
+
+def test_trim_needs_the_chain_gains(monkeypatch, tmp_path):
+    # the committed figures carry no chain gains: make trim stops rather than assume one
+    monkeypatch.setattr("sys.argv", ["trim.py", "--out", str(tmp_path / "pkg.sv")])
+    with pytest.raises(KeyError, match="chain_gain_w"):
+        trim.main()
+    assert not (tmp_path / "pkg.sv").exists()
 
 
 def test_rtl_computes_the_same_taps():
@@ -58,6 +77,12 @@ def test_rtl_computes_the_same_taps():
 
 @pytest.mark.parametrize("corner", curves.CORNERS)
 def test_bandwidth_rows_at_committed_figures(corner):
-    out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG))
+    # the table was made for a chain at unit gain; the committed figures carry no chain gain yet
+    out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG), ChainGain.flat(1.0))
     assert not problems
     assert out["bw_min_mhz"] >= 5.0 and out["bw_max_mhz"] <= 10.0 and out["peaking_max_db"] <= 2.0, out
+
+
+def test_committed_figures_without_a_chain_gain_fail():
+    with pytest.raises(KeyError, match="chain_gain_w"):
+        bandwidth_rows(Plant(curves.load("tt")), trim.read_sv(PKG))
