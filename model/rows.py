@@ -54,13 +54,15 @@ def chain_figures(chain):
 
 
 def bandwidth_rows(plant, table, chain=None, others=()):
-    """bw_min_mhz, bw_max_mhz, peaking_max_db over ratios 4 to 8, both DAC slope extremes and the
-    chain's describing function over AMPLITUDES_PS, with the taps and gains used; with others (the
-    other corners' curves), the blended parts' figures beside them."""
+    """bw_min_mhz, bw_max_mhz, peaking_max_db over ratios 4 to 8 and both DAC slope extremes at the
+    held-UP chain gain, and beside them chain_* with the chain's describing function over
+    AMPLITUDES_PS; with others (the other corners' curves), the blended parts' figures."""
     chain = ChainGain.from_figures(plant.curves.figures) if chain is None else chain
     out, dfs = chain_figures(chain)
     out["dt_cal_ns"] = plant.dt_ns(CAL_RCT)
-    worst = Worst()
+    # The rows keep the held-UP gain until the chain's odd step is repaired; with the measured g
+    # the same sweep is printed beside them (chain_*), so a reader sees how far it is.
+    held, worst = Worst(), Worst()
     failed = []
     for r in RATIOS:
         n = r + 4
@@ -74,12 +76,16 @@ def bandwidth_rows(plant, table, chain=None, others=()):
         for tag, slope in (("lo", plant.slope_min), ("hi", plant.slope_max)):
             gi = plant.gi(land.band, land.x, rct, slope)
             out[f"gi_{tag}_n{n}"] = gi
+            held.add(gp, gi)
             for df in dfs:
                 worst.add(gp, df * gi)
-    out.update(bw_min_mhz=worst.bw_min, bw_max_mhz=worst.bw_max, peaking_max_db=worst.peaking,
-               gp_trim_min=worst.gp_min, gp_trim_max=worst.gp_max, gi_trim_min=worst.gi_min,
-               gi_trim_max=worst.gi_max, loop_unstable=float(worst.unstable),
-               loop_uncrossed=float(worst.uncrossed))
+    out.update(bw_min_mhz=held.bw_min, bw_max_mhz=held.bw_max, peaking_max_db=held.peaking,
+               gp_trim_min=held.gp_min, gp_trim_max=held.gp_max, gi_trim_min=held.gi_min,
+               gi_trim_max=held.gi_max, loop_unstable=float(held.unstable),
+               loop_uncrossed=float(held.uncrossed))
+    out.update(chain_bw_min_mhz=worst.bw_min, chain_bw_max_mhz=worst.bw_max, chain_peaking_max_db=worst.peaking,
+               chain_gi_trim_min=worst.gi_min, chain_gi_trim_max=worst.gi_max,
+               chain_loop_unstable=float(worst.unstable))
     if others:
         out.update(blend_figures(plant.curves, table, others, chain))
     return out, failed

@@ -31,10 +31,13 @@ def test_design_centre_at_every_ratio(corner):
 def test_chain_gain_multiplies_gi(corner):
     out = rows(corner(g=2.0))
     two = response(0.30, 0.032)
-    assert out["gi_trim_max"] == pytest.approx(0.032, rel=1e-3)
-    assert out["bw_max_mhz"] == pytest.approx(two.bandwidth_mhz, rel=1e-3)
-    assert out["peaking_max_db"] == pytest.approx(two.peaking_db, rel=1e-3)
-    assert out["peaking_max_db"] > CENTRE.peaking_db + 0.5
+    assert out["chain_gi_trim_max"] == pytest.approx(0.032, rel=1e-3)
+    assert out["chain_bw_max_mhz"] == pytest.approx(two.bandwidth_mhz, rel=1e-3)
+    assert out["chain_peaking_max_db"] == pytest.approx(two.peaking_db, rel=1e-3)
+    assert out["chain_peaking_max_db"] > CENTRE.peaking_db + 0.5
+    # the rows keep the held-UP gain
+    assert out["gi_trim_max"] == pytest.approx(0.016, rel=1e-3)
+    assert out["peaking_max_db"] == pytest.approx(CENTRE.peaking_db, rel=1e-3)
 
 
 def test_odd_step_reads_at_the_smallest_amplitude(corner):
@@ -42,9 +45,9 @@ def test_odd_step_reads_at_the_smallest_amplitude(corner):
     out = rows(corner(gains=[1 + s0 / w for w in (5, 10, 20, 50, 100, 200, 500, 1000)], odd_step_ps=s0))
     high = 1 + 80 / (math.pi * 100)
     assert out["chain_df_max"] == pytest.approx(high, rel=0.02)
-    assert out["gi_trim_max"] == pytest.approx(0.016 * out["chain_df_max"], rel=1e-6)
-    assert out["bw_max_mhz"] == pytest.approx(response(0.30, 0.016 * out["chain_df_max"]).bandwidth_mhz, rel=1e-3)
-    assert out["bw_min_mhz"] == pytest.approx(response(0.30, 0.016 * out["chain_df_min"]).bandwidth_mhz, rel=1e-3)
+    assert out["chain_gi_trim_max"] == pytest.approx(0.016 * out["chain_df_max"], rel=1e-6)
+    assert out["chain_bw_max_mhz"] == pytest.approx(response(0.30, 0.016 * out["chain_df_max"]).bandwidth_mhz, rel=1e-3)
+    assert out["chain_bw_min_mhz"] == pytest.approx(response(0.30, 0.016 * out["chain_df_min"]).bandwidth_mhz, rel=1e-3)
 
 
 @pytest.mark.parametrize("odd_ratio", [0, 4])
