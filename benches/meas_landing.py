@@ -165,13 +165,15 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def prop_v_per_ns(c, t_ref=10e-9):
+DTS_PUMP = (0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.0)
+
+
+def prop_v_per_ns(c, t_ref=10e-9, cpt=8, name="gp_pump", dts=DTS_PUMP):
     """PFD and pump with the bias's VBN, REF at 100 MHz (high 5 ns), FB high 5 ns: two settling
-    cycles, then cycles with FB later (+) or earlier (-) than REF by 0.1 to 0.4 ns. PROP is read
-    0.1 ns before the earlier edge and 4.5 ns after REF rises; the slope of its step over the
-    error (within +-0.4 ns) is Icp/Cp in V/ns."""
+    cycles, then cycles with FB later (+) or earlier (-) than REF by dts (0.1 to 0.4 ns). PROP is
+    read 0.1 ns before the earlier edge and 4.5 ns after REF rises; the slope of its step over the
+    error (within +-0.4 ns) is Icp/Cp in V/ns at tap CPT (8 untrimmed)."""
     vdd = c["vdd"]
-    dts = [0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.0]
     t0 = 2e-9
     ref, fb = [(0, 0)], [(0, 0)]
     for n, dt in enumerate(dts):
@@ -180,11 +182,11 @@ def prop_v_per_ns(c, t_ref=10e-9):
         ref += [(tr, 0), (tr + EDGE, vdd), (tr + 5e-9, vdd), (tr + 5e-9 + EDGE, 0)]
         fb += [(tf, 0), (tf + EDGE, vdd), (tf + 5e-9, vdd), (tf + 5e-9 + EDGE, 0)]
     deck = "\n".join([
-        "* gp_pump: pfd and cp with the bias block", ngs.preamble(),
+        f"* {name}: pfd and cp with the bias block, CPT = {cpt}", ngs.preamble(),
         f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VEN EN 0 {vdd}",
         "VREF REF 0 " + _pwl(ref), "VFB FB 0 " + _pwl(fb),
         f"VINIT INIT 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD HOLD 0 0", "VFUP FUP 0 0",
-        "VC0 C0 0 0", "VC1 C1 0 0", "VC2 C2 0 0", f"VC3 C3 0 {vdd}",      # CPT = 8, untrimmed
+        *[f"VC{b} C{b} 0 {vdd if (cpt >> b) & 1 else 0}" for b in range(4)],
         "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
         "VLOCK LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
         "XP REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD 0 pfd",
@@ -192,9 +194,9 @@ def prop_v_per_ns(c, t_ref=10e-9):
         "CWU UP 0 20f", "CWUB UPB 0 15f", "CWD DN 0 20f", "CWDB DNB 0 15f",   # refcur's gates and wire
         "CWP PROP 0 10f",
         ".options klu", f".tran 5p {len(dts) * t_ref:.4e} 0 10p",
-        ".control", "set num_threads=1", "run", "wrdata gp_pump.txt v(prop)", "echo done = 1", ".endc", ".end"])
-    ngs.run("gp_pump", deck, expect=["done"])
-    t, (prop,) = ngs.read_wrdata(ngs.workdir() / "gp_pump.txt", 1)
+        ".control", "set num_threads=1", "run", f"wrdata {name}.txt v(prop)", "echo done = 1", ".endc", ".end"])
+    ngs.run(name, deck, expect=["done"])
+    t, (prop,) = ngs.read_wrdata(ngs.workdir() / f"{name}.txt", 1)
     dv, dx = [], []
     for n, dt in enumerate(dts):
         if n < 2 or dt == 0:
@@ -208,22 +210,23 @@ def prop_v_per_ns(c, t_ref=10e-9):
     return float(np.polyfit(dx, dv, 1)[0])
 
 
-def dt_ns(c, cell, direction="up"):
-    """intpath with the bias's VBN, preset at the landing cell, UP (or DN) held: mean time between
-    successive A crossings of VDD/2, the first one skipped (the pair starts at its rails)."""
+def dt_ns(c, cell, direction="up", rct=8, name="gi_chain"):
+    """intpath with the bias's VBN, preset at the landing cell, UP (or DN) held at tap RCT (8
+    untrimmed): mean time between successive A crossings of VDD/2, the first one skipped (the pair
+    starts at its rails)."""
     vdd = c["vdd"]
     t0 = 30e-9
     pre = max(1, min(23, int(math.floor(cell)) - 1 if direction == "up" else int(math.floor(cell)) + 2))
     held = "UP" if direction == "up" else "DN"
     other = "DN" if direction == "up" else "UP"
-    stop = t0 + 4 * 20e-9 + 20e-9
-    lines = [f"* gi_chain: intpath held {held} from cell {pre}", ngs.preamble(levels=["chain", "intpath"]),
+    stop = t0 + max(4 * 20e-9 + 20e-9, 4.5 * 19e-9 * 1.088 ** (rct - 8))   # about 8 % a tap
+    lines = [f"* {name}: intpath held {held} from cell {pre}, RCT = {rct}", ngs.preamble(levels=["chain", "intpath"]),
              f"VDDA VDDA 0 {vdd}", f"VEN EN 0 {vdd}",
              "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
              f"V{held} {held} 0 PWL(0 0 {t0:.4e} 0 {t0 + EDGE:.4e} {vdd})",
              f"V{held}B {held}B 0 PWL(0 {vdd} {t0:.4e} {vdd} {t0 + EDGE:.4e} 0)",
              f"V{other} {other} 0 0", f"V{other}B {other}B 0 {vdd}",
-             "VR0 RCT0 0 0", "VR1 RCT1 0 0", "VR2 RCT2 0 0", f"VR3 RCT3 0 {vdd}",   # RCT = 8, untrimmed
+             *[f"VR{b} RCT{b} 0 {vdd if (rct >> b) & 1 else 0}" for b in range(4)],
              f"VINIT INIT 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)"]
     lines += [f"VPRE{k} PRE{k} 0 {vdd if k < pre else 0}" for k in range(24)]
     lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
@@ -231,9 +234,9 @@ def dt_ns(c, cell, direction="up"):
               " VDDA 0 intpath",
               ".options klu", f".tran 20p {stop:.4e} 0 50p",
               ".control", "set num_threads=1", "set wr_singlescale", "run",
-              "wrdata gi_chain.txt " + " ".join(f"v(A{k})" for k in range(24)), "echo done = 1", ".endc", ".end"]
-    ngs.run("gi_chain", "\n".join(lines), expect=["done"])
-    d = np.loadtxt(ngs.workdir() / "gi_chain.txt")
+              f"wrdata {name}.txt " + " ".join(f"v(A{k})" for k in range(24)), "echo done = 1", ".endc", ".end"]
+    ngs.run(name, "\n".join(lines), expect=["done"])
+    d = np.loadtxt(ngs.workdir() / f"{name}.txt")
     t = d[:, 0]
     crossings = []
     for k in range(24):
@@ -244,7 +247,7 @@ def dt_ns(c, cell, direction="up"):
                 crossings.append(t[i] + (vdd / 2 - a[i]) / (a[i + 1] - a[i]) * (t[i + 1] - t[i]))
     crossings = np.sort(crossings)
     if len(crossings) < 3:
-        raise ngs.BenchError(f"gi_chain: only {len(crossings)} cells moved under held {held}")
+        raise ngs.BenchError(f"{name}: only {len(crossings)} cells moved under held {held}")
     return float(np.mean(np.diff(crossings[1:])) * 1e9)
 
 

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import ngs  # noqa: E402
+import meas_landing  # noqa: E402
+import trim as model_trim  # noqa: E402
+from logic import CAL_PRESET, CAL_RCT, band_search, calibrate  # noqa: E402
+from loop import gains, response, stable  # noqa: E402
+
+RATIOS = range(4, 9)
+T_HOLD_NS = 5.0            # REF's high time: FB falls no later than REF at every ratio
+COARSE = [0, 8, 16, 24]
+PROP_KP = meas_landing.PROP_KP
+T_UP = 30e-9               # held UP from here, after INIT's preset
+SEGMENT_DT = 3.8           # nominal dt of each RCT segment: two whole cells after the first crossing
+BW_FAIL_MHZ, PEAK_FAIL_DB = 0.0, 99.0   # a loop with no -3 dB point or no stability fails its rows
+
+
+# MEASURED CURVES
+class Coarse:
+    """f(code, position) at PROP = VDD/2 from the coarse points, log-interpolated, as the model's
+    band search reads a plant (landing held at the chain's ends)."""
+
+    def __init__(self, positions, f_mhz):
+        self.positions = np.asarray(positions, dtype=float)
+        self.f = {code: np.asarray(f, dtype=float) for code, f in f_mhz.items()}
+        for code, f in self.f.items():
+            if len(f) != len(self.positions) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+                raise ValueError(f"code {code}: curve {f} does not match positions {self.positions}")
+            if not np.all(np.diff(f) > 0):
+                raise ValueError(f"code {code}: curve {f} is not monotonic")
+
+    def landing(self, code, f_mhz, temp=None):
+        if temp is not None:
+            raise ValueError("the gains bench measures at the corner's temperature only")
+        f = self.f[code]
+        return float(np.interp(math.log(f_mhz), np.log(f), self.positions))
+
+
+def landing_in_cell(f_n, f_n1, n, f_mhz):
+    """The fractional position between cells n and n + 1 where f lands (log interpolation); None
+    when f is outside the cell."""
+    if not f_n < f_n1:
+        raise ValueError(f"cell {n}: f {f_n} then {f_n1} MHz does not rise")
+    if not f_n <= f_mhz <= f_n1:
+        return None
+    return n + math.log(f_mhz / f_n) / math.log(f_n1 / f_n)
+
+
+def log_slope(f_lo, f_hi, span):
+    """d(ln f) over a span in cells or volts: Ko/f per cell, Kp/f per volt."""
+    if min(f_lo, f_hi) <= 0 or span <= 0:
+        raise ValueError(f"bad points {f_lo}, {f_hi} MHz over {span}")
+    return math.log(f_hi / f_lo) / span
+
+
+# LOOP FIGURES
+def loop_response(gp, gi):
+    """Bandwidth and peaking of H(z), or the failing figures when the loop is unstable or has no
+    -3 dB point below half the reference."""
+    if not stable(gp, gi):
+        return BW_FAIL_MHZ, PEAK_FAIL_DB
+    try:
+        r = response(gp, gi)
+    except ValueError:
+        return BW_FAIL_MHZ, PEAK_FAIL_DB
+    return r.bandwidth_mhz, r.peaking_db
+
+
+def worst(per_ratio):
+    """bw_min_mhz, bw_max_mhz and peaking_max_db over ratios: per_ratio {n: [(bw, peaking), ...]}."""
+    if not per_ratio or any(not pairs for pairs in per_ratio.values()):
+        raise ValueError("no ratio measured")
+    bws = [bw for pairs in per_ratio.values() for bw, _ in pairs]
+    peaks = [pk for pairs in per_ratio.values() for _, pk in pairs]
+    if not all(map(math.isfinite, bws + peaks)):
+        raise ValueError(f"a figure is not finite: {per_ratio}")
+    return {"bw_min_mhz": min(bws), "bw_max_mhz": max(bws), "peaking_max_db": max(peaks)}
+
+
+# DECKS
+def vco_points(c, tag, code, points):
+    """f in MHz at each (position, PROP) point of a code, the real bias in front of the ring."""
+    vdd = c["vdd"]
+    pts = [(meas_landing.bvals(x, vdd), prop) for x, prop in points]
+    ngs.run(tag, meas_landing._vco_deck(c, code, pts, tag, None), expect=["done"])
+    return [meas_landing._freq(ngs.workdir() / f"{tag}_{i}.txt") for i in range(len(points))]
+
+
+def held_up_dt(c, taps, name, preset=CAL_PRESET):
+    """intpath behind the bias block, preset with cells 0 to preset - 1 passed, UP held from T_UP
+    while RCT steps through taps, SEGMENT_DT nominal dt each: {tap: mean time between successive A
+    crossings of VDD/2 inside its segment} in ns, the first interval after the preset left out."""
+    vdd = c["vdd"]
+    starts, t = [], T_UP
+    for tap in taps:
+        starts.append(t)
+        t += SEGMENT_DT * 19e-9 * 1.088 ** (tap - 8)     # about 19 ns at tap 8, 8 % a tap
+    stop = t
+    rct = []
+    for b in range(4):
+        pts = [(0.0, (taps[0] >> b) & 1)]
+        for t0, tap in zip(starts[1:], taps[1:]):
+            pts += [(t0, pts[-1][1]), (t0 + meas_landing.EDGE, (tap >> b) & 1)]
+        rct.append(f"VR{b} RCT{b} 0 PWL(" + " ".join(f"{x:.6e} {v * vdd:.4f}" for x, v in pts) + ")")
+    lines = [f"* {name}: intpath held UP from cell {preset}, RCT {' '.join(map(str, taps))}",
+             ngs.preamble(levels=["chain", "intpath"]),
+             f"VDDA VDDA 0 {vdd}", f"VEN EN 0 {vdd}", "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
+             f"VUP UP 0 PWL(0 0 {T_UP:.4e} 0 {T_UP + meas_landing.EDGE:.4e} {vdd})",
+             f"VUPB UPB 0 PWL(0 {vdd} {T_UP:.4e} {vdd} {T_UP + meas_landing.EDGE:.4e} 0)",
+             "VDN DN 0 0", f"VDNB DNB 0 {vdd}", *rct,
+             f"VINIT INIT 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)"]
+    lines += [f"VPRE{k} PRE{k} 0 {vdd if k < preset else 0}" for k in range(24)]
+    lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
+              "\n+ " + " ".join(f"B{k}" for k in range(24)) + "\n+ " + " ".join(f"A{k}" for k in range(24)) +
+              " VDDA 0 intpath",
+              ".options klu", f".tran 20p {stop:.4e} 0 50p",
+              ".control", "set num_threads=1", "set wr_singlescale", "run",
+              f"wrdata {name}.txt " + " ".join(f"v(A{k})" for k in range(24)), "echo done = 1", ".endc", ".end"]
+    ngs.run(name, "\n".join(lines), expect=["done"])
+    d = np.loadtxt(ngs.workdir() / f"{name}.txt")        # wr_singlescale: time, then A0..A23
+    if d.ndim != 2 or d.shape[1] != 25:
+        raise ngs.BenchError(f"{name}.txt: expected time and 24 vectors, found shape {d.shape}")
+    return segment_dt(d[:, 0], d[:, 1:].T, vdd / 2, starts + [stop], taps)
+
+
+def segment_dt(t, a, level, bounds, taps):
+    """{tap: mean interval in ns} of the crossings of level by the nodes a, segment by segment."""
+    cross = []
+    for v in a:
+        hi = v > level
+        for i in np.nonzero(hi[1:] != hi[:-1])[0]:
+            if t[i] > bounds[0]:
+                cross.append(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+    cross = np.sort(cross)
+    out = {}
+    for i, tap in enumerate(taps):
+        inside = cross[(cross > bounds[i]) & (cross < bounds[i + 1])]
+        gaps = np.diff(inside)[1 if i == 0 else 0:]     # the first interval after the preset is short
+        if len(gaps) < 1:
+            raise ngs.BenchError(f"held UP at RCT {tap}: fewer than two whole cells in its segment")
+        out[tap] = float(np.mean(gaps)) * 1e9
+    return out
+
+
+def icp_ua(c, taps):
+    """The pump's UP current into PROP held at VDD/2 at each tap, the bias block's VBN."""
+    vdd = c["vdd"]
+    lines = ["* gains_icp: UP current of the pump per CPT tap", ngs.preamble(),
+             f"VDDA vdda 0 {vdd}", f"VEN en 0 {vdd}", "XBIAS en vbn vbp vrn vrp vdda 0 bias",
+             f"VUP up 0 {vdd}", "VUPB upb 0 0", "VDN dn 0 0", f"VDNB dnb 0 {vdd}",
+             f"VREF ref 0 {vdd}", f"VFB fb 0 {vdd}",
+             "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", "V3 c3 0 0", f"VP prop 0 {vdd / 2}",
+             "X1 up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp", ".control", "set num_threads=1"]
+    for k in taps:
+        lines += [f"alter v{b} = {vdd if (k >> b) & 1 else 0}" for b in range(4)]
+        lines += ["op", f"let icp_k{k} = i(vp)*1e6", f"print icp_k{k}"]
+    lines += [".endc", ".end"]
+    values = ngs.run("gains_icp", "\n".join(lines), expect=[f"icp_k{k}" for k in taps])
+    return {k: values[f"icp_k{k}"] for k in taps}
+
+
+def main():
+    c = ngs.corner()
+    start = time.time()
+    out = {}
+    table = model_trim.read_sv()
+    pool = ThreadPoolExecutor(max_workers=int(os.environ.get("SIELTO_JOBS", "2")))   # ngspice runs at once
+
+    # CURVES, CALIBRATION, PUMP AT CPT = 8
+    jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
+            for code in range(4)}
+    cal = pool.submit(held_up_dt, c, [CAL_RCT], "gains_cal")
+    prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop")
+    icp = pool.submit(icp_ua, c, range(16))
+    coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
+    dt_cal = cal.result()[CAL_RCT]
+    out["dt_cal_ns"] = dt_cal
+    calib = calibrate(dt_cal, dt_cal)
+    if calib.slow:      # the chain ran out at CAL_RCT: the logic retries at the slow tap
+        dt_slow = held_up_dt(c, [table.cal_rct_slow], "gains_cal_slow")[table.cal_rct_slow]
+        out["dt_cal_slow_ns"] = dt_slow
+        calib = calibrate(dt_cal, dt_slow)
+    out["cal_moved"], out["cal_slow"], out["cal_fail"] = calib.moved, float(calib.slow), float(calib.fail)
+    if calib.fail:
+        raise ngs.BenchError(f"calibration runs out of chain at both taps: dt {dt_cal:.2f}, {dt_slow:.2f} ns")
+
+    # LANDING AND TAPS
+    lands, taps = {}, {}
+    for n in RATIOS:
+        land = band_search(coarse, n)
+        if land.fail:
+            raise ngs.BenchError(f"N={n}: the band search finds no code ({land})")
+        lands[n] = land
+        taps[n] = (table.cpt(n - 4, calib.slow, calib.moved, land.band, land.pos),
+                   table.rct(n - 4, calib.slow, calib.moved, land.band, land.pos))
+
+    # AT EACH LANDING
+    vco = {}
+    for n in RATIOS:
+        x = lands[n].x
+        cell = min(int(math.floor(x)), 23)
+        mid = c["vdd"] / 2
+        points = [(cell, mid), (cell + 1, mid), (x, mid - PROP_KP), (x, mid + PROP_KP)]
+        vco[n] = pool.submit(vco_points, c, f"gains_n{n}", lands[n].band, points)
+    rcts = sorted({t[1] for t in taps.values()})
+    chain = pool.submit(held_up_dt, c, rcts, "gains_dt")     # every cell's dt is its tap's
+    icp, prop8, dt = icp.result(), prop8.result(), chain.result()
+
+    per_ratio = {}
+    for n in RATIOS:
+        f_n, f_n1, f_pl, f_ph = vco[n].result()
+        cell = min(int(math.floor(lands[n].x)), 23)
+        f_land = n * 100.0
+        x = landing_in_cell(f_n, f_n1, cell, f_land)
+        if x is None:       # coarse and fine points disagree by more than a cell
+            raise ngs.BenchError(f"N={n}: {f_land:.0f} MHz is not inside cell {cell} of code {lands[n].band}: "
+                                 f"{f_n:.1f}, {f_n1:.1f} MHz")
+        kp_share = log_slope(f_pl, f_ph, 2 * PROP_KP)
+        ko_share = log_slope(f_n, f_n1, 1.0)
+        cpt, rct = taps[n]
+        prop = prop8 * icp[cpt] / icp[8]                     # Icp(CPT)/Cp
+        gp, gi = gains(kp_share, prop, T_HOLD_NS, ko_share, dt[rct])
+        bw, pk = loop_response(gp, gi)
+        per_ratio[n] = [(bw, pk)]
+        out[f"gp_n{n}"], out[f"gi_n{n}"], out[f"bw_n{n}_mhz"], out[f"peaking_n{n}_db"] = gp, gi, bw, pk
+        out[f"band_n{n}"], out[f"pos_n{n}"], out[f"cpt_n{n}"], out[f"rct_n{n}"] = lands[n].band, x, cpt, rct
+        out[f"kp_n{n}_mhz_per_v"], out[f"ko_n{n}_mhz"] = kp_share * f_land, f_n1 - f_n
+        out[f"icp_n{n}_ua"], out[f"prop_n{n}_v_per_ns"], out[f"dt_n{n}_ns"] = icp[cpt], prop, dt[rct]
+    pool.shutdown()
+    out["icp_ua"], out["prop_gain_v_per_ns"] = icp[8], prop8
+    out.update(worst(per_ratio))
+
+    for key in sorted(out):
+        print(f"{key} = {out[key]:.6g}")
+    print(f"* gains at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngs.BenchError, ValueError) as error:
+        sys.exit(f"gains: {error}")
