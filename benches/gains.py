@@ -21,7 +21,10 @@ RATIOS = range(4, 9)
 T_HOLD_NS = 5.0            # REF's high time: FB falls no later than REF at every ratio
 COARSE = [0, 8, 16, 24]
 PROP_KP = meas_landing.PROP_KP
-T_UP = 30e-9               # held UP from here, after INIT's preset
+T_INIT = 5e-9              # INIT's preset: B on its rails from the operating point
+T_UP = 8e-9                # held UP from here
+VCO_PERIODS = 7            # at 0.6 of the expected f: the ring settles in 4 cycles, 4 are read
+DTS_PUMP = (0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.4, -0.4)   # ns: two settling cycles, then both signs
 SEGMENT_DT = 3.8           # nominal dt of each RCT segment: two whole cells after the first crossing
 BW_FAIL_MHZ, PEAK_FAIL_DB = 0.0, 99.0   # a loop with no -3 dB point or no stability fails its rows
 
@@ -93,7 +96,7 @@ def vco_points(c, tag, code, points):
     """f in MHz at each (position, PROP) point of a code, the real bias in front of the ring."""
     vdd = c["vdd"]
     pts = [(meas_landing.bvals(x, vdd), prop) for x, prop in points]
-    ngs.run(tag, meas_landing._vco_deck(c, code, pts, tag, None), expect=["done"])
+    ngs.run(tag, meas_landing._vco_deck(c, code, pts, tag, None, periods=VCO_PERIODS), expect=["done"])
     return [meas_landing._freq(ngs.workdir() / f"{tag}_{i}.txt") for i in range(len(points))]
 
 
@@ -119,7 +122,7 @@ def held_up_dt(c, taps, name, preset=CAL_PRESET):
              f"VUP UP 0 PWL(0 0 {T_UP:.4e} 0 {T_UP + meas_landing.EDGE:.4e} {vdd})",
              f"VUPB UPB 0 PWL(0 {vdd} {T_UP:.4e} {vdd} {T_UP + meas_landing.EDGE:.4e} 0)",
              "VDN DN 0 0", f"VDNB DNB 0 {vdd}", *rct,
-             f"VINIT INIT 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)"]
+             f"VINIT INIT 0 PWL(0 {vdd} {T_INIT:.4e} {vdd} {T_INIT + 50e-12:.4e} 0)"]
     lines += [f"VPRE{k} PRE{k} 0 {vdd if k < preset else 0}" for k in range(24)]
     lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
               "\n+ " + " ".join(f"B{k}" for k in range(24)) + "\n+ " + " ".join(f"A{k}" for k in range(24)) +
@@ -181,7 +184,7 @@ def main():
     jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
             for code in range(4)}
     cal = pool.submit(held_up_dt, c, [CAL_RCT], "gains_cal")
-    prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop")
+    prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop", DTS_PUMP)
     icp = pool.submit(icp_ua, c, range(16))
     coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
     dt_cal = cal.result()[CAL_RCT]

@@ -64,8 +64,9 @@ def position(vdd):
     return f"({24 * hi:.5f}-(" + "+".join(f"v(xs.b{k})" for k in range(24)) + f"))/{hi - lo:.5f}"
 
 
-def _vco_deck(c, code, points, tag, f_guess):
-    """Bias and vco with both output buffers as in the loop; one tran per (B, PROP) point."""
+def _vco_deck(c, code, points, tag, f_guess, periods=12):
+    """Bias and vco with both output buffers as in the loop; one tran per (B, PROP) point, long
+    enough for `periods` cycles at 0.6 of the expected frequency."""
     vdd = c["vdd"]
     lines = [f"* {tag}: real bias in front of the ring, code {code}", ngs.preamble(levels=["vco"]),
              f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VEN EN 0 {vdd}",
@@ -86,7 +87,7 @@ def _vco_deck(c, code, points, tag, f_guess):
             lines.append(f"alter VPROP dc={prop:.4f}")
         x = sum((RAILS[1] * vdd - b) / ((RAILS[1] - RAILS[0]) * vdd) for b in bv)
         f_exp = F_EMPTY[code] * 2 ** (x / 24)
-        tstop = 12 / (0.6 * f_exp)
+        tstop = periods / (0.6 * f_exp)
         tmax = 1 / (50 * 1.4 * f_exp)
         lines += [f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}", f"wrdata {tag}_{i}.txt v(outp)-v(outn)"]
         prev = (bv, prop)
