@@ -25,7 +25,8 @@ T_INIT = 5e-9              # INIT's preset: B on its rails from the operating po
 T_UP = 8e-9                # held UP from here
 VCO_PERIODS = 7            # at 0.6 of the expected f: the ring settles in 4 cycles, 4 are read
 DTS_PUMP = (0.0, 0.0, 0.1, -0.1, 0.2, -0.2, 0.4, -0.4)   # ns: two settling cycles, then both signs
-SEGMENT_DT = 3.8           # nominal dt of each RCT segment: two whole cells after the first crossing
+SEGMENT_DT = 2.4           # cells a segment: a whole cell after its first crossing
+DT8_NS = 24.0              # dt at RCT = 8 for sizing, above every corner's (18 to 23 ns)
 BW_FAIL_MHZ, PEAK_FAIL_DB = 0.0, 99.0   # a loop with no -3 dB point or no stability fails its rows
 
 
@@ -100,15 +101,16 @@ def vco_points(c, tag, code, points):
     return [meas_landing._freq(ngs.workdir() / f"{tag}_{i}.txt") for i in range(len(points))]
 
 
-def held_up_dt(c, taps, name, preset=CAL_PRESET):
+def held_up_dt(c, taps, name, dt8_ns=DT8_NS, preset=CAL_PRESET):
     """intpath behind the bias block, preset with cells 0 to preset - 1 passed, UP held from T_UP
-    while RCT steps through taps, SEGMENT_DT nominal dt each: {tap: mean time between successive A
-    crossings of VDD/2 inside its segment} in ns, the first interval after the preset left out."""
+    while RCT steps through taps, SEGMENT_DT cells each (one more for the first) at dt8_ns and 8 %
+    a tap: {tap: mean time between successive A crossings of VDD/2 inside its segment} in ns, the
+    first interval after the preset left out."""
     vdd = c["vdd"]
     starts, t = [], T_UP
-    for tap in taps:
+    for i, tap in enumerate(taps):
         starts.append(t)
-        t += SEGMENT_DT * 19e-9 * 1.088 ** (tap - 8)     # about 19 ns at tap 8, 8 % a tap
+        t += (SEGMENT_DT + (i == 0)) * dt8_ns * 1e-9 * 1.088 ** (tap - 8)
     stop = t
     rct = []
     for b in range(4):
@@ -183,17 +185,14 @@ def main():
     # CURVES, CALIBRATION, PUMP AT CPT = 8
     jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
             for code in range(4)}
-    cal = pool.submit(held_up_dt, c, [CAL_RCT], "gains_cal")
+    cal = pool.submit(held_up_dt, c, [CAL_RCT, table.cal_rct_slow], "gains_cal")   # the retry's tap too
     prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop", DTS_PUMP)
     icp = pool.submit(icp_ua, c, range(16))
     coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
-    dt_cal = cal.result()[CAL_RCT]
-    out["dt_cal_ns"] = dt_cal
-    calib = calibrate(dt_cal, dt_cal)
-    if calib.slow:      # the chain ran out at CAL_RCT: the logic retries at the slow tap
-        dt_slow = held_up_dt(c, [table.cal_rct_slow], "gains_cal_slow")[table.cal_rct_slow]
-        out["dt_cal_slow_ns"] = dt_slow
-        calib = calibrate(dt_cal, dt_slow)
+    dt_known = cal.result()
+    dt_cal, dt_slow = dt_known[CAL_RCT], dt_known[table.cal_rct_slow]
+    out["dt_cal_ns"], out["dt_cal_slow_ns"] = dt_cal, dt_slow
+    calib = calibrate(dt_cal, dt_slow)      # the slow tap counts only when the chain runs out
     out["cal_moved"], out["cal_slow"], out["cal_fail"] = calib.moved, float(calib.slow), float(calib.fail)
     if calib.fail:
         raise ngs.BenchError(f"calibration runs out of chain at both taps: dt {dt_cal:.2f}, {dt_slow:.2f} ns")
@@ -216,9 +215,10 @@ def main():
         mid = c["vdd"] / 2
         points = [(cell, mid), (cell + 1, mid), (x, mid - PROP_KP), (x, mid + PROP_KP)]
         vco[n] = pool.submit(vco_points, c, f"gains_n{n}", lands[n].band, points)
-    rcts = sorted({t[1] for t in taps.values()})
-    chain = pool.submit(held_up_dt, c, rcts, "gains_dt")     # every cell's dt is its tap's
-    icp, prop8, dt = icp.result(), prop8.result(), chain.result()
+    rcts = sorted({t[1] for t in taps.values()} - set(dt_known))
+    chain = pool.submit(held_up_dt, c, rcts, "gains_dt", 1.1 * dt_cal) if rcts else None   # a cell's dt is its tap's
+    icp, prop8 = icp.result(), prop8.result()
+    dt = {**dt_known, **(chain.result() if chain else {})}
 
     per_ratio = {}
     for n in RATIOS:
