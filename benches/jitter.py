@@ -7,17 +7,18 @@ Steps, each an ngspice run:
   vco_op     the bias leaf in front of the VCO; codes 2 and 3 at three chain positions, then at the
              800 MHz landing: PROP +-0.1 V (Kp), half a cell either way (Ko), 2 uA into VCP and into
              VCN (the frequency's sensitivity to the ring's two bias lines).
-  isf        one transient, 200 steps a cycle: 96 charge kicks (24 phases on each of P2, N2, SP and
-             SN of ring stage 1), 4 cycles apart; the shift of the output's zero crossings after
+  isf        one transient, 200 steps a cycle: 40 charge kicks (10 phases on each of P2, N2, SP and
+             SN of ring stage 1), 12 cycles apart; the shift of the output's zero crossings after
              each kick over its charge is the impulse sensitivity k(theta) in rad/C. The cycle
              before the first kick gives the stage's bias points.
-  ring_noise .noise of every device of ring stage 1 at 24 bias points of the cycle (a copy of each
+  ring_noise .noise of every device of ring stage 1 at 20 bias points of the cycle (a copy of each
              device with its terminals at that point), white and flicker parts of its drain noise.
   bias_noise .noise of the bias leaf, vco_bias, the DAC with the ring held static, on the output
              a*v(VCP) + b*v(VCN): the frequency noise of the ring's bias, by device.
-  pump       the PFD and pump deck of the pump bench (Icp/Cp and the reset overlap), and .noise of
-             the pump: PROP in reset (mid-supply and followers) and, PROP held, UP and DN on.
-  chain      held-UP dt of the chain bench (Gi).
+  pump       the PFD and pump deck of the pump bench at nine input phases (Icp/Cp and the reset
+             overlap), and .noise of the pump: PROP in reset (mid-supply and followers) and, PROP
+             held, UP and DN on.
+  chain      held-UP dt at RCT = 8 in the chain bench's fixture (Gi).
   fbpath     outbuf_f, the divider at /8 and the PFD, 800 MHz in: one charge kick on each node of
              the FB -> DN and REF -> UP paths at its crossing, and .noise of the devices on those
              nodes across the transition: the edges' time noise (a rectangular sensitivity).
@@ -46,13 +47,15 @@ from loop import gains, response, stable  # noqa: E402
 
 F_TARGET = 800e6
 T_HOLD = 5e-9              # REF's high time
-NPH = 20                   # bias points and kicks a node
+NPH = 20                   # bias points of the cycle
+NKICK = 10                 # kicks a node, 40 in all: each in its own tenth of the cycle
 KICK_NODES = ("xvco.p2", "xvco.n2", "xvco.xr1.sp", "xvco.xr1.sn")
 KICK_Q = (1e-15, 1e-15, 2e-15, 2e-15)   # about 2 % of each node's charge swing
 KICK_W = 10e-12            # triangle base
 KICK_GAP = 12              # cycles between kicks: the ring's amplitude settles with about 3 cycles
 T_START = 60               # cycles before the first kick
-SEED = 1                   # kick phases: each node's 24 strata in a seeded random order (no train locks the ring)
+SEED = 1                   # kick phases: each node's strata in a seeded random order (no train locks the ring)
+DTS_PUMP_NS = (0.0, 0.05, -0.05, 0.2, -0.2, 0.4, -0.4, 0.8, -0.8)   # the pump's gain: both signs to 0.8 ns
 STAGES = 5
 FREQS = "dec 10 1e3 1e10"  # .noise grid; offsets 10 kHz to 50 MHz lie inside
 F_WHITE = 1e9              # white part: near f0, whose harmonics fold it down (far above, the
@@ -194,12 +197,13 @@ def vco_sweep(c, code, points, tag, f_guess):
                 ctl.append(f"alter VB{k} dc={v:.5f}")
         ctl += [f"alter VPROP dc={prop:.5f}"] + [f"alter {src} dc={inj.get(src, 0.0):.4e}" for src in INJ_SRC]
         tmax = 1 / (50 * 1.5 * f_guess)
-        ctl += [f"tran {tmax:.3e} {16 / (0.75 * f_guess):.3e} 0 {tmax:.3e}",
+        ctl += [f"tran {tmax:.3e} {13 / (0.75 * f_guess):.3e} 0 {tmax:.3e}",   # settled in 4 cycles
                 f"wrdata {tag}_{i}.txt v(outp)-v(outn) v(xvco.vcp) v(xvco.vcn)"]
         prev = (bv, prop)
     deck = "\n".join([f"* {tag}: VCO behind the bias leaf, code {code}", ngs.preamble(levels=["vco"]),
                       *vco_fixture(c, code, [f"{src} 0 {node} dc 0" for src, node in INJ_SRC.items()]),
                       f".ic v(outp)=0 v(outn)={vdd} v(xvco.p3)={vdd} v(xvco.n3)=0",
+                      ".options klu",     # transients only: KLU breaks .noise
                       ".control", "set num_threads=1", "set wr_singlescale", *ctl, "echo done = 1", ".endc", ".end"])
     ngs.run(tag, deck, expect=["done"])
     out = []
@@ -249,13 +253,13 @@ def vco_op(c):
 def isf(c, op):
     vdd = c["vdd"]
     t0 = 1 / op["f0"]
-    nk = NPH * len(KICK_NODES)
+    nk = NKICK * len(KICK_NODES)
     rng = np.random.default_rng(SEED)
-    slot = [rng.permutation(NPH) for _ in KICK_NODES]
+    slot = [rng.permutation(NKICK) for _ in KICK_NODES]
     kicks = []                                            # (time, node index, kick of that node)
     for n in range(nk):
         m, j = divmod(n, len(KICK_NODES))
-        kicks.append(((T_START + n * KICK_GAP + (slot[j][m] + rng.random()) / NPH) * t0, j, m))
+        kicks.append(((T_START + n * KICK_GAP + (slot[j][m] + rng.random()) / NKICK) * t0, j, m))
     tstop = (T_START + nk * KICK_GAP + 2) * t0
     src = []
     for j, node in enumerate(KICK_NODES):
@@ -269,7 +273,7 @@ def isf(c, op):
     deck = "\n".join(["* isf: charge kicks into ring stage 1", ngs.preamble(levels=["vco"]),
                       *vco_fixture(c, op["code"], src),
                       f".ic v(outp)=0 v(outn)={vdd} v(xvco.p3)={vdd} v(xvco.n3)=0",
-                      ".options method=trap",
+                      ".options method=trap klu",
                       ".control", "set num_threads=1", "set wr_singlescale",
                       *[f"alter VB{k} dc={v:.5f}" for k, v in enumerate(bv)],
                       f"tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}",
@@ -292,8 +296,8 @@ def isf_read(d, kicks, t0, tstop):
     # each edge against an ideal clock of that period, counted edge by edge (no wrap however far it drifts)
     r_all = tc - period * np.arange(len(tc))
     resid = lambda e: np.interp(e, tc, r_all)  # noqa: E731  (e are edges of tc)
-    k = np.zeros((len(KICK_NODES), NPH))
-    theta = np.zeros((len(KICK_NODES), NPH))
+    k = np.zeros((len(KICK_NODES), NKICK))
+    theta = np.zeros((len(KICK_NODES), NKICK))
     last = pre[-8:]
     jitter_floor = float(np.std(resid(last) - np.polyval(np.polyfit(last, resid(last), 1), last)))
     for n, (tk, j, m) in enumerate(kicks):
@@ -313,7 +317,7 @@ def isf_read(d, kicks, t0, tstop):
     names = ["outp", "outn", "p2", "n2", "sp", "sn", "vcp", "vcn", "vdda"]
     bias = {nm: np.interp(tb, t, d[:, 2 + i]) for i, nm in enumerate(names)}
     # k on the bias phases (periodic interpolation)
-    kb = np.zeros_like(k)
+    kb = np.zeros((len(KICK_NODES), NPH))
     grid = np.arange(NPH) / NPH
     for j in range(len(KICK_NODES)):
         order = np.argsort(theta[j])
@@ -393,10 +397,26 @@ def bias_noise(c, op):
     return vec["frequency"], g, total
 
 
+# ---------------------------------------------------------------- chain
+def held_up_dt(c):
+    """dt at RCT = 8: FUP from a preset at cell 1 in the chain bench's fixture, the mean time between
+    successive A crossings of VDD/2, the first interval (short, after the preset) left out."""
+    t0 = meas_chain.T0
+    tstop = t0 + 4.6 * meas_chain.dt_est(8)
+    lines = meas_chain._fixture(c, 1, [], [], rct=8, fup=(t0, tstop))
+    tt, v = meas_chain._run("chain_held_up", lines, tstop, [f"v(A{k})" for k in range(meas_chain.N)], "0.2n")
+    cross = np.sort(sum((meas_chain._crossings(tt, v[k], c["vdd"] / 2, t0) for k in range(meas_chain.N)), []))
+    gaps = np.diff(cross)[1:]
+    if len(gaps) < 2:
+        raise ngs.BenchError(f"chain_held_up: only {len(cross)} crossings under held UP")
+    return float(np.mean(gaps))
+
+
 # ---------------------------------------------------------------- pump
 def pump(c):
     vdd = c["vdd"]
-    deck, dts = meas_pump._deck_pump_tran(vdd)
+    deck, dts = meas_pump._deck_pump_tran(vdd, DTS_PUMP_NS)
+    deck = deck.replace("\n.control", "\n.options klu\n.control", 1)      # a transient: KLU serves
     tr = ngs.run("pump_tran", deck, expect=["w_up", "w_dn"])
     t, (prop,) = ngs.read_wrdata(ngs.workdir() / "pump_tran_prop.txt", 1)
     dv, dtv = [], []
@@ -487,7 +507,8 @@ def fbpath(c):
     names = sorted(allnodes)
     col = {n: i + 1 for i, n in enumerate(names)}
     tstop = n_ref * 10e-9
-    ngs.run("fbpath_ref", deck("fbpath_ref", [], tstop), expect=["done"])
+    # the unkicked run repeats every reference cycle (its edges to 0.01 fs): cycles 0 to 4 serve
+    ngs.run("fbpath_ref", deck("fbpath_ref", [], 5 * 10e-9), expect=["done"])
     d0 = np.loadtxt(ngs.workdir() / "fbpath_ref.txt")
     t = d0[:, 0]
     edges = {e: crossings(t, d0[:, col[e]], vdd / 2) for e in ("dn", "up")}
@@ -525,7 +546,7 @@ def fbpath(c):
         e0 = crossings(d0[:, 0], d0[:, col[e]], vdd / 2)
         e1 = crossings(d1[:, 0], d1[:, col[e]], vdd / 2)
         w = (4 + n) * 10e-9 + info[(e, "edge")]
-        a0 = e0[np.abs(e0 - w) < 2e-9]
+        a0 = e0[np.abs(e0 - (w - (1 + n) * 10e-9)) < 2e-9] + (1 + n) * 10e-9     # cycle 3's edge
         a1 = e1[np.abs(e1 - w) < 2e-9]
         if len(a0) != 1 or len(a1) != 1:
             raise ngs.BenchError(f"fbpath: no {e.upper()} edge in the cycle of the kick on {node}")
@@ -644,7 +665,7 @@ def main():
     stamp("bias_noise")
     pm = pump(c)
     stamp("pump")
-    dt_held = meas_chain._held_up(c)[8]
+    dt_held = held_up_dt(c)
     stamp("chain")
     fp = fbpath(c)
     stamp("fbpath")

@@ -75,11 +75,11 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def _deck_pump_tran(vdd):
+def _deck_pump_tran(vdd, dts_ns=DTS_NS):
     # cycles 0 and 1: REF and FB together (reset width, settling); then one cycle per dT; then the
     # reset cycles: +1 ns with FB falling with REF (both low for 5 ns after a +0.4 V step), 0, -1 ns
     # (FB first, REF falls last: 5 ns of reset after a -0.4 V step), 0.
-    dts = [0.0, 0.0] + DTS_NS + [0.0, 0.0]
+    dts = [0.0, 0.0] + list(dts_ns) + [0.0, 0.0]
     rst = [(1.0, 4.0), (0.0, 5.0), (-1.0, 5.0), (0.0, 5.0)]       # (dT, FB high time) in ns
     cyc = [(dt, 5.0) for dt in dts] + rst
     ref, fb = [(0, 0)], [(0, 0)]
