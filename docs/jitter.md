@@ -64,6 +64,29 @@ source (commit 304cf53, `signoff sim signoff/sielto.toml jitter --corner tt --ou
 
 ![phase noise by source at tt](img/phase_noise_tt.png)
 
+## Bench time
+
+The bench's cost is set by the ISF transient (200 steps a cycle of 800 MHz), the VCO points and the
+FB path's two transients. To bring it towards 15 minutes of CPU at tt the method stays and its runs
+are shortened: 40 kicks (10 a node, each in its own tenth of the cycle) in place of 80, the 20 bias
+points of the cycle interpolated from them as before; KLU in the VCO and ISF transients (no .noise
+there); the pump deck at nine input phases (0, ±0.05, ±0.2, ±0.4, ±0.8 ns) in place of 17; the
+chain's held-UP dt at RCT = 8 alone in place of five taps; each VCO point read after 13 cycles
+in place of 21 (the ring settles in 4); and the unkicked FB path run over five reference cycles,
+since it repeats every cycle to 0.01 fs. CPU and wall times are on a loaded machine (about 14 runs
+on 8 cores), from `/usr/bin/time` around `signoff sim signoff/sielto.toml jitter --corner tt`.
+
+| Run | rms_ps | ring | ring bias | pumps | div., PFD | CPU | wall |
+|---|---|---|---|---|---|---|---|
+| CI run of 2f130f8 (80 kicks) | 9.134 | 3.84 | 7.93 | 2.39 | 0.14 | | |
+| 48 kicks, pump at nine phases, dt at RCT = 8 | 9.103 | 3.63 | 8.00 | 2.40 | 0.142 | 1631 s | 2419 s |
+| 40 kicks, KLU, VCO points of 13 cycles (commit 1439cf5 less its last two changes) | 9.108 | 3.65 | 7.99 | 2.40 | 0.142 | 1406 s | 2059 s |
+
+The figure moves by 0.03 ps, the ring's share by 0.2 ps (its shape now has 10 points a node).
+Of the 1406 s, by wall time the VCO points took 12 %, the ISF 35 %, the pump 18 % and the FB
+path 35 %; the FB path's shorter unkicked run and KLU in the pump deck (commit 1439cf5) cut about
+a fifth more.
+
 ## What the figures say
 
 With the ring bias's devices resized (column C, `docs/failures/jitter-over-limit.md`, attempt 4)
