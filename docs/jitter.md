@@ -84,8 +84,10 @@ on 8 cores), from `/usr/bin/time` around `signoff sim signoff/sielto.toml jitter
 
 The figure moves by 0.03 ps, the ring's share by 0.2 ps (its shape now has 10 points a node).
 Of the 1406 s, by wall time the VCO points took 12 %, the ISF 35 %, the pump 18 % and the FB
-path 35 %; the FB path's shorter unkicked run and KLU in the pump deck (commit 1439cf5) cut about
-a fifth more.
+path 35 %. Commit 1439cf5 adds the two last changes, the FB path's unkicked run over five cycles
+and KLU in the pump deck; the bench was not run again after them. On that run's own waveforms the
+unkicked edges taken from cycle 3 agree with those of every later cycle to 0.01 fs, against kick
+shifts of 0.4 to 1 ps. The row's 15 minutes of CPU are not reached on this loaded machine.
 
 ## What the figures say
 
