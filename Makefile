@@ -106,7 +106,7 @@ signoff: netlists layouts
 # Each must end OPEN or PASS; all run even when one fails.
 BLOCK_CONFIGS := $(filter-out signoff/sielto.toml %.limits.toml,$(wildcard signoff/*.toml))
 test: check-schematics netlists layouts
-	$(PY) -m pytest -q model
+	$(PY) -m pytest -q model benches
 	@rc=0; for c in $(BLOCK_CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \

@@ -9,10 +9,10 @@ UP/UPB/DN/DNB drive both the proportional pump (cp) and the integral path (intpa
 unit device.
 
 Sequence: INIT presets the chain with cells 0 to 10 passed (the deck starts from the preset rails
-with .ic); FUP then holds UP for 1.3 nominal dt with REF and FB low (the pump's reset holds PROP),
-so that the chain hands over once and the active pair settles inside its window, as at lock.
-Then groups of CYCLES reference cycles, each at one input phase dT (FB's rising edge minus REF's;
-positive: REF leads, UP), in the order of DTS_PS. One sample takes about 150 s at tt.
+with .ic, so INIT is released after 3 ns); FUP then holds UP for 1.3 nominal dt with REF and FB low
+(the pump's reset holds PROP), so that the chain hands over once and the active pair settles inside
+its window, as at lock. Then groups of CYCLES reference cycles, each at one input phase dT (FB's
+rising edge minus REF's; positive: REF leads, UP), in the order of DTS_PS: 95 ns in all.
 
 Figures:
   cp_offset_ps       the dT at which PROP's step per cycle is zero (the pump's net charge per cycle):
@@ -22,8 +22,8 @@ Figures:
   chain_offset_ps    the dT at which the active pair's net charge per cycle is zero: the change of
                      the pair's summed B (the two cells that moved most in the settling hold) over
                      the last cycle of each group, zero found as for the pump.
-  Where no two dT bracket zero, the root of a straight line through every group is printed (far
-  outside the limit, plainly).
+  Where dT = 0 and +-50 ps bracket no zero, the root of a straight line through the three groups
+  is printed (an offset beyond 50 ps, extrapolated on the pump's linear range).
   cp_gain_mv_per_ps, chain_gain_uv_per_ps   slopes of those lines (per cycle), as diagnostics.
   chain_pair_lo, chain_pair_hi   the cells of the active pair.
 """
@@ -42,13 +42,14 @@ PRESET = 11                  # mid-chain: cells 0 to 10 passed
 TAP = 8                      # untrimmed: middle taps
 T_REF = 10e-9
 T_EDGE = 40e-12              # bench pulses into the kit inverters
-T_INIT = 10e-9               # INIT released
-T_FUP = (12e-9, 36.7e-9)     # settling hold: 1.3 nominal dt (19 ns), one handover and 0.3 cell
-T_START = 45e-9              # first REF edge of the measured cycles
+T_INIT = 3e-9                # INIT released: B starts on its preset rails
+T_FUP = (5e-9, 29.7e-9)      # settling hold: 1.3 nominal dt (19 ns), one handover and 0.3 cell
+T_START = 35e-9              # first REF edge of the measured cycles
 RAILS = (0.222, 0.778)       # passed and resting B over VDD, as preset
-DTS_PS = [0, 50, -50, 150, -150]
+DTS_PS = [0, 50, -50]
 CYCLES = 2                   # a group: one to settle, one read
 READ = 0.5e-9                # read B before a cycle's earlier edge
+MAX_STEP = "50p"             # within 0.5 ps of 20 ps in 0.6 of its time
 
 
 def _pwl(points):
@@ -126,7 +127,7 @@ def deck(vdd):
         ".ic " + " ".join(f"v(B{k})={RAILS[0 if k < PRESET else 1] * vdd:.4f}" for k in range(N)),
         ".save v(prop) " + " ".join(f"v(B{k})" for k in range(N)),
         ".options klu",
-        f".tran 5p {t_stop:.6e} 0 50p",   # 50 ps: within 0.5 ps of 20 ps in 0.6 of its time
+        f".tran 5p {t_stop:.6e} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -140,8 +141,11 @@ def deck(vdd):
 
 def zero_crossing(x, y):
     """The x where y crosses zero: between the bracketing pair nearest x = 0, else a line's root."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.shape != y.shape or len(x) < 2 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ngs.BenchError(f"no zero crossing of {y} over {x}")
     order = np.argsort(x)
-    x, y = np.asarray(x, float)[order], np.asarray(y, float)[order]
+    x, y = x[order], y[order]
     brackets = [i for i in range(len(x) - 1) if y[i] == 0 or y[i] * y[i + 1] < 0]
     if brackets:
         i = min(brackets, key=lambda i: abs(x[i] + x[i + 1]))
