@@ -52,12 +52,15 @@ The specification's limits are met for peaking and the smallest bandwidth at eve
 missed for the largest bandwidth at every corner: the taps that the committed trim table picks
 leave Gp at 0.34 to 0.70 where the table aims at 0.30 (`docs/failures/gains-bandwidth-over-limit.md`).
 Runs: `signoff sim signoff/sielto.toml gains --corner CORNER` with SIELTO_JOBS=1, tt on commit
-9674622, ss_hot on fc842b9, ff_cold on fc842b9 (the decks' cost changed since, not what they
-read). CPU time is ngspice's and the bench's on a loaded machine (about 14 runs on 8 cores).
+c35792e (the bench of 16c78b5), ss_hot and ff_cold on fc842b9, whose calibration ran as a separate
+deck for the slow tap and whose taps ran 3.8 cells each (what they read is the same). The per-ratio
+table below is tt on 9674622 (bw 7.92 to 12.44 MHz); on c35792e the RCT segments are shorter and
+dt at RCT 9 reads 20.35 ns against 19.29. CPU time is the bench's with its ngspice runs, on a loaded
+machine (about 14 runs on 8 cores).
 
 | Corner | bw_min_mhz | bw_max_mhz | peaking_max_db | cal_moved (slow) | dt_cal_ns | CPU, wall |
 |---|---|---|---|---|---|---|
-| tt | 7.92 | 12.44 | 0.78 | 17 (no) | 18.87 | 572 s, 942 s |
+| tt | 7.87 | 12.46 | 0.75 | 17 (no) | 18.80 | 352 s, 410 s |
 | ss_hot | 7.36 | 22.66 | 0.49 | 14 (no) | 22.63 | 375 s, 490 s |
 | ff_cold | 8.60 | 11.27 | 1.12 | 16 (yes) | 14.75 | 918 s, 1256 s |
 
