@@ -85,9 +85,11 @@ on 8 cores), from `/usr/bin/time` around `signoff sim signoff/sielto.toml jitter
 The figure moves by 0.03 ps, the ring's share by 0.2 ps (its shape now has 10 points a node).
 Of the 1406 s, by wall time the VCO points took 12 %, the ISF 35 %, the pump 18 % and the FB
 path 35 %. Commit 1439cf5 adds the two last changes, the FB path's unkicked run over five cycles
-and KLU in the pump deck; the bench was not run again after them. On that run's own waveforms the
-unkicked edges taken from cycle 3 agree with those of every later cycle to 0.01 fs, against kick
-shifts of 0.4 to 1 ps. The row's 15 minutes of CPU are not reached on this loaded machine.
+and KLU in the pump deck. The whole bench was not run again after them; its `pump` and `fbpath`
+steps were, alone, on the same header and netlist (commit fe4711b): Icp/Cp 0.492168 V/ns and
+overlap 161.24 ps as before, DN and UP edges 227.286 and 153.655 fs (153.668 before), in 141 s
+and 226 s of wall time against about 330 s and 710 s in the run above. The row's 15 minutes of
+CPU are not reached on this loaded machine; about 1100 s is expected for the whole bench.
 
 ## What the figures say
 
