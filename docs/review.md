@@ -1,13 +1,12 @@
 # Sielto: review table
 
-Each finding of the plan's design review (R1 to R15), of the review of the first loop (R16 to R24),
-both in *Sielto: design review of the plan*, and of the second review of the plan (C1 to C3), with
-the test or run that shows its fix and its status today. A figure is quoted with the run that made
-it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (the parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
-regenerated from `make figures`), with HOME empty. "Drawn run" is `.ci/run` on a clean clone of
-commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlists in every bench
-(its circuits are those of later commits; only the trim table was regenerated since). Figures are
-tt / ss_hot / ff_cold.
+Each finding of *Sielto: design review of the plan* (R1 to R43, and C1 to C3) with the test or
+run that shows its fix and its status today. A figure is quoted with the run that made it. "CI
+run" is `.ci/run` on a clean clone of commit 274bc04 (the parity-steered chain, the defined start,
+the quieter ring bias, the PFD's slip flop and the table regenerated from `make figures`), with
+HOME empty. "Drawn run" is `.ci/run` on a clean clone of commit 7123c6c, the PFD and pump drawn
+and simulated from their extracted netlists in every bench (its circuits are those of later
+commits; only the trim table was regenerated since). Figures are tt / ss_hot / ff_cold.
 
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
@@ -38,6 +37,25 @@ tt / ss_hot / ff_cold.
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.86–10.85 / 5.47–12.12 / 4.37–12.78 MHz, up to 2.55 dB through the ramp with taps frozen (the drawn run's figures with the regenerated table, `tools/model_rows.py`); 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz in the CI run |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.500 bench, 0.461 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
+| R25 | CI no longer fits its time | design-review decks to `make review`; faults on the short `gains` bench; the drawn blocks' configurations beside the main one; the loop's two-run form built but not yet the CI's | `.ci/run` prints its minutes; README bench table | the loop bench runs the whole transistor loop for 1 µs after the release, because the two-run form's settling run misses lock at ss_hot (R38); CI time in the README's bench table |
+| R26 | The step row runs at taps the product never uses | step at the taps the trim table gives for ratio 4 and the measured dt; wander and tail-fitted Gi printed | step `cpt`, `rct`, `wander_pp_ps`, `gi_tail_up`, `gi_tail_down` | built; figures in `docs/step.md` and the README; model_step stays pending |
+| R27 | The chain's gain measured unsoundly; three chain gains in the model | interleaved ±w trains after VM settles, printed as gains (`meas_chain.gain_curve`); one g(Δt) in the model (`model/chain.py`): the ramp and step use it cycle by cycle, and the bandwidth rows print it beside them (`chain_bw_*`, `chain_peaking_max_db`) | blocks `chain_gain_w*`, `chain_odd_step_ps`, `chain_df_*` | unmet: odd step 141.3 / 150.1 / 96.6 ps against 20 (blocks chain group on c9da23e); with it the bandwidth rows would read 6.66–10.43 MHz and 3.36 dB at tt, so they keep the held-UP gain until the chain is repaired (model rows on the blocks run of 718a1e6) |
+| R28 | The PFD's reset races its outputs; pulse widths depend on the edge order | reset through a starved delay stage, symmetric PFD | pfd.toml overlap; a PFD deck of UP − DN against Δt | not built yet |
+| R29 | The ring drifts 14 to 22 % at fixed code at ff_cold | ring current from a replica of its own stage over res_high_po | blocks drift; ramp_lol | not built yet |
+| R30 | The bandwidth rows read the figures the table was fitted to | taps from the dt calibration measures at that corner; blended parts printed (`blend_*`); the `gains` bench measures Kp, Icp/Cp and dt at each ratio's landing with the real bias | blocks `blend_*`; gains `bw_min_mhz`, `bw_max_mhz` | unmet: behind the real bias the bandwidth after trim is 7.87–12.46 / 7.36–22.66 / 8.60–11.27 MHz (gains bench, fe4711b / fc842b9), the blended parts 4.29–11.70 MHz at tt; the table needs regenerating from real-bias figures |
+| R31 | The ramp's failures counted four times; rings scaled beyond the process | distinct cases (part, ratio, start, edge); scales inside the corners' span; margin in cells | blocks `ramp_lol_flags`, `ramp_cases`, `ramp_margin_cells`; model tests | built: 1 of 19 and 2 of 20 cases at tt and ss_hot, margin −0.05 cell (model rows on the blocks runs of 718a1e6 and 0dc59c2); ramp_lol stays unmet (R29) |
+| R32 | The sequencer can wait in tracking for ever; the lock detector misjudges mode changes | tracking time-out of 16 windows; band FAIL at once; detector silent while REFLOST and before LOCK; band search after a relock outside cells 6 to 18; STATUS.LOCK from synchronised terms | logic: tracking_timeout_fails, no_landing_fails, ref_lost_before_lock, ref_lost_while_locked_drained, holdover_relock_outside_window, status_changes_on_clk_ctrl, lol_at_chain_end | met: 87 tests, 0 failures (logic bench on 496a67b); each case failed on the RTL of 6e86116; the chain-end test fails with the detection tied off |
+| R33 | The flow missed the slowest corner | setup and hold at five views, repair against ss 1.60 V −40 °C; bench `flow` in the configuration | bench flow | hold, DRC, LVS and antenna met; setup −0.186 ns at ss −40 °C on the LOCK port after the R32 repairs (flow bench on 805a91d), 0.254 ns before them (fd9df0b) |
+| R34 | The pump's layout script carries a channel router | an explicit track table, VSS shields | cp.toml offset; couplings | not built yet |
+| R35 | `make loop` fails on a fresh clone; CI checks too few tools | simulating targets depend on the layouts; `.ci/run` checks magic, netgen, klayout, openroad, sta, PDK_ROOT and FLOW_HOME | `make loop` in a fresh clone; `.ci/run` | built (commits 6e86116, 9f3de93) |
+| R36 | Passed DAC units may be only partly on | units fully on and off at −40 and 125 °C | blocks | not built yet |
+| R37 | The noiseless loop wanders cycle to cycle | the chain's odd step and a symmetric PFD (R27, R28) | step and loop `wander_pp_ps` | printed; the whole loop at ss_hot 0.72 ps peak-to-peak over its last 50 cycles (`make loop-corners`, 6e86116); not met at tt on the step bench (`docs/step.md`) |
+| R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | `make loop-two`, `make loop-fit` | built, not the CI's: the settling run misses lock at ss_hot (−107.5 ps, 166 ps at most over its last 500 ns, run of c8e56af) because its FB edges are not the divider flop's; transistor runs 8.000 edges a reference at tt and ss_hot, gap +0.16 / +0.15 cell; `make loop-fit` not run |
+| R39 | At the trimmed taps the step's start transient grows | start at most 20 ps before the steady window; tail-fitted Gi | step `transient_ps`, `gi_tail_*` | see `docs/step.md` |
+| R40 | A reset delay of plain inverters cannot hold the window over the crossings | starved delay stage | pfd.toml; `make crossings` | not built yet |
+| R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles); faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | jitter 1406 s and pumpmm about 88 s a sample of CPU on a loaded machine, over their aims; CI time in the README |
+| R42 | A replica of the ring's switches as diodes drifts with their thresholds | a replica stage at the ring's node voltages | blocks drift | not built yet |
+| R43 | A period-2 limit cycle at ff_cold that no figure showed | the PFD's reset and the chain's odd step (R27, R28) | loop `wander_pp_ps`, `wander_rms_ps`, `spur_max_dbc`, `spur_max_offset_mhz` in every run | printed; the repair is not built yet |
 
 ## Review decks: results
 
