@@ -58,7 +58,7 @@ def ref_source(vdd, t_first, t_ref):
 
 
 def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RATIO, ics=(), step=25e-12,
-         init=None, hold=None):
+         init=None, hold=None, cpt=TAP, rct=TAP):
     """The loop's deck. t_ref0: the first reference edge of a 100 MHz pulse, or the REF source's lines;
     init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low."""
     vdd = c["vdd"]
@@ -73,7 +73,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
     lines += ref_source(vdd, t_ref0, t_ref) if isinstance(t_ref0, float) else t_ref0
     for k in range(24):
         lines.append(f"Vpre{k} PRE{k} 0 {vdd if k < preset else 0}")
-    for name_, value, n in (("BAND", band, 2), ("CPT", TAP, 4), ("RCT", TAP, 4), ("RATIO", ratio, 3)):
+    for name_, value, n in (("BAND", band, 2), ("CPT", cpt, 4), ("RCT", rct, 4), ("RATIO", ratio, 3)):
         lines += [f"V{name_.lower()}{k} {name_}{k} 0 {vdd * b}" for k, b in enumerate(bits(value, n))]
     lines += [f"xs {PORTS} {'sielto_bhv' if standin else 'sielto'}", "Cload CLK_OUT 0 100f"]
     pos = "v(xs.pos)" if standin else meas_landing.position(vdd)

@@ -7,8 +7,8 @@ its operating point with the kit's default options, and takes the bias's own VRN
   curves(c, freq)        f(position) in MHz at PROP = VDD/2, every code coarse and the landing code
                          fine; the code where freq lands nearest mid-chain and the landing (cells).
   kp_mhz_per_v(...)      the ring's gain on PROP, VDD/2 +- 0.1 V, at the landing position.
-  prop_v_per_ns(c)       the pump driven by the pfd: PROP's step per cycle over the phase error.
-  dt_ns(c, cell)         intpath with UP held from a preset at the landing cell: time a cell.
+  prop_v_per_ns(c, cpt)  the pump driven by the pfd: PROP's step per cycle over the phase error.
+  dt_ns(c, cell, rct=)   intpath with UP held from a preset at the landing cell: time a cell.
   gains(...)             Gp = (Kp/f)(Icp/Cp)T_hold and Gi = (Ko/f)T/dt (architecture, Loop
                          equations and budget).
 Position: cells of charge, each cell's share (VHI - B)/(VHI - VLO) summed; every point, whole
@@ -137,13 +137,22 @@ def curves(c, freq_mhz, name="land"):
     if best is None:
         raise ngs.BenchError(f"{freq_mhz:.0f} MHz lies on no monotonic range code at {c['name']}: {cur}")
     code = best[0]
-    fine = list(range(max(0, int(best[1]) - 2), min(NPOS, int(best[1]) + 4)))
-    f = _run_points(c, [(f"{name}_fine", code, [(bvals(p, vdd), vdd / 2) for p in fine])], freq_mhz)[f"{name}_fine"]
+    land = refine(c, cur, code, best[1], freq_mhz, name)
+    return cur, code, land
+
+
+def refine(c, cur, code, near, freq_mhz, name="land"):
+    """Code's curve at every position from two cells below `near` to three above, into cur; the
+    landing of freq there (cells, log interpolation)."""
+    vdd = c["vdd"]
+    fine = list(range(max(0, int(near) - 2), min(NPOS, int(near) + 4)))
+    f = _run_points(c, [(f"{name}_fine{code}", code, [(bvals(p, vdd), vdd / 2) for p in fine])],
+                    freq_mhz)[f"{name}_fine{code}"]
     land = _land(fine, f, freq_mhz)
     if land is None:
         raise ngs.BenchError(f"{freq_mhz:.0f} MHz is not inside cells {fine[0]} to {fine[-1]} of code {code}: {f}")
     cur[code] = (fine, f)
-    return cur, code, land
+    return land
 
 
 def cell_step_mhz(cur, code, x):
@@ -165,7 +174,7 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def prop_v_per_ns(c, t_ref=10e-9):
+def prop_v_per_ns(c, t_ref=10e-9, cpt=8):
     """PFD and pump with the bias's VBN, REF at 100 MHz (high 5 ns), FB high 5 ns: two settling
     cycles, then cycles with FB later (+) or earlier (-) than REF by 0.1 to 0.4 ns. PROP is read
     0.1 ns before the earlier edge and 4.5 ns after REF rises; the slope of its step over the
@@ -184,7 +193,7 @@ def prop_v_per_ns(c, t_ref=10e-9):
         f"VDDA VDDA 0 {vdd}", f"VDDD VDDD 0 {vdd}", f"VEN EN 0 {vdd}",
         "VREF REF 0 " + _pwl(ref), "VFB FB 0 " + _pwl(fb),
         f"VINIT INIT 0 PWL(0 {vdd} 1n {vdd} 1.03n 0)", "VHOLD HOLD 0 0", "VFUP FUP 0 0",
-        "VC0 C0 0 0", "VC1 C1 0 0", "VC2 C2 0 0", f"VC3 C3 0 {vdd}",      # CPT = 8, untrimmed
+        *[f"VC{k} C{k} 0 {vdd if cpt >> k & 1 else 0}" for k in range(4)],
         "XBIAS EN VBN VBP VRN VRP VDDA 0 bias",
         "VLOCK LOCK 0 0",   # the logic's LOCK not simulated: slip flop held clear
         "XP REF FB INIT HOLD FUP LOCK UP UPB DN DNB VDDD 0 pfd",
@@ -208,7 +217,7 @@ def prop_v_per_ns(c, t_ref=10e-9):
     return float(np.polyfit(dx, dv, 1)[0])
 
 
-def dt_ns(c, cell, direction="up"):
+def dt_ns(c, cell, direction="up", rct=8):
     """intpath with the bias's VBN, preset at the landing cell, UP (or DN) held: mean time between
     successive A crossings of VDD/2, the first one skipped (the pair starts at its rails)."""
     vdd = c["vdd"]
@@ -223,7 +232,7 @@ def dt_ns(c, cell, direction="up"):
              f"V{held} {held} 0 PWL(0 0 {t0:.4e} 0 {t0 + EDGE:.4e} {vdd})",
              f"V{held}B {held}B 0 PWL(0 {vdd} {t0:.4e} {vdd} {t0 + EDGE:.4e} 0)",
              f"V{other} {other} 0 0", f"V{other}B {other}B 0 {vdd}",
-             "VR0 RCT0 0 0", "VR1 RCT1 0 0", "VR2 RCT2 0 0", f"VR3 RCT3 0 {vdd}",   # RCT = 8, untrimmed
+             *[f"VR{k} RCT{k} 0 {vdd if rct >> k & 1 else 0}" for k in range(4)],
              f"VINIT INIT 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)"]
     lines += [f"VPRE{k} PRE{k} 0 {vdd if k < pre else 0}" for k in range(24)]
     lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
