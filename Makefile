@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-quarter step step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff loop loop-corners loop-quarter step step-corners step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -93,6 +93,13 @@ step: netlists layouts
 	signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n4.png docs/img/ && echo "plot: docs/img/step_tt_n4.png"
 
+# The same at ss_hot and ff_cold, one after the other (one ngspice run at a time).
+step-corners: netlists layouts
+	@mkdir -p build/step; rc=0; for c in ss_hot ff_cold; do \
+	  signoff sim signoff/sielto.toml step --corner $$c --out build/step/$$c >build/step/$$c.log 2>&1 || rc=1; \
+	  cp build/step/$$c/spec/step/$$c/step_$${c}_n4.png docs/img/ 2>/dev/null; \
+	  echo "--- $$c"; grep -h ' = ' build/step/$$c/spec/step/$$c/command.log || tail -3 build/step/$$c.log; done; exit $$rc
+
 step5: netlists layouts
 	STEP_RATIO=1 signoff sim signoff/sielto.toml step --corner tt
 	@cp build/signoff/sielto.sim.step/spec/step/tt/step_tt_n5.png docs/img/ && echo "plot: docs/img/step_tt_n5.png"
@@ -107,6 +114,7 @@ signoff: netlists layouts
 BLOCK_CONFIGS := $(filter-out signoff/sielto.toml %.limits.toml,$(wildcard signoff/*.toml))
 test: check-schematics netlists layouts
 	$(PY) -m pytest -q model
+	$(PY) -m pytest -q benches/test_step.py
 	@rc=0; for c in $(BLOCK_CONFIGS); do echo "--- signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \
