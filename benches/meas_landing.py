@@ -113,6 +113,12 @@ def _run_points(c, jobs, f_guess):
     return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, pts in jobs}
 
 
+def curve(c, code, positions, freq_mhz, name):
+    """f in MHz of code at each position (PROP = VDD/2), one deck."""
+    vdd = c["vdd"]
+    return _run_points(c, [(name, code, [(bvals(p, vdd), vdd / 2) for p in positions])], freq_mhz)[name]
+
+
 def _land(pos, f, freq_mhz):
     f = np.asarray(f)
     if not (np.all(np.diff(f) > 0) and f[0] <= freq_mhz <= f[-1]):
@@ -144,10 +150,8 @@ def curves(c, freq_mhz, name="land"):
 def refine(c, cur, code, near, freq_mhz, name="land"):
     """Code's curve at every position from two cells below `near` to three above, into cur; the
     landing of freq there (cells, log interpolation)."""
-    vdd = c["vdd"]
     fine = list(range(max(0, int(near) - 2), min(NPOS, int(near) + 4)))
-    f = _run_points(c, [(f"{name}_fine{code}", code, [(bvals(p, vdd), vdd / 2) for p in fine])],
-                    freq_mhz)[f"{name}_fine{code}"]
+    f = curve(c, code, fine, freq_mhz, f"{name}_fine{code}")
     land = _land(fine, f, freq_mhz)
     if land is None:
         raise ngs.BenchError(f"{freq_mhz:.0f} MHz is not inside cells {fine[0]} to {fine[-1]} of code {code}: {f}")

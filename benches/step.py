@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
 import loop  # noqa: E402
+import meas_chain  # noqa: E402
 import meas_landing  # noqa: E402
 
 # the model's logic, trim and cycle; `loop` above stays the bench's
@@ -24,6 +24,7 @@ STEP = 300e-12
 N_SETTLE, N_STEADY, N_BETWEEN, N_AFTER = 10, 50, 40, 40
 TAIL = (3, 40)          # cycles 4 to 40 of each step
 T_PASS = 40e-9          # each held pass
+T_REF_EDGE = 3e-9       # its reference edge, before the end
 T_INIT = 10e-12         # INIT's fall: the preset acts for a few ps only
 N_PASSES = 3            # held passes that place the chain
 GAP_CELLS = 0.003       # accepted start gap: about 1 ps a cycle at 2.9 % a cell
@@ -63,12 +64,15 @@ def step_deck(c, taps, preset, name, t_stop, hold_until, ref_lines):
 
 
 class MeasuredCurves:
-    """The bench's VCO curves as the logic's band search reads them."""
+    """The bench's VCO curves as the logic's band search reads them; measure(code) gives a code's
+    curve when the search first reads it."""
 
-    def __init__(self, cur):
-        self.cur = cur
+    def __init__(self, cur, measure=None):
+        self.cur, self.measure = cur, measure
 
     def landing(self, band, f_mhz, temp=None):
+        if band not in self.cur and self.measure:
+            self.cur[band] = self.measure(band)
         pos, f = self.cur[band]
         if not np.all(np.diff(f) > 0):
             raise ngs.BenchError(f"code {band}'s curve is not monotonic: {f}")
@@ -123,21 +127,23 @@ def fit(dev, seq):
 
 
 def held_pass(c, taps, state, x, k, f_mhz):
-    """HOLD high for T_PASS from the chain at x: the output frequency over the last two thirds and
-    the feedback's rising edges."""
+    """HOLD high for T_PASS from the chain at x: the output frequency from T_PASS/3, the feedback's
+    rising edges, and REF's delay from the bench's edge, all before one reference edge at the end."""
     vdd = c["vdd"]
     name = f"step_pass{k}"
-    d = step_deck(c, taps, preset_of(x), name, T_PASS, 1.0, ref_pwl(vdd, 1e-3, 1, lambda n: 0.0))
+    t_edge = T_PASS - T_REF_EDGE
+    d = step_deck(c, taps, preset_of(x), name, T_PASS, 1.0, ref_pwl(vdd, t_edge, 1, lambda n: 0.0))
     held = {i.split("=")[0] for i in lock_ics(vdd, x)}
     ics = [i for i in state if i.split("=")[0] not in held] + lock_ics(vdd, x)
     w = loop.simulate(c, name, loop.with_state(d, ics), T_PASS)
     out = loop.rising(w["t"], w["out"], vdd / 2)
-    out = out[out > T_PASS / 3]
+    out = out[(out > T_PASS / 3) & (out < t_edge)]
     fb = loop.rising(w["t"], w["fb"], vdd / 2)
-    fb = fb[fb > 10e-9]
-    if len(out) < 8 or len(fb) < 2:
-        raise ngs.BenchError(f"{name}: {len(out)} output and {len(fb)} feedback edges with the loop held")
-    return (len(out) - 1) / (out[-1] - out[0]) / 1e6, fb, ics
+    fb = fb[(fb > 10e-9) & (fb < t_edge)]
+    ref = loop.rising(w["t"], w["ref"], vdd / 2)
+    if len(out) < 8 or len(fb) < 2 or len(ref) != 1:
+        raise ngs.BenchError(f"{name}: {len(out)} output, {len(fb)} feedback and {len(ref)} reference edges")
+    return (len(out) - 1) / (out[-1] - out[0]) / 1e6, fb, ics, float(ref[0] - t_edge)
 
 
 def main():
@@ -149,12 +155,14 @@ def main():
     f_mhz = 100.0 * n_div
 
     # LANDING AND TAPS
-    cur, code, _ = meas_landing.curves(c, f_mhz, name="stepvco")
-    found = logic.band_search(MeasuredCurves(cur), n_div)
+    coarse = list(range(0, meas_landing.NPOS, 4))
+    cur = {}
+    measure = lambda code: (coarse, meas_landing.curve(c, code, coarse, f_mhz, f"stepvco_c{code}"))
+    found = logic.band_search(MeasuredCurves(cur, measure), n_div)
     if found.fail:
         raise ngs.BenchError(f"the band search finds no code for {f_mhz:.0f} MHz on the measured curves")
     band = found.band
-    land = meas_landing.refine(c, cur, band, found.x, f_mhz, name="stepvco") if band != code else found.x
+    land = meas_landing.refine(c, cur, band, found.x, f_mhz, name="stepvco")
     pos = logic.read_position(land)
     table = trim.read_sv()
     dt_cal = meas_landing.dt_ns(c, land, rct=logic.CAL_RCT)
@@ -174,10 +182,16 @@ def main():
     prop = meas_landing.prop_v_per_ns(c, cpt=cpt)
     dt = meas_landing.dt_ns(c, land, rct=rct)
     gp, gi = meas_landing.gains(kp, f_mhz, prop, ko, dt)
+    chain = meas_chain.gain_curve(c, land, dt_up_ns=dt, rct=rct, name="step_chain_gain")
+    try:
+        g = cycle.chain_gain(chain)
+    except (KeyError, ValueError) as error:
+        raise ngs.BenchError(f"the chain's g(dt) at {land:.2f}: {error}")
     t_blocks = time.time() - start
     print(f"* code {band}, {f_mhz:.0f} MHz lands at {land:.2f}; calibration moved {cal.moved} (dt {dt_cal:.2f} ns): "
           f"CPT {cpt}, RCT {rct}; Kp {kp:.1f} MHz/V, Ko {ko:.2f} MHz, Icp/Cp {prop:.4f} V/ns, dt {dt:.2f} ns: "
-          f"Gp {gp:.4f}, Gi {gi:.5f} ({t_blocks:.0f} s)", file=sys.stderr)
+          f"Gp {gp:.4f}, Gi {gi:.5f}; g(dt) " + ", ".join(f"{chain[f'chain_gain_w{w}']:.2f}" for w in cycle.TRAIN_WIDTHS_PS) +
+          f" at 5 .. 1000 ps, odd step {chain['chain_odd_step_ps']:.1f} ps ({t_blocks:.0f} s)", file=sys.stderr)
 
     # START POSITION
     # The curves put the pair within 0.1 to 0.2 cell of where the loop rests, a phase ramp of 30 to
@@ -187,7 +201,7 @@ def main():
     slope = log_slope(cur, band, land)
     x, tried = land, []
     for k in range(N_PASSES):
-        f, fb, ics = held_pass(c, taps, state, x, k, f_mhz)
+        f, fb, ics, ref_delay = held_pass(c, taps, state, x, k, f_mhz)
         tried.append((x, math.log(f / f_mhz)))
         gap = -tried[-1][1] / slope
         print(f"* pass {k}: chain at {x:.4f}, {f:.3f} MHz, gap {gap:+.4f} cell", file=sys.stderr)
@@ -200,13 +214,14 @@ def main():
     period = float(np.mean(np.diff(fb)))
 
     # STEPS
-    # the first reference edge on a feedback edge after the held pass's window: no phase error
+    # REF's first rising edge on a feedback edge after the held pass's window: no phase error
     t_first = fb[-1] + math.ceil((T_PASS + 2e-9 - fb[-1]) / period) * period
     n_edges = N_SETTLE + N_STEADY + N_BETWEEN + N_AFTER + 1
     k1 = N_SETTLE + N_STEADY
     shift = lambda k: STEP if k1 <= k < k1 + N_BETWEEN else 0.0
     t_stop = t_first + (n_edges - 1) * T_REF + 2e-9
-    d = step_deck(c, taps, preset_of(x), "step", t_stop, t_first - 2e-9, ref_pwl(vdd, t_first, n_edges, shift))
+    d = step_deck(c, taps, preset_of(x), "step", t_stop, t_first - 2e-9,
+                  ref_pwl(vdd, t_first - ref_delay, n_edges, shift))
     w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=95)
     ref, e = loop.errors(w, vdd, t_first - 1e-9, T_REF)
     if len(ref) < n_edges or not np.all(np.isfinite(e[:n_edges])):
@@ -216,39 +231,42 @@ def main():
     # FIGURES
     steady = e[N_SETTLE:k1]
     dev = e[k1:k1 + N_BETWEEN + N_AFTER] - steady.mean()
-    seq = lambda a, b: cycle.step_sequence(a, b, step_ps=STEP * 1e12, n_steady=N_STEADY, n_between=N_BETWEEN,
-                                           n_after=N_AFTER)
-    model = seq(gp, gi)
+    seq = lambda a, b, gain=None: cycle.step_sequence(a, b, step_ps=STEP * 1e12, n_steady=N_STEADY,
+                                                      n_between=N_BETWEEN, n_after=N_AFTER, gain=gain)
+    model = seq(gp, gi, g)
+    linear = seq(gp, gi)
     pp, rms = wander(steady)
     gp_fit, gi_fit = fit(dev, seq)
     fig = dict(step_error_pct=float(np.max(np.abs(dev - model)) / (STEP * 1e12) * 100),
+               step_error_linear_pct=float(np.max(np.abs(dev - linear)) / (STEP * 1e12) * 100),
                transient_ps=transient(e, N_SETTLE, k1), wander_pp_ps=pp, wander_rms_ps=rms,
                gi_tail_up=tail_gi(dev, lambda g: seq(gp, g), TAIL[0], TAIL[1]),
                gi_tail_down=tail_gi(dev, lambda g: seq(gp, g), N_BETWEEN + TAIL[0], N_BETWEEN + TAIL[1]),
                steady_phase_ps=float(steady.mean()), first_error_ps=float(e[0]),
                gp=gp, gi=gi, gp_fit=gp_fit, gi_fit=gi_fit, cpt=cpt, rct=rct, dt_ns=dt, dt_cal_ns=dt_cal,
-               moved=cal.moved, band=band, landing_cell=land, start_cell=x, start_gap_cell=gap, passes=len(tried),
+               moved=cal.moved, band=band, landing_cell=land, ref_delay_ps=ref_delay * 1e12, start_cell=x, start_gap_cell=gap, passes=len(tried),
                kp_mhz_per_v=kp, ko_mhz=ko, prop_v_per_ns=prop, ratio_n=n_div, blocks_s=t_blocks)
-    plot(e, steady.mean(), model, k1, ngs.workdir() / f"step_{c['name']}_n{n_div}.png",
+    fig.update(chain)
+    plot(e, steady.mean(), model, linear, k1, ngs.workdir() / f"step_{c['name']}_n{n_div}.png",
          f"Sielto transistors, {c['name']}, {f_mhz:.0f} MHz, CPT {cpt}, RCT {rct}: steps of +-300 ps; "
-         f"model Gp {gp:.3f}, Gi {gi:.4f}")
+         f"model Gp {gp:.3f}, Gi {gi:.4f}, g(dt) at {land:.2f}")
     np.savetxt(ngs.workdir() / "step_errors_ps.txt", e)
     fig["wall_s"] = time.time() - start
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fig["cpu_s"] = used.ru_utime + used.ru_stime
+    fig["cpu_s"] = sum(ngs.CPU.values())
     for key in sorted(fig):
         print(f"{key} = {fig[key]:.6g}")
     print(f"* step at {c['name']}: {fig['wall_s']:.0f} s ({fig['cpu_s']:.0f} s of ngspice CPU)", file=sys.stderr)
 
 
-def plot(e, mean, model, k1, path, title):
+def plot(e, mean, model, linear, k1, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     f, ax = plt.subplots(figsize=(6.4, 3.4))
     n = np.arange(len(e)) - k1
     ax.plot(n, e - mean, ".", ms=3, label="transistors")
-    ax.plot(np.arange(len(model)), model, "-", lw=1, label="model, bench gains")
+    ax.plot(np.arange(len(model)), model, "-", lw=1, label="model, bench gains and g(dt)")
+    ax.plot(np.arange(len(linear)), linear, ":", lw=1, label="model, g = 1")
     ax.set_xlabel("reference cycle from the first step")
     ax.set_ylabel("phase error less steady mean (ps)")
     ax.set_title(title, fontsize=8)

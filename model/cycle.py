@@ -16,20 +16,21 @@ import numpy as np
 T_REF_PS = 10000.0   # 100 MHz reference
 
 
-def linear_errors(t_ref_ps, gp, gi):
+def linear_errors(t_ref_ps, gp, gi, gain=None):
     """Phase errors e[n] (ps) of the linear loop for reference edge deviations t_ref_ps[n] (ps, from
-    the nominal n*T), starting in lock (t_FB = t_REF = 0, chain at rest)."""
+    the nominal n*T), starting in lock (t_FB = t_REF = 0, chain at rest). gain(e): the chain's
+    g(dt), its motion over what held-UP dt predicts (1 when not given)."""
     t_ref = np.asarray(t_ref_ps, dtype=float)
     e = np.empty(len(t_ref))
     t_fb, s = 0.0, 0.0
     for n in range(len(t_ref)):
         e[n] = t_fb - t_ref[n]
-        s += gi * e[n]
+        s += gi * e[n] * (1.0 if gain is None else gain(e[n]))
         t_fb += -gp * e[n] - s
     return e
 
 
-def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40):
+def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40, gain=None):
     """The specification's phase-step response as the model gives it: the phase-error deviations (ps)
     from the mean of the n_steady cycles before the first step, for the n_between cycles after the
     +step_ps step and the n_after cycles after the -step_ps step (80 values by default).
@@ -37,15 +38,27 @@ def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40):
     A +step_ps step moves REF's edges step_ps later, from edge n_steady on; the -step_ps step moves
     them back, from edge n_steady + n_between on. The first judged cycle of each step is the first
     REF edge that carries it, so the sequence starts at -step_ps. The loop is linear: a bench that
-    reads the step the other way round compares against the negated sequence."""
+    reads the step the other way round compares against the negated sequence. gain: the chain's
+    g(dt) as in linear_errors."""
     ref = np.zeros(n_steady + n_between + n_after)
     ref[n_steady:n_steady + n_between] = step_ps
-    e = linear_errors(ref, gp, gi)
+    e = linear_errors(ref, gp, gi, gain)
     return e[n_steady:] - e[:n_steady].mean()
 
 
 TRAIN_WIDTHS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)   # the chain bench's pulse trains
 PROP_SWING_V = 0.4                                      # PROP's working range about VDD/2
+
+
+def chain_gain(figures):
+    """g(dt) from the interleaved trains' odd response (chain_gain_wW, 1.0 = as held UP) against
+    |e| in ps; held at the ends of the measured widths."""
+    w = np.array(TRAIN_WIDTHS_PS, dtype=float)
+    g = np.array([figures[f"chain_gain_w{int(x)}"] for x in w], dtype=float)
+    if not np.all(np.isfinite(g)):
+        raise ValueError(f"chain_gain: a gain is missing: {g}")
+    lw = np.log(w)
+    return lambda e: float(np.interp(np.log(abs(e) + 1e-3), lw, g))
 
 
 def train_gain(figures, sign):
