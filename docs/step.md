@@ -72,20 +72,20 @@ runs are of commit e1f556e.
 
 | Figure | tt (8074dd7) | ss_hot (e1f556e) | ff_cold (e1f556e) | Target |
 |---|---|---|---|---|
-| `cpt`, `rct` (band, moved) | 1, 9 (0, 17) | 4, 11 (1, 14) | running | |
-| `dt_cal_ns`, `dt_ns` | 18.71, 20.17 | 22.55, 28.23 | running | |
-| `gp`, `gi` | 0.363, 0.0150 | 0.438, 0.0084 | running | box 0.24 to 0.38, 0.011 to 0.020 |
-| `chain_odd_step_ps` at the landing | 146.6 | 154.5 | running | ≤ 20 (R27) |
-| `landing_cell` → `start_cell` (`start_gap_cell`, `passes`) | 17.199 → 17.157 (+0.0024, 2) | 11.628 → 11.800 (−0.0038, 3) | running | |
-| `ref_delay_ps` | not measured | 160.7 | running | |
-| `first_error_ps`, `steady_phase_ps` | −152.9, −50.8 | +2.3, −68.2 | running | |
-| `transient_ps` | 102.1 | 70.5 | running | ≤ 20 |
-| `wander_pp_ps`, `wander_rms_ps` | 56.9, 11.1 | 11.6, 3.3 | running | ≤ 10 peak-to-peak (R37) |
-| `gi_tail_up`, `gi_tail_down` | 0.0304, 0.0380 | 0.0097, 0.0094 | running | within ±25 % of `gi` |
-| `gp_fit`, `gi_fit` | 0.439, 0.0211 | 0.451, 0.0086 | running | |
-| `step_error_pct` (model with g(dt)) | 16.1 (from the run's errors) | 20.06 | running | ≤ 20 (`model_step`) |
-| `step_error_linear_pct` (g = 1) | 25.71 | 19.19 | running | |
-| wall, ngspice CPU (s) | 3006, 2570 (without g(dt): 289 more) | 3645, 2460 | running | CPU ≤ 2700 |
+| `cpt`, `rct` (band, moved) | 1, 9 (0, 17) | 4, 11 (1, 14) | 0, 9 (0, 16) | |
+| `dt_cal_ns`, `dt_ns` | 18.71, 20.17 | 22.55, 28.23 | 14.73, 15.87 | |
+| `gp`, `gi` | 0.363, 0.0150 | 0.438, 0.0084 | 0.478, 0.0190 | box 0.24 to 0.38, 0.011 to 0.020 |
+| `chain_odd_step_ps` at the landing | 146.6 | 154.5 | 81.3 | ≤ 20 (R27) |
+| `landing_cell` → `start_cell` (`start_gap_cell`, `passes`) | 17.199 → 17.157 (+0.0024, 2) | 11.628 → 11.800 (−0.0038, 3) | 8.900 → 8.783 (−0.0070, 3) | |
+| `ref_delay_ps` | not measured | 160.7 | 126.2 | |
+| `first_error_ps`, `steady_phase_ps` | −152.9, −50.8 | +2.3, −68.2 | −1.0, −42.3 | |
+| `transient_ps` | 102.1 | 70.5 | 41.3 | ≤ 20 |
+| `wander_pp_ps`, `wander_rms_ps` | 56.9, 11.1 | 11.6, 3.3 | 31.2, 8.8 | ≤ 10 peak-to-peak (R37) |
+| `gi_tail_up`, `gi_tail_down` | 0.0304, 0.0380 | 0.0097, 0.0094 | 0.0052, 0.0159 | within ±25 % of `gi` |
+| `gp_fit`, `gi_fit` | 0.439, 0.0211 | 0.451, 0.0086 | 0.521, 0.0100 | |
+| `step_error_pct` (model with g(dt)) | 16.1 (from the run's errors) | 20.06 | 8.81 | ≤ 20 (`model_step`) |
+| `step_error_linear_pct` (g = 1) | 25.71 | 19.19 | 11.42 | |
+| wall, ngspice CPU (s) | 3006, 2570 (without g(dt): 289 more) | 3645, 2460 | 4651, 3412 | CPU ≤ 2700 |
 
 The start position is now where the loop rests to a few thousandths of a cell, and from e1f556e
 the first reference edge falls on a feedback edge (ss_hot: +2.3 ps). What is left of the start
@@ -94,10 +94,12 @@ transient is the static phase: the loop settles 50 to 70 ps early within three c
 peak-to-peak. Both come from the chain's odd step of about 150 ps at the landing
 (`docs/failures/step-transient-wander.md`), which also makes the tail-fitted Gi at tt twice the
 block decks' value. With g(dt) the model follows the transistors better where the odd step
-dominates (tt: 16.1 % against 25.7 % with g = 1), and it is at par at ss_hot.
+dominates (tt: 16.1 % against 25.7 % with g = 1; ff_cold 8.8 % against 11.4 %), and it is at par at ss_hot.
 
 The taps that the trim table gives put Gi at ss_hot at 0.0084, below the box (the held-UP dt at
-RCT 11 is 28.2 ns there). The table is the model's and is not changed here.
+RCT 11 is 28.2 ns there), and Gp at ff_cold at 0.478 on the lowest CPT, above it. At ff_cold the
+bench took 3412 s of ngspice CPU, over the 2700 s budget: the g(dt) deck alone took 437 s there. The table is the model's and is not changed here.
 
 ![phase steps at tt](img/step_tt_n4.png)
 ![phase steps at ss_hot](img/step_ss_hot_n4.png)
+![phase steps at ff_cold](img/step_ff_cold_n4.png)
