@@ -7,8 +7,8 @@ its operating point with the kit's default options, and takes the bias's own VRN
   curves(c, freq)        f(position) in MHz at PROP = VDD/2, every code coarse and the landing code
                          fine; the code where freq lands nearest mid-chain and the landing (cells).
   kp_mhz_per_v(...)      the ring's gain on PROP, VDD/2 +- 0.1 V, at the landing position.
-  prop_v_per_ns(c)       the pump driven by the pfd: PROP's step per cycle over the phase error.
-  dt_ns(c, cell)         intpath with UP held from a preset at the landing cell: time a cell.
+  prop_v_per_ns(c, cpt)  the pump driven by the pfd: PROP's step per cycle over the phase error.
+  dt_ns(c, cell, rct=)   intpath with UP held from a preset at the landing cell: time a cell.
   gains(...)             Gp = (Kp/f)(Icp/Cp)T_hold and Gi = (Ko/f)T/dt (architecture, Loop
                          equations and budget).
 Position: cells of charge, each cell's share (VHI - B)/(VHI - VLO) summed; every point, whole
@@ -114,6 +114,12 @@ def _run_points(c, jobs, f_guess):
     return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, pts in jobs}
 
 
+def curve(c, code, positions, freq_mhz, name):
+    """f in MHz of code at each position (PROP = VDD/2), one deck."""
+    vdd = c["vdd"]
+    return _run_points(c, [(name, code, [(bvals(p, vdd), vdd / 2) for p in positions])], freq_mhz)[name]
+
+
 def _land(pos, f, freq_mhz):
     f = np.asarray(f)
     if not (np.all(np.diff(f) > 0) and f[0] <= freq_mhz <= f[-1]):
@@ -155,6 +161,18 @@ def curves(c, freq_mhz, name="land", props=(), coarse=4):
     if props:
         return cur, code, land, res[f"{name}_prop"]
     return cur, code, land
+
+
+def refine(c, cur, code, near, freq_mhz, name="land"):
+    """Code's curve at every position from two cells below `near` to three above, into cur; the
+    landing of freq there (cells, log interpolation)."""
+    fine = list(range(max(0, int(near) - 2), min(NPOS, int(near) + 4)))
+    f = curve(c, code, fine, freq_mhz, f"{name}_fine{code}")
+    land = _land(fine, f, freq_mhz)
+    if land is None:
+        raise ngs.BenchError(f"{freq_mhz:.0f} MHz is not inside cells {fine[0]} to {fine[-1]} of code {code}: {f}")
+    cur[code] = (fine, f)
+    return land
 
 
 def cell_step_mhz(cur, code, x):
