@@ -61,7 +61,7 @@ def figure(pattern, text, what, log):
 
 
 def view_slacks(text, log):
-    """Setup and hold slack of one view's session; a view with no timed path fails."""
+    """Setup and hold slack of one view's timing run; a view with no timed path fails."""
     setup = figure(r"^worst max slack = (\S+)$", text, "setup slack", log)
     hold = figure(r"^worst min slack = (\S+)$", text, "hold slack", log)
     for side, slack in (("setup", setup), ("hold", hold)):
@@ -223,7 +223,7 @@ def judge(results, work):
     sdc = FLOW / "constraint.sdc"
     common = {"FLOW_ODB": str(odb), "FLOW_SPEF": str(spef), "FLOW_SDC": str(sdc)}
 
-    # setup and hold at every view, one view a session
+    # setup and hold at every view, one timing run a view
     setup, hold = {}, {}
     for view in VIEWS:
         name = f"slack_{view}"

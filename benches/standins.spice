@@ -1,14 +1,13 @@
 * Behavioural stand-ins of Sielto's loop: a bench aid, never part of the product netlist.
 * Same ports as spice/sielto.spice. The loop closes here first, so that the loop bench and the
 * model can be checked before the transistor blocks exist, and so that a transistor block can be
-* swapped in against a known loop. Parameters are the plan's design centre (architecture, Loop
-* equations and budget): Icp 200 uA on Cp 0.5 pF, dt 18 ns, 800 MHz at cell 12.3 of the chain with
+* swapped in against a known loop. Parameters are the loop's design centre: Icp 200 uA on Cp 0.5 pF, dt 18 ns, 800 MHz at cell 12.3 of the chain with
 * 2^(1/24) a cell, Kp 15 % of f per volt, reset overlap 200 ps; XSPICE delays are set explicitly.
 .subckt sielto_bhv REF EN INIT HOLD FUP LOCK PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PRE6 PRE7 PRE8 PRE9 PRE10 PRE11 PRE12 PRE13 PRE14 PRE15 PRE16 PRE17 PRE18 PRE19 PRE20 PRE21 PRE22 PRE23
 + BAND0 BAND1 CPT0 CPT1 CPT2 CPT3 RCT0 RCT1 RCT2 RCT3 RATIO0 RATIO1 RATIO2
 + CLK_OUT FB CLK_CTRL CLK_WD A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 A16 A17 A18 A19 A20 A21 A22 A23 VDDA VDDD VSS
 .param icp=200u cp=0.5p dts=18n f0=560e6 kpsh=0.15 ndiv=8
-* PFD: two flops reset through an AND with 200 ps delay; INIT, HOLD and FUP as in the plan.
+* PFD: two flops reset through an AND with 200 ps delay; INIT, HOLD and FUP as in the transistor PFD.
 .model sb_adc adc_bridge(in_low='0.4*vdd' in_high='0.6*vdd' rise_delay=1p fall_delay=1p)
 .model sb_dac dac_bridge(out_low=0 out_high='vdd' t_rise=20p t_fall=20p)
 .model sb_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p)

@@ -4,7 +4,7 @@ import pytest
 
 import flow
 
-SESSION = """Warning: There are 2 input ports missing set_input_delay.
+STA_LOG = """Warning: There are 2 input ports missing set_input_delay.
 worst max slack = 0.3110
 worst min slack = 0.1040
 """
@@ -31,7 +31,7 @@ def circuit(left, right, nets=(10, 10)):
 
 
 def test_figure_reads_one_number():
-    assert flow.figure(r"^worst max slack = (\S+)$", SESSION, "setup", "log") == 0.311
+    assert flow.figure(r"^worst max slack = (\S+)$", STA_LOG, "setup", "log") == 0.311
     assert flow.figure(r"power total W = (\S+)", "power total W = 1.13e-03", "power", "log") == 1.13e-3
 
 
@@ -42,8 +42,8 @@ def test_figure_fails_on_none_two_or_garbled(text):
 
 
 def test_view_slacks_keeps_sides_and_sign():
-    assert flow.view_slacks(SESSION, "log") == (0.311, 0.104)
-    negative = SESSION.replace("0.1040", "-0.2080")
+    assert flow.view_slacks(STA_LOG, "log") == (0.311, 0.104)
+    negative = STA_LOG.replace("0.1040", "-0.2080")
     assert flow.view_slacks(negative, "log") == (0.311, -0.208)
 
 

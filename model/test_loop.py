@@ -1,12 +1,10 @@
-"""Checks of the phase-domain model against the plan's own numbers (architecture, Loop equations
-and budget; design review R7)."""
 import numpy as np
 
 from loop import acquire, closed_loop, gains, response, stable
 
 
 def test_design_centre():
-    # The plan's centre: Gp 0.30, Gi 0.016 gives 6.8 MHz and 1.0 dB.
+    # design centre: Gp 0.30, Gi 0.016 gives 6.8 MHz and 1.0 dB
     r = response(0.30, 0.016)
     assert abs(r.bandwidth_mhz - 6.8) < 0.3
     assert abs(r.peaking_db - 1.0) < 0.2

@@ -25,12 +25,12 @@ garbled or missing reports, which must fail).
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.55 | a square core with room for the tree and repair |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns each | repair ends with margin over sign-off's single-view timing |
 | BUFFER_PORTS_ARGS | buf_4 | ORFS's default port buffer is a delay cell |
-| NUM_CORES, TMPDIR | 2, /tmp | fixed; nothing is seeded by time |
+| NUM_CORES, TMPDIR | 2, a short system folder | fixed; nothing is seeded by time; Yosys's abc hangs under a long TMPDIR |
 
 ## Timing views
 
 The kit has no sky130_fd_sc_hd Liberty at 125 °C or at 1.71 and 1.89 V. We time the routed
-layout at the five views that bracket the specification's corners, one view an OpenSTA session:
+layout at the five views that bracket the specification's corners, one view an OpenSTA run:
 
 | View | Liberty | Role |
 |---|---|---|
@@ -88,7 +88,7 @@ Final run: `signoff sim signoff/sielto.toml flow --corner tt --out build/flowsim
 805a91d (the logic's final RTL, merged from branch logic at 34d3cc2), 2 cores, with the machine
 at a load of 12 to 16 on 8 cores: 3234 s of wall time and 3891 s of CPU for the bench (ORFS
 3067 s, CPU 3733 s, of which detailed routing 2010 s; KLayout's DRC 92 s; Magic 37 s; Netgen
-5 s; each timing, antenna and power session 3 to 7 s). The earlier run timed the same flow on
+5 s; each timing, antenna and power run 3 to 7 s). The earlier run timed the same flow on
 the RTL before that merge: `make -C flow all` on the tree of commit fd9df0b (ORFS 3580 s of
 wall time, 4040 s of CPU, at the same load) and then the bench's checks on its result.
 
@@ -138,7 +138,7 @@ sequencer's real activity, which sits still once the loop tracks.
 - flow_setup is missed on the final logic by 0.186 ns at ss −40 °C 1.60 V, on the LOCK and
   HOLD ports (docs/failures/flow-lock-port-cold-ss.md). The fix is not run yet.
 - The bench takes about 54 minutes of wall time and 65 minutes of CPU on 2 cores with the machine
-  loaded, against the plan's 20 minutes alone; detailed routing is two thirds of it, with about
+  loaded, against 20 minutes alone; detailed routing is two thirds of it, with about
   2,800 violations in its first pass (met1 shorts, 1,840 of them). `minutes = 80` and the flow's
   70-minute time-out follow the loaded runs. Its time alone was not measured on this commit.
 - The ss views are at 100 °C and −40 °C, not 125 °C: the kit has no hotter hd Liberty, and their

@@ -41,7 +41,7 @@ Runs: `make jitter` (`signoff sim signoff/sielto.toml jitter --corner tt`), tt, 
 800 MHz landing of code 2 (the VCO behind the bias leaf). Column A: the circuit before the VCO's
 retune (commit 9ae5190, 1603 s on a shared machine). Column B: after `git merge vco` (commit
 aa24284, 1715 s on a shared machine). Column C: after the ring bias's noise was lowered at its
-source (commit 304cf53, `signoff sim signoff/sielto.toml jitter --corner tt --out /tmp/vco-runs/j2-tt`,
+source (commit 304cf53, `signoff sim signoff/sielto.toml jitter --corner tt --out build/vco-runs/j2-tt`,
 768 s); the pump's figures moved with the pump's own changes merged since column B.
 
 | Figure | Budget or limit | A | B | C | Unit |
@@ -144,6 +144,6 @@ switches); the ring's bias needs the filter after vco_bias's mirrors rather than
 the proportional current added after the filter so that Kp keeps its speed, and larger VCN and VCP
 diodes and DAC fold devices for flicker.
 
-In the CI run of commit 274bc04 (this session's integration, the same ring bias): 9.66 ps rms, of
+In the CI run of commit 274bc04 (the same ring bias): 9.66 ps rms, of
 which the ring 4.06, the ring's bias 8.40, the pumps 2.51, the divider and PFD 0.13 ps; L(1 MHz)
 −89.4 dBc/Hz; flicker corner 1.81 MHz (1005 s).

@@ -108,7 +108,7 @@ on a machine shared with other runs (each ngspice run got 40 to 60 % of a core):
 | FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | — |
 | Bench: ngspice CPU, wall | 1700 s, 3547 s | 1537 s, 3333 s | timed out at 60 min of wall time in the transistor run |
 
-At ff_cold the bench ran past its 60-minute limit (wall time, three corners and other workers on
+At ff_cold the bench ran past its 60-minute limit (wall time, three corners and other runs on
 eight cores) while its transistor run was still going, so it printed nothing. The ff_cold
 settling figures above are its `settle` deck's data read with the bench's own `analyse`. The tt
 bench finished (rc 0) and ss_hot finished with `locked = 0`. The CPU figures are ngspice's CPU
