@@ -6,7 +6,9 @@ costs 75 to 90 minutes a corner on the drawn PFD and pump, so the bench also has
 specification's two-run form (`LOOP_RUN=two`): a settling run with a behavioural oscillator and
 divider fitted at that corner, and a transistor run of every block, started in lock. The whole
 loop is still the bench's default and CI's, because the settling run does not yet lock at ss_hot
-(`docs/failures/loop-settle-ss-hot-unlocked.md`). Benches share no results: each run measures
+(`docs/failures/loop-settle-ss-hot-unlocked.md`). CI runs it for 1 µs after the release
+(`LOOP_US`, default 1): lock took 44 to 124 ns, so the 500 ns window of the locked row opens at
+least 376 ns after it. `make loop`, `make loop-corners` and `make loop-quarter` run 2 µs. Benches share no results: each run measures
 what it needs itself.
 
 ## Curves and the fit
