@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import cycle  # noqa: E402
 import logic  # noqa: E402
 import trim  # noqa: E402
+from chain import WIDTHS_PS, ChainGain  # noqa: E402
 
 T_REF = 10e-9
 STEP = 300e-12
@@ -184,13 +185,13 @@ def main():
     gp, gi = meas_landing.gains(kp, f_mhz, prop, ko, dt)
     chain = meas_chain.gain_curve(c, land, dt_up_ns=dt, rct=rct, name="step_chain_gain")
     try:
-        g = cycle.chain_gain(chain)
+        g = ChainGain.from_figures(chain)
     except (KeyError, ValueError) as error:
         raise ngs.BenchError(f"the chain's g(dt) at {land:.2f}: {error}")
     t_blocks = time.time() - start
     print(f"* code {band}, {f_mhz:.0f} MHz lands at {land:.2f}; calibration moved {cal.moved} (dt {dt_cal:.2f} ns): "
           f"CPT {cpt}, RCT {rct}; Kp {kp:.1f} MHz/V, Ko {ko:.2f} MHz, Icp/Cp {prop:.4f} V/ns, dt {dt:.2f} ns: "
-          f"Gp {gp:.4f}, Gi {gi:.5f}; g(dt) " + ", ".join(f"{chain[f'chain_gain_w{w}']:.2f}" for w in cycle.TRAIN_WIDTHS_PS) +
+          f"Gp {gp:.4f}, Gi {gi:.5f}; g(dt) " + ", ".join(f"{chain[f'chain_gain_w{w}']:.2f}" for w in WIDTHS_PS) +
           f" at 5 .. 1000 ps, odd step {chain['chain_odd_step_ps']:.1f} ps ({t_blocks:.0f} s)", file=sys.stderr)
 
     # START POSITION
@@ -231,8 +232,8 @@ def main():
     # FIGURES
     steady = e[N_SETTLE:k1]
     dev = e[k1:k1 + N_BETWEEN + N_AFTER] - steady.mean()
-    seq = lambda a, b, gain=None: cycle.step_sequence(a, b, step_ps=STEP * 1e12, n_steady=N_STEADY,
-                                                      n_between=N_BETWEEN, n_after=N_AFTER, gain=gain)
+    seq = lambda a, b, chain=None: cycle.step_sequence(a, b, step_ps=STEP * 1e12, n_steady=N_STEADY,
+                                                       n_between=N_BETWEEN, n_after=N_AFTER, chain=chain)
     model = seq(gp, gi, g)
     linear = seq(gp, gi)
     pp, rms = wander(steady)

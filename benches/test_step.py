@@ -5,6 +5,7 @@ import pytest
 
 import step
 import cycle
+from chain import ChainGain
 import logic
 import ngs
 
@@ -124,30 +125,10 @@ def test_log_slope_known_answer():
 
 
 # THE MODEL'S CHAIN GAIN
-def gains(values):
-    return {f"chain_gain_w{w}": v for w, v in zip(cycle.TRAIN_WIDTHS_PS, values)}
-
-
-def test_chain_gain_known_answer():
-    g = cycle.chain_gain(gains([8.0, 4.0, 2.0, 1.5, 1.2, 1.1, 1.0, 0.9]))
-    assert g(20.0) == pytest.approx(2.0, rel=1e-3)
-    assert g(-20.0) == pytest.approx(2.0, rel=1e-3)
-    assert g(math.sqrt(10 * 20)) == pytest.approx(3.0, rel=1e-3)
-    assert g(1.0) == pytest.approx(8.0)
-    assert g(5000.0) == pytest.approx(0.9)
-
-
-def test_chain_gain_garbled_fails():
-    with pytest.raises(ValueError):
-        cycle.chain_gain(gains([1.0, np.nan, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0]))
-    with pytest.raises(KeyError):
-        cycle.chain_gain(gains([1.0] * 7))
-
-
 def test_step_sequence_with_chain_gain():
-    assert np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.016, gain=lambda e: 1.0))
-    assert np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.008, gain=lambda e: 2.0))
-    assert not np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.016, gain=lambda e: 2.0))
+    assert np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.016, chain=ChainGain.flat(1.0)))
+    assert np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.008, chain=ChainGain.flat(2.0)))
+    assert not np.allclose(seq(0.30, 0.016), cycle.step_sequence(0.30, 0.016, chain=ChainGain.flat(2.0)))
 
 
 def test_band_search_measures_only_the_codes_it_reads():

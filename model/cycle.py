@@ -3,53 +3,35 @@ import numpy as np
 T_REF_PS = 10000.0   # 100 MHz reference
 
 
-def linear_errors(t_ref_ps, gp, gi, chain=None, gain=None):
+def linear_errors(t_ref_ps, gp, gi, chain=None):
     """Phase errors e[n] (ps) for reference edge deviations t_ref_ps[n] (ps, from the nominal n T),
     starting in lock (t_FB = t_REF = 0, chain at rest).
 
         s[n]      = s[n-1] + Gi u(e[n])          u: the chain's held-UP time (chain.py); e without one
-        t_FB[n+1] = t_FB[n] + T - Gp e[n] - s[n]
-
-    gain(e), in place of chain: the chain's g(dt) as a factor on e (chain_gain below)."""
+        t_FB[n+1] = t_FB[n] + T - Gp e[n] - s[n]"""
     t_ref = np.asarray(t_ref_ps, dtype=float)
     e = np.empty(len(t_ref))
     t_fb, s = 0.0, 0.0
     for n in range(len(t_ref)):
         e[n] = t_fb - t_ref[n]
-        if chain is not None:
-            s += gi * float(chain.equivalent_ps(e[n]))
-        else:
-            s += gi * e[n] * (1.0 if gain is None else gain(e[n]))
+        s += gi * (e[n] if chain is None else float(chain.equivalent_ps(e[n])))
         t_fb += -gp * e[n] - s
     return e
 
 
-def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40, chain=None, gain=None):
+def step_sequence(gp, gi, step_ps=300.0, n_steady=50, n_between=40, n_after=40, chain=None):
     """The phase-step response: deviations (ps) from the mean of the n_steady cycles before the
     first step, over the n_between cycles after the +step_ps step and the n_after cycles after the
     -step_ps step. The +step moves REF's edges step_ps later from edge n_steady on, so the sequence
-    starts at -step_ps. Gi is the held-UP gain and chain the chain's g(e) of this run (chain.py),
-    or gain(e) as in linear_errors; without either the loop is linear, which is what a fit of Gp
-    and Gi to a sequence wants."""
+    starts at -step_ps. Gi is the held-UP gain and chain the chain's g(e) of this run (chain.py);
+    without it the loop is linear, which is what a fit of Gp and Gi to a sequence wants."""
     ref = np.zeros(n_steady + n_between + n_after)
     ref[n_steady:n_steady + n_between] = step_ps
-    e = linear_errors(ref, gp, gi, chain, gain)
+    e = linear_errors(ref, gp, gi, chain)
     return e[n_steady:] - e[:n_steady].mean()
 
 
-TRAIN_WIDTHS_PS = (5, 10, 20, 50, 100, 200, 500, 1000)   # the chain bench's pulse trains
-PROP_SWING_V = 0.4                                      # PROP's working range about VDD/2
-
-
-def chain_gain(figures):
-    """g(dt) from the interleaved trains' odd response (chain_gain_wW, 1.0 = as held UP) against
-    |e| in ps; held at the ends of the measured widths."""
-    w = np.array(TRAIN_WIDTHS_PS, dtype=float)
-    g = np.array([figures[f"chain_gain_w{int(x)}"] for x in w], dtype=float)
-    if not np.all(np.isfinite(g)):
-        raise ValueError(f"chain_gain: a gain is missing: {g}")
-    lw = np.log(w)
-    return lambda e: float(np.interp(np.log(abs(e) + 1e-3), lw, g))
+PROP_SWING_V = 0.4   # PROP's working range about VDD/2
 
 
 class CycleModel:

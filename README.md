@@ -121,13 +121,17 @@ integral gain fitted to each step's tail beside the row:
 | tail-fitted Gi, up / down step | 0.0343 / 0.0366 | 0.0097 / 0.0094 | 0.0052 / 0.0159 |
 
 The chain's odd step (about 140 ps of equivalent UP time, R27) makes the loop rest early and
-wander, so model_step misses at ss_hot and stays pending.
+wander, so model_step misses at ss_hot and stays pending. Since that run the step's model takes the
+chain's gain from `model/chain.py`, as the ramp does; on that run's saved errors it gives 12.3 /
+20.05 / 9.6 % (recomputed, `docs/step.md`).
 
 **Loop gains where the product runs.** The `gains` bench measures Kp, Icp/Cp and dt at each
 ratio's landing behind the real bias, with the taps the logic picks, and the model's bandwidth and
 peaking from them (`docs/gains.md`); the two pump faults rerun only this bench. Its largest
-bandwidth misses 10 MHz at every corner (gains_bw_high, pending), because the trim table was
-fitted to figures of an ideal bias fixture. The chain's gain g(Δt), measured by interleaved trains,
+bandwidth is over 10 MHz at every corner (12.5 / 22.6 / 11.5 MHz, printed, listed as R30 in
+`signoff/pending`), because the trim table was fitted to figures of an ideal bias fixture: the
+specification's bw_high is met on those figures only, and the table must be regenerated from
+real-bias ones. The chain's gain g(Δt), measured by interleaved trains,
 is printed beside the blocks bench's bandwidth rows (`chain_bw_*`, `chain_peaking_max_db`): with
 it peaking would reach 2.4 to 3.4 dB, so the rows keep the held-UP gain until the chain is repaired
 (`docs/model.md`).

@@ -42,7 +42,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R27 | The chain's gain measured unsoundly; three chain gains in the model | interleaved ±w trains after VM settles, printed as gains (`meas_chain.gain_curve`); one g(Δt) in the model (`model/chain.py`): the ramp and step use it cycle by cycle, and the bandwidth rows print it beside them (`chain_bw_*`, `chain_peaking_max_db`) | blocks `chain_gain_w*`, `chain_odd_step_ps`, `chain_df_*` | unmet: odd step 141.3 / 150.1 / 96.6 ps against 20 (blocks chain group on c9da23e); with it the bandwidth rows would read 6.66–10.43 MHz and 3.36 dB at tt, so they keep the held-UP gain until the chain is repaired (model rows on the blocks run of 718a1e6) |
 | R28 | The PFD's reset races its outputs; pulse widths depend on the edge order | reset through a starved delay stage, symmetric PFD | pfd.toml overlap; a PFD deck of UP − DN against Δt | not built yet |
 | R29 | The ring drifts 14 to 22 % at fixed code at ff_cold | ring current from a replica of its own stage over res_high_po | blocks drift; ramp_lol | not built yet |
-| R30 | The bandwidth rows read the figures the table was fitted to | taps from the dt calibration measures at that corner; blended parts printed (`blend_*`); the `gains` bench measures Kp, Icp/Cp and dt at each ratio's landing with the real bias | blocks `blend_*`; gains `bw_min_mhz`, `bw_max_mhz` | unmet: behind the real bias the bandwidth after trim is 7.87–12.46 / 7.36–22.66 / 8.60–11.27 MHz (gains bench, fe4711b / fc842b9), the blended parts 4.29–11.70 MHz at tt; the table needs regenerating from real-bias figures |
+| R30 | The bandwidth rows read the figures the table was fitted to | taps from the dt calibration measures at that corner; blended parts printed (`blend_*`); the `gains` bench measures Kp, Icp/Cp and dt at each ratio's landing with the real bias | blocks `blend_*`; gains `bw_min_mhz`, `bw_max_mhz` | unmet: behind the real bias the bandwidth after trim is 7.87–12.46 / 7.36–22.65 / 8.60–11.45 MHz against 5 to 10 (gains bench, CI run of commit 1c716f4), printed without a row until the table is regenerated from real-bias figures; the parts blended between the corners, with the chain's g, span 5.15–14.57 / 5.42–13.60 / 4.79–13.33 MHz with up to 4.44 / 4.54 / 3.77 dB (`blend_*`, same run) |
 | R31 | The ramp's failures counted four times; rings scaled beyond the process | distinct cases (part, ratio, start, edge); scales inside the corners' span; margin in cells | blocks `ramp_lol_flags`, `ramp_cases`, `ramp_margin_cells`; model tests | built: 1 of 19 and 2 of 20 cases at tt and ss_hot, margin −0.05 cell (model rows on the blocks runs of 718a1e6 and 0dc59c2); ramp_lol stays unmet (R29) |
 | R32 | The sequencer can wait in tracking for ever; the lock detector misjudges mode changes | tracking time-out of 16 windows; band FAIL at once; detector silent while REFLOST and before LOCK; band search after a relock outside cells 6 to 18; STATUS.LOCK from synchronised terms | logic: tracking_timeout_fails, no_landing_fails, ref_lost_before_lock, ref_lost_while_locked_drained, holdover_relock_outside_window, status_changes_on_clk_ctrl, lol_at_chain_end | met: 87 tests, 0 failures (logic bench on 496a67b); each case failed on the RTL of 6e86116; the chain-end test fails with the detection tied off |
 | R33 | The flow missed the slowest corner | setup and hold at five views, repair against ss 1.60 V −40 °C; bench `flow` in the configuration | bench flow | hold, DRC, LVS and antenna met; setup −0.186 ns at ss −40 °C on the LOCK port after the R32 repairs (flow bench on 805a91d), 0.254 ns before them (fd9df0b) |

@@ -61,6 +61,15 @@ The phase error e is t_FB − t_REF at each rising edge of REF, read at the kit 
 The measurement functions are tested in `benches/test_step.py` (known answers, both orders,
 missing or garbled input).
 
+## Results in CI
+
+The CI run of commit 1c716f4 (`.ci/run` on a clean clone) printed `step_error_pct` 13.5 / 20.05 /
+8.78 % at tt / ss_hot / ff_cold, start transient 41.7 / 70.5 / 41.3 ps and steady wander 45.8 /
+11.6 / 31.2 ps peak-to-peak. That run's model took g(dt) as a factor interpolated on |e|. The
+bench now uses the model's one chain gain (`model/chain.py`, `ChainGain`), which also carries the
+odd step below 5 ps. On the same run's saved errors (`step_errors_ps.txt`) and printed gains it
+gives 12.3 / 20.05 / 9.6 %, recomputed outside the bench; the bench itself has not run since.
+
 ## Results
 
 Every figure below comes from `signoff sim signoff/sielto.toml step --corner CORNER` on the

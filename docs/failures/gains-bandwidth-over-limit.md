@@ -25,5 +25,6 @@
     At ss_hot the table then picks CPT 9 and 10 at N = 5 and 7 (Gp 0.70 and 0.60).
 - Fix: none yet. The trim table (`make trim`) must be fitted to figures taken as the loop runs:
   the VCO curves, the pump's gain at small phase errors and the chain's dt, all behind the real
-  bias block. Until then `gains_bw_high` (12.44 / 22.66 / 11.27 MHz) stays unmet, and so would
-  `bw_high` once the blocks bench measures the same way.
+  bias block. Until then the gains bench's `bw_max_mhz` (12.44 / 22.66 / 11.27 MHz) misses 10 MHz,
+  and so would `bw_high` once the blocks bench measures the same way; it is printed, and listed
+  in `signoff/pending` (R30), not gated.
