@@ -90,7 +90,8 @@ jitter: netlists layouts
 loop-fit: netlists layouts
 	LOOP_RUN=two LOOP_FIT_SHIFT=0.2 signoff sim signoff/sielto.toml loop --corner tt --out build/loop-fit
 
-# The specification's two-run form at the three corners, one ngspice run each, in build/loop/two-CORNER.
+# CI's loop, the specification's two-run form, at the three corners at once, one ngspice run
+# each, in build/loop/two-CORNER.
 loop-two: netlists layouts
 	@mkdir -p build/loop; pids=""; for c in $(LOOP_CORNERS); do \
 	  LOOP_RUN=two SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop --corner $$c --out build/loop/two-$$c >build/loop/two-$$c.log 2>&1 & pids="$$pids $$!"; done; \

@@ -300,12 +300,13 @@ def plot(w, ref, e, t_rel, path, title):
 # ---- THE SETTLING RUN: fitted oscillator and divider, every other block transistors ----
 
 def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
-    """The settling run's oscillator and divider, fitted at this corner: f = F(position) G(PROP), F
-    interpolated in log between the measured positions, G the frequency at each PROP over the
-    frequency at VDD/2. F is held at zero while INIT is high. PH integrates f - F_OUT (cycles, so
-    it stays small): the output's cycle count is PH + F_OUT t. FBI falls at the middle of every
-    eighth cycle (FB, behind the kit inverter, rises there) and is low while INIT holds the phase,
-    so FB starts high as from the cleared divider."""
+    """The settling run's oscillator and divider count, fitted at this corner: f = F(position)
+    G(PROP), F interpolated in log between the measured positions, G the frequency at each PROP
+    over the frequency at VDD/2. F is held at zero while INIT is high. PH integrates f - F_OUT
+    (cycles, so it stays small): the output's cycle count is n = PH + F_OUT t. C4P and C4N are
+    the count divided by 4 (rising at n = 1, 5, 9, ...; low while INIT holds the phase), and D is
+    the divider flop's input, changing halfway between them: FB comes from the flop itself, behind
+    outbuf_f (settle.spice), falling at n = 1 and rising at n = 5 as from the cleared divider."""
     lo, hi = meas_landing.RAILS[0] * vdd, meas_landing.RAILS[1] * vdd
     order = np.argsort(pos)
     pos, lnf = np.asarray(pos, float)[order] + shift, np.log(np.asarray(f_mhz, float)[order] * 1e6)
@@ -315,7 +316,7 @@ def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
     b = " ".join(f"B{k}" for k in range(24))
     total = "+".join(f"v(B{k})" for k in range(24))
     return "\n".join([
-        f".subckt osc_fit {b} PROP INIT PH FBI VSS",
+        f".subckt osc_fit {b} PROP INIT PH C4P C4N D VSS",
         f"Bpos POS VSS V=({24 * hi:.5f}-({total}))/{hi - lo:.5f}",
         f"Bf F VSS V=v(INIT) > {vdd / 2:.4f} ? 0 : "
         f"1e-9*exp(pwl(v(POS), {table}))*max(pwl(v(PROP), {gtable}), 0.2)",
@@ -324,7 +325,10 @@ def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
         "Rph PH VSS 1e12",
         "Rpos POS VSS 1G",   # a diagonal entry for .ic under KLU
         "Rf F VSS 1G",
-        f"Bfb FBI VSS V={vdd / 2:.4f}*(1-tanh(100*sin(0.785398163*(v(PH)+{f0:.6g}*time+3.5))))",
+        # clock edges of about 250 ps, 10 to 90 %, as the ring's
+        f"Bcp C4P VSS V={vdd / 2:.4f}*(1+tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
+        f"Bcn C4N VSS V={vdd / 2:.4f}*(1-tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
+        f"Bd D VSS V={vdd / 2:.4f}*(1+tanh(20*sin(6.283185307*(v(PH)+{f0:.6g}*time-3)/8)))",
         ".ends osc_fit"])
 
 
@@ -437,8 +441,9 @@ def two_runs(c, start):
         t, ref, e = trans.result()
     kp_sign = np.sign(gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)])
     right = t["prop_step_mv"] * kp_sign > 0 and t["error_change_ps"] < 0 and t["first_error_ps"] > 0
+    # the rows' figures are the settling run's, printed again under its name
     fig = {k: s[k] for k in ("locked", "lock_time_ns", "static_phase_ps", "spur_dbc") if k in s}
-    fig.update({f"{k}_settle": v for k, v in s.items() if k not in fig})
+    fig.update({f"{k}_settle": v for k, v in s.items()})
     fig["landing_gap_cells_settle"] = s["final_position"] - land
     fig["power_mw"] = t.pop("power_mw")
     fig.update({f"{k}_transistor": v for k, v in t.items()})
@@ -506,11 +511,10 @@ def main():
     args = parser.parse_args()
     c = ngs.corner()
     start = time.time()
-    # The whole loop stays the default until the settling run locks at ss_hot
-    # (docs/failures/loop-settle-ss-hot-unlocked.md).
-    mode = os.environ.get("LOOP_RUN", "whole")
+    # CI's loop: the two runs; make loop and loop-corners: the whole transistor loop
+    mode = os.environ.get("LOOP_RUN", "two")
     if mode not in ("two", "whole"):
-        raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'whole' (the default) or 'two'")
+        raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'two' (the default) or 'whole'")
     fig = whole(c, args) if mode == "whole" or args.standin else two_runs(c, start)
     fig["wall_s"] = time.time() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -151,6 +151,26 @@ def test_fit_shift_moves_every_position():
     assert np.allclose(np.array(table(moved)) - table(plain), 0.2)
 
 
+
+def fit_source(text, node, n):
+    """Value of osc_fit's B source on node at output cycle count n."""
+    line = next(l for l in text.splitlines() if l.startswith(f"B{node[0].lower()}") and f" {node} " in l)
+    expr = line.split("V=", 1)[1].replace("v(PH)+8e+08*time", "n")
+    return eval(expr, {"tanh": np.tanh, "sin": np.sin, "n": n})
+
+
+def test_fit_clock_and_divider_input():
+    text = bench.osc_fit(1.8, [0, 12, 24], [500.0, 600.0, 700.0], [0.9], [1.0])
+    n = np.array([0.0, 0.9, 1.1, 4.9, 5.1])
+    c4p = fit_source(text, "C4P", n)
+    c4n = fit_source(text, "C4N", n)
+    assert c4p[0] < 0.05 and c4p[1] < 0.9 < c4p[2] and c4p[3] < 0.9 < c4p[4]   # low at rest, rises at 1 and 5
+    assert np.allclose(c4p + c4n, 1.8)
+    d = fit_source(text, "D", np.array([1.0, 3.0, 5.0, 7.0, 9.0]))
+    assert d[0] < 0.01 and d[2] > 1.79 and d[4] < 0.01                            # sampled low at 1, high at 5
+    assert abs(d[1] - 0.9) < 0.01 and abs(d[3] - 0.9) < 0.01                      # changes halfway
+
+
 # TRANSISTOR RUN'S JUDGE
 
 def short_run(errors_ps, prop_step=0.05, current=-2e-3):

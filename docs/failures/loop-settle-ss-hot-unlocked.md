@@ -12,7 +12,14 @@
   ss_hot gives 943 and 398 ps, and the error moved about 45 ps the other way, into the range where
   the drawn PFD gives false pulses (R43). At ff_cold inv_1 reads −41.7 ps against −38.7 ps in the
   whole loop.
-- Fix, not yet run: FB from the divider's own output flop (tspc_dff, transistors), clocked by a
-  kit gate from the fitted phase, so that FB's edges are the flop's at every corner; the run then
-  compares its FB edge times with the transistor run's (`fb_rise_ps_*`, `fb_fall_ps_*`).
-- Run that showed it: the ss_hot settling deck of that run, analysed with the bench's `analyse`.
+- Fix: FB comes from the divider's own output flop (tspc_dff, with flop 1's input and the
+  start-up gate as its load) behind outbuf_f. The fitted phase clocks it at a quarter of the
+  ring's rate, with the divider's count as a B source on the flop's input, so FB's edges are the
+  flop's at every corner. A first try ran the whole divider and outbuf_f at 800 MHz: ss_hot
+  locked (−55.7 ps against the transistor run's −53.2 ps), but the settling deck took 1686 s of
+  CPU at ss_hot and about 2000 s at tt, as much as the whole loop. Clocked at 200 MHz it took
+  880 s at ss_hot, with the same lock: −54.9 ps, 66 ps at most over the last 500 ns, FB rising
+  in 625 ps and falling in 471 ps against the transistor run's 652 and 500 ps.
+- Runs that showed it: the ss_hot settling deck of that run, analysed with the bench's `analyse`;
+  the fix, `LOOP_RUN=two signoff sim signoff/sielto.toml loop --corner ss_hot` on the working
+  tree of commit be07e27 with this change (both tries).
