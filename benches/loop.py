@@ -95,9 +95,11 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 # attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
 
 
-def _solve(name, head, minutes, least=500):
-    """Node voltages of the operating point of the deck's head (kit's default options, KLU)."""
-    lines = head + [".options klu", ".control", "set num_threads=1", "set wr_vecnames",
+def _solve(name, head, minutes, least=500, guess=()):
+    """Node voltages of the operating point of the deck's head (kit's default options, KLU);
+    guess: .nodeset entries where Newton starts."""
+    lines = head + [".nodeset " + " ".join(guess[i:i + 8]) for i in range(0, len(guess), 8)]
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames",
                     "set wr_singlescale", "op", f"wrdata {name}.dat all", "echo done = 1",
                     ".endc", ".end"]
     ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
@@ -119,11 +121,20 @@ def _solve(name, head, minutes, least=500):
     return state
 
 
-def start_state(name, text, minutes=30, least=500):
+def start_state(name, text, minutes=30, least=500, guess=()):
     """The deck's operating point (INIT high at time 0), as .ic entries of every node."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
-    return _solve(name, head, minutes, least)
+    return _solve(name, head, minutes, least, guess)
+
+
+# the blocks that the settling deck shares with sielto, by instance
+SHARED = ("xs.xbias.", "xs.xpfd.", "xs.xcp.", "xs.xint.", "xs.xrefdiv.")
+
+
+def shared_guess(state):
+    """The entries of a whole-loop state on the blocks the settling deck shares with it."""
+    return [i for i in state if i.startswith(tuple(f"v({p}" for p in SHARED))]
 
 
 def with_state(text, ics):
@@ -304,9 +315,10 @@ def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
     G(PROP), F interpolated in log between the measured positions, G the frequency at each PROP
     over the frequency at VDD/2. F is held at zero while INIT is high. PH integrates f - F_OUT
     (cycles, so it stays small): the output's cycle count is n = PH + F_OUT t. C4P and C4N are
-    the count divided by 4 (rising at n = 1, 5, 9, ...; low while INIT holds the phase), and D is
-    the divider flop's input, changing halfway between them: FB comes from the flop itself, behind
-    outbuf_f (settle.spice), falling at n = 1 and rising at n = 5 as from the cleared divider."""
+    the count divided by 4, as the ring's OUTP and OUTN: C4P high while INIT holds the phase and
+    falling at n = 1, 5, 9, ..., where outbuf_f's output, the flop's clock, rises. D is the
+    divider flop's input, changing halfway between those edges: FB comes from the flop itself
+    (settle.spice), falling at n = 1 and rising at n = 5 as from the cleared divider."""
     lo, hi = meas_landing.RAILS[0] * vdd, meas_landing.RAILS[1] * vdd
     order = np.argsort(pos)
     pos, lnf = np.asarray(pos, float)[order] + shift, np.log(np.asarray(f_mhz, float)[order] * 1e6)
@@ -326,19 +338,21 @@ def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
         "Rpos POS VSS 1G",   # a diagonal entry for .ic under KLU
         "Rf F VSS 1G",
         # clock edges of about 250 ps, 10 to 90 %, as the ring's
-        f"Bcp C4P VSS V={vdd / 2:.4f}*(1+tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
-        f"Bcn C4N VSS V={vdd / 2:.4f}*(1-tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
+        f"Bcp C4P VSS V={vdd / 2:.4f}*(1-tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
+        f"Bcn C4N VSS V={vdd / 2:.4f}*(1+tanh(7*sin(6.283185307*((v(PH)+{f0:.6g}*time)/4+0.75))))",
         f"Bd D VSS V={vdd / 2:.4f}*(1+tanh(20*sin(6.283185307*(v(PH)+{f0:.6g}*time-3)/8)))",
         ".ends osc_fit"])
 
 
-def settling_run(c, band, land, f_ref, fit):
-    """The preset one cell below the landing, the first reference edge 2 ns before a feedback edge."""
+def settling_run(c, band, land, f_ref, fit, guess=()):
+    """The preset one cell below the landing, the first reference edge 2 ns before a feedback edge.
+    guess: where the operating point's Newton starts (at ff_cold ngspice otherwise falls back to
+    a transient operating point of about 13 minutes)."""
     vdd, t_ref, t_rel = c["vdd"], 1e-6 / f_ref, T_REL
     preset = int(round(land)) - 1
     d = deck(c, False, band, preset, t_rel, 1e-3, t_rel + T_PASS1_TRANS, "settle_preset", t_ref, osc=fit,
              step=SETTLE_STEP)
-    ics = start_state("settle_op", d, least=200)
+    ics = start_state("settle_op", d, least=200, guess=guess)
     pre = simulate(c, "settle_preset", with_state(d, ics), t_rel + T_PASS1_TRANS)
     fb = rising(pre["t"], pre["fb"], vdd / 2)
     later = fb[fb >= t_rel + 3e-9]
@@ -361,10 +375,9 @@ def settling_run(c, band, land, f_ref, fit):
 
 # ---- THE TRANSISTOR RUN: every block transistors, started in lock ----
 
-def transistor_run(c, band, land, f_ref):
-    """Chain, active pair and PROP at the transistor curves' landing; HOLD until 2 ns before the
-    first reference edge, which comes 100 ps before a feedback edge of the first pass."""
-    from step import lock_ics
+def transistor_decks(c, band, land, f_ref):
+    """The transistor run's decks: chain, active pair and PROP at the transistor curves' landing;
+    HOLD until 2 ns before the first reference edge."""
     vdd, t_ref = c["vdd"], 1e-6 / f_ref
     preset = int(math.floor(min(max(land, 0.0), 24.0) + 0.5))
     init = f"Vinit INIT 0 PWL(0 {vdd} 10p 0)"
@@ -372,9 +385,15 @@ def transistor_run(c, band, land, f_ref):
     def tdeck(name, t_stop, hold_until, t_first):
         hold = f"Vhold HOLD 0 PWL(0 {vdd} {hold_until:.9e} {vdd} {hold_until + 50e-12:.9e} 0)"
         return deck(c, False, band, preset, 1.0, t_first, t_stop, name, t_ref, init=init, hold=hold)
+    return tdeck
 
+
+def transistor_run(c, land, f_ref, tdeck, ics):
+    """From the operating point ics of tdeck's first pass; the first reference edge comes 100 ps
+    before a feedback edge of that pass."""
+    from step import lock_ics
+    vdd, t_ref = c["vdd"], 1e-6 / f_ref
     d = tdeck("trans_pass1", T_PASS1_TRANS, 1.0, T_PROBE)
-    ics = start_state("trans_op", d)
     held = {i.split("=")[0] for i in lock_ics(vdd, land)}
     ics = [i for i in ics if i.split("=")[0] not in held] + lock_ics(vdd, land)
     p1 = simulate(c, "trans_pass1", with_state(d, ics), T_PASS1_TRANS)
@@ -434,9 +453,11 @@ def two_runs(c, start):
           f"{len(props)} PROP points, shift {shift:+.2f} cell", file=sys.stderr)
     f_ref = F_OUT / 8
     jobs = int(os.environ.get("SIELTO_JOBS", "2"))
+    tdeck = transistor_decks(c, band, land, f_ref)
+    op = start_state("trans_op", tdeck("trans_pass1", T_PASS1_TRANS, 1.0, T_PROBE))
     with ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
-        settle = pool.submit(settling_run, c, band, land, f_ref, fit)
-        trans = pool.submit(transistor_run, c, band, land, f_ref)
+        settle = pool.submit(settling_run, c, band, land, f_ref, fit, shared_guess(op))
+        trans = pool.submit(transistor_run, c, land, f_ref, tdeck, op)
         s = settle.result()
         t, ref, e = trans.result()
     kp_sign = np.sign(gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)])

@@ -3,6 +3,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -178,21 +179,29 @@ def main():
     taps = (band, ratio, cpt, rct)
 
     # GAINS AT THE TAPS
-    kp = meas_landing.kp_mhz_per_v(c, band, land, f_mhz)
-    ko = meas_landing.cell_step_mhz(cur, band, land)
-    prop = meas_landing.prop_v_per_ns(c, cpt=cpt)
-    dt = meas_landing.dt_ns(c, land, rct=rct)
-    gp, gi = meas_landing.gains(kp, f_mhz, prop, ko, dt)
-    chain = meas_chain.gain_curve(c, land, dt_up_ns=dt, rct=rct, name="step_chain_gain")
-    try:
-        g = ChainGain.from_figures(chain)
-    except (KeyError, ValueError) as error:
-        raise ngs.BenchError(f"the chain's g(dt) at {land:.2f}: {error}")
+    # the model's gains and g(dt) beside the transistor run, in the bench's second slot
+    def block_gains():
+        kp = meas_landing.kp_mhz_per_v(c, band, land, f_mhz)
+        ko = meas_landing.cell_step_mhz(cur, band, land)
+        prop = meas_landing.prop_v_per_ns(c, cpt=cpt)
+        dt = meas_landing.dt_ns(c, land, rct=rct)
+        gp, gi = meas_landing.gains(kp, f_mhz, prop, ko, dt)
+        chain = meas_chain.gain_curve(c, land, dt_up_ns=dt, rct=rct, name="step_chain_gain")
+        try:
+            g = ChainGain.from_figures(chain)
+        except (KeyError, ValueError) as error:
+            raise ngs.BenchError(f"the chain's g(dt) at {land:.2f}: {error}")
+        print(f"* Kp {kp:.1f} MHz/V, Ko {ko:.2f} MHz, Icp/Cp {prop:.4f} V/ns, dt {dt:.2f} ns: Gp {gp:.4f}, "
+              f"Gi {gi:.5f}; g(dt) " + ", ".join(f"{chain[f'chain_gain_w{w}']:.2f}" for w in WIDTHS_PS) +
+              f" at 5 .. 1000 ps, odd step {chain['chain_odd_step_ps']:.1f} ps ({time.time() - start:.0f} s)",
+              file=sys.stderr)
+        return kp, ko, prop, dt, gp, gi, chain, g
+
+    pool = ThreadPoolExecutor(max_workers=1)
+    gains_job = pool.submit(block_gains)
     t_blocks = time.time() - start
     print(f"* code {band}, {f_mhz:.0f} MHz lands at {land:.2f}; calibration moved {cal.moved} (dt {dt_cal:.2f} ns): "
-          f"CPT {cpt}, RCT {rct}; Kp {kp:.1f} MHz/V, Ko {ko:.2f} MHz, Icp/Cp {prop:.4f} V/ns, dt {dt:.2f} ns: "
-          f"Gp {gp:.4f}, Gi {gi:.5f}; g(dt) " + ", ".join(f"{chain[f'chain_gain_w{w}']:.2f}" for w in WIDTHS_PS) +
-          f" at 5 .. 1000 ps, odd step {chain['chain_odd_step_ps']:.1f} ps ({t_blocks:.0f} s)", file=sys.stderr)
+          f"CPT {cpt}, RCT {rct} ({t_blocks:.0f} s)", file=sys.stderr)
 
     # START POSITION
     # The curves put the pair within 0.1 to 0.2 cell of where the loop rests, a phase ramp of 30 to
@@ -224,6 +233,8 @@ def main():
     d = step_deck(c, taps, preset_of(x), "step", t_stop, t_first - 2e-9,
                   ref_pwl(vdd, t_first - ref_delay, n_edges, shift))
     w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=95)
+    kp, ko, prop, dt, gp, gi, chain, g = gains_job.result()
+    pool.shutdown()
     ref, e = loop.errors(w, vdd, t_first - 1e-9, T_REF)
     if len(ref) < n_edges or not np.all(np.isfinite(e[:n_edges])):
         raise ngs.BenchError(f"step: {len(ref)} reference edges, {np.sum(~np.isfinite(e))} without a feedback edge")

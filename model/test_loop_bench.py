@@ -164,8 +164,8 @@ def test_fit_clock_and_divider_input():
     n = np.array([0.0, 0.9, 1.1, 4.9, 5.1])
     c4p = fit_source(text, "C4P", n)
     c4n = fit_source(text, "C4N", n)
-    assert c4p[0] < 0.05 and c4p[1] < 0.9 < c4p[2] and c4p[3] < 0.9 < c4p[4]   # low at rest, rises at 1 and 5
-    assert np.allclose(c4p + c4n, 1.8)
+    assert c4p[0] > 1.75 and c4p[1] > 0.9 > c4p[2] and c4p[3] > 0.9 > c4p[4]   # high at rest, falls at 1 and 5
+    assert np.allclose(c4p + c4n, 1.8)                                          # outbuf_f rises with C4N
     d = fit_source(text, "D", np.array([1.0, 3.0, 5.0, 7.0, 9.0]))
     assert d[0] < 0.01 and d[2] > 1.79 and d[4] < 0.01                            # sampled low at 1, high at 5
     assert abs(d[1] - 0.9) < 0.01 and abs(d[3] - 0.9) < 0.01                      # changes halfway
@@ -220,3 +220,12 @@ def test_transition_times_known_ramps():
     assert abs(rise - 400) < 2 and abs(fall - 160) < 2     # rise and fall not swapped
     with pytest.raises(bench.ngs.BenchError):
         bench.transition_ps(t, np.zeros_like(t), 1.8)
+
+
+def test_shared_guess_keeps_the_shared_blocks_only():
+    state = ["v(xs.xpfd.net11)=1.47", "v(xs.xint.xchain.x6.rs)=0.2", "v(xs.xdiv.xf0.a)=0.7", "v(xs.outp)=1.89",
+             "v(fb)=1.89", "v(xs.xrefdiv.q)=0", "v(xs.xbias.vbn)=0.6", "v(xs.xcp.prop)=0.9"]
+    kept = bench.shared_guess(state)
+    assert kept == ["v(xs.xpfd.net11)=1.47", "v(xs.xint.xchain.x6.rs)=0.2", "v(xs.xrefdiv.q)=0",
+                    "v(xs.xbias.vbn)=0.6", "v(xs.xcp.prop)=0.9"]
+    assert bench.shared_guess([]) == []

@@ -2,14 +2,12 @@
 
 The loop bench shows that Sielto locks at 800 MHz (ratio 8) at every corner, from a preset one
 cell off with a 2 ns phase error, with untrimmed taps (CPT = RCT = 8). The whole transistor loop
-costs 75 to 90 minutes a corner on the drawn PFD and pump, so the bench also has the
-specification's two-run form (`LOOP_RUN=two`): a settling run with a behavioural oscillator and
-divider fitted at that corner, and a transistor run of every block, started in lock. The whole
-loop is still the bench's default and CI's, because the settling run does not yet lock at ss_hot
-(`docs/failures/loop-settle-ss-hot-unlocked.md`). CI runs it for 1 µs after the release
-(`LOOP_US`, default 1): lock took 44 to 124 ns, so the 500 ns window of the locked row opens at
-least 376 ns after it. `make loop`, `make loop-corners` and `make loop-quarter` run 2 µs. Benches share no results: each run measures
-what it needs itself.
+costs 60 to 90 minutes a corner on the drawn PFD and pump, so CI's loop is the specification's
+two-run form (`LOOP_RUN=two`, the default): a settling run with a behavioural oscillator and
+divider count fitted at that corner, and a transistor run of every block, started in lock.
+`make loop`, `make loop-corners` and `make loop-quarter` run the whole transistor loop for 2 µs
+after the release (`LOOP_RUN=whole`, `LOOP_US`). Benches share no results: each run measures what
+it needs itself.
 
 ## Curves and the fit
 
@@ -32,16 +30,20 @@ position of the bench's copy of the fit by that many cells (`make loop-fit`, 0.2
 
 ## The settling run
 
-`benches/settle.spice` is `sielto` with the ring, its buffers and the divider replaced by
-`osc_fit`. Bias, PFD and pump (extracted), refcur, chain and refdiv4 stay transistors, and PROP
-and every B node carry a kit-device copy of the input they drive in the ring (the input branch
-of vco_bias, and each dac_unit's gate). The oscillator's phase is integrated on a 1 nF capacitor
-(PH, in cycles, less 800 MHz · t so that it stays small). The divider's output is a tanh of the
-phase divided by 8 into a kit inverter (sky130_fd_sc_hd__inv_1), so FB reaches the PFD with a
-gate's edge. At tt it rises in 776 ps and falls in 276 ps, where the divider's flop gives 587 and
-349 ps on transistors; the loop's static phase follows these edges (failure note above).
-FB starts high, as from the cleared divider, and INIT holds the phase. The output's edges are
-read from PH; CLK_OUT is not driven in this run.
+`benches/settle.spice` is `sielto` with the ring and the divider's count replaced by `osc_fit`.
+Bias, PFD and pump (extracted), refcur, chain and refdiv4 stay transistors, and PROP and every B
+node carry a kit-device copy of the input they drive in the ring (the input branch of vco_bias,
+and each dac_unit's gate). The oscillator's phase is integrated on a 1 nF capacitor (PH, in
+cycles, less 800 MHz · t so that it stays small). FB comes from the divider's own output flop
+(tspc_dff, loaded by flop 1's input and the start-up gate as in the divider) behind outbuf_f. The
+fit clocks it at a quarter of the ring's rate, a differential pair of 250 ps edges into outbuf_f,
+and drives its input with the count, changing halfway between clock edges. FB's edges are then
+the flop's at every corner: with a kit inverter in its place the static phase moved 20 to 55 ps
+and ss_hot did not lock (`docs/failures/loop-settle-ss-hot-unlocked.md`). FB starts high, as
+from the cleared divider, and INIT holds the phase. The operating point is solved with the kit's
+default options, its Newton iterations started from the transistor run's operating point on the
+blocks the decks share (`docs/failures/loop-settle-op-ff-cold.md`). The output's edges are read from PH; CLK_OUT
+is not driven in this run.
 
 The preset, the release and the first reference edge 2 ns ahead of a feedback edge are those of
 the whole loop. The run lasts 800 ns after the release: lock took 44 to 124 ns in the whole

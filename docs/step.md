@@ -41,6 +41,10 @@ secant of ln f against position until the remaining gap is under 0.003 cell (abo
 The first reference edge of the step run is placed on a feedback edge of the last pass, so the
 loop starts with no phase error. Ten settling cycles follow before the 50 steady cycles.
 
+The model's decks (Kp, Icp/Cp, dt at RCT and the chain's g(dt)) need only the taps, so they run in
+the bench's second ngspice slot beside the held passes and the step run, and the model waits for
+them after the step run.
+
 ## Figures
 
 | Figure | Definition |
