@@ -39,9 +39,9 @@ module sielto_logic (
   end
 
   // WATCHDOG
-  logic reflost_wd, reflost_s;
+  logic reflost_wd, ref_ok_wd, reflost_s;
   sielto_refwatch u_wd (.clk_ctrl(CLK_CTRL), .rst_ctrl_n(rst_ctrl_n), .clk_wd(CLK_WD),
-                        .rst_wd_n(rst_wd_n), .reflost(reflost_wd));
+                        .rst_wd_n(rst_wd_n), .reflost(reflost_wd), .ref_ok(ref_ok_wd));
   sielto_sync u_reflost (.clk(CLK_CTRL), .rst_n(rst_ctrl_n), .d(reflost_wd), .q(reflost_s));
 
   // REGISTERS
@@ -101,9 +101,11 @@ module sielto_logic (
     .cpt(CPT), .rct(RCT), .state(state), .tries(tries), .landed_pos(landed_pos));
 
   // FLAGS: the watchdog holds the chain and clears LOCK without CLK_CTRL
-  assign HOLD        = hold_seq | reflost_wd;
-  assign LOCK        = detector_lock & lock_valid & ~reflost_wd;
-  assign status_lock = detector_lock & lock_valid & ~reflost_s;   // synchronised terms only
+  (* keep *) logic lock_ctrl_n;                       // CLK_CTRL terms, ahead of the port gate
+  assign lock_ctrl_n = ~(detector_lock & lock_valid);
+  assign HOLD        = hold_seq | ~ref_ok_wd;         // one gate after the watchdog
+  assign LOCK        = ~(lock_ctrl_n | reflost_wd);   // one gate after the watchdog
+  assign status_lock = ~lock_ctrl_n & ~reflost_s;     // synchronised terms only
   assign LOL         = detector_lol;
   assign FAIL        = seq_fail;
   assign REFLOST     = reflost_wd;

@@ -4,7 +4,8 @@ module sielto_refwatch (
   input  logic rst_ctrl_n,   // released on CLK_CTRL
   input  logic clk_wd,
   input  logic rst_wd_n,     // released on CLK_WD
-  output logic reflost       // CLK_WD domain
+  output logic reflost,      // CLK_WD domain
+  output logic ref_ok        // ~reflost, its own register for the HOLD gate
 );
   localparam int unsigned SILENT = 8;  // CLK_WD cycles without an edge: lost
   localparam int unsigned BACK   = 8;  // edges seen again: returned
@@ -46,4 +47,10 @@ module sielto_refwatch (
         silent <= silent + 4'd1;
       end
     end
+
+  // PORT COPY: set and cleared with reflost
+  always_ff @(posedge clk_wd or negedge rst_wd_n)
+    if (!rst_wd_n)                                          ref_ok <= 1'b1;
+    else if (edge_seen && reflost && back == 4'(BACK - 1))  ref_ok <= 1'b1;
+    else if (!edge_seen && silent == 4'(SILENT - 1))        ref_ok <= 1'b0;
 endmodule
