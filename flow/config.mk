@@ -17,11 +17,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# floorplan and placement
-export CORE_UTILIZATION = 40
+# floorplan and placement: room for met1 pin access
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.40
+
+# global route: met1 derated further than the kit's 0.2
+export FASTROUTE_TCL = $(SIELTO_ROOT)/flow/fastroute.tcl
 
 # repair margins
 export HOLD_SLACK_MARGIN = 0.1
