@@ -28,7 +28,7 @@ export FASTROUTE_TCL = $(SIELTO_ROOT)/flow/fastroute.tcl
 
 # repair margins
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # the trim tables are case ROMs (up to 1024 x 32), mapped to gates
