@@ -208,7 +208,7 @@ def main():
 
     # the flow, from synthesis to the final GDS, afresh
     shutil.rmtree(orfs, ignore_errors=True)
-    run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 70)
+    run("orfs", ["make", "-C", str(FLOW), "all", f"WORK={orfs}", f"NUM_CORES={CORES}"], work, work / "orfs.log", 50)
     judge(orfs / "results" / "sky130hd" / TOP / "base", work)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     print(f"* flow at {corner}: {time.time() - start:.0f} s, CPU {children_cpu():.0f} s", file=sys.stderr)

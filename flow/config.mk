@@ -25,6 +25,8 @@ export PLACE_DENSITY = 0.40
 
 # global route: met1 derated further than the kit's 0.2
 export FASTROUTE_TCL = $(SIELTO_ROOT)/flow/fastroute.tcl
+# after global route: diodes with a 10 % antenna margin
+export POST_GLOBAL_ROUTE_TCL = $(SIELTO_ROOT)/flow/antenna_margin.tcl
 
 # repair margins
 export HOLD_SLACK_MARGIN = 0.1
