@@ -22,8 +22,10 @@ garbled or missing reports, which must fail).
 | FAST_LIB_FILES | sky130_fd_sc_hd ff, 1.95 V, −40 °C | the kit's fastest hd view; its nearest supply above the 1.89 V ceiling |
 | Synthesis | Yosys with read_slang | the project's SystemVerilog as the logic bench reads it |
 | SYNTH_MEMORY_MAX_BITS | 65536 | the trim tables are case ROMs that map to gates |
-| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.55 | a square core with room for the tree and repair |
-| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns each | repair ends with margin over sign-off's single-view timing |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.40 | a square core with room for the tree, repair and met1 pin access |
+| FASTROUTE_TCL | `flow/fastroute.tcl`: met1 derated 0.7, other layers 0.2 as the kit's | global route leaves met1 to the pins' pads and sends long wires to met3; the detailed router starts with fewer shorts |
+| POST_GLOBAL_ROUTE_TCL | `flow/antenna_margin.tcl`: diodes at a 10 % antenna-ratio margin | a net close to the limit gets its diode before detailed routing, not in a second routing pass |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.2 ns | repair ends with margin over sign-off's single-view timing |
 | BUFFER_PORTS_ARGS | buf_4 | ORFS's default port buffer is a delay cell |
 | NUM_CORES, TMPDIR | 2, a short system folder | fixed; nothing is seeded by time; Yosys's abc hangs under a long TMPDIR |
 
@@ -84,43 +86,64 @@ rules, serves every view.
 
 ## Results
 
-Final run: `signoff sim signoff/sielto.toml flow --corner tt --out build/flowsim` on commit
-805a91d (the logic's final RTL, merged from branch logic at 34d3cc2), 2 cores, with the machine
-at a load of 12 to 16 on 8 cores: 3234 s of wall time and 3891 s of CPU for the bench (ORFS
-3067 s, CPU 3733 s, of which detailed routing 2010 s; KLayout's DRC 92 s; Magic 37 s; Netgen
-5 s; each timing, antenna and power run 3 to 7 s). The earlier run timed the same flow on
-the RTL before that merge: `make -C flow all` on the tree of commit fd9df0b (ORFS 3580 s of
-wall time, 4040 s of CPU, at the same load) and then the bench's checks on its result.
+Final run: `signoff sim signoff/sielto.toml flow --corner tt --out build/flowrun` on commit
+c112d4b, 2 cores, with the machine at a load of 7 to 9 on 8 cores: 1257 s of wall time and
+2006 s of CPU for the bench (ORFS 1106 s, CPU 1845 s, of which global route 206 s and detailed
+route 732 s; KLayout's DRC 86 s; Magic 32 s; Netgen 6 s; each timing, antenna and power run 2 to
+5 s). Commits after c112d4b change only the docs.
 
-| View | Setup slack, 805a91d | Hold slack, 805a91d | Setup slack, fd9df0b | Hold slack, fd9df0b |
+| View | Setup slack | Hold slack |
+|---|---|---|
+| tt 1.80 V 25 °C | 1.701 ns | 0.146 ns |
+| ss 1.60 V 100 °C | 0.303 ns | 0.270 ns |
+| ss 1.60 V −40 °C | 0.054 ns | 0.139 ns |
+| ff 1.95 V −40 °C | 2.119 ns | 0.090 ns |
+| ff 1.95 V 100 °C | 2.093 ns | 0.116 ns |
+
+| Row | Figure | Limit | c112d4b | Where |
 |---|---|---|---|---|
-| tt 1.80 V 25 °C | 1.454 ns | 0.247 ns | 1.623 ns | 0.233 ns |
-| ss 1.60 V 100 °C | 0.103 ns | 0.490 ns | 0.505 ns | 0.462 ns |
-| ss 1.60 V −40 °C | **−0.186 ns** | 0.457 ns | 0.254 ns | 0.415 ns |
-| ff 1.95 V −40 °C | 1.953 ns | 0.143 ns | 2.054 ns | 0.135 ns |
-| ff 1.95 V 100 °C | 1.952 ns | 0.156 ns | 2.042 ns | 0.148 ns |
+| flow_setup | setup_slack_ns | ≥ 0 ns | 0.054 ns, met | sequencer state register through `lock_ctrl_n` to LOCK, under the 5 ns CLK_CTRL-to-CLK_WD bound, ss −40 °C |
+| flow_hold | hold_slack_ns | ≥ 0 ns | 0.090 ns, met | removal of the sequencer's `hold` register after the CLK_CTRL reset synchroniser, ff −40 °C |
+| flow_drc | drc_violations | ≤ 0 | 0, met | 236 rule categories of the deck, none with an item |
+| flow_lvs | lvs_errors | ≤ 0 | 0, met | "Circuits match uniquely", 3,212 devices each side |
+| flow_antenna | antenna_violations | ≤ 0 | 0, met | 0 nets, 0 pins |
 
-| Row | Figure | Limit | 805a91d | fd9df0b | Where (805a91d) |
-|---|---|---|---|---|---|
-| flow_setup | setup_slack_ns | ≥ 0 ns | −0.186 ns, missed | 0.254 ns | watchdog `reflost` to LOCK at ss −40 °C (−0.139 ns to HOLD) |
-| flow_hold | hold_slack_ns | ≥ 0 ns | 0.143 ns, met | 0.135 ns | chain code synchroniser, `u_a` first to second stage (bit 8), ff −40 °C |
-| flow_drc | drc_violations | ≤ 0 | 0, met | 0 | 236 rule categories of the deck, none with an item |
-| flow_lvs | lvs_errors | ≤ 0 | 0, met | 0 | "Circuits match uniquely", 3,246 devices each side |
-| flow_antenna | antenna_violations | ≤ 0 | 0, met | 0 | 0 nets, 0 pins |
+Setup is worst at the cold ss view, as temperature inversion predicts, and hold at the cold ff
+view. The watchdog's ports now leave their register through one gate: `reflost` to LOCK keeps
+0.542 ns and `ref_ok` to HOLD 0.279 ns at ss −40 °C (failure note "Flow: LOCK and HOLD miss
+their CLK_WD budget at the cold ss view"). The least slack is on LOCK's other input, the
+CLK_CTRL terms: the kept net `lock_ctrl_n` is an or3_1 of 0.99 ns at that view, which repair
+has not upsized in any of the three runs.
 
-Setup is worst at the cold ss view in both runs, as temperature inversion predicts, and hold at
-the cold ff view. On the final logic the LOCK output is a nor4b_2 of `reflost` and the lock
-terms, 0.78 ns at ss −40 °C, after 0.88 ns of clock latency and 0.93 ns of clock to Q, against
-a 2.9 ns port budget (docs/failures/flow-lock-port-cold-ss.md). The flow's own repair saw the
-miss and did not close it (worst slack −0.24 ns after the clock tree, −0.19 ns at the finish).
+## Routing cost
 
-For the datasheet (run of 805a91d):
+Each try is one run of the bench as above, on the commit named. The CI run of 1c716f4 is the
+starting point, with the logic before its LOCK repair; every later try has the repair.
+
+| Try, commit | Settings | Die | ORFS wall, CPU | Global route, detailed route | DRT violations by iteration | Setup slack, tt / ss 100 / ss −40 / ff −40 / ff 100 | Hold slack, same views |
+|---|---|---|---|---|---|---|---|
+| CI, 1c716f4 | util 40 %, density 0.55, all layers 0.2 | 62,703 µm² | 2136 s, 3192 s | 310 s, 1579 s | 2737, 1908, 1828, 200, 99, 0; antenna pass 114, 28, 34, 0 | 1.454 / 0.103 / **−0.186** / 1.953 / 1.952 ns | 0.248 / 0.490 / 0.457 / 0.143 / 0.156 ns |
+| 1, 9c8640b | util 30 %, density 0.40, met1 0.4 | 82,613 µm² | 1844 s, 3067 s | 250 s, 1411 s | 1847, 1326, 1182, 122, 7, 4, 4, 0; antenna pass 19, 0 | 1.710 / 0.360 / 0.108 / 2.107 / 2.088 ns | 0.267 / 0.601 / 0.452 / 0.147 / 0.161 ns |
+| 2, b8d6398 | as 1, met1 0.6, setup margin 0.2 ns | 82,613 µm² | 1189 s, 2042 s | 190 s, 825 s | 1219, 542, 547, 53, 0; antenna pass 24, 4, 0 | 1.704 / 0.386 / 0.130 / 2.102 / 2.084 ns | 0.266 / 0.599 / 0.499 / 0.147 / 0.160 ns |
+| 3, c112d4b | as 2, met1 0.7, diodes at a 10 % margin after global route | 82,613 µm² | 1106 s, 1845 s | 206 s, 732 s | 1147, 553, 396, 32, 0; no antenna pass | 1.701 / 0.303 / 0.054 / 2.119 / 2.093 ns | 0.146 / 0.270 / 0.139 / 0.090 / 0.116 ns |
+
+The bench as a whole took 2267 s (CPU 3334 s) in CI on 1c716f4, and 2011 s (3246 s), 1366 s
+(2224 s) and 1257 s (2006 s) on tries 1 to 3. Derating met1 cut the first pass's met1 shorts from
+1802 to 461 and halved the time of each routing iteration; the antenna margin removed the second
+routing pass. Pin access is a fixed cost: about 2.6 to 3.5 minutes of wall time each time global
+or detailed route starts (1c716f4 and tries 1 and 2 ran it three times, try 3 twice). Try 3 keeps less
+slack than try 2, 0.054 against 0.130 ns of setup and 0.090 against 0.147 ns of hold; all five
+rows are met in both. Each try is one run, so what of that difference is noise was not measured. No try reached 15 minutes of ORFS: half the CPU of try 3 is 15.4 minutes,
+and the machine was shared (failure note "Flow: detailed routing takes most of the bench on
+met1 shorts").
+
+For the datasheet (run of c112d4b):
 
 | Figure | Value |
 |---|---|
-| Die | 250.4 × 250.4 µm, 62,703 µm² (area_um2) |
-| Cells | 26,857 µm² without fill and taps (cell_area_um2) |
-| Power at tt | 1.18 mW (power_mw): registers 0.46, clock trees 0.51, other logic 0.21 mW |
+| Die | 287.4 × 287.4 µm, 82,613 µm² (area_um2) |
+| Cells | 27,179 µm² without fill and taps (cell_area_um2) |
+| Power at tt | 1.19 mW (power_mw): registers 0.47, clock trees 0.50, other logic 0.22 mW |
 
 The power figure holds the clocks at their SDC frequencies, CLK_WD at 200 MHz as at 800 MHz out,
 and every other net toggling on a tenth of the CLK_CTRL cycles (2.5 transitions per µs). In this
@@ -130,17 +153,18 @@ sequencer's real activity, which sits still once the loop tracks.
 
 ![The logic's final layout](img/logic_layout.png)
 
-`docs/img/logic_layout.png` is the final GDS of the run of 805a91d, drawn by
+`docs/img/logic_layout.png` is the final GDS of the run of c112d4b, drawn by
 `tools/layout_png.py` and reduced to 420 pixels and 16 colours by the bench.
 
 ## Misses and open points
 
-- flow_setup is missed on the final logic by 0.186 ns at ss −40 °C 1.60 V, on the LOCK and
-  HOLD ports (docs/failures/flow-lock-port-cold-ss.md). The fix is not run yet.
-- The bench takes about 54 minutes of wall time and 65 minutes of CPU on 2 cores with the machine
-  loaded, against 20 minutes alone; detailed routing is two thirds of it, with about
-  2,800 violations in its first pass (met1 shorts, 1,840 of them). `minutes = 80` and the flow's
-  70-minute time-out follow the loaded runs. Its time alone was not measured on this commit.
+- Setup keeps 0.054 ns at ss −40 °C on the final run, on the CLK_CTRL side of LOCK (the or3_1
+  that drives the kept net `lock_ctrl_n`). Repair does not upsize it at a 0.2 ns margin; try 2
+  kept 0.130 ns on the same path.
+- The bench took 1257 s of wall time and 2006 s of CPU on 2 cores with the machine at a load of
+  7 to 9: ORFS 1106 s, against the 15 minutes aimed at. Its time alone was not measured; pin
+  access, about 3 minutes a start, runs twice. `minutes = 60` and the flow's 50-minute time-out
+  leave room for CI's load, where 1c716f4's flow took 2267 s.
 - The ss views are at 100 °C and −40 °C, not 125 °C: the kit has no hotter hd Liberty, and their
   1.60 V covers the supply floor with 110 mV to spare.
 - One SPEF from the platform's nominal OpenRCX rules serves every view; sign-off's own timing
@@ -151,8 +175,11 @@ sequencer's real activity, which sits still once the loop tracks.
 - The 2 ns budget of HOLD, LOCK and REFLOST after CLK_WD and the 20 ns of the codes are the
   project's choice: the specification sets no port timing.
 - STATUS.LOCK now reads synchronised terms, so the SDC's 15 ns bound from CLK_WD to BUS_RDATA
-  covers no path ("No paths found" on the layout of 805a91d); it stays until the next flow run.
+  covers no path ("No paths found" on the layout of 805a91d, not looked at since); it stays.
 - The powered netlist's renaming of case-only names finds none on the final logic (its nets are
   `rst_ctrl_n` and `detector_lock`); the step stays for any later net.
+- `ref_ok` is the inverse of `reflost` by construction (set and cleared on the same conditions,
+  reset to the opposite value); the logic bench exercises both through REF's loss and return, and
+  no formal check of the pair was run.
 - Not run: a gate-level simulation or an equivalence check of the final netlist against the RTL,
   and ORFS's IR-drop figures (reported by the flow, not judged).

@@ -17,9 +17,11 @@
   in the SDC is unchanged. The logic bench (`python3 benches/logic.py` on commit fb96f89) passes
   all 87 tests on Icarus and Verilator; with tests/faults/band_wrong_way.patch applied to a copy
   of that commit, 26 fail.
-- Run that showed it: `signoff sim signoff/sielto.toml flow --corner tt` on commit 9c8640b:
-  reflost to LOCK 0.496 ns and ref_ok to HOLD 0.305 ns at ss −40 °C. The worst setup path is now
-  from the sequencer's state register through `lock_ctrl_n` (an or3_1, 0.99 ns) to LOCK under the
-  5 ns CLK_CTRL-to-CLK_WD bound: 0.108 ns. The table is in the flow note (docs/flow.md).
+- Runs that showed it: `signoff sim signoff/sielto.toml flow --corner tt` on commits 9c8640b and
+  b8d6398: reflost to LOCK 0.496 and 0.485 ns, ref_ok to HOLD 0.305 and 0.310 ns at ss −40 °C.
+  The worst setup path is now from the sequencer's state register through `lock_ctrl_n` (an
+  or3_1, 0.99 ns) to LOCK under the 5 ns CLK_CTRL-to-CLK_WD bound: 0.108 and 0.130 ns, and
+  0.054 ns on the final run of c112d4b (there reflost to LOCK 0.542 ns, ref_ok to HOLD
+  0.279 ns). The tables are in the flow note's Results.
 - Note: the set flop that holds `ref_ok` (dfstp_1) takes 1.35 ns from clock to Q at the cold ss
   view against 0.93 ns for a dfrtp_1, which is why HOLD keeps less margin than LOCK.
