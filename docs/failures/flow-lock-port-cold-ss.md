@@ -14,9 +14,9 @@
   synthesis cannot fold it into the port gate: LOCK is a nor2 of `lock_ctrl_n` and `reflost`.
   HOLD is a nand2b of the sequencer's HOLD register and `ref_ok`, a second watchdog register set
   and cleared with `reflost` (its inverse), so that no or2 sits in the port path. The port budget
-  in the SDC is unchanged. The logic bench (`python3 benches/logic.py` on commit fb96f89) passes
-  all 87 tests on Icarus and Verilator; with tests/faults/band_wrong_way.patch applied to a copy
-  of that commit, 26 fail.
+  in the SDC is unchanged. The logic bench (`python3 benches/logic.py` on commits fb96f89 and
+  545a79b) passes all 87 tests on Icarus and Verilator; with tests/faults/band_wrong_way.patch
+  applied to a copy of either commit, 26 fail.
 - Runs that showed it: `signoff sim signoff/sielto.toml flow --corner tt` on commits 9c8640b and
   b8d6398: reflost to LOCK 0.496 and 0.485 ns, ref_ok to HOLD 0.305 and 0.310 ns at ss −40 °C.
   The worst setup path is now from the sequencer's state register through `lock_ctrl_n` (an
