@@ -45,7 +45,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R30 | The bandwidth rows read the figures the table was fitted to | taps from the dt calibration measures at that corner; blended parts printed (`blend_*`); the `gains` bench measures Kp, Icp/Cp and dt at each ratio's landing with the real bias | blocks `blend_*`; gains `bw_min_mhz`, `bw_max_mhz` | unmet: behind the real bias the bandwidth after trim is 7.87–12.46 / 7.36–22.65 / 8.60–11.45 MHz against 5 to 10 (gains bench, CI run of commit 1c716f4), printed without a row until the table is regenerated from real-bias figures; the parts blended between the corners, with the chain's g, span 5.15–14.57 / 5.42–13.60 / 4.79–13.33 MHz with up to 4.44 / 4.54 / 3.77 dB (`blend_*`, same run) |
 | R31 | The ramp's failures counted four times; rings scaled beyond the process | distinct cases (part, ratio, start, edge); scales inside the corners' span; margin in cells | blocks `ramp_lol_flags`, `ramp_cases`, `ramp_margin_cells`; model tests | built: 1 of 19 and 2 of 20 cases at tt and ss_hot, margin −0.05 cell (model rows on the blocks runs of 718a1e6 and 0dc59c2); ramp_lol stays unmet (R29) |
 | R32 | The sequencer can wait in tracking for ever; the lock detector misjudges mode changes | tracking time-out of 16 windows; band FAIL at once; detector silent while REFLOST and before LOCK; band search after a relock outside cells 6 to 18; STATUS.LOCK from synchronised terms | logic: tracking_timeout_fails, no_landing_fails, ref_lost_before_lock, ref_lost_while_locked_drained, holdover_relock_outside_window, status_changes_on_clk_ctrl, lol_at_chain_end | met: 87 tests, 0 failures (logic bench on 496a67b); each case failed on the RTL of 6e86116; the chain-end test fails with the detection tied off |
-| R33 | The flow missed the slowest corner | setup and hold at five views, repair against ss 1.60 V −40 °C; bench `flow` in the configuration | bench flow | hold, DRC, LVS and antenna met; setup −0.186 ns at ss −40 °C on the LOCK port after the R32 repairs (flow bench on 805a91d), 0.254 ns before them (fd9df0b) |
+| R33 | The flow missed the slowest corner | setup and hold at five views, repair against ss 1.60 V −40 °C; bench `flow` in the configuration | bench flow | met: setup 0.054 ns at ss 1.60 V −40 °C and hold 0.090 ns at ff 1.95 V −40 °C, DRC, LVS and antenna 0, with LOCK and HOLD each one gate from their registers (flow bench on c112d4b, `docs/flow.md`); −0.186 ns before that repair (805a91d) |
 | R34 | The pump's layout script carries a channel router | an explicit track table, VSS shields | cp.toml offset; couplings | not built yet |
 | R35 | `make loop` fails on a fresh clone; CI checks too few tools | simulating targets depend on the layouts; `.ci/run` checks magic, netgen, klayout, openroad, sta, PDK_ROOT and FLOW_HOME | `make loop` in a fresh clone; `.ci/run` | built (commits 6e86116, 9f3de93) |
 | R36 | Passed DAC units may be only partly on | units fully on and off at −40 and 125 °C | blocks | not built yet |
