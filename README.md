@@ -69,43 +69,48 @@ statistic of 30 samples, given below the table.
 Pump mismatch, 30 samples at tt, mean ± 3 sigma (limit ±150 ps): pump offset −26.7 to 47.0 ps,
 chain offset −37.8 to 30.6 ps (same run).
 
-**The loop at 800 MHz.** The whole transistor loop locks at every corner from a preset one cell
-below the landing, with the first reference edge 2 ns ahead and untrimmed taps. CI runs it for
-1 µs after the release; `make loop-corners` runs the same deck for 2 µs at the three corners at
-once (commit 6e86116, the same circuits; 8563 / 8346 / 9084 s on a loaded machine). Both print the
-wander (peak-to-peak and rms of the phase error over the last 50 cycles) and the largest output
-spur at any offset up to the reference frequency beside the reference spur:
+**The loop at 800 MHz.** CI's loop bench is the specification's two-run form (`docs/loop.md`). The
+settling run has a fitted oscillator and divider count, with FB from the divider's own flop, and
+every other block transistors (PFD and pump extracted); it starts from a preset one cell below the
+landing with a 2 ns error and gives the locked rows. The transistor run is every block for 30
+reference cycles, started in lock at the transistor curves' landing; it gives the power row, the
+edge count and the sign of the correction. Each figure names its run (commit 0052802, the three
+corners at once on a loaded machine):
 
 | Figure | run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| locked, lock time | CI, 1 µs | 1, 54.1 ns | 1, 124.1 ns | 1, 44.3 ns |
-| | loop-corners, 2 µs | 1, 54.1 ns | 1, 124.1 ns | 1, 44.3 ns |
-| static phase error | CI, 1 µs | −38.1 ps | −46.5 ps | −24.2 ps |
-| | loop-corners, 2 µs | −42.8 ps | −61.6 ps | −38.7 ps |
-| reference spur | CI, 1 µs | −44.5 dBc | −42.1 dBc | −34.5 dBc |
-| | loop-corners, 2 µs | −48.9 dBc | −57.5 dBc | −52.0 dBc |
-| largest spur, at offset | CI, 1 µs | −38.9 dBc, 50 MHz | −41.8 dBc, 3.1 MHz | −32.0 dBc, 1.6 MHz |
-| | loop-corners, 2 µs | −42.0 dBc, 50 MHz | −57.5 dBc, 100 MHz | **−19.1 dBc, 50 MHz** |
-| wander, peak-to-peak / rms | CI, 1 µs | 19.7 / 4.8 ps | 11.6 / 3.4 ps | 70.8 / 14.0 ps |
-| | loop-corners, 2 µs | 21.6 / 5.0 ps | 0.7 / 0.2 ps | 90.7 / 39.4 ps |
-| predicted, settled cell | CI, 1 µs | 6.66, 6.66 | 16.61, 16.64 | 7.88, 7.73 |
-| | loop-corners, 2 µs | 6.66, 6.77 | 16.61, 16.82 | 7.88, 7.99 |
-| power | CI, 1 µs | 4.57 mW | 4.07 mW | 5.26 mW |
-| | loop-corners, 2 µs | 4.56 mW | 4.06 mW | 5.21 mW |
+| locked, lock time | settling | 1, 74.9 ns | 1, 114.9 ns | 1, 75.0 ns |
+| static phase error | settling | −39.2 ps | −54.8 ps | −24.7 ps |
+| | transistor | −51.9 ps | −53.2 ps | −50.4 ps |
+| reference spur | settling | −41.7 dBc | −43.4 dBc | −32.9 dBc |
+| | transistor | −46.7 dBc | −48.3 dBc | −44.0 dBc |
+| largest spur, at offset | settling | −41.7 dBc, 100 MHz | −43.4 dBc, 100 MHz | −29.1 dBc, 1.6 MHz |
+| | transistor | −41.7 dBc, 50 MHz | −48.3 dBc, 100 MHz | **−19.2 dBc, 50 MHz** |
+| wander, peak-to-peak / rms | settling | 25.9 / 5.7 ps | 18.2 / 3.8 ps | 63.5 / 16.6 ps |
+| | transistor | 10.9 / 3.6 ps | 4.0 / 1.2 ps | 79.2 / 38.6 ps |
+| output edges a reference, correction right | transistor | 8.000, yes | 8.000, yes | 8.000, yes |
+| settled cell, gap between the runs | both | 6.61, +0.15 | 16.60, +0.15 | 7.74, +0.18 |
+| power | transistor | 4.54 mW | 4.05 mW | 5.19 mW |
 
-At 1 µs the chain is still creeping (0.26 cell at ff_cold between 1 and 2 µs), which the spurs at
-1.6 and 3.1 MHz show; the locked rows hold at both lengths. At ff_cold the settled loop sits in a
-period-2 limit cycle (design review R43): its error alternates between about −78 and 0 ps, which
-the largest spur shows at 50 MHz (−19.1 dBc) while the reference spur reads −52.0 dBc. At tt a
-smaller tone at 50 MHz is seen. The repairs are the PFD's reset and the chain's odd step (R27,
-R28), listed in `signoff/pending`.
+`make loop` and `make loop-corners` keep the whole transistor loop from the preset for 2 µs. Its
+last run (`make loop-corners` on commit 6e86116, the same circuits; 8563 / 8346 / 9084 s on a
+loaded machine):
 
-The specification's two-run form (a settling run on a fitted oscillator and divider, and a
-transistor run started in lock) is built (`make loop-two`, `docs/loop.md`) but is not CI's loop
-bench: its settling run misses lock at ss_hot (−107.5 ps, 166 ps at most over its last 500 ns),
-because the fitted divider's FB edges are not the divider flop's
-(`docs/failures/loop-settle-ss-hot-unlocked.md`). Its transistor run counts 8.000 output edges a
-reference with a correction of the right sign at tt and ss_hot (run of commit c8e56af).
+| Figure (whole loop, 2 µs) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked, lock time | 1, 54.1 ns | 1, 124.1 ns | 1, 44.3 ns |
+| static phase error | −42.8 ps | −61.6 ps | −38.7 ps |
+| reference spur | −48.9 dBc | −57.5 dBc | −52.0 dBc |
+| largest spur, at offset | −42.0 dBc, 50 MHz | −57.5 dBc, 100 MHz | **−19.1 dBc, 50 MHz** |
+| wander, peak-to-peak / rms | 21.6 / 5.0 ps | 0.7 / 0.2 ps | 90.7 / 39.4 ps |
+| predicted, settled cell | 6.66, 6.77 | 16.61, 16.82 | 7.88, 7.99 |
+| power | 4.56 mW | 4.06 mW | 5.21 mW |
+
+At ff_cold the settled loop sits in a period-2 limit cycle (design review R43): its error
+alternates between about −78 and 0 ps, which the largest spur shows at 50 MHz in the whole loop
+and in the transistor run, while the reference spur reads −44 to −52 dBc. The settling run there
+is still creeping (0.21 cell over its last 500 ns), which puts its largest tone at 1.6 MHz. The
+repairs are the PFD's reset and the chain's odd step (R27, R28), listed in `signoff/pending`.
 
 **Phase steps at the product's taps.** The step bench runs ratio 4 at the taps the trim table gives
 for the dt it measures, started in lock (`docs/step.md`), and prints the steady wander and the
@@ -144,8 +149,8 @@ The logic's repairs of design review R32 (a tracking time-out, band failure at o
 detector silent while the reference is lost and before the first LOCK, a band search after a
 relock outside the window, STATUS.LOCK from synchronised terms) pass 87 cocotb tests in Icarus and
 Verilator (`docs/registers.md`). The logic's OpenROAD flow (bench `flow`, `docs/flow.md`) times
-five Liberty views: hold, DRC, LVS and antennas are met; setup misses by 0.186 ns at ss 1.60 V
-−40 °C on the LOCK port since those repairs (pending).
+five Liberty views: setup (0.054 ns at ss 1.60 V −40 °C, LOCK and HOLD each one gate from their
+registers), hold (0.090 ns), DRC, LVS and antennas are met (flow bench on commit c112d4b).
 
 Notes: `docs/loop.md`, `docs/step.md`, `docs/gains.md`, `docs/model.md`, `docs/vco.md`,
 `docs/jitter.md`, `docs/flow.md`, `docs/registers.md`, `docs/crossings.md`, `docs/blocks.md`,

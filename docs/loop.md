@@ -87,46 +87,49 @@ before: locked, lock time, static phase, spurs, wander and power of one 2 µs ru
 
 ## Results
 
-The two-run form at the three corners, commit c8e56af (when it was the default), run as
-`SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop --corner CORNER`, the three corners at once
-on a machine shared with other runs (each ngspice run got 40 to 60 % of a core):
+The two-run form at the three corners, commit 0052802 (the same benches and circuits as CI's), run
+as `LOOP_RUN=two SIELTO_JOBS=2 signoff sim signoff/sielto.toml loop --corner CORNER`, the three
+corners at once beside `make loop-fit` and a step run (10 to 11 ngspice runs on 8 cores):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Settling run: locked, lock time | yes, 64 ns | no | yes, 64 ns |
-| largest error over the last 500 ns | 117.6 ps | 166.3 ps | 103.6 ps |
-| static phase (row) | -73.1 ps | -107.5 ps | -41.7 ps |
-| reference spur (row) | -40.6 dBc | -43.6 dBc | -32.1 dBc |
-| wander, peak-to-peak and rms | 113.9, 30.2 ps | 93.3, 20.8 ps | 157.6, 36.0 ps |
-| largest spur, offset | -31.6 dBc, 28.1 MHz | -29.4 dBc, 12.5 MHz | -31.0 dBc, 29.7 MHz |
-| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.73 |
-| FB rise and fall (inv_1) | 776, 276 ps | 943, 398 ps | 672, 198 ps |
-| Transistor run: output edges per reference, misses | 8.000, 0 | 8.000, 0 | — |
-| first error, next less first, PROP step | 101.0 ps, -110.3 ps, +116 mV | 95.4 ps, -34.3 ps, +117 mV | — |
-| correction right | 1 | 1 | — |
-| static phase, last 16 cycles | -51.9 ps | -53.2 ps | — |
-| reference spur; largest spur, offset | -46.7 dBc; -41.7 dBc, 50.0 MHz | -48.3 dBc; -48.3 dBc, 100.0 MHz | — |
-| wander, peak-to-peak and rms | 10.9, 3.6 ps | 4.0, 1.2 ps | — |
-| power (row) | 4.54 mW | 4.05 mW | — |
-| settled cell; gap to the settling run | 6.76; +0.16 | 16.75; +0.15 | — |
-| FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | — |
-| Bench: ngspice CPU, wall | 1700 s, 3547 s | 1537 s, 3333 s | timed out at 60 min of wall time in the transistor run |
+| Settling run: locked, lock time (rows) | yes, 74.9 ns | yes, 114.9 ns | yes, 75.0 ns |
+| largest error over the last 500 ns | 52.7 ps | 62.3 ps | 52.1 ps |
+| static phase (row) | −39.2 ps | −54.8 ps | −24.7 ps |
+| reference spur (row) | −41.7 dBc | −43.4 dBc | −32.9 dBc |
+| largest spur, offset | −41.7 dBc, 100 MHz | −43.4 dBc, 100 MHz | −29.1 dBc, 1.6 MHz |
+| wander, peak-to-peak and rms | 25.9, 5.7 ps | 18.2, 3.8 ps | 63.5, 16.6 ps |
+| chain's move over the last 500 ns | 0.09 cell | 0.04 cell | 0.21 cell |
+| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.74 |
+| FB rise and fall (divider flop, fitted clock) | 585, 318 ps | 626, 471 ps | 510, 229 ps |
+| Transistor run: output edges per reference, misses | 8.000, 0 | 8.000, 0 | 8.000, 0 |
+| first error, next less first, PROP step | 101.0 ps, −110.3 ps, +116 mV | 95.4 ps, −34.3 ps, +117 mV | 99.2 ps, −159.7 ps, +108 mV |
+| correction right | 1 | 1 | 1 |
+| static phase, last 16 cycles | −51.9 ps | −53.2 ps | −50.4 ps |
+| reference spur; largest spur, offset | −46.7 dBc; −41.7 dBc, 50 MHz | −48.3 dBc; −48.3 dBc, 100 MHz | −44.0 dBc; **−19.2 dBc, 50 MHz** |
+| wander, peak-to-peak and rms | 10.9, 3.6 ps | 4.0, 1.2 ps | 79.2, 38.6 ps |
+| power (row) | 4.54 mW | 4.05 mW | 5.19 mW |
+| settled cell; gap to the settling run | 6.76; +0.15 | 16.75; +0.15 | 7.92; +0.18 |
+| FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | 533, 243 ps |
+| Bench: ngspice CPU, wall | 2116 s, 1376 s | 1998 s, 1311 s | 2460 s, 1634 s |
 
-At ff_cold the bench ran past its 60-minute limit (wall time, three corners and other runs on
-eight cores) while its transistor run was still going, so it printed nothing. The ff_cold
-settling figures above are its `settle` deck's data read with the bench's own `analyse`. The tt
-bench finished (rc 0) and ss_hot finished with `locked = 0`. The CPU figures are ngspice's CPU
-seconds for every deck of the bench, on the loaded machine.
+With FB from the divider's own flop, the settling run's FB edges are within 30 ps of the
+transistor run's, and its static phase is within 2 ps of the transistor run's at ss_hot and 13
+to 26 ps later at tt and ff_cold. The transistor run starts at the transistor curves' landing
+and rests within 0.15 to 0.18 cell of where the settling run settles. At ff_cold the transistor
+run shows the period-2 limit cycle of the whole loop (R43): its largest spur is −19.2 dBc at
+50 MHz with 79 ps of wander. The settling run there wanders 64 ps and its chain still moves
+0.21 cell over the last 500 ns, which puts its largest tone at 1.6 MHz. Each bench's CPU is
+ngspice's for every deck. Alone, with its two runs side by side, a corner takes about the curves
+(150 to 200 s of CPU, two at a time) plus the settling chain: the operating points (33 to 89 s)
+and the settling run (929 to 1168 s), about 20 to 24 minutes.
 
-The settling run locks at tt and ff_cold but not at ss_hot, and its static phase sits 20 to 55 ps
-from the transistor run's. We trace both to the stand-in's FB edges, which are not the divider
-flop's (the FB rows of each run, and the failure note on ss_hot). The settling runs also wander
-more than the transistor runs (90 to 160 ps peak-to-peak against 4 to 11 ps over 16 cycles). The
-transistor run counts 8.000 output edges per reference at tt and ss_hot, and from its +100 ps
-start PROP rises by over 100 mV and the next error is smaller.
-
-The fit test (`make loop-fit`, tt, every position of the fit moved by 0.2 cell) is built and has
-not been run: the gap between the runs' settled cells (`cell_gap_runs`) is the figure it moves.
+The fit test (`make loop-fit`: tt, every position of the fit moved by 0.2 cell, same commit and
+machine): the settling run still locks (94.9 ns, −25.5 ps, −33.7 dBc) and settles at cell 6.71
+against 6.61 unmoved, so `cell_gap_runs` reads +0.055 against +0.153 cell. The gap moves by
+0.10 cell, half the shift, because that run's chain is still moving (0.20 cell over its last
+500 ns against 0.09 unmoved): from a preset 1.2 cells off the fitted landing the integral path
+has not finished in 800 ns.
 
 ![settling run at tt](img/lock_settle_tt.png)
 ![settling run at ss_hot](img/lock_settle_ss_hot.png)

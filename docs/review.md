@@ -37,7 +37,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.86–10.85 / 5.47–12.12 / 4.37–12.78 MHz, up to 2.55 dB through the ramp with taps frozen (the drawn run's figures with the regenerated table, `tools/model_rows.py`); 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz in the CI run |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.500 bench, 0.461 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
-| R25 | CI no longer fits its time | design-review decks to `make review`; faults on the short `gains` bench; the drawn blocks' configurations beside the main one; the loop's two-run form built but not yet the CI's | `.ci/run` prints its minutes; README bench table | the loop bench runs the whole transistor loop for 1 µs after the release, because the two-run form's settling run misses lock at ss_hot (R38); CI time in the README's bench table |
+| R25 | CI no longer fits its time | design-review decks to `make review`; faults on the short `gains` bench; the drawn blocks' configurations beside the main one; the loop in its two-run form | `.ci/run` prints its minutes; README bench table | the loop bench is the two-run form, which locks at every corner (commit 0052802, `docs/loop.md`); CI time in the README's bench table |
 | R26 | The step row runs at taps the product never uses | step at the taps the trim table gives for ratio 4 and the measured dt; wander and tail-fitted Gi printed | step `cpt`, `rct`, `wander_pp_ps`, `gi_tail_up`, `gi_tail_down` | built; figures in `docs/step.md` and the README; model_step stays pending |
 | R27 | The chain's gain measured unsoundly; three chain gains in the model | interleaved ±w trains after VM settles, printed as gains (`meas_chain.gain_curve`); one g(Δt) in the model (`model/chain.py`): the ramp and step use it cycle by cycle, and the bandwidth rows print it beside them (`chain_bw_*`, `chain_peaking_max_db`) | blocks `chain_gain_w*`, `chain_odd_step_ps`, `chain_df_*` | unmet: odd step 141.3 / 150.1 / 96.6 ps against 20 (blocks chain group on c9da23e); with it the bandwidth rows would read 6.66–10.43 MHz and 3.36 dB at tt, so they keep the held-UP gain until the chain is repaired (model rows on the blocks run of 718a1e6) |
 | R28 | The PFD's reset races its outputs; pulse widths depend on the edge order | reset through a starved delay stage, symmetric PFD | pfd.toml overlap; a PFD deck of UP − DN against Δt | not built yet |
@@ -50,12 +50,12 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R35 | `make loop` fails on a fresh clone; CI checks too few tools | simulating targets depend on the layouts; `.ci/run` checks magic, netgen, klayout, openroad, sta, PDK_ROOT and FLOW_HOME | `make loop` in a fresh clone; `.ci/run` | built (commits 6e86116, 9f3de93) |
 | R36 | Passed DAC units may be only partly on | units fully on and off at −40 and 125 °C | blocks | not built yet |
 | R37 | The noiseless loop wanders cycle to cycle | the chain's odd step and a symmetric PFD (R27, R28) | step and loop `wander_pp_ps` | printed; the whole loop at ss_hot 0.72 ps peak-to-peak over its last 50 cycles (`make loop-corners`, 6e86116); not met at tt on the step bench (`docs/step.md`) |
-| R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | `make loop-two`, `make loop-fit` | built, not the CI's: the settling run misses lock at ss_hot (−107.5 ps, 166 ps at most over its last 500 ns, run of c8e56af) because its FB edges are not the divider flop's; transistor runs 8.000 edges a reference at tt and ss_hot, gap +0.16 / +0.15 cell; `make loop-fit` not run |
+| R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | loop (CI), `make loop-fit` | met: 30 cycles from the transistor landing, 8.000 edges a reference and the right correction at every corner; static phase −51.9 / −53.2 / −50.4 ps, gap +0.15 / +0.15 / +0.18 cell to the settling run (commit 0052802); the fit moved 0.2 cell moves the gap by 0.10 cell at tt (`make loop-fit`, same commit); the whole loop stays `make loop-corners` |
 | R39 | At the trimmed taps the step's start transient grows | start at most 20 ps before the steady window; tail-fitted Gi | step `transient_ps`, `gi_tail_*` | see `docs/step.md` |
 | R40 | A reset delay of plain inverters cannot hold the window over the crossings | starved delay stage | pfd.toml; `make crossings` | not built yet |
 | R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles); faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | jitter 1406 s and pumpmm about 88 s a sample of CPU on a loaded machine, over their aims; CI time in the README |
 | R42 | A replica of the ring's switches as diodes drifts with their thresholds | a replica stage at the ring's node voltages | blocks drift | not built yet |
-| R43 | A period-2 limit cycle at ff_cold that no figure showed | the PFD's reset and the chain's odd step (R27, R28) | loop `wander_pp_ps`, `wander_rms_ps`, `spur_max_dbc`, `spur_max_offset_mhz` in every run | printed; the repair is not built yet |
+| R43 | A period-2 limit cycle at ff_cold that no figure showed | the PFD's reset and the chain's odd step (R27, R28) | loop `wander_pp_ps_*`, `wander_rms_ps_*`, `spur_max_dbc_*`, `spur_max_offset_mhz_*` in both runs | printed, not repaired: the transistor run at ff_cold reads −19.2 dBc at 50 MHz with 79 ps of wander (commit 0052802), the whole loop −19.1 dBc (make loop-corners on 6e86116) |
 
 ## Review decks: results
 

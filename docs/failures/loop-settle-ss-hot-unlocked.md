@@ -16,10 +16,12 @@
   start-up gate as its load) behind outbuf_f. The fitted phase clocks it at a quarter of the
   ring's rate, with the divider's count as a B source on the flop's input, so FB's edges are the
   flop's at every corner. A first try ran the whole divider and outbuf_f at 800 MHz: ss_hot
-  locked (−55.7 ps against the transistor run's −53.2 ps), but the settling deck took 1686 s of
-  CPU at ss_hot and about 2000 s at tt, as much as the whole loop. Clocked at 200 MHz it took
-  880 s at ss_hot, with the same lock: −54.9 ps, 66 ps at most over the last 500 ns, FB rising
-  in 625 ps and falling in 471 ps against the transistor run's 652 and 500 ps.
+  locked (−55.7 ps against the transistor run's −53.2 ps), but its settling deck took 1686 s of
+  CPU at ss_hot and about 2000 s at tt, as much as the whole loop. Clocked at 200 MHz (commit
+  0052802, after loop-settle-clock-polarity.md and loop-settle-op-ff-cold.md) every corner
+  locks: −39.2 / −54.8 / −24.7 ps against the transistor run's −51.9 / −53.2 / −50.4 ps, FB's
+  edges within 30 ps of the transistor run's, and the settling deck takes 929 to 1168 s of CPU.
 - Runs that showed it: the ss_hot settling deck of that run, analysed with the bench's `analyse`;
-  the fix, `LOOP_RUN=two signoff sim signoff/sielto.toml loop --corner ss_hot` on the working
-  tree of commit be07e27 with this change (both tries).
+  the fix, `LOOP_RUN=two signoff sim signoff/sielto.toml loop --corner CORNER` on the working
+  tree of commit be07e27 with the first try, and on commit 0052802 at the three corners
+  (`docs/loop.md`, Results).
