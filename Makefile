@@ -154,6 +154,9 @@ test: check-schematics netlists layouts
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); echo "--- signoff run $$c"; cat build/configs/$$n.log; done; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \
 	grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' build/signoff/sielto/spec/*/*/command.log || echo "no bench time found in build/signoff/sielto/spec/*/*/command.log"; \
+	echo "--- fault runs' bench wall times"; for f in build/signoff/sielto/faults/*; do \
+	  t=$$(grep -h '^\* [a-z]* at [a-z_]*: [0-9]* s' $$f/run/spec/*/*/command.log 2>/dev/null); \
+	  if [ -n "$$t" ]; then echo "$$t" | sed "s|^|$$(basename $$f): |"; else echo "$$(basename $$f): no bench time"; fi; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$rc
 
 clean:
