@@ -111,7 +111,7 @@ blocks deck reads 1.26 at position 12.11, while the 20 and 200 ps gains agree wi
 the two decks' held-UP dt. The recovery cycle did not move the blocks deck (1.262 against 1.264 at
 tt), so the gap is no one-cycle tail; the suspects are VM, which the 500 ps trains before it pull
 about 10 mV low for tens of ns (run blocks-tt), and the position inside the cell. ss_hot and
-ff_cold were not run.
+ff_cold are in the next table.
 
 | Finding | Figure | tt |
 |---|---|---|
@@ -132,3 +132,36 @@ ff_cold were not run.
 | R9 | divider: every ratio right at 1.25 GHz and at 400 MHz; FB high cycles N = 4 to 8 | 1 and 1; 2, 2, 3, 3, 4 |
 | R9 | FB delay and its spread over the ratios, ps | 175.4 and 0.67 |
 | | tspc_dff top rate, GHz; divider and refdiv4 power, µW | 3.5; 62.0 and 16.3 |
+
+### `make review` at ss_hot and ff_cold
+The review bench at the other two corners on commit 00b5109 (the same circuits as the tt run),
+`signoff sim build/review/sielto.toml review --corner CORNER` as `make review` writes it, the two
+corners at once with two ngspice runs each: 1254 and 1898 s of ngspice CPU in 18 decks, 644 and
+1012 s of wall time on a machine shared with a step run. These trains end each group with the
+dT = 0 cycle.
+
+| Finding | Figure | ss_hot | ff_cold |
+|---|---|---|---|
+| R23 | gain at 20 ps, positions 1, 6, 12, 18, 23 | 9.09, 9.11, 9.11, 9.10, 9.09 | 5.24, 5.25, 5.26, 5.27, 2.67 |
+| R23 | gain at 200 ps, same positions | 2.18, 2.18, 2.18, 2.18, 2.18 | 1.62, 1.62, 1.62, 1.62, 0.83 |
+| R23 | gain at 1 ns, same positions | 1.31 at every position | 1.16, 1.16, 1.16, 1.16, 0.58 |
+| R27 | odd step from the 20 and 200 ps points, ps | 153.5 to 153.9 | 80.4 to 80.9; 40.9 at position 23 |
+| R27 | VM from its rest at the trains' start, largest, mV | 7.39 | 0.62 |
+| R22 | chain offset over 18 stops, ps | −25.7 to +16.2 | −3.4 to +4.8 |
+| R16 | pair drift at the stops, mV a cycle | 1.20 | 0.30 |
+| R23 | VBF and VBS kicks, mV | 11.31 and 2.97 | 6.31 and 3.58 |
+| R27 | held-UP dt from cell 1 at RCT 8, ns | 20.42 | 16.74 |
+| R18 | ring start-up from a supply ramp: started, time, frequency | 1, 972.5 ns, 197.6 MHz | 1, 680.5 ns, 211.5 MHz |
+| R13 | DN after REF stops, LOCK high / low, ns | 10.68 / 40.24 | 10.44 / 40.12 |
+| R13 | DN width 0.5 ns ahead after REF's return, ps | 730.7 | 623.1 |
+| R14 | ring bias filter corner, kHz | 91.9 | 158.4 |
+| R18 | bias start-up: VBN and VRN unit currents, µA | 8.91 and 8.07 | 11.59 and 11.47 |
+| R9 | divider: every ratio right at its top rate and at 400 MHz; FB high cycles N = 4 to 8 | 1 and 1; 2, 2, 3, 3, 4 | 1 and 1; 2, 2, 3, 3, 4 |
+| R9 | FB delay and its spread over the ratios, ps | 219.5 and 0.94 | 146.9 and 0.35 |
+| | tspc_dff top rate, GHz; divider and refdiv4 power, µW | 2.5; 58.1 and 14.7 | 4.5; 65.5 and 17.9 |
+
+The chain's gain is flat over positions 1 to 18 at both corners and the odd step stays far above
+its 20 ps target (R27): 154 ps at ss_hot, 81 ps at ff_cold. At ff_cold the trains at position 23
+read half the gain of the others (0.58 at 1 ns), the chain's top end. The divider runs every ratio
+at 1 GHz at ss_hot (`div_top_ghz`), where the ring's top is 983 MHz. Every other figure is within
+its finding's target, as at tt.
