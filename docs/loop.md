@@ -113,6 +113,9 @@ corners at once beside `make loop-fit` and a step run (10 to 11 ngspice runs on 
 | FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | 533, 243 ps |
 | Bench: ngspice CPU, wall | 2116 s, 1376 s | 1998 s, 1311 s | 2460 s, 1634 s |
 
+The CI run of commit f0ea11b printed the same figures at every corner (the benches are
+deterministic), in 2465 / 2348 / 2845 s of wall time with ten bench runs at once.
+
 With FB from the divider's own flop, the settling run's FB edges are within 30 ps of the
 transistor run's, and its static phase is within 2 ps of the transistor run's at ss_hot and 13
 to 26 ps later at tt and ff_cold. The transistor run starts at the transistor curves' landing

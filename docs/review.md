@@ -28,7 +28,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R16 | Net pulses by gates vanish below 50 to 100 ps | cells follow UP and DN through the overlap; refcur steers four currents (sink and source for each parity) between two parity lines and VM with gates of about 10 fF; cells linked to their line only between handovers, so no non-active cell moves on an edge; pfd reset faster | blocks: dead zone, pulse-train ratio, `inj_mv_per_cycle`, `t_reset_ps` | unmet after seven attempts (note on steering-gate runts): dead zone above; pair drift 2.08 / 1.91 / 2.78 mV a cycle (drawn run; 2.58 / 6.28 / 4.08 in the CI run); the drawn PFD's overlap 161 / 199 / 72 ps in the pump group, and its own row in `signoff/pfd.toml` misses at ff_cold (48.6 ps) and ss_hot (201.1 ps) |
 | R17 | The loop's curves came from an ideal bias | meas_vco and meas_landing put the bias leaf in front of the ring | loop prints `landing_cell` and the settled cell | met: predicted and settled cell 6.66 and 6.68, 16.61 and 16.82, 7.88 and 8.06 (gap ≤ 0.20 cell, CI run) |
 | R18 | The loop's operating point needed aids; the ring did not start | bias start-up timer shorts the ring filters for about 1 µs (bias); INIT holds the ring stopped (a stop pair in every ring stage, driven in the first) and clears the divider's flops (one NMOS on each QB) | blocks `startup_ok`; loop and step with the kit's default options, starting state included | met: start-up from a supply ramp 827 / 973 / 680 ns; the loop and step start from the preset's operating point with the kit's default options and no aid at every corner, INIT holding the ring stopped and the divider cleared (CI run; docs/failures/loop-operating-point.md, attempt 7) |
-| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench | both print their wall time | over budget: loop 4598 / 4308 / 5062 s and step 2877 / 2725 / 3238 s in the drawn run (a flow run shared the machine), 3786 / 3696 / 4077 s and 2453 / 2354 / 2895 s in the CI run, against 30 minutes a corner |
+| R19 | Lock and steps exceed 30 minutes a corner | separate `step` bench; the loop in its two-run form | both print their wall time | over budget: in the CI run of f0ea11b the loop took 2465 / 2348 / 2845 s (1952 / 1820 / 2275 s of ngspice CPU, about 20 to 24 minutes a corner alone) and the step 3800 / 3609 / 4358 s (2650 / 2419 / 3379 s of ngspice CPU), against 30 minutes a corner and 45 for the step |
 | R20 | REF from an ideal source | REF through sky130_fd_sc_hd__inv_2 in loop, step, pumpmm and the chain bench | decks | built |
 | R21 | Kp and Ko are not a share of f | trim table indexed by landed code and cell too | blocks bandwidth rows; logic table entry | met (R6) |
 | R22 | Part of every cell has no resting point | passed and resting cells on the VLO and VHI rails; links break before make, the line's charge returned by Cc at the link's threshold | blocks `chain_offset_min/max_ps` over 18 positions; `make loop-quarter` | chain offset −11.9..+38.3 / −13.0..+39.2 / −29.1..+3.6 ps (drawn run): met at every corner (−25..+38 / +42..+129 / −53..−7 ps in the CI run); in the loop a handover set the chain back by about 0.15 cell at ss_hot on the schematics (docs/failures/loop-ss-hot-window.md); `make loop-quarter` locks at ss_hot in 472 ns with −10.0 ps (commit 274bc04, schematics; not rerun on the drawn blocks) |
@@ -37,7 +37,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | C1 | Pump gains trimmed once drift with temperature | cp and refcur biased from the flat-TC reference; ramp with taps frozen | blocks `ramp_bw_min_mhz`, `ramp_bw_max_mhz`, `ramp_peaking_max_db` | unmet: 4.86–10.85 / 5.47–12.12 / 4.37–12.78 MHz, up to 2.55 dB through the ramp with taps frozen (the drawn run's figures with the regenerated table, `tools/model_rows.py`); 5.01–11.88 / 5.49–16.25 / 4.52–13.59 MHz in the CI run |
 | C2 | model_step fitted to the same run | step takes Gp, Gi from its own block decks before the run; fitted values printed only | step `gp`, `gi`, `gp_fit`, `gi_fit` | built (ss_hot: Gp 0.500 bench, 0.461 fitted; CI run) |
 | C3 | Calibration runs out of chain | retry at CAL_RCT_SLOW = 12 | logic: calibration over six chain speeds | met (logic bench) |
-| R25 | CI no longer fits its time | design-review decks to `make review`; faults on the short `gains` bench; the drawn blocks' configurations beside the main one; the loop in its two-run form | `.ci/run` prints its minutes; README bench table | the loop bench is the two-run form, which locks at every corner (commit 0052802, `docs/loop.md`); CI time in the README's bench table |
+| R25 | CI no longer fits its time | design-review decks to `make review`; faults on the short `gains` bench; the drawn blocks' configurations beside the main one; the loop in its two-run form | `.ci/run` prints its minutes; README bench table | unmet: the CI run of f0ea11b took 82 minutes against 75 (73 main, 9 faults); CPU-bound at about 29,000 s of ngspice CPU, the step bench at ff_cold ending last (README, Bench times) |
 | R26 | The step row runs at taps the product never uses | step at the taps the trim table gives for ratio 4 and the measured dt; wander and tail-fitted Gi printed | step `cpt`, `rct`, `wander_pp_ps`, `gi_tail_up`, `gi_tail_down` | built; figures in `docs/step.md` and the README; model_step stays pending |
 | R27 | The chain's gain measured unsoundly; three chain gains in the model | interleaved ±w trains after VM settles, printed as gains (`meas_chain.gain_curve`); one g(Δt) in the model (`model/chain.py`): the ramp and step use it cycle by cycle, and the bandwidth rows print it beside them (`chain_bw_*`, `chain_peaking_max_db`) | blocks `chain_gain_w*`, `chain_odd_step_ps`, `chain_df_*` | unmet: odd step 141.3 / 150.1 / 96.6 ps against 20 (blocks chain group on c9da23e); with it the bandwidth rows would read 6.66–10.43 MHz and 3.36 dB at tt, so they keep the held-UP gain until the chain is repaired (model rows on the blocks run of 718a1e6) |
 | R28 | The PFD's reset races its outputs; pulse widths depend on the edge order | reset through a starved delay stage, symmetric PFD | pfd.toml overlap; a PFD deck of UP − DN against Δt | not built yet |
@@ -53,7 +53,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | loop (CI), `make loop-fit` | met: 30 cycles from the transistor landing, 8.000 edges a reference and the right correction at every corner; static phase −51.9 / −53.2 / −50.4 ps, gap +0.15 / +0.15 / +0.18 cell to the settling run (commit 0052802); the fit moved 0.2 cell moves the gap by 0.10 cell at tt (`make loop-fit`, same commit); the whole loop stays `make loop-corners` |
 | R39 | At the trimmed taps the step's start transient grows | start at most 20 ps before the steady window; tail-fitted Gi | step `transient_ps`, `gi_tail_*` | see `docs/step.md` |
 | R40 | A reset delay of plain inverters cannot hold the window over the crossings | starved delay stage | pfd.toml; `make crossings` | not built yet |
-| R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles); faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | jitter 1406 s and pumpmm about 88 s a sample of CPU on a loaded machine, over their aims; CI time in the README |
+| R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles), its model decks beside its transistor run; faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | unmet: the step at ff_cold 4358 s in the CI run of f0ea11b (3379 s of ngspice CPU), the run's last bench; jitter 942 s of ngspice CPU (1067 s of wall time) and pumpmm about 81 s a sample; CI 82 minutes |
 | R42 | A replica of the ring's switches as diodes drifts with their thresholds | a replica stage at the ring's node voltages | blocks drift | not built yet |
 | R43 | A period-2 limit cycle at ff_cold that no figure showed | the PFD's reset and the chain's odd step (R27, R28) | loop `wander_pp_ps_*`, `wander_rms_ps_*`, `spur_max_dbc_*`, `spur_max_offset_mhz_*` in both runs | printed, not repaired: the transistor run at ff_cold reads −19.2 dBc at 50 MHz with 79 ps of wander (commit 0052802), the whole loop −19.1 dBc (make loop-corners on 6e86116) |
 

@@ -67,12 +67,14 @@ missing or garbled input).
 
 ## Results in CI
 
-The CI run of commit 1c716f4 (`.ci/run` on a clean clone) printed `step_error_pct` 13.5 / 20.05 /
-8.78 % at tt / ss_hot / ff_cold, start transient 41.7 / 70.5 / 41.3 ps and steady wander 45.8 /
-11.6 / 31.2 ps peak-to-peak. That run's model took g(dt) as a factor interpolated on |e|. The
-bench now uses the model's one chain gain (`model/chain.py`, `ChainGain`), which also carries the
-odd step below 5 ps. On the same run's saved errors (`step_errors_ps.txt`) and printed gains it
-gives 12.3 / 20.05 / 9.6 %, recomputed outside the bench; the bench itself has not run since.
+The CI run of commit f0ea11b (`.ci/run` on a clean clone), with the model's one chain gain
+(`model/chain.py`, `ChainGain`), printed `step_error_pct` 11.4 / 20.05 / 9.66 % at tt / ss_hot /
+ff_cold (23.2 / 19.2 / 11.4 % with g = 1), start transient 41.7 / 70.5 / 41.3 ps and steady
+wander 45.8 / 11.6 / 31.2 ps peak-to-peak, the same transistor figures as the CI run of 1c716f4.
+That earlier run's model took g(dt) as a factor interpolated on |e| and read 13.5 / 20.05 / 8.78
+%. The bench took 3800 / 3609 / 4358 s of wall time (2650 / 2419 / 3379 s of ngspice CPU) with
+its model decks beside its transistor run; at ff_cold its critical chain (curves, calibration,
+held passes and the step run) is about 2800 s of CPU, over the 45 minutes aimed at alone.
 
 ## Results
 
