@@ -75,7 +75,9 @@ every other block transistors (PFD and pump extracted); it starts from a preset 
 landing with a 2 ns error and gives the locked rows. The transistor run is every block for 30
 reference cycles, started in lock at the transistor curves' landing; it gives the power row, the
 edge count and the sign of the correction. Each figure names its run (the CI run of commit
-f0ea11b; the runs of commit 0052802 in `docs/loop.md` gave the same figures):
+f0ea11b; the runs of commit 0052802 in `docs/loop.md` gave the same figures). That settling deck
+lacks refdiv4, dropped by mistake in commit 7665532, so REF and FB miss its loads
+(`docs/failures/loop-settle-refdiv-dropped.md`, pending):
 
 | Figure | run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|

@@ -31,7 +31,7 @@ position of the bench's copy of the fit by that many cells (`make loop-fit`, 0.2
 ## The settling run
 
 `benches/settle.spice` is `sielto` with the ring and the divider's count replaced by `osc_fit`.
-Bias, PFD and pump (extracted), refcur, chain and refdiv4 stay transistors, and PROP and every B
+Bias, PFD and pump (extracted), refcur and chain stay transistors, and PROP and every B
 node carry a kit-device copy of the input they drive in the ring (the input branch of vco_bias,
 and each dac_unit's gate). The oscillator's phase is integrated on a 1 nF capacitor (PH, in
 cycles, less 800 MHz · t so that it stays small). FB comes from the divider's own output flop
@@ -43,7 +43,9 @@ and ss_hot did not lock (`docs/failures/loop-settle-ss-hot-unlocked.md`). FB sta
 from the cleared divider, and INIT holds the phase. The operating point is solved with the kit's
 default options, its Newton iterations started from the transistor run's operating point on the
 blocks the decks share (`docs/failures/loop-settle-op-ff-cold.md`). The output's edges are read from PH; CLK_OUT
-is not driven in this run.
+is not driven in this run. refdiv4 is missing from the deck as run in CI (commit 7665532 dropped
+it; `docs/failures/loop-settle-refdiv-dropped.md`): REF and FB miss its input loads and
+CLK_CTRL and CLK_WD float. The figures below are of that deck.
 
 The preset, the release and the first reference edge 2 ns ahead of a feedback edge are those of
 the whole loop. The run lasts 800 ns after the release: lock took 44 to 124 ns in the whole

@@ -73,8 +73,10 @@ ff_cold (23.2 / 19.2 / 11.4 % with g = 1), start transient 41.7 / 70.5 / 41.3 ps
 wander 45.8 / 11.6 / 31.2 ps peak-to-peak, the same transistor figures as the CI run of 1c716f4.
 That earlier run's model took g(dt) as a factor interpolated on |e| and read 13.5 / 20.05 / 8.78
 %. The bench took 3800 / 3609 / 4358 s of wall time (2650 / 2419 / 3379 s of ngspice CPU) with
-its model decks beside its transistor run; at ff_cold its critical chain (curves, calibration,
-held passes and the step run) is about 2800 s of CPU, over the 45 minutes aimed at alone.
+its model decks beside its transistor run. At ff_cold its critical chain (curves, calibration,
+held passes and the step run) took about 2800 s of CPU in a run of its own beside three loop runs
+(`signoff sim signoff/sielto.toml step --corner ff_cold` on commit 7665532 with the step bench of
+0052802), over the 45 minutes aimed at alone.
 
 ## Results
 

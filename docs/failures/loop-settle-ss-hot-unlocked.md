@@ -21,6 +21,7 @@
   0052802, after loop-settle-clock-polarity.md and loop-settle-op-ff-cold.md) every corner
   locks: −39.2 / −54.8 / −24.7 ps against the transistor run's −51.9 / −53.2 / −50.4 ps, FB's
   edges within 30 ps of the transistor run's, and the settling deck takes 929 to 1168 s of CPU.
+  That deck lacks refdiv4, dropped by mistake in the same rewrite (loop-settle-refdiv-dropped.md).
 - Runs that showed it: the ss_hot settling deck of that run, analysed with the bench's `analyse`;
   the fix, `LOOP_RUN=two signoff sim signoff/sielto.toml loop --corner CORNER` on the working
   tree of commit be07e27 with the first try, and on commit 0052802 at the three corners
