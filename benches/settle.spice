@@ -10,6 +10,7 @@ xint UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PR
 * ring and divider count: osc_fit, fitted and written by the loop bench
 xosc B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16 B17 B18 B19 B20 B21 B22 B23
 + PROP INIT PH C4P C4N D VSS osc_fit
+xrefdiv REF FB CLK_CTRL CLK_WD VDDD VSS refdiv4
 * FB from the divider's own flop 0 behind outbuf_f, clocked at a quarter of the ring's rate
 xbuf_f C4P C4N CKF VDDD VSS outbuf
 xf0 D CKF INIT FB QB0 VDDD VSS tspc_dff

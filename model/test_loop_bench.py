@@ -229,3 +229,26 @@ def test_shared_guess_keeps_the_shared_blocks_only():
     assert kept == ["v(xs.xpfd.net11)=1.47", "v(xs.xint.xchain.x6.rs)=0.2", "v(xs.xrefdiv.q)=0",
                     "v(xs.xbias.vbn)=0.6", "v(xs.xcp.prop)=0.9"]
     assert bench.shared_guess([]) == []
+
+
+def instances(path, subckt):
+    lines, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".subckt " + subckt + " "):
+            inside = True
+        elif line.startswith(".ends"):
+            inside = False
+        elif inside and line[:1].lower() == "x":
+            lines.append(line.split())
+    return {words[0].lower(): words for words in lines}
+
+
+def test_settling_deck_keeps_every_block_but_the_ring_and_divider():
+    # the top level's blocks, less ring, buffers and divider, with their nets
+    top = instances(BENCHES.parent / "spice" / "sielto.spice", "sielto")
+    settle = instances(BENCHES / "settle.spice", "sielto_settle")
+    kept = {name: words for name, words in top.items()
+            if name not in ("xvco", "xbuf_f", "xbuf_o", "xdiv")}
+    assert set(kept) == {"xbias", "xpfd", "xcp", "xint", "xrefdiv"}
+    for name, words in kept.items():
+        assert settle.get(name) == words, name
