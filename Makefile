@@ -140,7 +140,7 @@ review: netlists layouts
 # Every row at every corner; the last line is the verdict. Ten benches at once on eight cores: the
 # long ones (blocks, loop, step at three corners) then all start together.
 signoff: netlists layouts
-	signoff run -j 10 signoff/sielto.toml
+	signoff run -j 11 signoff/sielto.toml
 
 # Every configuration in signoff/: the drawn blocks' beside the whole clock multiplier (their logs
 # printed after it). Each must end OPEN or PASS; all run even when one fails.
@@ -149,7 +149,7 @@ test: check-schematics netlists layouts
 	$(PY) -m pytest -q model benches
 	@mkdir -p build/configs; rc=0; pids=""; \
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); signoff run $$c >build/configs/$$n.log 2>&1 & pids="$$pids $$!"; done; \
-	echo "--- signoff run signoff/sielto.toml"; signoff run -j 10 signoff/sielto.toml || rc=1; \
+	echo "--- signoff run signoff/sielto.toml"; signoff run -j 11 signoff/sielto.toml || rc=1; \
 	for p in $$pids; do wait $$p || rc=1; done; \
 	for c in $(BLOCK_CONFIGS); do n=$$(basename $$c .toml); echo "--- signoff run $$c"; cat build/configs/$$n.log; done; \
 	echo "--- bench wall times (each bench prints its own on stderr, into its command.log)"; \

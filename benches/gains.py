@@ -101,17 +101,15 @@ def vco_points(c, tag, code, points):
     return [meas_landing._freq(ngs.workdir() / f"{tag}_{i}.txt") for i in range(len(points))]
 
 
-def held_up_dt(c, taps, name, dt8_ns=DT8_NS, preset=CAL_PRESET):
-    """intpath behind the bias block, preset with cells 0 to preset - 1 passed, UP held from T_UP
-    while RCT steps through taps, SEGMENT_DT cells each (one more for the first) at dt8_ns and 8 %
-    a tap: {tap: mean time between successive A crossings of VDD/2 inside its segment} in ns, the
-    first interval after the preset left out."""
+def held_up_lines(c, taps, name, dt8_ns=DT8_NS, preset=CAL_PRESET):
+    """The held-UP deck's circuit, and its segments' bounds: intpath behind the bias block, preset
+    with cells 0 to preset - 1 passed, UP held from T_UP while RCT steps through taps, SEGMENT_DT
+    cells each (one more for the first) at dt8_ns and 8 % a tap."""
     vdd = c["vdd"]
     starts, t = [], T_UP
     for i, tap in enumerate(taps):
         starts.append(t)
         t += (SEGMENT_DT + (i == 0)) * dt8_ns * 1e-9 * 1.088 ** (tap - 8)
-    stop = t
     rct = []
     for b in range(4):
         pts = [(0.0, (taps[0] >> b) & 1)]
@@ -128,15 +126,32 @@ def held_up_dt(c, taps, name, dt8_ns=DT8_NS, preset=CAL_PRESET):
     lines += [f"VPRE{k} PRE{k} 0 {vdd if k < preset else 0}" for k in range(24)]
     lines += ["XINT UP UPB DN DNB VBN RCT0 RCT1 RCT2 RCT3 INIT " + " ".join(f"PRE{k}" for k in range(24)) +
               "\n+ " + " ".join(f"B{k}" for k in range(24)) + "\n+ " + " ".join(f"A{k}" for k in range(24)) +
-              " VDDA 0 intpath",
-              ".options klu", f".tran 20p {stop:.4e} 0 50p",
+              " VDDA 0 intpath"]
+    return lines, starts + [t]
+
+
+def held_up_guess(c):
+    """Where Newton starts on the held-UP decks: their operating point at 27 C, on the nodes inside
+    the blocks. At ff_cold Newton fails from zero and ngspice falls back on a 10 us transient."""
+    lines, _ = held_up_lines(c, [CAL_RCT], "gains_op27")
+    state = ngs.operating_point("gains_op27", lines, least=100, temp=27)
+    return [entry for entry in state if "." in entry.split("=")[0]]
+
+
+def held_up_dt(c, taps, name, dt8_ns=DT8_NS, preset=CAL_PRESET, guess=()):
+    """{tap: mean time between successive A crossings of VDD/2 inside its segment} in ns of the
+    held-UP deck, the first interval after the preset left out; guess: .nodeset entries."""
+    vdd = c["vdd"]
+    lines, bounds = held_up_lines(c, taps, name, dt8_ns, preset)
+    lines += [".nodeset " + " ".join(guess[i:i + 8]) for i in range(0, len(guess), 8)]
+    lines += [".options klu", f".tran 20p {bounds[-1]:.4e} 0 50p",
               ".control", "set num_threads=1", "set wr_singlescale", "run",
               f"wrdata {name}.txt " + " ".join(f"v(A{k})" for k in range(24)), "echo done = 1", ".endc", ".end"]
     ngs.run(name, "\n".join(lines), expect=["done"])
     d = np.loadtxt(ngs.workdir() / f"{name}.txt")        # wr_singlescale: time, then A0..A23
     if d.ndim != 2 or d.shape[1] != 25:
         raise ngs.BenchError(f"{name}.txt: expected time and 24 vectors, found shape {d.shape}")
-    return segment_dt(d[:, 0], d[:, 1:].T, vdd / 2, starts + [stop], taps)
+    return segment_dt(d[:, 0], d[:, 1:].T, vdd / 2, bounds, taps)
 
 
 def segment_dt(t, a, level, bounds, taps):
@@ -185,11 +200,14 @@ def main():
     # CURVES, CALIBRATION, PUMP AT CPT = 8
     jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
             for code in range(4)}
-    cal = pool.submit(held_up_dt, c, [CAL_RCT, table.cal_rct_slow], "gains_cal")   # the retry's tap too
+    def calibration():
+        guess = held_up_guess(c)
+        return guess, held_up_dt(c, [CAL_RCT, table.cal_rct_slow], "gains_cal", guess=guess)   # the retry's tap too
+    cal = pool.submit(calibration)
     prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop", DTS_PUMP)
     icp = pool.submit(icp_ua, c, range(16))
     coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
-    dt_known = cal.result()
+    guess, dt_known = cal.result()
     dt_cal, dt_slow = dt_known[CAL_RCT], dt_known[table.cal_rct_slow]
     out["dt_cal_ns"], out["dt_cal_slow_ns"] = dt_cal, dt_slow
     calib = calibrate(dt_cal, dt_slow)      # the slow tap counts only when the chain runs out
@@ -216,7 +234,7 @@ def main():
         points = [(cell, mid), (cell + 1, mid), (x, mid - PROP_KP), (x, mid + PROP_KP)]
         vco[n] = pool.submit(vco_points, c, f"gains_n{n}", lands[n].band, points)
     rcts = sorted({t[1] for t in taps.values()} - set(dt_known))
-    chain = pool.submit(held_up_dt, c, rcts, "gains_dt", 1.1 * dt_cal) if rcts else None   # a cell's dt is its tap's
+    chain = pool.submit(held_up_dt, c, rcts, "gains_dt", 1.1 * dt_cal, guess=guess) if rcts else None   # a cell's dt is its tap's
     icp, prop8 = icp.result(), prop8.result()
     dt = {**dt_known, **(chain.result() if chain else {})}
 

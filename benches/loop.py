@@ -95,37 +95,11 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 # attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
 
 
-def _solve(name, head, minutes, least=500, guess=()):
-    """Node voltages of the operating point of the deck's head (kit's default options, KLU);
-    guess: .nodeset entries where Newton starts."""
-    lines = head + [".nodeset " + " ".join(guess[i:i + 8]) for i in range(0, len(guess), 8)]
-    lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames",
-                    "set wr_singlescale", "op", f"wrdata {name}.dat all", "echo done = 1",
-                    ".endc", ".end"]
-    ngs.run(name, "\n".join(lines), minutes=minutes, expect=["done"])
-    with open(ngs.workdir() / f"{name}.dat") as f:
-        names = f.readline().split()
-        first = [float(x) for x in f.readline().split()]
-    if len(names) != len(first):
-        raise ngs.BenchError(f"{name}: {len(names)} names and {len(first)} values in its operating point")
-    state = []
-    for k, v in zip(names, first):
-        k = k.lower()
-        if k.startswith("v(") and k.endswith(")"):
-            k = k[2:-1]
-        if k == "time" or "#" in k or "(" in k or ":" in k:
-            continue
-        state.append(f"v({k})={v:.6g}")
-    if len(state) < least:
-        raise ngs.BenchError(f"{name}: the operating point gave only {len(state)} node voltages")
-    return state
-
-
 def start_state(name, text, minutes=30, least=500, guess=()):
     """The deck's operating point (INIT high at time 0), as .ic entries of every node."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
-    return _solve(name, head, minutes, least, guess)
+    return ngs.operating_point(name, head, minutes, least, guess)
 
 
 # the blocks that the settling deck shares with sielto, by instance

@@ -14,6 +14,8 @@ The frequency is read from the last four periods of OUTP - OUTN after a short st
 Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
 """
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -31,6 +33,9 @@ F_EXPECT = (270e6, 373e6, 514e6, 709e6)   # chain-empty frequency of each code a
 PROP_SWING = 0.4                           # PROP's working range: VDD/2 +- 0.4 V
 PROP_LIN = 0.32                            # where Kp must stay linear
 PROP_MODEL = 0.3                           # the model's Kp points: VDD/2 +- 0.3 V
+STEPS = 50                                 # time steps a period, at least
+F_MARGIN = 1.15                            # committed curves to this run: PROP's swing, drift since
+DATA = Path(__file__).resolve().parent.parent / "model" / "data"
 
 
 def _fixture(c, code, vdd):
@@ -76,28 +81,44 @@ def _bvals(x, vdd, analog=False):
     return b
 
 
-def _deck(c, code, temp, points, tag):
-    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt. Each run lasts about eleven
-    periods of the frequency expected there (chain-empty frequency of the code, growing 2:1 along
-    the chain), with at least 50 time steps a period up to 1.4 times that frequency."""
+def _sizes(code, points, vdd, f_top=None):
+    """(tmax, tstop) of each point: about eleven periods of the frequency expected there (the
+    code's chain-empty frequency at tt, growing 2:1 along the chain), and STEPS time steps a period
+    of f_top (Hz, one a point), or of 1.4 times the expected frequency where f_top is None."""
+    out = []
+    for i, (bv, prop) in enumerate(points):
+        x = sum(1 - b / vdd for b in bv)                # position, in cells
+        f_exp = F_EXPECT[code] * 2 ** (x / 24)
+        top = 1.4 * f_exp if f_top is None else f_top[i]
+        out.append((1 / (STEPS * top), 9 / (0.8 * f_exp)))
+    return out
+
+
+def _deck(c, code, temp, points, tag, f_top=None):
+    """points: list of (B list, PROP); one tran each, wrdata to tag_i.txt, sized by _sizes."""
     vdd = c["vdd"]
     ctl = []
     prev = None
-    for i, (bv, prop) in enumerate(points):
+    for i, ((bv, prop), (tmax, tstop)) in enumerate(zip(points, _sizes(code, points, vdd, f_top))):
         for k, v in enumerate(bv):
             if prev is None or prev[0][k] != v:
                 ctl.append(f"alter VB{k} dc={v:.4f}")
         if prev is None or prev[1] != prop:
             ctl.append(f"alter VPROP dc={prop:.4f}")
-        x = sum(1 - b / vdd for b in bv)                # position, in cells
-        f_exp = F_EXPECT[code] * 2 ** (x / 24)
-        tstop = 9 / (0.8 * f_exp)
-        tmax = 1 / (50 * 1.4 * f_exp)
         ctl.append(f"tran {tmax:.3e} {tstop:.3e} 0 {tmax:.3e}")
         ctl.append(f"wrdata {tag}_{i}.txt v(outp)-v(outn) i(VDDA) i(VDDD)")
         prev = (bv, prop)
     return "\n".join([f"* vco curves code {code} at {temp} C", ngs.preamble(levels=["vco"], temp=temp),
                       _fixture(c, code, vdd), ".control", "set num_threads=1", "set wr_singlescale", *ctl, ".endc", ".end"])
+
+
+def _committed(name):
+    """This corner's curves as make figures last committed them (model/data), or None."""
+    if not (DATA / f"{name}.json").exists():
+        return None
+    sys.path.insert(0, str(DATA.parent))
+    import curves
+    return curves.load(name)
 
 
 def _freq(path, periods=4):
@@ -120,13 +141,30 @@ def _freq_arrays(t, v, ia=None, idd=None, periods=4, path="start-up"):
     return f, _trapz(ia[m], t[m]) / (tc[-1] - tc[0]), _trapz(idd[m], t[m]) / (tc[-1] - tc[0])
 
 
-def _run_set(c, jobs, extra=()):
-    """jobs: list of (tag, code, temp, points). Runs them two at a time, after the extra decks
-    (name, deck, expect); returns {tag: [(f, ia, id)]}."""
-    decks = list(extra) + [(tag, _deck(c, code, temp, pts, tag), ()) for tag, code, temp, pts in jobs]
-    ngs.run_many(decks)
-    folder = ngs.workdir()
-    return {tag: [_freq(folder / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, _, pts in jobs}
+def _run_set(c, jobs):
+    """jobs: list of (tag, code, temp, points). Runs them two at a time; returns {tag: [(f, ia, id)]}. The time step comes from this corner's
+    committed curves with F_MARGIN; a deck with a point under STEPS steps a period of what it
+    measured runs again, sized on that."""
+    vdd = c["vdd"]
+    ref = _committed(c["name"])
+
+    def top(code, temp, pts):
+        if ref is None:
+            return None
+        return [F_MARGIN * 1e6 * ref.f_mhz(code, sum(1 - b / vdd for b in bv), temp, prop) for bv, prop in pts]
+
+    def run(batch, tops):
+        ngs.run_many([(tag, _deck(c, code, temp, pts, tag, tops[tag]), ()) for tag, code, temp, pts in batch])
+        return {tag: [_freq(ngs.workdir() / f"{tag}_{i}.txt") for i in range(len(pts))] for tag, _, _, pts in batch}
+
+    tops = {tag: top(code, temp, pts) for tag, code, temp, pts in jobs}
+    res = run(jobs, tops)
+    short = [job for job in jobs
+             if any(r[0] * tmax > 1.001 / STEPS for r, (tmax, _) in zip(res[job[0]], _sizes(job[1], job[3], vdd, tops[job[0]])))]
+    if short:
+        print(f"* vco: {', '.join(j[0] for j in short)} again, under {STEPS} steps a period", file=sys.stderr)
+        res.update(run(short, {tag: [F_MARGIN * r[0] for r in res[tag]] for tag, _, _, _ in short}))
+    return res
 
 
 def _landing(curve, f, positions=None):

@@ -102,6 +102,32 @@ def run(name, deck, minutes=30, expect=()):
     return values
 
 
+def operating_point(name, head, minutes=30, least=500, guess=(), temp=None):
+    """Node voltages of the operating point of a deck's head (kit's default options, KLU), as
+    v(node)=value entries; guess: .nodeset entries where Newton starts; temp: another temperature."""
+    lines = head + [".nodeset " + " ".join(guess[i:i + 8]) for i in range(0, len(guess), 8)]
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    lines += [f"option temp={temp}"] if temp is not None else []
+    lines += ["op", f"wrdata {name}.dat all", "echo done = 1", ".endc", ".end"]
+    run(name, "\n".join(lines), minutes=minutes, expect=["done"])
+    with open(workdir() / f"{name}.dat") as f:
+        names = f.readline().split()
+        first = [float(x) for x in f.readline().split()]
+    if len(names) != len(first):
+        raise BenchError(f"{name}: {len(names)} names and {len(first)} values in its operating point")
+    state = []
+    for k, v in zip(names, first):
+        k = k.lower()
+        if k.startswith("v(") and k.endswith(")"):
+            k = k[2:-1]
+        if k == "time" or "#" in k or "(" in k or ":" in k:
+            continue
+        state.append(f"v({k})={v:.6g}")
+    if len(state) < least:
+        raise BenchError(f"{name}: the operating point gave only {len(state)} node voltages")
+    return state
+
+
 def run_many(jobs, workers=None):
     """Run several decks at once, one thread of ngspice each; jobs are (name, deck, expect) tuples."""
     workers = workers or int(os.environ.get("SIELTO_JOBS", "2"))
