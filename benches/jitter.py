@@ -278,7 +278,7 @@ def isf(c, op):
                       *[f"alter VB{k} dc={v:.5f}" for k, v in enumerate(bv)],
                       f"tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}",
                       "wrdata isf.txt " + " ".join(save), "echo done = 1", ".endc", ".end"])
-    ngs.run("isf", deck, minutes=25, expect=["done"])
+    ngs.run("isf", deck, expect=["done"])
     return isf_read(np.loadtxt(ngs.workdir() / "isf.txt"), kicks, t0, tstop)
 
 

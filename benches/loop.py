@@ -95,11 +95,11 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
 # attempt 7). It is solved once, and every transient starts from it (uic, every node by .ic).
 
 
-def start_state(name, text, minutes=30, least=500, guess=()):
+def start_state(name, text, least=500, guess=()):
     """The deck's operating point (INIT high at time 0), as .ic entries of every node."""
     lines = [l for l in text.splitlines() if not l.startswith(".save")]
     head = lines[:next(i for i, l in enumerate(lines) if l.startswith(".options"))]
-    return ngs.operating_point(name, head, minutes, least, guess)
+    return ngs.operating_point(name, head, least, guess)
 
 
 # the blocks that the settling deck shares with sielto, by instance
@@ -122,8 +122,8 @@ def with_state(text, ics):
     return "\n".join(out)
 
 
-def simulate(c, name, text, t_stop, minutes=int(os.environ.get("LOOP_MINUTES", "105"))):
-    ngs.run(name, text, minutes=minutes, expect=["done"])
+def simulate(c, name, text, t_stop):
+    ngs.run(name, text, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")

@@ -81,7 +81,7 @@ def _run(name, lines, tstop, vectors, maxstep):
     data = ngs.workdir() / f"{name}.dat"
     deck = lines + [".options klu", ".control", "set num_threads=1", f"tran 5p {tstop:.4e} 0 {maxstep}",
                     f"wrdata {data} " + " ".join(vectors), "echo done = 1", ".endc", ".end"]
-    ngs.run(name, "\n".join(deck), minutes=30, expect=["done"])
+    ngs.run(name, "\n".join(deck), expect=["done"])
     return ngs.read_wrdata(data, len(vectors))
 
 

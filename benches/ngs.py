@@ -66,10 +66,11 @@ def preamble(levels=(), temp=None):
     return "\n".join(lines)
 
 
-def run(name, deck, minutes=30, expect=()):
+def run(name, deck, expect=()):
     """Run one deck in $SIGNOFF_DIR/NAME.sp; return every 'name = number' it printed.
 
-    expect: names that must be among them, or the run fails."""
+    expect: names that must be among them, or the run fails. The deck has no time limit of its
+    own: the bench's, in signoff/sielto.toml, stops a run that hangs."""
     folder = workdir()
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
@@ -77,15 +78,7 @@ def run(name, deck, minutes=30, expect=()):
     with SLOTS, open(log, "w") as out:
         start = time.time()
         proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        while True:
-            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.time() - start > minutes * 60:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                raise BenchError(f"{name}: ngspice ran past {minutes} minutes")
-            time.sleep(0.2)
+        _, status, usage = os.wait4(proc.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     proc.returncode = returncode
     CPU[name] = usage.ru_utime + usage.ru_stime
@@ -102,14 +95,14 @@ def run(name, deck, minutes=30, expect=()):
     return values
 
 
-def operating_point(name, head, minutes=30, least=500, guess=(), temp=None):
+def operating_point(name, head, least=500, guess=(), temp=None):
     """Node voltages of the operating point of a deck's head (kit's default options, KLU), as
     v(node)=value entries; guess: .nodeset entries where Newton starts; temp: another temperature."""
     lines = head + [".nodeset " + " ".join(guess[i:i + 8]) for i in range(0, len(guess), 8)]
     lines += [".options klu", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     lines += [f"option temp={temp}"] if temp is not None else []
     lines += ["op", f"wrdata {name}.dat all", "echo done = 1", ".endc", ".end"]
-    run(name, "\n".join(lines), minutes=minutes, expect=["done"])
+    run(name, "\n".join(lines), expect=["done"])
     with open(workdir() / f"{name}.dat") as f:
         names = f.readline().split()
         first = [float(x) for x in f.readline().split()]
@@ -132,7 +125,7 @@ def run_many(jobs, workers=None):
     """Run several decks at once, one thread of ngspice each; jobs are (name, deck, expect) tuples."""
     workers = workers or int(os.environ.get("SIELTO_JOBS", "2"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, name, deck, 30, expect) for name, deck, expect in jobs]
+        futures = [pool.submit(run, name, deck, expect) for name, deck, expect in jobs]
         return [f.result() for f in futures]
 
 

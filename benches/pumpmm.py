@@ -159,7 +159,7 @@ def zero_crossing(x, y):
 def measure(vdd):
     folder = ngs.workdir()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    ngs.run("pumpmm", deck(vdd), minutes=10, expect=["done"])
+    ngs.run("pumpmm", deck(vdd), expect=["done"])
     data = np.loadtxt(folder / "pumpmm.dat")
     if data.ndim != 2 or data.shape[1] != 2 + N:
         raise ngs.BenchError(f"pumpmm.dat: expected time and {1 + N} vectors, found shape {data.shape}")

@@ -232,7 +232,7 @@ def main():
     t_stop = t_first + (n_edges - 1) * T_REF + 2e-9
     d = step_deck(c, taps, preset_of(x), "step", t_stop, t_first - 2e-9,
                   ref_pwl(vdd, t_first - ref_delay, n_edges, shift))
-    w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop, minutes=95)
+    w = loop.simulate(c, "step", loop.with_state(d, ics), t_stop)
     kp, ko, prop, dt, gp, gi, chain, g = gains_job.result()
     pool.shutdown()
     ref, e = loop.errors(w, vdd, t_first - 1e-9, T_REF)
