@@ -43,9 +43,10 @@ and ss_hot did not lock (`docs/failures/loop-settle-ss-hot-unlocked.md`). FB sta
 from the cleared divider, and INIT holds the phase. The operating point is solved with the kit's
 default options, its Newton iterations started from the transistor run's operating point on the
 blocks the decks share (`docs/failures/loop-settle-op-ff-cold.md`). The output's edges are read from PH; CLK_OUT
-is not driven in this run. refdiv4 is missing from the deck as run in CI (commit 7665532 dropped
-it; `docs/failures/loop-settle-refdiv-dropped.md`): REF and FB miss its input loads and
-CLK_CTRL and CLK_WD float. The figures below are of that deck.
+is not driven in this run. refdiv4 stays transistors on REF and FB, as in `sielto`; commit
+7665532 dropped it by mistake and commit 775a65d put it back, with a test that the settling
+subcircuit keeps every block of `sielto` but the ring, its buffers and the divider
+(`docs/failures/loop-settle-refdiv-dropped.md`).
 
 The preset, the release and the first reference edge 2 ns ahead of a feedback edge are those of
 the whole loop. The run lasts 800 ns after the release: lock took 44 to 124 ns in the whole
@@ -89,21 +90,23 @@ before: locked, lock time, static phase, spurs, wander and power of one 2 µs ru
 
 ## Results
 
-The two-run form at the three corners, commit 0052802 (the same benches and circuits as CI's), run
-as `LOOP_RUN=two SIELTO_JOBS=2 signoff sim signoff/sielto.toml loop --corner CORNER`, the three
-corners at once beside `make loop-fit` and a step run (10 to 11 ngspice runs on 8 cores):
+The two-run form at the three corners, commit 775a65d (refdiv4 back in the settling deck; the
+same circuits as CI's), run as `LOOP_RUN=two SIELTO_JOBS=2 signoff sim signoff/sielto.toml loop
+--corner CORNER`, two or three corners at once beside other benches (6 to 8 ngspice runs on 8
+cores). The transistor run's figures are those of commit 0052802; the settling run's moved by
+up to 10 ns and 1 ps with refdiv4 back:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Settling run: locked, lock time (rows) | yes, 74.9 ns | yes, 114.9 ns | yes, 75.0 ns |
-| largest error over the last 500 ns | 52.7 ps | 62.3 ps | 52.1 ps |
-| static phase (row) | −39.2 ps | −54.8 ps | −24.7 ps |
-| reference spur (row) | −41.7 dBc | −43.4 dBc | −32.9 dBc |
-| largest spur, offset | −41.7 dBc, 100 MHz | −43.4 dBc, 100 MHz | −29.1 dBc, 1.6 MHz |
-| wander, peak-to-peak and rms | 25.9, 5.7 ps | 18.2, 3.8 ps | 63.5, 16.6 ps |
+| Settling run: locked, lock time (rows) | yes, 74.9 ns | yes, 125.0 ns | yes, 75.0 ns |
+| largest error over the last 500 ns | 48.5 ps | 66.7 ps | 50.7 ps |
+| static phase (row) | −39.3 ps | −55.1 ps | −23.7 ps |
+| reference spur (row) | −41.6 dBc | −43.3 dBc | −32.6 dBc |
+| largest spur, offset | −41.6 dBc, 100 MHz | −43.3 dBc, 100 MHz | −29.1 dBc, 1.6 MHz |
+| wander, peak-to-peak and rms | 26.9, 5.4 ps | 18.0, 3.6 ps | 68.9, 17.0 ps |
 | chain's move over the last 500 ns | 0.09 cell | 0.04 cell | 0.21 cell |
-| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.74 |
-| FB rise and fall (divider flop, fitted clock) | 585, 318 ps | 626, 471 ps | 510, 229 ps |
+| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.73 |
+| FB rise and fall (divider flop, fitted clock) | 611, 338 ps | 656, 502 ps | 532, 243 ps |
 | Transistor run: output edges per reference, misses | 8.000, 0 | 8.000, 0 | 8.000, 0 |
 | first error, next less first, PROP step | 101.0 ps, −110.3 ps, +116 mV | 95.4 ps, −34.3 ps, +117 mV | 99.2 ps, −159.7 ps, +108 mV |
 | correction right | 1 | 1 | 1 |
@@ -111,26 +114,24 @@ corners at once beside `make loop-fit` and a step run (10 to 11 ngspice runs on 
 | reference spur; largest spur, offset | −46.7 dBc; −41.7 dBc, 50 MHz | −48.3 dBc; −48.3 dBc, 100 MHz | −44.0 dBc; **−19.2 dBc, 50 MHz** |
 | wander, peak-to-peak and rms | 10.9, 3.6 ps | 4.0, 1.2 ps | 79.2, 38.6 ps |
 | power (row) | 4.54 mW | 4.05 mW | 5.19 mW |
-| settled cell; gap to the settling run | 6.76; +0.15 | 16.75; +0.15 | 7.92; +0.18 |
+| settled cell; gap to the settling run | 6.76; +0.15 | 16.75; +0.15 | 7.92; +0.19 |
 | FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | 533, 243 ps |
-| Bench: ngspice CPU, wall | 2116 s, 1376 s | 1998 s, 1311 s | 2460 s, 1634 s |
+| Bench: ngspice CPU, wall | 2057 s, 1255 s | 1765 s, 1063 s | 2324 s, 1466 s |
 
-The CI run of commit f0ea11b printed the same figures at every corner (the benches are
-deterministic), in 2465 / 2348 / 2845 s of wall time with ten bench runs at once.
-
-With FB from the divider's own flop, the settling run's FB edges are within 30 ps of the
-transistor run's, and its static phase is within 2 ps of the transistor run's at ss_hot and 13
-to 26 ps later at tt and ff_cold. The transistor run starts at the transistor curves' landing
-and rests within 0.15 to 0.18 cell of where the settling run settles. At ff_cold the transistor
+With FB from the divider's own flop and refdiv4 on its input, the settling run's FB edges are
+within 4 ps of the transistor run's, and its static phase is within 2 ps of the transistor run's
+at ss_hot and 13 to 27 ps later at tt and ff_cold. The transistor run starts at the transistor curves' landing
+and rests within 0.15 to 0.19 cell of where the settling run settles. At ff_cold the transistor
 run shows the period-2 limit cycle of the whole loop (R43): its largest spur is −19.2 dBc at
-50 MHz with 79 ps of wander. The settling run there wanders 64 ps and its chain still moves
+50 MHz with 79 ps of wander. The settling run there wanders 69 ps and its chain still moves
 0.21 cell over the last 500 ns, which puts its largest tone at 1.6 MHz. Each bench's CPU is
 ngspice's for every deck. Alone, with its two runs side by side, a corner takes about the curves
-(150 to 200 s of CPU, two at a time) plus the settling chain: the operating points (33 to 89 s)
-and the settling run (929 to 1168 s), about 20 to 24 minutes.
+(150 to 200 s of CPU, two at a time) plus the settling chain: the operating points (about 40
+to 90 s) and the settling run (1028 s at tt, 1194 s at ff_cold in the runs above), about 18 to 25
+minutes.
 
-The fit test (`make loop-fit`: tt, every position of the fit moved by 0.2 cell, same commit and
-machine): the settling run still locks (94.9 ns, −25.5 ps, −33.7 dBc) and settles at cell 6.71
+The fit test (`make loop-fit`: tt, every position of the fit moved by 0.2 cell, on commit 0052802,
+before refdiv4 was back in the settling deck): the settling run still locks (94.9 ns, −25.5 ps, −33.7 dBc) and settles at cell 6.71
 against 6.61 unmoved, so `cell_gap_runs` reads +0.055 against +0.153 cell. The gap moves by
 0.10 cell, half the shift, because that run's chain is still moving (0.20 cell over its last
 500 ns against 0.09 unmoved): from a preset 1.2 cells off the fitted landing the integral path

@@ -50,7 +50,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R35 | `make loop` fails on a fresh clone; CI checks too few tools | simulating targets depend on the layouts; `.ci/run` checks magic, netgen, klayout, openroad, sta, PDK_ROOT and FLOW_HOME | `make loop` in a fresh clone; `.ci/run` | built (commits 6e86116, 9f3de93) |
 | R36 | Passed DAC units may be only partly on | units fully on and off at −40 and 125 °C | blocks | not built yet |
 | R37 | The noiseless loop wanders cycle to cycle | the chain's odd step and a symmetric PFD (R27, R28) | step and loop `wander_pp_ps` | printed; the whole loop at ss_hot 0.72 ps peak-to-peak over its last 50 cycles (`make loop-corners`, 6e86116); not met at tt on the step bench (`docs/step.md`) |
-| R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | loop (CI), `make loop-fit` | met for the transistor run; the settling deck it is compared with lacks refdiv4 (pending `loop_settle_refdiv`): 30 cycles from the transistor landing, 8.000 edges a reference and the right correction at every corner; static phase −51.9 / −53.2 / −50.4 ps, gap +0.15 / +0.15 / +0.18 cell to the settling run (commit 0052802); the fit moved 0.2 cell moves the gap by 0.10 cell at tt (`make loop-fit`, same commit); the whole loop stays `make loop-corners` |
+| R38 | A ten-cycle transistor run from the behavioural fit cannot show where the loop rests | the transistor run starts from the transistor curves' landing, at least 30 cycles, with static phase, spur and the settled cell's gap | loop (CI), `make loop-fit` | met: 30 cycles from the transistor landing, 8.000 edges a reference and the right correction at every corner; static phase −51.9 / −53.2 / −50.4 ps, gap +0.15 / +0.15 / +0.19 cell to the settling run, with refdiv4 back in the settling deck (loop runs of commit 775a65d); the fit moved 0.2 cell moves the gap by 0.10 cell at tt (`make loop-fit` on commit 0052802); the whole loop stays `make loop-corners` |
 | R39 | At the trimmed taps the step's start transient grows | start at most 20 ps before the steady window; tail-fitted Gi | step `transient_ps`, `gi_tail_*` | see `docs/step.md` |
 | R40 | A reset delay of plain inverters cannot hold the window over the crossings | starved delay stage | pfd.toml; `make crossings` | not built yet |
 | R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles), its model decks beside its transistor run; faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | unmet: the step at ff_cold 4358 s in the CI run of f0ea11b (3379 s of ngspice CPU), the run's last bench; jitter 942 s of ngspice CPU (1067 s of wall time) and pumpmm about 81 s a sample; CI 82 minutes |
