@@ -4,7 +4,7 @@ import numpy as np
 
 from chain import ChainGain
 from curves import NPOS, blend
-from cycle import CycleModel
+from cycle import T_REF_PS, CycleModel
 from logic import CAL_RCT, LockDetector, band_search, calibrate, read_position
 from plant import T_HOLD_NS, Plant
 from rows import Worst, chain_figures
@@ -98,7 +98,7 @@ class Case:
 
     def __init__(self, part, scale, label, n, start):
         self.curves, self.scale, self.label, self.n, self.start = part, scale, label, n, start
-        self.flags, self.margin = [], math.inf
+        self.flags, self.margin, self.phase_ps = [], math.inf, 0.0
 
     def name(self):
         return f"N={self.n} from {self.start:g} C, {self.label} ({self.curves.corner})"
@@ -127,6 +127,36 @@ def lock_path(case, code, grid):
     return rest, ("LOL" if lol else "no LOCK" if not ld.lock else None), margin, (x.min(), x.max())
 
 
+def pump_offset_ns(figures):
+    """The input phase at which PROP's step is zero (e = t_FB - t_REF, FB late positive)."""
+    if "pump_offset_sys_ps" not in figures:
+        raise KeyError("no figure pump_offset_sys_ps: the pump group did not measure its offset")
+    value = figures["pump_offset_sys_ps"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"figure pump_offset_sys_ps = {value!r} is not a finite number")
+    return value / 1000.0
+
+
+def burst(variants, t, direction, grid, chain, drift_cells, t_off):
+    """The cycle model at temperature t, every variant from its rest: the largest |e| (ps) over the
+    judged cycles, and whether the chain reached an end. A part pinned at a chain end keeps the
+    error PROP holds, (N/f - T)/Gp, and one that outruns PROP counts a whole reference period."""
+    f = [v.case.curves.row(v.code, t) * v.case.scale for v in variants]
+    kp = [v.case.curves.kp_row(v.code) for v in variants]
+    slope = np.array([np.interp(t, grid, np.gradient(v.rest, grid)) for v in variants])
+    ramp = direction * slope * RATE_C_PER_MS * 1e-5                  # cells a reference cycle
+    model = CycleModel(f, kp, [v.case.n for v in variants], [v.plant.icp_over_cp(v.cpt, t) for v in variants],
+                       [v.plant.dt_ns(v.rct, t) for v in variants], chain, t_hold_ns=T_HOLD_NS,
+                       pump_offset_ns=t_off,
+                       drift_cells=np.array([v.inj_sign for v in variants]) * drift_cells - ramp)
+    e, xs = model.run(np.zeros(BURST), model.rest(np.array([v.case.n * 100.0 for v in variants])), keep_x=True)
+    if not np.isfinite(e).all():
+        raise ValueError(f"the cycle model's phase error is not finite at {t:g} C")
+    worst = np.minimum(np.abs(e[-JUDGE:]).max(axis=0) * 1000.0, T_REF_PS)   # a slip: one period
+    reads = np.floor(xs[-JUDGE:] + 0.5)
+    return worst, ((reads <= 0) | (reads >= NPOS - 1)).any(axis=0)
+
+
 def ramp_rows(curves, table, others, chain=None, ratios=RATIOS):
     """ramp_lol_flags (distinct cases flagged), ramp_phase_err_ps, the margin in cells and the
     frozen-tap bandwidths at one corner; others: the other corners' curves."""
@@ -134,7 +164,7 @@ def ramp_rows(curves, table, others, chain=None, ratios=RATIOS):
     chain = ChainGain.from_figures(fig) if chain is None else chain
     _, dfs = chain_figures(chain)
     drift_cells = fig["inj_mv_per_cycle"] * 1e-3 / curves.vdd        # chain drift at zero error, a cycle
-    t_off = fig.get("cp_offset_ps", 0.0) / 1000.0
+    t_off = pump_offset_ns(fig)
     grid = np.arange(T_LOW, T_HIGH + 0.01, 1.0)
     notes, cases, variants, left_out = [], [], [], []
     for r in ratios:
@@ -162,36 +192,33 @@ def ramp_rows(curves, table, others, chain=None, ratios=RATIOS):
                 if flag:
                     case.flags.append(f"{flag}, position {x_lo:.1f} to {x_hi:.1f}")
             v.rest = paths[v.code][0]
-    # phase error: cycle-model bursts at every STEP_C, both directions of travel
-    worst_e, gains = 0.0, []
+    if not variants:
+        raise RuntimeError("ramp: no part judged (every band search or calibration failed)")
+    # phase error: cycle-model bursts at every STEP_C, both directions of travel, every part
+    worst_e, worst_at, gains = -math.inf, None, []
     for t in np.arange(T_LOW, T_HIGH + 0.01, STEP_C):
-        live = [v for v in variants if READ_LOW <= np.interp(t, grid, v.rest) <= READ_HIGH]
-        if not live:
-            continue
         for direction in (+1.0, -1.0):
-            f = [v.case.curves.row(v.code, t) * v.case.scale for v in live]
-            kp = [v.case.curves.kp_row(v.code) for v in live]
-            slope = np.array([np.interp(t, grid, np.gradient(v.rest, grid)) for v in live])
-            ramp = direction * slope * RATE_C_PER_MS * 1e-5              # cells a reference cycle
-            model = CycleModel(f, kp, [v.case.n for v in live], [v.plant.icp_over_cp(v.cpt, t) for v in live],
-                               [v.plant.dt_ns(v.rct, t) for v in live], chain, t_hold_ns=T_HOLD_NS,
-                               pump_offset_ns=t_off,
-                               drift_cells=np.array([v.inj_sign for v in live]) * drift_cells - ramp)
-            e, xs = model.run(np.zeros(BURST), model.rest(np.array([v.case.n * 100.0 for v in live])), keep_x=True)
-            worst_e = max(worst_e, float(np.nanmax(np.abs(e[-JUDGE:]))) * 1000.0)
-            reads = np.floor(xs[-JUDGE:] + 0.5)
-            for k in np.nonzero(((reads <= 0) | (reads >= NPOS - 1)).any(axis=0))[0]:
-                live[k].case.flags.append(f"at {t:g} C the chain reaches its end in the cycle model")
-        for v in live:
+            errors, ends = burst(variants, t, direction, grid, chain, drift_cells, t_off)
+            for v, err, end in zip(variants, errors, ends):
+                v.case.phase_ps = max(v.case.phase_ps, float(err))
+                if end:
+                    v.case.flags.append(f"at {t:g} C the chain reaches its end in the cycle model")
+            k = int(np.argmax(errors))
+            if errors[k] > worst_e:
+                worst_e, worst_at = float(errors[k]), (variants[k].case, t, "heating" if direction > 0 else "cooling")
+        for v in variants:
             x = float(np.interp(t, grid, v.rest))
-            gains.append((v.plant.gp(v.code, x, v.cpt, t), v.plant.gi(v.code, x, v.rct, 1.0, t)))
+            if READ_LOW <= x <= READ_HIGH:                               # H(z) needs the chain
+                gains.append((v.plant.gp(v.code, x, v.cpt, t), v.plant.gi(v.code, x, v.rct, 1.0, t)))
     # C1: the loop with the taps frozen at the start, through the ramp
     worst = Worst(points=4000)
     for gp, gi in {(round(a, 3), round(b, 4)) for a, b in gains}:
         for df in dfs:
             worst.add(gp, df * gi)
     flagged = [c for c in cases if c.flags]
-    notes += [f"{c.name()}: {c.flags[0]} (margin {c.margin:.2f} cells)" for c in flagged]
+    notes += [f"{c.name()}: {c.flags[0]} (margin {c.margin:.2f} cells, phase error up to {c.phase_ps:.0f} ps)"
+              for c in flagged]
+    notes.append(f"largest phase error {worst_e:.1f} ps: {worst_at[0].name()}, {worst_at[2]} at {worst_at[1]:g} C")
     margins = [c.margin for c in cases if math.isfinite(c.margin)]
     out = {"ramp_lol_flags": float(len(flagged)), "ramp_cases": float(len(cases)),
            "ramp_phase_err_ps": worst_e, "ramp_margin_cells": min(margins, default=-math.inf),
