@@ -76,7 +76,7 @@ wander that the loop and step benches judge (R37, R43), not a bandwidth. The ben
 | DAC local slope extremes | `dac_slope_min`, `dac_slope_max` (vco) | Gi at both ends in the bandwidth rows |
 | Icp/Cp at CPT 8 | `prop_gain_v_per_ns` (pump) | Gp |
 | Icp at CPT 0, 8, 15 | `icp_tap_min_ua`, `icp_ua`, `icp_tap_max_ua` (pump) | ln Icp linear over the tap between them |
-| Pump offset | `cp_offset_ps` (pump) | t_off |
+| Pump offset, the input phase at which PROP's step per cycle is zero (FB late positive, as e) | `pump_offset_sys_ps` (pump) | t_off; a missing or non-finite one fails the model |
 | Bias drift −40 to 125 °C | `bias_drift_pct` (pump) | pump and chain currents away from the corner's temperature, either sign |
 | Held-UP dt at RCT 0, 8, 15 | `dt_tap_min_ns`, `dt_ns`, `dt_tap_max_ns` (chain) | ln dt linear over the tap between them |
 | Chain gain at 5 ps to 1 ns, odd part of interleaved ±w trains over the held-UP rate | `chain_gain_w5` … `chain_gain_w1000` (chain) | g(w), linear in ln w, held past 1 ns |
@@ -155,8 +155,21 @@ position for the window's temperature. The lock detector reads the positions at 
 window while locked, as the RTL does. The phase error comes from the cycle model, run for 512
 cycles from the rest position every 15 °C of the ramp in both directions, with the curves, gains
 and drift at that temperature and the ramp's motion of the rest position as a drift. The last 256
-cycles count. `ramp_bw_*` and `ramp_peaking_max_db` are H(z) along the ramp with the taps frozen
-and every N(A).
+cycles count. Every part runs, also one whose rest has left the chain. Its chain then sits at
+the end, and PROP alone holds the frequency with a static error
+
+    e = t_off + (N/f_end − T)/Gp                 f_end: the ring at the chain's end
+
+which grows as the ring drifts on. Once that needs more than PROP's ±0.4 V, the loop slips cycles
+and the error grows without bound in the cycle model. Such a part counts one reference period
+(10,000 ps), the widest error over which a PFD pairs edges. Inside the chain the pump's offset
+hardly moves the error, since the chain integrates until its own motion stops and the offset only
+shifts its rest (the ramp rows at tt at commit dccded1, unit chain gain, with
+`pump_offset_sys_ps` set by hand: 34.886 ps at 0, 34.886 at the measured 24.7 and 34.928 at
+100 ps). The model fails when no part is judged, that is when every band search or calibration
+failed. The bench's notes name the case, direction and temperature of the largest error, and give
+each flagged case's largest error. `ramp_bw_*` and `ramp_peaking_max_db` are H(z) along the ramp
+with the taps frozen and every N(A), at the positions inside the chain.
 
 ## Results
 
@@ -188,6 +201,31 @@ figures gave the chain gains of 3 to 12 near lock, which hid the chain's zero-er
 blended parts reach 4.2 MHz and 11.7 MHz with the taps frozen at one temperature extreme, the
 finding of C1. Each corner's model takes 24 to 27 s of CPU time (`tools/model_rows.py`, 71 to
 74 s for the three corners, `/usr/bin/time`).
+
+**Every part judged (commit dccded1).** Before it, a part whose rest left the chain dropped out of
+the phase figure, the figure stayed 0 ps when no part was judged, and t_off was 0 from a figure
+the blocks bench never prints (`docs/failures/ramp-phase-dropped-pinned-parts.md`). The same tool
+with `--chain-gain 1` on the same committed figures, at 7015e3a and dccded1:
+
+| Figure | 7015e3a | dccded1 | Limit |
+|---|---|---|---|
+| ramp_lol_flags tt / ss_hot / ff_cold | 1 of 19 / 2 of 20 / 4 of 22 | same | ≤ 0 |
+| ramp_phase_err_ps tt / ss_hot / ff_cold | 34.9 / 36.6 / 37.1 | 34.9 / 36.6 / 10,000 | ≤ 200 |
+
+ramp_phase now misses at ff_cold, from three of the four cases that raise ramp_lol there: N = 5,
+7 and 8 from −40 °C, the ring scaled to the upper edge 18.49 of code 1 or 2. Heated, each ring
+reaches the chain's top (position 24.0) and then runs slower than N × 100 MHz by:
+
+| Case (ff_cold, from −40 °C) | 65 °C | 80 °C | 95 °C to 125 °C |
+|---|---|---|---|
+| N = 5, upper edge of code 1 | in the chain | −1.87 %: 1135 ps | −4.72 to −10.42 %: slips |
+| N = 7, upper edge of code 2 | −1.01 %: 570 ps | −3.76 %: slips | −6.51 to −12.02 %: slips |
+| N = 8, upper edge of code 2 | −1.01 %: 524 ps | −3.76 %: slips | −6.51 to −12.02 %: slips |
+
+The fourth, N = 6 from 125 °C at the lower edge of code 2, reaches the bottom and holds at most
+180 ps. At tt and ss_hot the flagged cases reach position 0.45 or 23.55, not the end, and their
+error stays at 20 to 37 ps. Each is the ring's drift at fixed code (R3, R29), which the model
+follows from the recorded figures.
 
 ## The chain gain against today's table
 
