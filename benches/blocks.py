@@ -51,7 +51,7 @@ def plot_curves(curves, c, path):
                 ax.plot(other["positions"], other["f_mhz"][code], "--", color=line.get_color(), lw=0.7)
     ax.axhline(400, color="grey", lw=0.5)
     ax.axhline(800, color="grey", lw=0.5)
-    ax.set_xlabel("chain position (cells passed)")
+    ax.set_xlabel("chain position (cells of charge)")
     ax.set_ylabel("frequency (MHz)")
     ax.set_title(f"Sielto VCO, {c['name']}: {curves['temp']:g} C solid; -40/27/125 C dashed", fontsize=9)
     ax.legend(fontsize=8)

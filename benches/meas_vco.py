@@ -1,17 +1,20 @@
 """VCO bench: tuning curves f(code, position, PROP, temperature), cell steps, DAC local slope,
-proportional gain, landing room, drift and power (block group vco: vco_cell, vco_bias, dac_bias,
-dac_unit, outbuf; SPICE level vco). The start-up deck is the design review's (startup(c)).
+proportional gain, landing room and the landing at ratio 8, drift and power (block group vco:
+vco_cell, vco_bias, dac_bias, dac_unit, outbuf; SPICE level vco). The start-up deck is the design
+review's (startup(c)).
 
 Fixture: VRN and VRP come from the bias leaf (EN high) on a supply of its own, so that the VCO's
-power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources. Both output
-buffers hang on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
+power is the ring's and the DAC's alone (R17). B0..B23, PROP and BAND are ideal sources, B on the
+chain's own rails as the landing decks hold it (meas_landing.bvals, R45). Both output buffers hang
+on the ring (outbuf_f with 10 fF, outbuf_o with 100 fF) on their own VDDD.
 One ngspice run per (code, temperature) sweeps the 25 chain positions with `alter` and repeated
 `tran`; at the corner's own temperature it also sweeps PROP to the ends of its working range
 and to VDD/2 +- 0.3 V (the model's Kp at every landing point). The start-up deck (R18, in
 `make review`) ramps the supply from 0 V with `uic` under bias and VCO, code 0, chain empty, PROP
 at its lower end.
 The frequency is read from the last four periods of OUTP - OUTN after a short start-up.
-Position p: cells 0 .. p-1 full (B = 0), the rest empty (B = VDD).
+Position x: cells of charge. At 0 every cell rests on VHI (chain empty), at 24 every cell is passed
+on VLO (chain full); between them the active pair sits where the chain holds it at lock.
 """
 import math
 import sys
@@ -22,9 +25,13 @@ import numpy as np
 _trapz = getattr(np, "trapezoid", None) or np.trapz
 
 try:
-    from . import ngs
+    from . import meas_landing, ngs
 except ImportError:
+    import meas_landing
     import ngs
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from logic import band_search  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 125.0)
 CODES = range(4)
@@ -58,27 +65,13 @@ def _fixture(c, code, vdd):
     ])
 
 
-def _bvals(x, vdd, analog=False):
-    """B of every cell at position x.
-    analog=False (x whole): cells below x full (B = 0), the rest empty (B = VDD).
-    analog=True: the chain's own motion, two cells together offset by VDD/2: with n = floor(x) and
-    phase x - n, cell n-1 goes VDD/2 -> 0 while cell n goes VDD -> VDD/2 (charge moved: x - 0.5 cells);
-    at whole x one pair hands over to the next."""
-    n = int(math.floor(x + 1e-9))
-    phi = x - n
-    b = []
-    for k in range(24):
-        if not analog:
-            b.append(0.0 if k < n else vdd)
-        elif k < n - 1:
-            b.append(0.0)
-        elif k == n - 1:
-            b.append(vdd / 2 * (1 - phi))
-        elif k == n:
-            b.append(vdd - vdd / 2 * phi)
-        else:
-            b.append(vdd)
-    return b
+_bvals = meas_landing.bvals                 # B on the chain's rails at position x
+VLO, VHI = meas_landing.RAILS
+
+
+def _position(bv, vdd):
+    """Chain position in cells of charge from B on the rails."""
+    return sum(min(max((VHI * vdd - b) / ((VHI - VLO) * vdd), 0.0), 1.0) for b in bv)
 
 
 def _sizes(code, points, vdd, f_top=None):
@@ -87,7 +80,7 @@ def _sizes(code, points, vdd, f_top=None):
     of f_top (Hz, one a point), or of 1.4 times the expected frequency where f_top is None."""
     out = []
     for i, (bv, prop) in enumerate(points):
-        x = sum(1 - b / vdd for b in bv)                # position, in cells
+        x = _position(bv, vdd)
         f_exp = F_EXPECT[code] * 2 ** (x / 24)
         top = 1.4 * f_exp if f_top is None else f_top[i]
         out.append((1 / (STEPS * top), 9 / (0.8 * f_exp)))
@@ -151,7 +144,7 @@ def _run_set(c, jobs):
     def top(code, temp, pts):
         if ref is None:
             return None
-        return [F_MARGIN * 1e6 * ref.f_mhz(code, sum(1 - b / vdd for b in bv), temp, prop) for bv, prop in pts]
+        return [F_MARGIN * 1e6 * ref.f_mhz(code, _position(bv, vdd), temp, prop) for bv, prop in pts]
 
     def run(batch, tops):
         ngs.run_many([(tag, _deck(c, code, temp, pts, tag, tops[tag]), ()) for tag, code, temp, pts in batch])
@@ -174,6 +167,42 @@ def _landing(curve, f, positions=None):
     if not (lf[0] <= math.log(f) <= lf[-1]):
         return None
     return float(np.interp(math.log(f), lf, pos))
+
+
+class Measured:
+    """f(code, position) in MHz at positions 0..24, as the logic's band search reads a plant
+    (landing held at the chain's ends)."""
+
+    def __init__(self, f_mhz):
+        self.f = {code: np.asarray(f, dtype=float) for code, f in enumerate(f_mhz)}
+        for code, f in self.f.items():
+            if len(f) != NPOS or not np.all(np.isfinite(f)) or np.any(f <= 0):
+                raise ValueError(f"code {code}: curve {f} is not {NPOS} frequencies")
+            if not np.all(np.diff(f) > 0):
+                raise ValueError(f"code {code}: curve {f} does not rise along the chain")
+
+    def landing(self, code, f_mhz, temp=None):
+        if temp is not None:
+            raise ValueError("the curves are at the corner's temperature only")
+        f = self.f[code]
+        return float(np.interp(math.log(f_mhz), np.log(f), np.arange(NPOS)))
+
+
+def land_at_ratio(f_mhz, n):
+    """Band, fractional position and failure flag where the band search lands f = n x 100 MHz."""
+    land = band_search(Measured(f_mhz), n)
+    return land.band, land.x, land.fail
+
+
+def range_figures(ends, temps):
+    """f_low_mhz, f_high_mhz, overlap_min_pct from ends {(code, temp): (chain empty, chain full)
+    in Hz}, the worst over the temperatures."""
+    top = max(code for code, _ in ends)
+    low = max(ends[(0, t)][0] for t in temps)
+    high = min(ends[(top, t)][1] for t in temps)
+    overlap = min(100 * (ends[(k, t)][1] - ends[(k + 1, t)][0]) / ends[(k + 1, t)][0]
+                  for k in range(top) for t in temps)
+    return {"f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6, "overlap_min_pct": overlap}
 
 
 # At the corner's own temperature every position is simulated (cell steps, the step-over-proportional
@@ -209,11 +238,7 @@ def measure(c):
     def at(code, temp, p):
         return curves[(code, temp)][where[(code, temp)].index(p)]
 
-    out = {}
-    out["f_low_mhz"] = max(at(0, t, 0) for t in temps) / 1e6
-    out["f_high_mhz"] = min(at(3, t, NPOS - 1) for t in temps) / 1e6
-    out["overlap_min_pct"] = min(100 * (at(k, t, NPOS - 1) - at(k + 1, t, 0)) / at(k + 1, t, 0)
-                                 for k in range(3) for t in temps)
+    out = range_figures({(k, t): (at(k, t, 0), at(k, t, NPOS - 1)) for k in CODES for t in temps}, temps)
     ratios, steps = [], []
     for code in CODES:
         f = curves[(code, tc)]
@@ -255,14 +280,17 @@ def measure(c):
         out[f"land{n}_cell_min"] = min(land[(target, t)][1] for t in temps)
         out[f"land{n}_cell_max"] = max(land[(target, t)][1] for t in temps)
 
-    # the 800 MHz operating point at the corner temperature: PROP ramp, DAC handover, power
-    code, x = land[(800e6, tc)]
+    # landing at ratio 8, as the logic's band search finds it at the corner's temperature
+    code, x, fail = land_at_ratio([curves[(k, tc)] / 1e6 for k in CODES], 8)
+    out["land_n8_band"], out["land_n8_cell"], out["land_n8_fail"] = code, x, float(fail)
+
+    # the 800 MHz operating point there: PROP ramp, DAC handovers, power
     p0 = int(round(x))
     p0 = min(max(p0, 1), NPOS - 2)
     dp = [-PROP_SWING, -PROP_LIN, -0.2, -0.1, 0.0, 0.1, 0.2, PROP_LIN, PROP_SWING]
     prop_pts = [(_bvals(p0, vdd), vdd / 2 + d) for d in dp]
-    xs = [p0 - 1 + k / 8 for k in range(17)]            # two cells of motion, a handover at p0
-    dac_pts = [(_bvals(xx, vdd, analog=True), vdd / 2) for xx in xs]
+    xs = [p0 - 1 + k / 8 for k in range(17)]            # two cells, handovers at p0 -+ 0.5
+    dac_pts = [(_bvals(xx, vdd), vdd / 2) for xx in xs]
     r = _run_set(c, [("vco_kp", code, tc, prop_pts), ("vco_dac", code, tc, dac_pts)])
     fp = np.array([q[0] for q in r["vco_kp"]])
     k_mid = np.polyfit(dp[2:7], fp[2:7], 1)[0]
