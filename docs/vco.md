@@ -6,6 +6,63 @@ driven by the chain's storage nodes B0..B23, and the proportional current from P
 gives the ring's lines VRN and VRP, filtered below 200 kHz. Ports are in the blocks note (Ports);
 the level `vco` keeps its port line.
 
+## Results on the chain's rails
+
+Every VCO deck of the blocks bench drives B as the chain holds it: passed cells on VLO = 0.22 VDD,
+resting cells on VHI = 0.78 VDD and the active pair where it rests at lock (design review R45,
+`docs/failures/vco-bench-b-off-rails.md`). Chain empty is every cell on VHI and chain full every
+cell on VLO. The landing at ratio 8 is the logic's band search on the curves at the corner's
+temperature, and Kp, Ko, the DAC slope and the power are measured there.
+
+Runs: `make figures` on commit b95bd43 (bench blocks at tt, ss_hot and ff_cold, one ngspice run
+each; 607 / 516 / 848 s), whose curves are committed in f985225. The ramp rows are the model's on
+those committed curves (`tools/model_rows.py` on commit f985225), with the committed trim table,
+which was fitted to the earlier curves. "Before" is the CI run of commit f0ea11b, with B at 0 V and
+VDD, and its landing is the band search on the curves committed before f985225.
+
+| Figure | Limit or target | tt | ss_hot | ff_cold | Before (tt / ss_hot / ff_cold) | Unit |
+|---|---|---|---|---|---|---|
+| `f_low_mhz` | ≤ 400 (specification) | 260.0 | 221.3 | 313.5 | 258.7 / 220.8 / 313.1 | MHz |
+| `f_high_mhz` | ≥ 800 (specification) | 1076 | 918.0 | 1206 | 1154 / 983.2 / 1296 | MHz |
+| `overlap_min_pct` | ≥ 10 (specification) | 22.2 | 22.7 | 20.2 | 34.7 / 35.0 / 32.1 | % |
+| `step_over_prop` | ≤ 1 (specification) | 0.321 | 0.296 | 0.340 | 0.326 / 0.308 / 0.339 | |
+| `kp_mhz_per_v` | (printed) | 170.6 | 108.9 | 193.1 | 125.9 / 107.3 / 141.1 | MHz/V |
+| `ko_mhz` | (printed) | 17.00 | 14.80 | 20.91 | 22.05 / 16.89 / 28.01 | MHz |
+| `land_n8_band`, `land_n8_cell` | cells 6 to 18 | 3, 6.70 | 3, 16.70 | 2, 7.87 | 2, 15.42 / 3, 13.64 / 2, 6.32 | |
+| DAC local slope over its mean (R8) | 0.7 to 1.4 | 0.66 / 1.29 | 0.74 / 1.22 | 0.69 / 1.35 | 0.91 / 1.08, 0.93 / 1.14, 0.87 / 1.15 | |
+| Cell step, smallest / largest (R4) | 2.175 to 3.625 | 1.34 / 4.11 | 1.27 / 3.38 | 1.42 / 4.56 | 2.22 / 3.50, 1.87 / 3.02, 2.37 / 3.94 | % of f |
+| Cell step, cells 1 to 22 only | 2.175 to 3.625 | 2.10 / 3.12 | 1.82 / 2.69 | 2.22 / 3.44 | | % of f |
+| Span, smallest / largest code | ≈ 2 : 1 | 1.66 / 1.99 | 1.56 / 1.82 | 1.72 / 2.12 | 1.79 / 2.24, 1.67 / 2.03, 1.86 / 2.40 | |
+| Drift, codes 0 / 1 / 2 / 3 (R3) | ≤ 10 | 5.4 / 5.3 / 4.9 / 8.1 | 12.2 / 10.6 / 5.4 / 2.2 | 11.5 / 16.8 / 20.6 / 21.0 | 5.7 / 5.1 / 5.9 / 8.9, 11.4 / 9.2 / 4.1 / 1.1, 14.0 / 18.9 / 21.9 / 21.7 | % |
+| 800 MHz: room down / up, worst temperature (R4) | ≥ 18 | 12.7 / 34.6 | 26.4 / 14.8 | 18.0 / 16.7 | 15.2 / 25.6, 26.5 / 22.9, 21.3 / 26.3 | % |
+| Power, VCO and DAC at 800 MHz | ≤ 3 at tt | 2.44 | 2.26 | 2.75 | 2.53 / 2.27 / 2.92 | mW |
+| `ramp_lol_flags` (model) | 0 (specification) | 0 of 27 | 4 of 24 | 8 of 27 | 1 / 2 / 4 | |
+| `ramp_phase_err_ps` (model) | ≤ 200 (specification) | 9.25 | 7.51 | 9.72 | 9.08 / 8.87 / 12.06 | ps |
+
+The four range rows hold at every corner. The top of the range falls by 7 % (a passed unit on VLO
+is not fully on, R36), and the overlap of adjacent codes falls from about 35 to 20 to 23 %.
+The landing at ratio 8 agrees with the gains bench (`band_n8`, `pos_n8`): 3, 6.66 at tt
+(`signoff sim signoff/sielto.toml gains --corner tt` on commit f985225, 76 s), so 0.04 cell apart.
+At ss_hot and ff_cold the gains bench was not rerun. Its last figures (`docs/gains.md`) are 3, 16.61
+and 2, 7.87, which are 0.09 and 0.00 cell away. The loop bench predicted 6.66 / 16.61 / 7.88.
+
+Not met on the rails:
+- The DAC slope dips to 0.66 at tt and 0.69 at ff_cold just after each handover. The first and
+  last cells of every code step about 0.6 and 1.3 times the others. Both show that a unit's
+  current moves mostly while its B is between VDD/2 and VLO, not linearly in the cell's charge
+  from VHI to VLO.
+- Drift at ss_hot codes 0 and 1 and at ff_cold codes 1 to 3 (R3). Room at 800 MHz, down at tt
+  and up at ss_hot and ff_cold (R4).
+- `ramp_lol` at ss_hot and ff_cold (pending before, now 4 and 8 cases).
+- With the trim table fitted to the earlier curves, `bw_max_mhz` at ss_hot reads 10.59 MHz
+  against the specification's 10. The table must be refitted (`make trim`) on these curves.
+
+![tuning curves on the rails, tt](img/tuning_tt.png)
+![tuning curves on the rails, ss_hot](img/tuning_ss_hot.png)
+![tuning curves on the rails, ff_cold](img/tuning_ff_cold.png)
+
+The sections below were measured with B at 0 V and VDD.
+
 ## Changes since the first loop
 
 | Block | Change | Why |
