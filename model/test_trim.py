@@ -48,12 +48,11 @@ def test_chain_gain_moves_rct():
     assert two.gp == one.gp and two.qp == one.qp
 
 
-def test_trim_needs_the_chain_gains(monkeypatch, tmp_path):
-    # the committed figures carry no chain gains: make trim stops rather than assume one
+def test_make_trim_writes_the_unit_gain_table(monkeypatch, tmp_path):
+    # make trim fits at the held-UP chain gain, whatever g(dt) the figures carry
     monkeypatch.setattr("sys.argv", ["trim.py", "--out", str(tmp_path / "pkg.sv")])
-    with pytest.raises(KeyError, match="chain_gain_w"):
-        trim.main()
-    assert not (tmp_path / "pkg.sv").exists()
+    trim.main()
+    assert (tmp_path / "pkg.sv").read_text().splitlines()[1:] == PKG.read_text().splitlines()[1:]
 
 
 def test_rtl_computes_the_same_taps():
@@ -77,12 +76,14 @@ def test_rtl_computes_the_same_taps():
 
 @pytest.mark.parametrize("corner", curves.CORNERS)
 def test_bandwidth_rows_at_committed_figures(corner):
-    # the table was made for a chain at unit gain; the committed figures carry no chain gain yet
+    # the table was made for a chain at unit gain
     out, problems = bandwidth_rows(Plant(curves.load(corner)), trim.read_sv(PKG), ChainGain.flat(1.0))
     assert not problems
     assert out["bw_min_mhz"] >= 5.0 and out["bw_max_mhz"] <= 10.0 and out["peaking_max_db"] <= 2.0, out
 
 
-def test_committed_figures_without_a_chain_gain_fail():
+def test_figures_without_a_chain_gain_fail():
+    record = curves.load("tt")
+    record.figures = {k: v for k, v in record.figures.items() if not k.startswith("chain_gain_w")}
     with pytest.raises(KeyError, match="chain_gain_w"):
-        bandwidth_rows(Plant(curves.load("tt")), trim.read_sv(PKG))
+        bandwidth_rows(Plant(record), trim.read_sv(PKG))

@@ -209,7 +209,8 @@ def main():
     ap.add_argument("--out", default=str(ROOT / "rtl" / "sielto_trim_pkg.sv"))
     args = ap.parse_args()
     plants = [Plant(load(c)) for c in CORNERS]
-    table = build(plants, [ChainGain.from_figures(p.curves.figures) for p in plants])
+    # held-UP chain gain until the odd step is repaired (R27): the measured g(dt) is 5 to 9 at 20 ps
+    table = build(plants, [ChainGain.flat(1.0)] * len(plants))
     write_sv(table, args.out, "make trim")
     print(f"trim: {args.out} (CAL_RCT_SLOW {table.cal_rct_slow})")
 
