@@ -18,6 +18,7 @@ ACQUIRE_CYCLES = 3000       # preset, up to four bands, two calibrations, four w
 WINDOW = 64                 # lock detector's window, CLK_CTRL cycles
 TRACK_WINDOWS = 16          # windows of tracking a try may take to LOCK
 LANDING = (6, 18)           # the band search's landing window, cells
+RELOCK_CELL = 19.6          # outside the window, inside the chain
 OUTPUTS = ("BUS_RDATA", "INIT", "PRE", "BAND", "CPT", "RCT", "RATIO", "HOLD", "FUP",
            "LOCK", "LOL", "FAIL", "REFLOST")
 SIM = os.environ.get("SIELTO_SIM", "")
@@ -147,6 +148,15 @@ def band_reference(vco, ratio_n, start_code):
         if nxt < 0 or nxt > 3 or nxt in seen:
             return seen, None
         code = nxt
+
+
+def ratio_inside(vco, end):
+    """The highest ratio whose landing leaves a code above it (end top) or below it (bottom)."""
+    for n in reversed(RATIOS):
+        _, code = band_reference(vco, n, 2 if n >= 6 else 1)
+        if code is not None and (code < 3 if end == "top" else code > 0):
+            return n
+    raise AssertionError(f"no ratio lands clear of the {end} code")
 
 
 def cal_reference(chain, k):
@@ -582,19 +592,21 @@ async def ref_lost_while_locked_drained(dut):
 
 @cocotb.test()
 async def holdover_relock_outside_window(dut):
-    """REF returns 12 % high after holdover (the ring scaled by 1/1.12): the loop relocks near
-    cell 19.6, outside the landing window, so the sequencer runs the band search again, which
-    lands mid-chain; LOCK does not rise at the relock outside the window (R32)."""
-    chain = Chain("tt", 8)
+    """REF returns high after holdover (the ring scaled so that the held code lands at cell 19.6):
+    the loop relocks outside the landing window, so the sequencer runs the band search again,
+    which lands mid-chain; LOCK does not rise at the relock outside the window (R32). The ratio
+    is the highest whose landing leaves a code above it."""
+    ratio_n = ratio_inside(Vco("tt"), "top")
+    chain = Chain("tt", ratio_n)
     b = Bench(dut, chain)
     await b.start()
-    await acquire(b)
+    await acquire(b, ratio_n)
     code = u(dut.BAND)
     chain.ref_on = False
     n = await b.until(lambda: u(dut.HOLD) == 1, 20)
     assert n is not None, "no HOLD"
     await b.cycles(50)
-    chain.vco.scale = [1 / 1.12] * 4
+    chain.vco.scale = [100.0 * ratio_n / chain.vco.f(code, RELOCK_CELL)] * 4
     relock = chain.target(code)
     assert relock > LANDING[1] + 1 and relock < NCELL - 1, f"relock at {relock:.1f}: not the case"
     chain.ref_on = True
@@ -651,18 +663,21 @@ async def status_changes_on_clk_ctrl(dut):
 async def lol_at_chain_end(dut, end):
     """The ring drifts while locked, one cell a lock window (too slow for the 3-cell jump): the
     chain follows to its end, where LOL rises, LOCK having held until then; the rerun locks in
-    another code (R12, R32: the chain-end detection)."""
-    chain = Chain("tt", 8)
+    another code (R12, R32: the chain-end detection). The ratio is the highest whose landing
+    leaves a code beyond the drift's end."""
+    ratio_n = ratio_inside(Vco("tt"), end)
+    f_target = 100.0 * ratio_n
+    chain = Chain("tt", ratio_n)
     b = Bench(dut, chain)
     await b.start()
-    await acquire(b)
+    await acquire(b, ratio_n)
     code = u(dut.BAND)
     vco = chain.vco
     cell = math.log(vco.f(code, NCELL) / vco.f(code, 0)) / NCELL    # ln f per cell
     if end == "top":                 # ring slows: the landing climbs past cell 24
-        s_end, sign = 800.0 / vco.f(code, NCELL) * math.exp(-cell), -1
+        s_end, sign = f_target / vco.f(code, NCELL) * math.exp(-cell), -1
     else:                            # ring speeds up: the landing falls past cell 0
-        s_end, sign = 800.0 / vco.f(code, 0) * math.exp(cell), 1
+        s_end, sign = f_target / vco.f(code, 0) * math.exp(cell), 1
     ramp = math.ceil(abs(math.log(s_end)) / cell * WINDOW)
     mark = len(b.log)
     for k in range(ramp + 4 * WINDOW):
@@ -677,7 +692,7 @@ async def lol_at_chain_end(dut, end):
     assert first > 0 and all(r["LOCK"] for r in log[:first]), "LOCK lost before the chain's end"
     x = log[first - 1]["x"]
     assert (x >= NCELL - 1) if end == "top" else (x <= 1), f"LOL with the chain at {x:.1f}"
-    seen, landing = band_reference(vco, 8, 2)
+    seen, landing = band_reference(vco, ratio_n, 2 if ratio_n >= 6 else 1)
     assert landing is not None and landing != code, f"the drifted curves land in {seen}, not the case"
     n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
     assert n is not None, "no LOCK after the LOL"
