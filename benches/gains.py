@@ -190,82 +190,90 @@ def icp_ua(c, taps):
     return {k: values[f"icp_k{k}"] for k in taps}
 
 
+def at_landing(n, band, x_coarse, rct_cpt, f_points, icp, prop8, dt):
+    """The figures of ratio n: f_points are f at the landing's cell and the next and at PROP -+
+    PROP_KP (MHz), icp the UP current per CPT tap, prop8 Icp/Cp at CPT 8, dt per RCT tap (ns)."""
+    f_n, f_n1, f_pl, f_ph = f_points
+    cell = min(int(math.floor(x_coarse)), 23)
+    f_land = n * 100.0
+    x = landing_in_cell(f_n, f_n1, cell, f_land)
+    if x is None:       # coarse and fine points disagree by more than a cell
+        raise ngs.BenchError(f"N={n}: {f_land:.0f} MHz is not inside cell {cell} of code {band}: "
+                             f"{f_n:.1f}, {f_n1:.1f} MHz")
+    kp_share = log_slope(f_pl, f_ph, 2 * PROP_KP)
+    ko_share = log_slope(f_n, f_n1, 1.0)
+    cpt, rct = rct_cpt
+    prop = prop8 * icp[cpt] / icp[8]                     # Icp(CPT)/Cp
+    gp, gi = gains(kp_share, prop, T_HOLD_NS, ko_share, dt[rct])
+    bw, pk = loop_response(gp, gi)
+    return {f"gp_n{n}": gp, f"gi_n{n}": gi, f"bw_n{n}_mhz": bw, f"peaking_n{n}_db": pk,
+            f"band_n{n}": band, f"pos_n{n}": x, f"cpt_n{n}": cpt, f"rct_n{n}": rct,
+            f"kp_n{n}_mhz_per_v": kp_share * f_land, f"ko_n{n}_mhz": f_n1 - f_n,
+            f"icp_n{n}_ua": icp[cpt], f"prop_n{n}_v_per_ns": prop, f"dt_n{n}_ns": dt[rct]}
+
+
+def ratio_gains(c, ratios):
+    """The loop's figures at each ratio's landing after trim, behind the real bias: gp_nN ... as
+    main prints them, with the calibration's and the pump's at CPT 8."""
+    out = {}
+    table = model_trim.read_sv()
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("SIELTO_JOBS", "2"))) as pool:   # ngspice runs at once
+        # CURVES, CALIBRATION, PUMP AT CPT = 8
+        jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
+                for code in range(4)}
+
+        def calibration():
+            guess = held_up_guess(c)
+            return guess, held_up_dt(c, [CAL_RCT, table.cal_rct_slow], "gains_cal", guess=guess)   # the retry's tap too
+        cal = pool.submit(calibration)
+        prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop", DTS_PUMP)
+        icp = pool.submit(icp_ua, c, range(16))
+        coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
+        guess, dt_known = cal.result()
+        dt_cal, dt_slow = dt_known[CAL_RCT], dt_known[table.cal_rct_slow]
+        out["dt_cal_ns"], out["dt_cal_slow_ns"] = dt_cal, dt_slow
+        calib = calibrate(dt_cal, dt_slow)      # the slow tap counts only when the chain runs out
+        out["cal_moved"], out["cal_slow"], out["cal_fail"] = calib.moved, float(calib.slow), float(calib.fail)
+        if calib.fail:
+            raise ngs.BenchError(f"calibration runs out of chain at both taps: dt {dt_cal:.2f}, {dt_slow:.2f} ns")
+
+        # LANDING AND TAPS
+        lands, taps = {}, {}
+        for n in ratios:
+            land = band_search(coarse, n)
+            if land.fail:
+                raise ngs.BenchError(f"N={n}: the band search finds no code ({land})")
+            lands[n] = land
+            taps[n] = (table.cpt(n - 4, calib.slow, calib.moved, land.band, land.pos),
+                       table.rct(n - 4, calib.slow, calib.moved, land.band, land.pos))
+
+        # AT EACH LANDING
+        vco = {}
+        for n in ratios:
+            x = lands[n].x
+            cell = min(int(math.floor(x)), 23)
+            mid = c["vdd"] / 2
+            points = [(cell, mid), (cell + 1, mid), (x, mid - PROP_KP), (x, mid + PROP_KP)]
+            vco[n] = pool.submit(vco_points, c, f"gains_n{n}", lands[n].band, points)
+        rcts = sorted({t[1] for t in taps.values()} - set(dt_known))
+        chain = pool.submit(held_up_dt, c, rcts, "gains_dt", 1.1 * dt_cal, guess=guess) if rcts else None   # a cell's dt is its tap's
+        icp, prop8 = icp.result(), prop8.result()
+        dt = {**dt_known, **(chain.result() if chain else {})}
+        for n in ratios:
+            out.update(at_landing(n, lands[n].band, lands[n].x, taps[n], vco[n].result(), icp, prop8, dt))
+    out["icp_ua"], out["prop_gain_v_per_ns"] = icp[8], prop8
+    return out
+
+
 def main():
     c = ngs.corner()
     start = time.time()
-    out = {}
-    table = model_trim.read_sv()
-    pool = ThreadPoolExecutor(max_workers=int(os.environ.get("SIELTO_JOBS", "2")))   # ngspice runs at once
-
-    # CURVES, CALIBRATION, PUMP AT CPT = 8
-    jobs = {code: pool.submit(vco_points, c, f"gains_c{code}", code, [(x, c["vdd"] / 2) for x in COARSE])
-            for code in range(4)}
-    def calibration():
-        guess = held_up_guess(c)
-        return guess, held_up_dt(c, [CAL_RCT, table.cal_rct_slow], "gains_cal", guess=guess)   # the retry's tap too
-    cal = pool.submit(calibration)
-    prop8 = pool.submit(meas_landing.prop_v_per_ns, c, 10e-9, 8, "gains_prop", DTS_PUMP)
-    icp = pool.submit(icp_ua, c, range(16))
-    coarse = Coarse(COARSE, {code: job.result() for code, job in jobs.items()})
-    guess, dt_known = cal.result()
-    dt_cal, dt_slow = dt_known[CAL_RCT], dt_known[table.cal_rct_slow]
-    out["dt_cal_ns"], out["dt_cal_slow_ns"] = dt_cal, dt_slow
-    calib = calibrate(dt_cal, dt_slow)      # the slow tap counts only when the chain runs out
-    out["cal_moved"], out["cal_slow"], out["cal_fail"] = calib.moved, float(calib.slow), float(calib.fail)
-    if calib.fail:
-        raise ngs.BenchError(f"calibration runs out of chain at both taps: dt {dt_cal:.2f}, {dt_slow:.2f} ns")
-
-    # LANDING AND TAPS
-    lands, taps = {}, {}
-    for n in RATIOS:
-        land = band_search(coarse, n)
-        if land.fail:
-            raise ngs.BenchError(f"N={n}: the band search finds no code ({land})")
-        lands[n] = land
-        taps[n] = (table.cpt(n - 4, calib.slow, calib.moved, land.band, land.pos),
-                   table.rct(n - 4, calib.slow, calib.moved, land.band, land.pos))
-
-    # AT EACH LANDING
-    vco = {}
-    for n in RATIOS:
-        x = lands[n].x
-        cell = min(int(math.floor(x)), 23)
-        mid = c["vdd"] / 2
-        points = [(cell, mid), (cell + 1, mid), (x, mid - PROP_KP), (x, mid + PROP_KP)]
-        vco[n] = pool.submit(vco_points, c, f"gains_n{n}", lands[n].band, points)
-    rcts = sorted({t[1] for t in taps.values()} - set(dt_known))
-    chain = pool.submit(held_up_dt, c, rcts, "gains_dt", 1.1 * dt_cal, guess=guess) if rcts else None   # a cell's dt is its tap's
-    icp, prop8 = icp.result(), prop8.result()
-    dt = {**dt_known, **(chain.result() if chain else {})}
-
-    per_ratio = {}
-    for n in RATIOS:
-        f_n, f_n1, f_pl, f_ph = vco[n].result()
-        cell = min(int(math.floor(lands[n].x)), 23)
-        f_land = n * 100.0
-        x = landing_in_cell(f_n, f_n1, cell, f_land)
-        if x is None:       # coarse and fine points disagree by more than a cell
-            raise ngs.BenchError(f"N={n}: {f_land:.0f} MHz is not inside cell {cell} of code {lands[n].band}: "
-                                 f"{f_n:.1f}, {f_n1:.1f} MHz")
-        kp_share = log_slope(f_pl, f_ph, 2 * PROP_KP)
-        ko_share = log_slope(f_n, f_n1, 1.0)
-        cpt, rct = taps[n]
-        prop = prop8 * icp[cpt] / icp[8]                     # Icp(CPT)/Cp
-        gp, gi = gains(kp_share, prop, T_HOLD_NS, ko_share, dt[rct])
-        bw, pk = loop_response(gp, gi)
-        per_ratio[n] = [(bw, pk)]
-        out[f"gp_n{n}"], out[f"gi_n{n}"], out[f"bw_n{n}_mhz"], out[f"peaking_n{n}_db"] = gp, gi, bw, pk
-        out[f"band_n{n}"], out[f"pos_n{n}"], out[f"cpt_n{n}"], out[f"rct_n{n}"] = lands[n].band, x, cpt, rct
-        out[f"kp_n{n}_mhz_per_v"], out[f"ko_n{n}_mhz"] = kp_share * f_land, f_n1 - f_n
-        out[f"icp_n{n}_ua"], out[f"prop_n{n}_v_per_ns"], out[f"dt_n{n}_ns"] = icp[cpt], prop, dt[rct]
-    pool.shutdown()
-    out["icp_ua"], out["prop_gain_v_per_ns"] = icp[8], prop8
-    out.update(worst(per_ratio))
+    out = ratio_gains(c, RATIOS)
+    out.update(worst({n: [(out[f"bw_n{n}_mhz"], out[f"peaking_n{n}_db"])] for n in RATIOS}))
 
     for key in sorted(out):
         print(f"{key} = {out[key]:.6g}")
     print(f"* gains at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
-
 
 if __name__ == "__main__":
     try:

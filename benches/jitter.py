@@ -18,20 +18,24 @@ Steps, each an ngspice run:
   pump       the PFD and pump deck of the pump bench at nine input phases (Icp/Cp and the reset
              overlap), and .noise of the pump: PROP in reset (mid-supply and followers) and, PROP
              held, UP and DN on.
-  chain      held-UP dt at RCT = 8 in the chain bench's fixture (Gi).
+  gains      the gains bench's figures at ratio 8 (benches/gains.py ratio_gains, beside the steps
+             above): the band search, calibration and taps of the logic, Kp, Ko, Icp/Cp and dt at
+             that landing behind the bias leaf, and Gp and Gi from them.
   fbpath     outbuf_f, the divider at /8 and the PFD, 800 MHz in: one charge kick on each node of
              the FB -> DN and REF -> UP paths at its crossing, and .noise of the devices on those
              nodes across the transition: the edges' time noise (a rectangular sensitivity).
-Then model/noise.py shapes each source by the loop (Gp, Gi from the figures above) and integrates.
+Then model/noise.py shapes each source by the loop (Gp, Gi at the taps the logic picks) and integrates.
 The reference is ideal. The chain's storage-cell noise is not a source here (docs/jitter.md).
 Prints rms_ps (the RSS of the sources), rms_ring_ps, rms_bias_ps, rms_pump_ps, rms_div_pfd_ps,
-l1m_dbc (free-running ring, 1 MHz), l1m_bias_dbc (ring and its bias), flicker_corner_mhz and the
-figures they came from; writes phase_noise_<corner>.png.
+l1m_dbc (free-running ring, 1 MHz), l1m_bias_dbc (ring and its bias), flicker_corner_mhz, the
+shaping's taps and gains under the gains bench's names (cpt_n8, rct_n8, gp_n8, gi_n8, ...) and as
+gp, gi, bw_mhz, peaking_db, and the figures they came from; writes phase_noise_<corner>.png.
 """
 import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,12 +44,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import ngs  # noqa: E402
-import meas_chain  # noqa: E402
+import gains as gains_bench  # noqa: E402
 import meas_pump  # noqa: E402
 import noise  # noqa: E402
-from loop import gains, response, stable  # noqa: E402
+from loop import stable  # noqa: E402
 
 F_TARGET = 800e6
+RATIO = 8                  # 800 MHz from the 100 MHz reference
 T_HOLD = 5e-9              # REF's high time
 NPH = 20                   # bias points of the cycle
 NKICK = 10                 # kicks a node, 40 in all: each in its own tenth of the cycle
@@ -397,19 +402,19 @@ def bias_noise(c, op):
     return vec["frequency"], g, total
 
 
-# ---------------------------------------------------------------- chain
-def held_up_dt(c):
-    """dt at RCT = 8: FUP from a preset at cell 1 in the chain bench's fixture, the mean time between
-    successive A crossings of VDD/2, the first interval (short, after the preset) left out."""
-    t0 = meas_chain.T0
-    tstop = t0 + 4.6 * meas_chain.dt_est(8)
-    lines = meas_chain._fixture(c, 1, [], [], rct=8, fup=(t0, tstop))
-    tt, v = meas_chain._run("chain_held_up", lines, tstop, [f"v(A{k})" for k in range(meas_chain.N)], "0.2n")
-    cross = np.sort(sum((meas_chain._crossings(tt, v[k], c["vdd"] / 2, t0) for k in range(meas_chain.N)), []))
-    gaps = np.diff(cross)[1:]
-    if len(gaps) < 2:
-        raise ngs.BenchError(f"chain_held_up: only {len(cross)} crossings under held UP")
-    return float(np.mean(gaps))
+# ---------------------------------------------------------------- the loop at the product's taps
+def shaping(figures, n=RATIO):
+    """The gains bench's figures of ratio n that shape the estimate; a missing or garbled one fails."""
+    names = [f"band_n{n}", f"pos_n{n}", f"cpt_n{n}", f"rct_n{n}", f"kp_n{n}_mhz_per_v", f"ko_n{n}_mhz",
+             f"icp_n{n}_ua", f"prop_n{n}_v_per_ns", f"dt_n{n}_ns", f"gp_n{n}", f"gi_n{n}", f"bw_n{n}_mhz",
+             f"peaking_n{n}_db"]
+    bad = [k for k in names if not isinstance(figures.get(k), (int, float)) or not math.isfinite(figures[k])]
+    if bad:
+        raise ngs.BenchError(f"gains at ratio {n}: no figure {', '.join(bad)}")
+    gp, gi = figures[f"gp_n{n}"], figures[f"gi_n{n}"]
+    if not stable(gp, gi) or figures[f"bw_n{n}_mhz"] <= gains_bench.BW_FAIL_MHZ:
+        raise ngs.BenchError(f"the loop at ratio {n} is not stable with Gp {gp:.3f}, Gi {gi:.4f}")
+    return {k: float(figures[k]) for k in names}
 
 
 # ---------------------------------------------------------------- pump
@@ -597,15 +602,12 @@ def plot(f, curves, c, path, f0):
     plt.close(fig)
 
 
-def estimate(c, op, sens, ring, bias, pm, dt_held, fp, png):
-    """The sources, shaped by the loop and integrated: the bench's figures."""
+def estimate(c, op, sens, ring, bias, pm, loop, fp, png, n=RATIO):
+    """The sources, shaped by the loop at ratio n's taps (loop: shaping's figures) and integrated."""
     f, r_white, r_flick, _ = ring
     fb, groups, _ = bias
     f0 = op["f0"]
-    gp, gi = gains(op["kp"] / f0, pm["gain"], T_HOLD * 1e9, op["ko"] / f0, dt_held * 1e9)
-    if not stable(gp, gi):
-        raise ngs.BenchError(f"the loop is not stable with the measured Gp {gp:.3f}, Gi {gi:.4f}")
-    bw = response(gp, gi)
+    gp, gi = loop[f"gp_n{n}"], loop[f"gi_n{n}"]
     if not (np.allclose(fb, f) and np.allclose(pm["f"], f)):
         raise ngs.BenchError("the .noise runs gave different frequency grids")
     off = (f >= 1e3) & (f <= 6.4e7)                       # the grid's points around 10 kHz to 50 MHz
@@ -638,8 +640,8 @@ def estimate(c, op, sens, ring, bias, pm, dt_held, fp, png):
         "flicker_corner_mhz": noise.flicker_corner(fo, r_white[off], r_flick[off]) / 1e6,
         "f_vco_mhz": f0 / 1e6, "code": op["code"], "cell": op["x"],
         "kp_mhz_per_v": op["kp"] / 1e6, "ko_mhz": op["ko"] / 1e6, "prop_gain_v_per_ns": pm["gain"],
-        "icp_ua": pm["icp"] * 1e6, "dt_ns": dt_held * 1e9, "gp": gp, "gi": gi,
-        "bw_mhz": bw.bandwidth_mhz, "peaking_db": bw.peaking_db, "t_overlap_ps": pm["t_ov"] * 1e12,
+        "icp_ua": pm["icp"] * 1e6, **loop, "gp": gp, "gi": gi,
+        "bw_mhz": loop[f"bw_n{n}_mhz"], "peaking_db": loop[f"peaking_n{n}_db"], "t_overlap_ps": pm["t_ov"] * 1e12,
         "df_dvcp_mhz_per_v": op["a"] / 1e6, "df_dvcn_mhz_per_v": op["b"] / 1e6,
         "isf_kmax_rad_per_fc": float(np.max(np.abs(sens["k"]))) * 1e-15,
         **{f"isf_mean_over_dc_{n.split('.')[-1]}": float(np.mean(sens["k"][j]) / op["k_dc"][j])
@@ -655,6 +657,8 @@ def main():
     c = ngs.corner()
     start = time.time()
     stamp = lambda what: print(f"* {what}: {time.time() - start:.0f} s", file=sys.stderr)  # noqa: E731
+    side = ThreadPoolExecutor(max_workers=1)               # the gains decks take the second ngspice slot
+    loop = side.submit(gains_bench.ratio_gains, c, [RATIO])
     op = vco_op(c)
     stamp("vco_op")
     sens = isf(c, op)
@@ -665,20 +669,22 @@ def main():
     stamp("bias_noise")
     pm = pump(c)
     stamp("pump")
-    dt_held = held_up_dt(c)
-    stamp("chain")
     fp = fbpath(c)
     stamp("fbpath")
-    figures = estimate(c, op, sens, ring, bias, pm, dt_held, fp, ngs.workdir() / f"phase_noise_{c['name']}.png")
+    taps = shaping(loop.result())
+    side.shutdown()
+    stamp("gains")
+    figures = estimate(c, op, sens, ring, bias, pm, taps, fp, ngs.workdir() / f"phase_noise_{c['name']}.png")
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
-    print("* an estimate: ISF and .noise at the cycle's bias points, shaped by the loop with the measured "
-          "Gp and Gi; the reference is ideal; the chain's storage-cell noise is not a source", file=sys.stderr)
+    print("* an estimate: ISF and .noise at the cycle's bias points, shaped by the loop with Gp and Gi "
+          f"at ratio {RATIO}'s taps; the reference is ideal; the chain's storage-cell noise is not a source",
+          file=sys.stderr)
     print(f"* jitter at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except ngs.BenchError as error:
+    except (ngs.BenchError, ValueError) as error:
         sys.exit(f"jitter: {error}")

@@ -112,3 +112,84 @@ def test_segment_dt_refuses_a_segment_without_whole_cells():
     t = np.arange(0, 200e-9, 10e-12)
     with pytest.raises(gains.ngs.BenchError):
         gains.segment_dt(t, ramps([35e-9, 53e-9], t), 0.9, [30e-9, 100e-9], [8])
+
+
+# AT A LANDING
+ICP = {k: 100.0 + 10.0 * k for k in range(16)}             # uA a CPT tap: 180 at CPT 8
+DT = {k: 18.0 * 1.088 ** (k - 8) for k in range(16)}      # ns a RCT tap
+
+
+def test_at_landing_known_answer():
+    f_pts = [790.0, 810.0, 800.0 * 0.985, 800.0 * 1.015]   # cell 6, cell 7, PROP -+ 0.1 V
+    out = gains.at_landing(8, 3, 6.6, (5, 9), f_pts, ICP, 0.5, DT)
+    kp_share = math.log(1.015 / 0.985) / 0.2
+    prop = 0.5 * 150.0 / 180.0
+    assert out["pos_n8"] == pytest.approx(6 + math.log(800 / 790) / math.log(810 / 790))
+    assert out["prop_n8_v_per_ns"] == pytest.approx(prop)
+    assert out["gp_n8"] == pytest.approx(kp_share * prop * 5.0)
+    assert out["gi_n8"] == pytest.approx(math.log(810 / 790) * 10.0 / DT[9])
+    assert out["kp_n8_mhz_per_v"] == pytest.approx(kp_share * 800.0)
+    assert (out["band_n8"], out["cpt_n8"], out["rct_n8"]) == (3, 5, 9)
+    assert (out["icp_n8_ua"], out["dt_n8_ns"], out["ko_n8_mhz"]) == (150.0, DT[9], 20.0)
+    assert (out["bw_n8_mhz"], out["peaking_n8_db"]) == gains.loop_response(out["gp_n8"], out["gi_n8"])
+
+
+def test_at_landing_taps_not_swapped():
+    f_pts = [790.0, 810.0, 800.0 * 0.985, 800.0 * 1.015]
+    a = gains.at_landing(8, 3, 6.6, (5, 9), f_pts, ICP, 0.5, DT)
+    b = gains.at_landing(8, 3, 6.6, (9, 5), f_pts, ICP, 0.5, DT)
+    assert b["gp_n8"] / a["gp_n8"] == pytest.approx(ICP[9] / ICP[5])
+    assert b["gi_n8"] / a["gi_n8"] == pytest.approx(DT[9] / DT[5])
+
+
+def test_at_landing_refuses_a_landing_outside_its_cell():
+    with pytest.raises(gains.ngs.BenchError):
+        gains.at_landing(8, 3, 6.6, (5, 9), [810.0, 830.0, 790.0, 810.0], ICP, 0.5, DT)
+    with pytest.raises(KeyError):
+        gains.at_landing(8, 3, 6.6, (5, 16), [790.0, 810.0, 790.0, 810.0], ICP, 0.5, DT)   # no such tap
+
+
+# THE PER-RATIO FIGURES
+def fake_decks(monkeypatch, runs):
+    """A plant of codes 1.35 apart and 3 % a cell, Kp/f 0.15 /V; every deck call recorded."""
+    def f_mhz(code, x, prop):
+        return 330.0 * 1.35 ** code * 1.03 ** x * math.exp(0.15 * (prop - 0.9))
+
+    def vco_points(c, tag, code, points):
+        runs.append(tag)
+        return [f_mhz(code, x, prop) for x, prop in points]
+
+    def held_up_dt(c, taps, name, dt8_ns=gains.DT8_NS, preset=gains.CAL_PRESET, guess=()):
+        runs.append(name)
+        return {k: DT[k] for k in taps}
+
+    monkeypatch.setattr(gains, "vco_points", vco_points)
+    monkeypatch.setattr(gains, "held_up_guess", lambda c: runs.append("gains_op27") or ["v(x.a)=0.5"])
+    monkeypatch.setattr(gains, "held_up_dt", held_up_dt)
+    monkeypatch.setattr(gains, "icp_ua", lambda c, taps: runs.append("gains_icp") or {k: ICP[k] for k in taps})
+    monkeypatch.setattr(gains.meas_landing, "prop_v_per_ns", lambda c, *a: runs.append("gains_prop") or 0.5)
+
+
+def test_ratio_gains_one_ratio_equals_the_whole_set(monkeypatch):
+    c = {"name": "tt", "vdd": 1.8}
+    runs_all, runs_8 = [], []
+    fake_decks(monkeypatch, runs_all)
+    every = gains.ratio_gains(c, range(4, 9))
+    fake_decks(monkeypatch, runs_8)
+    one = gains.ratio_gains(c, [8])
+    assert {k: v for k, v in every.items() if not any(k.endswith(f"_n{n}") or f"_n{n}_" in k for n in range(4, 8))} == one
+    assert 0.1 < one["gp_n8"] < 1.0 and 0.005 < one["gi_n8"] < 0.05
+    landings = [r for r in runs_8 if r.startswith("gains_n")]
+    assert landings == ["gains_n8"]                        # one landing deck for one ratio
+    assert sorted(r for r in runs_8 if r[:7] == "gains_c" and r[7:].isdigit()) == [f"gains_c{k}" for k in range(4)]
+
+
+def test_main_fails_on_a_missing_ratio(monkeypatch, capsys):
+    monkeypatch.setattr(gains.ngs, "corner", lambda: {"name": "tt", "vdd": 1.8})
+    fake_decks(monkeypatch, [])
+    full = gains.ratio_gains
+    monkeypatch.setattr(gains, "ratio_gains", lambda c, ratios: {k: v for k, v in full(c, ratios).items()
+                                                                 if k != "bw_n6_mhz"})
+    with pytest.raises(KeyError):
+        gains.main()
+    assert "bw_min_mhz" not in capsys.readouterr().out
