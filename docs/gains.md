@@ -25,6 +25,14 @@ the product's own start-up at each ratio N = 4 to 8:
 6. The model: Gp and Gi from `model/loop.py` `gains`, and bandwidth and peaking of H(z) from
    `response`. A loop that is unstable or has no -3 dB point prints 0 MHz and 99 dB, which fail.
 
+One function, `ratio_gains`, runs steps 1 to 6 for a given set of ratios; the bench calls it for
+N = 4 to 8, and the jitter bench for N = 8 alone, to shape its estimate at the product's taps. With
+one ratio it runs the four coarse curves, calibration, the pump at CPT 8, the pump's current per
+tap, one landing deck and a held-UP deck only when the chosen RCT is neither calibration tap. The
+refactor left the bench's output unchanged: all 75 figures at tt print the same names and values
+on commit 7015e3a and on commit 0b2b069 (`signoff sim signoff/sielto.toml gains --corner tt`,
+SIELTO_JOBS=2, 111 s of CPU and 65 s of wall time on an idle machine).
+
 | Figure | Definition | Unit |
 |---|---|---|
 | `bw_min_mhz`, `bw_max_mhz` | smallest and largest -3 dB bandwidth over N = 4 to 8 | MHz |

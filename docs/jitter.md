@@ -18,9 +18,14 @@ does to it (architecture, Loop equations and budget):
 | Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error | 1 − H |
 | Divider and PFD (3 ps) | outbuf_f, the divider's flop 0, the PFD's REF and FB paths to UP and DN | a charge kick on each of the 17 timed nodes at its crossing gives dt/dq; .noise of the devices on that node across its transition gives the edge's time variance | H |
 
-The shaping uses Gp and Gi measured in the same run: Kp and Ko from the VCO behind the real bias
-leaf at the 800 MHz landing, Icp/Cp from the pump bench's PFD-and-pump deck, dt from the chain
-bench's held-UP deck (their functions are called; no result is shared between benches).
+The shaping uses Gp and Gi at the taps the logic picks for ratio 8, behind the real bias, measured
+in the same run by the gains bench's own function (`ratio_gains` of `benches/gains.py`, called for
+N = 8 alone beside the bench's other decks): the coarse VCO curves, the band search, calibration on
+the held-UP decks, CPT and RCT from the trim package, Kp and Ko at the landing, Icp per tap and
+Icp/Cp at CPT 8, and dt at the chosen RCT. The bench prints them under the gains bench's names
+(`band_n8`, `pos_n8`, `cpt_n8`, `rct_n8`, `kp_n8_mhz_per_v`, `ko_n8_mhz`, `icp_n8_ua`,
+`prop_n8_v_per_ns`, `dt_n8_ns`, `gp_n8`, `gi_n8`, `bw_n8_mhz`, `peaking_n8_db`) and as `gp`, `gi`,
+`bw_mhz`, `peaking_db`. No result is shared between benches: each runs the decks itself.
 
 Readings that set the estimate's accuracy:
 
@@ -34,8 +39,43 @@ Readings that set the estimate's accuracy:
 - The divider's and PFD's sensitivity is taken as constant over a node's transition (10 % to 50 %).
 - The chain's storage cells (their sources' charge noise in the reset overlap, through the
   integral path) are not a source of this estimate yet; `signoff/pending` lists them.
+- The sources are measured at the bench's own 800 MHz landing (code 2, cell 16.26 at tt, the chain's
+  cells at 0 V and VDD), not at the product's (code 3, cell 6.66 on the chain's rails, `pos_n8`);
+  `kp_mhz_per_v` and `ko_mhz` are that landing's and convert PROP's noise to frequency. The pump's
+  noise decks and `icp_ua`, `prop_gain_v_per_ns`, `t_overlap_ps` are at CPT 8, where the product
+  runs at `cpt_n8`.
 
 ## Results
+
+Today's figures, at the product's taps. Runs: `signoff sim signoff/sielto.toml jitter --corner tt`
+with SIELTO_JOBS=2 on an otherwise idle machine (CPU and wall from `/usr/bin/time`), before (commit 7015e3a, shaping from the fixtures
+at CPT = RCT = 8) and after (commit 0b2b069). The sources are the same to the last digit in both
+runs; only the shaping moved. The gains bench on commit 0b2b069 at tt prints the same `cpt_n8`,
+`rct_n8`, `gp_n8`, `gi_n8` and `bw_n8_mhz`.
+
+| Figure | Limit | Before (7015e3a) | After (0b2b069) | Unit |
+|---|---|---|---|---|
+| rms_ps, 10 kHz to 50 MHz | ≤ 15 (row), ≤ 10 (stretch) | 9.108 | 8.055 | ps |
+| rms_ring_ps | | 3.65 | 3.19 | ps |
+| rms_bias_ps | | 7.99 | 7.08 | ps |
+| rms_pump_ps | | 2.40 | 2.13 | ps |
+| rms_div_pfd_ps | | 0.142 | 0.165 | ps |
+| Taps (CPT, RCT) | | 8, 8 (fixtures) | 5, 8 (code 3, cell 6.66) | |
+| Kp, Ko | | 125.1 MHz/V, 21.95 MHz | 171.7 MHz/V, 17.03 MHz | |
+| Icp/Cp, dt | | 0.492 V/ns, 18.82 ns | 0.473 V/ns, 18.80 ns | |
+| Gp, Gi | | 0.384, 0.01455 | 0.508, 0.01136 | |
+| Bandwidth, peaking | | 8.78 MHz, 0.63 dB | 12.46 MHz, 0.32 dB | |
+| CPU, wall | | 358 s, 363 s | 417 s, 376 s | |
+
+The estimate falls because the product's loop is wider than the fixture's, so it removes more of
+the ring's and its bias's noise. That bandwidth is over the specification's 10 MHz (the gains
+bench's `bw_max_mhz`, `docs/failures/gains-bandwidth-over-limit.md`). The bench's `estimate`,
+run again on the files of the run of 0b2b069 with no new ngspice run (it gives 8.055 and 9.108 ps
+at the two runs' gains), reads at the trim table's design centre, Gp 0.30 and Gi 0.016 (6.86 MHz), read 10.27 ps, and at
+Gp 0.30 with today's Gi 0.0114 (6.55 MHz) 10.59 ps. When the table is re-centred the row stays
+met and the stretch row's 10 ps is missed by about 0.3 to 0.6 ps.
+
+The sections below are the history of the estimate before the shaping moved to the product's taps.
 
 Runs: `make jitter` (`signoff sim signoff/sielto.toml jitter --corner tt`), tt, 1.8 V, 27 °C,
 800 MHz landing of code 2 (the VCO behind the bias leaf). Column A: the circuit before the VCO's
@@ -90,6 +130,12 @@ steps were, alone, on the same header and netlist (commit fe4711b): Icp/Cp 0.492
 overlap 161.24 ps as before, DN and UP edges 227.286 and 153.655 fs (153.668 before), in 141 s
 and 226 s of wall time against about 330 s and 710 s in the run above. The row's 15 minutes of
 CPU are not reached on this loaded machine; about 1100 s is expected for the whole bench.
+
+Since commit 0b2b069 the fixture's held-UP deck is gone and the gains bench's decks for ratio 8 run
+in the second ngspice slot beside the bench's own steps: 69 s of ngspice CPU (coarse curves 29 s,
+calibration 18 s, pump at CPT 8 15 s, landing 6 s, Icp per tap 1 s) against the fixture deck's 9 s.
+On an idle machine the bench took 417 s of CPU and 376 s of wall time, against 358 s and 363 s on
+commit 7015e3a.
 
 ## What the figures say
 
