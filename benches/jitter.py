@@ -3,10 +3,16 @@
 
 signoff runs it at tt (a command bench). Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 through benches/ngs.py; the VCO enters only through spice/vco.spice's ports and the bias leaf's.
+Every source is measured where the product runs at ratio 8: the gains step comes first and gives
+the landing (code, position) and the taps the logic picks.
 Steps, each an ngspice run:
-  vco_op     the bias leaf in front of the VCO; codes 2 and 3 at three chain positions, then at the
-             800 MHz landing: PROP +-0.1 V (Kp), half a cell either way (Ko), 2 uA into VCP and into
-             VCN (the frequency's sensitivity to the ring's two bias lines).
+  gains      the gains bench's figures at ratio 8 (benches/gains.py ratio_gains): the band search,
+             calibration and taps of the logic, Kp, Ko, Icp/Cp and dt at that landing behind the
+             bias leaf, and Gp and Gi from them.
+  vco_op     the bias leaf in front of the VCO at that landing, B on the chain's rails with the
+             active pair as it rests (meas_landing.bvals): PROP +-0.1 V (Kp), half a cell either
+             way (Ko), 2 uA into VCP and into VCN (the frequency's sensitivity to the ring's two
+             bias lines).
   isf        one transient, 200 steps a cycle: 40 charge kicks (10 phases on each of P2, N2, SP and
              SN of ring stage 1), 12 cycles apart; the shift of the output's zero crossings after
              each kick over its charge is the impulse sensitivity k(theta) in rad/C. The cycle
@@ -17,10 +23,8 @@ Steps, each an ngspice run:
              a*v(VCP) + b*v(VCN): the frequency noise of the ring's bias, by device.
   pump       the PFD and pump deck of the pump bench at nine input phases (Icp/Cp and the reset
              overlap), and .noise of the pump: PROP in reset (mid-supply and followers) and, PROP
-             held, UP and DN on.
-  gains      the gains bench's figures at ratio 8 (benches/gains.py ratio_gains, beside the steps
-             above): the band search, calibration and taps of the logic, Kp, Ko, Icp/Cp and dt at
-             that landing behind the bias leaf, and Gp and Gi from them.
+             held, UP and DN on; all at the CPT the logic picks, VBN from the bias leaf. No deck
+             here carries the chain's line, so RCT enters through dt alone.
   fbpath     outbuf_f, the divider at /8 and the PFD, 800 MHz in: one charge kick on each node of
              the FB -> DN and REF -> UP paths at its crossing, and .noise of the devices on those
              nodes across the transition: the edges' time noise (a rectangular sensitivity).
@@ -29,7 +33,8 @@ The reference is ideal. The chain's storage-cell noise is not a source here (doc
 Prints rms_ps (the RSS of the sources), rms_ring_ps, rms_bias_ps, rms_pump_ps, rms_div_pfd_ps,
 l1m_dbc (free-running ring, 1 MHz), l1m_bias_dbc (ring and its bias), flicker_corner_mhz, the
 shaping's taps and gains under the gains bench's names (cpt_n8, rct_n8, gp_n8, gi_n8, ...) and as
-gp, gi, bw_mhz, peaking_db, and the figures they came from; writes phase_noise_<corner>.png.
+gp, gi, bw_mhz, peaking_db, the landing and tap the sources were measured at (code, cell, cpt),
+and the figures they came from; writes phase_noise_<corner>.png.
 """
 import math
 import re
@@ -45,6 +50,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import ngs  # noqa: E402
 import gains as gains_bench  # noqa: E402
+import meas_landing  # noqa: E402
 import meas_pump  # noqa: E402
 import noise  # noqa: E402
 from loop import stable  # noqa: E402
@@ -62,6 +68,8 @@ T_START = 60               # cycles before the first kick
 SEED = 1                   # kick phases: each node's strata in a seeded random order (no train locks the ring)
 DTS_PUMP_NS = (0.0, 0.05, -0.05, 0.2, -0.2, 0.4, -0.4, 0.8, -0.8)   # the pump's gain: both signs to 0.8 ns
 STAGES = 5
+DI_OP = 2e-6               # DC current into a bias line or kicked node
+F_TOL = 0.02               # the landing's frequency on the VCO fixture against 800 MHz
 FREQS = "dec 10 1e3 1e10"  # .noise grid; offsets 10 kHz to 50 MHz lie inside
 F_WHITE = 1e9              # white part: near f0, whose harmonics fold it down (far above, the
                            # terminal resistances' noise shows through the device capacitances)
@@ -176,23 +184,19 @@ def vco_fixture(c, code, extra=()):
         f"VBAND0 band0 0 {vdd if code & 1 else 0}", f"VBAND1 band1 0 {vdd if code & 2 else 0}",
         *[f"VB{k} B{k} 0 {vdd}" for k in range(24)],
         "XVCO " + " ".join(f"B{k}" for k in range(24)) + " prop band0 band1 vrn vrp 0 outp outn vdda 0 vco",
-        "XBF outp outn yf vddd 0 outbuf", "CLF yf 0 10f",      # outbuf_f and the divider's clock input
+        "XBF outp outn yf vddd 0 outbuf", "CLF yf 0 15f",      # divider's first flop and wire, as the gains decks
         "XBO outp outn yo vddd 0 outbuf", "CLO yo 0 100f",     # outbuf_o into the pin's 100 fF
         *extra,
     ]
 
 
 def bvals(x, vdd):
-    """The chain at position x as it moves: cell n-1 from VDD/2 to 0 while cell n goes VDD to VDD/2."""
-    n = int(math.floor(x + 1e-9))
-    phi = x - n
-    return [0.0 if k < n - 1 else vdd / 2 * (1 - phi) if k == n - 1 else vdd - vdd / 2 * phi if k == n else vdd
-            for k in range(24)]
+    """B of every cell at chain position x, as the chain holds it at lock (meas_landing.bvals)."""
+    return meas_landing.bvals(x, vdd)
 
 
-def vco_sweep(c, code, points, tag, f_guess):
-    """points: (x, prop, {source: DC current}), sources INJ_SRC. One tran each (50 steps a cycle); frequency from the last
-    eight rising zero crossings, and the mean of VCP and VCN over them."""
+def vco_sweep_deck(c, code, points, tag, f_guess):
+    """The deck of vco_sweep: one tran a point, B and PROP altered between them."""
     vdd = c["vdd"]
     ctl, prev = [], None
     for i, (x, prop, inj) in enumerate(points):
@@ -205,12 +209,17 @@ def vco_sweep(c, code, points, tag, f_guess):
         ctl += [f"tran {tmax:.3e} {13 / (0.75 * f_guess):.3e} 0 {tmax:.3e}",   # settled in 4 cycles
                 f"wrdata {tag}_{i}.txt v(outp)-v(outn) v(xvco.vcp) v(xvco.vcn)"]
         prev = (bv, prop)
-    deck = "\n".join([f"* {tag}: VCO behind the bias leaf, code {code}", ngs.preamble(levels=["vco"]),
+    return "\n".join([f"* {tag}: VCO behind the bias leaf, code {code}", ngs.preamble(levels=["vco"]),
                       *vco_fixture(c, code, [f"{src} 0 {node} dc 0" for src, node in INJ_SRC.items()]),
                       f".ic v(outp)=0 v(outn)={vdd} v(xvco.p3)={vdd} v(xvco.n3)=0",
                       ".options klu",     # transients only: KLU breaks .noise
                       ".control", "set num_threads=1", "set wr_singlescale", *ctl, "echo done = 1", ".endc", ".end"])
-    ngs.run(tag, deck, expect=["done"])
+
+
+def vco_sweep(c, code, points, tag, f_guess):
+    """points: (x, prop, {source: DC current}), sources INJ_SRC. One tran each (50 steps a cycle); frequency from the last
+    eight rising zero crossings, and the mean of VCP and VCN over them."""
+    ngs.run(tag, vco_sweep_deck(c, code, points, tag, f_guess), expect=["done"])
     out = []
     for i in range(len(points)):
         d = np.loadtxt(ngs.workdir() / f"{tag}_{i}.txt")
@@ -223,25 +232,27 @@ def vco_sweep(c, code, points, tag, f_guess):
     return out
 
 
-def vco_op(c):
-    vdd = c["vdd"]
-    coarse = (4.0, 12.0, 20.0)
-    best = None
-    for code, fg in ((2, 700e6), (3, 950e6)):
-        f = [r[0] for r in vco_sweep(c, code, [(x, vdd / 2, {}) for x in coarse], f"vco_c{code}", fg)]
-        lf = np.log(f)
-        x = float(np.interp(math.log(F_TARGET), lf, coarse)) if lf[0] <= math.log(F_TARGET) <= lf[-1] else None
-        if x is not None and (best is None or abs(x - 12) < abs(best[1] - 12)):
-            best = (code, x)
-    if best is None:
-        raise ngs.BenchError("800 MHz lands between positions 4 and 20 of neither code 2 nor code 3")
-    code, x = best
-    di = 2e-6
+def landing(loop, n=RATIO):
+    """The code and position where ratio n lands, from the gains step's figures."""
+    code, x = loop[f"band_n{n}"], loop[f"pos_n{n}"]
+    if code not in range(4) or not 0.0 <= x <= 24.0:
+        raise ngs.BenchError(f"ratio {n} lands at code {code}, position {x}: not on the chain")
+    return int(code), float(x)
+
+
+def op_points(x, vdd, di=DI_OP):
+    """vco_op's points: the landing, PROP -+0.1 V, half a cell either way, di into VCP and VCN and each kicked node."""
     pts = [(x, vdd / 2, {}), (x, vdd / 2 - 0.1, {}), (x, vdd / 2 + 0.1, {}), (x - 0.5, vdd / 2, {}),
            (x + 0.5, vdd / 2, {}), (x, vdd / 2, {"IINJP": di}), (x, vdd / 2, {"IINJN": di})]
-    pts += [(x, vdd / 2, {f"IINJK{j}": di}) for j in range(len(KICK_NODES))]
-    r = vco_sweep(c, code, pts, "vco_op", F_TARGET)
+    return pts + [(x, vdd / 2, {f"IINJK{j}": di}) for j in range(len(KICK_NODES))]
+
+
+def op_figures(code, x, r, di=DI_OP, f_target=F_TARGET):
+    """Kp, Ko, the bias lines' slopes and k_dc from vco_op's results r: (f, VCP, VCN) at op_points."""
     f0, vcp0, vcn0 = r[0]
+    if abs(f0 / f_target - 1) > F_TOL:
+        raise ngs.BenchError(f"the landing (code {code}, cell {x:.2f}) runs at {f0 / 1e6:.1f} MHz on the "
+                             f"VCO fixture, not within {100 * F_TOL:.0f} % of {f_target / 1e6:.0f} MHz")
     op = dict(code=code, x=x, f0=f0, vcp=vcp0, vcn=vcn0)
     op["kp"] = (r[2][0] - r[1][0]) / 0.2                       # Hz/V
     op["ko"] = r[4][0] - r[3][0]                               # Hz a cell
@@ -252,6 +263,13 @@ def vco_op(c):
     # the mean of each kicked node's sensitivity: a DC current there, 2 pi df/dI in rad/C
     op["k_dc"] = np.array([2 * np.pi * (r[7 + j][0] - f0) / di for j in range(len(KICK_NODES))])
     return op
+
+
+def vco_op(c, loop):
+    """The VCO's operating figures at the landing of ratio 8 that the gains step found."""
+    code, x = landing(loop)
+    r = vco_sweep(c, code, op_points(x, c["vdd"]), "vco_op", F_TARGET)
+    return op_figures(code, x, r)
 
 
 # ---------------------------------------------------------------- ring: ISF and device noise
@@ -418,10 +436,52 @@ def shaping(figures, n=RATIO):
 
 
 # ---------------------------------------------------------------- pump
-def pump(c):
-    vdd = c["vdd"]
+def tap_lines(cpt, vdd):
+    """The pump's CPT inputs c0..c3 at tap cpt."""
+    if cpt not in range(16):
+        raise ngs.BenchError(f"CPT {cpt} is not a tap of the pump")
+    return [f"V{b} c{b} 0 {vdd if (int(cpt) >> b) & 1 else 0}" for b in range(4)]
+
+
+def swap_once(deck, old, new, what):
+    """The deck with its one copy of old replaced; a deck without it, or with more, fails."""
+    if deck.count(old) != 1:
+        raise ngs.BenchError(f"pump_tran: {what} found {deck.count(old)} times in the pump bench's deck")
+    return deck.replace(old, new)
+
+
+def pump_decks(vdd, cpt):
+    """The pump's decks at tap cpt behind the bias leaf: the pump bench's transient (its dts) and
+    the two .noise decks, PROP in reset and UP and DN on."""
     deck, dts = meas_pump._deck_pump_tran(vdd, DTS_PUMP_NS)
-    deck = deck.replace("\n.control", "\n.options klu\n.control", 1)      # a transient: KLU serves
+    deck = swap_once(deck, meas_pump._vbn_fixture(), f"VEN en 0 {vdd}\nXB en vbn vbp vrn vrp vdda 0 bias",
+                     "the ideal VBN")
+    deck = swap_once(deck, "V0 c0 0 0\nV1 c1 0 0\nV2 c2 0 0\nV3 c3 0 {vdd}", "\n".join(tap_lines(cpt, vdd)),
+                     "CPT 8")
+    deck = swap_once(deck, "\n.control", "\n.options klu\n.control", "the control block")   # a transient: KLU serves
+    common = [ngs.preamble(), f"VDDA vdda 0 {vdd}", f"VEN en 0 {vdd}", "XB en vbn vbp vrn vrp vdda 0 bias",
+              *tap_lines(cpt, vdd), "VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1k"]
+    deck_a = "\n".join([f"* pump_reset: PROP in reset (REF, FB low), noise on PROP, CPT {cpt}", *common,
+                        "VUP up 0 0", f"VUPB upb 0 {vdd}", "VDN dn 0 0", f"VDNB dnb 0 {vdd}", "VR ref 0 0", "VF fb 0 0",
+                        "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp", "CPL prop 0 30f",  # vco_bias's input
+                        ".control", "set num_threads=1", "set filetype=ascii", f"noise v(prop) VNIN {FREQS} 1",
+                        "setplot noise1", "write pump_reset.raw", "echo done = 1", ".endc", ".end"])
+    deck_b = "\n".join([f"* pump_on: UP and DN on, PROP held at VDD/2, noise of the current into it, CPT {cpt}",
+                        *common,
+                        f"VUP up 0 {vdd}", "VUPB upb 0 0", f"VDN dn 0 {vdd}", "VDNB dnb 0 0", f"VR ref 0 {vdd}",
+                        f"VF fb 0 {vdd}", f"VPR prop 0 {vdd / 2}", "HS so 0 VPR 1",
+                        "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",
+                        ".control", "set num_threads=1", "set filetype=ascii",
+                        "alter VDN dc=0", f"alter VDNB dc={vdd}", "op", "let icp_ua = abs(i(VPR))*1e6", "print icp_ua",
+                        f"alter VDN dc={vdd}", "alter VDNB dc=0", f"noise v(so) VNIN {FREQS} 1",
+                        "setplot noise1", "write pump_on.raw", "echo done = 1", ".endc", ".end"])
+    return deck, dts, deck_a, deck_b
+
+
+def pump(c, cpt):
+    """Icp/Cp, the reset overlap and the pump's noise at tap cpt, VBN from the bias leaf."""
+    vdd = c["vdd"]
+    deck, dts, deck_a, deck_b = pump_decks(vdd, cpt)
     tr = ngs.run("pump_tran", deck, expect=["w_up", "w_dn"])
     t, (prop,) = ngs.read_wrdata(ngs.workdir() / "pump_tran_prop.txt", 1)
     dv, dtv = [], []
@@ -433,29 +493,13 @@ def pump(c):
         dtv.append(dt)
     gain = float(np.polyfit(dtv, dv, 1)[0])               # V/ns
     t_ov = (tr["w_up"] + tr["w_dn"]) / 2
-    common = [ngs.preamble(), f"VDDA vdda 0 {vdd}", f"VEN en 0 {vdd}", "XB en vbn vbp vrn vrp vdda 0 bias",
-              "V0 c0 0 0", "V1 c1 0 0", "V2 c2 0 0", f"V3 c3 0 {vdd}", "VNIN nin 0 dc 0 ac 1", "RNIN nin 0 1k"]
-    raw_a, raw_b = ngs.workdir() / "pump_reset.raw", ngs.workdir() / "pump_on.raw"
-    deck_a = "\n".join(["* pump_reset: PROP in reset (REF, FB low), noise on PROP", *common,
-                        "VUP up 0 0", f"VUPB upb 0 {vdd}", "VDN dn 0 0", f"VDNB dnb 0 {vdd}", "VR ref 0 0", "VF fb 0 0",
-                        "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp", "CPL prop 0 30f",  # vco_bias's input
-                        ".control", "set num_threads=1", "set filetype=ascii", f"noise v(prop) VNIN {FREQS} 1",
-                        "setplot noise1", f"write {raw_a.name}", "echo done = 1", ".endc", ".end"])
-    deck_b = "\n".join(["* pump_on: UP and DN on, PROP held at VDD/2, noise of the current into it", *common,
-                        f"VUP up 0 {vdd}", "VUPB upb 0 0", f"VDN dn 0 {vdd}", "VDNB dnb 0 0", f"VR ref 0 {vdd}",
-                        f"VF fb 0 {vdd}", f"VPR prop 0 {vdd / 2}", "HS so 0 VPR 1",
-                        "XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp",
-                        ".control", "set num_threads=1", "set filetype=ascii",
-                        "alter VDN dc=0", f"alter VDNB dc={vdd}", "op", "let icp_ua = abs(i(VPR))*1e6", "print icp_ua",
-                        f"alter VDN dc={vdd}", "alter VDNB dc=0", f"noise v(so) VNIN {FREQS} 1",
-                        "setplot noise1", f"write {raw_b.name}", "echo done = 1", ".endc", ".end"])
     ngs.run("pump_reset", deck_a, expect=["done"])
     icp = ngs.run("pump_on", deck_b, expect=["done", "icp_ua"])["icp_ua"] * 1e-6
-    va, vb = read_raw(raw_a), read_raw(raw_b)
+    va, vb = read_raw(ngs.workdir() / "pump_reset.raw"), read_raw(ngs.workdir() / "pump_on.raw")
     f = va["frequency"]
     s_prop = va["onoise_spectrum"] ** 2
     s_i = float(vb["onoise_spectrum"][np.argmin(np.abs(vb["frequency"] - 1e9))] ** 2)   # white, A^2/Hz
-    return dict(gain=gain, t_ov=t_ov, f=f, s_prop=s_prop, s_i=s_i, icp=icp, cp=icp / (gain * 1e9))
+    return dict(cpt=int(cpt), gain=gain, t_ov=t_ov, f=f, s_prop=s_prop, s_i=s_i, icp=icp, cp=icp / (gain * 1e9))
 
 
 # ---------------------------------------------------------------- divider and PFD
@@ -610,6 +654,10 @@ def estimate(c, op, sens, ring, bias, pm, loop, fp, png, n=RATIO):
     gp, gi = loop[f"gp_n{n}"], loop[f"gi_n{n}"]
     if not (np.allclose(fb, f) and np.allclose(pm["f"], f)):
         raise ngs.BenchError("the .noise runs gave different frequency grids")
+    if (op["code"], op["x"]) != (loop[f"band_n{n}"], loop[f"pos_n{n}"]) or pm["cpt"] != loop[f"cpt_n{n}"]:
+        raise ngs.BenchError(f"sources at code {op['code']}, cell {op['x']:.2f}, CPT {pm['cpt']}; the loop at ratio "
+                             f"{n} runs at code {loop[f'band_n{n}']:.0f}, cell {loop[f'pos_n{n}']:.2f}, "
+                             f"CPT {loop[f'cpt_n{n}']:.0f}")
     off = (f >= 1e3) & (f <= 6.4e7)                       # the grid's points around 10 kHz to 50 MHz
     fo = f[off]
     # free-running phase noise of each source (rad^2/Hz)
@@ -638,7 +686,7 @@ def estimate(c, op, sens, ring, bias, pm, loop, fp, png, n=RATIO):
         "l1m_dbc": float(noise.l_dbc(r_white[i1m] + r_flick[i1m])),
         "l1m_bias_dbc": float(noise.l_dbc(r_white[i1m] + r_flick[i1m] + groups["ring_bias"][i1m] / f[i1m] ** 2)),
         "flicker_corner_mhz": noise.flicker_corner(fo, r_white[off], r_flick[off]) / 1e6,
-        "f_vco_mhz": f0 / 1e6, "code": op["code"], "cell": op["x"],
+        "f_vco_mhz": f0 / 1e6, "code": op["code"], "cell": op["x"], "cpt": pm["cpt"],
         "kp_mhz_per_v": op["kp"] / 1e6, "ko_mhz": op["ko"] / 1e6, "prop_gain_v_per_ns": pm["gain"],
         "icp_ua": pm["icp"] * 1e6, **loop, "gp": gp, "gi": gi,
         "bw_mhz": loop[f"bw_n{n}_mhz"], "peaking_db": loop[f"peaking_n{n}_db"], "t_overlap_ps": pm["t_ov"] * 1e12,
@@ -657,9 +705,12 @@ def main():
     c = ngs.corner()
     start = time.time()
     stamp = lambda what: print(f"* {what}: {time.time() - start:.0f} s", file=sys.stderr)  # noqa: E731
-    side = ThreadPoolExecutor(max_workers=1)               # the gains decks take the second ngspice slot
-    loop = side.submit(gains_bench.ratio_gains, c, [RATIO])
-    op = vco_op(c)
+    side = ThreadPoolExecutor(max_workers=1)               # the second ngspice slot: FB path, then the pump
+    fp = side.submit(fbpath, c)
+    taps = shaping(gains_bench.ratio_gains(c, [RATIO]))
+    stamp("gains")
+    pm = side.submit(pump, c, taps[f"cpt_n{RATIO}"])
+    op = vco_op(c, taps)
     stamp("vco_op")
     sens = isf(c, op)
     stamp("isf")
@@ -667,19 +718,15 @@ def main():
     stamp("ring_noise")
     bias = bias_noise(c, op)
     stamp("bias_noise")
-    pm = pump(c)
-    stamp("pump")
-    fp = fbpath(c)
-    stamp("fbpath")
-    taps = shaping(loop.result())
+    fp, pm = fp.result(), pm.result()
     side.shutdown()
-    stamp("gains")
+    stamp("fbpath and pump")
     figures = estimate(c, op, sens, ring, bias, pm, taps, fp, ngs.workdir() / f"phase_noise_{c['name']}.png")
     for key in sorted(figures):
         print(f"{key} = {figures[key]:.6g}")
-    print("* an estimate: ISF and .noise at the cycle's bias points, shaped by the loop with Gp and Gi "
-          f"at ratio {RATIO}'s taps; the reference is ideal; the chain's storage-cell noise is not a source",
-          file=sys.stderr)
+    print("* an estimate: ISF and .noise at the cycle's bias points, at ratio "
+          f"{RATIO}'s landing and CPT, shaped by the loop with Gp and Gi at its taps; the reference is ideal; "
+          "the chain's storage-cell noise is not a source", file=sys.stderr)
     print(f"* jitter at {c['name']}: {time.time() - start:.0f} s", file=sys.stderr)
 
 
