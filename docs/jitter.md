@@ -15,7 +15,7 @@ does to it (architecture, Loop equations and budget):
 |---|---|---|---|
 | Ring (VCO, 8 ps) | the ten devices of a ring stage, times five stages | 80 charge kicks (20 at each of P2, N2, SP, SN of stage 1) in one transient give the sensitivity k(θ); .noise of each device at 20 bias points of the cycle gives its white and flicker drain noise; S_φ = [mean(k²W) + mean(k√F)²]/(2πf)² | 1 − H |
 | Ring bias (4 ps) | the bias leaf, vco_bias (less its proportional path), dac_bias, dac_unit | .noise of the DC network on the output a·v(VCP) + b·v(VCN), a and b the frequency's measured slopes on the ring's two bias lines: frequency noise by device | 1 − H |
-| Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error | 1 − H |
+| Pumps and mid-supply (4 ps) | vco_bias's proportional transconductor and VDD/2 string; the pump (cp) in reset; the pump's current noise in the reset overlap | the same .noise on VCP and VCN; .noise of PROP in reset times Kp²; the overlap's charge noise over Cp held for T_hold as a white period error; the pump's decks at the CPT the logic picks, VBN from the bias leaf | 1 − H |
 | Divider and PFD (3 ps) | outbuf_f, the divider's flop 0, the PFD's REF and FB paths to UP and DN | a charge kick on each of the 17 timed nodes at its crossing gives dt/dq; .noise of the devices on that node across its transition gives the edge's time variance | H |
 
 The shaping uses Gp and Gi at the taps the logic picks for ratio 8, behind the real bias, measured
@@ -26,6 +26,16 @@ Icp/Cp at CPT 8, and dt at the chosen RCT. The bench prints them under the gains
 (`band_n8`, `pos_n8`, `cpt_n8`, `rct_n8`, `kp_n8_mhz_per_v`, `ko_n8_mhz`, `icp_n8_ua`,
 `prop_n8_v_per_ns`, `dt_n8_ns`, `gp_n8`, `gi_n8`, `bw_n8_mhz`, `peaking_n8_db`) and as `gp`, `gi`,
 `bw_mhz`, `peaking_db`. No result is shared between benches: each runs the decks itself.
+
+The sources are measured where the product runs at ratio 8. The gains step runs first; its landing
+(`band_n8`, `pos_n8`) sets the VCO fixture of the operating-point, ISF and bias-noise decks, with every
+B where the chain holds it at lock (passed cells on VLO = 0.22 VDD, resting cells on VHI = 0.78 VDD,
+the active pair as it rests; the landing decks' own `bvals`), and its `cpt_n8` sets the pump's
+transient and .noise decks, behind the bias leaf. The bench prints that landing and tap as `code`,
+`cell` and `cpt` and fails when they differ from the shaping's, or when the fixture at the landing
+runs more than 2 % off 800 MHz. Kp and Ko are read again at the landing on the fixture (`kp_mhz_per_v`,
+`ko_mhz`), and Kp converts PROP's noise to frequency. No deck of this bench carries the chain's line
+(refcur and the cells), so RCT enters the estimate only through dt in Gi.
 
 Readings that set the estimate's accuracy:
 
@@ -39,15 +49,64 @@ Readings that set the estimate's accuracy:
 - The divider's and PFD's sensitivity is taken as constant over a node's transition (10 % to 50 %).
 - The chain's storage cells (their sources' charge noise in the reset overlap, through the
   integral path) are not a source of this estimate yet; `signoff/pending` lists them.
-- The sources are measured at the bench's own 800 MHz landing (code 2, cell 16.26 at tt, the chain's
-  cells at 0 V and VDD), not at the product's (code 3, cell 6.66 on the chain's rails, `pos_n8`);
-  `kp_mhz_per_v` and `ko_mhz` are that landing's and convert PROP's noise to frequency. The pump's
-  noise decks and `icp_ua`, `prop_gain_v_per_ns`, `t_overlap_ps` are at CPT 8, where the product
-  runs at `cpt_n8`.
+- `prop_gain_v_per_ns` is the slope over the pump deck's nine phases (±0.8 ns) and reads 0.385 V/ns
+  at CPT 5, where the gains bench's fit over ±0.1 to ±0.4 ns reads 0.473 V/ns: the pump's step per ns
+  falls from about 0.6 at 0.2 ns to 0.35 at 0.8 ns. It only sets Cp for the overlap's charge noise;
+  with the gains bench's Cp (0.338 pF against 0.415) the held step's share grows from 0.23 to 0.28 ps.
 
 ## Results
 
-Today's figures, at the product's taps. Runs: `signoff sim signoff/sielto.toml jitter --corner tt`
+Today's figures: the sources at the product's landing and CPT. Runs: `signoff sim
+signoff/sielto.toml jitter --corner tt --out build/sim-jitter-tt2` with SIELTO_JOBS=2 on commit
+4d5435e, against the run of commit 0b2b069 (the sources at the bench's own landing, the shaping
+already at the product's taps). Gp, Gi and the taps are the same in both runs.
+
+| Figure | Limit | Before (0b2b069) | After (4d5435e) | Unit |
+|---|---|---|---|---|
+| rms_ps, 10 kHz to 50 MHz | ≤ 15 (row), ≤ 10 (stretch) | 8.055 | 8.871 | ps |
+| rms_ring_ps | | 3.19 | 3.20 | ps |
+| rms_bias_ps | | 7.08 | 7.75 | ps |
+| rms_pump_ps | | 2.13 | 2.90 | ps |
+| rms_div_pfd_ps | | 0.165 | 0.165 | ps |
+| Sources' landing (code, cell), B | | 2, 16.26, 0 V and VDD | 3, 6.66, the chain's rails | |
+| f_vco_mhz at that landing | | 801.6 | 800.8 | MHz |
+| Kp, Ko at that landing | | 125.1 MHz/V, 21.95 MHz | 171.4 MHz/V, 17.04 MHz | |
+| The pump's decks: CPT, VBN | | 8, ideal 10 µA in the transient | 5, bias leaf | |
+| icp_ua, prop_gain_v_per_ns, t_overlap_ps | | 205.5, 0.492, 161.2 | 159.8, 0.385, 161.3 | |
+| Held PROP step from the overlap | | 169 | 214 | fs |
+| l1m_dbc, l1m_bias_dbc | | −89.6, −81.4 | −89.7, −81.3 | dBc/Hz |
+| flicker_corner_mhz | | 2.30 | 2.21 | MHz |
+| Deck CPU (ngspice), bench CPU, wall | | 418 s, 417 s, 376 s | 440 s, 439 s, 287 s | |
+
+The gains figures of both runs are the gains bench's at tt (`cpt_n8` 5, `rct_n8` 8, Gp 0.508,
+Gi 0.0114, 12.46 MHz), and the landing's own Kp and Ko agree with `kp_n8_mhz_per_v` (171.7) and
+`ko_n8_mhz` (17.03) within 0.2 %. The ring's share does not move. The ring bias and the
+proportional path grow because code 3 turns on band fingers XF1 and XF3 of vco_bias (1.16 and 1.06 ps,
+8 fs before) and runs the fold, the summing diodes and XMNB and XMNC at more current (XPZ 1.72 to
+2.12 ps, XND 1.69 to 2.20, XMNB and XMNC 1.14 to 1.55 each), while the DAC's tail filter resistor
+falls from 1.46 to 0.48 ps with fewer units on at cell 6.66. Of the pumps' 2.90 ps, the proportional
+transconductor and VDD/2 string give 2.89 (2.12 before), PROP in reset 0.17 and the held step 0.23;
+the pump's own noise stays small at either tap. These per-device figures come from the two runs'
+.noise files shaped at the same Gp and Gi, with no new ngspice run.
+
+The bench's `estimate`, run again on the files of the run of 4d5435e with no new ngspice run (it
+gives 8.871 ps at that run's gains), reads 11.29 ps at the trim table's design centre, Gp 0.30 and
+Gi 0.016 (6.86 MHz; ring 4.14, ring bias 9.85, pumps 3.65 ps), and 11.54 ps at Gp 0.30 with today's
+Gi 0.0114 (6.55 MHz), against 10.27 and 10.59 ps with the sources at the bench's own landing. When
+the table is re-centred the row stays met by about 3.5 ps and the stretch row's 10 ps is missed by
+about 1.3 to 1.5 ps.
+
+The plot is the run of commit 4d5435e (jitter bench, tt):
+
+![phase noise by source at tt](img/phase_noise_tt.png)
+
+Bench time: the 16 s of the bench's own coarse VCO decks are gone (the gains step's curves give
+the landing); the VCO operating point took 36 s (25 s before) and the pump's transient, now behind the
+bias leaf, 54 s (42 s), on a machine with a load of about 5 to 6 on 8 cores. The gains step now runs
+first, the FB path and then the pump beside it in the second slot, so the wall time fell.
+
+The figures below are the shaping's move to the product's taps, with the sources still at the
+bench's own landing. Runs: `signoff sim signoff/sielto.toml jitter --corner tt`
 with SIELTO_JOBS=2 on an otherwise idle machine (CPU and wall from `/usr/bin/time`), before (commit 7015e3a, shaping from the fixtures
 at CPT = RCT = 8) and after (commit 0b2b069). The sources are the same to the last digit in both
 runs; only the shaping moved. The gains bench on commit 0b2b069 at tt prints the same `cpt_n8`,
@@ -72,8 +131,8 @@ the ring's and its bias's noise. That bandwidth is over the specification's 10 M
 bench's `bw_max_mhz`, `docs/failures/gains-bandwidth-over-limit.md`). The bench's `estimate`,
 run again on the files of the run of 0b2b069 with no new ngspice run (it gives 8.055 and 9.108 ps
 at the two runs' gains), reads at the trim table's design centre, Gp 0.30 and Gi 0.016 (6.86 MHz), read 10.27 ps, and at
-Gp 0.30 with today's Gi 0.0114 (6.55 MHz) 10.59 ps. When the table is re-centred the row stays
-met and the stretch row's 10 ps is missed by about 0.3 to 0.6 ps.
+Gp 0.30 with today's Gi 0.0114 (6.55 MHz) 10.59 ps (with the sources at the product's landing:
+11.29 and 11.54 ps, above).
 
 The sections below are the history of the estimate before the shaping moved to the product's taps.
 
@@ -102,9 +161,7 @@ source (commit 304cf53, `signoff sim signoff/sielto.toml jitter --corner tt --ou
 | Held PROP step from the overlap (per cycle) | | 141 | 167 | 175 | fs |
 | Kicks' mean over DC mean, P2 / N2 / SP / SN | 1 if the kicks had settled | 0.29 / 0.67 / −3.4 / 3.8 | 3.83 / 2.12 / −0.02 / 1.82 | −0.82 / −0.44 / 1.60 / 0.60 | |
 
-![phase noise by source at tt](img/phase_noise_tt.png)
-
-## Bench time
+## Bench time, before the product's taps
 
 The bench's cost is set by the ISF transient (200 steps a cycle of 800 MHz), the VCO points and the
 FB path's two transients. To bring it towards 15 minutes of CPU at tt the method stays and its runs
@@ -136,6 +193,8 @@ in the second ngspice slot beside the bench's own steps: 69 s of ngspice CPU (co
 calibration 18 s, pump at CPT 8 15 s, landing 6 s, Icp per tap 1 s) against the fixture deck's 9 s.
 On an idle machine the bench took 417 s of CPU and 376 s of wall time, against 358 s and 363 s on
 commit 7015e3a.
+Since commit 4d5435e the gains decks run first, in both slots, and the FB path and the pump run in
+the second slot beside the VCO's operating point and the ISF (Results above).
 
 ## What the figures say
 
@@ -147,7 +206,7 @@ mirror 1.7, the summing diodes 1.4 each and their resistors 1.4 each), dac_bias 
 line's filter resistor 1.5, the tails about 0.4 each) and the bias leaf 1.8 ps. The DAC's fold of
 VRP is gone from the list. The ring's flicker corner reads 1.69 MHz (2.93 in column B) with the
 ring's devices unchanged; the cause was not isolated (the VCP and VCN lines are stiffer now, their
-diodes two and four times wider). The plot is from column C's run. Without the fold (attempt 3,
+diodes two and four times wider). Without the fold (attempt 3,
 commit a973b10) the estimate read 8.66 ps with the ring bias at 7.24 ps, but the VCO's drift at
 ff_cold grew from 21 to 27 %.
 

@@ -12,5 +12,7 @@
   `bw_n8_mhz`, equal to the gains bench's at tt. On commit 0b2b069 the estimate reads 8.055 ps
   against 9.108 ps before, with the same sources.
 - Left: the sources are still measured at the bench's own landing (code 2, cell 16.26, the chain's
-  cells at 0 V and VDD) and the pump's noise at CPT 8; the product's bandwidth at these taps is over
-  the specification's 10 MHz, and at the trim table's centre (Gp 0.30) the same spectra read 10.27 ps.
+  cells at 0 V and VDD) and the pump's noise at CPT 8 (at the product's since commit 4d5435e: the
+  failure note on the noise sources measured where the product does not run); the product's
+  bandwidth at these taps is over the specification's 10 MHz, and at the trim table's centre
+  (Gp 0.30) the same spectra read 10.27 ps.
