@@ -14,9 +14,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
 import meas_landing  # noqa: E402
 
+MODEL = Path(__file__).resolve().parent.parent / "model"
+
+
+def model_module(name):
+    """A module of model/. Its folder goes first on the path for the import only: it holds a loop.py
+    and this one a logic.py of their own."""
+    import importlib
+    saved = list(sys.path)
+    sys.path.insert(0, str(MODEL))
+    try:
+        return importlib.import_module(name)
+    finally:
+        sys.path[:] = saved
+
+
+logic = model_module("logic")
+
 F_OUT = 800.0        # MHz, ratio 8
 RATIO = 4            # N = 4 + RATIO = 8
-TAP = 8              # middle tap of CPT and RCT: untrimmed
+TAP = 8              # middle tap of CPT and RCT (LOOP_TAPS=middle, the stand-ins)
 T_REL = 2e-9         # INIT's fall (the release) in both passes
 T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
 T_RUN = float(os.environ.get("LOOP_US", "1")) * 1e-6   # after the release: lock, then the 500 ns window
@@ -48,7 +65,7 @@ def ref_source(vdd, t_first, t_ref):
 
 
 def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RATIO, ics=(), step=25e-12,
-         init=None, hold=None, osc=None, cpt=TAP, rct=TAP):
+         init=None, hold=None, osc=None, *, cpt, rct):
     """The loop's deck. t_ref0: the first reference edge of a 100 MHz pulse, or the REF source's lines;
     init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low; osc: the
     fitted oscillator's subcircuit, which makes it the settling run's deck (sielto_settle)."""
@@ -282,6 +299,86 @@ def plot(w, ref, e, t_rel, path, title):
     plt.close(f)
 
 
+# ---- TAPS: as the logic picks them for ratio 8 from what the bench measures ----
+
+def tap_table():
+    """The committed tap table (rtl/sielto_trim_pkg.sv, read by model/trim.py)."""
+    return model_module("trim").read_sv()
+
+
+def calibration(c, cal_rct_slow, dt=meas_landing.dt_ns):
+    """The sequencer's calibration on held-UP dt from its own preset: dt at CAL_RCT, and at the slow
+    tap only when the chain runs out at CAL_RCT. Returns dt_cal, dt_slow (None when not run) and
+    the logic's Calibration."""
+    cell = logic.CAL_PRESET + 1      # dt_ns presets one cell below: from cell CAL_PRESET
+    dt_cal = dt(c, cell, rct=logic.CAL_RCT, name="loop_cal")
+    if not (math.isfinite(dt_cal) and dt_cal > 0):
+        raise ngs.BenchError(f"calibration: held-UP dt {dt_cal} ns at RCT {logic.CAL_RCT}")
+    dt_slow = None
+    if logic.read_position(logic.CAL_PRESET + logic.CAL_CYCLES * logic.T_REF_NS / dt_cal) >= logic.TOP:
+        dt_slow = dt(c, cell, rct=cal_rct_slow, name="loop_cal_slow")
+        if not (math.isfinite(dt_slow) and dt_slow > 0):
+            raise ngs.BenchError(f"calibration: held-UP dt {dt_slow} ns at the slow tap RCT {cal_rct_slow}")
+    cal = logic.calibrate(dt_cal, dt_cal if dt_slow is None else dt_slow)
+    if cal.fail:
+        raise ngs.BenchError(f"calibration runs out of chain at both taps: dt {dt_cal:.2f}, {dt_slow:.2f} ns")
+    return dt_cal, dt_slow, cal
+
+
+def pick_taps(table, cal, band, land):
+    """CPT and RCT for ratio 8 from the landed code, the position the logic reads there and the
+    cells calibration moved."""
+    pos = logic.read_position(land)
+    return table.cpt(RATIO, cal.slow, cal.moved, band, pos), table.rct(RATIO, cal.slow, cal.moved, band, pos)
+
+
+class Landings:
+    """The measured curves as the logic's band search reads them (log interpolation)."""
+
+    def __init__(self, curves):
+        self.curves = curves
+
+    def landing(self, band, f_mhz, temp=None):
+        pos, f = self.curves[band]
+        if not np.all(np.diff(f) > 0):
+            raise ngs.BenchError(f"code {band}'s curve is not monotonic: {f}")
+        return float(np.interp(math.log(f_mhz), np.log(f), pos))
+
+
+def taps_mode():
+    mode = os.environ.get("LOOP_TAPS", "product")
+    if mode not in ("product", "middle"):
+        raise ngs.BenchError(f"LOOP_TAPS is '{mode}': 'product' (the default) or 'middle'")
+    return mode
+
+
+def start_calibration(c, pool):
+    """The calibration's decks, submitted to run beside the curves' (None at the middle taps)."""
+    if taps_mode() == "middle":
+        return None
+    table = tap_table()
+    return table, pool.submit(calibration, c, table.cal_rct_slow)
+
+
+def taps(curves, band, land, job, f_ref=100.0):
+    """CPT, RCT and their figures: the product's from the calibration job, or the middle taps. The
+    bench's code must be the one the logic's band search picks on the same curves."""
+    if job is None:
+        return TAP, TAP, dict(cpt=TAP, rct=TAP, taps_middle=1.0)
+    found = logic.band_search(Landings(curves), RATIO + 4, scale=100.0 / f_ref)
+    if found.fail or found.band != band:
+        raise ngs.BenchError(f"the logic's band search ends in code {found.band} (fail {found.fail}), "
+                             f"the bench's landing is in code {band}")
+    table, cal_job = job
+    dt_cal, dt_slow, cal = cal_job.result()
+    cpt, rct = pick_taps(table, cal, band, land)
+    fig = dict(cpt=cpt, rct=rct, taps_middle=0.0, dt_cal_ns=dt_cal, cal_moved=cal.moved,
+               cal_slow=1.0 if cal.slow else 0.0, landing_read=logic.read_position(land))
+    if dt_slow is not None:
+        fig["dt_cal_slow_ns"] = dt_slow
+    return cpt, rct, fig
+
+
 # ---- THE SETTLING RUN: fitted oscillator and divider, every other block transistors ----
 
 def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
@@ -318,14 +415,14 @@ def osc_fit(vdd, pos, f_mhz, props, gains, shift=0.0):
         ".ends osc_fit"])
 
 
-def settling_run(c, band, land, f_ref, fit, guess=()):
+def settling_run(c, band, land, f_ref, fit, cpt, rct, guess=()):
     """The preset one cell below the landing, the first reference edge 2 ns before a feedback edge.
     guess: where the operating point's Newton starts (at ff_cold ngspice otherwise falls back to
     a transient operating point of about 13 minutes)."""
     vdd, t_ref, t_rel = c["vdd"], 1e-6 / f_ref, T_REL
     preset = int(round(land)) - 1
     d = deck(c, False, band, preset, t_rel, 1e-3, t_rel + T_PASS1_TRANS, "settle_preset", t_ref, osc=fit,
-             step=SETTLE_STEP)
+             step=SETTLE_STEP, cpt=cpt, rct=rct)
     ics = start_state("settle_op", d, least=200, guess=guess)
     pre = simulate(c, "settle_preset", with_state(d, ics), t_rel + T_PASS1_TRANS)
     fb = rising(pre["t"], pre["fb"], vdd / 2)
@@ -335,7 +432,7 @@ def settling_run(c, band, land, f_ref, fit, guess=()):
     t_ref0 = float(later[0]) - 2e-9
     t_stop = t_rel + T_SETTLE
     w = simulate(c, "settle", with_state(deck(c, False, band, preset, t_rel, t_ref0, t_stop, "settle", t_ref, osc=fit,
-                                              step=SETTLE_STEP), ics), t_stop)
+                                              step=SETTLE_STEP, cpt=cpt, rct=rct), ics), t_stop)
     out = phase_edges(w["t"], w["out"] + F_OUT * 1e6 * w["t"], t_rel + 1e-9)
     fig, ref, e = analyse(w, vdd, t_rel, t_ref0, t_ref, out=out, least=int(T_SETTLE / t_ref) - 4)
     fig.pop("power_mw")
@@ -343,13 +440,13 @@ def settling_run(c, band, land, f_ref, fit, guess=()):
     fig["fb_rise_ps"], fig["fb_fall_ps"] = transition_ps(w["t"], w["fb"], vdd)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_settle_{c['name']}.png",
          f"Sielto settling run (fitted oscillator and divider), {c['name']}: band {band}, predicted {land:.2f}, "
-         f"preset {preset}")
+         f"preset {preset}, CPT {cpt}, RCT {rct}")
     return fig
 
 
 # ---- THE TRANSISTOR RUN: every block transistors, started in lock ----
 
-def transistor_decks(c, band, land, f_ref):
+def transistor_decks(c, band, land, f_ref, cpt, rct):
     """The transistor run's decks: chain, active pair and PROP at the transistor curves' landing;
     HOLD until 2 ns before the first reference edge."""
     vdd, t_ref = c["vdd"], 1e-6 / f_ref
@@ -358,7 +455,8 @@ def transistor_decks(c, band, land, f_ref):
 
     def tdeck(name, t_stop, hold_until, t_first):
         hold = f"Vhold HOLD 0 PWL(0 {vdd} {hold_until:.9e} {vdd} {hold_until + 50e-12:.9e} 0)"
-        return deck(c, False, band, preset, 1.0, t_first, t_stop, name, t_ref, init=init, hold=hold)
+        return deck(c, False, band, preset, 1.0, t_first, t_stop, name, t_ref, init=init, hold=hold, cpt=cpt,
+                    rct=rct)
     return tdeck
 
 
@@ -416,27 +514,39 @@ def judge_short(w, vdd, ref, e, t_ref, judged):
 def two_runs(c, start):
     """The specification's two-run form: the settling run and the transistor run."""
     props = [c["vdd"] / 2 + d for d in PROP_POINTS]
-    curves, band, land, f_prop = meas_landing.curves(c, F_OUT, props=props, coarse=6)
+    jobs = int(os.environ.get("SIELTO_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        cal = start_calibration(c, pool)
+        curves, band, land, f_prop = meas_landing.curves(c, F_OUT, props=props, coarse=6)
+        cpt, rct, tap_fig = taps(curves, band, land, cal)
     f_mid = f_prop[PROP_POINTS.index(0.0)]
     gains = [f / f_mid for f in f_prop]
     pos, f = curves[band]
     shift = float(os.environ.get("LOOP_FIT_SHIFT", "0"))
     fit = osc_fit(c["vdd"], pos, f, props, gains, shift)
     (ngs.workdir() / "osc_fit.spice").write_text(fit + "\n")
-    print(f"* band {band}, 800 MHz lands at cell {land:.2f}; fitted on {len(pos)} positions and "
-          f"{len(props)} PROP points, shift {shift:+.2f} cell", file=sys.stderr)
+    print(f"* band {band}, 800 MHz lands at cell {land:.2f}; CPT {cpt}, RCT {rct}; fitted on {len(pos)} "
+          f"positions and {len(props)} PROP points, shift {shift:+.2f} cell", file=sys.stderr)
     f_ref = F_OUT / 8
-    jobs = int(os.environ.get("SIELTO_JOBS", "2"))
-    tdeck = transistor_decks(c, band, land, f_ref)
+    tdeck = transistor_decks(c, band, land, f_ref, cpt, rct)
     op = start_state("trans_op", tdeck("trans_pass1", T_PASS1_TRANS, 1.0, T_PROBE))
     with ThreadPoolExecutor(max_workers=min(jobs, 2)) as pool:
-        settle = pool.submit(settling_run, c, band, land, f_ref, fit, shared_guess(op))
+        settle = pool.submit(settling_run, c, band, land, f_ref, fit, cpt, rct, shared_guess(op))
         trans = pool.submit(transistor_run, c, land, f_ref, tdeck, op)
         s = settle.result()
         t, ref, e = trans.result()
+    fig = combine(s, t, gains, land, shift)
+    fig.update(tap_fig)
+    fig["band"] = band
+    return fig
+
+
+def combine(s, t, gains, land, shift):
+    """The bench's figures from the settling run's s and the transistor run's t: the rows' under
+    their own names, every other one suffixed with its run."""
     kp_sign = np.sign(gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)])
     right = t["prop_step_mv"] * kp_sign > 0 and t["error_change_ps"] < 0 and t["first_error_ps"] > 0
-    # the rows' figures are the settling run's, printed again under its name
+    t = dict(t)
     fig = {k: s[k] for k in ("locked", "lock_time_ns", "static_phase_ps", "spur_dbc") if k in s}
     fig.update({f"{k}_settle": v for k, v in s.items()})
     fig["landing_gap_cells_settle"] = s["final_position"] - land
@@ -445,9 +555,14 @@ def two_runs(c, start):
     fig.update(correction_right_transistor=1.0 if right else 0.0,
                landing_gap_cells_transistor=t["final_position"] - land,
                cell_gap_runs=t["final_position"] - s["final_position"],
-               band=band, landing_cell=land, fit_shift_cells=shift, kp_rel_per_v=float(
+               landing_cell=land, fit_shift_cells=shift, kp_rel_per_v=float(
                    (gains[PROP_POINTS.index(0.2)] - gains[PROP_POINTS.index(-0.2)]) / 0.4))
     return fig
+
+
+def report(fig):
+    """The figures as signoff reads them, one `name = number` a line."""
+    return "\n".join(f"{key} = {fig[key]:.6g}" for key in sorted(fig))
 
 
 def whole(c, args):
@@ -455,23 +570,27 @@ def whole(c, args):
     quarter = os.environ.get("LOOP_LANDING")
     if args.standin:
         band, land, f_ref = 0, 24 * np.log2(F_OUT / 560.0), 100.0
+        cpt, rct, tap_fig = TAP, TAP, dict(cpt=TAP, rct=TAP, taps_middle=1.0)
     else:
-        curves, band, land = meas_landing.curves(c, F_OUT)
-        f_ref = 100.0
-        if quarter:
-            # the reference that puts the landing at the fraction `quarter` of its cell
-            x = np.floor(land) + float(quarter)
-            pos, f = curves[band]
-            f_ref = float(np.exp(np.interp(x, pos, np.log(f)))) / 8
-            land = x
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            cal = start_calibration(c, pool)
+            curves, band, land = meas_landing.curves(c, F_OUT)
+            f_ref = 100.0
+            if quarter:
+                # the reference that puts the landing at the fraction `quarter` of its cell
+                x = np.floor(land) + float(quarter)
+                pos, f = curves[band]
+                f_ref = float(np.exp(np.interp(x, pos, np.log(f)))) / 8
+                land = x
+            cpt, rct, tap_fig = taps(curves, band, land, cal, f_ref=f_ref)
     t_ref = 1e-6 / f_ref
     preset = int(round(land)) - 1
-    print(f"* band {band}, {8 * f_ref:.1f} MHz lands at cell {land:.2f}, preset {preset}, REF {f_ref:.3f} MHz",
-          file=sys.stderr)
+    print(f"* band {band}, {8 * f_ref:.1f} MHz lands at cell {land:.2f}, preset {preset}, REF {f_ref:.3f} MHz, "
+          f"CPT {cpt}, RCT {rct}", file=sys.stderr)
     # Pass 0: the preset's operating point (INIT high: the ring stopped, the divider cleared).
     # Pass 1: the release with no REF, to find the feedback's first edges from the stopped ring.
     t_rel = T_REL
-    d = deck(c, args.standin, band, preset, t_rel, 1e-3, t_rel + T_PASS1, "loop_preset", t_ref)
+    d = deck(c, args.standin, band, preset, t_rel, 1e-3, t_rel + T_PASS1, "loop_preset", t_ref, cpt=cpt, rct=rct)
     ics = start_state("loop_op", d)
     pre = simulate(c, "loop_preset", with_state(d, ics), t_rel + T_PASS1)
     fb = rising(pre["t"], pre["fb"], c["vdd"] / 2)
@@ -487,16 +606,17 @@ def whole(c, args):
         raise ngs.BenchError("no feedback edge 3 ns or more after the release in the first pass")
     t_ref0 = float(later[0]) - 2e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
-    w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref), ics),
-                 t_rel + T_RUN)
+    w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref,
+                                            cpt=cpt, rct=rct), ics), t_rel + T_RUN)
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref, least=int(T_RUN / t_ref) - 10)
     fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period,
                first_fb_ns=(fb[0] - t_rel) * 1e9,
                landing_gap_cells=fig["final_position"] - land, f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
+    fig.update(tap_fig)
     tag = "" if not quarter else "_quarter"
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
          f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz: "
-         f"band {band}, predicted {land:.2f}, preset {preset}")
+         f"band {band}, predicted {land:.2f}, preset {preset}, CPT {cpt}, RCT {rct}")
     return fig
 
 
@@ -514,8 +634,7 @@ def main():
     fig["wall_s"] = time.time() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     fig["cpu_s"] = children.ru_utime + children.ru_stime
-    for key in sorted(fig):
-        print(f"{key} = {fig[key]:.6g}")
+    print(report(fig))
     print(f"* loop at {c['name']}: {fig['wall_s']:.0f} s, ngspice CPU {fig['cpu_s']:.0f} s", file=sys.stderr)
 
 
