@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff review loop loop-corners loop-two loop-fit loop-quarter step step-corners step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff review loop loop-corners loop-two loop-fit loop-quarter loop-middle step step-corners step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -43,15 +43,17 @@ check-schematics:
 	for f in $$tmp/*.sch $$tmp/*.sym; do cmp -s $$f xschem/$$(basename $$f) || { echo "xschem/$$(basename $$f) is not what tools/spice2sch.py makes of its source: run make schematics"; exit 1; }; done; \
 	rm -rf $$tmp; echo "schematics: $(words $(LEAVES)) leaves match their sources"
 
-# The main job: the whole transistor loop locking at 800 MHz at tt, with its plot. The whole loop
-# runs 75 to 90 minutes a corner: build/loop/sielto.toml gives it patience 3.
+# The main job: the whole transistor loop locking at 800 MHz at tt, at the taps the logic picks for
+# ratio 8, with its plot. The whole loop runs 75 to 90 minutes a corner: build/loop/sielto.toml gives
+# it patience 3.
 LOOP_CONFIG = mkdir -p build/loop && printf 'include = "signoff/sielto.toml"\npatience = 3\n' >build/loop/sielto.toml
 loop: netlists layouts
 	@$(LOOP_CONFIG)
 	LOOP_RUN=whole LOOP_US=2 signoff sim build/loop/sielto.toml loop --corner tt --out build/loop/tt
 	@mkdir -p docs/img && cp build/loop/tt/spec/loop/tt/lock_tt.png docs/img/lock_tt.png && echo "plot: docs/img/lock_tt.png"
 
-# The whole transistor loop at the three corners at once, one ngspice run each, in build/loop/CORNER.
+# The whole transistor loop at the three corners at once, one ngspice run each, in build/loop/CORNER,
+# at the product's taps.
 LOOP_CORNERS := tt ss_hot ff_cold
 loop-corners: netlists layouts
 	@$(LOOP_CONFIG)
@@ -97,6 +99,10 @@ loop-two: netlists layouts
 	  LOOP_RUN=two SIELTO_JOBS=1 signoff sim signoff/sielto.toml loop --corner $$c --out build/loop/two-$$c >build/loop/two-$$c.log 2>&1 & pids="$$pids $$!"; done; \
 	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	  for c in $(LOOP_CORNERS); do echo "--- $$c"; grep -h ' = ' build/loop/two-$$c/spec/loop/$$c/command.log || grep -h ' = ' build/loop/two-$$c.log; done; exit $$rc
+
+# CI's two-run loop at tt at the middle taps, CPT = RCT = 8, which the product never uses.
+loop-middle: netlists layouts
+	LOOP_RUN=two LOOP_TAPS=middle signoff sim signoff/sielto.toml loop --corner tt --out build/loop/middle
 
 # The loop at ss_hot with the landing in the last quarter of a cell (design review R22): REF a
 # little off 100 MHz, chosen from the bench's own curves so that the landing falls at 0.875 of a cell.

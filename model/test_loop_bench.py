@@ -252,3 +252,119 @@ def test_settling_deck_keeps_every_block_but_the_ring_and_divider():
     assert set(kept) == {"xbias", "xpfd", "xcp", "xint", "xrefdiv"}
     for name, words in kept.items():
         assert settle.get(name) == words, name
+
+
+# THE DIVIDER'S COUNT IN THE TRANSISTOR RUN
+
+def counted_run(counts):
+    """A run started in lock whose output gives counts[k] rising edges in reference cycle k (of 30),
+    evenly spaced from 0.3 ns after REF's edge; 31 REF edges every 10 ns from 10 ns, FB 20 ps late."""
+    w, edges, e = short_run([100] + [20] * len(counts))
+    t = w["t"]
+    out = np.zeros_like(t)
+    for k, n in enumerate(counts):
+        start, spacing = 10e-9 * (k + 1) + 0.3e-9, (10e-9 - 0.6e-9) / n
+        for j in range(n):
+            t_edge = start + j * spacing
+            out[(t >= t_edge) & (t < t_edge + spacing / 2)] = 1.8
+    w["out"] = out
+    return w, edges, e
+
+
+@pytest.mark.parametrize("counts, misses", [([8] * 30, 0), ([7] * 30, 30), ([8] * 10 + [7] * 3 + [8] * 17, 3),
+                                            ([8] * 29 + [9], 1)])
+def test_wrong_count_is_missed_in_every_cycle_it_happens(counts, misses):
+    w, ref, e = counted_run(counts)
+    fig = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    assert fig["edge_count_misses"] == misses
+    assert fig["edges_per_ref"] == pytest.approx(np.mean(counts))
+
+
+def test_divide_by_seven_prints_its_misses_under_the_row():
+    w, ref, e = counted_run([7] * 30)
+    t = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    s = dict(locked=1.0, lock_time_ns=75.0, static_phase_ps=-39.0, spur_dbc=-41.0, final_position=6.6)
+    lines = bench.report(bench.combine(s, t, [0.9, 0.95, 1.0, 1.05, 1.1], 6.66, 0.0)).splitlines()
+    assert "edge_count_misses_transistor = 30" in lines
+    assert "edges_per_ref_transistor = 7" in lines
+
+
+def test_rows_read_by_name():
+    w, ref, e = counted_run([8] * 30)
+    t = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    s = dict(locked=1.0, lock_time_ns=75.0, static_phase_ps=-39.0, spur_dbc=-41.0, final_position=6.6)
+    fig = bench.combine(s, t, [0.9, 0.95, 1.0, 1.05, 1.1], 6.66, 0.0)
+    names = {line.split(" = ")[0] for line in bench.report(fig).splitlines()}
+    for row in ("locked", "lock_time_ns", "static_phase_ps", "spur_dbc", "power_mw", "edge_count_misses_transistor",
+                "correction_right_transistor", "spur_max_dbc_transistor"):
+        assert row in names, row
+    assert fig["edge_count_misses_transistor"] == 0
+    assert fig["correction_right_transistor"] == 1
+    assert fig["locked"] == 1 and fig["static_phase_ps"] == -39.0 and fig["power_mw"] == t["power_mw"]
+
+
+def test_correction_against_a_falling_ring_is_wrong():
+    w, ref, e = counted_run([8] * 30)
+    t = bench.judge_short(w, 1.8, ref[:31], e[:31], T_REF, 16)
+    s = dict(final_position=6.6)
+    assert bench.combine(s, t, [0.9, 0.95, 1.0, 1.05, 1.1], 6.66, 0.0)["correction_right_transistor"] == 1
+    assert bench.combine(s, t, [1.1, 1.05, 1.0, 0.95, 0.9], 6.66, 0.0)["correction_right_transistor"] == 0
+
+
+# TAPS
+
+class RecordingTable:
+    cal_rct_slow = 12
+
+    def __init__(self):
+        self.asked = []
+
+    def cpt(self, ratio, slow, moved, band, pos):
+        self.asked.append(("cpt", ratio, slow, moved, band, pos))
+        return 5
+
+    def rct(self, ratio, slow, moved, band, pos):
+        self.asked.append(("rct", ratio, slow, moved, band, pos))
+        return 9
+
+
+def test_taps_for_ratio_eight_at_the_read_position():
+    table = RecordingTable()
+    cal = bench.logic.Calibration(moved=17, slow=False, fail=False)
+    assert bench.pick_taps(table, cal, 3, 6.66) == (5, 9)
+    assert table.asked == [("cpt", 4, False, 17, 3, 7), ("rct", 4, False, 17, 3, 7)]
+    table.asked.clear()
+    bench.pick_taps(table, cal, 2, 6.34)
+    assert table.asked[0][4:] == (2, 6)
+
+
+def test_calibration_counts_cells_and_retries_at_the_slow_tap():
+    asked = []
+
+    def dt(values):
+        def measure(c, cell, rct, name):
+            asked.append((cell, rct))
+            return values[rct]
+        return measure
+
+    dt_cal, dt_slow, cal = bench.calibration({}, 12, dt({8: 18.8}))
+    assert (dt_cal, dt_slow, cal.moved, cal.slow) == (18.8, None, 17, False)   # 2 + 320/18.8 reads 19
+    assert asked == [(3, 8)]                                                  # from the preset at cell 2
+    asked.clear()
+    dt_cal, dt_slow, cal = bench.calibration({}, 12, dt({8: 14.75, 12: 19.9}))
+    assert (dt_slow, cal.moved, cal.slow) == (19.9, 16, True)                 # 23.7 reads 24: the slow tap
+    assert asked == [(3, 8), (3, 12)]
+
+
+@pytest.mark.parametrize("values", [{8: 9.0, 12: 10.0}, {8: float("nan")}, {8: -18.0}, {8: 14.0, 12: 0.0}])
+def test_calibration_fails_when_it_cannot_count(values):
+    with pytest.raises(bench.ngs.BenchError):
+        bench.calibration({}, 12, lambda c, cell, rct, name: values[rct])
+
+
+def test_taps_mode_refuses_an_unknown_setting(monkeypatch):
+    monkeypatch.setenv("LOOP_TAPS", "centre")
+    with pytest.raises(bench.ngs.BenchError):
+        bench.taps_mode()
+    monkeypatch.setenv("LOOP_TAPS", "middle")
+    assert bench.taps({}, 3, 6.66, bench.start_calibration({}, None)) == (8, 8, dict(cpt=8, rct=8, taps_middle=1.0))
