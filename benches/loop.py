@@ -439,7 +439,7 @@ def settling_run(c, band, land, f_ref, fit, cpt, rct, guess=()):
     fig["first_error_ps"] = e[0] * 1e12
     fig["fb_rise_ps"], fig["fb_fall_ps"] = transition_ps(w["t"], w["fb"], vdd)
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_settle_{c['name']}.png",
-         f"Sielto settling run (fitted oscillator and divider), {c['name']}: band {band}, predicted {land:.2f}, "
+         f"Sielto settling run (fitted oscillator and divider), {c['name']}\nband {band}, predicted {land:.2f}, "
          f"preset {preset}, CPT {cpt}, RCT {rct}")
     return fig
 
@@ -615,7 +615,7 @@ def whole(c, args):
     fig.update(tap_fig)
     tag = "" if not quarter else "_quarter"
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
-         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz: "
+         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz\n"
          f"band {band}, predicted {land:.2f}, preset {preset}, CPT {cpt}, RCT {rct}")
     return fig
 
