@@ -1,8 +1,9 @@
 # Loop bench
 
 The loop bench shows that Sielto locks at 800 MHz (ratio 8) at every corner, from a preset one
-cell off with a 2 ns phase error, with untrimmed taps (CPT = RCT = 8). The whole transistor loop
-costs 60 to 90 minutes a corner on the drawn PFD and pump, so CI's loop is the specification's
+cell off with a 2 ns phase error, at the pump and chain taps that the logic picks for ratio 8 from
+what the bench measures (`LOOP_TAPS=middle` runs CPT = RCT = 8 instead, `make loop-middle`). The
+whole transistor loop costs 60 to 90 minutes a corner on the drawn PFD and pump, so CI's loop is the specification's
 two-run form (`LOOP_RUN=two`, the default): a settling run with a behavioural oscillator and
 divider count fitted at that corner, and a transistor run of every block, started in lock.
 `make loop`, `make loop-corners` and `make loop-quarter` run the whole transistor loop for 2 µs
@@ -27,6 +28,26 @@ outside them) and G is the frequency at each PROP over the frequency at VDD/2, b
 linear. The position is read from the chain's B nodes with the same expression the bench uses on
 the whole loop. The fit is never shared between corners or benches. `LOOP_FIT_SHIFT` moves every
 position of the bench's copy of the fit by that many cells (`make loop-fit`, 0.2 cell).
+
+## Taps
+
+Both runs, and the whole loop, run at the taps that the product sets for ratio 8. The bench
+applies the logic's own rules (`model/logic.py`, as in RTL) to what it measures, as the step bench
+does at ratio 4:
+
+- The landing is the curves' (code and cell above). The logic's band search, run on the same
+  curves from code 2, must end in the same code, or the bench fails.
+- Calibration: the chain is held UP from the sequencer's preset (two cells passed) at CAL_RCT behind
+  the bias block, and the mean time a cell gives the cells that 32 reference cycles move. When the
+  chain runs out, the slow tap (CAL_RCT_SLOW) is measured as well. These decks need no landing,
+  so they run beside the curves' decks. The step bench measures the same dt at its landing cell;
+  the gains bench, like this one, from the preset.
+- CPT and RCT come from the committed tap table (`rtl/sielto_trim_pkg.sv`, read by
+  `model/trim.py`) for ratio 8, the code, the position the logic reads at the landing (the cell
+  rounded) and the cells moved.
+
+No corner name enters the choice. The calibration adds one deck of about 17 s of CPU at tt, two
+where the chain runs out.
 
 ## The settling run
 
@@ -65,8 +86,10 @@ edge and runs 30 reference cycles, of which the last 16 are judged.
 
 ## Figures
 
-The locked rows read the settling run's `locked`, `lock_time_ns`, `static_phase_ps` and
-`spur_dbc`, and the transistor run's `power_mw`. Every other figure names its run by its suffix.
+The locked rows read the settling run's `locked` (lock_800), `lock_time_ns`, `static_phase_ps`
+(static_phase) and `spur_dbc` (ref_spur), and the transistor run's `power_mw` (power),
+`edge_count_misses_transistor` (lock_count), `correction_right_transistor` (lock_sign) and
+`spur_max_dbc_transistor` (spur_any). Every other figure names its run by its suffix.
 
 | Figure | Run | Definition |
 |---|---|---|
@@ -83,6 +106,11 @@ The locked rows read the settling run's `locked`, `lock_time_ns`, `static_phase_
 | `correction_right_transistor` | transistor | 1 when, from a positive first error, PROP moves the ring faster and the next error is smaller |
 | `static_phase_ps_transistor`, `spur_dbc_transistor` | transistor | as the rows, over the last 16 cycles |
 | `cell_gap_runs` | both | the transistor run's settled position less the settling run's |
+| `cpt`, `rct`, `taps_middle` | both | the taps both runs use; 1 when they are the middle taps |
+| `band`, `landing_cell`, `landing_read` | bench | the code, the curves' landing and the position the logic reads there |
+| `dt_cal_ns`, `dt_cal_slow_ns` | bench | held-UP time a cell from the calibration's preset at CAL_RCT, and at the slow tap when it was needed |
+| `cal_moved`, `cal_slow` | bench | cells moved by calibration, and 1 when they were counted at the slow tap |
+| `kp_rel_per_v` | bench | Kp/f at the landing, from PROP at VDD/2 ± 0.2 V |
 | `cpu_s`, `wall_s` | bench | ngspice's CPU seconds (every deck of the bench) and the bench's wall time |
 
 With `LOOP_RUN=whole` the bench prints the whole loop's figures under the rows' names, as
@@ -90,52 +118,65 @@ before: locked, lock time, static phase, spurs, wander and power of one 2 µs ru
 
 ## Results
 
-The two-run form at the three corners, commit 775a65d (refdiv4 back in the settling deck; the
-same circuits as CI's), run as `LOOP_RUN=two SIELTO_JOBS=2 signoff sim signoff/sielto.toml loop
---corner CORNER`, two or three corners at once beside other benches (6 to 8 ngspice runs on 8
-cores). The transistor run's figures are those of commit 0052802; the settling run's moved by
-up to 10 ns and 1 ps with refdiv4 back:
+The two-run form at the product's taps, `SIELTO_JOBS=2 signoff sim signoff/sielto.toml loop
+--corner CORNER`, one corner at a time on a lightly loaded machine: tt on commit 3c8af25, ss_hot
+and ff_cold on f2cf1e1 (the same bench but for its plot titles). Every locked row is met at
+every corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Settling run: locked, lock time (rows) | yes, 74.9 ns | yes, 125.0 ns | yes, 75.0 ns |
-| largest error over the last 500 ns | 48.5 ps | 66.7 ps | 50.7 ps |
-| static phase (row) | −39.3 ps | −55.1 ps | −23.7 ps |
-| reference spur (row) | −41.6 dBc | −43.3 dBc | −32.6 dBc |
-| largest spur, offset | −41.6 dBc, 100 MHz | −43.3 dBc, 100 MHz | −29.1 dBc, 1.6 MHz |
-| wander, peak-to-peak and rms | 26.9, 5.4 ps | 18.0, 3.6 ps | 68.9, 17.0 ps |
-| chain's move over the last 500 ns | 0.09 cell | 0.04 cell | 0.21 cell |
-| predicted and settled cell | 6.66, 6.61 | 16.61, 16.60 | 7.88, 7.73 |
-| FB rise and fall (divider flop, fitted clock) | 611, 338 ps | 656, 502 ps | 532, 243 ps |
-| Transistor run: output edges per reference, misses | 8.000, 0 | 8.000, 0 | 8.000, 0 |
-| first error, next less first, PROP step | 101.0 ps, −110.3 ps, +116 mV | 95.4 ps, −34.3 ps, +117 mV | 99.2 ps, −159.7 ps, +108 mV |
-| correction right | 1 | 1 | 1 |
-| static phase, last 16 cycles | −51.9 ps | −53.2 ps | −50.4 ps |
-| reference spur; largest spur, offset | −46.7 dBc; −41.7 dBc, 50 MHz | −48.3 dBc; −48.3 dBc, 100 MHz | −44.0 dBc; **−19.2 dBc, 50 MHz** |
-| wander, peak-to-peak and rms | 10.9, 3.6 ps | 4.0, 1.2 ps | 79.2, 38.6 ps |
-| power (row) | 4.54 mW | 4.05 mW | 5.19 mW |
-| settled cell; gap to the settling run | 6.76; +0.15 | 16.75; +0.15 | 7.92; +0.19 |
-| FB rise and fall (divider flop) | 613, 338 ps | 653, 500 ps | 533, 243 ps |
-| Bench: ngspice CPU, wall | 2057 s, 1255 s | 1765 s, 1063 s | 2324 s, 1466 s |
+| Taps: code, landing (read), cells moved, CPT, RCT | 3, 6.66 (7), 17, 5, 8 | 3, 16.61 (17), 14, 8, 7 | 2, 7.88 (8), 16 at the slow tap, 1, 7 |
+| dt from the calibration's preset, CAL_RCT (slow tap) | 18.79 ns | 22.60 ns | 14.73 ns (19.91 ns) |
+| Kp/f at the landing | 0.214 /V | 0.137 /V | 0.242 /V |
+| Settling run: locked, lock time (rows) | yes, 94.9 ns | yes, 115.0 ns | yes, 115.0 ns |
+| largest error over the last 500 ns | 47.6 ps | 64.3 ps | 44.3 ps |
+| static phase (row) | −42.4 ps | −56.2 ps | −21.2 ps |
+| reference spur (row) | −44.9 dBc | −44.9 dBc | −38.4 dBc |
+| largest spur, offset | −44.9 dBc, 100 MHz | −44.9 dBc, 100 MHz | −27.4 dBc, 3.1 MHz |
+| wander, peak-to-peak and rms | 12.9, 3.1 ps | 15.2, 3.5 ps | 79.8, 25.0 ps |
+| chain's move over the last 500 ns | 0.05 cell | 0.03 cell | 0.25 cell |
+| settled cell | 6.63 | 16.61 | 7.79 |
+| FB rise and fall (divider flop, fitted clock) | 611, 338 ps | 656, 502 ps | 533, 243 ps |
+| Transistor run: output edges per reference, misses (lock_count) | 8.000, 0 | 8.000, 0 | 8.000, 0 |
+| first error, next less first, PROP step | 101.0 ps, −87.3 ps, +95 mV | 95.4 ps, −34.4 ps, +117 mV | 99.2 ps, −111.9 ps, +67 mV |
+| correction right (lock_sign) | 1 | 1 | 1 |
+| static phase, last 16 cycles | −53.9 ps | −53.8 ps | −44.0 ps |
+| reference spur; largest spur, offset (spur_any) | −48.5 dBc; −48.5 dBc, 100 MHz | −49.0 dBc; −49.0 dBc, 100 MHz | −48.9 dBc; −33.7 dBc, 50 MHz |
+| wander, peak-to-peak and rms | 0.8, 0.2 ps | 4.6, 1.3 ps | 20.5, 8.4 ps |
+| power (row) | 4.45 mW | 4.05 mW | 4.97 mW |
+| settled cell; gap to the settling run | 6.76; +0.13 | 16.76; +0.15 | 7.87; +0.08 |
+| Bench: ngspice CPU, wall | 676 s, 402 s | 826 s, 485 s | 1144 s, 720 s |
 
-With FB from the divider's own flop and refdiv4 on its input, the settling run's FB edges are
-within 4 ps of the transistor run's, and its static phase is within 2 ps of the transistor run's
-at ss_hot and 13 to 27 ps later at tt and ff_cold. The transistor run starts at the transistor curves' landing
-and rests within 0.15 to 0.19 cell of where the settling run settles. At ff_cold the transistor
-run shows the period-2 limit cycle of the whole loop (R43): its largest spur is −19.2 dBc at
-50 MHz with 79 ps of wander. The settling run there wanders 69 ps and its chain still moves
-0.21 cell over the last 500 ns, which puts its largest tone at 1.6 MHz. Each bench's CPU is
-ngspice's for every deck. Alone, with its two runs side by side, a corner takes about the curves
-(150 to 200 s of CPU, two at a time) plus the settling chain: the operating points (about 40
-to 90 s) and the settling run (1028 s at tt, 1194 s at ff_cold in the runs above), about 18 to 25
-minutes.
+The taps equal the gains bench's at ratio 8 at every corner (`cpt_n8`, `rct_n8`: tt on commit
+7015e3a with dt_cal 18.80 ns and 17 cells moved, ss_hot and ff_cold on commit fc842b9 in
+`docs/gains.md`). With
+that bench's Icp/Cp at those taps (0.473 V/ns at tt, 7015e3a), Gp = (Kp/f)(Icp/Cp)T_hold is 0.505
+at tt, where the middle taps give 0.650 (Icp/Cp 0.608 V/ns at CPT 8). The lower Gp at tt and
+ff_cold makes the settling run lock 20 to 40 ns later than at the middle taps and the transistor
+run wander less (`docs/failures/loop-middle-taps.md`, which compares the two). At ff_cold the
+period-2 limit cycle of R43 is gone from the transistor run: its largest spur is −33.7 dBc at
+50 MHz against −19.2 dBc at the middle taps. The settling run there is not settled: about 410 ns
+after the release, with REF and FB both high and no UP or DN pulse, the chain falls by 0.17 cell
+in 2 ns, and the loop is still climbing back when the run ends (0.25 cell over the last 500 ns,
+80 ps of wander, a −27.4 dBc tone at 3.1 MHz). This is the handover set-back of design review
+R22; the settling run's largest spur is printed and gates nothing.
+
+`make loop-middle` on commit d472e73 (tt, CPT = RCT = 8) gave the figures of commit 775a65d at
+the middle taps to the picosecond: settling run 74.9 ns, −39.3 ps, −41.6 dBc; transistor run
+−51.9 ps, largest spur −41.7 dBc at 50 MHz, 10.9 ps of wander, 4.54 mW (734 s of ngspice CPU,
+434 s wall). The calibration decks add 16 to 17 s of CPU at tt and ss_hot. At ff_cold the chain
+runs out at CAL_RCT and the slow tap is measured too, and both decks' operating points fall back
+on source stepping (54 and 61 s of CPU); the second runs after the curves, about a minute on the
+bench's critical path.
 
 The fit test (`make loop-fit`: tt, every position of the fit moved by 0.2 cell, on commit 0052802,
-before refdiv4 was back in the settling deck): the settling run still locks (94.9 ns, −25.5 ps, −33.7 dBc) and settles at cell 6.71
+at the middle taps and before refdiv4 was back in the settling deck): the settling run still locks (94.9 ns, −25.5 ps, −33.7 dBc) and settles at cell 6.71
 against 6.61 unmoved, so `cell_gap_runs` reads +0.055 against +0.153 cell. The gap moves by
 0.10 cell, half the shift, because that run's chain is still moving (0.20 cell over its last
 500 ns against 0.09 unmoved): from a preset 1.2 cells off the fitted landing the integral path
 has not finished in 800 ns.
+
+The plots below are the settling runs of commit 775a65d, at the middle taps.
 
 ![settling run at tt](img/lock_settle_tt.png)
 ![settling run at ss_hot](img/lock_settle_ss_hot.png)
@@ -144,8 +185,9 @@ has not finished in 800 ns.
 
 `make loop` (tt) and `make loop-corners` (all three) run the whole transistor loop for 2 µs after
 the release (`LOOP_RUN=whole`), and `make loop-quarter` does so at ss_hot with the landing at
-0.875 of its cell (R22). Their last figures, from `.ci/run` on a clean clone of commit 7123c6c,
-when the whole loop was still the CI bench:
+0.875 of its cell (R22), all at the product's taps since commit 3c8af25. The whole loop has not
+been run at those taps yet. Its last figures, at the middle taps, from `.ci/run` on a clean clone
+of commit 7123c6c, when the whole loop was still the CI bench:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
