@@ -29,7 +29,7 @@ D_EDGE = 100e-12
 # bench edge to the node's vdd/2 crossing at tt, nominal sample (aim only; dT is measured)
 REF_DELAY = 134e-12          # pulse's fall to REF's rise: inv_2 into pfd, cp and refdiv4
 FB_DELAY = 530e-12           # OUTP's fall to FB's rise: outbuf_f and the flop
-AIM_TOLERANCE = 25e-12       # half the groups' spacing
+AIM_TOLERANCE = 40e-12       # 5 sigma of the aim's mismatch (7.9 ps, 30 samples)
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__o21a_1")
 LEAVES = ("bias", "pfd", "cp", "refcur", "stcell", "outbuf", "tspc_dff")
 

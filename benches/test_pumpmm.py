@@ -196,7 +196,8 @@ def test_offsets_known_answer(cp, chain):
 
 def test_offsets_fail_when_fb_misses_its_aim():
     with pytest.raises(ngs.BenchError):
-        pumpmm.offsets(*run(0.0, 0.0, fb_shift=(3, 40e-12)), VDD)
+        pumpmm.offsets(*run(0.0, 0.0, fb_shift=(4, 40e-12)), VDD)     # 41 ps off
+    pumpmm.offsets(*run(0.0, 0.0, fb_shift=(4, 38e-12)), VDD)         # 39 ps off: measured, kept
 
 
 def test_offsets_fail_on_a_pump_of_the_wrong_sign():
