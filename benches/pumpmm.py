@@ -23,7 +23,7 @@ RAILS = (0.222, 0.778)       # passed and resting B over VDD, as preset
 DTS_PS = [0, -50, -100]      # FB leads at rest: from about -25 ps up its slow edge swallows DN
 CYCLES = 3                   # a group: one to settle, two read (refdiv4's load alternates)
 READ = 0.5e-9                # read B before a cycle's earlier edge
-MAX_STEP = "50p"             # with trtol 1: within 2.3 ps of a 10 ps step, a third of its time
+MAX_STEP = "200p"            # with trtol 1: within 2.3 ps of a 10 ps step, with 27 % of its time points
 CLOCK_EDGE = 312e-12         # 250 ps 10-90 %, the settling run's clock
 D_EDGE = 100e-12
 # bench edge to the node's vdd/2 crossing at tt, nominal sample (aim only; dT is measured)
