@@ -46,10 +46,10 @@ SIELTO_JOBS=2, 111 s of CPU and 65 s of wall time on an idle machine).
 | `gp_nN`, `gi_nN`, `bw_nN_mhz`, `peaking_nN_db` | the model at that ratio | |
 | `dt_cal_ns`, `cal_moved`, `cal_slow` | calibration | ns, cells |
 
-The rows `gains_bw_low` and `gains_peaking` of `signoff/sielto.toml` hold these figures to the
-specification's lower bandwidth and peaking limits. `bw_max_mhz` is printed without a row: it is
-over 10 MHz at every corner until the trim table is regenerated from real-bias figures
-(`docs/failures/gains-bandwidth-over-limit.md`), and its row comes with that repair.
+The specification's rows bw_low, bw_high and peaking read `bw_min_mhz`, `bw_max_mhz` and
+`peaking_max_db` of this bench. `bw_max_mhz` is over 10 MHz at ss_hot and ff_cold (13.70 and
+14.73 MHz in the CI run of commit 152f4a6), because the trim table is fitted to the blocks bench's
+figures rather than these, and is pending (`docs/failures/gains-bandwidth-over-limit.md`).
 
 The bandwidth goes through the model's own functions (`loop.gains`, `loop.response`, `logic`,
 `trim`), so a change of the model's loop equations reaches this bench when it lands there. The
@@ -110,7 +110,7 @@ at tt (`signoff sim signoff/sielto.toml gains --corner tt`, SIELTO_JOBS=1).
 | Fault | Its row | Icp at CPT = 8 | Gp over N = 4 to 8 | bw_min_mhz | peaking_max_db | CPU, wall |
 |---|---|---|---|---|---|---|
 | none (commit 9674622) | | 205.5 uA | 0.348 to 0.507 | 7.92 | 0.78 | 572 s, 942 s |
-| `pump_multiplier_dropped` | `gains_peaking` | 21.1 uA | 0.040 to 0.058 | 2.88 | 10.46 | 402 s, 616 s |
-| `pump_unit_narrow` | `gains_bw_low` | 49.8 uA | 0.106 to 0.138 | 3.65 | 4.19 | 403 s, 585 s |
+| `pump_multiplier_dropped` | peaking | 21.1 uA | 0.040 to 0.058 | 2.88 | 10.46 | 402 s, 616 s |
+| `pump_unit_narrow` | bw_low | 49.8 uA | 0.106 to 0.138 | 3.65 | 4.19 | 403 s, 585 s |
 
 Both also miss the other row. They move the model's rows (bandwidth and peaking from H(z)).

@@ -11,7 +11,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
 | R1 | Slow switched mirror gates give the chain a dead zone | the chain follows UP and DN (R16); the fast steering done once, in refcur | blocks: `dead_zone_ps`, `dt_train_ratio_min/max` | unmet after seven attempts: dead zone 500 / 1000 / 500 ps, pulse-train ratio 0.11–0.81 / 0.09–0.82 / 0.15–0.93 (drawn run; 500 / 500 / 500 ps and 0.20–1000 / 0.27–0.88 / 0.22–0.96 in the CI run, 1000: a width with no or the wrong movement); set by the PFD's net pulse and the held rate's slope (note on steering-gate runts); see R16 |
-| R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −24.7 to 40.9 ps and pump offset −16.3 to 47.7 ps at mean ± 3 sigma of 30 samples; static phase +13.1 / −12.8 / −18.9 ps (CI run) |
+| R2 | The reset overlap reaches the chain | matched steered currents; the overlap bounded (R16) | loop `static_phase_ps`; pumpmm `chain_offset_ps` | chain offset −91.1 to −29.7 ps and pump offset −73.6 to −16.3 ps at mean ± 3 sigma of 30 samples, with FB from the divider's flop and VBN from the bias leaf (R47); static phase −46.4 / −60.8 / −20.8 ps in the settling run, −55.7 / −59.2 / −44.4 ps in the transistor run (CI run of commit 152f4a6) |
 | R3 | Ring current follows the beta multiplier | ring bias from an eighth of PTAT plus 5/4 of Vgs/R (bias); low-Vt ring switches | blocks: `drift_pct_code0..3` | met at tt, unmet at ss_hot and ff_cold after three attempts: 5.7/5.1/5.9/8.9, 11.4/9.2/4.1/1.1, 14.0/18.9/21.9/21.7 % (CI run); docs/failures/vco-drift-at-flat-current.md |
 | R4 | Mid-chain landing impossible at the range ends | DAC units sized from the measured steps (dac_bias) | blocks: `cell_step_min_pct`, `cell_step_max_pct`; cocotb band search | steps 2.22–3.50 % met at tt; 1.87–3.02 and 2.37–3.94 % unmet; room at 800 MHz downwards 15.2 / 26.5 / 21.3 % (CI run), tt under 18 since the ring's stop pair; band search lands mid-chain at every corner and ratio (logic bench on commit 69a16e9; the CI run of 274bc04 found one edge case, mended by the averaged read) |
 | R5 | Band search rule undefined in the outer quarters | sielto_band: middle half done, quarters step, no code revisited, FAIL | logic: band search every corner and ratio, gap and too-slow cases | met (logic bench: all 15 cases land in cells 8 to 17; FAIL after 3 tries) |
@@ -56,14 +56,14 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R41 | The CI budget did not hold with the step bench as its long pole | step shortened (10 settling cycles), its model decks beside its transistor run; faults on the short gains bench; jitter and pumpmm decks shortened | `.ci/run` time; bench table | unmet: the step at ff_cold 4358 s in the CI run of f0ea11b (3379 s of ngspice CPU), the run's last bench; jitter 942 s of ngspice CPU (1067 s of wall time) and pumpmm about 81 s a sample; CI 82 minutes |
 | R42 | A replica of the ring's switches as diodes drifts with their thresholds | a replica stage at the ring's node voltages | blocks drift | not built yet |
 | R43 | A period-2 limit cycle at ff_cold that no figure showed | the PFD's reset and the chain's odd step (R27, R28) | loop `wander_pp_ps_*`, `wander_rms_ps_*`, `spur_max_dbc_*`, `spur_max_offset_mhz_*` in both runs | printed, not repaired: the transistor run at ff_cold reads −19.2 dBc at 50 MHz with 79 ps of wander (commit 0052802), the whole loop −19.1 dBc (make loop-corners on 6e86116) |
-| R44 | The lock rows read only the settling run | rows lock_count and lock_sign on the transistor run; both runs at the taps the logic picks for ratio 8 | loop `edge_count_misses_transistor`, `correction_right_transistor`; `model/test_loop_bench.py` feeds the judge a divider giving 7 or 9 edges a reference (30, 3 and 1 misses) | met: 0 misses and the right correction at every corner, CPT 3 / 4 / 0 and RCT 6 / 5 / 7 (loop bench on commit 1a1990d) |
+| R44 | The lock rows read only the settling run | rows lock_count and lock_sign on the transistor run; both runs at the taps the logic picks for ratio 8 | loop `edge_count_misses_transistor`, `correction_right_transistor`; `model/test_loop_bench.py` feeds the judge a divider giving 7 or 9 edges a reference (30, 3 and 1 misses) | met: 0 misses and the right correction at every corner, CPT 3 / 4 / 0 and RCT 6 / 5 / 7 (CI run of commit 152f4a6; loop bench on commit 1a1990d the same) |
 | R45 | The VCO curves drove every B at 0 V or VDD | every VCO deck of the blocks bench drives B as the chain holds it (`meas_landing.bvals`); `make figures` and the trim table redone on those curves | blocks `f_low_mhz`, `f_high_mhz`, `overlap_min_pct`, `step_over_prop`, `land_n8_band`, `land_n8_cell`; gains `band_n8`, `pos_n8` | met: range 260.0–1076 / 221.3–918.0 / 313.5–1206 MHz, overlap 22.2 / 22.7 / 20.2 %, step over PROP 0.32 / 0.30 / 0.34; ratio 8 lands at code 3 cell 6.70, code 3 cell 16.70, code 2 cell 7.87, within 0.09 cell of the gains bench (`make figures` on commit b95bd43; gains on 2af5868); the DAC's slope on the rails 0.66–1.35 misses R8 (`docs/failures/dac-slope-on-rails.md`) |
-| R46 | The bandwidth is over 10 MHz where the product lands | rows bw_low, bw_high and peaking read the gains bench; the table refitted to its figures | gains `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` | unmet: bw_high 9.95 / 13.70 / 14.73 MHz; bw_low 7.40 / 5.37 / 8.80 MHz and peaking 1.03 / 1.03 / 1.21 dB met (gains bench on commit 2af5868, the table from the rails' curves at unit chain gain, not yet fitted to the gains bench) |
-| R47 | The pump-mismatch decks took FB from a kit inverter and VBN from an ideal 10 µA | FB from the divider's flop behind outbuf_f with its loads, VBN from the bias leaf; dT read at the real edges | pumpmm `cp_offset_ps`, `chain_offset_ps`; `benches/test_pumpmm.py` | met: pump offset −73.6 to −16.3 ps, chain offset −91.1 to −29.7 ps at mean ± 3 sigma of 30 samples (means −44.9 and −60.4 ps beside the transistor run's −46 to −54 ps at tt; pumpmm on commit 58c792e, `docs/pumpmm.md`) |
-| R48 | The ramp's phase figure could pass with nothing judged | the figure fails when no part is judged; a pinned part keeps the error PROP holds, a slip counts one reference period; a missing pump offset fails | `model/test_ramp.py`: empty set, pinned part, missing offset | built; the figure now reads 10.7 / 837 / 10,000 ps (`tools/model_rows.py` on the committed figures of commit 6998713), so ramp_phase is pending with ramp_lol (R29) |
-| R49 | Jitter was shaped by gains the product never runs at | Gp and Gi from the gains bench's own code at ratio 8, its taps and landing; the noise sources measured there on the chain's rails | jitter `cpt_n8`, `rct_n8`, `gp_n8`, `gi_n8` equal to the gains bench's; `benches/test_jitter.py` | met: 8.87 ps at CPT 5 on the table before the rails' curves (jitter bench on commit 4d5435e, `docs/jitter.md`) |
-| R50 | The stretch rows were missing | rows jitter_stretch and spur_stretch in the locked limits | signoff's table | printed |
-| R51 | The pump's tap ladder sits off-centre | the output mirror at about 0.65 of today's, or Cp about 1.5 times | gains `cpt_n*` at every corner and ratio | not built yet: CPT 0 at ratios 4, 5 and 7 at ff_cold (gains bench on commit 2af5868) |
+| R46 | The bandwidth is over 10 MHz where the product lands | rows bw_low, bw_high and peaking read the gains bench; the table refitted to its figures | gains `bw_min_mhz`, `bw_max_mhz`, `peaking_max_db` | unmet: bw_high 9.95 / 13.70 / 14.73 MHz; bw_low 7.40 / 5.37 / 8.80 MHz and peaking 1.03 / 1.03 / 1.21 dB met (CI run of commit 152f4a6; the table from the rails' curves at the chain's held-UP gain, not yet fitted to the gains bench) |
+| R47 | The pump-mismatch decks took FB from a kit inverter and VBN from an ideal 10 µA | FB from the divider's flop behind outbuf_f with its loads, VBN from the bias leaf; dT read at the real edges | pumpmm `cp_offset_ps`, `chain_offset_ps`; `benches/test_pumpmm.py` | met: pump offset −73.6 to −16.3 ps, chain offset −91.1 to −29.7 ps at mean ± 3 sigma of 30 samples, means −44.9 and −60.4 ps beside the transistor run's static phase −55.7 ps at tt (CI run of commit 152f4a6; `docs/pumpmm.md`) |
+| R48 | The ramp's phase figure could pass with nothing judged | the figure fails when no part is judged; a pinned part keeps the error PROP holds, a slip counts one reference period; a missing pump offset fails | `model/test_ramp.py`: empty set, pinned part, missing offset | built; the figure now reads 10.7 / 852 / 10,000 ps (CI run of commit 152f4a6), so ramp_phase is pending with ramp_lol (R29) |
+| R49 | Jitter was shaped by gains the product never runs at | Gp and Gi from the gains bench's own code at ratio 8, its taps and landing; the noise sources measured there on the chain's rails | jitter `cpt_n8`, `rct_n8`, `gp_n8`, `gi_n8` equal to the gains bench's; `benches/test_jitter.py` | met: 9.55 ps at CPT 3, RCT 6, Gp 0.429, Gi 0.0131, equal to the gains bench's at ratio 8 (CI run of commit 152f4a6); 8.87 ps at CPT 5 on the table before the rails' curves (jitter bench on commit 4d5435e, `docs/jitter.md`) |
+| R50 | The stretch rows were missing | rows jitter_stretch and spur_stretch in the locked limits | signoff's table | printed: spur_stretch −50.8 / −53.4 / −39.8 dBc, jitter_stretch 9.55 ps (CI run of commit 152f4a6) |
+| R51 | The pump's tap ladder sits off-centre | the output mirror at about 0.65 of today's, or Cp about 1.5 times | gains `cpt_n*` at every corner and ratio | not built yet: CPT 0 at ratios 4, 5 and 7 at ff_cold (gains bench, CI run of commit 152f4a6) |
 | R52 | Taps frozen at calibration let temperature drift use up the box | the table aimed so that 0.75 to 1.33 times Gp stays within 5 to 10 MHz | C1's blends | not built yet |
 
 ## Review decks: results
