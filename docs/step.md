@@ -67,7 +67,15 @@ missing or garbled input).
 
 ## Results in CI
 
-The CI run of commit f0ea11b (`.ci/run` on a clean clone), with the model's one chain gain
+The CI run of commit 152f4a6, on the trim table regenerated from the VCO curves on the chain's
+rails, picked CPT 0 and RCT 7 / 5 / 9 at tt / ss_hot / ff_cold (Gp 0.334 / 0.314 / 0.478, Gi
+0.0173 / 0.0132 / 0.0190 from the block decks) and printed `step_error_pct` 15.1 / 16.3 / 9.7 %,
+so model_step is met at every corner. The start transient read 42.3 / 68.3 / 41.3 ps, the steady
+wander 39.5 / 12.8 / 31.2 ps peak-to-peak and the tail-fitted Gi 0.0442 and 0.0528 / 0.0105 and
+0.0221 / 0.0052 and 0.0159 (up and down step): the chain's odd step still shows in all three. The
+bench took 990 / 879 / 1152 s of wall time (1011 / 875 / 1284 s of ngspice CPU).
+
+The CI run of commit f0ea11b on the earlier table (`.ci/run` on a clean clone), with the model's one chain gain
 (`model/chain.py`, `ChainGain`), printed `step_error_pct` 11.4 / 20.05 / 9.66 % at tt / ss_hot /
 ff_cold (23.2 / 19.2 / 11.4 % with g = 1), start transient 41.7 / 70.5 / 41.3 ps and steady
 wander 45.8 / 11.6 / 31.2 ps peak-to-peak, the same transistor figures as the CI run of 1c716f4.
