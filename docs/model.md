@@ -107,13 +107,14 @@ cells moved, and ln(Icp(8)/Cp) is interpolated in ln dt(8) between the corners (
 and one MIM set both). CAL_RCT_SLOW is 12 (dt about 1.35 times that at RCT 8). `model/test_trim.py` checks that the committed package is what the generator
 makes of the committed figures, and that Icarus computes the same taps as the model.
 
-The generator takes Ko/f times the geometric mean of the chain's N(A) over 100 to 300 ps at each
-corner, so the RCT planes centre N(A)·Gi on 0.016 (RCT: ln dt(RCT)/dt(8) = ln((Ko/f)·N·T/0.016) −
-ln dt(8)). It reads the chain's gains from the committed figures and stops without them, so
-`make trim` fails until `make figures` has recorded a blocks run that prints them. The committed
-table is the one made for a chain at unit gain (`model/test_trim.py` rebuilds it with N = 1), so
-Gi after trim is N(A) times its target until the table is regenerated from such figures. The
-section on the chain gain below shows what that is worth.
+The generator can take Ko/f times the geometric mean of the chain's N(A) over 100 to 300 ps at
+each corner, so that the RCT planes centre N(A)·Gi on 0.016 (RCT: ln dt(RCT)/dt(8) =
+ln((Ko/f)·N·T/0.016) − ln dt(8)). `make trim` builds the table with N = 1, the held-UP gain,
+although the committed figures now carry the measured g(dt): with the chain's odd step N(A) reads
+5 to 9 at 20 ps, and a table centred on it would set Gi far below the box wherever the loop moves
+more than a few ps a cycle. The table is regenerated from the curves on the chain's rails (`make
+figures` on commit b95bd43); Gi after trim is N(A) times its target until the odd step is
+repaired. The section on the chain gain below shows what that is worth.
 
 ## The rows
 
