@@ -19,6 +19,9 @@ neighbours. Where a port differs from the first block table, the reason is given
   - `VRN`: nfet_01v8 W=2 L=2, `VRP`: pfet_01v8 W=4 L=2 (ring, RC-filtered below 200 kHz; mostly
     Vgs/R, so it falls with heat as the ring's thresholds do; the filter resistors are shorted for
     about 1 us after EN or the supply rises, so the ring has its current at start-up).
+    A replica of the ring's switch pair over a res_high_po was tried in place of the Vgs/R
+    share on commit dacb377. At ff_cold it drifted more (29.2 % against 21.0 % at code 3), so it
+    was not kept (failure note on the replica bias).
   A consumer mirrors with devices of the same W/L (or m of them), never another L.
 - Leaves carry their estimated wire loads as plain capacitors until drawn (about 1 fF per gate
   input or short net, 5 fF per net that crosses the block).

@@ -61,6 +61,24 @@ Not met on the rails:
 ![tuning curves on the rails, ss_hot](img/tuning_ss_hot.png)
 ![tuning curves on the rails, ff_cold](img/tuning_ff_cold.png)
 
+## Ring bias from a replica of the stage (R29, R42)
+
+We tried a replica bias for the ring on commit dacb377, and the bias leaf was not changed. In the
+design, the ring's unit current came from the stage's own switch pair, held on as in the ring,
+over a res_high_po, plus a PTAT share. On the VCO bench's own deck (mid-chain, codes 0 and 3,
+−40 to 125 °C, the candidate in place of the bias leaf) the best version drifted by 6.2 / 13.3 %
+at tt, 11.9 / 1.7 % at ss_hot and 26.7 / 29.2 % at ff_cold. The committed bias drifts by 5.5 /
+8.1, 12.1 / 2.2 and 11.6 / 21.0 %.
+
+The reason is the supply. At a fixed unit current the ring's slope over temperature follows the
+corner's supply, and the process matters little. With the supplies swapped, ff models at 1.71 V
+drift like ss, and ss models at 1.89 V drift like ff. A replica's voltage falls with heat by
+about the same share at every corner, and by the most at ff. The ring at 1.89 V needs a current
+that is flat over temperature, and at 1.71 V one that falls by about 11 %, so a replica cannot
+give both. The figures and the three attempts are in the failure note on the replica bias. The
+blocks bench was not rerun, since no attempt beat the committed bias. Items 3 (R36, the shares of
+a passed and a resting DAC unit) and the jitter bench were not run either.
+
 The sections below were measured with B at 0 V and VDD.
 
 ## Changes since the first loop
