@@ -15,6 +15,7 @@ from curves import NPOS
 LOW_Q, UP_Q, MID = 6, 18, 12
 TOP = NPOS - 1                  # 24: every cell passed
 CAL_CYCLES, CAL_PRESET, CAL_RCT = 32, 2, 8
+PRESET_CYCLES = 8               # CLK_CTRL cycles of INIT at every preset
 WINDOW_REF_CYCLES = 64 * 4      # lock-detector window in reference cycles (CLK_CTRL = REF/4)
 QUIET, JUMP, WINDOWS = 1, 3, 4
 T_REF_NS = 10.0
