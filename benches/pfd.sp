@@ -20,7 +20,7 @@ VC1 c1 0 0
 VC2 c2 0 0
 VC3 c3 0 {vdd}
 XC up upb dn dnb ref fb vbn c0 c1 c2 c3 prop vdda 0 cp
-XR up dn vbn c0 c1 c2 c3 le lo vlo vhi vdda 0 refcur
+XR up dn vbn c0 c1 c2 c3 0 le lo vlo vhi vdda 0 refcur
 * chain lines: 24 cells' switches
 CLE le 0 50f
 CLO lo 0 50f

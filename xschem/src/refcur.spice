@@ -1,4 +1,4 @@
-.subckt refcur UP DN VBN RCT0 RCT1 RCT2 RCT3 LE LO VLO VHI VDDA VSS
+.subckt refcur UP DN VBN RCT0 RCT1 RCT2 RCT3 INIT LE LO VLO VHI VDDA VSS
 * cell current: 10 uA * R_a(k) / R_tap(k), k = RCT
 XMR0 SA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ; 10 uA unit straight through R_a
 XMB VBF GO SB VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ; wide low Vt: GO above the tail
@@ -69,6 +69,15 @@ XRD2 VHI VLO VSS sky130_fd_pr__res_high_po_0p35 L=55.0 ; 55.6 kOhm
 XRD3 VLO VSS VSS sky130_fd_pr__res_high_po_0p35 L=21.4 ; 22.2 kOhm
 XCD1 VHI VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 ; 1 pF: handover snap
 XCD3 VLO VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 MF=1 ; 1 pF: handover snap
+* rails stiffened while INIT is high: a preset moves up to 24 cells' charge through them
+XMP1 INITB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ; INIT inverter
+XMP2 INITB INIT VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ; INIT inverter
+XMPT PT INITB VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 ; top switch
+XRP1 PT VHI VSS sky130_fd_pr__res_high_po_0p35 L=3.21 ; a fifth of XRD1, less the switch
+XRP2 VHI PM VSS sky130_fd_pr__res_high_po_0p35 L=10.12 ; a fifth of XRD2, less the switch
+XMPM PM INIT VLO VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; middle switch
+XRP3 VLO PB VSS sky130_fd_pr__res_high_po_0p35 L=3.4 ; a fifth of XRD3, less the switch
+XMPB PB INIT VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ; bottom switch
 * VM: the dummies' return, VDD/2
 XRM1 VDDA VM VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm: 2 I_cell moves 0.23 V
 XRM2 VM VSS VSS sky130_fd_pr__res_high_po_0p35 L=29.2 ; 30 kOhm

@@ -25,9 +25,11 @@ XCS B VSS sky130_fd_pr__cap_mim_m3_1 W=10.3 L=10.3 MF=1 ; C_s 220 fF; 290 fF in 
 XMAP A B VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.45 L=0.35 ; low Vt: threshold at VDD/2
 XMAN A B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.35 ; strong: no lag at handover
 * holds on the rails: passed at VLO, resting at VHI
-XMHN B RS VLO VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; passed; off at Vgs -0.4 V; 1 ns
-XMHP B LS VHI VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; resting; off at Vsg -0.4 V; 2 ns
-* preset to the same rails, stronger than the holds
+XMHN B RS HN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; passed; off at Vgs -0.4 V; 1 ns
+XMHNI HN INITB VLO VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; open under INIT; 10 % of the hold
+XMHP B LS HP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; resting; off at Vsg -0.4 V; 2 ns
+XMHPI HP INIT VHI VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ; open under INIT; 10 % of the hold
+* preset to the same rails, with the holds open
 XMI1 B INIT NI VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; PRE high: B to VLO
 XMI2 NI PRE VLO VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; PRE high: B to VLO
 XMI3 B INITB NU VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 ; PRE low: B to VHI

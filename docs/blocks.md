@@ -84,7 +84,11 @@ switch the holds, so a cell is kicked, linked and released, or unlinked and held
 a stop that leaves A half-way never leaves a cell floating.
 
 Passed cells are held on VLO and resting cells on VHI by long-channel switches that are off with
-0.4 V of reverse gate drive, and the preset puts cells on the same rails. The two active cells
+0.4 V of reverse gate drive, and the preset puts cells on the same rails. INIT opens every hold
+through a series switch, so a preset meets no hold whatever pattern the chain held before, and
+it switches a divider of a fifth of the rails' resistance across VLO and VHI, because a preset
+moves up to 24 cells' charge through them. From a full chain to cell 2 the preset settles in
+30 / 36 / 22 ns at tt / ss_hot / ff_cold (preset bench). The two active cells
 move together, 0.5 V apart: the lower from VDD/2 to VLO, the upper from VHI to VDD/2, so both stay
 inside their currents' window. A handover comes when the upper crosses VDD/2 (the A inverter's
 threshold, 0.897 V at tt), when the lower has just reached VLO. Straight after a preset the pair
@@ -94,8 +98,8 @@ the first handover. C_s is 220 fF; with Cc, the link and the line the storage no
 
 | Rail | Level | Made by | Load |
 |---|---|---|---|
-| VLO | 0.38 / 0.36 / 0.40 V at tt / ss_hot / ff_cold | res_high_po divider, 1 pF | passed cells' holds and presets |
-| VHI | 1.40 / 1.33 / 1.47 V at tt / ss_hot / ff_cold | the same divider, 1 pF | resting cells' holds and presets |
+| VLO | 0.40 / 0.38 / 0.42 V at tt / ss_hot / ff_cold | res_high_po divider, 1 pF; a fifth of it switched in under INIT | passed cells' holds and presets |
+| VHI | 1.40 / 1.33 / 1.47 V at tt / ss_hot / ff_cold | the same dividers, 1 pF | resting cells' holds and presets |
 | VM | 0.5 VDD | 30 kOhm divider, 2 pF | the four currents while not steered to a line (net 0 when idle) |
 | VH, VL | 0.876 V and 0.927 V at tt (development deck) | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | the four steering gates' drivers |
 

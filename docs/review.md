@@ -1,12 +1,13 @@
 # Sielto: review table
 
-Each finding of *Sielto: design review of the plan* (R1 to R52, and C1 to C3) with the test or
-run that shows its fix and its status today. A figure is quoted with the run that made it. "CI
-run" is `.ci/run` on a clean clone of commit 274bc04 (the parity-steered chain, the defined start,
-the quieter ring bias, the PFD's slip flop and the table regenerated from `make figures`), with
-HOME empty. "Drawn run" is `.ci/run` on a clean clone of commit 7123c6c, the PFD and pump drawn
-and simulated from their extracted netlists in every bench (its circuits are those of later
-commits; only the trim table was regenerated since). Figures are tt / ss_hot / ff_cold.
+Each finding of *Sielto: design review of the plan* (R1 to R52, and C1 to C3) and of the project's
+own benches (P1), with the test or run that shows its fix and its status today. A figure is quoted
+with the run that made it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (the
+parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
+regenerated from `make figures`), with HOME empty. "Drawn run" is `.ci/run` on a clean clone of
+commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlists in every bench
+(its circuits are those of later commits; only the trim table was regenerated since). Figures are tt
+/ ss_hot / ff_cold.
 
 | # | Finding | Fix in the design | Test or run that shows it | Status today |
 |---|---|---|---|---|
@@ -65,6 +66,7 @@ commits; only the trim table was regenerated since). Figures are tt / ss_hot / f
 | R50 | The stretch rows were missing | rows jitter_stretch and spur_stretch in the locked limits | signoff's table | printed: spur_stretch −50.8 / −53.4 / −39.8 dBc, jitter_stretch 9.55 ps (CI run of commit 152f4a6) |
 | R51 | The pump's tap ladder sits off-centre | the output mirror at about 0.65 of today's, or Cp about 1.5 times | gains `cpt_n*` at every corner and ratio | not built yet: CPT 0 at ratios 4, 5 and 7 at ff_cold (gains bench, CI run of commit 152f4a6) |
 | R52 | Taps frozen at calibration let temperature drift use up the box | the table aimed so that 0.75 to 1.33 times Gp stays within 5 to 10 MHz | C1's blends | not built yet |
+| P1 | A preset from another pattern lost to the holds | INIT opens the holds and stiffens the rails | preset `preset_miss_cells` | met: 0 / 0 / 0 cells, also ss at −40 °C and ff at 125 °C, 1.71 V (PRESET_RUN) |
 
 ## Review decks: results
 
