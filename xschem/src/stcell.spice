@@ -29,6 +29,8 @@ XMHN B RS HN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ; passed; off at Vgs -0.4 V; 
 XMHNI HN INITB VLO VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ; open under INIT; 10 % of the hold
 XMHP B LS HP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ; resting; off at Vsg -0.4 V; 2 ns
 XMHPI HP INIT VHI VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 ; open under INIT; 10 % of the hold
+XMHND VLO INIT VLO VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.15 ; dummy: takes back XMHNI's kick as INIT falls
+XMHPD VHI INITB VHI VDDA sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 ; dummy: the same on VHI
 * preset to the same rails, with the holds open
 XMI1 B INIT NI VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; PRE high: B to VLO
 XMI2 NI PRE VLO VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ; PRE high: B to VLO
