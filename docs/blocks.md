@@ -85,16 +85,17 @@ a stop that leaves A half-way never leaves a cell floating.
 
 Passed cells are held on VLO and resting cells on VHI by long-channel switches that are off with
 0.4 V of reverse gate drive, and the preset puts cells on the same rails. INIT opens every hold
-through a series switch, so a preset meets no hold whatever pattern the chain held before, and
-it switches a divider of a fifth of the rails' resistance across VLO and VHI, because a preset
-moves up to 24 cells' charge through them. From a full chain to cell 2 the preset settles in
-30 / 36 / 22 ns at tt / ss_hot / ff_cold (preset bench). The two active cells
-move together, 0.5 V apart: the lower from VDD/2 to VLO, the upper from VHI to VDD/2, so both stay
-inside their currents' window. A handover comes when the upper crosses VDD/2 (the A inverter's
-threshold, 0.897 V at tt), when the lower has just reached VLO. Straight after a preset the pair
-is 1 V apart (one cell on each rail), and the first half cell takes the lower cell under VLO until
-the first handover. C_s is 220 fF; with Cc, the link and the line the storage node is about
-290 fF, for dt near 18 ns at RCT 8.
+through a series switch, so a preset meets no hold whatever pattern the chain held before, and it
+switches a divider of a fifth of the rails' resistance across VLO and VHI, because a preset moves
+up to 24 cells' charge through them. Dummy switches on each rail, driven by the opposite edge, take
+back the series switches' channel charge when INIT falls. From a full chain to cell 2 the preset
+settles in 28 / 35 / 21 ns at tt / ss_hot / ff_cold (preset bench on commit 2fc4918). The two
+active cells move together, 0.5 V apart: the lower from VDD/2 to VLO, the upper from VHI to VDD/2,
+so both stay inside their currents' window. A handover comes when the upper crosses VDD/2 (the A
+inverter's threshold, 0.897 V at tt), when the lower has just reached VLO. Straight after a preset
+the pair is 1 V apart (one cell on each rail), and the first half cell takes the lower cell under
+VLO until the first handover. C_s is 220 fF; with Cc, the link and the line the storage node is
+about 290 fF, for dt near 18 ns at RCT 8.
 
 | Rail | Level | Made by | Load |
 |---|---|---|---|

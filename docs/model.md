@@ -114,7 +114,14 @@ although the committed figures now carry the measured g(dt): with the chain's od
 5 to 9 at 20 ps, and a table centred on it would set Gi far below the box wherever the loop moves
 more than a few ps a cycle. The table is regenerated from the curves on the chain's rails (`make
 figures` on commit b95bd43); Gi after trim is N(A) times its target until the odd step is
-repaired. The section on the chain gain below shows what that is worth.
+repaired. The chain's INIT-opened holds (commit 2fc4918) were run through `make figures`
+too and not committed. Its held-UP dt at RCT 8 moved by +0.3 / −1.5 / −0.4 % at tt / ss_hot /
+ff_cold, and the curves did not move. The segments at RCT 12 and 15 moved by up to 8 %, as much as
+the same deck reads between two runs of the chain before the repair (31.0 and 33.7 ns at ss_hot,
+RCT 15), because each segment holds only two or three handovers. A table fitted to those figures
+picks other taps at ss_hot and ff_cold, and the gains bench then reads bw_high 15.87 / 19.83 MHz
+there against 13.71 / 14.74 MHz with the committed table (gains bench on commit 2fc4918, both
+tables). So the committed table and figures stay those of b95bd43. The section on the chain gain below shows what that is worth.
 
 ## The rows
 

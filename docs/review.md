@@ -66,7 +66,7 @@ commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlis
 | R50 | The stretch rows were missing | rows jitter_stretch and spur_stretch in the locked limits | signoff's table | printed: spur_stretch −50.8 / −53.4 / −39.8 dBc, jitter_stretch 9.55 ps (CI run of commit 152f4a6) |
 | R51 | The pump's tap ladder sits off-centre | the output mirror at about 0.65 of today's, or Cp about 1.5 times | gains `cpt_n*` at every corner and ratio | not built yet: CPT 0 at ratios 4, 5 and 7 at ff_cold (gains bench, CI run of commit 152f4a6) |
 | R52 | Taps frozen at calibration let temperature drift use up the box | the table aimed so that 0.75 to 1.33 times Gp stays within 5 to 10 MHz | C1's blends | not built yet |
-| P1 | A preset from another pattern lost to the holds | INIT opens the holds and stiffens the rails | preset `preset_miss_cells` | met: 0 / 0 / 0 cells, also ss at −40 °C and ff at 125 °C, 1.71 V (PRESET_RUN) |
+| P1 | A preset from another pattern lost to the holds | INIT opens the holds, stiffens the rails | preset `preset_miss_cells` | met: 0 / 0 / 0 cells, also ss −40 °C, ff 125 °C 1.71 V (preset bench, commit 2fc4918) |
 
 ## Review decks: results
 
