@@ -99,7 +99,7 @@ about 290 fF, for dt near 18 ns at RCT 8.
 
 | Rail | Level | Made by | Load |
 |---|---|---|---|
-| VLO | 0.40 / 0.38 / 0.42 V at tt / ss_hot / ff_cold | res_high_po divider, 1 pF; a fifth of it switched in under INIT | passed cells' holds and presets |
+| VLO | 0.40 / 0.38 / 0.42 V at tt / ss_hot / ff_cold (refcur's operating point, commit b7ce6cb) | res_high_po divider, 1 pF; a fifth of it switched in under INIT | passed cells' holds and presets |
 | VHI | 1.40 / 1.33 / 1.47 V at tt / ss_hot / ff_cold | the same dividers, 1 pF | resting cells' holds and presets |
 | VM | 0.5 VDD | 30 kOhm divider, 2 pF | the four currents while not steered to a line (net 0 when idle) |
 | VH, VL | 0.876 V and 0.927 V at tt (development deck) | low-Vt switch-size diodes at 20 uA, then followers, 2 pF each | the four steering gates' drivers |
