@@ -26,6 +26,11 @@ def read_position(x):
     return int(min(max(math.floor(x + 0.5), 0), TOP))
 
 
+def landing_cells():
+    """First and last read (ones in A) at which the band search can land in a code."""
+    return LOW_Q, UP_Q
+
+
 def start_code(n):
     return 2 if n >= 6 else 1
 
