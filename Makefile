@@ -8,7 +8,7 @@ LEAVES := $(filter-out $(HAND_SCH),$(patsubst xschem/src/%.spice,%,$(wildcard xs
 SCHEMATICS := $(sort $(LEAVES) $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch)))
 PY ?= python3
 
-.PHONY: all schematics netlists layouts check-schematics test signoff review loop loop-corners loop-two loop-fit loop-quarter loop-middle step step-corners step5 figures trim jitter pumpmm crossings logic clean
+.PHONY: all schematics netlists layouts check-schematics test signoff review loop loop-corners loop-two loop-fit loop-quarter loop-middle band-case step step-corners step5 figures trim jitter pumpmm crossings logic clean
 
 
 all: netlists
@@ -110,6 +110,22 @@ loop-quarter: netlists layouts
 	@$(LOOP_CONFIG)
 	LOOP_RUN=whole LOOP_US=2 LOOP_LANDING=0.875 signoff sim build/loop/sielto.toml loop --corner ss_hot --out build/loop/quarter
 	@cp build/loop/quarter/spec/loop/ss_hot/lock_ss_hot_quarter.png docs/img/ && echo "plot: docs/img/lock_ss_hot_quarter.png"
+
+# The band search's failing case: ss_hot at 1.76 V, ratio 5, the whole transistor loop from the
+# search's preset (cell 12) at CPT = RCT = 8 with code 1 and code 2 held, for the search's 64
+# CLK_CTRL cycles, read as it reads A. Both codes at once, one ngspice run each, in
+# build/band-case/codeCODE. signoff runs at nice 5, so the bench's own nice 5 makes ngspice's 10.
+BAND_CASE_CODES := 1 2
+BAND_CASE_US := 2.56
+band-case: netlists layouts
+	@$(LOOP_CONFIG)
+	@mkdir -p build/band-case; pids=""; for b in $(BAND_CASE_CODES); do \
+	  LOOP_RUN=whole LOOP_N=5 LOOP_BAND=$$b LOOP_TAPS=middle LOOP_US=$(BAND_CASE_US) SIELTO_JOBS=1 nice -n 5 \
+	    signoff sim build/loop/sielto.toml loop --corner ss_hot --at vdd=1.76 --out build/band-case/code$$b \
+	    >build/band-case/code$$b.log 2>&1 & pids="$$pids $$!"; done; \
+	  rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  for b in $(BAND_CASE_CODES); do echo "--- code $$b"; \
+	    grep -h ' = ' build/band-case/code$$b/spec/loop/*/command.log || tail -5 build/band-case/code$$b.log; done; exit $$rc
 
 # Reference phase steps against the model at ratio 4, tt (the row model_step), and at ratio 5 (R9).
 step: netlists layouts

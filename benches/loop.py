@@ -31,8 +31,9 @@ def model_module(name):
 
 logic = model_module("logic")
 
-F_OUT = 800.0        # MHz, ratio 8
-RATIO = 4            # N = 4 + RATIO = 8
+N = int(os.environ.get("LOOP_N", "8"))   # divide ratio: 8, or LOOP_N in the whole loop
+F_OUT = 100.0 * N    # MHz
+RATIO = N - 4        # N = 4 + RATIO
 TAP = 8              # middle tap of CPT and RCT (LOOP_TAPS=middle, the stand-ins)
 T_REL = 2e-9         # INIT's fall (the release) in both passes
 T_PASS1 = 30e-9      # the first pass after the release, which finds the feedback's first edges
@@ -65,10 +66,11 @@ def ref_source(vdd, t_first, t_ref):
 
 
 def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RATIO, ics=(), step=25e-12,
-         init=None, hold=None, osc=None, *, cpt, rct):
+         init=None, hold=None, osc=None, *, cpt, rct, reads=False):
     """The loop's deck. t_ref0: the first reference edge of a 100 MHz pulse, or the REF source's lines;
     init, hold: the INIT and HOLD sources in place of the preset's release and HOLD low; osc: the
-    fitted oscillator's subcircuit, which makes it the settling run's deck (sielto_settle)."""
+    fitted oscillator's subcircuit, which makes it the settling run's deck (sielto_settle); reads:
+    CLK_CTRL and A0..A23 written too, after the other columns."""
     vdd = c["vdd"]
     levels = SETTLE_LEVELS if osc else [] if standin else LEVELS
     lines = [f"* Sielto loop, ratio {4 + ratio}, {c['name']}", ngs.preamble(levels)]
@@ -93,7 +95,8 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
     # Keep only what the analysis reads: the loop has about a thousand nodes.
     kept = ["v(ref)", "v(fb)", out, "v(xs.prop)", "i(vdda)", "i(vddd)"]
     kept += ["v(xs.pos)"] if standin and not osc else [f"v(xs.b{k})" for k in range(24)]
-    lines.append(".save " + " ".join(kept))
+    logic_in = "".join([" v(clk_ctrl)"] + [f" v(a{k})" for k in range(24)]) if reads else ""
+    lines.append(".save " + " ".join(kept) + logic_in)
     if ics:
         lines.append(".ic " + " ".join(ics))
     # KLU is the solver, not a tolerance: the kit's default options otherwise.
@@ -102,7 +105,7 @@ def deck(c, standin, band, preset, t_rel, t_ref0, t_stop, name, t_ref, ratio=RAT
     options = ".options klu trtol=1" if osc else ".options klu"
     lines += [options, f".tran {step:.3g} {t_stop:.6g} 0 {step:.3g}", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
-              f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) {out} v(xs.prop) pos i(vdda) i(vddd)",
+              f"let pos = {pos}", f"wrdata {name}.dat v(ref) v(fb) {out} v(xs.prop) pos i(vdda) i(vddd){logic_in}",
               "echo done = 1", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -139,12 +142,15 @@ def with_state(text, ics):
     return "\n".join(out)
 
 
-def simulate(c, name, text, t_stop):
+def simulate(c, name, text, t_stop, reads=False):
     ngs.run(name, text, expect=["done"])
     data = np.loadtxt(ngs.workdir() / f"{name}.dat", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 8 or data[-1, 0] < t_stop * 0.999:
+    if data.ndim != 2 or data.shape[1] != (33 if reads else 8) or data[-1, 0] < t_stop * 0.999:
         raise ngs.BenchError(f"{name}: the transient stopped early or wrote no data")
-    return {k: data[:, i] for i, k in enumerate(["t", "ref", "fb", "out", "prop", "pos", "idda", "iddd"])}
+    w = {k: data[:, i] for i, k in enumerate(["t", "ref", "fb", "out", "prop", "pos", "idda", "iddd"])}
+    if reads:
+        w["clk_ctrl"], w["a"] = data[:, 8], data[:, 9:]
+    return w
 
 
 def rising(t, v, level):
@@ -269,6 +275,16 @@ def analyse(w, vdd, t_rel, t_ref0, t_ref, out=None, least=90):
         fig["wander_pp_ps"], fig["wander_rms_ps"] = pp * 1e12, rms * 1e12
     fig["power_mw"] = power_mw(w, vdd, t0)
     return fig, ref, e
+
+
+def band_reads(w, vdd, reads=16):
+    """Ones in A at the last `reads` rising edges of CLK_CTRL, and their rounded mean, as the band
+    search reads and averages them (AVG_CYCLES in rtl/sielto_band.sv)."""
+    edges = rising(w["t"], w["clk_ctrl"], vdd / 2)[-reads:]
+    if len(edges) < reads:
+        raise ngs.BenchError(f"{len(edges)} CLK_CTRL edges to read A at, of {reads}")
+    ones = np.array([sum(np.interp(t, w["t"], a) > vdd / 2 for a in w["a"].T) for t in edges])
+    return ones, int((ones.sum() + reads // 2) // reads)
 
 
 def power_mw(w, vdd, t0):
@@ -566,11 +582,19 @@ def report(fig):
 
 
 def whole(c, args):
-    """The whole transistor loop from the preset (LOOP_RUN=whole), or the stand-ins (--standin)."""
+    """The whole transistor loop from the preset (LOOP_RUN=whole), or the stand-ins (--standin).
+    LOOP_BAND holds that code from the band search's preset, with no landing, and reads A as the
+    search does."""
     quarter = os.environ.get("LOOP_LANDING")
+    held = os.environ.get("LOOP_BAND")
     if args.standin:
         band, land, f_ref = 0, 24 * np.log2(F_OUT / 560.0), 100.0
         cpt, rct, tap_fig = TAP, TAP, dict(cpt=TAP, rct=TAP, taps_middle=1.0)
+    elif held:
+        if held not in ("0", "1", "2", "3") or taps_mode() != "middle":
+            raise ngs.BenchError(f"LOOP_BAND is '{held}': a code 0 to 3, at the band search's taps (LOOP_TAPS=middle)")
+        band, land, f_ref = int(held), None, 100.0
+        cpt, rct, tap_fig = taps(None, band, land, None)
     else:
         with ThreadPoolExecutor(max_workers=2) as pool:
             cal = start_calibration(c, pool)
@@ -580,12 +604,13 @@ def whole(c, args):
                 # the reference that puts the landing at the fraction `quarter` of its cell
                 x = np.floor(land) + float(quarter)
                 pos, f = curves[band]
-                f_ref = float(np.exp(np.interp(x, pos, np.log(f)))) / 8
+                f_ref = float(np.exp(np.interp(x, pos, np.log(f)))) / N
                 land = x
             cpt, rct, tap_fig = taps(curves, band, land, cal, f_ref=f_ref)
     t_ref = 1e-6 / f_ref
-    preset = int(round(land)) - 1
-    print(f"* band {band}, {8 * f_ref:.1f} MHz lands at cell {land:.2f}, preset {preset}, REF {f_ref:.3f} MHz, "
+    preset = logic.MID if held else int(round(land)) - 1
+    where = "(code held)" if held else f"lands at cell {land:.2f}"
+    print(f"* band {band}, {N * f_ref:.1f} MHz {where}, preset {preset}, REF {f_ref:.3f} MHz, "
           f"CPT {cpt}, RCT {rct}", file=sys.stderr)
     # Pass 0: the preset's operating point (INIT high: the ring stopped, the divider cleared).
     # Pass 1: the release with no REF, to find the feedback's first edges from the stopped ring.
@@ -607,16 +632,20 @@ def whole(c, args):
     t_ref0 = float(later[0]) - 2e-9
     # Pass 2: the whole loop; identical to pass 1 until the release.
     w = simulate(c, "loop", with_state(deck(c, args.standin, band, preset, t_rel, t_ref0, t_rel + T_RUN, "loop", t_ref,
-                                            cpt=cpt, rct=rct), ics), t_rel + T_RUN)
+                                            cpt=cpt, rct=rct, reads=bool(held)), ics), t_rel + T_RUN, reads=bool(held))
     fig, ref, e = analyse(w, c["vdd"], t_rel, t_ref0, t_ref, least=int(T_RUN / t_ref) - 10)
-    fig.update(band=band, landing_cell=land, preset_cell=preset, f_preset_fb_mhz=1e-6 / period,
-               first_fb_ns=(fb[0] - t_rel) * 1e9,
-               landing_gap_cells=fig["final_position"] - land, f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
+    fig.update(band=band, preset_cell=preset, f_preset_fb_mhz=1e-6 / period, first_fb_ns=(fb[0] - t_rel) * 1e9,
+               f_ref_mhz=f_ref, first_error_ps=e[0] * 1e12)
+    if held:
+        ones, read = band_reads(w, c["vdd"])
+        fig.update(ones_read=read, ones_mean=float(np.mean(ones)), ones_min=int(ones.min()), ones_max=int(ones.max()))
+    else:
+        fig.update(landing_cell=land, landing_gap_cells=fig["final_position"] - land)
     fig.update(tap_fig)
-    tag = "" if not quarter else "_quarter"
+    tag = f"_n{N}_band{band}" if held else "_quarter" if quarter else ""
     plot(w, ref, e, t_rel, ngs.workdir() / f"lock_{c['name']}{tag}.png",
-         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {8 * f_ref:.1f} MHz\n"
-         f"band {band}, predicted {land:.2f}, preset {preset}, CPT {cpt}, RCT {rct}")
+         f"Sielto {'stand-ins' if args.standin else 'transistors'}, {c['name']}, {N * f_ref:.1f} MHz\n"
+         f"band {band}, {'held' if held else f'predicted {land:.2f}'}, preset {preset}, CPT {cpt}, RCT {rct}")
     return fig
 
 
@@ -630,6 +659,8 @@ def main():
     mode = os.environ.get("LOOP_RUN", "two")
     if mode not in ("two", "whole"):
         raise ngs.BenchError(f"LOOP_RUN is '{mode}': 'two' (the default) or 'whole'")
+    if not 4 <= N <= 8 or (N != 8 and mode == "two"):
+        raise ngs.BenchError(f"LOOP_N is {N}: 4 to 8 in the whole loop, 8 in the two-run form")
     fig = whole(c, args) if mode == "whole" or args.standin else two_runs(c, start)
     fig["wall_s"] = time.time() - start
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -311,6 +311,21 @@ def test_correction_against_a_falling_ring_is_wrong():
     assert bench.combine(s, t, [1.1, 1.05, 1.0, 0.95, 0.9], 6.66, 0.0)["correction_right_transistor"] == 0
 
 
+# THE BAND SEARCH'S READS
+
+def test_band_reads_count_ones_at_the_last_clock_edges():
+    # CLK_CTRL rises at 20 + 40 j ns; A changes at its falling edges, 20 ones at even j and 19 at odd
+    t = np.arange(0, 1000e-9, 0.1e-9)
+    count = np.where(np.floor(t / 40e-9) % 2 == 0, 20, 19)
+    w = dict(t=t, clk_ctrl=np.where(t % 40e-9 >= 20e-9, 1.8, 0.0),
+             a=np.array([1.8 * (k < count) for k in range(24)]).T)
+    ones, read = bench.band_reads(w, 1.8)
+    assert list(ones) == [19, 20] * 8                    # the last 16 of 25 edges, from j = 9
+    assert read == 20                                     # the mean 19.5 rounds up, as in RTL
+    with pytest.raises(bench.ngs.BenchError):
+        bench.band_reads(dict(w, clk_ctrl=np.where(t < 500e-9, w["clk_ctrl"], 0.0)), 1.8)
+
+
 # TAPS
 
 class RecordingTable:

@@ -183,8 +183,8 @@ PASS; then the bench times and the list of what is still open:
     make test
 
 Other targets: `make loop-corners`, `make loop-two`, `make loop-fit`, `make loop-quarter`,
-`make step`, `make step-corners`, `make step5`, `make review`, `make figures`, `make trim`,
-`make jitter`, `make pumpmm`, `make crossings`, `make logic`, `make flow`, `make layouts`.
+`make band-case`, `make step`, `make step-corners`, `make step5`, `make review`, `make figures`,
+`make trim`, `make jitter`, `make pumpmm`, `make crossings`, `make logic`, `make flow`, `make layouts`.
 
 ## The drawn blocks
 
