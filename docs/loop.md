@@ -202,6 +202,36 @@ of commit 7123c6c, when the whole loop was still the CI bench:
 At ff_cold that run sits in a period-2 limit cycle (error alternating −78 and 0 ps over the last
 500 ns, a −20.4 dBc tone at ±50 MHz, R43), which the wander and largest-spur figures now show.
 
+## The band search's case at ss_hot
+
+At ratio 5 the band search starts from code 1, presets the chain at cell 12 and settles 64
+CLK_CTRL cycles (2.56 µs) at CPT = RCT = 8 before it reads the ones in A. `make band-case` runs
+the whole transistor loop in exactly that state at ss_hot transistors and passives, 125 °C and
+VDDA = VDDD = 1.76 V (`signoff sim --at vdd=1.76`), once with code 1 held and once with code 2
+held (`LOOP_N=5`, `LOOP_BAND`, `LOOP_TAPS=middle`, `LOOP_US=2.56`). REF is 100 MHz. The bench
+reads A at the last 16 rising edges of CLK_CTRL, as the search does, and prints their mean
+(`ones_mean`), their rounded mean as the RTL forms it (`ones_read`) and their spread
+(`ones_min`, `ones_max`).
+
+Run on commit ce24e8a, both codes at once, one ngspice thread each at nice 10:
+
+| Code | Ones in A: mean of the last 16 reads (range) | Final position | Output frequency | Locked | Lock time | Static phase | Wall, ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| 1 | 20 (20 to 20) | 19.66 cells | 500.002 MHz | yes | 626 ns | −60.8 ps | 2819 s, 2817 s |
+| 2 | 5 (5 to 5) | 5.02 cells | 499.999 MHz | yes | 934 ns | −61.8 ps | 2885 s, 2882 s |
+
+Both codes lock at 500 MHz, and every one of the 16 reads agrees. The reads reached their final
+count at the 28th of the 64 CLK_CTRL edges for code 1 and at the 21st for code 2, well before
+the last 16, which the search averages. From cell 12 the chain moved about a cell per 65 ns at
+first, about three times the held-UP time a cell (22.6 ns at ss_hot and 1.71 V in the results
+above). With these counts the search fails. It reads 20 in code 1, which is above 18, so it steps
+up to code 2. There it reads 5, which is below 6, so it would step down to code 1, which it has
+visited, and it raises FAIL. The whole loop ran at about 1.1 s of wall time per simulated ns.
+
+`make band-case` exits non-zero although both runs complete. Because the whole loop prints no
+transistor-run figures, signoff sim reports the rows lock_count, lock_sign and spur_any as not
+measured. `make loop` runs the same form of the bench, so it will end the same way.
+
 ## The step bench
 
 The step bench (`benches/step.py`, row model_step) runs the transistor loop at ratio 4, started
