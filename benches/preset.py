@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import ngs  # noqa: E402
-from logic import CAL_PRESET, LOW_Q, PRESET_CYCLES, TOP, UP_Q  # noqa: E402
+from logic import CAL_PRESET, PRESET_CYCLES, TOP, landing_cells  # noqa: E402
 
 N = 24
 T_CTRL = 40e-9             # CLK_CTRL: REF / 4
@@ -20,11 +20,12 @@ RAILS = (0.222, 0.778)     # VLO and VHI over VDD, the .ic of the start pattern
 RAIL_READ = 50e-9          # VLO and VHI printed this long after the switch
 
 # start and target patterns (ones in A) of the sequencer's presets
+LAND_LOW, LAND_HIGH = landing_cells()
 CASES = {
     "full_cal": (TOP, CAL_PRESET),          # calibration ran out, slow retry
-    "high_cal": (UP_Q, CAL_PRESET),         # highest landing, then calibration
-    "full_low": (TOP, LOW_Q),               # full, then the lowest landing
-    "cal_high": (CAL_PRESET, UP_Q),         # calibration, then the highest landing
+    "high_cal": (LAND_HIGH, CAL_PRESET),    # highest landing, then calibration
+    "full_low": (TOP, LAND_LOW),            # full, then the lowest landing
+    "cal_high": (CAL_PRESET, LAND_HIGH),    # calibration, then the highest landing
 }
 
 # the corner itself, and the crossing of its process that the ranges allow (temp, vdd)

@@ -59,7 +59,7 @@ def test_miss_is_the_worst_case_in_either_order():
 
 def test_cases_follow_the_logic():
     assert preset.CASES["full_cal"] == (24, 2)
-    assert preset.CASES["cal_high"] == (2, 18)
-    assert preset.CASES["full_low"][1] == 6
+    assert preset.CASES["cal_high"] == (2, 20)
+    assert preset.CASES["full_low"][1] == 4
     assert [n for n, _, _ in preset.conditions(dict(name="ff_cold", process="ff", temp=-40.0, vdd=1.89))] == \
         ["ff_cold", "ff_hot_low"]

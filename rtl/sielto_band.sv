@@ -20,6 +20,8 @@ module sielto_band (
   localparam logic [4:0] MID   = 5'd12;  // preset mid-chain
   localparam logic [4:0] LOW_Q = 5'd6;   // below: lower quarter
   localparam logic [4:0] UP_Q  = 5'd18;  // above: upper quarter
+  localparam logic [4:0] KEEP_LOW  = 5'd4;   // keep window of a code that can't step
+  localparam logic [4:0] KEEP_HIGH = 5'd20;
 
   typedef enum logic [1:0] {IDLE, PRESET, SETTLE, DECIDE} state_t;
   state_t     state;
@@ -29,6 +31,11 @@ module sielto_band (
   logic       go_up, go_down, can_up, can_down;
   logic [8:0] pos_sum;
   logic [4:0] pos_avg;
+  logic [1:0] prev_code;      // code decided just before
+  logic [4:0] prev_read;
+  logic       has_prev, returning;
+  logic [4:0] offset, prev_offset;   // cells from MID
+  logic       back, keep, keep_prev;
 
   assign pos_avg  = 5'((pos_sum + 9'd8) >> 4);   // rounded mean of AVG_CYCLES reads
   assign go_up    = pos_avg > UP_Q;
@@ -36,6 +43,13 @@ module sielto_band (
   assign can_up   = code != 2'd3 && !visited[code + 2'd1];
   assign can_down = code != 2'd0 && !visited[code - 2'd1];
   assign next     = go_up ? code + 2'd1 : code - 2'd1;
+
+  // NO STEP LEFT: nearer of this code and the previous
+  assign offset      = pos_avg >= MID ? pos_avg - MID : MID - pos_avg;
+  assign prev_offset = prev_read >= MID ? prev_read - MID : MID - prev_read;
+  assign back        = has_prev && prev_offset < offset;
+  assign keep        = pos_avg >= KEEP_LOW && pos_avg <= KEEP_HIGH;
+  assign keep_prev   = prev_read >= KEEP_LOW && prev_read <= KEEP_HIGH;
 
   assign init    = state == PRESET;
   assign pre_pos = MID;
@@ -46,6 +60,10 @@ module sielto_band (
       count      <= '0;
       code       <= 2'd0;
       visited    <= '0;
+      prev_code  <= 2'd0;
+      prev_read  <= MID;
+      has_prev   <= 1'b0;
+      returning  <= 1'b0;
       done       <= 1'b0;
       fail       <= 1'b0;
       landed_pos <= MID;
@@ -61,10 +79,12 @@ module sielto_band (
       case (state)
         IDLE:
           if (start) begin
-            code    <= start_code;
-            visited <= '0;
-            count   <= '0;
-            state   <= PRESET;
+            code      <= start_code;
+            visited   <= '0;
+            has_prev  <= 1'b0;
+            returning <= 1'b0;
+            count     <= '0;
+            state     <= PRESET;
           end
         PRESET: begin
           count <= count + 7'd1;
@@ -86,11 +106,24 @@ module sielto_band (
           if (force_en || !(go_up || go_down)) begin
             done  <= 1'b1;
             state <= IDLE;
+          end else if (returning) begin
+            done  <= keep;
+            fail  <= !keep;
+            state <= IDLE;
           end else if ((go_up && can_up) || (go_down && can_down)) begin
-            code  <= next;
-            state <= PRESET;
+            prev_code <= code;
+            prev_read <= pos_avg;
+            has_prev  <= 1'b1;
+            code      <= next;
+            state     <= PRESET;
+          end else if (back && keep_prev) begin
+            // one return trip: the previous code's read was nearer mid-chain
+            code      <= prev_code;
+            returning <= 1'b1;
+            state     <= PRESET;
           end else begin
-            fail  <= 1'b1;
+            done  <= !back && keep;
+            fail  <= back || !keep;
             state <= IDLE;
           end
         end

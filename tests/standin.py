@@ -76,16 +76,22 @@ def landing_shape(vco, f_target, code, x):
     return scale
 
 
+def pair_shape(vco, f_target, lo, x_lo, x_hi):
+    """Scales codes lo and lo + 1 so that f_target lands at cell x_lo of the lower one and at
+    cell x_hi of the upper one."""
+    scale = [1.0] * 4
+    scale[lo] = f_target / vco.f(lo, x_lo)
+    scale[lo + 1] = f_target / vco.f(lo + 1, x_hi)
+    return scale
+
+
 def gap_shape(vco, f_target):
-    """Scales two adjacent codes so that f_target falls in the upper quarter of the lower one
-    and the lower quarter of the upper one: no code lands (design review R5)."""
+    """Scales the two adjacent codes about the landing so that f_target reads cell 21 in the lower
+    one and cell 2 in the upper one, both outside the keep window of cells 4 to 20: no code lands
+    (design review R5)."""
     land = [vco.landing(k, f_target) for k in range(4)]
     k = min(range(4), key=lambda i: abs(land[i] - 12))
-    lo = min(k, 2)
-    scale = [1.0] * 4
-    scale[lo] = f_target / vco.f(lo, 20.5)
-    scale[lo + 1] = f_target / vco.f(lo + 1, 2.5)
-    return scale
+    return pair_shape(vco, f_target, min(k, 2), 21.0, 2.0)
 
 
 class Chain:

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape, landing_shape
+from standin import CORNERS, CYCLE_NS, NCELL, Chain, Vco, gap_shape, landing_shape, pair_shape
 
 RATIOS = (4, 5, 6, 7, 8)
 A_CTRL, A_RATIO, A_BAND, A_CPT, A_RCT, A_STATUS, A_POS, A_DT, A_TAPS, A_SEQ, A_LAND = range(11)
@@ -18,6 +18,8 @@ ACQUIRE_CYCLES = 3000       # preset, up to four bands, two calibrations, four w
 WINDOW = 64                 # lock detector's window, CLK_CTRL cycles
 TRACK_WINDOWS = 16          # windows of tracking a try may take to LOCK
 LANDING = (6, 18)           # the band search's landing window, cells
+KEEP = (4, 20)              # where a code that can't step may still land
+MID = 12
 RELOCK_CELL = 19.6          # outside the window, inside the chain
 OUTPUTS = ("BUS_RDATA", "INIT", "PRE", "BAND", "CPT", "RCT", "RATIO", "HOLD", "FUP",
            "LOCK", "LOL", "FAIL", "REFLOST")
@@ -136,24 +138,37 @@ class Bench:
 
 
 def band_reference(vco, ratio_n, start_code):
-    """The band search rule on the stand-in's curves, without dither: (codes tried, landed or None)."""
-    code, seen = start_code, []
+    """The band search rule on the stand-in's curves, without dither: (codes tried, landed or
+    None, read where landed or None). Where no step is left, the nearer of the last two codes to
+    cell 12 lands if it reads within KEEP, with one more try when it is the code before."""
+    code, seen, reads = start_code, [], {}
     while True:
         seen.append(code)
         x = min(max(vco.landing(code, 100.0 * ratio_n), 0.0), float(NCELL))
-        pos = int(x + 0.5)
-        if 6 <= pos <= 18:
-            return seen, code
-        nxt = code + 1 if pos > 18 else code - 1
-        if nxt < 0 or nxt > 3 or nxt in seen:
-            return seen, None
-        code = nxt
+        reads[code] = pos = int(x + 0.5)
+        if LANDING[0] <= pos <= LANDING[1]:
+            return seen, code, pos
+        nxt = code + 1 if pos > LANDING[1] else code - 1
+        if 0 <= nxt <= 3 and nxt not in reads:
+            code = nxt
+            continue
+        prev = seen[-2] if len(seen) > 1 else None
+        near = prev if prev is not None and abs(reads[prev] - MID) < abs(pos - MID) else code
+        if not KEEP[0] <= reads[near] <= KEEP[1]:
+            return seen, None, None
+        return seen + ([near] if near != code else []), near, reads[near]
+
+
+def one_search(tries):
+    """No code tried twice but for the single return trip to the code before the last."""
+    body = tries[:-1] if len(tries) >= 3 and tries[-1] == tries[-3] else tries
+    return len(body) == len(set(body))
 
 
 def ratio_inside(vco, end):
     """The highest ratio whose landing leaves a code above it (end top) or below it (bottom)."""
     for n in reversed(RATIOS):
-        _, code = band_reference(vco, n, 2 if n >= 6 else 1)
+        _, code, _ = band_reference(vco, n, 2 if n >= 6 else 1)
         if code is not None and (code < 3 if end == "top" else code > 0):
             return n
     raise AssertionError(f"no ratio lands clear of the {end} code")
@@ -261,12 +276,13 @@ async def acquire_every_corner_ratio(dut, corner, ratio_n):
     await acquire(b, ratio_n)
     k = constants(dut)
     start = 2 if ratio_n >= 6 else 1
-    seen, code = band_reference(chain.vco, ratio_n, start)
+    seen, code, read = band_reference(chain.vco, ratio_n, start)
     assert code is not None, f"the curves of {corner} land {ratio_n * 100} MHz in no code"
     tries = tries_of(b.log)
     assert tries and tries[-1] == seen, f"codes tried {tries}, the rule gives {seen}"
     landed = await b.read(A_LAND)
-    assert 6 <= landed <= 18, f"landed at {landed}, outside the middle half"
+    low, high = LANDING if LANDING[0] <= read <= LANDING[1] else KEEP
+    assert low <= landed <= high, f"landed at {landed}, outside cells {low} to {high}"
     assert u(dut.BAND) == code
     assert abs(landed - chain.target(code)) <= 1.0, f"landed {landed}, curve says {chain.target(code):.2f}"
     moved, slow = cal_reference(chain, k)
@@ -313,9 +329,10 @@ async def calibration_over_tap_range(dut, dt_scale):
 @cocotb.test()
 @cocotb.parametrize(corner=tuple(CORNERS), case=("gap", "too_slow"))
 async def no_landing_fails(dut, corner, case):
-    """No code lands: the search never revisits a code and FAIL rises at once, with no second
-    try, since the same search would give the same answer (R5, R32); a restart with landing
-    curves then locks and clears FAIL."""
+    """No code lands (a gap between two codes that read cells 21 and 2, outside the keep window,
+    or every code too slow): the search revisits no code but for its one return trip and FAIL
+    rises at once, with no second try, since the same search would give the same answer (R5,
+    R32); a restart with landing curves then locks and clears FAIL."""
     vco = Vco(corner)
     shape = gap_shape(vco, 800.0) if case == "gap" else [0.45] * 4
     chain = Chain(corner, 8, shape=shape)
@@ -325,7 +342,7 @@ async def no_landing_fails(dut, corner, case):
     assert n is not None, "no FAIL"
     tries = tries_of(b.log)
     assert len(tries) == 1, f"{len(tries)} tries before FAIL: {tries}"
-    assert len(tries[0]) == len(set(tries[0])), f"a code was revisited: {tries[0]}"
+    assert one_search(tries[0]), f"a code was revisited: {tries[0]}"
     last_band = max(i for i, r in enumerate(b.log) if r["state"] == S_BAND)
     assert len(b.log) - last_band <= 3, f"FAIL {len(b.log) - last_band} cycles after the search"
     dut._log.info(f"no landing {corner} {case}: codes {tries[0]}, FAIL at cycle {len(b.log)}")
@@ -334,6 +351,54 @@ async def no_landing_fails(dut, corner, case):
     await b.write(A_CTRL, 1)
     n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
     assert n is not None and u(dut.FAIL) == 0
+
+
+GAP_CASES = {    # N, lower code, cells of N x 100 MHz in it and the code above; codes tried, landing
+    "nearer_upper": (5, 1, 19.6, 5.0, [1, 2], (2, 5)),         # ss, 125 C, 1.76 V at 500 MHz
+    "return_trip": (5, 1, 19.4, 4.2, [1, 2, 1], (1, 19)),
+    "nearer_upper_n8": (8, 2, 19.6, 5.0, [2, 3], (3, 5)),
+    "return_trip_n8": (8, 2, 19.4, 4.2, [2, 3, 2], (2, 19)),
+    "top_code_20": (8, 2, 23.0, 20.0, [2, 3], (3, 20)),        # no code above
+    "top_code_21": (8, 2, 23.0, 21.0, [2, 3], None),
+}
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=tuple(CORNERS), case=tuple(GAP_CASES))
+async def gap_lands_nearer_code(dut, corner, case):
+    """No code reads cells 6 to 18 and no step is left: the search lands on whichever of the last
+    two codes read nearer cell 12, if it reads within cells 4 to 20, going back once to the code
+    before when that one is nearer; else FAIL at once with no second try. A landing locks with
+    the table's taps for the cell it read."""
+    ratio_n, lo, x_lo, x_hi, want_tries, want = GAP_CASES[case]
+    vco = Vco(corner)
+    chain = Chain(corner, ratio_n, shape=pair_shape(vco, 100.0 * ratio_n, lo, x_lo, x_hi))
+    seen, code, read = band_reference(chain.vco, ratio_n, 2 if ratio_n >= 6 else 1)
+    assert (seen, None if code is None else (code, read)) == (want_tries, want), \
+        f"the rule gives codes {seen}, landing {code} at {read}: not the case"
+    b = Bench(dut, chain)
+    await b.start()
+    if ratio_n != 8:
+        await b.write(A_RATIO, ratio_n)
+    n = await b.until(lambda: u(dut.LOCK) == 1 or u(dut.FAIL) == 1, ACQUIRE_CYCLES)
+    assert n is not None, f"no LOCK or FAIL in {ACQUIRE_CYCLES} cycles"
+    tries = tries_of(b.log)
+    dut._log.info(f"gap {corner} {case}: codes {tries[-1] if tries else []}, LOCK {u(dut.LOCK)}, FAIL {u(dut.FAIL)} "
+                  f"at cycle {len(b.log)}")
+    assert len(tries) == 1 and tries[0] == want_tries, f"codes tried {tries}, the rule gives {want_tries}"
+    if want is None:
+        assert u(dut.FAIL) == 1 and not any(r["LOCK"] for r in b.log)
+        last_band = max(i for i, r in enumerate(b.log) if r["state"] == S_BAND)
+        assert len(b.log) - last_band <= 3, f"FAIL {len(b.log) - last_band} cycles after the search"
+        return
+    assert u(dut.FAIL) == 0, "FAIL raised where a code lands"
+    landed = await b.read(A_LAND)
+    assert (u(dut.BAND), landed) == want, f"landed in code {u(dut.BAND)} at {landed}, the rule gives {want}"
+    k = constants(dut)
+    moved, slow = cal_reference(chain, k)
+    cpt, rct = await table_entry(dut, ratio_n, slow, moved, want[0], landed)
+    assert (u(dut.CPT), u(dut.RCT)) == (cpt, rct), f"taps {u(dut.CPT)}/{u(dut.RCT)}, table entry {cpt}/{rct}"
+    assert abs(chain.x - chain.target(want[0])) < 1.0
 
 
 @cocotb.test()
@@ -692,7 +757,7 @@ async def lol_at_chain_end(dut, end):
     assert first > 0 and all(r["LOCK"] for r in log[:first]), "LOCK lost before the chain's end"
     x = log[first - 1]["x"]
     assert (x >= NCELL - 1) if end == "top" else (x <= 1), f"LOL with the chain at {x:.1f}"
-    seen, landing = band_reference(vco, ratio_n, 2 if ratio_n >= 6 else 1)
+    seen, landing, _ = band_reference(vco, ratio_n, 2 if ratio_n >= 6 else 1)
     assert landing is not None and landing != code, f"the drifted curves land in {seen}, not the case"
     n = await b.until(lambda: u(dut.LOCK) == 1, ACQUIRE_CYCLES)
     assert n is not None, "no LOCK after the LOL"
