@@ -43,7 +43,7 @@ module sielto_seq
   input  logic        ld_lock,
   input  logic        ld_lol,
   input  logic        ld_window,    // pulse: a lock window ended
-  output logic        lock_valid,   // tracking, no relock check pending
+  output logic        lock_valid,   // tracking, no relock check pending (registered)
   // ANALOG SIDE
   output logic        init,
   output logic [23:0] pre,
@@ -104,9 +104,16 @@ module sielto_seq
   assign band_abort      = state != S_BAND;
   assign cal_abort       = state != S_CAL;
   assign ld_en           = state == S_TRACK;
-  assign lock_valid      = state == S_TRACK && !relock;
   assign fail            = state == S_FAIL;
   assign state_o         = state;
+
+  // LOCK GATE: a register, one cycle behind the state
+  // LOCK leaves for CLK_WD's 5 ns budget, so its CLK_CTRL term comes from flops and not from
+  // the state decode. The detector's own LOCK falls with LOL, so the lag shows only at a relock
+  // check and after a rerunning write.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) lock_valid <= 1'b0;
+    else        lock_valid <= state == S_TRACK && !relock && !restart;
 
   // FAILED TRY: FAIL after MAX_TRIES
   logic timeout, try_failed;
