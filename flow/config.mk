@@ -27,6 +27,8 @@ export PLACE_DENSITY = 0.40
 export FASTROUTE_TCL = $(SIELTO_ROOT)/flow/fastroute.tcl
 # after global route: diodes with a 10 % antenna margin
 export POST_GLOBAL_ROUTE_TCL = $(SIELTO_ROOT)/flow/antenna_margin.tcl
+# final DEF for the GDS: ports as drawn metal too
+export POST_FINAL_REPORT_TCL = $(SIELTO_ROOT)/flow/pin_metal.tcl
 
 # repair margins
 export HOLD_SLACK_MARGIN = 0.1
