@@ -25,6 +25,7 @@ garbled or missing reports, which must fail).
 | CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.40 | a square core with room for the tree, repair and met1 pin access |
 | FASTROUTE_TCL | `flow/fastroute.tcl`: met1 derated 0.7, other layers 0.2 as the kit's | global route leaves met1 to the pins' pads and sends long wires to met3; the detailed router starts with fewer shorts |
 | POST_GLOBAL_ROUTE_TCL | `flow/antenna_margin.tcl`: diodes at a 10 % antenna-ratio margin | a net close to the limit gets its diode before detailed routing, not in a second routing pass |
+| POST_FINAL_REPORT_TCL | `flow/pin_metal.tcl`: 6_final.def written again from 6_final.odb with each signal port's shape as drawn metal | the stream writer puts a port on the pin datatype alone, so a route that meets a port within a via's reach leaves a met3 stub under its minimum area (m3.6 on RATIO[1], flow bench on commit 549e50d); the DEF feeds only the GDS, and the odb, SPEF and LVS netlist stay as ORFS writes them |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.2 ns | repair ends with margin over sign-off's single-view timing |
 | BUFFER_PORTS_ARGS | buf_4 | ORFS's default port buffer is a delay cell |
 | NUM_CORES, TMPDIR | 2, a short system folder | fixed; nothing is seeded by time; Yosys's abc hangs under a long TMPDIR |
@@ -90,7 +91,8 @@ Final run: `signoff sim signoff/sielto.toml flow --corner tt --out build/flowrun
 c112d4b, 2 cores, with the machine at a load of 7 to 9 on 8 cores: 1257 s of wall time and
 2006 s of CPU for the bench (ORFS 1106 s, CPU 1845 s, of which global route 206 s and detailed
 route 732 s; KLayout's DRC 86 s; Magic 32 s; Netgen 6 s; each timing, antenna and power run 2 to
-5 s). Commits after c112d4b change only the docs.
+5 s). From c112d4b to 9be5a12 the commits changed the trim package's tables and no other RTL or
+flow file, and the flow was not run on them.
 
 | View | Setup slack | Hold slack |
 |---|---|---|
@@ -114,6 +116,29 @@ view. The watchdog's ports now leave their register through one gate: `reflost` 
 their CLK_WD budget at the cold ss view"). The least slack is on LOCK's other input, the
 CLK_CTRL terms: the kept net `lock_ctrl_n` is an or3_1 of 0.99 ns at that view, which repair
 has not upsized in any of the three runs.
+
+### After the band search's gap landing
+
+The band search's landing between two codes (commit e17295d) changed the netlist, and the flow
+bench (`signoff sim signoff/sielto.toml flow --out build/flow`, 2 cores) then missed two rows. The
+LOCK port's CLK_CTRL terms, which had kept 0.054 ns on c112d4b, ran from the sequencer's state
+register through its S_TRACK decode, and repair could not close them. Commit 549e50d makes that
+gate a register, so LOCK is two gates from flops on either clock, and commit f70b876 draws the
+ports in the GDS (Flow settings, POST_FINAL_REPORT_TCL).
+
+| Run, commit | Setup slack, tt / ss 100 / ss −40 / ff −40 / ff 100 | Hold slack, same views | DRC | LVS, antennas | Die, cells | Bench wall, CPU |
+|---|---|---|---|---|---|---|
+| e17295d | 1.525 / 0.126 / **−0.435** / 2.047 / 2.040 ns | 0.264 / 0.589 / 0.592 / 0.145 / 0.159 ns | 0 | 0, 0 | 85,355 µm², 27,476 µm² | 642 s, 1068 s |
+| 549e50d | 1.736 / 0.585 / 0.320 / 2.134 / 2.115 ns | 0.225 / 0.441 / 0.391 / 0.122 / 0.136 ns | **1** (m3.6) | 0, 0 | 84,326 µm², 27,583 µm² | 587 s, 1005 s |
+| f70b876 | 1.736 / 0.585 / 0.320 / 2.134 / 2.115 ns | 0.225 / 0.441 / 0.391 / 0.122 / 0.136 ns | 0 | 0, 0 | 84,326 µm², 27,583 µm² | 643 s, 1091 s |
+
+On e17295d LOCK's CLK_CTRL path took 3.435 ns against 3 ns at ss −40 °C (state flop, nor4bb_1,
+a placement buffer, nand2, or2, nor2, port buffer). On f70b876 it keeps 1.490 ns, and the least
+setup slack is `ref_ok` to HOLD on CLK_WD, 0.320 ns at ss −40 °C; the least hold slack is at the
+cold ff view. LVS matches 3,238 devices on each side. The layout of 549e50d and f70b876 is the
+same but for the ports' drawn metal: RATIO[1]'s met3 was 0.185 µm² and is 0.305 µm². Against
+c112d4b the die is 2.1 % larger (84,326 against 82,613 µm²) and the cells 1.5 % (27,583 against
+27,179 µm²). Power at tt is 1.19 mW. ORFS took 568 s of wall time and 1010 s of CPU on f70b876.
 
 ## Routing cost
 

@@ -18,17 +18,32 @@ ones in it.
 |---|---|
 | `sielto_logic` | top: synchronisers, position count, the blocks below, output flags |
 | `sielto_seq` | preset (INIT 8 cycles, PRE mid-chain), band search, calibration, trim, landing preset, track, holdover; reruns on reset, on writes to RATIO, BAND, CPT, RCT or CTRL.RESTART, and on LOL; FAIL at once when the band search finds no code, else after 3 failed tries in a row; a try with no LOCK within 16 lock windows of tracking has failed; a relock after holdover outside cells 6 to 18 reruns the band search |
-| `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read the rounded mean of the last 16 position reads: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited, fail when none lands; starts at code 2 for N ≥ 6, else code 1 |
+| `sielto_band` | per code: preset mid-chain 8 cycles, settle 64, read the rounded mean of the last 16 position reads: cells 6 to 18 done, above 18 code up, below 6 code down, no code revisited; with no step left, the nearer to cell 12 of this code and the one before lands if it reads cells 4 to 20, else fail (below); starts at code 2 for N ≥ 6, else code 1 |
 | `sielto_cal` | preset at CAL_PRESET, HOLD while A is read, FUP for CAL_CYCLES reference cycles at CAL_RCT, HOLD, read the cells moved; when the chain reaches cell 24, again at CAL_RCT_SLOW (slow = 1); fails if it runs out there too |
 | `sielto_lockdet` | 64-cycle windows: LOCK after 4 windows whose position spans at most 1 cell, off both ends; once locked, LOL at either end or on a span of 3 cells in one window; judges nothing while REFLOST (synchronised) is high or before LOCK; a pulse at each window's end for the sequencer's time-out |
 | `sielto_refwatch` | on CLK_WD: a 3-bit Johnson count of CLK_CTRL, synchronised; 8 CLK_WD cycles with no change raise REFLOST, 8 changes clear it |
 | `sielto_regs` | 8-bit registers on a 4-bit address |
 | `sielto_sync` | two-flop synchroniser |
 
-A band search that finds no code raises FAIL at once: the same search would give the same
-answer. A try fails when the calibration runs out at both taps, or when tracking reaches no LOCK
-within 16 lock windows (1,024 CLK_CTRL cycles, 41 µs); FAIL follows the third failed try in a
-row. LOL comes only after a LOCK, and reruns with the count of tries at zero. The sequencer
+The band search lands at once on a code that reads cells 6 to 18, and otherwise steps the code
+toward the read, up above cell 18 and down below cell 6. The middle halves of adjacent codes need
+not overlap: four codes cannot overlap them by a margin and still cover 400 MHz at the fastest
+part and 800 MHz at the slowest, so a frequency can fall between two codes. When the search can
+step no further, because the next code is off the range or has been read already, it lands on
+whichever of this code and the code read just before it read nearer cell 12; a tie keeps this
+code. That read must lie in the keep window of cells 4 to 20 (KEEP_LOW, KEEP_HIGH). A landing
+between two codes reads at most about 1.4 cells outside 6 to 18, so the window leaves about a cell
+for the chain's dither, and 4 cells to either end of the chain for the temperature drift. Landing
+on the code before is one return trip: it is preset, settled and read again (73 CLK_CTRL cycles,
+2.9 µs), and lands if that read lies within cells 4 to 20. No code is read a third time. LANDING
+(0xA) holds the read where the search landed: cells 6 to 18, or 4 to 20 when no step was left.
+With the BAND override the search presets the forced code alone and lands on whatever it reads.
+
+The band search raises FAIL when the nearer of its last two reads lies outside cells 4 to 20, or
+when the return trip reads outside them. FAIL rises at once, with no second try, since the same
+search would give the same answer. A try fails when the calibration runs out at both taps, or
+when tracking reaches no LOCK within 16 lock windows (1,024 CLK_CTRL cycles, 41 µs); FAIL follows
+the third failed try in a row. LOL comes only after a LOCK, and reruns with the count of tries at zero. The sequencer
 clears LOL when it restarts, and CTRL.RESTART or any other rerunning write clears FAIL.
 
 The trim reads the table with the ratio (N − 4), the slow flag and cells moved of the
@@ -43,9 +58,10 @@ sequencer sees REFLOST, waits in holdover until it clears, presets the held code
 (a REF loss during acquisition restarts from preset). The lock detector judges nothing while
 REFLOST is high and nothing before the relock's LOCK, so the drained reads of a stop before the
 first LOCK raise no LOL. At the relock the sequencer takes the rounded mean of the last 8 position
-reads: inside cells 6 to 18 (the band search's landing window) LOCK rises one cycle later; outside
+reads: inside cells 6 to 18 (the band search's landing window) LOCK rises two cycles later; outside
 it, LOCK stays low and the sequencer reruns from preset, band search included (a reference that
-returns 12 % high relocks near cell 19.6).
+returns 12 % high relocks near cell 19.6). A loop that landed between two codes, at cells 4, 5, 19
+or 20, thus reruns the whole acquisition at each relock after holdover, and lands there again.
 
 The Johnson count repeats every six CLK_CTRL cycles (240 ns), longer than the slowest CLK_WD
 period (4 × 8 / 282 MHz = 113 ns), so a running reference never aliases into silence; eight silent
@@ -116,9 +132,10 @@ stand-in's own physics gives (cells moved from dt, landing from the curves).
 | Test | Shows |
 |---|---|
 | reset_outputs_known | every output known and at its reset value in reset, asynchronously, and for 400 cycles after (Icarus catches X) |
-| acquire_every_corner_ratio (3 corners × 5 ratios) | band search by the rule, landing in cells 6 to 18 (R4, R5); calibration's cells moved; taps equal to the table entry (R6, R21); LOCK |
+| acquire_every_corner_ratio (3 corners × 5 ratios) | band search by the rule, landing in cells 6 to 18 where a code reads them, else in 4 to 20 (R4, R5); calibration's cells moved; taps equal to the table entry (R6, R21); LOCK |
 | calibration_over_tap_range (6 chain speeds) | cells moved, the retry at CAL_RCT_SLOW when the chain runs out, FAIL when it runs out twice (second review, case 3) |
-| no_landing_fails (3 corners × gap, too slow) | no code revisited, FAIL at once after one search, RESTART relocks (R5, R32) |
+| no_landing_fails (3 corners × gap, too slow) | a gap whose two codes read cells 21 and 2, or every code too slow: no code revisited but the return trip, FAIL at once after one search, RESTART relocks (R5, R32) |
+| gap_lands_nearer_code (3 corners × 6 cases) | no step left: at N = 5, code 1 at cell 19.6 and code 2 at 5.0 lands in code 2 at 5 (codes 1, 2); code 1 at 19.4 and code 2 at 4.2 lands in code 1 at 19 (codes 1, 2, 1); the same two at N = 8 in codes 2 and 3; the top code at cell 20 with code 2 at 23 lands, at 21 FAIL with one search; each landing locks with the table's taps |
 | ratio_change_reruns, ratio_refused, band_override, tap_overrides, reset_mid_search, lol_recovery | R12 |
 | ref_stop_and_return | REFLOST, LOCK cleared, HOLD, the chain held, relock on return (R13) |
 | holdover_keeps_code | the chain loses at most one cell before HOLD, and relocks without a preset (R13) |
@@ -192,6 +209,27 @@ edges; the search's rule keeps them (docs/failures/logic-band-edge-dither.md).
 `docs/img/logic_acquire_tt.png` is the bench's plot from the run above: the preset mid-chain, the
 search in code 2 landing at cell 15, the calibration from cell 2 (held, pumped 32 reference
 cycles, held), the landing preset, and LOCK after four quiet windows.
+
+The landing between two codes and the registered LOCK gate, run as `signoff sim
+signoff/sielto.toml logic --out build/logic` on commit f70b876 (the RTL of 549e50d): 123 tests (61
+on Icarus, 61 on Verilator, the Yosys check), 0 failures, in each of its three corner runs, the tt
+run's Icarus done at 16 s and Verilator at 38 s. Yosys maps sielto_logic to 3,640 generic cells
+(3,544 on commit 9be5a12, before the change) with no latch. The cases of
+`gap_lands_nearer_code` give the same codes and cycles at all three corners and on both
+simulators, and every `no_landing_fails` case FAILs after codes 2 and 3 at cycle 162.
+
+| Case | Codes tried | Landed | LOCK or FAIL at cycle |
+|---|---|---|---|
+| N = 5, code 1 at 19.6, code 2 at 5.0 | 1, 2 | code 2, cell 5 | LOCK 457 |
+| N = 5, code 1 at 19.4, code 2 at 4.2 | 1, 2, 1 | code 1, cell 19 | LOCK 530 |
+| N = 8, code 2 at 19.6, code 3 at 5.0 | 2, 3 | code 3, cell 5 | LOCK 453 |
+| N = 8, code 2 at 19.4, code 3 at 4.2 | 2, 3, 2 | code 2, cell 19 | LOCK 526 |
+| N = 8, code 2 at 23, code 3 at 20 | 2, 3 | code 3, cell 20 | LOCK 453 |
+| N = 8, code 2 at 23, code 3 at 21 | 2, 3 | none | FAIL 162 |
+
+The planted fault `tests/faults/band_wrong_way.patch`, regenerated for this file, applies to
+commit f70b876, and its copy gives 74 failures of 123 (37 on each simulator, `python3
+benches/logic.py`).
 
 The logic's earlier runs and their misses are in the failure notes: `logic-holdover-drain.md`,
 `logic-lol-on-ref-return.md`, `logic-band-edge-dither.md` and the R32 notes

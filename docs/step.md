@@ -15,7 +15,8 @@ The bench measures the VCO curves with the real bias in front of the ring (every
 own rules to what it measured, as the sequencer would on silicon:
 
 - The band search (model/logic.py, as in RTL) starts at code 1 for ratio 4 and steps the code while
-  the landing reads below cell 6 or above cell 18.
+  the landing reads below cell 6 or above cell 18. With no step left it keeps the nearer of its
+  last two codes to cell 12 if that code reads cells 4 to 20.
 - Calibration moves the chain from cell 2 with UP held for 32 reference cycles at RCT = 8. The
   bench measures the held-UP dt at RCT = 8 at the landing cell and counts the cells that this dt
   moves (again at the slow tap if the chain runs out).
