@@ -146,10 +146,11 @@ bias leaf), and the loop shapes them with the gains bench's own Gp 0.429 and Gi 
 
 The logic's repairs of design review R32 (a tracking time-out, band failure at once, a lock
 detector silent while the reference is lost and before the first LOCK, a band search after a
-relock outside the window, STATUS.LOCK from synchronised terms) pass 87 cocotb tests in Icarus and
-Verilator (`docs/registers.md`). The logic's OpenROAD flow (bench `flow`, `docs/flow.md`) times
-five Liberty views: setup (0.054 ns at ss 1.60 V −40 °C, LOCK and HOLD each one gate from their
-registers), hold (0.090 ns), DRC, LVS and antennas are met (flow bench on commit c112d4b).
+relock outside the window, STATUS.LOCK from synchronised terms) and its landing between two range
+codes pass 61 cocotb tests in each of Icarus and Verilator (logic bench on commit f70b876,
+`docs/registers.md`). The logic's OpenROAD flow (bench `flow`, `docs/flow.md`) times five Liberty
+views: setup (0.320 ns, `ref_ok` to HOLD), hold (0.122 ns), DRC, LVS and antennas are met (flow
+bench on commit f70b876).
 
 Notes: `docs/loop.md`, `docs/step.md`, `docs/gains.md`, `docs/model.md`, `docs/vco.md`,
 `docs/jitter.md`, `docs/flow.md`, `docs/registers.md`, `docs/crossings.md`, `docs/blocks.md`,

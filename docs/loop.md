@@ -224,9 +224,9 @@ Both codes lock at 500 MHz, and every one of the 16 reads agrees. The reads reac
 count at the 28th of the 64 CLK_CTRL edges for code 1 and at the 21st for code 2, well before
 the last 16, which the search averages. From cell 12 the chain moved about a cell per 65 ns at
 first, about three times the held-UP time a cell (22.6 ns at ss_hot and 1.71 V in the results
-above). With these counts the search fails. It reads 20 in code 1, which is above 18, so it steps
-up to code 2. There it reads 5, which is below 6, so it would step down to code 1, which it has
-visited, and it raises FAIL. The whole loop ran at about 1.1 s of wall time per simulated ns.
+above). The search reads 20 in code 1, which is above 18, so it steps up to code 2. There it reads
+5, below 6, and code 1 has been read, so it can step no further. Code 2's read is nearer cell 12
+and inside cells 4 to 20, so the search lands there. The whole loop ran at about 1.1 s of wall time per simulated ns.
 
 `make band-case` exits non-zero although both runs complete. Because the whole loop prints no
 transistor-run figures, signoff sim reports the rows lock_count, lock_sign and spur_any as not

@@ -1,7 +1,7 @@
 # Sielto: review table
 
 Each finding of *Sielto: design review of the plan* (R1 to R52, and C1 to C3) and of the project's
-own benches (P1), with the test or run that shows its fix and its status today. A figure is quoted
+own benches (P1, P2), with the test or run that shows its fix and its status today. A figure is quoted
 with the run that made it. "CI run" is `.ci/run` on a clean clone of commit 274bc04 (the
 parity-steered chain, the defined start, the quieter ring bias, the PFD's slip flop and the table
 regenerated from `make figures`), with HOME empty. "Drawn run" is `.ci/run` on a clean clone of
@@ -67,6 +67,7 @@ commit 7123c6c, the PFD and pump drawn and simulated from their extracted netlis
 | R51 | The pump's tap ladder sits off-centre | the output mirror at about 0.65 of today's, or Cp about 1.5 times | gains `cpt_n*` at every corner and ratio | not built yet: CPT 0 at ratios 4, 5 and 7 at ff_cold (gains bench, CI run of commit 152f4a6) |
 | R52 | Taps frozen at calibration let temperature drift use up the box | the table aimed so that 0.75 to 1.33 times Gp stays within 5 to 10 MHz | C1's blends | not built yet |
 | P1 | A preset from another pattern lost to the holds | INIT opens the holds, stiffens the rails | preset `preset_miss_cells` | met: 0 / 0 / 0 cells, also ss −40 °C, ff 125 °C 1.71 V (preset bench, commit 2fc4918) |
+| P2 | Gaps between adjacent codes' landing windows: FAIL at ratio 5, ss, 125 °C, 1.76 V | no step left: the nearer of the last two codes lands, read 4 to 20 | bands rows | met: overlap 9.22 / 4.70 / 2.32 % (commit f68d40b) |
 
 ## Review decks: results
 

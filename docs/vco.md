@@ -61,6 +61,41 @@ Not met on the rails:
 ![tuning curves on the rails, ss_hot](img/tuning_ss_hot.png)
 ![tuning curves on the rails, ff_cold](img/tuning_ff_cold.png)
 
+## Landing windows of the range codes
+
+The band search lands in a code at reads of cells 6 to 18, and, where it can step no further,
+on the nearer of its last two codes at reads of 4 to 20 (the logic note gives the rule). A code's
+landing window therefore spans f at 3.5 cells to f at 20.5 cells. The bands bench measures those
+ends on the VCO bench's fixture (bias leaf, B on the chain's rails, PROP at VDD/2) at the corner,
+and at ss and ff also at −40 and 125 °C on 1.71, 1.80 and 1.89 V. At ss it also measures codes 1
+and 2 at every cell at 125 °C and 1.76 V and runs the band search at ratio 5 on them. A miss is a
+condition and ratio where some frequency within 2 % of N × 100 MHz lies in no window.
+
+Bands bench on commit f68d40b. Overlaps are of adjacent windows, as the specification's overlap row
+reads them; the columns for cells 6 to 18 show the middle halves alone.
+
+| Condition | Overlap 0-1 / 1-2 / 2-3, cells 4 to 20 | Cells 6 to 18 | Misses |
+|---|---|---|---|
+| tt, 27 °C, 1.80 V | +15.31 / +9.22 / +11.95 % | +2.96 / −1.53 / +2.22 % | none |
+| ss, 125 °C, 1.71 V (ss_hot) | +10.53 / +4.70 / +8.31 % | +0.18 / −4.36 / +0.00 % | none |
+| ss, 125 °C, 1.76 V | +11.06 / +5.20 / +8.80 % | +0.51 / −4.08 / +0.29 % | none |
+| ss, 125 °C, 1.80 V | +11.43 / +5.58 / +9.20 % | +0.76 / −3.84 / +0.50 % | none |
+| ss, 125 °C, 1.89 V | +12.09 / +6.35 / +9.99 % | +1.25 / −3.42 / +0.91 % | none |
+| ss, −40 °C, 1.71 V | +22.13 / +14.30 / +18.55 % | +7.45 / +1.03 / +6.31 % | none |
+| ss, −40 °C, 1.80 V | +23.14 / +15.95 / +20.54 % | +8.45 / +1.87 / +7.42 % | none |
+| ss, −40 °C, 1.89 V | +23.93 / +17.11 / +22.38 % | +8.71 / +2.50 / +8.30 % | none |
+| ff, −40 °C, 1.89 V (ff_cold) | +19.18 / +13.39 / +14.80 % | +5.17 / +1.17 / +3.98 % | none |
+| ff, −40 °C, 1.71 V | +16.62 / +12.20 / +13.60 % | +3.77 / −0.29 / +2.95 % | none |
+| ff, −40 °C, 1.80 V | +18.29 / +12.30 / +13.81 % | +4.60 / +0.53 / +3.42 % | none |
+| ff, 125 °C, 1.71 V | +5.47 / +2.32 / +4.92 % | −3.09 / −5.78 / −2.85 % | none |
+| ff, 125 °C, 1.80 V | +6.29 / +3.22 / +5.77 % | −2.38 / −5.04 / −2.24 % | none |
+| ff, 125 °C, 1.89 V | +7.01 / +3.97 / +6.49 % | −1.79 / −4.36 / −1.69 % | none |
+
+The smallest overlap is 2.32 % (codes 1 and 2, ff at 125 °C and 1.71 V) against the row's 2 %.
+The middle halves alone leave gaps of up to 5.78 %, which the search's gap landing covers. At
+ss, 125 °C and 1.76 V, ratio 5 lands in code 2 at 4.96 cells. The bench took 42 / 330 / 251 s
+of ngspice CPU at tt / ss_hot / ff_cold.
+
 ## Ring bias from a replica of the stage (R29, R42)
 
 We tried a replica bias for the ring on commit dacb377, and the bias leaf was not changed. In the
