@@ -128,12 +128,19 @@ def test_conditions_of_each_process():
 
 
 # THE CASE
-def test_case_fails_between_codes_that_do_not_overlap():
-    # ratio 5: code 1 reads 20 (up), code 2 reads 5 (down, code 1 visited)
+def test_case_lands_on_the_nearer_code_between_codes():
+    # ratio 5: code 1 reads 20 (up), code 2 reads 5 with code 1 read: code 2 is nearer cell 12
     one, two = curve(500 * math.exp(-0.029 * 7.7)), curve(500 * math.exp(0.029 * 7.0))
     out = bands.case_figures({1: one, 2: two})
-    assert out["case_fail"] == 1 and out["case_band"] == 2
+    assert out["case_fail"] == 0 and out["case_band"] == 2
     assert out["case_cell"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_case_fails_between_codes_read_outside_the_keep_window():
+    # code 1 reads 22, code 2 reads 2: the nearer read lies outside cells 4 to 20
+    one, two = curve(500 * math.exp(-0.029 * 10.2)), curve(500 * math.exp(0.029 * 10.4))
+    out = bands.case_figures({1: one, 2: two})
+    assert out["case_fail"] == 1 and out["case_band"] == 2
 
 
 def test_case_lands_where_a_code_reads_the_middle():
