@@ -2,7 +2,7 @@
 # port within a via's reach the drawn met3 stays under its minimum area. The final DEF, which
 # only the GDS reads, is written again from 6_final.odb with each signal port's shape as drawn
 # metal, on a special net of its own that carries nothing else. It is read into a database of
-# its own because extraction has since dropped the router's patches from this session's wires;
+# its own because extraction has since dropped the router's patches from the wires in memory;
 # 6_final.odb itself is not changed.
 set pin_db [odb::dbDatabase_create]
 odb::read_db $pin_db $::env(RESULTS_DIR)/6_final.odb
