@@ -87,7 +87,7 @@ def overlaps(win):
     for bottom, top in win:
         if not (math.isfinite(bottom) and math.isfinite(top) and 0 < bottom < top):
             raise BandsError(f"window {bottom} to {top} MHz does not rise")
-    return [100 * (win[k][1] - win[k + 1][0]) / win[k + 1][0] for k in range(len(win) - 1)]
+    return meas_vco.overlaps_pct(win)
 
 
 def covered(win, f_lo, f_hi):

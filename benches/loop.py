@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngs  # noqa: E402
 import meas_landing  # noqa: E402
+import preset  # noqa: E402
 
 MODEL = Path(__file__).resolve().parent.parent / "model"
 
@@ -283,7 +284,7 @@ def band_reads(w, vdd, reads=16):
     edges = rising(w["t"], w["clk_ctrl"], vdd / 2)[-reads:]
     if len(edges) < reads:
         raise ngs.BenchError(f"{len(edges)} CLK_CTRL edges to read A at, of {reads}")
-    ones = np.array([sum(np.interp(t, w["t"], a) > vdd / 2 for a in w["a"].T) for t in edges])
+    ones = np.array([preset.count_at(w["t"], list(w["a"].T), t, vdd) for t in edges])
     return ones, int((ones.sum() + reads // 2) // reads)
 
 

@@ -200,9 +200,14 @@ def range_figures(ends, temps):
     top = max(code for code, _ in ends)
     low = max(ends[(0, t)][0] for t in temps)
     high = min(ends[(top, t)][1] for t in temps)
-    overlap = min(100 * (ends[(k, t)][1] - ends[(k + 1, t)][0]) / ends[(k + 1, t)][0]
-                  for k in range(top) for t in temps)
+    overlap = min(min(overlaps_pct([ends[(k, t)] for k in range(top + 1)])) for t in temps)
     return {"f_low_mhz": low / 1e6, "f_high_mhz": high / 1e6, "overlap_min_pct": overlap}
+
+
+def overlaps_pct(windows):
+    """Overlap in % of each adjacent pair of (bottom, top) windows, lowest code first: 100 (top of
+    the lower - bottom of the upper) / bottom of the upper."""
+    return [100 * (windows[k][1] - windows[k + 1][0]) / windows[k + 1][0] for k in range(len(windows) - 1)]
 
 
 # At the corner's own temperature every position is simulated (cell steps, the step-over-proportional
