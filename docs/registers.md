@@ -31,9 +31,12 @@ not overlap: four codes cannot overlap them by a margin and still cover 400 MHz 
 part and 800 MHz at the slowest, so a frequency can fall between two codes. When the search can
 step no further, because the next code is off the range or has been read already, it lands on
 whichever of this code and the code read just before it read nearer cell 12; a tie keeps this
-code. That read must lie in the keep window of cells 4 to 20 (KEEP_LOW, KEEP_HIGH). A landing
-between two codes reads at most about 1.4 cells outside 6 to 18, so the window leaves about a cell
-for the chain's dither, and 4 cells to either end of the chain for the temperature drift. Landing
+code. That read must lie in the keep window of cells 4 to 20 (KEEP_LOW, KEEP_HIGH). At the worst
+condition of the bands bench on commit f68d40b (ff, 125 °C, 1.71 V), codes 1 and 2 leave a gap of
+5.78 % between cells 6 to 18 and overlap by 2.32 % over cells 4 to 20, so the four cells between
+span about 8 %, some 2 % a cell. A landing between them reads at most about 1.4 cells outside 6
+to 18, which leaves about half a cell of the keep window for the chain's dither and 4 cells to
+either end of the chain for the temperature drift. Landing
 on the code before is one return trip: it is preset, settled and read again (73 CLK_CTRL cycles,
 2.9 µs), and lands if that read lies within cells 4 to 20. No code is read a third time. LANDING
 (0xA) holds the read where the search landed: cells 6 to 18, or 4 to 20 when no step was left.
