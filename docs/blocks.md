@@ -144,8 +144,9 @@ nothing and leave PROP free while REF or FB is high.
 Icp = 20 x I2, with I2 = 10 uA (the VBN unit) x R1/R2: P1 and P2 are equal pfets at equal current
 at the middle tap, so their source drops match and the ratio of two res_high_po strings sets I2.
 CPT<3:0> = k adds k x 5.5 % of R1c to R1 and takes k x 5.5 % of R2c from R2, so that
-I2 ~ (1 + a(k - 7.5))/(1 - a(k - 7.5)): 3.06 to 3.38 : 1 over 16 codes, steps 6.5 to 9.5 % over the
-corners (the top steps shrink at 125 C as Vsg(P2) grows with I2). Cp = 0.5 pF in all: a 0.27 pF
+I2 ~ (1 + a(k - 7.5))/(1 - a(k - 7.5)): 3.78 / 3.67 / 3.82 : 1 over 16 codes, steps 8.4 to 10.6 /
+8.7 to 9.5 / 8.0 to 11.1 % at tt / ss_hot / ff_cold (the blocks bench, make figures on commit
+b95bd43; the top steps shrink at 125 C as Vsg(P2) grows with I2). Cp = 0.5 pF in all: a 0.27 pF
 MIM, the followers' gate and drain capacitance (about 0.17 pF) and PROP's drawn wiring (about
 50 fF; the MIM was shrunk from 0.33 pF for it), so that Icp/Cp = 0.4 V/ns. Icp/Cp is set by one
 resistor ratio and the MIM: one corner factor. The drawn pump is in `docs/layout_cp.md`.
